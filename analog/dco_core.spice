@@ -1,0 +1,65 @@
+.subckt dco_core p n ct trk0 trk1 trk2 trk3 trk4 trk5 en ib avdd vss
+
+* CROSS-COUPLED PAIR
+xm1 p n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ low-threshold wide pair keeps the tank near 0.8 V for bank switch drive
+xm2 n p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+
+* CURRENT SOURCE
+xmd ib ib avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ reference diode for the 100 uA that bias sinks
+xmpass ib en gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the mirror gate while enabled
+xmoff gate en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the gate to avdd in standby
+xmtail ct gate avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=65 $ 65 times the diode, 6.5 mA
+xcgate gate avdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the mirror gate against the 6.4 GHz kick from ct
+xcct ct vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ shorts the second harmonic at the centre tap
+
+* FIXED TANK CAPACITANCE
+xcfix p n sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75 $ centres the bank range on 3.2 GHz
+
+* TRACKING BANK COUPLING
+xcser_p p sp sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ series coupling, sets the LSB to 0.13 fF
+xcser_n n sn sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
+xcpad_p sp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF pad keeps the coupling linear over the code
+xcpad_n sn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xrs_p ct sp vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kohm settles the padded series node in 5 ns
+xrs_n ct sn vss sky130_fd_pr__res_high_po w=1.41 l=5.3
+
+* TRACKING BANK UNITS
+xrtop ct mid vss sky130_fd_pr__res_high_po w=0.35 l=43.3 $ 44 kohm pair halves ct, so the on switches get gate drive at ss
+xrbot mid vss vss sky130_fd_pr__res_high_po w=0.35 l=43.3
+xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xct0p sp t0p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ smallest MIM
+xct0n sn t0n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
+xst0 t0p trk0 t0n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xrt0p mid t0p vss sky130_fd_pr__res_high_po w=0.35 l=35.9 $ 37 kohm, the largest unit settles in 4 ns
+xrt0n mid t0n vss sky130_fd_pr__res_high_po w=0.35 l=35.9
+xct1p sp t1p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
+xct1n sn t1n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
+xst1 t1p trk1 t1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xrt1p mid t1p vss sky130_fd_pr__res_high_po w=0.35 l=35.9
+xrt1n mid t1n vss sky130_fd_pr__res_high_po w=0.35 l=35.9
+xct2p sp t2p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
+xct2n sn t2n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
+xst2 t2p trk2 t2n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xrt2p mid t2p vss sky130_fd_pr__res_high_po w=0.35 l=35.9
+xrt2n mid t2n vss sky130_fd_pr__res_high_po w=0.35 l=35.9
+xct3p sp t3p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xct3n sn t3n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xst3 t3p trk3 t3n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xrt3p mid t3p vss sky130_fd_pr__res_high_po w=0.35 l=35.9
+xrt3n mid t3n vss sky130_fd_pr__res_high_po w=0.35 l=35.9
+xct4p sp t4p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+xct4n sn t4n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+xst4 t4p trk4 t4n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xrt4p mid t4p vss sky130_fd_pr__res_high_po w=0.35 l=35.9
+xrt4n mid t4n vss sky130_fd_pr__res_high_po w=0.35 l=35.9
+xct5p sp t5p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
+xct5n sn t5n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
+xst5 t5p trk5 t5n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
+xrt5p mid t5p vss sky130_fd_pr__res_high_po w=0.35 l=35.9
+xrt5n mid t5n vss sky130_fd_pr__res_high_po w=0.35 l=35.9
+
+* WIRING
+cwire_p p vss 8f $ estimated wire, pair drains and bank taps
+cwire_n n vss 8f $ estimated wire
+cwire_ct ct vss 5f $ estimated wire
+.ends

@@ -1,0 +1,150 @@
+Kauri design review
+===================
+
+The plan was reviewed twice by reading and calculation before the circuits were designed. Each
+row below is one fault that a reviewer could show with a concrete case, the fix now in the design,
+and the test or run that covers it. "Not covered yet" means that no test runs the case today; the
+part that would run it is on the pending list in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The acquisition gear leaves up to 0.6 LSB (about 12 tracking LSB). With I frozen and only a
+       phase pull-in, the frequency error was left to Ki, and cold lock took 22 to 127 us.
+     - Blocks cold_lock
+     - Tracking entry runs a proportional-only pass on the tracking bank that presets I from its
+       mean, then PI through the Kp halving schedule.
+     - Smoke test cold locks (Icarus, behavioural phase model). The model's cold-lock sweep is not
+       built yet.
+   * - DR-2
+     - With W = 64 and no skip, the gear mean carried the start transient and the curvature bias
+       of f against C. PVT froze up to 0.9 step off and acquisition up to 2 LSB off.
+     - Blocks cold_lock
+     - Skip S = 32, average W = 128, then a fine pass around round(mean). Acquisition span of at
+       least 1.8 PVT steps. A fine mean within two codes of an end steps PVT and reruns acquisition.
+     - Smoke test cold locks near each PVT end. The model sweep of target and restart phase is not
+       built yet.
+   * - DR-3
+     - A centre tap at avdd put the tank nodes at avdd plus the swing, up to 2.44 V on 1.8 V
+       devices, and 4 mA gave 0.26 V per side.
+     - Reliability
+     - Top-fed NMOS pair with a PMOS source into the centre tap, tank near 0.9 V, off switch
+       nodes biased from the centre tap, 6.5 mA, loads AC-coupled.
+     - dco bench: ``vmax_v`` (row device_voltage, every corner at -40 and 125 C) and ``swing_v``.
+   * - DR-4
+     - Trapezoidal integration runs the tank slow by (wh)^2/12. Presets from a 50-step bench put
+       the 200-step loop 47 tracking LSB off.
+     - Blocks lock_tt
+     - One maximum step of 1.3 ps in every deck whose frequency feeds a code, fit or comparison.
+       The loop bench takes its presets from open-loop runs inside its own deck.
+     - dco bench: ``trap_law_err_ppm`` from one code at 50, 100 and 200 steps a cycle. loop bench:
+       ``preset_err_ppm`` and ``preset_err_lsb``.
+   * - DR-5
+     - The realign residual is 0 to 625 ps one-sided plus a release delay of 0.8 to 2.2 ns, which
+       the tracking bank alone pulls in far too slowly for the relock limit.
+     - Blocks relock
+     - Wake pull-in on the acquisition bank, div_preset to centre the release delay, 16-cycle lock
+       qualification.
+     - div32 bench prints ``release_delay_ns``. The model's relock case is not built yet.
+   * - DR-6
+     - ``lost`` fired on every long pull-in, and autorecal then looped. An unsaturated y wrapped
+       the tracking code from 68 to 4.
+     - Blocks relock
+     - lost is armed only after lock. y, the sigma-delta output and I saturate at 0 and 63.
+     - Assertion that trk never wraps, active in the smoke test and in every co-simulated loop run.
+       Smoke test wake and autorecal cases.
+   * - DR-7
+     - cal_fail from the distance of a mean to an end missed real failures, and past the fast end
+       the phase wrapped so the decisions flipped.
+     - Blocks logic_calibration_fail
+     - The first S cycles are left out of every mean, div_tog gives slip detection, and cal_fail
+       follows the one-sided and slip rules.
+     - Smoke test out-of-range cases. The cocotb bench's full set is not built yet.
+   * - DR-8
+     - The MIM perimeter term spreads small units by up to 23 %, so with 0.83 pF of banks fmin at
+       ff missed 3.14 GHz.
+     - Blocks range_low
+     - About 0.95 pF of switched capacitance, large units where possible.
+     - dco bench: row range_low at every corner and both temperatures.
+   * - DR-9
+     - The bandwidth formula was the open-loop crossover, 1.6 times below the closed-loop
+       bandwidth.
+     - Blocks track_bandwidth_max
+     - Closed-loop bandwidth in the budget, Kp 3/8 and Ki 2^-8.
+     - Not covered yet (model rows).
+   * - DR-10
+     - Settling from 8 LSB and 150 ps took up to 5,500 cycles with a 3.2 GHz node in the deck.
+     - Blocks lock_settle and the CI time
+     - Tracking entry of DR-1, and no 3.2 GHz node in the settle deck.
+     - Not covered yet (settle bench).
+   * - DR-11
+     - With div2_cml on the retimed reset, its own clock would stop and the release would never
+       come.
+     - Deadlock
+     - div2_cml is never reset. Only the TSPC chain is.
+     - div32 bench reset-and-release sequence (``release_ok``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - After a sleep with 2.5 tracking LSB of drift, Kp = 1 cannot overcome the offset with I
+       frozen, so the halving never ends and lost is not armed.
+     - Blocks relock
+     - I integrates during the halving with Ki scaled to the current Kp, and Kp doubles after 8
+       equal decisions.
+     - Smoke test wakes with +2.5 and -2.5 LSB of drift.
+   * - R2-2
+     - In standby the bias kept the CML divider self-oscillating and the AC-coupled outbuf at its
+       threshold, so clk_out could toggle and about 11 mW stayed on.
+     - Standby
+     - bias gates ib_div and ib_buf with dco_en (``en_clk``). cml2cmos and outbuf force their
+       outputs low when disabled.
+     - Not covered yet: the standby transistor check is pending.
+   * - R2-3
+     - A sleep during calibration or pull-in held unfinished or offset codes, and wake went
+       straight to tracking far outside its range.
+     - Blocks relock
+     - A calibration-valid flag, set after step 2 and cleared when a gear starts. A wake without
+       it restarts the PVT gear. The base acquisition code is always the one held.
+     - Smoke test sleep during pull-in, with an assertion on the held code. Sleep in every state is
+       not covered yet.
+   * - R2-4
+     - The fine pass toggling one code either side could not remove a restart residual of about
+       1 ns, so the mean carried up to 1.5 LSB of error.
+     - Blocks cold_lock
+     - Before the fine pass averages, the phase is pulled in with a k_wake offset until the first
+       sign change.
+     - Smoke test cold locks. The model sweep of starting phase and target code is not built yet.
+   * - R2-5
+     - On wake the bank switch nodes and padded tracking nodes settle again, and a decaying 1 fF is
+       200 ppm, more than the wake gain can follow.
+     - Blocks relock
+     - Bias resistors on the switch nodes sized for settling within a few nanoseconds.
+     - Not covered yet: the transistor run from settled standby voltages is pending.
+   * - R2-6
+     - A target two codes from a bank end gives long one-sided runs during the coarse pass, and
+       the old rule set cal_fail on a good part about half the time.
+     - Blocks cold_lock
+     - cal_fail only when the whole coarse window is one-sided and no PVT step remains in that
+       direction.
+     - Smoke test cold locks near each PVT end and just past the low end.

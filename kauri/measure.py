@@ -1,0 +1,237 @@
+"""Waveform measurements for the Kauri benches: edges, frequency, phase error, TIE, spurs and lock."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A measurement that can't be made from the data it was given."""
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path, names=None):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0].lower() != "time":
+        raise MeasureError(f"{path}: the first line must name the columns, starting with time")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns where the header has {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    table = np.array(rows)
+    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
+    for name in names or []:
+        if name.lower() not in columns:
+            raise MeasureError(f"{path}: no column {name}")
+    return columns
+
+
+# EDGES AND FREQUENCY
+
+def crossings(t, v, level=0.0, edge="rise"):
+    """Times at which v crosses level, by linear interpolation between samples."""
+    t, v = np.asarray(t, float), np.asarray(v, float) - level
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal arrays of two or more samples")
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"edge must be rise, fall or both, not {edge!r}")
+    below, above = v[:-1] < 0, v[1:] >= 0
+    rising = below & above
+    falling = ~below & ~above & (v[:-1] >= 0) & (v[1:] < 0)
+    chosen = {"rise": rising, "fall": falling, "both": rising | falling}[edge]
+    index = np.nonzero(chosen)[0]
+    share = v[index] / (v[index] - v[index + 1])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def frequency(t, v, start, stop, level=0.0):
+    """Mean frequency over the whole cycles between the first and last rising crossings in [start, stop]."""
+    edges = crossings(t, v, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising crossings between {start:g} s and {stop:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# LOOP FIGURES
+
+def phase_errors(reference, divided):
+    """Divider edge minus reference edge (s) for each reference edge; positive means the divider is late."""
+    reference, divided = np.asarray(reference, float), np.asarray(divided, float)
+    if reference.size < 2 or divided.size < 1:
+        raise MeasureError("need two or more reference edges and one or more divider edges")
+    half = np.median(np.diff(reference)) / 2
+    errors = []
+    for edge in reference:
+        nearest = divided[np.argmin(np.abs(divided - edge))]
+        if abs(nearest - edge) >= half:
+            raise MeasureError(f"no divider edge within half a reference period of {edge:.4e} s")
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def cycle_counts(fast, divided):
+    """Rising edges of the fast clock between consecutive divider edges."""
+    fast, divided = np.sort(np.asarray(fast, float)), np.asarray(divided, float)
+    if divided.size < 2:
+        raise MeasureError("need two or more divider edges to count cycles")
+    marks = np.searchsorted(fast, divided)
+    return np.diff(marks)
+
+
+def tie_pp(edges):
+    """Peak-to-peak time-interval error of edges against a straight-line fit over their index."""
+    edges = np.asarray(edges, float)
+    if edges.size < 3:
+        raise MeasureError("need three or more edges for a TIE")
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges - edges[0], 1)
+    tie = edges - edges[0] - (slope * index + offset)
+    return float(tie.max() - tie.min())
+
+
+def spur_dbc(t, v, carrier, offset, start, stop, step=None):
+    """Larger sideband at carrier ± offset against the carrier, in dBc, from a Hann-windowed FFT.
+
+    The window [start, stop] must hold a whole number of offset periods so that both tones fall on bins.
+    """
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    span = stop - start
+    periods = span * offset
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 2:
+        raise MeasureError(f"the window holds {periods:.4f} offset periods, not a whole number of two or more")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("the FFT window lies outside the waveform")
+    step = step or 1 / (carrier * 64)
+    points = int(round(span / step))
+    grid = start + np.arange(points) * span / points
+    samples = np.interp(grid, t, v)
+    samples = samples - samples.mean()
+    spectrum = np.abs(np.fft.rfft(samples * np.hanning(points)))
+    bin_width = 1 / span
+
+    def tone(frequency):
+        index = int(round(frequency / bin_width))
+        if index + 1 >= spectrum.size:
+            raise MeasureError(f"{frequency:g} Hz lies above the sampled band")
+        return spectrum[index - 1:index + 2].max()
+
+    level = tone(carrier)
+    if level <= 0:
+        raise MeasureError("no carrier in the window")
+    return 20 * np.log10(max(tone(carrier - offset), tone(carrier + offset)) / level)
+
+
+def lock_state(errors, decisions, counts, codes, window=16, error_max=3e-12, group=8, divide=32, code_max=63):
+    """Whether the last `window` reference cycles are locked, and why not.
+
+    Locked means every phase error within error_max, both decisions in every `group` consecutive cycles,
+    a count of `divide` every cycle and the tracking code never at an end.
+    """
+    arrays = [np.asarray(a) for a in (errors, decisions, counts, codes)]
+    if min(a.size for a in arrays) < window:
+        raise MeasureError(f"fewer than {window} cycles to judge lock")
+    errors, decisions, counts, codes = (a[-window:] for a in arrays)
+    reasons = []
+    if np.abs(errors).max() > error_max:
+        reasons.append(f"phase error up to {np.abs(errors).max() * 1e12:.2f} ps")
+    runs = [set(decisions[k:k + group].tolist()) for k in range(window - group + 1)]
+    if any(len(run) < 2 for run in runs):
+        reasons.append(f"one decision only over {group} cycles")
+    if np.any(counts != divide):
+        reasons.append(f"counts {sorted(set(counts.tolist()))}")
+    if np.any((codes <= 0) | (codes >= code_max)):
+        reasons.append("tracking code at an end")
+    return not reasons, reasons
+
+
+def correction_sign_ok(errors, decisions, codes, preset, dead_zone=1e-12):
+    """Whether each decision has the sign of the phase error and the pull-in corrects it.
+
+    codes[k] is the tracking code through reference cycle k, which follows decision k - 1. late (1) means
+    the divider edge came after the reference edge, so the code must sit below its preset until the error
+    first changes sign, since a lower code removes capacitance and raises the frequency.
+    """
+    errors, decisions, codes = (np.asarray(a, float) for a in (errors, decisions, codes))
+    if not errors.size == decisions.size == codes.size or errors.size < 3:
+        raise MeasureError("errors, decisions and codes must be equal arrays of three or more cycles")
+    if abs(errors[0]) <= dead_zone:
+        raise MeasureError("the first phase error lies inside the dead zone, so it has no sign to correct")
+    clear = np.abs(errors) > dead_zone
+    if not np.all(decisions[clear] == (errors[clear] > 0)):
+        return False
+    start = np.sign(errors[0])
+    flipped = np.nonzero(np.sign(errors) == -start)[0]
+    if flipped.size == 0:
+        return False
+    pull_in = codes[1:flipped[0] + 1]
+    return bool(np.all(np.sign(pull_in - preset) == -start))
+
+
+def mean_power(t, current, volts, start, stop):
+    """Mean power (W) drawn over [start, stop] by a supply of fixed volts, from its current into the circuit."""
+    t, current = np.asarray(t, float), np.asarray(current, float)
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError("the power window lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(grid, t, current)
+    return volts * np.trapezoid(values, grid) / (stop - start)
+
+
+# DCO TUNING FIGURES
+
+def band_overlap_pct(tops, bottoms):
+    """Smallest overlap of adjacent PVT bands as a share of the PVT step, and every overlap.
+
+    tops[k] and bottoms[k] are band k's highest and lowest frequencies, and a higher code is a lower
+    band. The step comes from a straight-line fit of 1/f^2 (the tank capacitance) against the code,
+    so a misordered bit shows as a gap against the step that the bank should have.
+    """
+    tops, bottoms = np.asarray(tops, float), np.asarray(bottoms, float)
+    if tops.shape != bottoms.shape or tops.size < 3:
+        raise MeasureError("need equal lists of three or more band tops and bottoms")
+    if np.any(bottoms >= tops):
+        raise MeasureError("a band's bottom lies above its top")
+    codes = np.arange(tops.size)
+    slope, offset = np.polyfit(codes, tops ** -2.0, 1)
+    if slope <= 0:
+        raise MeasureError("the band tops do not fall with the PVT code")
+    fitted = (offset + slope * codes) ** -0.5
+    overlaps = (tops[1:] - bottoms[:-1]) / (fitted[:-1] - fitted[1:]) * 100
+    return float(overlaps.min()), overlaps
+
+
+def tracking_lsb_ppm(high, low, steps=63):
+    """Mean tracking step between the codes of frequencies high (code 0) and low (code steps), in ppm."""
+    if not high > low > 0:
+        raise MeasureError(f"code 0 must give the higher frequency: {high:g} and {low:g}")
+    return (high - low) / steps / ((high + low) / 2) * 1e6
+
+
+def trap_law_error_ppm(f50, f100, f200):
+    """Largest deviation, in ppm, of the measured shifts at 50 and 100 steps a cycle from (wh)^2/12.
+
+    Trapezoidal integration runs an LC tank slow by (wh)^2/12, so the shift from 200 steps to N steps
+    is (2 pi)^2/12 (1/N^2 - 1/200^2).
+    """
+    if min(f50, f100, f200) <= 0:
+        raise MeasureError("frequencies must be positive")
+    law = (2 * np.pi) ** 2 / 12
+    shifts = {50: (f200 - f50) / f200, 100: (f200 - f100) / f200}
+    return max(abs(shift - law * (1 / n ** 2 - 1 / 200 ** 2)) for n, shift in shifts.items()) * 1e6

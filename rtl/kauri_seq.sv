@@ -1,0 +1,549 @@
+// Start-up, standby, calibration and tracking-entry sequencer.
+module kauri_seq #(
+  parameter bit START_TRACK  = 1'b0,
+  parameter int PVT_INIT     = 8,
+  parameter int ACQ_INIT     = 15,
+  parameter int KP_WAKE_INIT = 4
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // REGISTER FIELDS
+  input  logic        enable,
+  input  logic        recal,
+  input  logic        skip_cal,
+  input  logic        open_loop,
+  input  logic        autorecal,
+  input  logic [3:0]  kp,
+  input  logic [3:0]  kp_wake,
+  input  logic [2:0]  k_wake,
+  input  logic [2:0]  skip_log,
+  input  logic [2:0]  window_log,
+  input  logic [3:0]  t_start,
+  input  logic [2:0]  bias_wait,
+  input  logic [2:0]  timeout_log,
+  input  logic [3:0]  pvt_set,
+  input  logic [4:0]  acq_set,
+  input  logic [5:0]  trk_set,
+
+  // SAMPLED INPUTS
+  input  logic        sleep,
+  input  logic        late,
+  input  logic        tog_equal,
+
+  // GEAR ENGINE
+  output logic        gear_start,
+  output logic        gear_abort,
+  output logic        gear_fine_en,
+  output logic [5:0]  gear_code_max,
+  output logic [2:0]  gear_skip_log,
+  output logic [2:0]  gear_window_log,
+  input  logic [5:0]  gear_code,
+  input  logic        gear_busy,
+  input  logic        gear_done,
+  input  logic        gear_one_sided,
+  input  logic        gear_side_high,
+  input  logic [12:0] gear_mean,
+
+  // PI FILTER AND LOCK DETECTOR
+  output logic        pi_run,
+  output logic        pi_load,
+  output logic [17:0] pi_load_value,
+  output logic [6:0]  kp_now,
+  input  logic [5:0]  pi_trk,
+  output logic        track_active,
+  output logic        track_normal,
+  input  logic        lock,
+  input  logic        lost_event,
+
+  // OUTPUTS
+  output logic [3:0]  state_code,
+  output logic [3:0]  pvt,
+  output logic [4:0]  acq,
+  output logic [5:0]  trk,
+  output logic        dco_en,
+  output logic        bias_en,
+  output logic        div_rst_n,
+  output logic        slip,
+  output logic        cal_fail,
+  output logic        cal_valid,
+  output logic        timeout
+);
+
+  typedef enum logic [3:0] {
+    OFF      = 4'd0,
+    BIAS     = 4'd1,
+    START    = 4'd2,
+    RESTART  = 4'd3,
+    PVT_GEAR = 4'd4,
+    ACQ_GEAR = 4'd5,
+    PULL_IN  = 4'd6,
+    P_PASS   = 4'd7,
+    HALVING  = 4'd8,
+    TRACK    = 4'd9,
+    SLEEP    = 4'd10,
+    WAKE     = 4'd11,
+    OPEN     = 4'd12,
+    FAIL     = 4'd13
+  } state_t;
+
+  localparam logic [5:0]  PVT_MAX      = 6'd15;
+  localparam logic [5:0]  ACQ_MAX      = 6'd31;
+  localparam logic [5:0]  TRK_MAX      = 6'd63;
+  localparam logic [4:0]  ACQ_MID      = 5'd15;
+  localparam logic [17:0] TRK_MID      = 18'(32) << 12;
+  localparam logic [12:0] NEAR_LOW     = 13'(2) << 7;
+  localparam logic [12:0] NEAR_HIGH    = 13'(29) << 7;
+  localparam int          STEP_LIMIT   = 2;
+  localparam int          CONFIRM_MAX  = 4;
+  localparam int          PULL_LIMIT   = 255;
+  localparam int          EQUAL_DOUBLE = 8;
+
+  state_t      state, target;
+  logic        entry, cold, late_before;
+  logic [7:0]  count;
+  logic [1:0]  released, step_overs;
+  logic [2:0]  confirms, equal_count;
+  logic [3:0]  pvt_q;
+  logic [4:0]  acq_base, acq_q;
+  logic        pull_late, pull_back;
+  logic [6:0]  kp_cur, kp_floor, kp_top;
+  logic [15:0] timer;
+  logic        timer_on;
+  logic [12:0] mean_rounded;
+  logic [3:0]  pvt_rounded;
+  logic [4:0]  acq_rounded, pull_down, pull_up;
+  logic        near_end, toward_high, can_step, gear_at_end;
+  logic        halve, double;
+
+  assign state_code = state;
+
+  // GAINS
+  assign kp_floor = 7'(kp);
+  assign kp_top   = (7'(kp_wake) << 3 > kp_floor) ? 7'(kp_wake) << 3 : kp_floor;
+  assign kp_now   = (state == TRACK) ? kp_floor : kp_cur;
+
+  // GEAR RESULTS
+  assign mean_rounded = (gear_mean + 13'd64) >> 7;
+  assign pvt_rounded  = (mean_rounded > 13'(PVT_MAX)) ? 4'(PVT_MAX) : mean_rounded[3:0];
+  assign acq_rounded  = (mean_rounded > 13'(ACQ_MAX)) ? 5'(ACQ_MAX) : mean_rounded[4:0];
+  assign toward_high  = gear_one_sided ? gear_side_high : gear_mean > NEAR_HIGH;
+  assign near_end     = gear_one_sided || gear_mean < NEAR_LOW || gear_mean > NEAR_HIGH;
+  assign can_step     = step_overs != 2'(STEP_LIMIT) &&
+                        (toward_high ? pvt_q != 4'(PVT_MAX) : pvt_q != 4'd0);
+  assign gear_at_end  = gear_busy && (gear_code == 6'd0 || gear_code == gear_code_max);
+
+  // PULL-IN CODES
+  assign pull_down = (acq_base > 5'(k_wake)) ? acq_base - 5'(k_wake) : 5'd0;
+  assign pull_up   = (6'(acq_base) + 6'(k_wake) > ACQ_MAX) ? 5'(ACQ_MAX)
+                                                           : acq_base + 5'(k_wake);
+
+  // GEAR ENGINE SETUP
+  always_comb begin
+    gear_start      = entry && (state == PVT_GEAR || state == ACQ_GEAR || state == P_PASS);
+    gear_fine_en    = state != P_PASS;
+    gear_skip_log   = skip_log;
+    gear_window_log = window_log;
+    case (state)
+      PVT_GEAR: gear_code_max = PVT_MAX;
+      ACQ_GEAR: gear_code_max = ACQ_MAX;
+      default:  gear_code_max = TRK_MAX;
+    endcase
+    if (state == P_PASS)
+      gear_skip_log = (skip_log == 3'd0) ? 3'd0 : skip_log - 3'd1;
+  end
+
+  // OUTPUT CODES
+  assign pvt = (state == PVT_GEAR && gear_busy) ? gear_code[3:0] : pvt_q;
+  assign acq = (state == ACQ_GEAR && gear_busy) ? gear_code[4:0] : acq_q;
+  assign trk = (state == P_PASS && gear_busy) ? gear_code : pi_trk;
+
+  assign pi_run       = state == HALVING || state == TRACK;
+  assign track_active = pi_run;
+  assign track_normal = state == TRACK;
+
+  // SLIP MASK
+  // div_tog holds still while the divider is in reset and until its first
+  // edge, so two equal samples only count from the third cycle after release
+  // and never in the cycle that asserts the reset.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                 released <= '0;
+    else if (!div_rst_n)        released <= '0;
+    else if (released != 2'd3)  released <= released + 2'd1;
+
+  assign slip = tog_equal && released == 2'd3 && div_rst_n && dco_en;
+
+  // KP SCHEDULE
+  assign halve  = state == HALVING && !entry && late != late_before;
+  assign double = state == HALVING && !entry && late == late_before &&
+                  equal_count == 3'(EQUAL_DOUBLE - 1);
+
+  // SEQUENCER
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state       <= START_TRACK ? HALVING : OFF;
+      target      <= PVT_GEAR;
+      entry       <= 1'b0;
+      cold        <= 1'b0;
+      late_before <= 1'b0;
+      count       <= '0;
+      step_overs  <= '0;
+      confirms    <= '0;
+      equal_count <= '0;
+      pvt_q       <= 4'(PVT_INIT);
+      acq_base    <= 5'(ACQ_INIT);
+      acq_q       <= 5'(ACQ_INIT);
+      pull_late   <= 1'b0;
+      pull_back   <= 1'b0;
+      kp_cur      <= 7'(KP_WAKE_INIT) << 3;
+      dco_en      <= START_TRACK;
+      bias_en     <= START_TRACK;
+      div_rst_n   <= START_TRACK;
+      cal_fail    <= 1'b0;
+      cal_valid   <= START_TRACK;
+      timer_on    <= START_TRACK;
+      timer       <= '0;
+      timeout     <= 1'b0;
+      gear_abort  <= 1'b0;
+      pi_load     <= 1'b0;
+      pi_load_value <= '0;
+    end else begin
+      entry       <= 1'b0;
+      late_before <= late;
+      gear_abort  <= 1'b0;
+      pi_load     <= 1'b0;
+
+      // LOCK TIMEOUT
+      if (timer_on) begin
+        if (lock)
+          timer_on <= 1'b0;
+        else if (timer == 16'(1) << (5'(timeout_log) + 5'd8)) begin
+          timer_on <= 1'b0;
+          timeout  <= 1'b1;
+        end else
+          timer <= timer + 16'd1;
+      end
+
+      if (!enable) begin
+        state      <= OFF;
+        bias_en    <= 1'b0;
+        dco_en     <= 1'b0;
+        div_rst_n  <= 1'b0;
+        cal_valid  <= 1'b0;
+        timer_on   <= 1'b0;
+        gear_abort <= 1'b1;
+        acq_q      <= acq_base;
+      end else if (recal && state != OFF && state != BIAS && state != START) begin
+        if (state == SLEEP || state == WAKE)
+          cal_valid <= 1'b0;
+        else begin
+          state      <= RESTART;
+          target     <= PVT_GEAR;
+          count      <= '0;
+          div_rst_n  <= 1'b0;
+          cold       <= 1'b1;
+          cal_valid  <= 1'b0;
+          cal_fail   <= 1'b0;
+          gear_abort <= 1'b1;
+          acq_q      <= acq_base;
+          timer_on   <= 1'b1;
+          timer      <= '0;
+          timeout    <= 1'b0;
+        end
+      end else if (sleep && (state == RESTART || state == PVT_GEAR || state == ACQ_GEAR ||
+                             state == PULL_IN || state == P_PASS || state == HALVING ||
+                             state == TRACK || state == WAKE)) begin
+        // Every code and I are held. The acquisition code goes back to its base
+        // because a pull-in offset must never be stored.
+        state      <= SLEEP;
+        dco_en     <= 1'b0;
+        div_rst_n  <= 1'b0;
+        gear_abort <= 1'b1;
+        acq_q      <= acq_base;
+        timer_on   <= 1'b0;
+      end else
+        case (state)
+          OFF: begin
+            count <= '0;
+            state <= BIAS;
+            bias_en <= 1'b1;
+          end
+
+          BIAS: begin
+            count <= count + 8'd1;
+            if (count >= {bias_wait, 5'd0}) begin
+              state    <= START;
+              count    <= '0;
+              dco_en   <= 1'b1;
+              timer_on <= 1'b1;
+              timer    <= '0;
+              timeout  <= 1'b0;
+            end
+          end
+
+          START: begin
+            count <= count + 8'd1;
+            if (count >= 8'(t_start)) begin
+              state     <= RESTART;
+              count     <= 8'd1;
+              cal_fail  <= 1'b0;
+              if (open_loop)
+                target <= OPEN;
+              else if (skip_cal) begin
+                target        <= PULL_IN;
+                cold          <= 1'b0;
+                cal_valid     <= 1'b1;
+                pvt_q         <= pvt_set;
+                acq_base      <= acq_set;
+                acq_q         <= acq_set;
+                pi_load       <= 1'b1;
+                pi_load_value <= 18'(trk_set) << 12;
+              end else begin
+                target    <= PVT_GEAR;
+                cold      <= 1'b1;
+                cal_valid <= 1'b0;
+              end
+            end
+          end
+
+          // Hold the divider in reset for two cycles, release it on a
+          // reference edge and give it two cycles to produce its first edge.
+          RESTART: begin
+            count     <= count + 8'd1;
+            div_rst_n <= count != 8'd0;
+            if (count == 8'd3) begin
+              state <= target;
+              entry <= 1'b1;
+              count <= '0;
+              if (target == PVT_GEAR) begin
+                step_overs    <= '0;
+                acq_base      <= ACQ_MID;
+                acq_q         <= ACQ_MID;
+                pi_load       <= 1'b1;
+                pi_load_value <= TRK_MID;
+              end
+              if (target == ACQ_GEAR) begin
+                confirms      <= '0;
+                pi_load       <= 1'b1;
+                pi_load_value <= TRK_MID;
+              end
+            end
+          end
+
+          PVT_GEAR: begin
+            if (slip && gear_at_end) begin
+              pvt_q      <= gear_code[3:0];
+              gear_abort <= 1'b1;
+              state      <= RESTART;
+              target     <= ACQ_GEAR;
+              count      <= '0;
+              div_rst_n  <= 1'b0;
+            end else if (gear_done) begin
+              if (gear_one_sided)
+                pvt_q <= gear_side_high ? 4'(PVT_MAX) : 4'd0;
+              else
+                pvt_q <= pvt_rounded;
+              state     <= RESTART;
+              target    <= ACQ_GEAR;
+              count     <= '0;
+              div_rst_n <= 1'b0;
+            end
+          end
+
+          ACQ_GEAR: begin
+            if (slip && gear_at_end) begin
+              gear_abort <= 1'b1;
+              if (step_overs != 2'(STEP_LIMIT) &&
+                  (gear_code != 6'd0 ? pvt_q != 4'(PVT_MAX) : pvt_q != 4'd0)) begin
+                pvt_q      <= gear_code != 6'd0 ? pvt_q + 4'd1 : pvt_q - 4'd1;
+                step_overs <= step_overs + 2'd1;
+                state      <= RESTART;
+                target     <= ACQ_GEAR;
+                count      <= '0;
+                div_rst_n  <= 1'b0;
+              end else begin
+                state    <= FAIL;
+                cal_fail <= 1'b1;
+              end
+            end else if (gear_done) begin
+              if (near_end && can_step) begin
+                pvt_q      <= toward_high ? pvt_q + 4'd1 : pvt_q - 4'd1;
+                step_overs <= step_overs + 2'd1;
+                state      <= RESTART;
+                target     <= ACQ_GEAR;
+                count      <= '0;
+                div_rst_n  <= 1'b0;
+              end else if (gear_one_sided) begin
+                // Keep the code at the end and look again before failing, so
+                // that a slow pull-in of the restart phase is not taken for a
+                // target out of reach.
+                if (confirms != 3'(CONFIRM_MAX)) begin
+                  confirms <= confirms + 3'd1;
+                  entry    <= 1'b1;
+                end else begin
+                  state    <= FAIL;
+                  cal_fail <= 1'b1;
+                end
+              end else begin
+                acq_base  <= acq_rounded;
+                acq_q     <= acq_rounded;
+                state     <= RESTART;
+                target    <= PULL_IN;
+                count     <= '0;
+                div_rst_n <= 1'b0;
+              end
+            end
+          end
+
+          PULL_IN: begin
+            count <= count + 8'd1;
+            if (entry) begin
+              pull_late <= late;
+              acq_q     <= late ? pull_down : pull_up;
+            end else if (pull_back) begin
+              acq_q     <= acq_base;
+              pull_back <= 1'b0;
+              count     <= '0;
+              entry     <= 1'b1;
+              if (cold) state <= P_PASS;
+              else      state <= HALVING;
+              kp_cur    <= kp_top;
+            end else if (late != pull_late || count == 8'(PULL_LIMIT)) begin
+              // The sign change is seen one cycle after the crossing, so the
+              // offset is reversed for one cycle to take back the overshoot.
+              acq_q     <= pull_late ? pull_up : pull_down;
+              pull_back <= 1'b1;
+            end
+          end
+
+          P_PASS: begin
+            if (slip && gear_busy) begin
+              gear_abort <= 1'b1;
+              state      <= FAIL;
+              cal_fail   <= 1'b1;
+            end else if (gear_done) begin
+              pi_load       <= 1'b1;
+              pi_load_value <= {gear_mean, 5'b0};
+              cal_valid     <= 1'b1;
+              state         <= HALVING;
+              entry         <= 1'b1;
+              kp_cur        <= kp_top;
+            end
+          end
+
+          // equal_count holds the length of the current run of equal
+          // decisions, restarted after each doubling.
+          HALVING: begin
+            if (halve) begin
+              kp_cur      <= (kp_cur >> 1 > kp_floor) ? kp_cur >> 1 : kp_floor;
+              equal_count <= 3'd1;
+            end else if (double) begin
+              kp_cur      <= (kp_cur << 1 < kp_top) ? kp_cur << 1 : kp_top;
+              equal_count <= '0;
+            end else
+              equal_count <= equal_count + 3'd1;
+            if (entry)
+              equal_count <= 3'd1;
+            if (kp_cur <= kp_floor)
+              state <= TRACK;
+          end
+
+          TRACK: begin
+            if (lost_event && autorecal) begin
+              state     <= RESTART;
+              target    <= ACQ_GEAR;
+              count     <= '0;
+              div_rst_n <= 1'b0;
+              cal_valid <= 1'b0;
+              timer_on  <= 1'b1;
+              timer     <= '0;
+              timeout   <= 1'b0;
+            end
+          end
+
+          SLEEP: begin
+            if (!sleep) begin
+              state    <= WAKE;
+              count    <= '0;
+              dco_en   <= 1'b1;
+              timer_on <= 1'b1;
+              timer    <= '0;
+              timeout  <= 1'b0;
+            end
+          end
+
+          WAKE: begin
+            count <= count + 8'd1;
+            if (count >= 8'(t_start)) begin
+              state <= RESTART;
+              count <= 8'd1;
+              if (cal_valid) begin
+                target <= PULL_IN;
+                cold   <= 1'b0;
+              end else begin
+                target <= PVT_GEAR;
+                cold   <= 1'b1;
+              end
+            end
+          end
+
+          OPEN: begin
+            pvt_q         <= pvt_set;
+            acq_base      <= acq_set;
+            acq_q         <= acq_set;
+            pi_load       <= 1'b1;
+            pi_load_value <= 18'(trk_set) << 12;
+            if (!open_loop) begin
+              state     <= RESTART;
+              if (skip_cal) target <= PULL_IN;
+              else          target <= PVT_GEAR;
+              cold      <= !skip_cal;
+              cal_valid <= skip_cal;
+              count     <= '0;
+              div_rst_n <= 1'b0;
+            end
+          end
+
+          FAIL: ;
+
+          default: state <= OFF;
+        endcase
+
+      // A gear start invalidates the stored calibration.
+      if (enable && state == RESTART && count == 8'd3 &&
+          (target == PVT_GEAR || target == ACQ_GEAR))
+        cal_valid <= 1'b0;
+    end
+
+`ifndef SYNTHESIS
+  logic [3:0] pvt_held;
+  logic [4:0] acq_held;
+  logic [5:0] trk_held;
+  logic       was_sleeping;
+
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pvt_held     <= '0;
+      acq_held     <= '0;
+      trk_held     <= '0;
+      was_sleeping <= 1'b0;
+    end else begin
+      pvt_held     <= pvt;
+      acq_held     <= acq;
+      trk_held     <= trk;
+      was_sleeping <= state == SLEEP;
+      assert (!(div_rst_n && !dco_en)) else $error("divider released with the DCO off");
+      assert (!(dco_en && !bias_en)) else $error("DCO enabled without bias");
+      assert (!(state == SLEEP && !bias_en)) else $error("bias off in standby");
+      assert (!cal_fail || state == FAIL || state == OFF || state == BIAS || state == START)
+        else $error("cal_fail outside the fail state");
+      assert (kp_cur <= kp_top || state != HALVING) else $error("kp above kp_wake");
+      if (was_sleeping && state == SLEEP)
+        assert (pvt == pvt_held && acq == acq_held && trk == trk_held)
+          else $error("codes moved in standby");
+      if (state == SLEEP)
+        assert (acq == acq_base) else $error("offset acquisition code held in standby");
+    end
+`endif
+
+endmodule
