@@ -8,7 +8,7 @@ CORNER ?= tt
 check: test smoke signoff
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests benches/behave
 
 smoke:
 	bash tb/run_smoke.sh
@@ -18,24 +18,24 @@ signoff:
 
 # BENCHES, ONE CORNER
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) plots/lock_transient.py build/signoff/kauri/spec/loop/$(CORNER)/cycles.csv plots/lock_transient.png
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/sim-loop
+	$(PYTHON) plots/lock_transient.py build/sim-loop/spec/loop/$(CORNER)/cycles.csv plots/lock_transient.png
 
 dco:
-	signoff sim $(CONFIG) dco --corner $(CORNER)
+	signoff sim $(CONFIG) dco --corner $(CORNER) --out build/sim-dco
 
 bbpd:
-	signoff sim $(CONFIG) bbpd --corner $(CORNER)
+	signoff sim $(CONFIG) bbpd --corner $(CORNER) --out build/sim-bbpd
 
 div32:
-	cd benches && bash run_div32.sh $(CORNER)
+	signoff sim $(CONFIG) div32 --corner $(CORNER) --out build/sim-div32
 
 # BEHAVIOURAL LOOP
 behave:
 	bash benches/behave/run.sh
 
 plots:
-	$(PYTHON) plots/tuning_curves.py build/signoff/kauri/spec/dco/$(CORNER)/tuning.csv plots/tuning_curves.png
+	$(PYTHON) plots/tuning_curves.py build/sim-dco/spec/dco/$(CORNER)/tuning.csv plots/tuning_curves.png
 
 clean:
 	rm -rf build

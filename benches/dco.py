@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+PARENT = ROOT / "analog" / "dco.spice"
 sys.path.insert(0, str(ROOT))
 
 from kauri.devices import DeviceError, flatten, input_devices, logical_lines, max_terminal_voltage, needed_nodes, parse_subckts  # noqa: E402
@@ -121,6 +122,7 @@ def deck(header, netlist, top_text, runs, watch, prefix="run", stop=STOP):
         "dco bench",
         f".include {header}",
         f".include {netlist}",
+        f".include {PARENT}",
         top_text,
         ".control",
         *control,
@@ -194,7 +196,7 @@ def main():
     started = time.time()
     header, netlist, run_dir, vdd = environment()
     top_text = circuit()
-    core, inputs = stressed_devices(netlist.read_text(), top_text)
+    core, inputs = stressed_devices(netlist.read_text() + "\n" + PARENT.read_text(), top_text)
     watch = needed_nodes(core + inputs)
 
     # TUNING RUNS

@@ -1,4 +1,5 @@
 div32 speed and reset release bench
+.include $ROOT/analog/div32.spice
 
 * SUPPLIES
 vavdd avdd 0 {vdd}

@@ -57,9 +57,10 @@ def compile_logic(folder, name, parameters):
     return f"./{name}.vvp"
 
 
-def logic_parameters(codes, frozen):
+def logic_parameters(codes, frozen, fraction=0):
     pvt, acq, trk = codes
-    parameters = {"SKIP_CAL": 1, "START_TRACK": 1, "PVT_INIT": pvt, "ACQ_INIT": acq, "TRK_INIT": trk}
+    parameters = {"SKIP_CAL": 1, "START_TRACK": 1, "PVT_INIT": pvt, "ACQ_INIT": acq, "TRK_INIT": trk,
+                  "TRK_FRAC": int(round(fraction * 4096)) if not frozen else 0}
     if frozen:
         parameters.update({"KP": 0, "KP_WAKE": 0, "KI_SHIFT": 15, "SD_EN": 0})
     return parameters
@@ -124,6 +125,8 @@ chalf half 0 15f
 xout p n dco_en_b ib_buf clk_out avdd 0 outbuf
 xload clk_out 0 0 bench bench load_out sky130_fd_sc_hd__inv_4
 cload clk_out 0 100f
+* The bias has a second, nearly unbiased operating point at ss and 125 C; the nodeset picks the running one.
+.nodeset v(ib_dco)=0.6
 {kick}
 {analysis(name, stop, ["v(p)", "v(n)"])}"""
 
@@ -136,7 +139,7 @@ def reset_levels(codes):
     return levels + [1, 1, 1, 0, 0, 0, 0]
 
 
-def loop_deck(name, vvp, ref_delay, stop, codes, kick):
+def loop_deck(name, vvp, ref_delay, stop, codes, kick, release=RELEASE):
     vdd = float(setting("VDD"))
     code_nodes = [f"pvt{b}" for b in range(4)] + [f"acq{b}" for b in range(5)] + [f"trk{b}" for b in range(6)]
     control_nodes = ["dco_en", "bias_en", "div_rst_n"] + [f"preset{b}" for b in range(4)]
@@ -167,7 +170,7 @@ xref_b ref_mid 0 0 bench bench ref_in sky130_fd_sc_hd__inv_2
 cwire_ref ref_in 0 10f
 
 * LOGIC
-vrst rst_src 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 50e-12:.6e} {{vdd}})
+vrst rst_src 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {{vdd}})
 vsleep sleep_src 0 0
 ain [clk_ref rst_src late div_tog sleep_src] [d_clk d_rst d_late d_tog d_sleep] logic_in
 * Equal thresholds: a sample between two thresholds is X, and 0 to X to 1 gives Verilog two rising edges.
@@ -187,6 +190,8 @@ astatus [{status}] [lock lost cal_fail irq] logic_out
 xkauri ref_in clk_out clk_ref late div_tog {' '.join(code_nodes + control_nodes)} avdd dvdd 0 kauri
 xload clk_out 0 0 bench bench load_out sky130_fd_sc_hd__inv_4
 cload clk_out 0 100f
+* The bias has a second, nearly unbiased operating point at ss and 125 C; the nodeset picks the running one.
+.nodeset v(xkauri.ib_dco)=0.6
 {kick}
 {analysis(name, stop, SAVED)}"""
 
@@ -246,9 +251,9 @@ def trk_codes(wave, times):
     return sum(sample(wave, f"v(trk{bit})", times).astype(int) << bit for bit in range(6))
 
 
-def first_cycle(reference):
-    """The first reference edge after the logic leaves reset."""
-    return int(np.nonzero(reference > RELEASE)[0][0])
+def first_cycle(reference, start):
+    """The reference edge at which the run starts."""
+    return int(np.argmin(np.abs(reference - start)))
 
 
 # PRESET SEARCH
@@ -271,7 +276,7 @@ def search_presets(folder, corner):
         if len(history) > 1 and history[-2][0][:2] == tuple(codes[:2]) and history[-2][0][2] != codes[2]:
             trk_step = (history[-2][1] - freq) / F_TARGET / (codes[2] - history[-2][0][2])
         if abs(error) < 0.5 * trk_step and 8 <= codes[2] <= 55:
-            return tuple(codes), history
+            return tuple(codes), trk_step, history
         need = error / trk_step
         if abs(error) > 0.6 * STEP_GUESS["pvt"]:
             codes[0] = int(np.clip(codes[0] + round(error / STEP_GUESS["pvt"]), 0, CODE_MAX["pvt"]))
@@ -285,19 +290,22 @@ def search_presets(folder, corner):
 
 
 def open_loop(folder, codes, delay, kick):
-    """The whole loop with the logic frozen at the presets, up to the first divider edge after release."""
+    """The whole loop with the logic frozen at the presets, past the first divider edge after RELEASE.
+
+    Returns the frequency, the reference delay that puts a reference edge START_ERROR ahead of that
+    divider edge, and the time of that reference edge, where the closed-loop run starts.
+    """
     vvp = compile_logic(folder, "open", logic_parameters(codes, frozen=True))
-    stop = RELEASE + 2 * REF_PERIOD
+    stop = RELEASE + 1.5 * REF_PERIOD
     wave = simulate(folder, "open", loop_deck("open", vvp, delay, stop, codes, kick), SAVED)
     freq = measure.frequency(wave["time"], wave["v(xkauri.p)"] - wave["v(xkauri.n)"], TANK_FROM, stop)
     reference = edges(wave, "v(ref_in)")
     divided = edges(wave, "v(xkauri.div)")
-    start = reference[first_cycle(reference)]
-    following = divided[divided > start]
-    if following.size == 0:
-        raise BenchError("no divider edge after the first reference edge of the open-loop run")
-    shift = (following[0] - START_ERROR - start) % REF_PERIOD
-    return freq, delay + shift
+    target = divided[divided > RELEASE]
+    if target.size == 0:
+        raise BenchError("no divider edge after RELEASE in the open-loop run")
+    shift = (target[0] - START_ERROR - reference[0]) % REF_PERIOD
+    return freq, delay + shift, target[0] - START_ERROR
 
 
 # MAIN
@@ -306,19 +314,31 @@ def main():
     began = time.time()
     corner = setting("CORNER")
     folder = Path(setting("DIR"))
-    codes, history = search_presets(folder, corner)
+    codes, trk_step, history = search_presets(folder, corner)
     tank_freq = history[-1][1]
     kick = kick_line(start_kick(folder, codes), "xkauri.")
-    freq, delay = open_loop(folder, codes, REF_DELAY, kick)
+    freq, delay, start = open_loop(folder, codes, REF_DELAY, kick)
 
-    vvp = compile_logic(folder, "closed", logic_parameters(codes, frozen=False))
-    stop = delay + (np.ceil((RELEASE - delay) / REF_PERIOD) + CYCLES) * REF_PERIOD + 1e-9
-    wave = simulate(folder, "closed", loop_deck("closed", vvp, delay, stop, codes, kick), SAVED)
+    # The integrator starts at the fractional code that the open-loop frequency asks for, since a
+    # preset off by half an LSB takes the tracking gear hundreds of cycles to absorb.
+    target = codes[2] + (freq / F_TARGET - 1) / trk_step
+    if not 1 <= target <= 62:
+        raise BenchError(f"the open-loop run asks for tracking code {target:.2f}")
+    fraction = target - codes[2]
+    whole = codes[2] + int(np.floor(fraction))
+    fraction -= np.floor(fraction)
+    preset = (codes[0], codes[1], whole)
+
+    # The logic leaves reset after the first reference edge, so its first update follows a decision
+    # of this run and not the reset value of its sampler.
+    vvp = compile_logic(folder, "closed", logic_parameters(preset, frozen=False, fraction=fraction))
+    stop = start + CYCLES * REF_PERIOD + 1e-9
+    wave = simulate(folder, "closed", loop_deck("closed", vvp, delay, stop, preset, kick, release=start + 2e-9), SAVED)
 
     reference = edges(wave, "v(ref_in)")
-    reference = reference[first_cycle(reference):][:CYCLES]
-    if reference.size < CYCLES:
-        raise BenchError(f"only {reference.size} reference edges after release")
+    reference = reference[first_cycle(reference, start):][:CYCLES]
+    if reference.size < CYCLES or abs(reference[0] - start) > 1e-9:
+        raise BenchError(f"the closed-loop run has {reference.size} reference edges from {start * 1e9:.3f} ns")
     divided = edges(wave, "v(xkauri.div)")
     errors = measure.phase_errors(reference, divided)
     decisions = sample(wave, "v(late)", reference + 3e-9).astype(int)
@@ -327,7 +347,7 @@ def main():
     paired = np.array([divided[np.argmin(np.abs(divided - edge))] for edge in before])
     counts = measure.cycle_counts(dco_edges(wave), paired)
     locked, reasons = measure.lock_state(errors, decisions, counts, codes_run)
-    sign_ok = measure.correction_sign_ok(errors, decisions, codes_run, preset=codes[2])
+    sign_ok = measure.correction_sign_ok(errors, decisions, codes_run, preset=whole)
 
     last = reference[-16], reference[-1]
     out_edges = edges(wave, "v(clk_out)")
@@ -346,10 +366,12 @@ def main():
 
     print(f"preset_pvt = {codes[0]}")
     print(f"preset_acq = {codes[1]}")
-    print(f"preset_trk = {codes[2]}")
+    print(f"preset_trk = {target:.3f}")
     print(f"open_loop_runs = {len(history)}")
     print(f"tank_err_ppm = {(tank_freq / F_TARGET - 1) * 1e6:.3f}")
     print(f"preset_err_ppm = {(freq / F_TARGET - 1) * 1e6:.3f}")
+    print(f"preset_err_lsb = {(freq / F_TARGET - 1) / trk_step:.3f}")
+    print(f"trk_step_ppm = {trk_step * 1e6:.3f}")
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"final_error_ps = {np.abs(errors[-16:]).max() * 1e12:.3f}")
     print(f"locked = {int(locked)}")

@@ -10,6 +10,7 @@ module kauri_cosim #(
   parameter int PVT_INIT    = 8,
   parameter int ACQ_INIT    = 15,
   parameter int TRK_INIT    = 32,
+  parameter int TRK_FRAC    = 0,          // fraction of I in 1/4096 LSB, for benches that start near lock
   parameter int KP          = 3,
   parameter int KI_SHIFT    = 8,
   parameter int KP_WAKE     = 4,
@@ -63,6 +64,7 @@ module kauri_cosim #(
     .PVT_INIT        (PVT_INIT),
     .ACQ_INIT        (ACQ_INIT),
     .TRK_INIT        (TRK_INIT),
+    .TRK_FRAC        (TRK_FRAC),
     .DIV_PRESET_INIT (DIV_PRESET)
   ) u_ctrl (
     .clk_ref    (in_vec[0]),

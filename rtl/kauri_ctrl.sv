@@ -18,6 +18,7 @@ module kauri_ctrl #(
   parameter int PVT_INIT        = 8,
   parameter int ACQ_INIT        = 15,
   parameter int TRK_INIT        = 32,
+  parameter int TRK_FRAC        = 0,
   parameter int DIV_PRESET_INIT = 0
 ) (
   input  logic        clk_ref,
@@ -148,12 +149,15 @@ module kauri_ctrl #(
   );
 
   // SEQUENCER
+  logic pi_integrate;
+
   kauri_seq #(
     .START_TRACK  (START_TRACK),
     .PVT_INIT     (PVT_INIT),
     .ACQ_INIT     (ACQ_INIT),
     .KP_WAKE_INIT (KP_WAKE_INIT)
   ) u_seq (
+    .pi_integrate    (pi_integrate),
     .clk             (clk_ref),
     .rst_n           (rst_n),
     .enable          (enable),
@@ -231,12 +235,13 @@ module kauri_ctrl #(
 
   // TRACKING FILTER
   kauri_pi #(
-    .TRK_INIT (TRK_INIT)
+    .TRK_INIT (TRK_INIT),
+    .TRK_FRAC (TRK_FRAC)
   ) u_pi (
     .clk        (clk_ref),
     .rst_n      (rst_n),
     .run        (pi_run),
-    .integrate  (pi_run),
+    .integrate  (pi_integrate),
     .load       (pi_load),
     .load_value (pi_load_value),
     .sd_en      (sd_en),

@@ -1,6 +1,7 @@
 // Proportional-integral tracking filter with a sigma-delta on the tracking bank.
 module kauri_pi #(
-  parameter int TRK_INIT = 32
+  parameter int TRK_INIT = 32,
+  parameter int TRK_FRAC = 0           // reset fraction of I, 1/4096 LSB
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -95,7 +96,7 @@ module kauri_pi #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      integ     <= 18'(TRK_INIT) << 12;
+      integ     <= (18'(TRK_INIT) << 12) + 18'(TRK_FRAC);
       trk       <= 6'(TRK_INIT);
       residue   <= '0;
       saturated <= 1'b0;

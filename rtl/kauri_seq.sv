@@ -50,6 +50,7 @@ module kauri_seq #(
   output logic        pi_load,
   output logic [17:0] pi_load_value,
   output logic [6:0]  kp_now,
+  output logic        pi_integrate,
   input  logic [5:0]  pi_trk,
   output logic        track_active,
   output logic        track_normal,
@@ -97,10 +98,12 @@ module kauri_seq #(
   localparam int          STEP_LIMIT   = 2;
   localparam int          CONFIRM_MAX  = 4;
   localparam int          PULL_LIMIT   = 255;
-  localparam int          EQUAL_DOUBLE = 8;
+  localparam int          EQUAL_DOUBLE = 4;
 
   state_t      state, target;
   logic        entry, cold, late_before;
+  logic        crossed;
+  logic [4:0]  top_run;
   logic [7:0]  count;
   logic [1:0]  released, step_overs;
   logic [2:0]  confirms, equal_count;
@@ -162,6 +165,10 @@ module kauri_seq #(
   assign track_active = pi_run;
   assign track_normal = state == TRACK;
 
+  // I holds through the first pull-in, whose error is phase only, until a sign change or 16 equal
+  // decisions at the largest Kp show a frequency error.
+  assign pi_integrate = state == TRACK || (state == HALVING && crossed);
+
   // SLIP MASK
   // div_tog holds still while the divider is in reset and until its first
   // edge, so two equal samples only count from the third cycle after release
@@ -183,7 +190,9 @@ module kauri_seq #(
     if (!rst_n) begin
       state       <= START_TRACK ? HALVING : OFF;
       target      <= PVT_GEAR;
-      entry       <= 1'b0;
+      entry       <= START_TRACK;   // no sign change on the first decision
+      crossed     <= 1'b0;
+      top_run     <= '0;
       cold        <= 1'b0;
       late_before <= 1'b0;
       count       <= '0;
@@ -434,6 +443,14 @@ module kauri_seq #(
           // equal_count holds the length of the current run of equal
           // decisions, restarted after each doubling.
           HALVING: begin
+            if (entry || late != late_before || kp_cur < kp_top)
+              top_run <= '0;
+            else if (top_run != 5'd31)
+              top_run <= top_run + 5'd1;
+            if (entry)
+              crossed <= 1'b0;
+            else if (halve || top_run == 5'd15)
+              crossed <= 1'b1;
             if (halve) begin
               kp_cur      <= (kp_cur >> 1 > kp_floor) ? kp_cur >> 1 : kp_floor;
               equal_count <= 3'd1;

@@ -1,0 +1,88 @@
+# Design failures and their fixes
+
+Each note gives what failed, why, and what was changed. They are in the order they were met during
+the first cut of the blocks and the whole loop at typical.
+
+## Oscillator and banks
+
+- **Bank Q too low at full code.** The first switch sizes gave a PVT bank Q of about 19 and an
+  acquisition bank Q of about 11, so the swing collapsed with every bank on. We went to
+  low-threshold switches of 160 µm per PVT unit and 8 µm per acquisition unit, and resized the unit
+  capacitors.
+- **Tracking LSB collapsed at ss.** With the switch nodes biased at the centre tap (about 0.9 V) the
+  gate drive at 1.71 V was only about 0.7 V, and the tracking LSB fell to 0.8 ppm. A low-threshold
+  pair brings the tank common mode down to about 0.8 V, and the switch nodes are biased at half the
+  centre tap through a kit resistor divider.
+- **Slow settling of the off-switch nodes.** The first bias resistors (150 kΩ on nodes of up to
+  2.7 pF, and 150 kΩ on the 3 pF padded tracking node) gave time constants of 300 to 400 ns. After
+  the DCO started, the frequency drifted by about 45 ppm in 30 ns, which moves the loop's presets by
+  about two tracking LSB and would equally disturb a wake from standby. Each bias resistor is now
+  sized for a time constant of 5 ns or less against its node capacitance (2 to 16 kΩ in the PVT bank,
+  9 to 150 kΩ in the acquisition bank, 1.5 kΩ on the padded node). The extra loss is about 2 %.
+- **Overlap measured against the wrong step.** The first overlap figure divided by the local step
+  between adjacent bands, which hides a misordered bit. The PVT step now comes from a straight-line
+  fit of 1/f² against the code.
+
+## Bias and CML blocks
+
+- **Bias stuck at −40 °C.** A strong start-up transistor shorted the two reference diodes, and the
+  bias sat at 1 to 5 µA. The start-up device is now weak and long.
+- **Beta multiplier spread.** The first beta multiplier gave 60 to 187 µA over corners and
+  temperature. It was replaced by a threshold-referenced source (Vgs over a kit resistor) with a
+  start-up circuit, which gives 83 to 128 µA.
+- **Bias ringing and a second state.** The Vgs/R reference rang after start-up, so a MIM capacitor
+  now damps its high-impedance node. Kicking start-up current into the resistor node made a second
+  stable state, so the kick now goes into the follower's gate. A nearly unbiased DC solution still
+  exists at ss and 125 °C: the operating point can land on it, so the benches give the solver a
+  nodeset on ib_dco, and the dco bench fails any run that draws under 2 mA.
+- **div2_cml did not divide.** The latch gain was below one. The pairs were widened and the loads
+  raised to 750 Ω. At ff and 125 °C with a 0.35 V input it took 8 ns to lock, until a larger input
+  capacitor passed 0.7 of the swing to the clock gates.
+- **Output buffer failures at ss.** A shared 4 µm enable transistor starved the self-biased
+  converters, and the duty cycle skewed because the next inverter's trip point differed from the
+  converter's. The enable device is now 20 µm and a matching copy inverter sets the trip point. The
+  same two fixes went into cml2cmos.
+- **A model parameter check at ff.** An nfet of 7 µm with nf = 2 gives a negative Pclm at ff; it is
+  now one finger.
+
+## Divider and detector
+
+- **Detector decided late.** Comparing div against a fixed mid-rail reference left one side with
+  little drive, so the decision came about 80 ps late. div is now compared against its own
+  complement, made through a pass gate with a matched delay.
+- **Latch output stuck.** When div changed after the latch had decided, the input device turned off
+  and the low output stuck at 0.7 V. An always-on bridge between the inner nodes discharges it.
+- **Latch delay and history.** The latch decides about 45 ps after its clock crosses mid-rail, so
+  two inverters ahead of the div buffer add a matching delay. The offset depended on the previous
+  decision by 3 ps until weak presets were added on the tail and inner nodes.
+- **Mismatch.** Small first-stage inverters set the timing of the input edges and gave about 4 ps
+  (1σ). The front end is four times larger, which gives about 1.7 ps.
+- **TSPC release hazard.** A TSPC stage misses a clock edge if rst_n rises less than about 150 ps
+  before it, so div_sync releases just after an edge.
+
+## Whole loop
+
+- **Co-simulated outputs at the operating point.** d_cosim's outputs read 0 at the operating point,
+  before the logic first runs, so the bias and DCO started from off and would take microseconds.
+  The loop bench holds the bits that leave reset high for the first half nanosecond.
+- **Tank blown up by its start kick.** An .ic difference of 0.6 V across the tank drove 0.33 A of
+  DC current through the coil's few ohms at the operating point. Released, it swung the tank by
+  volts and the oscillation died. The bench now starts from the tank's own operating point with
+  10 mV on each side.
+- **Simulation time.** The kit's xhigh_po resistor is a behavioural, voltage-dependent model and
+  cost about 40 % of the whole-loop run time with 55 of them. Every bias-only resistor is now a
+  high_po resistor, whose model is linear. The divider chain held about 200 of the loop's 500
+  MOSFETs, and each costs about the same per iteration whether it switches or not.
+- **d_cosim limits.** d_cosim gives the first listed node to the leftmost bit of a port, so the
+  wrapper's vectors are declared ascending. An adc_bridge with distinct thresholds emits X between
+  them, and 0 to X to 1 is two rising edges in Verilog, so both thresholds are vdd/2. Its output
+  delay defaults to 1 ns and is set to 1 ps. Only one d_cosim instance runs in a deck.
+
+## Logic
+
+- **Assertions after sleep.** lock stayed high one cycle into sleep and fired the lock-state
+  assertions, so lock is now gated with the tracking state.
+- **False slips.** A slip was flagged every time the divider was reset, so slip detection is masked
+  while div_rst_n is low.
+- **Pull-in overshoot.** The 15 to 30 ps overshoot of the pull-in was integrated into I and slowed
+  relock, so the offset is reversed for one cycle at the sign change before the code returns to base.
