@@ -28,7 +28,35 @@ bits.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic figures: nothing is drawn or extracted yet. "CI run" is the sign-off run
+`signoff run signoff/kauri.toml` of commit e5e3f27 on a clean clone (the dco bench at tt, ss and ff,
+each at −40 and 125 °C; the detector bench with 20 fixed-seed mismatch samples a corner; the loop
+bench at each corner). The same loop bench, run alone at typical on the same circuits, gave the
+same figures to the last digit, and its cycle log made `plots/lock_transient.png`.
+
+| Row | Limit | Figure | Met | Run |
+|---|---|---|---|---|
+| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.680 to 3.048 GHz over six points (worst ff −40 °C) | yes | CI run, dco bench |
+| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.341 to 3.715 GHz (worst ss 125 °C) | yes | CI run, dco bench |
+| band_overlap (dco.overlap_pct) | ≥ 25 % | 92.3 to 120.6 % (worst ff 125 °C) | yes | CI run, dco bench |
+| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.07 ppm at worst (ff 125 °C) | yes | CI run, dco bench |
+| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.48 ppm at worst (ss −40 °C) | yes | CI run, dco bench |
+| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.910 V at worst (ff −40 °C) | yes | CI run, dco bench |
+| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 4.75 ps (tt), 6.25 ps (ss), 3.65 ps (ff), worst of 20 seeds | yes | CI run, bbpd bench |
+| lock_tt (loop.locked, tt) | 1 | 0: phase error within 2.4 ps over the last 16 cycles, but one decision only | no | CI run, loop bench |
+| lock_corners (loop.locked) | 1 | 0 at tt and ss; at ff the whole-loop deck's operating point does not converge and the bench times out | no | CI run, loop bench |
+| lock_count (loop.count_ok) | 1 | 1 at tt and ss; no figure at ff | no (ff) | CI run, loop bench |
+| lock_sign (loop.sign_ok) | 1 | 0 at tt and ss; no figure at ff | no | CI run, loop bench |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −105.6 dBc (tt), −87.9 dBc (ss); no figure at ff | no (ff) | CI run, loop bench |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.19 ps (tt), 2.78 ps (ss), both taken before lock; no figure at ff | no (ff) | CI run, loop bench |
+| power (loop.power_mw) | ≤ 50 mW | 21.2 mW at tt (analog and code buffers; the logic is not in it) | yes | CI run, loop bench |
+| model rows, lock_settle, model_agreement, logic and flow rows | | not built yet | pending | |
+
+Other figures of the CI run's dco bench: the DCO draws 5.6 to 8.6 mA, the tank swings 0.25 V per
+side at ss 125 °C with every bank on and at least 0.37 V inside 3.14 to 3.26 GHz (below the
+0.35 V budget only outside the output range), and one code at 50, 100 and 200 steps a cycle lies
+within 1.3 to 27 ppm of the (ωh)²/12 law. The divider divides up to 5.6 GHz at its worst point (ss −40 °C) and its reset release
+comes 1.96 to 2.39 ns after the retimed edge (div32 bench, unit runs at each corner).
 
 ## Running it
 
@@ -46,6 +74,22 @@ Icarus Verilog and `signoff` on the path):
 
 Other targets run one bench at one corner (`make dco CORNER=ss`, `make bbpd`, `make div32`) or the
 behavioural loop (`make behave`, which writes `plots/behavioural_lock.png`).
+
+## Run times
+
+Each bench's `minutes` in `signoff/kauri.toml` comes from these records of the CI run (one ngspice
+thread a run, eight cores shared).
+
+| Bench | Run time | minutes |
+|---|---|---|
+| dco, one corner and temperature | 4.6 to 5.2 min (dco_minutes) | 20 |
+| bbpd, one mismatch sample | 10 to 16 s | 5 |
+| div32, one corner | 2 to 3 min | 10 |
+| loop, one corner | 80.0 min (tt) and 81.1 min (ss); ff hangs in its operating point until the time-out | 90 |
+
+The whole CI run is dominated by the loop bench and takes about 100 minutes, against an aim of 30.
+The loop's transistor deck holds about 430 MOSFETs at a 1.3 ps step for 420 ns, which is about
+320,000 time points at 12 ms each.
 
 ## Sign-off
 

@@ -78,6 +78,26 @@ the first cut of the blocks and the whole loop at typical.
   them, and 0 to X to 1 is two rising edges in Verilog, so both thresholds are vdd/2. Its output
   delay defaults to 1 ns and is set to 1 ps. Only one d_cosim instance runs in a deck.
 
+## Open findings of the first whole-loop run
+
+The first 40-cycle run at typical (loop bench, schematic) did not lock. These are not fixed yet and
+stand on the pending list.
+
+- **Preset off by about five tracking LSB.** The whole-loop open-loop run measured +488 ppm at the
+  code where the loaded-oscillator deck read +1 ppm, and the bench moved the integrator to code
+  41.2 from that figure. Over cycles 11 to 39 the loop then needed code 46 or more, so the preset
+  was about 150 ppm off. Kp_wake (4 LSB) only just holds that offset, the phase crept down by about
+  0.1 ps a cycle, and no decision changed sign after cycle 10. The likely causes are frequency drift
+  after the first 30 ns and a tracking step taken from the loaded-oscillator deck. The next step is
+  to search the tracking code on the whole-loop deck itself, over a later window.
+- **Divider edge alternates by about 1.6 ps.** The measured phase error moves in steps of two
+  cycles, so every other divider edge is about 1.6 ps late. The div_tog stage is clocked by div and
+  its input load depends on its state. A buffer between div and the div_tog stage should remove it.
+- **Detector threshold in the loop.** The detector answered early at a measured +4.5 ps (divider
+  edge at vdd/2 against the reference edge at vdd/2), against 0.15 ps in its own bench. The divider
+  edge into the detector is slower than the bench's edge, so the crossing at vdd/2 is not where
+  the latch decides. The loop bench's sign check counts that as a wrong sign.
+
 ## Logic
 
 - **Assertions after sleep.** lock stayed high one cycle into sleep and fired the lock-state
@@ -86,3 +106,10 @@ the first cut of the blocks and the whole loop at typical.
   while div_rst_n is low.
 - **Pull-in overshoot.** The 15 to 30 ps overshoot of the pull-in was integrated into I and slowed
   relock, so the offset is reversed for one cycle at the sign change before the code returns to base.
+- **First decision taken as a sign change.** After a reset into the halving state the first decision
+  was compared with the sampler's reset value and halved Kp at once. The first cycle is now an entry
+  cycle.
+- **Long runs after the halving.** In a cycle-level check against the RTL, a 10 ps start pushed I
+  by about 0.5 LSB through the scaled Ki before the first sign change, and the decisions then ran
+  for 9 to 15 cycles at Kp = 3/8. I now holds through the first pull-in until a sign change or 16
+  equal decisions at Kp_wake, and Kp doubles after 4 equal decisions in the halving state.
