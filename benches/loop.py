@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Whole-loop bench: every analog block as transistors, the logic co-simulated, 40 reference cycles."""
-
 import csv
 import os
 import re

@@ -1,5 +1,3 @@
-"""Waveform measurements for the Kauri benches: edges, frequency, phase error, TIE, spurs and lock."""
-
 from pathlib import Path
 
 import numpy as np

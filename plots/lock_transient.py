@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Lock transient of the transistor loop from the loop bench's cycles.csv."""
-
 import csv
 import sys
 

@@ -87,7 +87,8 @@ thread a run, eight cores shared).
 | div32, one corner | 2 to 3 min | 10 |
 | loop, one corner | 80.0 min (tt) and 81.1 min (ss); ff hangs in its operating point until the time-out | 90 |
 
-The whole CI run is dominated by the loop bench and takes about 100 minutes, against an aim of 30.
+The whole CI run is dominated by the loop bench and took 100 minutes (sign-off's spec check 95
+minutes, the fault 4.4 minutes), against an aim of 30.
 The loop's transistor deck holds about 430 MOSFETs at a 1.3 ps step for 420 ns, which is about
 320,000 time points at 12 ms each.
 
