@@ -90,6 +90,10 @@ stand on the pending list.
   0.1 ps a cycle, and no decision changed sign after cycle 10. The likely causes are frequency drift
   after the first 30 ns and a tracking step taken from the loaded-oscillator deck. The next step is
   to search the tracking code on the whole-loop deck itself, over a later window.
+- **Start error of 19.8 ps, not 10 ps.** The bench aligns the reference on an open-loop run at the
+  searched code (23) but starts the closed loop at the corrected code (41), so the DCO runs 18 LSB
+  faster from time zero and the divider edge arrives about 10 ps earlier than aligned. The
+  alignment run must use the corrected code, which the whole-loop preset search above will give.
 - **Divider edge alternates by about 1.6 ps.** The measured phase error moves in steps of two
   cycles, so every other divider edge is about 1.6 ps late. The div_tog stage is clocked by div and
   its input load depends on its state. A buffer between div and the div_tog stage should remove it.
