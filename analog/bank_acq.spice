@@ -1,8 +1,8 @@
 .subckt bank_acq p n b0 b1 b2 b3 b4 ct avdd vss
 
 * SWITCH BIAS
-xrtop ct mid vss sky130_fd_pr__res_high_po w=0.35 l=43.3 $ 44 kohm pair halves ct, so the on switches get gate drive at ss
-xrbot mid vss vss sky130_fd_pr__res_high_po w=0.35 l=43.3
+xrtop ct mid vss sky130_fd_pr__res_high_po w=0.35 l=4.33 $ 4.4 kohm pair halves ct for gate drive at ss, and settles mid within about 10 ns after a start
+xrbot mid vss vss sky130_fd_pr__res_high_po w=0.35 l=4.33
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * BIT 0

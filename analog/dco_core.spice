@@ -24,8 +24,8 @@ xrs_p ct sp vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kohm settles the pa
 xrs_n ct sn vss sky130_fd_pr__res_high_po w=1.41 l=5.3
 
 * TRACKING BANK UNITS
-xrtop ct mid vss sky130_fd_pr__res_high_po w=0.35 l=43.3 $ 44 kohm pair halves ct, so the on switches get gate drive at ss
-xrbot mid vss vss sky130_fd_pr__res_high_po w=0.35 l=43.3
+xrtop ct mid vss sky130_fd_pr__res_high_po w=0.35 l=4.33 $ 4.4 kohm pair halves ct for gate drive at ss, and settles mid within about 10 ns after a start
+xrbot mid vss vss sky130_fd_pr__res_high_po w=0.35 l=4.33
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xct0p sp t0p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ smallest MIM
 xct0n sn t0n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1

@@ -15,7 +15,10 @@ xstage2 q1 rst_n_div preset2 q2 dvdd vss tspc_div2
 xstage3 q2 rst_n_div preset3 div dvdd vss tspc_div2
 
 * SLIP TOGGLE
-xtoggle div rst_n_div vss div_tog dvdd vss tspc_div2
+* The toggle stage loads its clock by its own state, which moved every other divided edge by about
+* 1.4 ps, so it hangs on a buffer and div sees the same load every cycle.
+xtog_buf div vss vss dvdd dvdd div_tog_clk sky130_fd_sc_hd__buf_2
+xtoggle div_tog_clk rst_n_div vss div_tog dvdd vss tspc_div2
 
 * WIRE LOADS
 cwire_half_p half_p vss 5f $ estimated wire
@@ -27,4 +30,5 @@ cwire_q1 q1 vss 3f $ estimated wire
 cwire_q2 q2 vss 3f $ estimated wire
 cwire_div div vss 5f $ estimated wire
 cwire_tog div_tog vss 3f $ estimated wire
+cwire_tog_clk div_tog_clk vss 2f $ estimated wire
 .ends

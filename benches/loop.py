@@ -15,21 +15,31 @@ from kauri import measure  # noqa: E402
 
 F_TARGET = 3.2e9
 REF_PERIOD = 10e-9
-MAX_STEP = 1.3e-12
-CYCLES = 40
-START_ERROR = 10e-12
-RELEASE = 15e-9
-REF_DELAY = 2e-9
+DIVIDE = 32
+MAX_STEP = float(os.environ.get("KAURI_LOOP_STEP", "5e-12"))
+SETTLE = 60e-9
+FREQ_CYCLES = 5
+GUESS_CYCLES = 3
+WALK = 2e-12
+WALK_FROM = 16e-12
+WALK_CYCLES = 17
+PRESET_TOLERANCE = 0.05
+START_LIMIT = 120
 TANK_FROM = 6e-9
 TANK_STOP = 14e-9
 KICK = 0.01
 
-# Relative frequency per code, from the dco bench at typical; the search only starts from these.
+# Closed run: reference cycles, start beyond the threshold, Kp_wake (0 starts at normal gains), cycles judged.
+PLANS = {"tt": (40, 5e-12, 4, 16)}
+IN_LOCK = (11, 3e-12, 0, 10)
+
 STEP_GUESS = {"pvt": 1.3e-2, "acq": 7.5e-4, "trk": 2.6e-5}
 CODE_MAX = {"pvt": 15, "acq": 31, "trk": 63}
-START_CODES = {"tt": (8, 15, 32), "ss": (8, 15, 32), "ff": (8, 15, 32)}
+START_CODES = (8, 15, 32)
 
-SAVED = ["v(ref_in)", "v(xkauri.div)", "v(late)", "v(xkauri.p)", "v(xkauri.n)", "v(clk_out)",
+CODE_NODES = [f"pvt{b}" for b in range(4)] + [f"acq{b}" for b in range(5)] + [f"trk{b}" for b in range(6)]
+CONTROL_NODES = ["dco_en", "bias_en", "div_rst_n"] + [f"preset{b}" for b in range(4)]
+SAVED = ["v(ref_in)", "v(xkauri.div)", "v(late)", "v(normal)", "v(xkauri.p)", "v(xkauri.n)", "v(clk_out)",
          *[f"v(trk{bit})" for bit in range(6)], "i(vavdd)", "i(vdvdd)"]
 
 
@@ -46,21 +56,22 @@ def setting(name):
 
 # LOGIC
 
-def compile_logic(folder, name, parameters):
-    command = ["iverilog", "-g2012", "-s", "kauri_cosim", "-o", str(folder / f"{name}.vvp"), "-c", "rtl/files.f"]
+def compile_logic(folder, parameters):
+    command = ["iverilog", "-g2012", "-s", "kauri_cosim", "-o", str(folder / "logic.vvp"), "-c", "rtl/files.f"]
     command += [f"-Pkauri_cosim.{key}={value}" for key, value in parameters.items()]
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     if done.returncode:
         raise BenchError(f"iverilog failed: {done.stderr.strip()[:300]}")
-    return f"./{name}.vvp"
+    return "./logic.vvp"
 
 
-def logic_parameters(codes, frozen, fraction=0):
+def logic_parameters(codes, frozen, fraction=0.0, kp_wake=4):
     pvt, acq, trk = codes
-    parameters = {"SKIP_CAL": 1, "START_TRACK": 1, "PVT_INIT": pvt, "ACQ_INIT": acq, "TRK_INIT": trk,
-                  "TRK_FRAC": int(round(fraction * 4096)) if not frozen else 0}
+    parameters = {"SKIP_CAL": 1, "START_TRACK": 1, "PVT_INIT": pvt, "ACQ_INIT": acq, "TRK_INIT": trk, "TRACE": 2}
     if frozen:
-        parameters.update({"KP": 0, "KP_WAKE": 0, "KI_SHIFT": 15, "SD_EN": 0})
+        parameters |= {"KP": 0, "KP_WAKE": 0, "KI_SHIFT": 15, "SD_EN": 0}
+    else:
+        parameters |= {"TRK_FRAC": int(round(fraction * 4096)), "KP_WAKE": kp_wake}
     return parameters
 
 
@@ -78,23 +89,24 @@ vbench bench 0 {vdd}
 """
 
 
-def analysis(name, stop, saved):
+def analysis(stop, saved):
     return f"""
 .tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
 .save {' '.join(saved)}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
 rusage all
-wrdata {name}.txt {' '.join(saved)}
+wrdata wave.txt {' '.join(saved)}
 .endc
 .end
 """
 
 
-def tank_deck(name, codes, stop, kick):
+def tank_deck(codes, stop, kick):
     """The oscillator with its real loads and code buffers, codes held by the bench."""
     vdd = float(setting("VDD"))
     levels = {}
@@ -105,7 +117,7 @@ def tank_deck(name, codes, stop, kick):
                          f"xbuf_{node} set_{node} 0 0 dvdd dvdd {node}_b sky130_fd_sc_hd__buf_2"
                          for node, level in levels.items())
     bits = " ".join(f"{node}_b" for node in levels if node[:3] in ("pvt", "acq", "trk"))
-    return f"""* kauri open-loop tank: {name}
+    return f"""* kauri open-loop tank
 .include {setting('HEADER')}
 .include {setting('NETLIST')}
 .include {ROOT}/analog/dco.spice
@@ -126,7 +138,7 @@ cload clk_out 0 100f
 * The bias has a second, nearly unbiased operating point at ss and 125 C; the nodeset picks the running one.
 .nodeset v(ib_dco)=0.6
 {kick}
-{analysis(name, stop, ["v(p)", "v(n)"])}"""
+{analysis(stop, ["v(p)", "v(n)"])}"""
 
 
 def reset_levels(codes):
@@ -137,23 +149,22 @@ def reset_levels(codes):
     return levels + [1, 1, 1, 0, 0, 0, 0]
 
 
-def loop_deck(name, vvp, ref_delay, stop, codes, kick, release=RELEASE):
+def loop_deck(vvp, ref_delay, ref_period, stop, codes, kick, release):
     vdd = float(setting("VDD"))
-    code_nodes = [f"pvt{b}" for b in range(4)] + [f"acq{b}" for b in range(5)] + [f"trk{b}" for b in range(6)]
-    control_nodes = ["dco_en", "bias_en", "div_rst_n"] + [f"preset{b}" for b in range(4)]
-    outputs = " ".join(f"o{bit}" for bit in range(26))
-    levels = reset_levels(codes)
-    nodes = code_nodes + control_nodes
     bridges = []
-    for bit, (node, level) in enumerate(zip(nodes, levels)):
+    for bit, (node, level) in enumerate(zip(CODE_NODES + CONTROL_NODES, reset_levels(codes))):
         source = f"o{bit}"
-        if level:
+        if node == "div_rst_n":
+            bridges.append(f"ahold{bit} [o{bit} d_divider_on] held{bit} hold_low")
+            source = f"held{bit}"
+        elif level:
             bridges.append(f"ahold{bit} [o{bit} d_power_on] held{bit} hold_high")
             source = f"held{bit}"
         bridges.append(f"aout{bit} [{source}] [{node}] logic_out")
     bridges = "\n".join(bridges)
-    status = " ".join(f"o{bit}" for bit in range(22, 26))
-    return f"""* kauri whole loop: {name}
+    outputs = " ".join(f"o{bit}" for bit in range(27))
+    status = " ".join(f"o{bit}" for bit in range(22, 27))
+    return f"""* kauri whole loop
 .include {setting('HEADER')}
 .include {setting('NETLIST')}
 .include {ROOT}/analog/dco.spice
@@ -162,7 +173,7 @@ def loop_deck(name, vvp, ref_delay, stop, codes, kick, release=RELEASE):
 
 {supplies()}
 * REFERENCE
-vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 60p 60p {REF_PERIOD / 2 - 60e-12:.6e} {REF_PERIOD:.6e})
+vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 60p 60p {REF_PERIOD / 2 - 60e-12:.6e} {ref_period:.6e})
 xref_a ref_src 0 0 bench bench ref_mid sky130_fd_sc_hd__inv_2
 xref_b ref_mid 0 0 bench bench ref_in sky130_fd_sc_hd__inv_2
 cwire_ref ref_in 0 10f
@@ -180,46 +191,96 @@ actrl [d_clk d_rst d_late d_tog d_sleep] [{outputs}] ctrl
 vpower_on power_on 0 pwl(0 {vdd:.4f} 0.5n {vdd:.4f} 0.55n 0)
 apower_on [power_on] [d_power_on] logic_in
 .model hold_high d_or(rise_delay=1p fall_delay=1p input_load=1e-15)
+* The divider is held in reset at the operating point and released at 2 ns. With its clock at mid-rail
+* and the chain running, Newton found no operating point at ff.
+vdivider_on divider_on 0 pwl(0 0 2n 0 2.05n {vdd:.4f})
+adivider_on [divider_on] [d_divider_on] logic_in
+.model hold_low d_and(rise_delay=1p fall_delay=1p input_load=1e-15)
 {bridges}
 .model logic_out dac_bridge(out_low=0 out_high={vdd:.4f} out_undef=0 input_load=1f t_rise=50p t_fall=50p)
-astatus [{status}] [lock lost cal_fail irq] logic_out
+astatus [{status}] [lock lost cal_fail irq normal] logic_out
 
 * PLL
-xkauri ref_in clk_out clk_ref late div_tog {' '.join(code_nodes + control_nodes)} avdd dvdd 0 kauri
+xkauri ref_in clk_out clk_ref late div_tog {' '.join(CODE_NODES + CONTROL_NODES)} avdd dvdd 0 kauri
 xload clk_out 0 0 bench bench load_out sky130_fd_sc_hd__inv_4
 cload clk_out 0 100f
+
 * The bias has a second, nearly unbiased operating point at ss and 125 C; the nodeset picks the running one.
 .nodeset v(xkauri.ib_dco)=0.6
 {kick}
-{analysis(name, stop, SAVED)}"""
+{analysis(stop, SAVED)}"""
 
 
-def simulate(folder, name, text, saved):
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", text)
-    if done.returncode or bad:
-        raise BenchError(f"ngspice run {name} failed: {bad[0].strip() if bad else done.returncode}; see {log}")
-    wave = measure.read_wrdata(folder / f"{name}.txt", [node.lower() for node in saved])
-    (folder / f"{name}.txt").unlink()
-    return wave
+# RUNS
+
+class Run:
+    """One ngspice run in a folder of its own, started in the background."""
+
+    def __init__(self, folder, name, text, saved, parameters=None, progress=0):
+        self.folder = folder / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name, self.saved, self.progress = name, saved, progress
+        text = text.replace("{vvp}", compile_logic(self.folder, parameters) if parameters else "")
+        (self.folder / "deck.sp").write_text(text)
+        self.log = open(self.folder / "deck.log", "w")
+        self.began = time.time()
+        self.process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=self.folder, stdout=self.log,
+                                        stderr=subprocess.STDOUT)
+        self.traced = parameters is not None
+
+    def cycles(self):
+        trace = self.folder / "kauri_trace.csv"
+        return max(0, len(trace.read_text().splitlines()) - 1) if trace.is_file() else 0
+
+    def poll(self):
+        """True once finished. A deck with logic that has no reference cycle after START_LIMIT is stopped."""
+        if self.process.poll() is not None:
+            return True
+        if self.traced and self.cycles() == 0 and time.time() - self.began > START_LIMIT:
+            self.process.kill()
+            self.process.wait()
+            raise BenchError(f"run {self.name} reached no reference cycle in {START_LIMIT} s: its operating point "
+                             f"did not converge; see {self.folder / 'deck.log'}")
+        return False
+
+    def result(self):
+        self.log.close()
+        text = (self.folder / "deck.log").read_text(errors="replace")
+        bad = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", text)
+        if self.process.returncode or bad:
+            raise BenchError(f"run {self.name} failed: {bad[0].strip() if bad else self.process.returncode}; "
+                             f"see {self.folder / 'deck.log'}")
+        return measure.read_wrdata(self.folder / "wave.txt", [node.lower() for node in self.saved])
 
 
-def start_kick(folder, codes):
-    """Operating point of the tank nodes, from the open-loop tank deck, with a small differential kick.
+def run_all(runs):
+    """Wait for runs started together, printing the closed run's progress."""
+    shown = 0
+    while not all(run.poll() for run in runs):
+        for run in runs:
+            if run.progress and run.cycles() >= shown + 5:
+                shown = run.cycles()
+                print(f"{run.name}: reference cycle {shown} of {run.progress}", file=sys.stderr, flush=True)
+        time.sleep(2)
+    return [run.result() for run in runs]
+
+
+def tank_operating_point(folder, codes):
+    """Tank nodes at the operating point of the open-loop deck, with a small differential kick.
 
     A large .ic difference across the tank drives the coil's DC current through its few ohms at the
     operating point, and the released current then swings the tank by volts. The whole-loop deck has
     the same tank bias, so its kick comes from here too.
     """
-    text = tank_deck("tank_op", codes, TANK_STOP, "")
+    text = tank_deck(codes, TANK_STOP, "")
     text = text.replace(".control\n", ".control\nop\nprint v(p) v(n)\nquit\n", 1)
     text = re.sub(r"(?m)^\.(tran|save) .*$", "", text)
     (folder / "tank_op.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "tank_op.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", "tank_op.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=START_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the tank deck's operating point did not converge in {START_LIMIT} s") from None
     values = dict(re.findall(r"(?m)^v\((\S+)\) = (\S+)", done.stdout))
     try:
         return float(values["p"]) + KICK, float(values["n"]) - KICK
@@ -249,136 +310,241 @@ def trk_codes(wave, times):
     return sum(sample(wave, f"v(trk{bit})", times).astype(int) << bit for bit in range(6))
 
 
-def first_cycle(reference, start):
-    """The reference edge at which the run starts."""
-    return int(np.argmin(np.abs(reference - start)))
+def settled_frequency(wave, start, stop):
+    """DCO frequency over [start, stop] and the drift between the window's halves, as a share."""
+    difference = wave["v(xkauri.p)"] - wave["v(xkauri.n)"]
+    middle = (start + stop) / 2
+    whole = measure.frequency(wave["time"], difference, start, stop)
+    first = measure.frequency(wave["time"], difference, start, middle)
+    second = measure.frequency(wave["time"], difference, middle, stop)
+    return whole, (second - first) / whole
 
 
 # PRESET SEARCH
 
-def tank_frequency(folder, name, codes, kick):
-    wave = simulate(folder, name, tank_deck(name, codes, TANK_STOP, kick), ["v(p)", "v(n)"])
-    return measure.frequency(wave["time"], wave["v(p)"] - wave["v(n)"], TANK_FROM, TANK_STOP)
-
-
-def search_presets(folder, corner):
-    """Open-loop runs of the loaded oscillator, stepping the banks until it is within half a tracking LSB."""
-    codes = list(START_CODES.get(corner, (8, 15, 32)))
-    kick = kick_line(start_kick(folder, codes))
+def search_tank(folder):
+    """Open-loop runs of the loaded oscillator, stepping PVT and acquisition until tracking can reach 3.2 GHz."""
+    codes = list(START_CODES)
+    kick = kick_line(tank_operating_point(folder, codes))
     history = []
-    trk_step = STEP_GUESS["trk"]
-    for attempt in range(10):
-        freq = tank_frequency(folder, f"tank{attempt}", codes, kick)
-        error = freq / F_TARGET - 1
+    for attempt in range(8):
+        run = Run(folder, f"tank{attempt}", tank_deck(codes, TANK_STOP, kick), ["v(p)", "v(n)"])
+        wave = run_all([run])[0]
+        freq = measure.frequency(wave["time"], wave["v(p)"] - wave["v(n)"], TANK_FROM, TANK_STOP)
         history.append((tuple(codes), freq))
-        if len(history) > 1 and history[-2][0][:2] == tuple(codes[:2]) and history[-2][0][2] != codes[2]:
-            trk_step = (history[-2][1] - freq) / F_TARGET / (codes[2] - history[-2][0][2])
-        if abs(error) < 0.5 * trk_step and 8 <= codes[2] <= 55:
-            return tuple(codes), trk_step, history
-        need = error / trk_step
+        error = freq / F_TARGET - 1
+        need = codes[2] + error / STEP_GUESS["trk"]
         if abs(error) > 0.6 * STEP_GUESS["pvt"]:
             codes[0] = int(np.clip(codes[0] + round(error / STEP_GUESS["pvt"]), 0, CODE_MAX["pvt"]))
-        elif not 8 <= codes[2] + need <= 55:
+        elif not 12 <= need <= 51:
             codes[1] = int(np.clip(codes[1] + round(error / STEP_GUESS["acq"]), 0, CODE_MAX["acq"]))
-            codes[2] = 32
         else:
-            codes[2] = int(np.clip(codes[2] + round(need), 0, CODE_MAX["trk"]))
-    raise BenchError(f"no preset within half a tracking LSB after {len(history)} open-loop runs: "
-                     + ", ".join(f"{c} {f / 1e9:.6f} GHz" for c, f in history))
+            return (codes[0], codes[1], int(round(need))), history
+        if tuple(codes) == history[-1][0]:
+            break
+    raise BenchError("no tank preset: " + ", ".join(f"{c} {f / 1e9:.6f} GHz" for c, f in history))
 
 
-def open_loop(folder, codes, delay, kick):
-    """The whole loop with the logic frozen at the presets, past the first divider edge after RELEASE.
+def frozen_runs(folder, tag, runs, kick):
+    """Whole-loop runs with the logic frozen at each run's codes. runs: (codes, ref_delay, ref_period, stop)."""
+    started = [Run(folder, f"{tag}_{codes[2]}", loop_deck("{vvp}", delay, period, stop, codes, kick, 15e-9),
+                   SAVED, logic_parameters(codes, frozen=True))
+               for codes, delay, period, stop in runs]
+    return run_all(started)
 
-    Returns the frequency, the reference delay that puts a reference edge START_ERROR ahead of that
-    divider edge, and the time of that reference edge, where the closed-loop run starts.
-    """
-    vvp = compile_logic(folder, "open", logic_parameters(codes, frozen=True))
-    stop = RELEASE + 1.5 * REF_PERIOD
-    wave = simulate(folder, "open", loop_deck("open", vvp, delay, stop, codes, kick), SAVED)
-    freq = measure.frequency(wave["time"], wave["v(xkauri.p)"] - wave["v(xkauri.n)"], TANK_FROM, stop)
+
+def bracket(low, high, freq_low, freq_high):
+    """Fractional tracking code for F_TARGET, and the LSB, from two codes' frequencies."""
+    lsb = (freq_low - freq_high) / F_TARGET / (high - low)
+    if lsb <= 0:
+        raise BenchError(f"tracking codes {low} and {high} give {freq_low:.1f} and {freq_high:.1f} Hz: no step")
+    return low + (freq_low / F_TARGET - 1) / lsb, lsb
+
+
+def predicted_edges(waves, codes, code):
+    """Divider edges at a tracking code, interpolated between two runs that started alike."""
+    first, second = (edges(wave, "v(xkauri.div)") for wave in waves)
+    count = min(first.size, second.size)
+    share = (code - codes[0]) / (codes[1] - codes[0])
+    divided = first[:count] + share * (second[:count] - first[:count])
+    period = np.median(np.diff(divided[-3:]))
+    extra = divided[-1] + period * np.arange(1, 40)
+    return np.concatenate((divided, extra))
+
+
+def reference_delay(target, period, buffer_delay):
+    """Pulse delay that puts a reference edge at ref_in at time target, and the index of that edge."""
+    index = int(np.floor((target - buffer_delay) / period))
+    return target - buffer_delay - index * period, index
+
+
+def walk_run(wave, start):
+    """Phase errors and decisions of a threshold walk from the reference edge nearest start."""
     reference = edges(wave, "v(ref_in)")
-    divided = edges(wave, "v(xkauri.div)")
-    target = divided[divided > RELEASE]
-    if target.size == 0:
-        raise BenchError("no divider edge after RELEASE in the open-loop run")
-    shift = (target[0] - START_ERROR - reference[0]) % REF_PERIOD
-    return freq, delay + shift, target[0] - START_ERROR
+    reference = reference[reference >= start - REF_PERIOD / 2]
+    reference = reference[reference <= wave["time"][-1] - 4e-9]
+    errors = measure.phase_errors(reference, edges(wave, "v(xkauri.div)"))
+    decisions = sample(wave, "v(late)", reference + 3e-9).astype(int)
+    return errors, decisions
+
+
+def presets(folder, centre=0.0):
+    """Codes, the fractional preset, the tracking LSB, and the walks that give the detector's threshold.
+
+    Each walk starts WALK_FROM beyond centre and crosses it at WALK a cycle.
+    """
+    codes, history = search_tank(folder)
+    kick = kick_line(tank_operating_point(folder, codes), "xkauri.")
+    stop = SETTLE + GUESS_CYCLES * REF_PERIOD
+    pvt, acq, guess = codes
+    rounds = []
+
+    # TWO CODES ABOUT THE TANK'S GUESS
+    for attempt in range(3):
+        low, high = int(np.clip(guess - 6, 0, 57)), int(np.clip(guess - 6, 0, 57)) + 12
+        waves = frozen_runs(folder, f"a{attempt}", [((pvt, acq, low), 2e-9, REF_PERIOD, stop),
+                                                     ((pvt, acq, high), 2e-9, REF_PERIOD, stop)], kick)
+        (f_low, drift_low), (f_high, drift_high) = (settled_frequency(w, SETTLE, stop) for w in waves)
+        target, lsb = bracket(low, high, f_low, f_high)
+        rounds.append(("a", low, high, f_low, f_high, target, max(abs(drift_low), abs(drift_high)) / lsb))
+        if 2 <= target <= 61:
+            break
+        acq = int(np.clip(acq + round((target - 32) * lsb / STEP_GUESS["acq"]), 0, CODE_MAX["acq"]))
+        guess = 32
+    else:
+        raise BenchError(f"tracking code {target:.2f} is out of reach at acquisition code {acq}")
+    buffer_delay = edges(waves[0], "v(ref_in)")[0] - 2e-9
+
+    # NEIGHBOURING CODES, WALKING THE REFERENCE THROUGH THE THRESHOLD
+    estimate = target
+    pair = (low, high)
+    for attempt in range(3):
+        whole = int(np.floor(estimate))
+        divided = [predicted_edges(waves, pair, code) for code in (whole, whole + 1)]
+        runs, starts = [], []
+        for code, predicted, sign in zip((whole, whole + 1), divided, (1, -1)):
+            first = predicted[predicted >= SETTLE][0]
+            period = REF_PERIOD + sign * WALK
+            delay, _ = reference_delay(first - centre - sign * WALK_FROM, period, buffer_delay)
+            runs.append(((pvt, acq, code), delay, period, first + WALK_CYCLES * REF_PERIOD + 4e-9))
+            starts.append(first)
+        waves = frozen_runs(folder, f"b{attempt}", runs, kick)
+        pair = (whole, whole + 1)
+        (f_low, drift_low), (f_high, drift_high) = (settled_frequency(w, SETTLE, SETTLE + FREQ_CYCLES * REF_PERIOD)
+                                                    for w in waves)
+        measured, lsb = bracket(whole, whole + 1, f_low, f_high)
+        rounds.append(("b", whole, whole + 1, f_low, f_high, measured, max(abs(drift_low), abs(drift_high)) / lsb))
+        change = measured - estimate
+        estimate = measured
+        if abs(change) <= PRESET_TOLERANCE or int(np.floor(measured)) == whole:
+            break
+    else:
+        raise BenchError(f"the preset moved by {change:.3f} LSB in its last round")
+
+    walks = [walk_run(wave, first) for wave, first in zip(waves, starts)]
+    try:
+        thresholds = [measure.walk_threshold(*walk) for walk in walks]
+    except measure.MeasureError as error:
+        records = ["; ".join(f"{e * 1e12:.2f} ps {d}" for e, d in zip(*walk)) for walk in walks]
+        raise BenchError(f"threshold walk: {error}. Down: {records[0]}. Up: {records[1]}") from None
+    return {"codes": (pvt, acq, whole), "preset": estimate, "change": change, "lsb": lsb, "kick": kick,
+            "thresholds": thresholds, "divided": edges(waves[0], "v(xkauri.div)"), "buffer_delay": buffer_delay,
+            "rounds": rounds, "tank": history, "wave": waves[0]}
 
 
 # MAIN
 
-def main():
-    began = time.time()
-    corner = setting("CORNER")
-    folder = Path(setting("DIR"))
-    codes, trk_step, history = search_presets(folder, corner)
-    tank_freq = history[-1][1]
-    kick = kick_line(start_kick(folder, codes), "xkauri.")
-    freq, delay, start = open_loop(folder, codes, REF_DELAY, kick)
+def closed_run(folder, found, cycles, beyond, kp_wake):
+    """The closed loop from the presets, started `beyond` past the threshold. Returns its wave and start."""
+    threshold = float(np.mean(found["thresholds"]))
+    codes, preset = found["codes"], found["preset"]
 
-    # The integrator starts at the fractional code that the open-loop frequency asks for, since a
-    # preset off by half an LSB takes the tracking gear hundreds of cycles to absorb.
-    target = codes[2] + (freq / F_TARGET - 1) / trk_step
-    if not 1 <= target <= 62:
-        raise BenchError(f"the open-loop run asks for tracking code {target:.2f}")
-    fraction = target - codes[2]
-    whole = codes[2] + int(np.floor(fraction))
-    fraction -= np.floor(fraction)
-    preset = (codes[0], codes[1], whole)
+    # The closed run is the frozen run at the whole preset code until the logic leaves reset, so its
+    # divider edges are known. The logic leaves reset after the start edge, so its first update
+    # follows a decision of this run.
+    divided = found["divided"]
+    first = divided[divided >= SETTLE][0]
+    delay, _ = reference_delay(first - threshold - beyond, REF_PERIOD, found["buffer_delay"])
+    start = first - threshold - beyond
+    stop = start + cycles * REF_PERIOD + 1e-9
+    closed = Run(folder, "closed", loop_deck("{vvp}", delay, REF_PERIOD, stop, codes, found["kick"], start + 2e-9),
+                 SAVED, logic_parameters(codes, frozen=False, fraction=preset - codes[2], kp_wake=kp_wake),
+                 progress=int(stop / REF_PERIOD))
+    return run_all([closed])[0], start
 
-    # The logic leaves reset after the first reference edge, so its first update follows a decision
-    # of this run and not the reset value of its sampler.
-    vvp = compile_logic(folder, "closed", logic_parameters(preset, frozen=False, fraction=fraction))
-    stop = start + CYCLES * REF_PERIOD + 1e-9
-    wave = simulate(folder, "closed", loop_deck("closed", vvp, delay, stop, preset, kick, release=start + 2e-9), SAVED)
 
+def loop_figures(folder, wave, found, start, cycles, window):
+    """The loop's figures over the closed run, judged over its last `window` cycles, and why it is not locked."""
+    threshold = float(np.mean(found["thresholds"]))
     reference = edges(wave, "v(ref_in)")
-    reference = reference[first_cycle(reference, start):][:CYCLES]
-    if reference.size < CYCLES or abs(reference[0] - start) > 1e-9:
-        raise BenchError(f"the closed-loop run has {reference.size} reference edges from {start * 1e9:.3f} ns")
+    reference = reference[np.argmin(np.abs(reference - start)):][:cycles]
+    if reference.size < cycles or abs(reference[0] - start) > 1e-9:
+        raise BenchError(f"the closed run has {reference.size} reference edges from {start * 1e9:.3f} ns")
     divided = edges(wave, "v(xkauri.div)")
     errors = measure.phase_errors(reference, divided)
     decisions = sample(wave, "v(late)", reference + 3e-9).astype(int)
     codes_run = trk_codes(wave, reference + 5e-9)
+    normal = sample(wave, "v(normal)", reference + 5e-9)
     before = np.concatenate(([reference[0] - REF_PERIOD], reference))
     paired = np.array([divided[np.argmin(np.abs(divided - edge))] for edge in before])
     counts = measure.cycle_counts(dco_edges(wave), paired)
-    locked, reasons = measure.lock_state(errors, decisions, counts, codes_run)
-    sign_ok = measure.correction_sign_ok(errors, decisions, codes_run, preset=whole)
+    locked, reasons = measure.lock_state(errors, decisions, counts, codes_run, normal, window=window)
+    sign_ok = measure.correction_sign_ok(errors, decisions, threshold)
 
-    last = reference[-16], reference[-1]
+    # The spectrum window spans exactly `window` reference periods, so both sidebands fall on bins.
+    last = reference[-1] - window * REF_PERIOD, reference[-1]
     out_edges = edges(wave, "v(clk_out)")
-    window = out_edges[(out_edges >= last[0]) & (out_edges <= last[1])]
-    dj = measure.tie_pp(window)
-    spur = measure.spur_dbc(wave["time"], wave["v(clk_out)"], F_TARGET, 1 / REF_PERIOD, last[0] - REF_PERIOD, last[1])
+    dj = measure.tie_pp(out_edges[(out_edges >= last[0]) & (out_edges <= last[1])])
+    spur = measure.spur_dbc(wave["time"], wave["v(clk_out)"], F_TARGET, 1 / REF_PERIOD, *last)
     vdd = float(setting("VDD"))
     power = (measure.mean_power(wave["time"], -wave["i(vavdd)"], vdd, *last)
              + measure.mean_power(wave["time"], -wave["i(vdvdd)"], vdd, *last))
 
     with open(folder / "cycles.csv", "w", newline="") as out:
         table = csv.writer(out)
-        table.writerow(["cycle", "time_ns", "phase_error_ps", "late", "trk", "count"])
-        for k in range(CYCLES):
-            table.writerow([k, f"{reference[k] * 1e9:.4f}", f"{errors[k] * 1e12:.3f}", decisions[k], codes_run[k], counts[k]])
+        table.writerow(["cycle", "time_ns", "phase_error_ps", "late", "trk", "count", "normal", "threshold_ps"])
+        for k in range(cycles):
+            table.writerow([k, f"{reference[k] * 1e9:.4f}", f"{errors[k] * 1e12:.3f}", decisions[k], codes_run[k],
+                            counts[k], int(normal[k]), f"{threshold * 1e12:.3f}"])
+    with open(folder / "presets.csv", "w", newline="") as out:
+        table = csv.writer(out)
+        table.writerow(["round", "low", "high", "f_low_hz", "f_high_hz", "target_code", "drift_lsb"])
+        table.writerows(found["rounds"])
 
-    print(f"preset_pvt = {codes[0]}")
-    print(f"preset_acq = {codes[1]}")
-    print(f"preset_trk = {target:.3f}")
-    print(f"open_loop_runs = {len(history)}")
-    print(f"tank_err_ppm = {(tank_freq / F_TARGET - 1) * 1e6:.3f}")
-    print(f"preset_err_ppm = {(freq / F_TARGET - 1) * 1e6:.3f}")
-    print(f"preset_err_lsb = {(freq / F_TARGET - 1) / trk_step:.3f}")
-    print(f"trk_step_ppm = {trk_step * 1e6:.3f}")
-    print(f"start_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"final_error_ps = {np.abs(errors[-16:]).max() * 1e12:.3f}")
-    print(f"locked = {int(locked)}")
-    print(f"count_ok = {int(np.all(counts == 32))}")
-    print(f"sign_ok = {int(sign_ok)}")
-    print(f"ref_spur_dbc = {spur:.2f}")
-    print(f"dj_pp_ps = {dj * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"loop_minutes = {(time.time() - began) / 60:.2f}")
+    figures = {
+        "max_step_ps": MAX_STEP * 1e12,
+        "preset_pvt": found["codes"][0],
+        "preset_acq": found["codes"][1],
+        "preset_trk": found["preset"],
+        "preset_err_lsb": found["change"],
+        "trk_step_ppm": found["lsb"] * 1e6,
+        "window_drift_lsb": found["rounds"][-1][-1],
+        "drift_lsb": float(np.mean(codes_run[-window:])) - found["preset"],
+        "threshold_ps": threshold * 1e12,
+        "threshold_spread_ps": abs(found["thresholds"][0] - found["thresholds"][1]) * 1e12,
+        "start_error_ps": errors[0] * 1e12,
+        "final_spread_ps": np.abs(errors[-window:] - errors[-window:].mean()).max() * 1e12,
+        "final_mean_ps": errors[-window:].mean() * 1e12,
+        "locked": int(locked),
+        "count_ok": int(np.all(counts == DIVIDE)),
+        "sign_ok": int(sign_ok),
+        "ref_spur_dbc": spur,
+        "dj_pp_ps": dj * 1e12,
+        "power_mw": power * 1e3,
+    }
+    return figures, reasons
+
+
+def main():
+    began = time.time()
+    folder = Path(setting("DIR"))
+    cycles, beyond, kp_wake, window = PLANS.get(setting("CORNER"), IN_LOCK)
+    found = presets(folder)
+    wave, start = closed_run(folder, found, cycles, beyond, kp_wake)
+    figures, reasons = loop_figures(folder, wave, found, start, cycles, window)
+    figures["loop_minutes"] = (time.time() - began) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     if reasons:
         print("not locked: " + "; ".join(reasons), file=sys.stderr)
 

@@ -148,3 +148,67 @@ Second review
      - cal_fail only when the whole coarse window is one-sided and no PVT step remains in that
        direction.
      - Smoke test cold locks near each PVT end and just past the low end.
+
+Review of the first whole-loop landing
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - The preset came from a 6 to 30 ns window with an LSB from another deck and was about 5
+       tracking LSB off. The start was aligned at another code, and the lock window of 3 ps about
+       zero failed a loop whose detector sat at an allowed offset.
+     - Blocks lock_tt, lock_corners, lock_sign
+     - The loop bench interpolates the preset between the two neighbouring tracking codes, each
+       measured on the whole-loop deck at the run's own step, and aligns the start on the run at
+       the held code. It measures the detector's threshold by walking the reference through it
+       and starts 5 ps (tt) or 3 ps (ss, ff) beyond it. ``locked`` needs normal gains, the
+       logic's run rule and 3 ps about the loop's own mean. ``sign_ok`` is judged against the
+       threshold.
+     - loop bench: ``preset_err_lsb``, ``drift_lsb``, ``threshold_ps``, ``start_error_ps``.
+       Measurement tests of ``lock_state``, ``correction_sign_ok`` and ``walk_threshold`` with an
+       offset loop, a drifting loop, a loop still halving Kp and swapped signs.
+   * - DR-13
+     - The div_tog stage loaded the last ripple stage by its state, so every other divided edge
+       came about 1.4 ps late. The ripple of stages 2 to 4 can also exceed one 1.6 GHz period.
+     - Blocks lock_count, reference_spur, limit_cycle_jitter
+     - The toggle stage now hangs on a buffer, which removed the alternation in a divider run at
+       tt (2.8 ps to under 0.01 ps between successive periods). The tspc_dff retiming on the first
+       stage's edge is not built yet.
+     - The loop bench's threshold walk fails when the phase error does not move one way. The
+       retiming margins are not covered yet.
+   * - DR-14
+     - The detector bench drives div from an inv_2 with 100 ps edges. In the loop the divider's
+       own edge put the threshold at +4.5 ps.
+     - Blocks detector_offset as a loop figure
+     - Not done yet: the bbpd bench still drives div from an inv_2.
+     - The loop bench prints its own ``threshold_ps`` beside the row.
+   * - DR-15
+     - 40 cycles at 1.3 ps took 80 minutes a corner, CI took 100 of its 120 minutes, and the ff
+       deck never found its operating point.
+     - Blocks every later bench
+     - The loops run at 5 ps. 40 cycles at tt only, ten cycles started in lock at ss and ff. A
+       nodeset on the divider converter's keeper lets the ff deck converge, and a deck with no
+       reference cycle after 120 s fails.
+     - ``max_step_ps`` and ``loop_minutes`` of every loop run. The step comparison (bench
+       ``loop_step``) is recorded in the design notes.
+   * - DR-16 to DR-19
+     - Logic faults in pull-in exit, auto-recalibration state, the short-window tracking pass, Kp
+       doubling, k_wake = 0, sleep in FAIL and OPEN, and the reset synchroniser.
+     - Blocks relock, cold_lock, logic_calibration_fail
+     - Not fixed yet.
+     - Not covered yet (the cocotb bench is pending).
+   * - DR-20
+     - The dco bench takes each frequency over 1.0 to 2.7 ns from its operating point, and the two
+       halves of that window differed by 78 to 375 ppm.
+     - Blocks trust in track_lsb_low and track_lsb_high
+     - Not done yet in the dco bench. The loop bench's own frequencies come from windows after 60
+       ns, on a deck whose bank midpoints now settle in about 10 ns.
+     - loop bench: ``window_drift_lsb``. The dco bench's settled windows are pending.

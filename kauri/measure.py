@@ -135,22 +135,42 @@ def spur_dbc(t, v, carrier, offset, start, stop, step=None):
     return 20 * np.log10(max(tone(carrier - offset), tone(carrier + offset)) / level)
 
 
-def lock_state(errors, decisions, counts, codes, window=16, error_max=3e-12, group=8, divide=32, code_max=63):
+def longest_run(decisions):
+    """Length of the longest run of equal values."""
+    decisions = np.asarray(decisions)
+    if decisions.size == 0:
+        raise MeasureError("no decisions")
+    changes = np.nonzero(np.diff(decisions) != 0)[0]
+    bounds = np.concatenate(([-1], changes, [decisions.size - 1]))
+    return int(np.diff(bounds).max())
+
+
+def lock_state(errors, decisions, counts, codes, normal, window=16, spread_max=3e-12, offset_max=15e-12,
+               run_max=8, divide=32, code_max=63):
     """Whether the last `window` reference cycles are locked, and why not.
 
-    Locked means every phase error within error_max, both decisions in every `group` consecutive cycles,
-    a count of `divide` every cycle and the tracking code never at an end.
+    Locked means the logic at its normal gains, every phase error within spread_max of the window's mean,
+    that mean within offset_max of zero, no run of equal decisions longer than run_max, a count of
+    `divide` every cycle and the tracking code never at an end.
     """
-    arrays = [np.asarray(a) for a in (errors, decisions, counts, codes)]
-    if min(a.size for a in arrays) < window:
+    arrays = [np.asarray(a) for a in (errors, decisions, counts, codes, normal)]
+    if len({a.size for a in arrays}) != 1:
+        raise MeasureError("errors, decisions, counts, codes and gains must be equal arrays")
+    if arrays[0].size < window:
         raise MeasureError(f"fewer than {window} cycles to judge lock")
-    errors, decisions, counts, codes = (a[-window:] for a in arrays)
+    errors, decisions, counts, codes, normal = (a[-window:] for a in arrays)
+    errors = errors.astype(float)
     reasons = []
-    if np.abs(errors).max() > error_max:
-        reasons.append(f"phase error up to {np.abs(errors).max() * 1e12:.2f} ps")
-    runs = [set(decisions[k:k + group].tolist()) for k in range(window - group + 1)]
-    if any(len(run) < 2 for run in runs):
-        reasons.append(f"one decision only over {group} cycles")
+    if not np.all(normal):
+        reasons.append(f"{int(np.sum(~normal.astype(bool)))} cycles not at normal gains")
+    mean = errors.mean()
+    spread = np.abs(errors - mean).max()
+    if spread > spread_max:
+        reasons.append(f"phase error {spread * 1e12:.2f} ps from its mean")
+    if abs(mean) > offset_max:
+        reasons.append(f"mean phase error {mean * 1e12:.2f} ps")
+    if longest_run(decisions) > run_max:
+        reasons.append(f"a run of {longest_run(decisions)} equal decisions")
     if np.any(counts != divide):
         reasons.append(f"counts {sorted(set(counts.tolist()))}")
     if np.any((codes <= 0) | (codes >= code_max)):
@@ -158,27 +178,45 @@ def lock_state(errors, decisions, counts, codes, window=16, error_max=3e-12, gro
     return not reasons, reasons
 
 
-def correction_sign_ok(errors, decisions, codes, preset, dead_zone=1e-12):
-    """Whether each decision has the sign of the phase error and the pull-in corrects it.
+def correction_sign_ok(errors, decisions, threshold, dead_zone=2e-12):
+    """Whether each decision has the sign of the phase error against the threshold, and the error shrank.
 
-    codes[k] is the tracking code through reference cycle k, which follows decision k - 1. late (1) means
-    the divider edge came after the reference edge, so the code must sit below its preset until the error
-    first changes sign, since a lower code removes capacitance and raises the frequency.
+    Only decisions taken with the error more than dead_zone from the threshold are judged. late (1) must
+    come with an error above the threshold. The error's distance from the threshold must end smaller than
+    it started, so the corrections that followed those decisions had the right sign.
     """
-    errors, decisions, codes = (np.asarray(a, float) for a in (errors, decisions, codes))
-    if not errors.size == decisions.size == codes.size or errors.size < 3:
-        raise MeasureError("errors, decisions and codes must be equal arrays of three or more cycles")
-    if abs(errors[0]) <= dead_zone:
-        raise MeasureError("the first phase error lies inside the dead zone, so it has no sign to correct")
-    clear = np.abs(errors) > dead_zone
-    if not np.all(decisions[clear] == (errors[clear] > 0)):
+    errors, decisions = np.asarray(errors, float), np.asarray(decisions)
+    if errors.size != decisions.size or errors.size < 3:
+        raise MeasureError("errors and decisions must be equal arrays of three or more cycles")
+    offset = errors - threshold
+    clear = np.abs(offset) > dead_zone
+    if not clear[0]:
+        raise MeasureError(f"the first phase error lies within {dead_zone * 1e12:g} ps of the threshold")
+    if not np.all(decisions[clear] == (offset[clear] > 0)):
         return False
-    start = np.sign(errors[0])
-    flipped = np.nonzero(np.sign(errors) == -start)[0]
-    if flipped.size == 0:
-        return False
-    pull_in = codes[1:flipped[0] + 1]
-    return bool(np.all(np.sign(pull_in - preset) == -start))
+    return bool(abs(offset[-1]) < abs(offset[0]))
+
+
+def walk_threshold(errors, decisions):
+    """Phase error at which the decision flips while the error walks one way, from one cycle to the next.
+
+    The midpoint of the two cycles around the flip. The decisions must flip once, from the side the walk
+    starts on, and late (1) must lie above the flip.
+    """
+    errors, decisions = np.asarray(errors, float), np.asarray(decisions)
+    if errors.size != decisions.size or errors.size < 3:
+        raise MeasureError("errors and decisions must be equal arrays of three or more cycles")
+    steps = np.diff(errors)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("the phase error does not walk one way")
+    flips = np.nonzero(np.diff(decisions) != 0)[0]
+    if flips.size != 1:
+        raise MeasureError(f"the decision flips {flips.size} times in the walk, not once")
+    index = flips[0]
+    rising = steps[0] > 0
+    if decisions[index + 1] != int(rising):
+        raise MeasureError("late lies below the flip: the decision has the wrong sign")
+    return float((errors[index] + errors[index + 1]) / 2)
 
 
 def mean_power(t, current, volts, start, stop):

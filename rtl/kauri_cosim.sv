@@ -23,12 +23,12 @@ module kauri_cosim #(
   parameter int AUTORECAL   = 0,
   parameter int SD_EN       = 1,
   /* verilator lint_off UNUSEDPARAM */
-  parameter int TRACE       = 0         // 1 writes kauri_trace.csv every reference cycle
+  parameter int TRACE       = 0         // 1 writes kauri_trace.csv every reference cycle out of reset, 2 in reset too
   /* verilator lint_on UNUSEDPARAM */
 ) (
   /* verilator lint_off ASCRANGE */
   input  logic [0:4]  in_vec,
-  output logic [0:25] out_vec
+  output logic [0:26] out_vec
   /* verilator lint_on ASCRANGE */
 );
 
@@ -43,10 +43,11 @@ module kauri_cosim #(
   logic [4:0]  acq;
   logic [5:0]  trk;
   logic        dco_en, bias_en, div_rst_n, lock, lost, cal_fail, irq;
-  logic [25:0] out_bits;
+  logic [26:0] out_bits;
 
-  assign out_bits = {irq, cal_fail, lost, lock, div_preset, div_rst_n, bias_en, dco_en,
-                     trk, acq, pvt};
+  // The top bit marks the tracking gear at its normal gains, for the loop benches' lock test.
+  assign out_bits = {u_ctrl.u_seq.track_normal, irq, cal_fail, lost, lock, div_preset, div_rst_n, bias_en,
+                     dco_en, trk, acq, pvt};
 
   kauri_ctrl #(
     .SKIP_CAL_INIT   (SKIP_CAL != 0),
@@ -93,7 +94,7 @@ module kauri_cosim #(
   );
 
   always_comb
-    for (int i = 0; i < 26; i++)
+    for (int i = 0; i < 27; i++)
       out_vec[i] = out_bits[i];
 
   // CYCLE TRACE
@@ -112,9 +113,11 @@ module kauri_cosim #(
   always @(posedge in_vec[0]) edge_time <= $realtime;
 
   always @(negedge in_vec[0])
-    if (TRACE != 0 && in_vec[1])
+    if (TRACE > 1 || (TRACE != 0 && in_vec[1])) begin
       $fdisplay(trace_file, "%0.1f,%0d,%0d,%0d,%0d,%0d,%0d,%0d", edge_time,
                 u_ctrl.u_seq.state, pvt, acq, trk, in_vec[2], lock, cal_fail);
+      $fflush(trace_file);    // the benches follow the run's progress in this file
+    end
 
 endmodule
 

@@ -98,7 +98,7 @@ module kauri_seq #(
   localparam int          STEP_LIMIT   = 2;
   localparam int          CONFIRM_MAX  = 4;
   localparam int          PULL_LIMIT   = 255;
-  localparam int          EQUAL_DOUBLE = 4;
+  localparam int          EQUAL_DOUBLE = 8;
 
   state_t      state, target;
   logic        entry, cold, late_before;
@@ -451,8 +451,10 @@ module kauri_seq #(
               crossed <= 1'b0;
             else if (halve || top_run == 5'd15)
               crossed <= 1'b1;
+            // A half within 1.5 times the normal gain goes straight to it, because a stage of
+            // 4/8 against 3/8 costs as many cycles as any other and gains nothing.
             if (halve) begin
-              kp_cur      <= (kp_cur >> 1 > kp_floor) ? kp_cur >> 1 : kp_floor;
+              kp_cur      <= (kp_cur >> 1 > kp_floor + (kp_floor >> 1)) ? kp_cur >> 1 : kp_floor;
               equal_count <= 3'd1;
             end else if (double) begin
               kp_cur      <= (kp_cur << 1 < kp_top) ? kp_cur << 1 : kp_top;

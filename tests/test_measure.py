@@ -125,63 +125,119 @@ def test_spur_window_must_hold_whole_periods():
 
 # LOCK AND SIGN
 
-def good_lock(cycles=20):
-    errors = np.tile([1e-12, -1e-12], cycles // 2)
+def locked_record(cycles=20, offset=10e-12):
+    errors = offset + np.tile([1e-12, -1e-12], cycles // 2)
     decisions = np.tile([1, 0], cycles // 2)
-    return errors, decisions, np.full(cycles, 32), np.full(cycles, 30)
+    return errors, decisions, np.full(cycles, 32), np.full(cycles, 30), np.ones(cycles, bool)
 
 
-def test_lock_state_locked():
-    assert measure.lock_state(*good_lock()) == (True, [])
+def test_lock_with_detector_offset():
+    assert measure.lock_state(*locked_record(offset=10e-12)) == (True, [])
 
 
-@pytest.mark.parametrize("what", ["error", "decision", "count", "code"])
-def test_lock_state_each_failure(what):
-    errors, decisions, counts, codes = good_lock()
-    if what == "error":
-        errors[-3] = 3.5e-12
-    if what == "decision":
-        decisions[-9:-1] = 1
+@pytest.mark.parametrize("what", ["spread", "offset", "run", "count", "code", "halving"])
+def test_lock_each_failure(what):
+    errors, decisions, counts, codes, normal = locked_record()
+    if what == "spread":
+        errors[-3] += 5e-12
+    if what == "offset":
+        errors += 6e-12
+    if what == "run":
+        decisions[-10:-1] = 1
     if what == "count":
         counts[-1] = 31
     if what == "code":
         codes[-5] = 63
-    locked, reasons = measure.lock_state(errors, decisions, counts, codes)
-    assert not locked and len(reasons) == 1
+    if what == "halving":
+        normal[-16:-12] = False
+    locked, reasons = measure.lock_state(errors, decisions, counts, codes, normal)
+    assert not locked and len(reasons) == 1, reasons
 
 
-def test_lock_state_needs_cycles():
+def test_lock_fails_on_drift():
+    errors, decisions, counts, codes, normal = locked_record()
+    errors += np.arange(20) * 0.5e-12
+    assert not measure.lock_state(errors, decisions, counts, codes, normal)[0]
+
+
+def test_lock_run_of_eight_passes_nine_fails():
+    errors, decisions, counts, codes, normal = locked_record()
+    decisions[4:12] = 1
+    decisions[12] = 0
+    assert measure.lock_state(errors, decisions, counts, codes, normal)[0]
+    decisions[12] = 1
+    assert not measure.lock_state(errors, decisions, counts, codes, normal)[0]
+
+
+def test_lock_needs_cycles_and_equal_arrays():
     with pytest.raises(measure.MeasureError):
-        measure.lock_state(*(a[:10] for a in good_lock()))
+        measure.lock_state(*(a[:10] for a in locked_record()))
+    errors, decisions, counts, codes, normal = locked_record()
+    with pytest.raises(measure.MeasureError):
+        measure.lock_state(errors, decisions[:-1], counts, codes, normal)
 
 
-def pull_in(start):
-    errors = start * np.array([10, 9, 8, 7, 6, -1, 1, -1]) * 1e-12
-    decisions = (errors > 0).astype(int)
-    codes = 32 - 4 * np.sign(start) * np.array([0, 1, 1, 1, 1, 1, -1, 1])
-    return errors, decisions, codes
+def test_longest_run():
+    assert measure.longest_run([1, 1, 0, 0, 0, 1]) == 3
+    assert measure.longest_run([0, 1, 1, 1, 1]) == 4
+    with pytest.raises(measure.MeasureError):
+        measure.longest_run([])
+
+
+def pull_in(start, threshold=4.5e-12):
+    errors = threshold + start * np.array([5, 4, 3, 2, 1, -0.5, 0.5, -0.5]) * 1e-12
+    decisions = (errors > threshold).astype(int)
+    return errors, decisions, threshold
 
 
 @pytest.mark.parametrize("start", [1, -1])
 def test_correction_sign_right(start):
-    assert measure.correction_sign_ok(*pull_in(start), preset=32)
+    assert measure.correction_sign_ok(*pull_in(start))
 
 
 @pytest.mark.parametrize("start", [1, -1])
-def test_correction_sign_wrong_code(start):
-    errors, decisions, codes = pull_in(start)
-    assert not measure.correction_sign_ok(errors, decisions, 64 - codes, preset=32)
+def test_correction_sign_swapped_decisions(start):
+    errors, decisions, threshold = pull_in(start)
+    assert not measure.correction_sign_ok(errors, 1 - decisions, threshold)
 
 
-def test_correction_sign_wrong_decision():
-    errors, decisions, codes = pull_in(1)
-    assert not measure.correction_sign_ok(errors, 1 - decisions, codes, preset=32)
+def test_correction_sign_taken_against_threshold():
+    errors, decisions, threshold = pull_in(1, threshold=4.5e-12)
+    # Judged against zero, the decisions at 5.5 to 6.5 ps would be called wrong; against the threshold they are right.
+    assert measure.correction_sign_ok(errors, decisions, threshold)
+    assert not measure.correction_sign_ok(errors - 10e-12, decisions, threshold)
 
 
-def test_correction_needs_equal_arrays():
-    errors, decisions, codes = pull_in(1)
+def test_correction_sign_error_growing_fails():
+    threshold = 4.5e-12
+    errors = threshold + np.array([3, 4, 5, 6]) * 1e-12
+    assert not measure.correction_sign_ok(errors, np.ones(4, int), threshold)
+
+
+def test_correction_needs_clear_start_and_equal_arrays():
+    errors, decisions, threshold = pull_in(1)
     with pytest.raises(measure.MeasureError):
-        measure.correction_sign_ok(errors, decisions[:-1], codes, preset=32)
+        measure.correction_sign_ok(errors, decisions[:-1], threshold)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign_ok(errors[4:], decisions[4:], threshold)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_walk_threshold(sign):
+    errors = (sign * np.arange(-6, 7) + 0.3) * 1e-12
+    decisions = (errors > 2.0e-12).astype(int)
+    assert measure.walk_threshold(errors, decisions) == pytest.approx(1.8e-12, abs=1e-16)
+
+
+def test_walk_threshold_bad_records_fail():
+    errors = np.arange(-6, 7) * 1e-12
+    decisions = (errors > 0).astype(int)
+    with pytest.raises(measure.MeasureError):
+        measure.walk_threshold(errors, 1 - decisions)
+    with pytest.raises(measure.MeasureError):
+        measure.walk_threshold(errors, np.zeros(13, int))
+    with pytest.raises(measure.MeasureError):
+        measure.walk_threshold(np.abs(errors), decisions)
 
 
 # POWER

@@ -40,7 +40,7 @@ module kauri_behave_top #(
   // Only one d_cosim instance can run in an ngspice deck, so the DCO model
   // shares this one. The codes pass inside, while div, div_tog and late go
   // through the deck and its detector.
-  logic [0:25] ctrl_out;
+  logic [0:26] ctrl_out;                // the last bit, normal gains, is not used here
   logic [0:1]  dco_out;
 
   kauri_cosim #(
@@ -86,7 +86,7 @@ module kauri_behave_top #(
     .out_vec (dco_out)
   );
 
-  assign out_vec[0:25]  = ctrl_out;
+  assign out_vec[0:25]  = ctrl_out[0:25];
   assign out_vec[26:27] = dco_out;
 
 endmodule

@@ -61,36 +61,43 @@ comes 1.96 to 2.39 ns after the retimed edge (div32 bench, unit runs at each cor
 ## Running it
 
 Two commands do everything on a fresh machine of this kind (Debian with the SKY130 PDK, ngspice,
-Icarus Verilog and `signoff` on the path):
+Icarus Verilog and `signoff` on the path). Each installs the Python packages that it imports.
 
 | What | Command |
 |---|---|
 | Main job: the whole loop on transistors at typical, which writes `plots/lock_transient.png` | `make loop` |
 | Set-up and every test, as CI runs them | `bash .ci/run` |
 
-`.ci/run` installs the apt and pip packages that the checks use and then runs the test command,
-`make check`. That runs the measurement tests (`pytest`), the logic's Icarus smoke test and
-`signoff run signoff/kauri.toml`, and prints `signoff/pending`.
+`make loop` takes about half an hour and prints the reference cycles done from the logic's trace
+every 30 s. `.ci/run` installs the apt and pip packages that the checks use and then runs the test
+command, `make check`. That runs the measurement tests (`pytest`), the logic's Icarus smoke test
+and `signoff run signoff/kauri.toml`, and prints `signoff/pending`.
 
-Other targets run one bench at one corner (`make dco CORNER=ss`, `make bbpd`, `make div32`) or the
-behavioural loop (`make behave`, which writes `plots/behavioural_lock.png`).
+Other targets run one bench at one corner (`make dco CORNER=ss`, `make bbpd`, `make div32`), the
+behavioural loop (`make behave`, which writes `plots/behavioural_lock.png`) and the comparison of
+the loops' step with 1.3 ps (`make loop-step`, about two hours).
 
-## Run times
+## The loop bench
 
-Each bench's `minutes` in `signoff/kauri.toml` comes from these records of the CI run (one ngspice
-thread a run, eight cores shared).
+The loop bench runs in the whole-loop deck itself, at a 5 ps maximum step, from presets that it
+finds there:
 
-| Bench | Run time | minutes |
-|---|---|---|
-| dco, one corner and temperature | 4.6 to 5.2 min (dco_minutes) | 20 |
-| bbpd, one mismatch sample | 10 to 16 s | 5 |
-| div32, one corner | 2 to 3 min | 10 |
-| loop, one corner | 80.0 min (tt) and 81.1 min (ss); ff hangs in its operating point until the time-out | 90 |
+1. Open-loop runs of the loaded oscillator choose the PVT and acquisition codes.
+2. Two whole-loop runs with the logic frozen, at tracking codes 12 apart, give a first estimate.
+3. Two more, at the two tracking codes either side of it, give the fractional preset from their
+   frequencies over 60 to 110 ns. Their reference periods are 2 ps longer and shorter, so the
+   phase error walks through the detector's threshold one way and back, and the mean of the two
+   flips is the threshold. This round repeats while its codes do not bracket the target.
+4. The closed run repeats the frozen run at the lower code until the logic leaves reset, so its
+   start is aligned on that run's divider edges, 5 ps (tt) or 3 ps (ss, ff) beyond the threshold.
+   At tt it runs 40 reference cycles through the Kp halving schedule. At ss and ff it runs ten
+   cycles at normal gains after one entry cycle.
 
-The whole CI run is dominated by the loop bench and took 100 minutes (sign-off's spec check 95
-minutes, the fault 4.4 minutes), against an aim of 30.
-The loop's transistor deck holds about 430 MOSFETs at a 1.3 ps step for 420 ns, which is about
-320,000 time points at 12 ms each.
+`locked` is 1 when, over the last 16 cycles (ten at ss and ff), the logic is at its normal gains,
+the phase error stays within 3 ps of its mean, that mean is within 15 ps of zero, no run of equal
+decisions is longer than 8, every count is 32 and the tracking code is not at an end. `sign_ok`
+judges every decision taken more than 2 ps from the threshold against the threshold, and asks that
+the error ends closer to it than it started.
 
 ## Sign-off
 
@@ -108,7 +115,7 @@ specification that is not met yet, and every part not built yet, stands there wi
 |---|---|
 | `analog/` | One SPICE subcircuit a block: the leaves and the parents `dco`, `div32` and `kauri` |
 | `rtl/` | The controller in SystemVerilog, one module a file, and `kauri_cosim` for ngspice |
-| `benches/` | The sign-off benches (`dco.py`, `bbpd.sp`, `loop.py`), the divider bench, unit decks and the behavioural loop |
+| `benches/` | The sign-off benches (`dco.py`, `bbpd.sp`, `loop.py`), the step comparison (`loop_step.py`), the divider bench, unit decks and the behavioural loop |
 | `kauri/` | Measurement code used by the benches |
 | `tests/` | Tests of the measurement code, test cases and planted faults |
 | `tb/` | The logic's Icarus smoke test |

@@ -78,29 +78,53 @@ the first cut of the blocks and the whole loop at typical.
   them, and 0 to X to 1 is two rising edges in Verilog, so both thresholds are vdd/2. Its output
   delay defaults to 1 ns and is set to 1 ps. Only one d_cosim instance runs in a deck.
 
-## Open findings of the first whole-loop run
+## Whole-loop repairs
 
-The first 40-cycle run at typical (loop bench, schematic) did not lock. These are not fixed yet and
-stand on the pending list.
+The first 40-cycle run at typical (loop bench, schematic, 1.3 ps step) did not lock. These are the
+causes found since, with their fixes.
 
-- **Preset off by about five tracking LSB.** The whole-loop open-loop run measured +488 ppm at the
-  code where the loaded-oscillator deck read +1 ppm, and the bench moved the integrator to code
-  41.2 from that figure. Over cycles 11 to 39 the loop then needed code 46 or more, so the preset
-  was about 150 ppm off. Kp_wake (4 LSB) only just holds that offset, the phase crept down by about
-  0.1 ps a cycle, and no decision changed sign after cycle 10. The likely causes are frequency drift
-  after the first 30 ns and a tracking step taken from the loaded-oscillator deck. The next step is
-  to search the tracking code on the whole-loop deck itself, over a later window.
-- **Start error of 19.8 ps, not 10 ps.** The bench aligns the reference on an open-loop run at the
-  searched code (23) but starts the closed loop at the corrected code (41), so the DCO runs 18 LSB
-  faster from time zero and the divider edge arrives about 10 ps earlier than aligned. The
-  alignment run must use the corrected code, which the whole-loop preset search above will give.
-- **Divider edge alternates by about 1.6 ps.** The measured phase error moves in steps of two
-  cycles, so every other divider edge is about 1.6 ps late. The div_tog stage is clocked by div and
-  its input load depends on its state. A buffer between div and the div_tog stage should remove it.
-- **Detector threshold in the loop.** The detector answered early at a measured +4.5 ps (divider
-  edge at vdd/2 against the reference edge at vdd/2), against 0.15 ps in its own bench. The divider
-  edge into the detector is slower than the bench's edge, so the crossing at vdd/2 is not where
-  the latch decides. The loop bench's sign check counts that as a wrong sign.
+- **DCO frequency crept for hundreds of nanoseconds after each start.** Every bank biases its
+  off switch nodes from a midpoint that halves the centre tap. With 44 kΩ pairs, the PVT bank's
+  midpoint carried about 9 pF of unit nodes through their small resistors and settled with a time
+  constant of a few hundred nanoseconds after the start transient pulled it down. At typical the
+  DCO still rose by 3 ppm (0.1 tracking LSB) a reference cycle 100 ns after the start, and by 1.5
+  ppm a cycle at 230 ns, far faster than the integrator can follow (2^−8 LSB a cycle). This also
+  set the preset about 5 LSB off in the first run. The pairs are now 2.2 kΩ in the PVT bank and
+  4.4 kΩ in the acquisition and tracking banks, which costs 0.3 mA of the 6.5 mA tail. In the same
+  open-loop whole-loop run the drift fell to under 0.2 ppm a cycle after 85 ns. The DCO rows were
+  measured again at every corner and temperature and still hold (dco bench, schematic).
+- **Divider edge alternated by about 1.4 ps.** The div_tog stage is clocked by div and loads it
+  by its own state, so every other divided edge came late. A kit buffer now drives the toggle
+  stage. In a divider run at typical the difference of successive periods fell from ±2.8 ps to
+  under 0.01 ps. The loop bench's threshold walk first failed on this, because the phase error no
+  longer moved one way.
+- **Operating point at ff.** The whole-loop deck did not converge at ff: gmin and source stepping
+  failed and the transient operating point ran until the bench's time-out. The divider and the
+  detector each converged alone. The divider's clock sits at mid-rail at the operating point, where
+  the cml2cmos keeper pair is balanced, and a nodeset that puts one side high lets Newton converge.
+  A deck that reaches no reference cycle within 120 s now fails with that reason.
+- **Run time.** The loops run at a 5 ps maximum step, against 1.3 ps before. On this machine the
+  whole loop took about 2.3 s of CPU a simulated nanosecond at 5 ps and 3.8 s at 2.6 ps, with two
+  runs side by side. The comparison with 1.3 ps (tracking LSB, divider delay and threshold) is the
+  make target `loop-step`, whose record is below.
+- **Kp halving undone by its own doubling.** In the first 40-cycle run with these repairs the
+  logic stayed in the halving state for the whole run, with the tracking code swinging between 42
+  and 50. Each decision acts one reference cycle late, so the phase overshoots the threshold by
+  one step of about 1 ps at Kp = 4 LSB. After the halving to 2 LSB the phase needs four or more
+  cycles to come back, and the fourth equal decision doubled Kp again. Kp now doubles after eight
+  equal decisions, as the second review of the plan had set, which still clears a held frequency
+  error of a few LSB on a wake (smoke test).
+- **Halving schedule too long for 40 cycles.** With the doubling mended, the same run reached its
+  normal gains only after 29 cycles: the pull-in from 5 ps beyond the threshold took 8 cycles,
+  and the stages at 2, 1 and 1/2 LSB took 5, 6 and 7, because each starts with the overshoot that
+  the one-cycle latency left. The 1/2 LSB stage gains nothing against the normal 3/8 LSB, so a
+  half within 1.5 times the normal gain now goes straight to it.
+- **Preset and start.** The loop bench measures the two neighbouring tracking codes on the
+  whole-loop deck itself at its own step, over 60 to 110 ns, and interpolates the fractional preset
+  between them. The closed run is the frozen run at the lower code until the logic leaves reset, so
+  its start is aligned on that run's divider edges. The detector's threshold comes from the same
+  two runs, whose reference periods are 1 ps longer and shorter so that the phase error walks
+  through the threshold one way and back.
 
 ## Logic
 
@@ -116,4 +140,5 @@ stand on the pending list.
 - **Long runs after the halving.** In a cycle-level check against the RTL, a 10 ps start pushed I
   by about 0.5 LSB through the scaled Ki before the first sign change, and the decisions then ran
   for 9 to 15 cycles at Kp = 3/8. I now holds through the first pull-in until a sign change or 16
-  equal decisions at Kp_wake, and Kp doubles after 4 equal decisions in the halving state.
+  equal decisions at Kp_wake, and Kp doubles after 4 equal decisions in the halving state (now 8,
+  see the whole-loop repairs).
