@@ -198,7 +198,9 @@ Review of the first whole-loop landing
        nodeset on the divider converter's keeper lets the ff deck converge, and a deck with no
        reference cycle after 120 s fails.
      - ``max_step_ps`` and ``loop_minutes`` of every loop run. The step comparison (bench
-       ``loop_step``) is recorded in the design notes.
+       ``loop_step``) is recorded in the design notes: 5 ps holds the LSB and threshold bounds
+       and misses the divider-delay bound by 0.09 ps, which stands on the pending list. CI took
+       56 minutes.
    * - DR-16 to DR-19
      - Logic faults in pull-in exit, auto-recalibration state, the short-window tracking pass, Kp
        doubling, k_wake = 0, sleep in FAIL and OPEN, and the reset synchroniser.

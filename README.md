@@ -29,34 +29,43 @@ bits.
 ## Results
 
 All figures are schematic figures: nothing is drawn or extracted yet. "CI run" is the sign-off run
-`signoff run signoff/kauri.toml` of commit e5e3f27 on a clean clone (the dco bench at tt, ss and ff,
-each at −40 and 125 °C; the detector bench with 20 fixed-seed mismatch samples a corner; the loop
-bench at each corner). The same loop bench, run alone at typical on the same circuits, gave the
-same figures to the last digit, and its cycle log made `plots/lock_transient.png`.
+`signoff run signoff/kauri.toml` of commit 87309bd on a clean clone: the dco bench at tt, ss and
+ff, each at −40 and 125 °C, the detector bench with 20 fixed-seed mismatch samples a corner, and
+the loop bench at each corner (40 cycles at tt, ten judged cycles at ss and ff, 5 ps step). The
+tt loop's cycle log made `plots/lock_transient.png`.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.680 to 3.048 GHz over six points (worst ff −40 °C) | yes | CI run, dco bench |
-| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.341 to 3.715 GHz (worst ss 125 °C) | yes | CI run, dco bench |
-| band_overlap (dco.overlap_pct) | ≥ 25 % | 92.3 to 120.6 % (worst ff 125 °C) | yes | CI run, dco bench |
-| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.07 ppm at worst (ff 125 °C) | yes | CI run, dco bench |
-| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.48 ppm at worst (ss −40 °C) | yes | CI run, dco bench |
-| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.910 V at worst (ff −40 °C) | yes | CI run, dco bench |
+| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.681 to 3.049 GHz over six points (worst ff −40 °C) | yes | CI run, dco bench |
+| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.341 to 3.716 GHz (worst ss 125 °C) | yes | CI run, dco bench |
+| band_overlap (dco.overlap_pct) | ≥ 25 % | 92.2 to 120.6 % (worst ff 125 °C) | yes | CI run, dco bench |
+| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.05 ppm at worst (ff 125 °C) | yes | CI run, dco bench |
+| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.46 ppm at worst (ss −40 °C) | yes | CI run, dco bench |
+| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.909 V at worst (ff −40 °C) | yes | CI run, dco bench |
 | detector_offset (bbpd.offset_ps) | ≤ 15 ps | 4.75 ps (tt), 6.25 ps (ss), 3.65 ps (ff), worst of 20 seeds | yes | CI run, bbpd bench |
-| lock_tt (loop.locked, tt) | 1 | 0: phase error within 2.4 ps over the last 16 cycles, but one decision only | no | CI run, loop bench |
-| lock_corners (loop.locked) | 1 | 0 at tt and ss; at ff the whole-loop deck's operating point does not converge and the bench times out | no | CI run, loop bench |
-| lock_count (loop.count_ok) | 1 | 1 at tt and ss; no figure at ff | no (ff) | CI run, loop bench |
-| lock_sign (loop.sign_ok) | 1 | 0 at tt and ss; no figure at ff | no | CI run, loop bench |
-| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −105.6 dBc (tt), −87.9 dBc (ss); no figure at ff | no (ff) | CI run, loop bench |
-| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.19 ps (tt), 2.78 ps (ss), both taken before lock; no figure at ff | no (ff) | CI run, loop bench |
-| power (loop.power_mw) | ≤ 50 mW | 21.2 mW at tt (analog and code buffers; the logic is not in it) | yes | CI run, loop bench |
+| lock_tt (loop.locked, tt) | 1 | 1: normal gains from cycle 20, last 16 cycles within 0.26 ps of their mean of 7.99 ps, runs of at most 6 | yes | CI run, loop bench |
+| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, where the ten cycles from 3 ps beyond the threshold at normal gains are one run of equal decisions | no | CI run, loop bench |
+| lock_count (loop.count_ok) | 1 | 1 at tt, ss and ff | yes | CI run, loop bench |
+| lock_sign (loop.sign_ok) | 1 | 1 at tt, ss and ff | yes | CI run, loop bench |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −92.2 dBc (tt), −94.1 dBc (ss), −89.1 dBc (ff) | yes | CI run, loop bench |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.45 ps (tt), 0.18 ps (ss), 0.14 ps (ff) | yes | CI run, loop bench |
+| power (loop.power_mw, tt) | ≤ 50 mW | 21.2 mW at tt (analog and code buffers; the logic is not in it) | yes | CI run, loop bench |
 | model rows, lock_settle, model_agreement, logic and flow rows | | not built yet | pending | |
 
-Other figures of the CI run's dco bench: the DCO draws 5.6 to 8.6 mA, the tank swings 0.25 V per
-side at ss 125 °C with every bank on and at least 0.37 V inside 3.14 to 3.26 GHz (below the
-0.35 V budget only outside the output range), and one code at 50, 100 and 200 steps a cycle lies
-within 1.3 to 27 ppm of the (ωh)²/12 law. The divider divides up to 5.6 GHz at its worst point (ss −40 °C) and its reset release
-comes 1.96 to 2.39 ns after the retimed edge (div32 bench, unit runs at each corner).
+Other figures of the loop bench in the CI run: the detector's threshold in the loop lies at +8.1 ps
+(tt), +12.6 ps (ss) and +3.3 ps (ff), and the runs started 13.2, 15.7 and 6.3 ps late. The
+fractional presets were 45.82 (tt, PVT 6, acquisition 14), 46.91 (ss) and 46.99 (ff), with a local
+tracking LSB of 24.4, 26.4 and 12.8 ppm. At tt the mean tracking code over the last 16 cycles lay
+0.06 LSB above the preset (`drift_lsb`), and the last preset round moved the estimate by 0.06 LSB
+(`preset_err_lsb`, the correction of the round whose codes bracket the target). At ss the frequency
+still drifts: the two halves of the 60 to 110 ns window differ by 0.25 LSB and the estimate moved by
+0.85 LSB from the first round.
+
+Other figures of the dco bench in the CI run: the DCO draws 5.6 to 8.6 mA, the tank swings 0.25 V
+per side at ss 125 °C with every bank on and at least 0.36 V inside 3.14 to 3.26 GHz, and one code
+at 50, 100 and 200 steps a cycle lies within 2.2 to 26 ppm of the (ωh)²/12 law. The dco bench
+still takes each frequency over 1.0 to 2.7 ns, whose halves differ by 97 to 392 ppm, so its
+tracking LSB figures wait for settled windows (pending).
 
 ## Running it
 
@@ -68,7 +77,7 @@ Icarus Verilog and `signoff` on the path). Each installs the Python packages tha
 | Main job: the whole loop on transistors at typical, which writes `plots/lock_transient.png` | `make loop` |
 | Set-up and every test, as CI runs them | `bash .ci/run` |
 
-`make loop` takes about half an hour and prints the reference cycles done from the logic's trace
+`make loop` takes 25 to 50 minutes, by the machine's load, and prints the reference cycles done from the logic's trace
 every 30 s. `.ci/run` installs the apt and pip packages that the checks use and then runs the test
 command, `make check`. That runs the measurement tests (`pytest`), the logic's Icarus smoke test
 and `signoff run signoff/kauri.toml`, and prints `signoff/pending`.
@@ -98,6 +107,24 @@ the phase error stays within 3 ps of its mean, that mean is within 15 ps of zero
 decisions is longer than 8, every count is 32 and the tracking code is not at an end. `sign_ok`
 judges every decision taken more than 2 ps from the threshold against the threshold, and asks that
 the error ends closer to it than it started.
+
+## Run times
+
+Each bench's `minutes` in `signoff/kauri.toml` comes from these records of the CI run of commit
+87309bd (one ngspice thread a run, eight cores shared, up to two loop runs side by side inside one
+loop bench).
+
+| Bench | Run time | minutes |
+|---|---|---|
+| dco, one corner and temperature | 5.5 to 6.7 min (dco_minutes) | 20 |
+| bbpd, one mismatch sample | not timed in this run; 10 to 16 s in the first landing | 5 |
+| loop, tt: presets, threshold walk and 40 cycles | 48.2 min (loop_minutes) | 55 |
+| loop, ss and ff: presets, threshold walk and 11 cycles | 30.1 and 37.4 min | 55 |
+
+Sign-off's spec check took 48 minutes, set by the loop at tt, whose closed run alone took about
+27 minutes for 460 ns of the whole loop at a 5 ps step. The fault reruns the dco bench at every
+corner afterwards. The whole CI run took 56 minutes, against an aim of 30 and a bound of 60, so the
+next bench must come with a shorter loop run.
 
 ## Sign-off
 

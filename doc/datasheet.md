@@ -36,24 +36,27 @@ The controller's own ports and registers are listed in `doc/registers.md`.
 
 ## Performance
 
-The figures come from the CI sign-off run of commit e5e3f27 (dco and detector benches) and from the
-loop bench run at typical on the same circuits. All are schematic figures.
+The figures come from the CI sign-off run of commit 87309bd on a clean clone (dco, detector and
+loop benches). All are schematic figures. The loop runs at a 5 ps maximum step with its presets
+found in its own deck.
 
 | Parameter | Condition | Value | Specification |
 |---|---|---|---|
-| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.680 to 3.048 GHz | ≤ 3.14 GHz |
-| Highest frequency, every bank empty | same | 3.341 to 3.715 GHz | ≥ 3.26 GHz |
+| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.681 to 3.049 GHz | ≤ 3.14 GHz |
+| Highest frequency, every bank empty | same | 3.341 to 3.716 GHz | ≥ 3.26 GHz |
 | Overlap of adjacent PVT bands | same | 92 to 121 % of a PVT step | ≥ 25 % |
-| Tracking LSB | lowest and highest band, same points | 16.1 to 36.5 ppm | 15 to 40 ppm |
+| Tracking LSB | lowest and highest band, same points | 16.0 to 36.5 ppm | 15 to 40 ppm |
 | Largest voltage on a 1.8 V device in the DCO bench | same | 1.91 V | ≤ 1.95 V |
 | DCO current | same | 5.6 to 8.6 mA | 6 to 7 mA budget |
-| Tank swing per side inside 3.14 to 3.26 GHz | same | 0.37 to 0.65 V | ≥ 0.35 V |
-| Detector offset, 20 mismatch seeds | tt, ss, ff | 4.75, 6.25 and 3.65 ps at worst | ≤ 15 ps |
-| Divider top input frequency | div32 bench, seven points | 5.6 GHz at worst (ss −40 °C) | ≥ 4.75 GHz |
+| Tank swing per side inside 3.14 to 3.26 GHz | same | 0.36 to 0.64 V | ≥ 0.35 V |
+| Detector offset, 20 mismatch seeds | tt, ss, ff, detector bench | 4.75, 6.25 and 3.65 ps at worst | ≤ 15 ps |
+| Detector threshold in the loop | tt, ss, ff, loop bench | +8.1, +12.6 and +3.3 ps | |
+| Lock in 40 cycles from 5 ps beyond the threshold | tt, loop bench | locked, normal gains from cycle 20 | locked |
+| Lock, ten cycles from 3 ps beyond the threshold | ss, ff, loop bench | not locked: one run of ten equal decisions while slewing (see the pending list) | locked |
+| Count and correction sign | tt, ss, ff, loop bench | right at every corner | right |
+| Reference spur | tt, ss, ff, loop bench | −92.2, −94.1 and −89.1 dBc | ≤ −42 dBc |
+| Limit-cycle jitter, peak to peak | tt, ss, ff, loop bench | 0.45, 0.18 and 0.14 ps | ≤ 3 ps |
 | Power, whole loop on transistors | tt, loop bench | 21.2 mW (logic not included) | ≤ 50 mW |
-| Reference spur | tt, loop bench, last 16 cycles | −105.6 dBc | ≤ −42 dBc |
-| Limit-cycle jitter, peak to peak | tt, loop bench, last 16 cycles | 0.19 ps (loop not yet locked) | ≤ 3 ps |
-| Lock in 40 cycles from 10 ps | tt, loop bench | not locked (see the pending list) | locked |
 
 Random jitter, bandwidth, peaking, relock and cold lock come from the behavioural model, which is
 not built yet.

@@ -103,10 +103,25 @@ causes found since, with their fixes.
   detector each converged alone. The divider's clock sits at mid-rail at the operating point, where
   the cml2cmos keeper pair is balanced, and a nodeset that puts one side high lets Newton converge.
   A deck that reaches no reference cycle within 120 s now fails with that reason.
-- **Run time.** The loops run at a 5 ps maximum step, against 1.3 ps before. On this machine the
-  whole loop took about 2.3 s of CPU a simulated nanosecond at 5 ps and 3.8 s at 2.6 ps, with two
-  runs side by side. The comparison with 1.3 ps (tracking LSB, divider delay and threshold) is the
-  make target `loop-step`, whose record is below.
+- **Run time and the loops' step.** The loops run at a 5 ps maximum step, against 1.3 ps before.
+  On this machine the whole loop took about 2.3 s of CPU a simulated nanosecond at 5 ps and 3.8 s
+  at 2.6 ps, with two runs side by side. The comparison with 1.3 ps is the make target
+  `loop-step`: the loop bench's preset runs at typical at each step, with the threshold walks at
+  0.25 ps a cycle about 8.8 ps. Its one run so far (schematic, frozen whole-loop deck at tt) gave:
+
+  | Figure | 1.3 ps | 2.6 ps | 5 ps | Bound against 1.3 ps |
+  |---|---|---|---|---|
+  | Tracking LSB, codes 12 apart, 40 to 70 ns | 25.71 ppm (codes 20 to 32) | 25.54 ppm (14 to 26) | 24.60 ppm (16 to 28) | 5 % |
+  | Detector threshold, walking down | 8.12 ps | 8.18 ps | 8.19 ps | 0.2 ps |
+  | Last DCO crossing to divided edge | 287.72 ps | 287.77 ps | 288.01 ps | 0.2 ps |
+
+  The 5 ps step holds the LSB (−4.3 %) and the threshold (+0.07 ps), and misses the divider bound
+  by 0.09 ps (+0.29 ps). Each step ran at its own codes (47, 41 and 45), whose DCO periods differ
+  by about 0.05 ps, so part of that difference is the comparison's own. The 1.3 ps walk up did not
+  cross the threshold, because its code pair missed the target and the study was stopped before
+  its second round. The 2.6 ps step meets all three bounds but takes 1.65 times as long, which
+  would put the 40-cycle run near 55 minutes and CI over its 60. The loops stay at 5 ps, and the
+  miss stands in `signoff/pending` (loop_step).
 - **Kp halving undone by its own doubling.** In the first 40-cycle run with these repairs the
   logic stayed in the halving state for the whole run, with the tracking code swinging between 42
   and 50. Each decision acts one reference cycle late, so the phase overshoots the threshold by
