@@ -194,9 +194,9 @@ Review of the first whole-loop landing
      - 40 cycles at 1.3 ps took 80 minutes a corner, CI took 100 of its 120 minutes, and the ff
        deck never found its operating point.
      - Blocks every later bench
-     - The loops run at 5 ps. 40 cycles at tt only, ten cycles started in lock at ss and ff. A
-       nodeset on the divider converter's keeper lets the ff deck converge, and a deck with no
-       reference cycle after 120 s fails.
+     - The loops run at 5 ps. 40 cycles at tt only, ten cycles started in lock at ss and ff. The
+       loop decks hold the divider in reset at the operating point, which lets the ff deck
+       converge, and a deck with no reference cycle after 120 s fails.
      - ``max_step_ps`` and ``loop_minutes`` of every loop run. The step comparison (bench
        ``loop_step``) is recorded in the design notes: 5 ps holds the LSB and threshold bounds
        and misses the divider-delay bound by 0.09 ps, which stands on the pending list. CI took

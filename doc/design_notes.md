@@ -100,9 +100,15 @@ causes found since, with their fixes.
   longer moved one way.
 - **Operating point at ff.** The whole-loop deck did not converge at ff: gmin and source stepping
   failed and the transient operating point ran until the bench's time-out. The divider and the
-  detector each converged alone. The divider's clock sits at mid-rail at the operating point, where
-  the cml2cmos keeper pair is balanced, and a nodeset that puts one side high lets Newton converge.
-  A deck that reaches no reference cycle within 120 s now fails with that reason.
+  detector each converged alone. At the operating point the divider's clock sits at mid-rail, where
+  the cml2cmos keeper pair is balanced and every TSPC stage is half on. A nodeset on the keeper
+  helped until the toggle buffer went in, and then failed again. The loop decks now hold div_rst_n
+  low at the operating point and release it at 2 ns, which puts the chain in a known state, and
+  the ff deck converged in every later run. A deck that reaches no reference cycle within 120 s
+  fails with that reason.
+- **Threshold walk too narrow.** The first walks covered ±7 ps about zero at 1 ps a cycle and saw
+  no flip at tt or ss, because the detector's threshold in the loop lies at +8 ps (tt) and +12.6
+  ps (ss). The walks now cover ±16 ps at 2 ps a cycle, and the two walks' mean gives the threshold.
 - **Run time and the loops' step.** The loops run at a 5 ps maximum step, against 1.3 ps before.
   On this machine the whole loop took about 2.3 s of CPU a simulated nanosecond at 5 ps and 3.8 s
   at 2.6 ps, with two runs side by side. The comparison with 1.3 ps is the make target
