@@ -136,15 +136,16 @@ causes found since, with their fixes.
   equal decisions, as the second review of the plan had set, which still clears a held frequency
   error of a few LSB on a wake (smoke test).
 - **Halving schedule too long for 40 cycles.** With the doubling mended, the same run reached its
-  normal gains only after 29 cycles: the pull-in from 5 ps beyond the threshold took 8 cycles,
-  and the stages at 2, 1 and 1/2 LSB took 5, 6 and 7, because each starts with the overshoot that
-  the one-cycle latency left. The 1/2 LSB stage gains nothing against the normal 3/8 LSB, so a
-  half within 1.5 times the normal gain now goes straight to it.
+  normal gains only at cycle 26, so two of the 16 judged cycles were still halving: the pull-in
+  from 5 ps beyond the threshold took 7 cycles, and the stages at 2, 1 and 1/2 LSB about 5, 6 and
+  7, because each starts with the overshoot that the one-cycle latency left. The 1/2 LSB stage
+  gains nothing against the normal 3/8 LSB, so a half within 1.5 times the normal gain now goes
+  straight to it. Normal gains then came at cycle 20, and the loop locked (CI run, loop bench).
 - **Preset and start.** The loop bench measures the two neighbouring tracking codes on the
   whole-loop deck itself at its own step, over 60 to 110 ns, and interpolates the fractional preset
   between them. The closed run is the frozen run at the lower code until the logic leaves reset, so
   its start is aligned on that run's divider edges. The detector's threshold comes from the same
-  two runs, whose reference periods are 1 ps longer and shorter so that the phase error walks
+  two runs, whose reference periods are 2 ps longer and shorter so that the phase error walks
   through the threshold one way and back.
 
 ## Logic
