@@ -34,7 +34,7 @@ PLANS = {"tt": (40, 5e-12, 4, 16)}
 IN_LOCK = (11, 3e-12, 0, 10)
 
 STEP_GUESS = {"pvt": 1.3e-2, "acq": 7.5e-4, "trk": 2.6e-5}
-CODE_MAX = {"pvt": 15, "acq": 31, "trk": 63}
+CODE_MAX = {"pvt": 15, "acq": 31}
 START_CODES = (8, 15, 32)
 
 CODE_NODES = [f"pvt{b}" for b in range(4)] + [f"acq{b}" for b in range(5)] + [f"trk{b}" for b in range(6)]
@@ -339,7 +339,7 @@ def search_tank(folder):
         elif not 12 <= need <= 51:
             codes[1] = int(np.clip(codes[1] + round(error / STEP_GUESS["acq"]), 0, CODE_MAX["acq"]))
         else:
-            return (codes[0], codes[1], int(round(need))), history
+            return codes[0], codes[1], int(round(need))
         if tuple(codes) == history[-1][0]:
             break
     raise BenchError("no tank preset: " + ", ".join(f"{c} {f / 1e9:.6f} GHz" for c, f in history))
@@ -373,9 +373,8 @@ def predicted_edges(waves, codes, code):
 
 
 def reference_delay(target, period, buffer_delay):
-    """Pulse delay that puts a reference edge at ref_in at time target, and the index of that edge."""
-    index = int(np.floor((target - buffer_delay) / period))
-    return target - buffer_delay - index * period, index
+    """Pulse delay, under one period, that puts a reference edge at ref_in at time target."""
+    return (target - buffer_delay) % period
 
 
 def walk_run(wave, start):
@@ -393,7 +392,7 @@ def presets(folder, centre=0.0):
 
     Each walk starts WALK_FROM beyond centre and crosses it at WALK a cycle.
     """
-    codes, history = search_tank(folder)
+    codes = search_tank(folder)
     kick = kick_line(tank_operating_point(folder, codes), "xkauri.")
     stop = SETTLE + GUESS_CYCLES * REF_PERIOD
     pvt, acq, guess = codes
@@ -425,7 +424,7 @@ def presets(folder, centre=0.0):
         for code, predicted, sign in zip((whole, whole + 1), divided, (1, -1)):
             first = predicted[predicted >= SETTLE][0]
             period = REF_PERIOD + sign * WALK
-            delay, _ = reference_delay(first - centre - sign * WALK_FROM, period, buffer_delay)
+            delay = reference_delay(first - centre - sign * WALK_FROM, period, buffer_delay)
             runs.append(((pvt, acq, code), delay, period, first + WALK_CYCLES * REF_PERIOD + 4e-9))
             starts.append(first)
         waves = frozen_runs(folder, f"b{attempt}", runs, kick)
@@ -449,7 +448,7 @@ def presets(folder, centre=0.0):
         raise BenchError(f"threshold walk: {error}. Down: {records[0]}. Up: {records[1]}") from None
     return {"codes": (pvt, acq, whole), "preset": estimate, "change": change, "lsb": lsb, "kick": kick,
             "thresholds": thresholds, "divided": edges(waves[0], "v(xkauri.div)"), "buffer_delay": buffer_delay,
-            "rounds": rounds, "tank": history, "wave": waves[0]}
+            "rounds": rounds, "wave": waves[0]}
 
 
 # MAIN
@@ -464,7 +463,7 @@ def closed_run(folder, found, cycles, beyond, kp_wake):
     # follows a decision of this run.
     divided = found["divided"]
     first = divided[divided >= SETTLE][0]
-    delay, _ = reference_delay(first - threshold - beyond, REF_PERIOD, found["buffer_delay"])
+    delay = reference_delay(first - threshold - beyond, REF_PERIOD, found["buffer_delay"])
     start = first - threshold - beyond
     stop = start + cycles * REF_PERIOD + 1e-9
     closed = Run(folder, "closed", loop_deck("{vvp}", delay, REF_PERIOD, stop, codes, found["kick"], start + 2e-9),

@@ -141,6 +141,11 @@ causes found since, with their fixes.
   7, because each starts with the overshoot that the one-cycle latency left. The 1/2 LSB stage
   gains nothing against the normal 3/8 LSB, so a half within 1.5 times the normal gain now goes
   straight to it. Normal gains then came at cycle 20, and the loop locked (CI run, loop bench).
+- **Bench faults met on the way.** Icarus buffered the logic's trace file, so the start watchdog
+  saw no reference cycle and stopped healthy runs after 120 s; the trace is now flushed every
+  cycle. The spur window was taken between two measured reference edges, so it held 10.0000x
+  periods and the whole-period check refused it at ff; the window now spans exactly its number of
+  reference periods, ending on the last edge.
 - **Preset and start.** The loop bench measures the two neighbouring tracking codes on the
   whole-loop deck itself at its own step, over 60 to 110 ns, and interpolates the fractional preset
   between them. The closed run is the frozen run at the lower code until the logic leaves reset, so
