@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kauri.toml
 CORNER ?= tt
 
-.PHONY: check deps test smoke signoff loop loop-step dco bbpd div32 behave plots clean
+.PHONY: check deps test smoke logic signoff loop loop-step dco bbpd div32 model settle model-sweep crossings behave plots clean
 
 # TESTS AND SIGN-OFF
 check: test smoke signoff
@@ -12,10 +12,13 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test: deps
-	$(PYTHON) -m pytest -q tests benches/behave
+	$(PYTHON) -m pytest -q tests benches/behave tb/test_logic_checks.py
 
 smoke:
 	bash tb/run_smoke.sh
+
+logic: deps
+	$(PYTHON) tb/logic_bench.py --out build/logic/bench
 
 signoff:
 	signoff run $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -42,6 +45,30 @@ bbpd:
 
 div32:
 	signoff sim $(CONFIG) div32 --corner $(CORNER) --out build/sim-div32
+
+model: deps
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim-model
+	$(PYTHON) plots/phase_noise.py build/sim-model/spec/model/$(CORNER)/phase_noise.csv plots/phase_noise.png
+
+settle: deps
+	signoff sim $(CONFIG) settle --corner $(CORNER) --out build/sim-settle
+
+# The model's cold-lock and relock sweeps around the plant fitted at the corner, outside sign-off
+# (about 20 minutes a corner). Cases, summary and traces go to build/model_sweep/CORNER.
+model-sweep: deps
+	signoff sim $(CONFIG) model_sweep --corner $(CORNER) --out build/model_sweep/sim-$(CORNER)
+
+# CROSSINGS, OUTSIDE CI
+# The dco rows sweep both temperatures, so the dco bench runs once for the cold crossings and once
+# for the hot ones, each at its own temperature. Every step runs even after a failure.
+crossings:
+	rm -rf build/crossings
+	status=0; \
+	signoff sim benches/crossings.toml bias_unit cml2cmos_unit div2_cml_unit div_sync_unit outbuf_unit tspc_div2_unit div32_crossing bbpd \
+		--corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --samples 0 -j 2 --out build/crossings/blocks || status=1; \
+	signoff sim benches/crossings.toml dco --corner ss_cold,ff_passives_high --at temp=-40 -j 2 --out build/crossings/dco_cold || status=1; \
+	signoff sim benches/crossings.toml dco --corner ff_hot_low,ss_passives_low --at temp=125 -j 2 --out build/crossings/dco_hot || status=1; \
+	exit $$status
 
 # BEHAVIOURAL LOOP
 behave: deps

@@ -11,7 +11,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from kauri import measure  # noqa: E402
+from kauri import measure, model  # noqa: E402
+from kauri.plant import code_frequency  # noqa: E402
+from kauri.rtl_loop import RtlLoopError, run_cases  # noqa: E402
+from kauri.runs import cpu_seconds  # noqa: E402
 
 F_TARGET = 3.2e9
 REF_PERIOD = 10e-9
@@ -24,13 +27,16 @@ WALK = 2e-12
 WALK_FROM = 16e-12
 WALK_CYCLES = 17
 PRESET_TOLERANCE = 0.05
-START_LIMIT = 120
+RESET_SYNC = 2  # reference edges from the release of rst_n to the logic's own
+START_LIMIT = 120  # CPU seconds of a deck without a reference cycle
 TANK_FROM = 6e-9
 TANK_STOP = 14e-9
 KICK = 0.01
 
 # Closed run: reference cycles, start beyond the threshold, Kp_wake (0 starts at normal gains), cycles judged.
-PLANS = {"tt": (40, 5e-12, 4, 16)}
+# At tt the run writes kp_wake = 3: from the register's reset value of 4 the schedule reached the
+# normal gains at cycle 26 of 40, too late for 16 judged cycles.
+PLANS = {"tt": (40, 5e-12, 3, 16)}
 IN_LOCK = (11, 3e-12, 0, 10)
 
 STEP_GUESS = {"pvt": 1.3e-2, "acq": 7.5e-4, "trk": 2.6e-5}
@@ -67,9 +73,12 @@ def compile_logic(folder, parameters):
 
 def logic_parameters(codes, frozen, fraction=0.0, kp_wake=4):
     pvt, acq, trk = codes
-    parameters = {"SKIP_CAL": 1, "START_TRACK": 1, "PVT_INIT": pvt, "ACQ_INIT": acq, "TRK_INIT": trk, "TRACE": 2}
+    # The bench releases the divider itself at 2 ns, so the preset only sets the phase that every
+    # run of the bench shares.
+    parameters = {"SKIP_CAL": 1, "START_TRACK": 1, "PVT_INIT": pvt, "ACQ_INIT": acq, "TRK_INIT": trk, "DIV_PRESET": 0,
+                  "TRACE": 2}
     if frozen:
-        parameters |= {"KP": 0, "KP_WAKE": 0, "KI_SHIFT": 15, "SD_EN": 0}
+        parameters |= {"OPEN_LOOP": 1}
     else:
         parameters |= {"TRK_FRAC": int(round(fraction * 4096)), "KP_WAKE": kp_wake}
     return parameters
@@ -236,10 +245,10 @@ class Run:
         """True once finished. A deck with logic that has no reference cycle after START_LIMIT is stopped."""
         if self.process.poll() is not None:
             return True
-        if self.traced and self.cycles() == 0 and time.time() - self.began > START_LIMIT:
+        if self.traced and self.cycles() == 0 and cpu_seconds(self.process.pid) > START_LIMIT:
             self.process.kill()
             self.process.wait()
-            raise BenchError(f"run {self.name} reached no reference cycle in {START_LIMIT} s: its operating point "
+            raise BenchError(f"run {self.name} reached no reference cycle in {START_LIMIT} s of CPU: its operating point "
                              f"did not converge; see {self.folder / 'deck.log'}")
         return False
 
@@ -451,6 +460,33 @@ def presets(folder, centre=0.0):
             "rounds": rounds, "wave": waves[0]}
 
 
+# MODEL FROM THE SAME START
+
+def model_comparison(folder, found, errors, kp_wake):
+    """The model's phase error from the closed run's own start, and step_err_pct against the run.
+
+    The model's plant has this run's preset, tracking LSB and threshold, and its controller is the
+    RTL with the closed run's parameters. Its record starts at the reset release, RESET_SYNC edges
+    before the logic's first decision, at the reset code.
+    """
+    threshold = float(np.mean(found["thresholds"]))
+    codes, preset = found["codes"], found["preset"]
+    plant = model.loop_plant(F_TARGET, preset, found["lsb"], threshold, 1 / REF_PERIOD, DIVIDE)
+    held = DIVIDE / code_frequency(plant, *codes) - REF_PERIOD
+    parameters = logic_parameters(codes, frozen=False, fraction=preset - codes[2], kp_wake=kp_wake)
+    parameters.pop("TRACE")
+    case = {"name": "step", "parameters": parameters, "cycles": errors.size + RESET_SYNC,
+            "start_theta_s": errors[0] - (RESET_SYNC - 1) * held}
+    result = run_cases(folder / "model", plant, [case])[0]
+    if result["failures"]:
+        raise BenchError(f"model run: {'; '.join(result['failures'])}")
+    theta = np.array([record["theta_s"] for record in result["records"]], float)[RESET_SYNC:]
+    if theta.size != errors.size or np.isnan(theta).any():
+        raise BenchError(f"the model run gave {theta.size} phase errors for {errors.size} cycles")
+    figure, crossing, rms = model.step_error_pct(theta - threshold, errors - threshold)
+    return {"step_err_pct": figure, "step_crossing_err_pct": crossing, "step_rms_err_pct": rms}
+
+
 # MAIN
 
 def closed_run(folder, found, cycles, beyond, kp_wake):
@@ -459,14 +495,16 @@ def closed_run(folder, found, cycles, beyond, kp_wake):
     codes, preset = found["codes"], found["preset"]
 
     # The closed run is the frozen run at the whole preset code until the logic leaves reset, so its
-    # divider edges are known. The logic leaves reset after the start edge, so its first update
-    # follows a decision of this run.
+    # divider edges are known. rst_n is released two reference edges early, because the logic's reset
+    # synchroniser holds it for two edges; the logic then leaves reset at the start edge, so its first
+    # update follows a decision of this run.
     divided = found["divided"]
     first = divided[divided >= SETTLE][0]
     delay = reference_delay(first - threshold - beyond, REF_PERIOD, found["buffer_delay"])
     start = first - threshold - beyond
     stop = start + cycles * REF_PERIOD + 1e-9
-    closed = Run(folder, "closed", loop_deck("{vvp}", delay, REF_PERIOD, stop, codes, found["kick"], start + 2e-9),
+    release = start + 2e-9 - RESET_SYNC * REF_PERIOD
+    closed = Run(folder, "closed", loop_deck("{vvp}", delay, REF_PERIOD, stop, codes, found["kick"], release),
                  SAVED, logic_parameters(codes, frozen=False, fraction=preset - codes[2], kp_wake=kp_wake),
                  progress=int(stop / REF_PERIOD))
     return run_all([closed])[0], start
@@ -531,21 +569,32 @@ def loop_figures(folder, wave, found, start, cycles, window):
         "dj_pp_ps": dj * 1e12,
         "power_mw": power * 1e3,
     }
-    return figures, reasons
+    return figures, reasons, errors
 
 
 def main():
     began = time.time()
     folder = Path(setting("DIR"))
     cycles, beyond, kp_wake, window = PLANS.get(setting("CORNER"), IN_LOCK)
+    if setting("CORNER") not in PLANS:
+        os.nice(10)  # the typical run is the critical path of sign-off, so the others yield their cores
     found = presets(folder)
     wave, start = closed_run(folder, found, cycles, beyond, kp_wake)
-    figures, reasons = loop_figures(folder, wave, found, start, cycles, window)
+    figures, reasons, errors = loop_figures(folder, wave, found, start, cycles, window)
     figures["loop_minutes"] = (time.time() - began) / 60
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
     if reasons:
         print("not locked: " + "; ".join(reasons), file=sys.stderr)
+
+    # A failed comparison leaves step_err_pct out, so its row fails, and the transistor figures stand.
+    try:
+        compared = model_comparison(folder, found, errors, kp_wake)
+    except (BenchError, RtlLoopError, model.ModelError) as error:
+        print(f"model comparison failed: {error}", file=sys.stderr)
+        return
+    for name, value in compared.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

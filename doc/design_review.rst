@@ -24,16 +24,19 @@ First review
      - Blocks cold_lock
      - Tracking entry runs a proportional-only pass on the tracking bank that presets I from its
        mean, then PI through the Kp halving schedule.
-     - Smoke test cold locks (Icarus, behavioural phase model). The model's cold-lock sweep is not
-       built yet.
+     - Smoke test cold locks (Icarus, behavioural phase model). Logic bench cold locks across both
+       banks, with the 13-LSB residual at both start signs. model bench ``cold_lock_us`` at every
+       corner over four restart phases. The model's sweep of the acquisition residual over ±1 LSB
+       is not built yet.
    * - DR-2
      - With W = 64 and no skip, the gear mean carried the start transient and the curvature bias
        of f against C. PVT froze up to 0.9 step off and acquisition up to 2 LSB off.
      - Blocks cold_lock
      - Skip S = 32, average W = 128, then a fine pass around round(mean). Acquisition span of at
        least 1.8 PVT steps. A fine mean within two codes of an end steps PVT and reruns acquisition.
-     - Smoke test cold locks near each PVT end. The model sweep of target and restart phase is not
-       built yet.
+     - Smoke test and logic bench cold locks near each PVT end, PVT target 13.89 at -47 ps,
+       acquisition target 27.2 at +312 ps, PVT target 7.2 at both restart signs. The model sweep of
+       target and restart phase at 0.02 step is not built yet.
    * - DR-3
      - A centre tap at avdd put the tank nodes at avdd plus the swing, up to 2.44 V on 1.8 V
        devices, and 4 mA gave 0.26 V per side.
@@ -55,21 +58,26 @@ First review
      - Blocks relock
      - Wake pull-in on the acquisition bank, div_preset to centre the release delay, 16-cycle lock
        qualification.
-     - div32 bench prints ``release_delay_ns``. The model's relock case is not built yet.
+     - div32 bench prints ``release_delay_ns``. model bench ``relock_us`` at every corner over four
+       restart phases, with the release delay fitted at the corner. Logic bench wakes across the
+       whole pull-in. The sweep over the whole realign window with the wake settling is not built
+       yet.
    * - DR-6
      - ``lost`` fired on every long pull-in, and autorecal then looped. An unsaturated y wrapped
        the tracking code from 68 to 4.
      - Blocks relock
      - lost is armed only after lock. y, the sigma-delta output and I saturate at 0 and 63.
-     - Assertion that trk never wraps, active in the smoke test and in every co-simulated loop run.
-       Smoke test wake and autorecal cases.
+     - Assertion that trk never wraps, active in the smoke test, the logic bench and every
+       co-simulated loop run, and a logic bench case that forces it to fire. Logic bench wakes with
+       I held at 11 and 52, and a cold lock with autorecal.
    * - DR-7
      - cal_fail from the distance of a mean to an end missed real failures, and past the fast end
        the phase wrapped so the decisions flipped.
      - Blocks logic_calibration_fail
      - The first S cycles are left out of every mean, div_tog gives slip detection, and cal_fail
        follows the one-sided and slip rules.
-     - Smoke test out-of-range cases. The cocotb bench's full set is not built yet.
+     - Logic bench: targets 0.2, 1, 4 and 8 PVT steps and 2 and 20 acquisition codes past each end,
+       both start signs (row logic_calibration_fail), and good parts near each end.
    * - DR-8
      - The MIM perimeter term spreads small units by up to 23 %, so with 0.83 pF of banks fmin at
        ff missed 3.14 GHz.
@@ -80,13 +88,15 @@ First review
      - The bandwidth formula was the open-loop crossover, 1.6 times below the closed-loop
        bandwidth.
      - Blocks track_bandwidth_max
-     - Closed-loop bandwidth in the budget, Kp 3/8 and Ki 2^-8.
-     - Not covered yet (model rows).
+     - Closed-loop bandwidth in the budget, Ki 2^-8, and Kp chosen by the model. Kp 3/8 gave 4.6 to
+       5.1 MHz from the fitted blocks, so the default is now 2/8.
+     - model bench rows track_bandwidth_min, track_bandwidth_max and track_peaking at every
+       corner, with ``sigma_ps`` printed beside them.
    * - DR-10
      - Settling from 8 LSB and 150 ps took up to 5,500 cycles with a 3.2 GHz node in the deck.
      - Blocks lock_settle and the CI time
      - Tracking entry of DR-1, and no 3.2 GHz node in the settle deck.
-     - Not covered yet (settle bench).
+     - settle bench (row lock_settle) at every corner.
    * - DR-11
      - With div2_cml on the retimed reset, its own clock would stop and the release would never
        come.
@@ -205,8 +215,13 @@ Review of the first whole-loop landing
      - Logic faults in pull-in exit, auto-recalibration state, the short-window tracking pass, Kp
        doubling, k_wake = 0, sleep in FAIL and OPEN, and the reset synchroniser.
      - Blocks relock, cold_lock, logic_calibration_fail
-     - Not fixed yet.
-     - Not covered yet (the cocotb bench is pending).
+     - pull_back is cleared on entry to and every exit from a pull-in. Every entry to the
+       acquisition gear starts as a fresh one. A one-sided tracking pass is never loaded into I and
+       reruns the acquisition gear, then sets cal_fail. The Kp doubling saturates, k_wake = 0 acts
+       as 1, sleep is honoured in every state, and rst_n is released through two flops.
+     - Logic bench (rows logic_bench and logic_reset): sleep in every state and in every cycle of a
+       wake pull-in, auto-recalibration after a wake, drift over three PVT steps, windows of 16
+       and 4, kp_wake 8 and 15, k_wake 0, and the reset test. Each repair has an assertion.
    * - DR-20
      - The dco bench takes each frequency over 1.0 to 2.7 ns from its operating point, and the two
        halves of that window differed by 78 to 375 ppm.

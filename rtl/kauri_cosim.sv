@@ -7,11 +7,13 @@
 module kauri_cosim #(
   parameter int SKIP_CAL    = 0,
   parameter int START_TRACK = 0,
+  parameter int OPEN_LOOP   = 0,          // with START_TRACK, holds the codes from the first cycle
+  parameter int START_COLD  = 0,          // with START_TRACK, starts at the pull-in of a cold tracking entry
   parameter int PVT_INIT    = 8,
   parameter int ACQ_INIT    = 15,
   parameter int TRK_INIT    = 32,
   parameter int TRK_FRAC    = 0,          // fraction of I in 1/4096 LSB, for benches that start near lock
-  parameter int KP          = 3,
+  parameter int KP          = 2,
   parameter int KI_SHIFT    = 8,
   parameter int KP_WAKE     = 4,
   parameter int K_WAKE      = 2,
@@ -52,6 +54,8 @@ module kauri_cosim #(
   kauri_ctrl #(
     .SKIP_CAL_INIT   (SKIP_CAL != 0),
     .START_TRACK     (START_TRACK != 0),
+    .OPEN_LOOP_INIT  (OPEN_LOOP != 0),
+    .START_COLD      (START_COLD != 0),
     .AUTORECAL_INIT  (AUTORECAL != 0),
     .SD_EN_INIT      (SD_EN != 0),
     .KP_INIT         (KP),

@@ -6,7 +6,8 @@ module kauri_ctrl #(
   parameter bit SD_EN_INIT      = 1'b1,
   parameter bit AUTORECAL_INIT  = 1'b0,
   parameter bit START_TRACK     = 1'b0,
-  parameter int KP_INIT         = 3,
+  parameter bit START_COLD      = 1'b0,
+  parameter int KP_INIT         = 2,
   parameter int KI_SHIFT_INIT   = 8,
   parameter int KP_WAKE_INIT    = 4,
   parameter int K_WAKE_INIT     = 2,
@@ -58,7 +59,7 @@ module kauri_ctrl #(
   logic [3:0]  state;
   logic        cal_valid, timeout, lost_clear, lost_event;
   logic        gear_start, gear_abort, gear_fine_en, gear_busy, gear_done;
-  logic        gear_one_sided, gear_side_high;
+  logic        gear_one_sided, gear_side_high, gear_tail_one_sided;
   logic [5:0]  gear_code, gear_code_max;
   logic [2:0]  gear_skip_log, gear_window_log;
   logic [12:0] gear_mean;
@@ -67,18 +68,30 @@ module kauri_ctrl #(
   logic [6:0]  kp_now;
   logic [5:0]  pi_trk;
   logic        track_active, track_normal;
+  logic        rst_sync_n;
+  logic [2:0]  k_wake_used;
+
+  // RESET RELEASE
+  // rst_n asserts at once and is released on the second clk_ref edge, so that every flop
+  // leaves reset in the same cycle.
+  kauri_sync u_reset_sync (
+    .clk   (clk_ref),
+    .rst_n (rst_n),
+    .d     (1'b1),
+    .q     (rst_sync_n)
+  );
 
   // INPUT CAPTURE
   kauri_sync u_sleep_sync (
     .clk   (clk_ref),
-    .rst_n (rst_n),
+    .rst_n (rst_sync_n),
     .d     (sleep),
     .q     (sleep_sync)
   );
 
   kauri_sampler u_sampler (
     .clk       (clk_ref),
-    .rst_n     (rst_n),
+    .rst_n     (rst_sync_n),
     .late      (late),
     .div_tog   (div_tog),
     .late_q    (late_q),
@@ -107,7 +120,7 @@ module kauri_ctrl #(
     .DIV_PRESET_INIT (DIV_PRESET_INIT)
   ) u_regs (
     .clk         (clk_ref),
-    .rst_n       (rst_n),
+    .rst_n       (rst_sync_n),
     .psel        (psel),
     .penable     (penable),
     .pwrite      (pwrite),
@@ -148,18 +161,23 @@ module kauri_ctrl #(
     .lost_clear  (lost_clear)
   );
 
+  // A pull-in offset of zero would never see a sign change, so 0 acts as 1.
+  assign k_wake_used = (k_wake == 3'd0) ? 3'd1 : k_wake;
+
   // SEQUENCER
   logic pi_integrate;
 
   kauri_seq #(
     .START_TRACK  (START_TRACK),
+    .START_OPEN   (OPEN_LOOP_INIT),
+    .START_COLD   (START_COLD),
     .PVT_INIT     (PVT_INIT),
     .ACQ_INIT     (ACQ_INIT),
     .KP_WAKE_INIT (KP_WAKE_INIT)
   ) u_seq (
     .pi_integrate    (pi_integrate),
     .clk             (clk_ref),
-    .rst_n           (rst_n),
+    .rst_n           (rst_sync_n),
     .enable          (enable),
     .recal           (recal),
     .skip_cal        (skip_cal),
@@ -167,7 +185,7 @@ module kauri_ctrl #(
     .autorecal       (autorecal),
     .kp              (kp),
     .kp_wake         (kp_wake),
-    .k_wake          (k_wake),
+    .k_wake          (k_wake_used),
     .skip_log        (skip_log),
     .window_log      (window_log),
     .t_start         (t_start),
@@ -190,6 +208,7 @@ module kauri_ctrl #(
     .gear_done       (gear_done),
     .gear_one_sided  (gear_one_sided),
     .gear_side_high  (gear_side_high),
+    .gear_tail_one_sided (gear_tail_one_sided),
     .gear_mean       (gear_mean),
     .pi_run          (pi_run),
     .pi_load         (pi_load),
@@ -216,20 +235,21 @@ module kauri_ctrl #(
   // GEAR ENGINE
   kauri_gear u_gear (
     .clk         (clk_ref),
-    .rst_n       (rst_n),
+    .rst_n       (rst_sync_n),
     .start       (gear_start),
     .abort       (gear_abort),
     .fine_en     (gear_fine_en),
     .code_max    (gear_code_max),
     .skip_log    (gear_skip_log),
     .window_log  (gear_window_log),
-    .pull_offset (k_wake),
+    .pull_offset (k_wake_used),
     .late        (late_q),
     .code        (gear_code),
     .busy        (gear_busy),
     .done        (gear_done),
     .one_sided   (gear_one_sided),
     .side_high   (gear_side_high),
+    .tail_one_sided (gear_tail_one_sided),
     .mean        (gear_mean)
   );
 
@@ -239,7 +259,7 @@ module kauri_ctrl #(
     .TRK_FRAC (TRK_FRAC)
   ) u_pi (
     .clk        (clk_ref),
-    .rst_n      (rst_n),
+    .rst_n      (rst_sync_n),
     .run        (pi_run),
     .integrate  (pi_integrate),
     .load       (pi_load),
@@ -256,7 +276,7 @@ module kauri_ctrl #(
   // LOCK DETECTION
   kauri_lockdet u_lockdet (
     .clk        (clk_ref),
-    .rst_n      (rst_n),
+    .rst_n      (rst_sync_n),
     .active     (track_active),
     .normal     (track_normal),
     .late       (late_q),
@@ -273,7 +293,7 @@ module kauri_ctrl #(
 `ifndef SYNTHESIS
   /* verilator lint_off SYNCASYNCNET */
   always @(posedge clk_ref)
-    if (rst_n) begin
+    if (rst_sync_n) begin
       assert (!lock || state == 4'd9) else $error("lock outside the tracking state");
       assert (!lock || div_rst_n) else $error("lock with the divider in reset");
       assert (!(lost && !irq)) else $error("lost without irq");

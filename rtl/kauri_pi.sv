@@ -38,7 +38,13 @@ module kauri_pi #(
   // Ki is scaled with the current Kp during the halving schedule, so the step
   // is 2^(12-k) * kp_now / kp. The division uses a reciprocal table, and the
   // exact step is used once kp_now is back at kp.
-  assign shift = (ki_shift > 4'd12) ? 4'd0 : 4'd12 - ki_shift;
+  // The schedule integrates with k at most 8, because I must take up the tracking pass's
+  // error of up to half an LSB before the normal gains, and a smaller Ki leaves that error
+  // to runs that set lost after lock.
+  always_comb
+    if (kp_now != 7'(kp) && ki_shift > 4'd8) shift = 4'd4;
+    else if (ki_shift > 4'd12)               shift = 4'd0;
+    else                                     shift = 4'd12 - ki_shift;
 
   always_comb
     case (kp)
@@ -91,7 +97,9 @@ module kauri_pi #(
 
   // SIGMA-DELTA ON THE FRACTIONAL BITS
   // y_clipped is at most 504, so y_clipped + residue never passes 63.875.
-  assign sd_sum   = sd_en ? y_clipped + 10'(residue) : y_clipped + 10'd4;
+  // Without the sigma-delta, y is rounded toward the correction. Rounding to nearest
+  // drops a Kp under half an LSB whenever I sits near a whole code.
+  assign sd_sum   = sd_en ? y_clipped + 10'(residue) : y_clipped + (late ? 10'd0 : 10'd7);
   assign trk_next = (sd_sum[9:3] > 7'd63) ? 6'd63 : sd_sum[8:3];
 
   always_ff @(posedge clk or negedge rst_n)
@@ -120,8 +128,9 @@ module kauri_pi #(
   logic       ran;
 
   // The step bound covers the proportional swing of the two updates involved.
+  // The checks wait for a known reset, which the synchroniser only gives at the first clock edge.
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+    if (rst_n !== 1'b1) begin
       trk_before     <= '0;
       kp_used        <= '0;
       kp_used_before <= '0;

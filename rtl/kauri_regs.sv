@@ -5,7 +5,7 @@ module kauri_regs #(
   parameter bit OPEN_LOOP_INIT  = 1'b0,
   parameter bit SD_EN_INIT      = 1'b1,
   parameter bit AUTORECAL_INIT  = 1'b0,
-  parameter int KP_INIT         = 3,
+  parameter int KP_INIT         = 2,
   parameter int KI_SHIFT_INIT   = 8,
   parameter int KP_WAKE_INIT    = 4,
   parameter int K_WAKE_INIT     = 2,

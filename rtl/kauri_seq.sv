@@ -1,6 +1,8 @@
 // Start-up, standby, calibration and tracking-entry sequencer.
 module kauri_seq #(
   parameter bit START_TRACK  = 1'b0,
+  parameter bit START_OPEN   = 1'b0,   // with START_TRACK, leave reset in open loop
+  parameter bit START_COLD   = 1'b0,   // with START_TRACK, leave reset at the pull-in of a cold tracking entry
   parameter int PVT_INIT     = 8,
   parameter int ACQ_INIT     = 15,
   parameter int KP_WAKE_INIT = 4
@@ -43,6 +45,7 @@ module kauri_seq #(
   input  logic        gear_done,
   input  logic        gear_one_sided,
   input  logic        gear_side_high,
+  input  logic        gear_tail_one_sided,
   input  logic [12:0] gear_mean,
 
   // PI FILTER AND LOCK DETECTOR
@@ -97,15 +100,16 @@ module kauri_seq #(
   localparam logic [12:0] NEAR_HIGH    = 13'(29) << 7;
   localparam int          STEP_LIMIT   = 2;
   localparam int          CONFIRM_MAX  = 4;
-  localparam int          PULL_LIMIT   = 255;
+  localparam int          PULL_LIMIT   = 1023;
   localparam int          EQUAL_DOUBLE = 8;
 
   state_t      state, target;
   logic        entry, cold, late_before;
   logic        crossed;
   logic [4:0]  top_run;
-  logic [7:0]  count;
+  logic [9:0]  count;             // wide enough for a pull-in at one code a cycle
   logic [1:0]  released, step_overs;
+  logic        pass_retried;
   logic [2:0]  confirms, equal_count;
   logic [3:0]  pvt_q;
   logic [4:0]  acq_base, acq_q;
@@ -118,6 +122,8 @@ module kauri_seq #(
   logic [4:0]  acq_rounded, pull_down, pull_up;
   logic        near_end, toward_high, can_step, gear_at_end;
   logic        halve, double;
+  logic        pass_one_sided;
+  logic [7:0]  kp_doubled;
 
   assign state_code = state;
 
@@ -135,6 +141,11 @@ module kauri_seq #(
   assign can_step     = step_overs != 2'(STEP_LIMIT) &&
                         (toward_high ? pvt_q != 4'(PVT_MAX) : pvt_q != 4'd0);
   assign gear_at_end  = gear_busy && (gear_code == 6'd0 || gear_code == gear_code_max);
+
+  // A tracking pass whose mean sits within a code of an end and whose last decisions are one-sided
+  // has not found the frequency, so its mean must not reach I.
+  assign pass_one_sided = gear_one_sided ||
+                          (gear_tail_one_sided && (mean_rounded <= 13'd1 || mean_rounded >= 13'(TRK_MAX - 1)));
 
   // PULL-IN CODES
   assign pull_down = (acq_base > 5'(k_wake)) ? acq_base - 5'(k_wake) : 5'd0;
@@ -185,19 +196,23 @@ module kauri_seq #(
   assign double = state == HALVING && !entry && late == late_before &&
                   equal_count == 3'(EQUAL_DOUBLE - 1);
 
+  // Doubled in eight bits so that a kp_wake of 8 or more saturates at kp_top.
+  assign kp_doubled = {kp_cur, 1'b0};
+
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state       <= START_TRACK ? HALVING : OFF;
+      state       <= !START_TRACK ? OFF : START_OPEN ? OPEN : START_COLD ? PULL_IN : HALVING;
       target      <= PVT_GEAR;
       entry       <= START_TRACK;   // no sign change on the first decision
       crossed     <= 1'b0;
       top_run     <= '0;
-      cold        <= 1'b0;
+      cold        <= START_TRACK && START_COLD;
       late_before <= 1'b0;
       count       <= '0;
       step_overs  <= '0;
       confirms    <= '0;
+      pass_retried  <= 1'b0;
       equal_count <= '0;
       pvt_q       <= 4'(PVT_INIT);
       acq_base    <= 5'(ACQ_INIT);
@@ -242,10 +257,24 @@ module kauri_seq #(
         timer_on   <= 1'b0;
         gear_abort <= 1'b1;
         acq_q      <= acq_base;
-      end else if (recal && state != OFF && state != BIAS && state != START) begin
-        if (state == SLEEP || state == WAKE)
+      end else if (sleep && state != OFF && state != BIAS && state != START && state != SLEEP) begin
+        // Every code and I are held. The acquisition code goes back to its base
+        // because a pull-in offset must never be stored.
+        state      <= SLEEP;
+        dco_en     <= 1'b0;
+        div_rst_n  <= 1'b0;
+        gear_abort <= 1'b1;
+        acq_q      <= acq_base;
+        timer_on   <= 1'b0;
+        if (recal) begin
           cal_valid <= 1'b0;
-        else begin
+          cal_fail  <= 1'b0;
+        end
+      end else if (recal && state != OFF && state != BIAS && state != START) begin
+        if (state == SLEEP || state == WAKE) begin
+          cal_valid <= 1'b0;
+          cal_fail  <= 1'b0;
+        end else begin
           state      <= RESTART;
           target     <= PVT_GEAR;
           count      <= '0;
@@ -259,17 +288,6 @@ module kauri_seq #(
           timer      <= '0;
           timeout    <= 1'b0;
         end
-      end else if (sleep && (state == RESTART || state == PVT_GEAR || state == ACQ_GEAR ||
-                             state == PULL_IN || state == P_PASS || state == HALVING ||
-                             state == TRACK || state == WAKE)) begin
-        // Every code and I are held. The acquisition code goes back to its base
-        // because a pull-in offset must never be stored.
-        state      <= SLEEP;
-        dco_en     <= 1'b0;
-        div_rst_n  <= 1'b0;
-        gear_abort <= 1'b1;
-        acq_q      <= acq_base;
-        timer_on   <= 1'b0;
       end else
         case (state)
           OFF: begin
@@ -278,11 +296,14 @@ module kauri_seq #(
             bias_en <= 1'b1;
           end
 
+          // A standby request holds the DCO off once the bias has settled.
           BIAS: begin
-            count <= count + 8'd1;
-            if (count >= {bias_wait, 5'd0}) begin
+            if (count <= 10'({bias_wait, 5'd0}))
+              count <= count + 10'd1;
+            if (count >= 10'({bias_wait, 5'd0}) && !sleep) begin
               state    <= START;
               count    <= '0;
+              cal_fail <= 1'b0;
               dco_en   <= 1'b1;
               timer_on <= 1'b1;
               timer    <= '0;
@@ -290,12 +311,15 @@ module kauri_seq #(
             end
           end
 
+          // A standby request here turns the DCO off and restarts the wait for it.
           START: begin
-            count <= count + 8'd1;
-            if (count >= 8'(t_start)) begin
+            count  <= count + 10'd1;
+            dco_en <= !sleep;
+            if (sleep)
+              count <= '0;
+            else if (count >= 10'(t_start)) begin
               state     <= RESTART;
-              count     <= 8'd1;
-              cal_fail  <= 1'b0;
+              count     <= 10'd1;
               if (open_loop)
                 target <= OPEN;
               else if (skip_cal) begin
@@ -318,20 +342,22 @@ module kauri_seq #(
           // Hold the divider in reset for two cycles, release it on a
           // reference edge and give it two cycles to produce its first edge.
           RESTART: begin
-            count     <= count + 8'd1;
-            div_rst_n <= count != 8'd0;
-            if (count == 8'd3) begin
+            count     <= count + 10'd1;
+            div_rst_n <= count != 10'd0;
+            if (count == 10'd3) begin
               state <= target;
               entry <= 1'b1;
               count <= '0;
               if (target == PVT_GEAR) begin
                 step_overs    <= '0;
+                pass_retried  <= 1'b0;
                 acq_base      <= ACQ_MID;
                 acq_q         <= ACQ_MID;
                 pi_load       <= 1'b1;
                 pi_load_value <= TRK_MID;
               end
               if (target == ACQ_GEAR) begin
+                cold          <= 1'b1;
                 confirms      <= '0;
                 pi_load       <= 1'b1;
                 pi_load_value <= TRK_MID;
@@ -405,8 +431,9 @@ module kauri_seq #(
           end
 
           PULL_IN: begin
-            count <= count + 8'd1;
+            count <= count + 10'd1;
             if (entry) begin
+              pull_back <= 1'b0;
               pull_late <= late;
               acq_q     <= late ? pull_down : pull_up;
             end else if (pull_back) begin
@@ -417,7 +444,7 @@ module kauri_seq #(
               if (cold) state <= P_PASS;
               else      state <= HALVING;
               kp_cur    <= kp_top;
-            end else if (late != pull_late || count == 8'(PULL_LIMIT)) begin
+            end else if (late != pull_late || count == 10'(PULL_LIMIT)) begin
               // The sign change is seen one cycle after the crossing, so the
               // offset is reversed for one cycle to take back the overshoot.
               acq_q     <= pull_late ? pull_up : pull_down;
@@ -430,10 +457,23 @@ module kauri_seq #(
               gear_abort <= 1'b1;
               state      <= FAIL;
               cal_fail   <= 1'b1;
+            end else if (gear_done && pass_one_sided) begin
+              // Run the acquisition gear once more, and fail if the second pass is one-sided too.
+              if (pass_retried) begin
+                state    <= FAIL;
+                cal_fail <= 1'b1;
+              end else begin
+                pass_retried <= 1'b1;
+                state        <= RESTART;
+                target       <= ACQ_GEAR;
+                count        <= '0;
+                div_rst_n    <= 1'b0;
+              end
             end else if (gear_done) begin
               pi_load       <= 1'b1;
               pi_load_value <= {gear_mean, 5'b0};
               cal_valid     <= 1'b1;
+              pass_retried  <= 1'b0;
               state         <= HALVING;
               entry         <= 1'b1;
               kp_cur        <= kp_top;
@@ -451,13 +491,13 @@ module kauri_seq #(
               crossed <= 1'b0;
             else if (halve || top_run == 5'd15)
               crossed <= 1'b1;
-            // A half within 1.5 times the normal gain goes straight to it, because a stage of
-            // 4/8 against 3/8 costs as many cycles as any other and gains nothing.
+            // A half within 1.5 times the normal gain goes straight to it, because such a stage
+            // costs as many cycles as any other and gains little.
             if (halve) begin
               kp_cur      <= (kp_cur >> 1 > kp_floor + (kp_floor >> 1)) ? kp_cur >> 1 : kp_floor;
               equal_count <= 3'd1;
             end else if (double) begin
-              kp_cur      <= (kp_cur << 1 < kp_top) ? kp_cur << 1 : kp_top;
+              kp_cur      <= (kp_doubled < 8'(kp_top)) ? kp_doubled[6:0] : kp_top;
               equal_count <= '0;
             end else
               equal_count <= equal_count + 3'd1;
@@ -467,16 +507,20 @@ module kauri_seq #(
               state <= TRACK;
           end
 
+          // The recalibration starts as a fresh acquisition gear does, with no
+          // step-overs spent and the tracking pass to follow.
           TRACK: begin
             if (lost_event && autorecal) begin
-              state     <= RESTART;
-              target    <= ACQ_GEAR;
-              count     <= '0;
-              div_rst_n <= 1'b0;
-              cal_valid <= 1'b0;
-              timer_on  <= 1'b1;
-              timer     <= '0;
-              timeout   <= 1'b0;
+              state        <= RESTART;
+              target       <= ACQ_GEAR;
+              step_overs   <= '0;
+              pass_retried <= 1'b0;
+              count        <= '0;
+              div_rst_n    <= 1'b0;
+              cal_valid    <= 1'b0;
+              timer_on     <= 1'b1;
+              timer        <= '0;
+              timeout      <= 1'b0;
             end
           end
 
@@ -492,11 +536,15 @@ module kauri_seq #(
           end
 
           WAKE: begin
-            count <= count + 8'd1;
-            if (count >= 8'(t_start)) begin
+            count <= count + 10'd1;
+            if (count >= 10'(t_start)) begin
               state <= RESTART;
-              count <= 8'd1;
-              if (cal_valid) begin
+              count <= 10'd1;
+              if (cal_fail)
+                target <= FAIL;
+              else if (open_loop)
+                target <= OPEN;
+              else if (cal_valid) begin
                 target <= PULL_IN;
                 cold   <= 1'b0;
               end else begin
@@ -528,8 +576,11 @@ module kauri_seq #(
           default: state <= OFF;
         endcase
 
+      if (state != PULL_IN)
+        pull_back <= 1'b0;
+
       // A gear start invalidates the stored calibration.
-      if (enable && state == RESTART && count == 8'd3 &&
+      if (enable && state == RESTART && count == 10'd3 &&
           (target == PVT_GEAR || target == ACQ_GEAR))
         cal_valid <= 1'b0;
     end
@@ -538,23 +589,58 @@ module kauri_seq #(
   logic [3:0] pvt_held;
   logic [4:0] acq_held;
   logic [5:0] trk_held;
-  logic       was_sleeping;
+  logic       was_sleeping, sleep_before, doubled, one_sided_done, gear_since_pass;
+  logic [6:0] kp_before;
+  state_t     state_before;
 
+  // The checks wait for a known reset, which the synchroniser only gives at the first clock edge.
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+    if (rst_n !== 1'b1) begin
       pvt_held     <= '0;
       acq_held     <= '0;
       trk_held     <= '0;
-      was_sleeping <= 1'b0;
+      was_sleeping    <= 1'b0;
+      sleep_before    <= 1'b0;
+      doubled         <= 1'b0;
+      kp_before       <= '0;
+      state_before    <= !START_TRACK ? OFF : START_OPEN ? OPEN : START_COLD ? PULL_IN : HALVING;
+      one_sided_done  <= 1'b0;
+      gear_since_pass <= 1'b0;
     end else begin
       pvt_held     <= pvt;
       acq_held     <= acq;
       trk_held     <= trk;
-      was_sleeping <= state == SLEEP;
+      was_sleeping   <= state == SLEEP;
+      sleep_before   <= sleep;
+      doubled        <= double;
+      kp_before      <= kp_cur;
+      state_before   <= state;
+      one_sided_done <= state == P_PASS && gear_done && pass_one_sided;
+      if (gear_start && state != P_PASS)
+        gear_since_pass <= 1'b1;
+      else if (state == P_PASS && gear_done && !pass_one_sided)
+        gear_since_pass <= 1'b0;
+
+      // STANDBY
+      if (sleep_before && sleep)
+        assert (!dco_en && !div_rst_n) else $error("DCO or divider running in standby");
+
+      // TRACKING ENTRY
+      assert (!pull_back || state == PULL_IN || state_before == PULL_IN)
+        else $error("pull-in state kept outside the pull-in");
+      if (state == PULL_IN && state_before != PULL_IN)
+        assert (!pull_back) else $error("pull-in entered with a stale restore");
+      if (state == HALVING && state_before == PULL_IN)
+        assert (!gear_since_pass) else $error("halving entered with no tracking pass after a gear");
+      if (one_sided_done)
+        assert (state == RESTART || state == FAIL) else $error("one-sided tracking pass loaded into I");
+      if (doubled)
+        assert (kp_cur >= kp_before) else $error("Kp doubling wrapped from %0d to %0d", kp_before, kp_cur);
       assert (!(div_rst_n && !dco_en)) else $error("divider released with the DCO off");
       assert (!(dco_en && !bias_en)) else $error("DCO enabled without bias");
       assert (!(state == SLEEP && !bias_en)) else $error("bias off in standby");
-      assert (!cal_fail || state == FAIL || state == OFF || state == BIAS || state == START)
+      assert (!cal_fail || state == FAIL || state == OFF || state == BIAS || state == SLEEP ||
+              state == WAKE || (state == RESTART && target == FAIL))
         else $error("cal_fail outside the fail state");
       assert (kp_cur <= kp_top || state != HALVING) else $error("kp above kp_wake");
       if (was_sleeping && state == SLEEP)

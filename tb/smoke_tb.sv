@@ -198,7 +198,7 @@ module smoke_tb;
     apb_read(6'h00, value);
     check("reset_ctrl", value == 16'h0011, $sformatf("CTRL %h", value));
     apb_read(6'h04, value);
-    check("reset_trk_gain", value == 16'h2483, $sformatf("TRK_GAIN %h", value));
+    check("reset_trk_gain", value == 16'h2482, $sformatf("TRK_GAIN %h", value));
     apb_read(6'h08, value);
     check("reset_gear", value == 16'h7ebd, $sformatf("GEAR %h", value));
     apb_read(6'h0c, value);

@@ -19,7 +19,7 @@ module kauri_behave_top #(
   parameter int  ACQ_INIT    = 15,
   parameter int  TRK_INIT    = 32,
   parameter int  DIV_PRESET  = 0,
-  parameter int  KP          = 3,
+  parameter int  KP          = 2,
   parameter int  KI_SHIFT    = 8,
   parameter int  KP_WAKE     = 4,
   parameter int  K_WAKE      = 2,

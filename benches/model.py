@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+import csv
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from kauri import fit_dco, fit_path, model  # noqa: E402
+from kauri.measure import MeasureError  # noqa: E402
+from kauri.rtl_loop import RtlLoopError, run_cases  # noqa: E402
+
+KP, KI_SHIFT = 2, 8  # register defaults
+DIV_PRESET = 13  # the datasheet's setting, which centres the release at every corner
+PERIOD = 10e-9
+PHASES = (0.0, 0.25, 0.5, 0.75)  # restart phase in the 1.6 GHz period, at every divider release
+SLEEP_AT = 2000  # 20 us, the specification's cold-lock limit
+SLEEP_CYCLES = 50
+RELOCK_CYCLES = 400  # 4 us, twice the specification's relock limit
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+    return value
+
+
+# BLOCK RUNS
+
+def fitted_plant(folder):
+    """The plant at the corner, from the blocks' own runs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(2) as pool:
+        oscillator = pool.submit(dco_part, folder / "dco")
+        path = pool.submit(path_part, folder / "path")
+        dco, wake = oscillator.result()
+        detector, divider, outbuf = path.result()
+    plant = {
+        "corner": setting("CORNER"),
+        "f_ref_hz": 100e6,
+        "n_div": 32,
+        "dco": dco,
+        "detector": detector,
+        "divider": divider,
+        "outbuf": outbuf,
+        "wake": wake,
+        "drift_ppm": 0.0,
+        "assumed": ["reference", "drift_ppm"],
+    }
+    model.check_plant(plant)
+    return plant
+
+
+def dco_part(folder):
+    jobs = fit_dco.Jobs()
+    for name, fit in (("law", fit_dco.dco_law), ("noise", fit_dco.dco_noise), ("wake", fit_dco.dco_wake)):
+        jobs.add(name, lambda _, fit=fit, name=name: fit(folder / name))
+    done = jobs.run()
+    return {**done["law"], **done["noise"]}, done["wake"]
+
+
+def path_part(folder):
+    return fit_path.detector(folder / "detector"), fit_path.divider(folder / "divider"), fit_path.outbuf(folder / "outbuf")
+
+
+# TIME-DOMAIN LOOP
+
+def lock_cases():
+    """Cold locks from reset at each restart phase, then standby and a wake, with div_preset written.
+
+    Nothing in the plant moves in standby at unchanged supply and temperature, so a short sleep
+    stands for the specification's 1 ms. The wake starts the DCO by the fitted wake transient.
+    """
+    return [{"name": f"phase_{phase:g}", "parameters": {"DIV_PRESET": DIV_PRESET},
+             "cycles": SLEEP_AT + SLEEP_CYCLES + RELOCK_CYCLES, "seed": 1,
+             "restart_phase": phase, "sleep": [[SLEEP_AT, SLEEP_AT + SLEEP_CYCLES]], "stop": "lock"}
+            for phase in PHASES]
+
+
+def lock_times(results):
+    """Worst cold-lock and relock times over the cases."""
+    cold, relock = [], []
+    for result in results:
+        if result["failures"]:
+            raise BenchError(f"{result['name']}: {'; '.join(result['failures'])}")
+        first = result.get("lock_time_s")
+        if first is None or first >= SLEEP_AT * PERIOD:
+            raise BenchError(f"{result['name']}: no cold lock within {SLEEP_AT} cycles")
+        if result.get("relock_time_s") is None:
+            raise BenchError(f"{result['name']}: no relock within {RELOCK_CYCLES} cycles of the wake")
+        cold.append(first)
+        relock.append(result["relock_time_s"])
+    return max(cold), max(relock)
+
+
+# MAIN
+
+def write_noise(folder, figures):
+    carrier = 3.2e9
+    names = list(figures["sources"])
+    total = sum(figures["sources"].values())
+    with open(folder / "phase_noise.csv", "w", newline="") as out:
+        table = csv.writer(out)
+        table.writerow(["offset_hz", *names, "total"])
+        for k, f in enumerate(figures["f"]):
+            table.writerow([f"{f:.6g}", *(f"{model.to_dbc(figures['sources'][n][k], carrier):.3f}" for n in names),
+                            f"{model.to_dbc(total[k], carrier):.3f}"])
+
+
+def main():
+    os.nice(10)  # the typical loop run is the critical path of sign-off, so this bench yields its cores
+    began = time.time()
+    folder = Path(setting("DIR"))
+    plant = fitted_plant(folder / "blocks")
+    (folder / "plant.json").write_text(json.dumps(plant, indent=1))
+
+    linear = model.tracking_figures(plant, KP, KI_SHIFT)
+    write_noise(folder, linear)
+    cold, relock = lock_times(run_cases(folder / "loop", plant, lock_cases()))
+
+    figures = {
+        "lock_pvt": linear["codes"][0],
+        "lock_acq": linear["codes"][1],
+        "lock_trk": linear["codes"][2],
+        "trk_step_ps": linear["step_s"] * 1e12,
+        "sigma_ps": linear["sigma_s"] * 1e12,
+        "bw_mhz": linear["bw_hz"] / 1e6,
+        "peaking_db": linear["peaking_db"],
+        "rj_ps": linear["rj_s"] * 1e12,
+        **{f"rj_{name}_ps": value * 1e12 for name, value in linear["shares"].items()},
+        "threshold_ps": plant["detector"]["threshold_s"] * 1e12,
+        "cold_lock_us": cold * 1e6,
+        "relock_us": relock * 1e6,
+        "model_minutes": (time.time() - began) / 60,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model.ModelError, fit_dco.FitError, fit_path.FitError, MeasureError, RtlLoopError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

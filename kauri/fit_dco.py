@@ -1,0 +1,804 @@
+import importlib.util
+import json
+import os
+import re
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+from kauri.devices import DeviceError, flatten, logical_lines, parse_subckts
+from kauri.measure import MeasureError, crossings, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def _bench_module():
+    spec = importlib.util.spec_from_file_location("dco_bench", ROOT / "benches" / "dco.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = _bench_module()
+
+COARSE_STEP = 10e-12  # settling only, the slow bank bias nodes don't see the step
+SETTLE_TIME = 80e-9  # five times the 16 ns of the PVT bank's mid node
+RESETTLE_TIME = 25e-9  # after a tracking code change from a settled state
+SNAPSHOT_SPAN = 1.0e-9
+WINDOW = (16e-9, 20e-9)  # after the uic start has relaxed, see the settling check in dco_law
+DRIFT_LSB = 0.2
+WORKERS = 2
+
+# Five code sets for four unknowns, f0 and one weight per bank. The bits of a bank are m-multiples of
+# one unit cell, so one weight fixes every bit of it. Each bank at its top alone sets its weight, and
+# the PVT and acquisition tops together leave one degree of freedom that tests additivity. The fit
+# spreads the banks' interaction over the tops, which leaves the middle of the range, where the loop
+# works, within about a quarter of the residual. A tracking code change moves the bias nodes little, so the tracking top
+# settles from the snapshot at code 0 in a shorter run.
+LAW_CHAINS = [[(0, 0, 0), (0, 0, 63)], [(15, 0, 0)], [(0, 31, 0)], [(15, 31, 0)]]
+LAW_SETS = [codes for chain in LAW_CHAINS for codes in chain]
+BANK_WIDTHS = {"pvt": 4, "acq": 5, "trk": 6}
+MAX_CONDITION = 50  # of the code matrix scaled to the bank tops; two sets with near-equal code ratios fail
+ZERO = (0, 0, 0)
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise FitError(f"missing environment: {' '.join(missing)}")
+    return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"])
+
+
+# RAW FILES AND SNAPSHOTS
+
+def read_raw(path):
+    """Every vector of an ngspice ASCII raw file with one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no raw file {path}")
+    lines = path.read_text().split("\n")
+    fields = {}
+    for index, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no variable list")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    if fields.get("Flags", "real") != "real":
+        raise MeasureError(f"{path}: only real plots are read")
+    names = [line.split()[1].lower() for line in lines[index + 1:index + 1 + count]]
+    start = index + 1 + count
+    if len(names) != count or not lines[start].startswith("Values:"):
+        raise MeasureError(f"{path}: garbled variable list")
+    words = " ".join(lines[start + 1:]).split()
+    if points < 1 or len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} values where {points} points of {count} vectors need {points * (count + 1)}")
+    try:
+        table = np.array(words, float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise MeasureError(f"{path}: a value that is not a number") from None
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def snapshot(vectors):
+    """Node voltages and inductor currents at the last point, as .ic lines and control lines."""
+    ics, alters = [], []
+    for name, values in vectors.items():
+        # Device-internal nodes (m.x1.msky130_fd_pr__nfet_01v8#body) can't take an .ic and start at 0 V.
+        # Nets of the kit cells can end in # (a_27_47#) and must be set, or the code buffers glitch.
+        internal = "#" in name and not name.endswith("#)")
+        if name.startswith("v(") and not internal:
+            ics.append(f".ic {name}={values[-1]:.12g}")
+        elif name.startswith("i(l"):
+            alters.append(f"alter @{name[2:-1]}[ic]={values[-1]:.12g}")
+    if not any(line.startswith(".ic v(p)=") for line in ics) or len(alters) < 2:
+        raise FitError("the snapshot holds no tank voltage or no coil current")
+    return ics, alters
+
+
+# DECKS
+
+def testbench(levels, start=None):
+    """The DCO bench circuit with the given source values, and a snapshot start in place of the kick."""
+    text = bench.circuit()
+    for name, value in levels.items():
+        text, count = re.subn(rf"^(vset_{name} set_{name} 0 ).*$", rf"\g<1>{value}", text, flags=re.M)
+        if count != 1:
+            raise FitError(f"no source vset_{name} in the DCO test circuit")
+    if start is not None:
+        text = "\n".join(line for line in text.split("\n") if not line.startswith(".ic ")) + "\n" + "\n".join(start) + "\n"
+    return text
+
+
+def code_sources(codes, vdd):
+    return {name: f"{level:.4f}" for name, level in bench.code_levels(*codes, vdd).items()}
+
+
+def deck(title, top_text, control, solver="klu"):
+    header, netlist, _ = environment()
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {bench.PARENT}",
+        top_text,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        f"option {solver}",
+        *control,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+SLOTS = threading.Semaphore(WORKERS)  # ngspice processes at once, over every fit running in this process
+
+
+def simulate(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    with SLOTS:
+        try:
+            bench.simulate(folder, name, text)
+        except bench.BenchError as problem:
+            raise FitError(str(problem)) from None
+
+
+def settle(folder, name, levels, stop, start=None):
+    """Coarse-step run that ends on a settled oscillator, returning its last-point snapshot.
+
+    The bank bias networks take about 80 ns to settle from the operating point. A run at the compared
+    step continues from the snapshot (uic with every node voltage and coil current), which costs about
+    a sixth of settling at that step.
+    """
+    ics, alters = start if start is not None else (None, [])
+    control = alters + [
+        f"tran {COARSE_STEP:.4e} {stop:.4e} {stop - SNAPSHOT_SPAN:.4e} {COARSE_STEP:.4e}" + (" uic" if ics else ""),
+        "set filetype=ascii",
+        f"write {name}.raw",
+    ]
+    simulate(folder, name, deck(f"dco settling {name}", testbench(levels, ics), control))
+    return snapshot(read_raw(folder / f"{name}.raw"))
+
+
+def window_figures(t, p, n, current, window=WINDOW):
+    """Mean frequency over whole cycles in the window, drift between its halves, swing and mean current."""
+    edges = crossings(t, p - n)
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    if edges.size < 5:
+        raise MeasureError(f"only {edges.size} rising crossings in the window")
+    f = (edges.size - 1) / (edges[-1] - edges[0])
+    middle = edges.size // 2
+    first = middle / (edges[middle] - edges[0])
+    second = (edges.size - 1 - middle) / (edges[-1] - edges[middle])
+    inside = (t >= edges[0]) & (t <= edges[-1])
+    last = (t >= edges[-2]) & (t <= edges[-1])
+    swing = min(np.ptp(p[last]), np.ptp(n[last])) / 2
+    return f, float(abs(second / first - 1)), float(swing), float(np.mean(current[inside]))
+
+
+def measure(folder, name, levels, start, stop=WINDOW[1]):
+    """Run at the compared-run step from a snapshot and return frequency, drift, swing and current."""
+    ics, alters = start
+    control = alters + [
+        "save p n vmeter_dco#branch",
+        f"tran {bench.STEP:.4e} {stop:.4e} 0 {bench.STEP:.4e} uic",
+        f"wrdata {name}.txt v(p) v(n) i(vmeter_dco)",
+    ]
+    simulate(folder, name, deck(f"dco measure {name}", testbench(levels, ics), control))
+    waves = read_wrdata(folder / f"{name}.txt", ["time", "v(p)", "v(n)", "i(vmeter_dco)"])
+    figures = window_figures(waves["time"], waves["v(p)"], waves["v(n)"], waves["i(vmeter_dco)"])
+    if figures[3] < bench.MIN_CURRENT:
+        raise FitError(f"{name}: the DCO draws {figures[3] * 1e3:.3f} mA, so it is not biased")
+    return figures
+
+
+class Jobs:
+    """Deck runs on threads, each started once the run it continues from has finished."""
+
+    def __init__(self):
+        self.threads, self.results, self.errors = {}, {}, []
+
+    def add(self, name, work, after=None):
+        def body():
+            if after is not None:
+                self.threads[after].join()
+                if after not in self.results:
+                    return
+            if self.errors:
+                return
+            try:
+                self.results[name] = work(self.results[after] if after is not None else None)
+            except Exception as problem:  # re-raised by run, so a crash on a thread still fails the fit
+                self.errors.append(problem)
+
+        self.threads[name] = threading.Thread(target=body, name=str(name))
+
+    def run(self):
+        for thread in self.threads.values():
+            thread.start()
+        for thread in self.threads.values():
+            thread.join()
+        if self.errors:
+            raise self.errors[0]
+        return self.results
+
+
+# FREQUENCY LAW
+
+def fit_law(results):
+    """f0 and per-bank weights of f = f0 / sqrt(1 + sum of w * code), with the worst residual in ppm.
+
+    f0 is the code-0 run itself. 1/f^2 is linear in the codes under this law, so the weights are a
+    least-squares fit of (f0/f)^2 - 1 over the other sets. The banks are not quite additive (the swing
+    and so the switch capacitances change with the band), and the residual shows by how much.
+    """
+    if ZERO not in results:
+        raise MeasureError("the law needs the set with every code at 0")
+    sets = sorted(codes for codes in results if codes != ZERO)
+    frequencies = np.array([results[ZERO]] + [results[codes] for codes in sets], float)
+    if np.any(frequencies <= 0):
+        raise MeasureError("frequencies must be positive")
+    matrix = np.array(sets, float)
+    if len(sets) < 3 or np.linalg.cond(matrix / [2 ** width - 1 for width in BANK_WIDTHS.values()]) > MAX_CONDITION:
+        raise MeasureError("the code sets do not separate the three banks")
+    f0 = float(frequencies[0])
+    bank_weights, *_ = np.linalg.lstsq(matrix, (f0 / frequencies[1:]) ** 2 - 1, rcond=None)
+    fitted = f0 / np.sqrt(1 + matrix @ bank_weights)
+    residual = float(np.max(np.abs(fitted / frequencies[1:] - 1)) * 1e6)
+    weights = {bank: [float(weight * 2 ** bit) for bit in range(width)]
+               for (bank, width), weight in zip(BANK_WIDTHS.items(), bank_weights)}
+    return f0, weights, residual
+
+
+def law_load(weights, codes):
+    return 1 + sum(weight * ((code >> bit) & 1)
+                   for (bank, code) in zip(BANK_WIDTHS, codes) for bit, weight in enumerate(weights[bank]))
+
+
+def law_frequency(f0, weights, codes):
+    return f0 / np.sqrt(law_load(weights, codes))
+
+
+def tracking_lsb(weights, codes):
+    """Relative frequency step of one tracking LSB at a code set, under the fitted law."""
+    load = law_load(weights, codes)
+    return float(1 - np.sqrt(load / (load + weights["trk"][0])))
+
+
+def dco_law(folder):
+    folder = Path(folder)
+    _, _, vdd = environment()
+    started = time.time()
+    jobs = Jobs()
+
+    def settled(codes, previous=None):
+        name = "settle_{}_{}_{}".format(*codes)
+        stop = SETTLE_TIME if previous is None else RESETTLE_TIME
+        return lambda start: settle(folder / name, name, code_sources(codes, vdd), stop, start)
+
+    def measured(codes):
+        name = "law_{}_{}_{}".format(*codes)
+        return lambda start: measure(folder / name, name, code_sources(codes, vdd), start)
+
+    for chain in LAW_CHAINS:
+        jobs.add(("settle", chain[0]), settled(chain[0]))
+        for previous, codes in zip(chain, chain[1:]):
+            jobs.add(("settle", codes), settled(codes, previous), after=("settle", previous))
+    for codes in LAW_SETS:
+        jobs.add(("law", codes), measured(codes), after=("settle", codes))
+    done = jobs.run()
+
+    results, runs = {}, []
+    for codes in LAW_SETS:
+        f, drift, swing, current = done[("law", codes)]
+        results[codes] = f
+        runs.append({"pvt": codes[0], "acq": codes[1], "trk": codes[2], "f_hz": f, "drift_ppm": drift * 1e6,
+                     "swing_v": swing, "idco_a": current})
+    f0, weights, residual = fit_law(results)
+
+    # SETTLING CHECK
+    # A uic start moves the frequency by up to 70 ppm (ff), which relaxes with about 6 ns, and by a tenth
+    # of that at tt with about 16 ns. The likely cause is the kit's device-internal body nodes, which take
+    # no .ic and start at 0 V. The window opens 16 ns after the start, and its drift is checked against
+    # the tracking LSB at each code set.
+    unsettled = []
+    for run in runs:
+        codes = (run["pvt"], run["acq"], run["trk"])
+        run["lsb_ppm"] = tracking_lsb(weights, codes) * 1e6
+        run["drift_lsb"] = run["drift_ppm"] / run["lsb_ppm"]
+        run["fit_error_ppm"] = float((law_frequency(f0, weights, codes) / run["f_hz"] - 1) * 1e6)
+        print(f"dco law {run['pvt']}/{run['acq']}/{run['trk']}: {run['f_hz'] / 1e9:.6f} GHz, "
+              f"drift {run['drift_ppm']:.2f} ppm ({run['drift_lsb']:.3f} tracking LSB)", file=sys.stderr)
+        if run["drift_lsb"] > DRIFT_LSB:
+            unsettled.append(f"{run['pvt']}/{run['acq']}/{run['trk']} ({run['drift_lsb']:.3f} LSB)")
+    if unsettled:
+        raise FitError(f"code sets not settled, window halves more than {DRIFT_LSB} tracking LSB apart: "
+                       + ", ".join(unsettled))
+    return {"f0_hz": f0, "weights": weights, "residual_ppm": residual,
+            "drift_max_lsb": max(run["drift_lsb"] for run in runs), "runs": runs,
+            "minutes": (time.time() - started) / 60}
+
+
+# WAKE
+
+WAKE_CODES = (7, 16, 32)  # mid-range codes, near 3.2 GHz at tt
+WAKE_STEP = 6.25e-12  # 50 steps a cycle at 3.2 GHz, enough for a frequency record
+WAKE_ENABLE = 1e-9
+WAKE_STOP = 160e-9  # the swing appears about 90 ns after the enable at ss
+WAKE_TAIL = 40e-9  # least record after the swing has settled
+START_SHARE = 0.5  # cycles count once the swing reaches this share of its settled value
+FIT_SHARE = 0.9  # the frequency fit starts once the swing is nearly settled
+
+
+def swing_times(t, difference, shares, tail=5e-9):
+    """First times at which the half-cycle peaks of the differential swing reach each share of their final value."""
+    edges = crossings(t, difference, edge="both")
+    if edges.size < 8:
+        raise MeasureError(f"only {edges.size} crossings of the differential swing")
+    index = np.searchsorted(t, edges)
+    peaks = np.array([np.abs(difference[a:b]).max() for a, b in zip(index[:-1], index[1:])])
+    times = edges[:-1]
+    final = np.median(peaks[times >= t[-1] - tail])
+    found = []
+    for share in shares:
+        reached = np.nonzero(peaks >= share * final)[0]
+        if final <= 0 or reached.size == 0:
+            raise MeasureError("the oscillator never reaches its settled swing")
+        found.append(float(times[reached[0]]))
+    return found
+
+
+def fit_decay(t, f, start, taus=None):
+    """f_settled, relative offset and time constant of f = f_settled (1 + offset exp(-(t - start) / tau)).
+
+    The time constant is searched on a log grid and refined by golden sections, and the other two
+    come from a linear fit at each trial.
+    """
+    t, f = np.asarray(t, float), np.asarray(f, float)
+    if t.shape != f.shape or t.size < 8:
+        raise MeasureError("need eight or more frequency points")
+    span = t.max() - start
+    if span <= 0 or t.max() - t.min() <= 0:
+        raise MeasureError("no frequency points after the start")
+    taus = np.geomspace((t.max() - t.min()) / 1000, 3 * span, 400) if taus is None else np.asarray(taus, float)
+
+    def trial(tau):
+        basis = np.column_stack((np.ones_like(t), np.exp(-(t - start) / tau)))
+        solution, *_ = np.linalg.lstsq(basis, f, rcond=None)
+        return float(np.sum((basis @ solution - f) ** 2)), solution
+
+    errors = [trial(tau)[0] for tau in taus]
+    best = int(np.argmin(errors))
+    if best in (0, taus.size - 1):
+        raise MeasureError(f"the time constant {taus[best]:.3g} s sits at the end of the search range")
+    low, high = np.log(taus[best - 1]), np.log(taus[best + 1])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if trial(np.exp(left))[0] < trial(np.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = float(np.exp((low + high) / 2))
+    settled, change = trial(tau)[1]
+    if settled <= 0:
+        raise MeasureError("the fit gives no positive settled frequency")
+    return float(settled), float(change / settled), tau
+
+
+def dco_wake(folder):
+    """Start delay and frequency settling after dco_en rises from standby with the bias on.
+
+    The transient starts from the standby operating point. The tank is not kicked: the loads' own
+    asymmetry gives it a swing of about 0.1 mV while the tail current ramps up, near its thermal
+    level, and the start time depends on that seed only through its logarithm.
+    """
+    folder = Path(folder)
+    _, _, vdd = environment()
+    edge = f"pwl(0 0 {WAKE_ENABLE:.4e} 0 {WAKE_ENABLE + 50e-12:.4e} {vdd:.4f})"
+    levels = {**code_sources(WAKE_CODES, vdd), "dco_en": edge}
+    control = [
+        "save p n dco_en vmeter_dco#branch",
+        f"tran {WAKE_STEP:.4e} {WAKE_STOP:.4e} 0 {WAKE_STEP:.4e}",
+        "wrdata wake.txt v(p) v(n) v(dco_en) i(vmeter_dco)",
+    ]
+    simulate(folder, "wake", deck("dco wake", testbench(levels, []), control))
+    waves = read_wrdata(folder / "wake.txt", ["time", "v(p)", "v(n)", "v(dco_en)", "i(vmeter_dco)"])
+    t, difference = waves["time"], waves["v(p)"] - waves["v(n)"]
+    enabled = crossings(t, waves["v(dco_en)"], vdd / 2)
+    if enabled.size != 1:
+        raise MeasureError(f"dco_en rises {enabled.size} times, not once")
+    begin, steady = swing_times(t, difference, (START_SHARE, FIT_SHARE))
+    if begin <= enabled[0]:
+        raise MeasureError("the tank swings before dco_en rises")
+    if t[-1] - steady < WAKE_TAIL:
+        raise MeasureError(f"the swing settles {(t[-1] - steady) * 1e9:.1f} ns before the end of the run")
+    edges = crossings(t, difference)
+    edges = edges[edges >= steady]
+    middles = (edges[1:] + edges[:-1]) / 2
+    settled, offset, tau = fit_decay(middles, 1 / np.diff(edges), begin)
+    current = float(np.mean(waves["i(vmeter_dco)"][t >= t[-1] - 5e-9]))
+    if current < bench.MIN_CURRENT:
+        raise FitError(f"the DCO draws {current * 1e3:.3f} mA after the enable, so it is not biased")
+    return {"start_s": begin - enabled[0], "offset_ppm": offset * 1e6, "tau_s": tau,
+            "settled_hz": settled, "codes": list(WAKE_CODES)}
+
+
+# PHASE NOISE
+# Every figure here is an estimate from simulated sensitivities and device noise: the phase response
+# to small charge kicks on the settled oscillator, and .noise current densities at bias points along
+# its cycle, combined as in Hajimiri and Lee, "A general theory of phase noise in electrical
+# oscillators" (cyclostationary noise sources and the 1/f^3 corner).
+
+NOISE_CODES = WAKE_CODES
+KICKS = 32  # alternately into p and into the centre tap
+KICK_SPACING = 3  # cycles from one kick to the next
+KICK_LEAD = 4  # quiet cycles before the first kick
+KICK_SKIP = 1  # edges after a kick left out while the swing recovers
+KICK_CHARGE = 10e-15  # about 0.4 % of q_max at p, well inside the linear range
+KICK_WIDTH = 8e-12
+STEPS_PER_CYCLE = 200
+HARMONICS = 4
+BIAS_POINTS = 12
+NOISE_SWEEP = "dec 2 1e3 1e10"
+FLICKER_TOP = 1e7  # the flicker fit uses the spectrum up to here
+COIL_HALF = 0.5e-9  # half of the 1 nH coil, used only to express q_max
+REFERENCE_PERIOD = 10e-9
+KICK_NODES = ("p", "xdco.ct")
+SLOW_TAUS = np.geomspace(0.5e-9, 30e-9, 30)  # bias node relaxation after a kick
+
+
+def kick_plan(first, period, count=KICKS, spacing=KICK_SPACING):
+    """Kick times and nodes. Each node's kicks step through the cycle in equal phase increments."""
+    per_node = count // len(KICK_NODES)
+    return [(first + k * spacing * period + (k // len(KICK_NODES)) / per_node * period, KICK_NODES[k % len(KICK_NODES)])
+            for k in range(count)]
+
+
+def kick_sources(plan, charge, width=KICK_WIDTH):
+    """Triangular current pulses of the given charge into each kicked node. Zero charge keeps the breakpoints."""
+    lines = []
+    for index, node in enumerate(KICK_NODES):
+        points = ["0 0"]
+        for time, target in plan:
+            if target == node:
+                peak = 2 * charge / width
+                points += [f"{time - width / 2:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + width / 2:.6e} 0"]
+        lines.append(f"ikick{index} 0 {node} pwl({' '.join(points)})")
+    return lines
+
+
+def phase_steps(reference, kicked, kick_times, groups=None, skip=KICK_SKIP, taus=SLOW_TAUS):
+    """Phase of each kick in the reference cycle (rad) and the eventual phase step it caused (rad).
+
+    Edges are rising crossings of the two runs, which share their start, and a later edge of the kicked
+    run is a negative step. Each kick shifts the edge delay at once, and a kick into a bias node also
+    starts a slow drift as the node relaxes. The delays, less the first edges after each kick, are
+    fitted with a step per kick and, for each group of kicks, a slow term b (1 - exp(-t / tau)) per
+    kick, so the eventual step is the step plus b.
+    """
+    reference, kicked = np.asarray(reference, float), np.asarray(kicked, float)
+    kick_times = np.asarray(kick_times, float)
+    groups = np.zeros(kick_times.size, int) if groups is None else np.asarray(groups)
+    if abs(reference.size - kicked.size) > 1 or reference.size < 4 or groups.size != kick_times.size:
+        raise MeasureError(f"the runs have {reference.size} and {kicked.size} edges")
+    count = min(reference.size, kicked.size)
+    reference, kicked = reference[:count], kicked[:count]
+    delay = kicked - reference
+    if np.any(np.diff(kick_times) <= 0):
+        raise MeasureError("kick times must rise")
+    bounds = np.concatenate((kick_times, [reference[-1] + 1e-15]))
+    if np.count_nonzero(reference < bounds[0]) < 2:
+        raise MeasureError("fewer than two edges before the first kick")
+    used = list(np.nonzero(reference < bounds[0])[0])
+    for index in range(kick_times.size):
+        since = np.nonzero((reference > bounds[index]) & (reference < bounds[index + 1]))[0]
+        if since.size < skip + 2:
+            raise MeasureError(f"only {since.size} edges between kick {index} and the next")
+        used += list(since[skip:])
+    times, values = reference[used], delay[used]
+    after = times[:, None] > kick_times[None, :]
+    labels = sorted(set(groups.tolist()))
+    best = None
+    for tau in taus:
+        tails = np.where(after, 1 - np.exp(-(times[:, None] - kick_times[None, :]) / tau), 0.0)
+        slow = [tails[:, groups == label].sum(axis=1) for label in labels]
+        basis = np.column_stack([np.ones_like(times), after.astype(float)] + slow)
+        solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        error = float(np.sum((basis @ solution - values) ** 2))
+        if best is None or error < best[0]:
+            best = (error, solution)
+    solution = best[1]
+    eventual = solution[1:1 + kick_times.size] + np.array([solution[1 + kick_times.size + labels.index(g)] for g in groups])
+    phases, steps = [], []
+    for index, time in enumerate(kick_times):
+        previous = np.nonzero(reference <= time)[0][-1]
+        if previous + 1 >= reference.size:
+            raise MeasureError("a kick after the last edge")
+        period = reference[previous + 1] - reference[previous]
+        phases.append(2 * np.pi * (time - reference[previous]) / period)
+        steps.append(-2 * np.pi * eventual[index] / period)
+    return np.array(phases), np.array(steps)
+
+
+def fourier_fit(phases, values, harmonics=HARMONICS):
+    """Coefficients [a0, a1, b1, a2, b2, ...] of a least-squares Fourier series in the phase."""
+    phases, values = np.asarray(phases, float), np.asarray(values, float)
+    if phases.shape != values.shape or phases.size < 2 * harmonics + 3:
+        raise MeasureError(f"need {2 * harmonics + 3} or more samples for {harmonics} harmonics")
+    coefficients, *_ = np.linalg.lstsq(fourier_basis(phases, harmonics), values, rcond=None)
+    return coefficients
+
+
+def fourier_basis(phases, harmonics):
+    columns = [np.ones_like(phases)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phases), np.sin(order * phases)]
+    return np.column_stack(columns)
+
+
+def fourier_value(coefficients, phases):
+    return fourier_basis(np.asarray(phases, float), (len(coefficients) - 1) // 2) @ coefficients
+
+
+def isf_figures(coefficients):
+    """DC and rms of the periodic function with these Fourier coefficients."""
+    return float(coefficients[0]), float(np.sqrt(coefficients[0] ** 2 + np.sum(coefficients[1:] ** 2) / 2))
+
+
+def spectrum_terms(frequencies, density, carrier, flicker_top=FLICKER_TOP):
+    """White level at the carrier and flicker coefficient K of S(f) = W + K/f, from a current noise density (A/rtHz)."""
+    frequencies, density = np.asarray(frequencies, float), np.asarray(density, float)
+    if frequencies.shape != density.shape or frequencies.size < 4:
+        raise MeasureError("need four or more points of noise spectrum")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise MeasureError("a noise density that is not a positive number")
+    if not frequencies[0] < carrier <= frequencies[-1]:
+        raise MeasureError(f"the sweep does not reach the carrier at {carrier:.4g} Hz")
+    psd = density ** 2
+    white = float(np.exp(np.interp(np.log(carrier), np.log(frequencies), np.log(psd))))
+    low = frequencies <= flicker_top
+    if np.count_nonzero(low) < 3:
+        raise MeasureError("fewer than three points below the flicker limit")
+    basis = np.column_stack((np.ones(np.count_nonzero(low)), 1 / frequencies[low])) / psd[low, None]
+    (_, flicker), *_ = np.linalg.lstsq(basis, np.ones(np.count_nonzero(low)), rcond=None)
+    return white, max(float(flicker), 0.0)
+
+
+def hajimiri_lee(sources, carrier, reference_period=REFERENCE_PERIOD):
+    """Phase noise figures from (sensitivity rad/C, white A^2/Hz, flicker A^2) sampled at equal phases per node.
+
+    The white part diffuses the phase at mean(s^2 W)/2 rad^2/s, which is Gamma_rms^2 S / (2 q_max^2) for
+    stationary noise, so L(df) = rate / (2 pi df)^2. Flicker enters through the cycle mean of s sqrt(K).
+    """
+    white_rate = flicker_rate = 0.0
+    for sensitivity, white, flicker in sources:
+        sensitivity, white, flicker = (np.asarray(x, float) for x in (sensitivity, white, flicker))
+        if not sensitivity.shape == white.shape == flicker.shape or sensitivity.size < 2:
+            raise MeasureError("sensitivity and noise must be sampled at the same phases")
+        if np.any(white < 0) or np.any(flicker < 0):
+            raise MeasureError("negative noise density")
+        white_rate += np.mean(sensitivity ** 2 * white) / 2
+        flicker_rate += np.mean(sensitivity * np.sqrt(flicker)) ** 2 / 2
+    if white_rate <= 0:
+        raise MeasureError("no white phase noise")
+    omega = 2 * np.pi * carrier
+
+    def level(offset):
+        return 10 * np.log10((white_rate + flicker_rate / offset) / (2 * np.pi * offset) ** 2)
+
+    return {
+        "l_1mhz_dbc": float(level(1e6)),
+        "l_white_1mhz_dbc": float(10 * np.log10(white_rate / (2 * np.pi * 1e6) ** 2)),
+        "flicker_corner_hz": float(flicker_rate / white_rate),
+        "walk_rms_s": float(np.sqrt(white_rate * reference_period) / omega),
+        "phase_diffusion_rad2_per_s": float(white_rate),
+    }
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file whose first column is not time."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no data file {path}")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 3 or [word.lower() for word in lines[0]] != names:
+        raise MeasureError(f"{path}: columns must be {' '.join(names)}")
+    try:
+        table = np.array(lines[1:], float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value that is not a number") from None
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def held_tank(levels):
+    """The test circuit with the tank nodes held by sources that sense their short-circuit noise currents.
+
+    The coil is a short at DC, so it sits on nodes of its own, held at 0 V.
+    """
+    text = testbench(levels, [])
+    parent = bench.PARENT.read_text().split("\n")
+    header = next(line.split() for line in parent if line.lower().startswith(".subckt dco "))
+    ports = header[2:]
+    instance = next(line for line in text.split("\n") if line.startswith("xdco "))
+    nodes = instance.split()[1:-1]
+    nets = dict(zip(ports, nodes))
+    if len(nodes) != len(ports):
+        raise FitError("the DCO instance and its subcircuit have different port counts")
+    children = []
+    inside = False
+    for line in parent:
+        words = line.split()
+        if line.lower().startswith(".subckt dco "):
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and words and words[0].lower().startswith("x"):
+            if words[-1] == "coil":
+                children.append(f"{words[0]} coil_p coil_n coil_ct coil")
+            else:
+                children.append(" ".join([words[0]] + [nets.get(node, node) for node in words[1:-1]] + [words[-1]]))
+    if not any(line.endswith(" coil") for line in children):
+        raise FitError("no coil in the DCO subcircuit")
+    holds = [
+        "vhold_p p 0 0", "vhold_n n 0 0", "vhold_ct ct 0 0",
+        "hsense_p sense_p 0 vhold_p 1", "hsense_ct sense_ct 0 vhold_ct 1",
+        "vcoil_p coil_p 0 0", "vcoil_n coil_n 0 0", "vcoil_ct coil_ct 0 0",
+        "hsense_coil sense_coil 0 vcoil_p 1",
+        "vnoise_input noise_input 0 dc 0 ac 1",
+    ]
+    return text.replace(instance, "\n".join(children + holds))
+
+
+def trapped_switches(top_text):
+    """Devices of the noise deck that the kit models with negative thermal noise when fully on."""
+    _, netlist, _ = environment()
+    subckts = parse_subckts(netlist.read_text() + "\n" + bench.PARENT.read_text())
+    try:
+        devices = flatten(logical_lines(top_text), subckts)
+    except DeviceError as problem:
+        raise FitError(str(problem)) from None
+    return [device.name for device in devices if "g5v0d10v5" in device.model]
+
+
+def noise_spectra(folder, levels, points):
+    """Short-circuit noise current densities into p and the centre tap at each bias point, and the coil's at p."""
+    text = held_tank(levels)
+    trapped = trapped_switches(text)
+    if trapped:
+        raise FitError(f"{', '.join(trapped[:3])} would read low or nan in .noise (nfet_g5v0d10v5 switch)")
+    control = []
+    for index, (p, n, ct) in enumerate(points):
+        control += [f"alter vhold_p dc={p:.6f}", f"alter vhold_n dc={n:.6f}", f"alter vhold_ct dc={ct:.6f}"]
+        for node in ("p", "ct"):
+            control += [f"noise v(sense_{node}) vnoise_input {NOISE_SWEEP}", "setplot noise1",
+                        f"wrdata noise_{node}{index}.txt onoise_spectrum", "destroy all"]
+    control += [f"noise v(sense_coil) vnoise_input {NOISE_SWEEP}", "setplot noise1", "wrdata noise_coil.txt onoise_spectrum"]
+    # KLU gives wrong .noise results, so this deck uses the Sparse solver
+    simulate(folder, "noise", deck("dco noise sources", text, control, solver="sparse"))
+    names = ["frequency", "onoise_spectrum"]
+    spectra = {node: [read_columns(folder / f"noise_{node}{index}.txt", names) for index in range(len(points))]
+               for node in ("p", "ct")}
+    return spectra, read_columns(folder / "noise_coil.txt", names)
+
+
+def dco_noise(folder):
+    folder = Path(folder)
+    _, _, vdd = environment()
+    levels = code_sources(NOISE_CODES, vdd)
+
+    # SETTLED START
+    state = settle(folder / "settle", "settle", levels, SETTLE_TIME)
+    vectors = read_raw(folder / "settle" / "settle.raw")
+    edges = crossings(vectors["time"], vectors["v(p)"] - vectors["v(n)"], edge="both")
+    if edges.size < 3:
+        raise MeasureError("the settling run ends without a swing")
+    coarse = 2 * np.mean(np.diff(edges))
+    period = coarse * (1 - (2 * np.pi * COARSE_STEP / coarse) ** 2 / 12)  # trap runs slow at the coarse step
+    step = period / STEPS_PER_CYCLE
+    plan = kick_plan(KICK_LEAD * period, period)
+    stop = plan[-1][0] + (KICK_SPACING + 1) * period
+
+    # KICKED AND REFERENCE RUNS
+    jobs = Jobs()
+    for name, charge in (("reference", 0.0), ("kicked", KICK_CHARGE)):
+        def run(_, name=name, charge=charge):
+            control = state[1] + [
+                "save p n xdco.ct",
+                f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
+                f"wrdata {name}.txt v(p) v(n) v(xdco.ct)",
+            ]
+            text = testbench(levels, state[0]) + "\n".join(kick_sources(plan, charge)) + "\n"
+            simulate(folder / name, name, deck(f"dco isf {name}", text, control))
+            return read_wrdata(folder / name / f"{name}.txt", ["time", "v(p)", "v(n)", "v(xdco.ct)"])
+        jobs.add(name, run)
+    waves = jobs.run()
+    reference, kicked = (crossings(waves[name]["time"], waves[name]["v(p)"] - waves[name]["v(n)"])
+                         for name in ("reference", "kicked"))
+    carrier = (reference.size - 1) / (reference[-1] - reference[0])
+    phases, steps = phase_steps(reference, kicked, [time for time, _ in plan], [KICK_NODES.index(node) for _, node in plan])
+
+    # BIAS POINTS
+    t = waves["reference"]["time"]
+    last, first = reference[-1], reference[-2]
+    cycle = np.arange(BIAS_POINTS) / BIAS_POINTS
+    times = first + cycle * (last - first)
+    points = [tuple(float(np.interp(time, t, waves["reference"][key])) for key in ("v(p)", "v(n)", "v(xdco.ct)"))
+              for time in times]
+    bias_phases = 2 * np.pi * cycle
+    spectra, coil = noise_spectra(folder / "sources", levels, points)
+    coil_white, _ = spectrum_terms(coil["frequency"], coil["onoise_spectrum"], carrier)
+
+    # COMBINATION
+    swing = float(np.max(np.abs(waves["reference"]["v(p)"][t >= first] - waves["reference"]["v(xdco.ct)"][t >= first])))
+    q_max = swing / ((2 * np.pi * carrier) ** 2 * COIL_HALF)
+    sources, figures = [], {}
+    for label, node in (("p", "p"), ("ct", "xdco.ct")):
+        chosen = np.array([target == node for _, target in plan])
+        coefficients = fourier_fit(phases[chosen], steps[chosen] / KICK_CHARGE)
+        sensitivity = fourier_value(coefficients, bias_phases)
+        terms = [spectrum_terms(s["frequency"], s["onoise_spectrum"], carrier) for s in spectra[label]]
+        white = np.array([w for w, _ in terms]) + (coil_white if label == "p" else 0.0)
+        flicker = np.array([k for _, k in terms])
+        copies = 2 if label == "p" else 1  # n mirrors p half a cycle later
+        sources += [(sensitivity, white, flicker)] * copies
+        dc, rms = isf_figures(coefficients * q_max)
+        figures[label] = {"isf_dc": dc, "isf_rms": rms, "white_a2_per_hz": float(np.mean(white)),
+                          "flicker_a2": float(np.mean(flicker))}
+    result = hajimiri_lee(sources, carrier)
+    result.update({
+        "isf_rms": figures["p"]["isf_rms"], "isf_dc": figures["p"]["isf_dc"], "q_max_c": q_max,
+        "isf_ct_rms": figures["ct"]["isf_rms"], "isf_ct_dc": figures["ct"]["isf_dc"],
+        "nodes": figures, "carrier_hz": carrier, "kicks": len(plan), "noise_codes": list(NOISE_CODES),
+        "basis": "estimate from simulated sensitivities and device noise",
+    })
+    return result
+
+
+# ENTRY
+
+FITS = {"dco": dco_law, "noise": dco_noise, "wake": dco_wake}
+
+
+def main(argv):
+    if len(argv) < 2 or any(name not in FITS for name in argv[2:]):
+        print(f"usage: python3 -m kauri.fit_dco OUTFOLDER [{'|'.join(FITS)} ...]", file=sys.stderr)
+        return 2
+    folder, chosen = Path(argv[1]), argv[2:] or list(FITS)
+    started = time.time()
+    jobs = Jobs()
+    for name in chosen:
+        jobs.add(name, lambda _, name=name: FITS[name](folder / name))
+    try:
+        done = jobs.run()
+    except (FitError, MeasureError, OSError) as problem:
+        print(f"dco fit failed: {problem}", file=sys.stderr)
+        return 1
+    plant = {"corner": os.environ.get("SIGNOFF_CORNER", "")}
+    if "dco" in done or "noise" in done:
+        plant["dco"] = {**done.get("dco", {}), **done.get("noise", {})}
+    if "wake" in done:
+        plant["wake"] = done["wake"]
+    plant["minutes"] = (time.time() - started) / 60
+    print(json.dumps(plant, indent=2))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

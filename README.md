@@ -28,44 +28,51 @@ bits.
 
 ## Results
 
-All figures are schematic figures: nothing is drawn or extracted yet. "CI run" is the sign-off run
-`signoff run signoff/kauri.toml` of commit 87309bd on a clean clone: the dco bench at tt, ss and
-ff, each at −40 and 125 °C, the detector bench with 20 fixed-seed mismatch samples a corner, and
-the loop bench at each corner (40 cycles at tt, ten judged cycles at ss and ff, 5 ps step). The
-tt loop's cycle log made `plots/lock_transient.png`.
+Nothing is drawn or extracted yet. Transistor figures are schematic figures, and model figures
+come from the behavioural model fitted to the model bench's own block runs at the same corner.
+"CI run" is the sign-off run `signoff run signoff/kauri.toml` of commit CIRUN on a clean clone: the
+dco bench at tt, ss and ff, each at −40 and 125 °C, the detector bench with 20 fixed-seed mismatch
+samples a corner, the model, settle and loop benches at each corner (40 cycles at tt, ten judged
+cycles at ss and ff, 5 ps step), and the logic bench once. The tt loop's cycle log made
+`plots/lock_transient.png`, and the tt model run made `plots/phase_noise.png`.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.681 to 3.049 GHz over six points (worst ff −40 °C) | yes | CI run, dco bench |
-| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.341 to 3.716 GHz (worst ss 125 °C) | yes | CI run, dco bench |
-| band_overlap (dco.overlap_pct) | ≥ 25 % | 92.2 to 120.6 % (worst ff 125 °C) | yes | CI run, dco bench |
-| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.05 ppm at worst (ff 125 °C) | yes | CI run, dco bench |
-| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.46 ppm at worst (ss −40 °C) | yes | CI run, dco bench |
-| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.909 V at worst (ff −40 °C) | yes | CI run, dco bench |
-| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 4.75 ps (tt), 6.25 ps (ss), 3.65 ps (ff), worst of 20 seeds | yes | CI run, bbpd bench |
-| lock_tt (loop.locked, tt) | 1 | 1: normal gains from cycle 20, last 16 cycles within 0.26 ps of their mean of 7.99 ps, runs of at most 6 | yes | CI run, loop bench |
-| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, where the ten cycles from 3 ps beyond the threshold at normal gains are one run of equal decisions | no | CI run, loop bench |
-| lock_count (loop.count_ok) | 1 | 1 at tt, ss and ff | yes | CI run, loop bench |
-| lock_sign (loop.sign_ok) | 1 | 1 at tt, ss and ff | yes | CI run, loop bench |
-| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −92.2 dBc (tt), −94.1 dBc (ss), −89.1 dBc (ff) | yes | CI run, loop bench |
-| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.45 ps (tt), 0.18 ps (ss), 0.14 ps (ff) | yes | CI run, loop bench |
-| power (loop.power_mw, tt) | ≤ 50 mW | 21.2 mW at tt (analog and code buffers; the logic is not in it) | yes | CI run, loop bench |
-| model rows, lock_settle, model_agreement, logic and flow rows | | not built yet | pending | |
+| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.681 to 3.049 GHz over six points (worst ff −40 °C) | yes | CI run, dco bench, schematic |
+| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.341 to 3.716 GHz (worst ss 125 °C) | yes | CI run, dco bench, schematic |
+| band_overlap (dco.overlap_pct) | ≥ 25 % | 92.2 to 120.6 % (worst ff 125 °C) | yes | CI run, dco bench, schematic |
+| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.05 ppm at worst (ff 125 °C) | yes | CI run, dco bench, schematic |
+| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.46 ppm at worst (ss −40 °C) | yes | CI run, dco bench, schematic |
+| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.909 V at worst (ff −40 °C) | yes | CI run, dco bench, schematic |
+| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 3.02 (tt), 2.84 (ss), 3.12 MHz (ff), sigma 0.36, 0.52, 0.26 ps | yes | CI run, model bench, model |
+| track_peaking (model.peaking_db) | ≤ 2 dB | 0.77, 0.80, 0.76 dB | yes | CI run, model bench, model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.27, 0.30, 0.31 ps, an estimate from simulated sensitivities and device noise | yes | CI run, model bench, model |
+| relock (model.relock_us) | ≤ 2 us | 1.02, 0.84, 1.00 us with div_preset = 13 (stretch 1 us missed at tt) | yes | CI run, model bench, model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.84, 10.38, 11.31 us | yes | CI run, model bench, model |
+| lock_tt (loop.locked, tt) | 1 | 1: normal gains from cycle 16, last 16 cycles within 0.11 ps of their mean of 8.00 ps, threshold 8.15 ps | yes | CI run, loop bench, schematic |
+| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, where the ten cycles from 3 ps beyond the threshold at normal gains are one run of equal decisions | no | CI run, loop bench, schematic |
+| lock_count (loop.count_ok) | 1 | 1 at tt, ss and ff | yes | CI run, loop bench, schematic |
+| lock_sign (loop.sign_ok) | 1 | 1 at tt, ss and ff | yes | CI run, loop bench, schematic |
+| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 186, 197 and 305 cycles | yes | CI run, settle bench, behavioural DCO and divider front end, other blocks schematic |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 3.6 (tt), 6.4 (ss), 0.3 % (ff) | yes | CI run, loop bench, model against schematic |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −93.5, −96.9, −93.1 dBc | yes | CI run, loop bench, schematic |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.26, 0.27, 0.17 ps | yes | CI run, loop bench, schematic |
+| power (loop.power_mw, tt) | ≤ 50 mW | 21.2 mW at tt (analog and code buffers; the logic is not in it) | yes | CI run, loop bench, schematic |
+| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 4.75 ps (tt), 6.25 ps (ss), 3.65 ps (ff), worst of 20 seeds | yes | CI run, bbpd bench, schematic |
+| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures of 216 checks, cal_fail flagged, no unknown output | yes | CI run, logic bench, RTL |
+| logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
 
-Other figures of the loop bench in the CI run: the detector's threshold in the loop lies at +8.1 ps
-(tt), +12.6 ps (ss) and +3.3 ps (ff), and the runs started 13.2, 15.7 and 6.3 ps late. The
-fractional presets were 45.82 (tt, PVT 6, acquisition 14), 46.91 (ss) and 46.99 (ff), with a local
-tracking LSB of 24.4, 26.4 and 12.8 ppm. At tt the mean tracking code over the last 16 cycles lay
-0.06 LSB above the preset (`drift_lsb`), and the last preset round moved the estimate by 0.06 LSB
-(`preset_err_lsb`, the correction of the round whose codes bracket the target). At ss the frequency
-still drifts: the two halves of the 60 to 110 ns window differ by 0.25 LSB and the estimate moved by
-0.85 LSB from the first round.
+Other figures of the CI run: the loop's thresholds lie at +8.15 (tt), +12.62 (ss) and +3.26 ps
+(ff), and the model's detector fit finds +8.32, +12.50 and +4.25 ps with div driven by the
+divider's own last stages. The ss run's fractional preset moved by 0.85 LSB from the first round
+and its window drifts by 0.25 LSB, so its mean over the judged cycles (14.91 ps) lies close to the
+15 ps bound. In the model, the reference (assumed) gives most of the random jitter at every corner,
+and the DCO's share is largest at ff (0.17 ps), where its 1/f^3 corner lies near 50 MHz.
 
-Other figures of the dco bench in the CI run: the DCO draws 5.6 to 8.6 mA, the tank swings 0.25 V
-per side at ss 125 °C with every bank on and at least 0.36 V inside 3.14 to 3.26 GHz, and one code
-at 50, 100 and 200 steps a cycle lies within 2.2 to 26 ppm of the (ωh)²/12 law. The dco bench
-still takes each frequency over 1.0 to 2.7 ns, whose halves differ by 97 to 392 ppm, so its
-tracking LSB figures wait for settled windows (pending).
+The crossings (`make crossings`, outside CI, recorded in the design notes) ran each block's shortest
+bench at ss and −40 °C, ff at 1.71 V and 125 °C, and the two passives-against-transistors corners.
+Every block worked and every DCO row was met, with the tracking LSB at 15.4 ppm at ss with low
+passives as the thinnest margin.
 
 ## Running it
 
@@ -82,9 +89,12 @@ every 30 s. `.ci/run` installs the apt and pip packages that the checks use and 
 command, `make check`. That runs the measurement tests (`pytest`), the logic's Icarus smoke test
 and `signoff run signoff/kauri.toml`, and prints `signoff/pending`.
 
-Other targets run one bench at one corner (`make dco CORNER=ss`, `make bbpd`, `make div32`), the
-behavioural loop (`make behave`, which writes `plots/behavioural_lock.png`) and the comparison of
-the loops' step with 1.3 ps (`make loop-step`, about two hours).
+Other targets run one bench at one corner (`make dco CORNER=ss`, `make bbpd`, `make div32`,
+`make model`, which writes `plots/phase_noise.png`, and `make settle`), the logic bench (`make
+logic`), the model's long sweeps of cold lock and relock (`make model-sweep CORNER=ss`), each block's
+shortest bench at the crossings of the supply, temperature and process ranges (`make crossings`,
+about 20 minutes), the behavioural loop (`make behave`, which writes `plots/behavioural_lock.png`)
+and the comparison of the loops' step with 1.3 ps (`make loop-step`, about two hours).
 
 ## The loop bench
 
@@ -107,6 +117,55 @@ the phase error stays within 3 ps of its mean, that mean is within 15 ps of zero
 decisions is longer than 8, every count is 32 and the tracking code is not at an end. `sign_ok`
 judges every decision taken more than 2 ps from the threshold against the threshold, and asks that
 the error ends closer to it than it started.
+
+## The model
+
+`kauri/model.py` is the loop's behavioural model. The `model` bench builds its plant at the corner
+from block runs of its own (`kauri/fit_dco.py`, `kauri/fit_path.py`):
+
+- the DCO law f = f0 / sqrt(1 + sum of w × bit) from five settled code sets at the 1.3 ps step,
+- the DCO's impulse sensitivity from 32 charge kicks in one transient, and its noise sources from
+  `.noise` at twelve bias points of the cycle, combined into L(f) and a random walk a cycle,
+- the DCO's frequency against time when enabled from its settled standby state,
+- the detector's threshold (div driven by the divider's own last stages and wire, ref through the
+  loop's reference path) and its input-referred noise, `.noise` at the decision instant over the
+  input slope,
+- the divider's delay, release delay and edge noise, and the output buffer's added jitter,
+- an assumed 100 MHz reference (−130 dBc/Hz at 10 kHz falling to a −150 dBc/Hz floor).
+
+Bandwidth and peaking come from the bang-bang loop linearised about the rms time error at the
+detector (N. Da Dalt, "Linearized analysis of a digital bang-bang PLL and its validity limits
+applied to jitter transfer and jitter generation", IEEE TCAS-I, 2008). That rms error, limit cycle
+and noise together, comes from a cycle-by-cycle run of the tracking gear with the noise sources, so
+it is self-consistent. Random jitter is an estimate from simulated sensitivities and device noise:
+each source is shaped by the loop and integrated from 10 kHz to 50 MHz. Cold lock and relock come
+from the RTL itself, run by Icarus under cocotb around the Python plant `kauri/plant.py`
+(`kauri/rtl_loop.py`), from reset over four restart phases, then after standby and a wake with
+div_preset written to 13.
+
+The `loop` bench runs the same RTL and plant from its transistor run's own start, with that run's
+preset, tracking LSB and threshold, and prints `step_err_pct`, the larger of the difference in the
+time to the first zero crossing and the rms difference of the two phase-error records, both
+against the initial error.
+
+## The settle bench
+
+The `settle` bench runs from presets 8 tracking LSB off and 150 ps of phase error until the loop is
+locked by the loop bench's own rule. The DCO and the divider up to its second TSPC stage are a
+phase accumulator in the co-simulated Verilog, with the DCO law and divider delay fitted at the
+corner, so the deck has no 3.2 GHz node. The last two TSPC stages, the detector, the reference path
+and the kit buffers on late and div_tog are transistors. The logic starts at the pull-in of a cold
+tracking entry, so the proportional pass on the tracking bank presets I as after the acquisition
+gear.
+
+## The logic bench
+
+`tb/logic_bench.py` closes the RTL around the Python plant with a nominal, unfitted parameter set
+and runs 216 checks: cold locks across both banks and near each end, calibrations that can't
+succeed, sleep in every state and in every cycle of a pull-in, wakes with drift, loss of lock with
+auto-recalibration, register extremes and a forced trk wrap that the assertion must catch. It
+prints `failures`, `cal_fail_flagged` and, from a reset test in Icarus that fails on any X or Z on
+any output after reset, `reset_x_outputs`. `make logic` runs it.
 
 ## Run times
 
@@ -142,9 +201,9 @@ specification that is not met yet, and every part not built yet, stands there wi
 |---|---|
 | `analog/` | One SPICE subcircuit a block: the leaves and the parents `dco`, `div32` and `kauri` |
 | `rtl/` | The controller in SystemVerilog, one module a file, and `kauri_cosim` for ngspice |
-| `benches/` | The sign-off benches (`dco.py`, `bbpd.sp`, `loop.py`), the step comparison (`loop_step.py`), the divider bench, unit decks and the behavioural loop |
-| `kauri/` | Measurement code used by the benches |
+| `benches/` | The sign-off benches (`dco.py`, `bbpd.sp`, `model.py`, `settle.py`, `loop.py`), the step comparison (`loop_step.py`), the model's sweeps (`model_sweep.py`), the crossings configuration, the divider bench, unit decks and the behavioural loop |
+| `kauri/` | Measurement code, the block fits, the behavioural model and its plant, and the RTL-in-the-loop harness |
 | `tests/` | Tests of the measurement code, test cases and planted faults |
-| `tb/` | The logic's Icarus smoke test |
+| `tb/` | The logic's cocotb bench with its reset test, and its Icarus smoke test |
 | `doc/` | Datasheet, register map, design review table and design notes |
 | `plots/` | Plot scripts and the committed PNGs |

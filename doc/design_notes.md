@@ -169,3 +169,86 @@ causes found since, with their fixes.
   for 9 to 15 cycles at Kp = 3/8. I now holds through the first pull-in until a sign change or 16
   equal decisions at Kp_wake, and Kp doubles after 4 equal decisions in the halving state (now 8,
   see the whole-loop repairs).
+- **Stale pull-in and recalibration state (DR-16, DR-17).** A sleep in the last cycle of a pull-in
+  left pull_back set, and auto-recalibration kept `cold` and the step-over count. pull_back is now
+  cleared on entry to and every exit from a pull-in, and every entry to the acquisition gear starts
+  as a fresh one.
+- **One-sided tracking pass (DR-18).** With a 16-cycle window the pass loaded a mean of 63 into I
+  and the loop never locked. Such a pass now reruns the acquisition gear, and a second in a row sets
+  cal_fail.
+- **Register extremes and standby (DR-19).** The Kp doubling wrapped at 7 bits, k_wake = 0 waited
+  255 cycles, FAIL and OPEN ignored sleep, and rst_n was released with no synchroniser. The
+  doubling saturates, k_wake = 0 acts as 1, every state honours sleep, and rst_n is released
+  through two flops, so the logic acts from the second reference edge after the release.
+- **Long runs without the sigma-delta.** With sd_en = 0, rounding y to nearest left a dead zone
+  whenever I sat near a whole code, and Kp under half an LSB then made runs of more than 32 equal
+  decisions after lock, which set lost. y is now rounded toward the correction.
+- **Small Ki in the halving schedule.** At Ki = 2^-12 the schedule could not take up the tracking
+  pass's error of up to half an LSB before the normal gains. The schedule now integrates with Ki of
+  at least 2^-8.
+
+## Model and defaults
+
+- **Kp against the bandwidth limit.** The model, fed by the block runs at each corner, gave 4.89,
+  4.58 and 5.08 MHz (tt, ss, ff) at Kp = 3/8, with sigma of 0.27 to 0.53 ps. Most of sigma is the
+  divider's edge noise (0.22 to 0.42 ps) rather than the limit cycle, so the detector gain is higher
+  than the plan assumed. The default Kp is now 2/8, which gives 2.8 to 3.1 MHz with at most 0.8 dB
+  of peaking.
+- **div_preset delays the release.** The plant first took div_preset as an advance of the first
+  divided edge. On transistors it is a delay: the first edge came 2.201 ns after a release at
+  preset 0, 4.08 ns at preset 3 and 10.329 ns at preset 13 (tt). The plant now delays the edge
+  and pairs it with the next reference edge. At the reset value of 0 the model relocked in up to
+  2.09 us at tt (offline model run from the block fits of this work). Written to 13, the first
+  edge lands 0 to 0.7 ns after the next reference edge at every corner, and the model bench
+  relocks from that setting, which the datasheet gives. A reset value of 13 was tried: the logic
+  bench's register-extreme case at Ki = 2^-12 then set lost after lock, because its pull-in left I
+  further from the code the DCO needs than Kp = 2/8 can hold. The reset value stays 0, and that
+  sensitivity of the smallest Ki is open.
+- **Ill-conditioned bank fit.** The first DCO law was fitted from five code sets in which PVT and
+  acquisition only ever moved together, so their split was lost: the acquisition weight came out
+  2.2 times too large, the tracking span fell inside one acquisition code, and every cold lock in
+  the model ended in cal_fail through the one-sided tracking pass. The fit now has a run with each
+  bank alone at its top.
+- **Flicker counted twice.** The model took the total L(1 MHz), which already holds the flicker
+  part, and added the 1/f^3 term again (2 dB at 1 MHz at tt, 17 dB at ff). It now starts from the
+  white part.
+- **Frozen runs after the rounding change.** With the new rounding toward the correction, the
+  loop bench's frozen runs (Kp = 0, sd_en = 0 and the smallest Ki) toggled the tracking code by one
+  whenever I moved by 1/4096 LSB. The preset came out at 46.43 with a 41 ppm LSB, 0.56 LSB off, and
+  the 40-cycle run did not lock. The frozen runs now hold the codes in the logic's own open-loop
+  state, which kauri_cosim can start in.
+- **Slower entry at Kp = 2/8.** The 40-cycle run at tt reached the normal gains at cycle 26 with
+  the reset value kp_wake = 4, against cycle 20 at Kp = 3/8, so only 14 of the 16 judged cycles were
+  at the normal gains and the run was not locked (final spread 0.20 ps, mean 8.05 ps, threshold 8.15
+  ps). The scaled Ki of the halving schedule is 1.5 times larger against a normal Kp of 2/8, and the
+  error overshot once more before settling. The typical run now writes kp_wake = 3, which saves one
+  halving. The reset value stays 4, because it relocks faster in the model (1.02 against 1.68 us at
+  tt).
+- **Watchdogs on a loaded machine.** The ff loop run stopped its first frozen runs at the 120 s
+  watchdog while ngspice was still in gmin stepping, with the load average at 10. The same deck
+  found its operating point in 23 s of CPU. The watchdogs of the loop, settle and block-fit decks
+  now count CPU seconds of the ngspice process instead of wall time.
+- **Settle bench entry.** Started in the halving schedule with I 8 LSB off, the settle runs took
+  440 to 740 cycles and 19 to 22 minutes a corner, because Ki alone had to remove the offset.
+  kauri_cosim can now start at the pull-in of a cold tracking entry, so the proportional pass
+  presets I as it does after the acquisition gear, and the tt run settled in 186 cycles (11
+  minutes).
+
+## Crossings
+
+`make crossings` ran each block's shortest bench once (the six unit decks, div32, bbpd without
+mismatch, and dco at the crossing's own temperature) at ss with 1.71 V and −40 °C, ff with 1.71 V
+and 125 °C, ss transistors with low passives at 125 °C, and ff transistors with high passives at
+−40 °C. Every block worked and every DCO row was met, so no crossing became a row. The record:
+
+- The thinnest DCO margins are at the passives crossings: a tracking LSB of 15.4 ppm (ss, low
+  passives, limit 15), 38.2 ppm and 1.905 V on a device (ff, high passives, limits 40 and 1.95 V).
+- The divider's fastest input falls to 5.6 GHz at ss and −40 °C (7.8 GHz at ss and 125 °C), still
+  21 % above 1.25 times the DCO's highest frequency. cml2cmos is weakest there: 1.54 V high and
+  40.5 % duty at 1.6 GHz, and the chain after it still counts.
+- Standby leakage at ff, 1.71 V and 125 °C reaches 4.45 uA in outbuf, 634 nA in cml2cmos and 374 nA
+  in the bias, with the outputs held low. No row limits it, and the standby check is still open.
+- The div32 deck's speed search loses its third edge above the divider's limit at ss and −40 °C,
+  and sign-off then voids the run on that failed measure, although the deck's own figures are
+  right. The crossings configuration runs a copy of the bench that allows those two measures to
+  fail.

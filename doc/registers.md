@@ -12,12 +12,12 @@ The reset values give a cold lock with no register write: the sequencer waits fo
 | | | 1 | recal | 0 | W, reads 0 | Writing 1 restarts the calibration from the PVT gear |
 | | | 2 | skip_cal | 0 | RW | Start from CODE_SET without calibrating (warm start) |
 | | | 3 | open_loop | 0 | RW | Bank codes follow CODE_SET and the loop is open |
-| | | 4 | sd_en | 1 | RW | Sigma-delta on the fractional bits of the tracking code. 0 rounds instead |
+| | | 4 | sd_en | 1 | RW | Sigma-delta on the fractional bits of the tracking code. 0 rounds toward the correction instead |
 | | | 5 | autorecal | 0 | RW | Re-enter the acquisition gear when lost is set |
-| 0x04 | TRK_GAIN | 3:0 | kp | 3 | RW | Kp in 1/8 tracking LSB |
-| | | 7:4 | ki | 8 | RW | Ki = 2^-ki. Values above 12 act as 12 |
+| 0x04 | TRK_GAIN | 3:0 | kp | 2 | RW | Kp in 1/8 tracking LSB |
+| | | 7:4 | ki | 8 | RW | Ki = 2^-ki. Values above 12 act as 12, and the halving schedule uses at most 8 |
 | | | 11:8 | kp_wake | 4 | RW | Kp at the start of the halving schedule, in tracking LSB |
-| | | 14:12 | k_wake | 2 | RW | Pull-in offset in acquisition codes, also used before each fine pass |
+| | | 14:12 | k_wake | 2 | RW | Pull-in offset in acquisition codes, also used before each fine pass. 0 acts as 1 |
 | 0x08 | GEAR | 2:0 | skip | 5 | RW | Coarse skip S = 2^skip cycles. Fine passes skip S/2 |
 | | | 5:3 | window | 7 | RW | Coarse average W = 2^window cycles. Fine passes average W/2 |
 | | | 9:6 | t_start | 10 | RW | Cycles from dco_en to the divider release |
@@ -26,14 +26,14 @@ The reset values give a cold lock with no register write: the sequencer waits fo
 | 0x0C | CODE_SET | 3:0 | pvt | 8 | RW | PVT code for a warm start or open loop |
 | | | 8:4 | acq | 15 | RW | Acquisition code |
 | | | 14:9 | trk | 32 | RW | Tracking code. A warm start also loads it into I with a zero fraction |
-| 0x10 | DIV | 3:0 | div_preset | 0 | RW | Reset state of the divider chain, which centres the release delay |
+| 0x10 | DIV | 3:0 | div_preset | 0 | RW | Reset state of the divider chain. Each count delays the first divided edge after a release by one 1.6 GHz period. Write 13, which brings the first edge 0 to 0.7 ns after the next reference edge at every corner, for the datasheet's relock time |
 | 0x14 | CODES | 3:0 | pvt | - | RO | PVT code as driven |
 | | | 8:4 | acq | - | RO | Acquisition code as driven |
 | | | 14:9 | trk | - | RO | Tracking code as driven |
 | 0x18 | STATUS | 3:0 | state | 0 | RO | Sequencer state (table below) |
 | | | 4 | lock | 0 | RO | Lock, asserted only in the tracking state |
 | | | 5 | lost | 0 | RW1C | Loss of lock, sticky. It drives irq |
-| | | 6 | cal_fail | 0 | RO | Calibration failed. Cleared when a calibration starts |
+| | | 6 | cal_fail | 0 | RO | Calibration failed. Cleared when the bias wait of a new start ends, or by recal |
 | | | 7 | slip | 0 | RW1C | A cycle slip was seen, sticky |
 | | | 8 | timeout | 0 | RO | No lock within lock_timeout of the last start, wake or recalibration |
 | | | 9 | saturation | 0 | RO | The tracking filter output or I sat at 0 or 63 in the last update |
@@ -63,3 +63,7 @@ The reset values give a cold lock with no register write: the sequencer waits fo
 - A warm start (skip_cal) loads CODE_SET, marks the calibration valid and goes through tracking entry without step 2. A wake without a valid calibration reruns the whole calibration.
 - lost can only be set after lock in the current tracking episode, so a wake or a pull-in never raises irq.
 - The timeout bit does not stop the sequencer. Software decides whether to write recal.
+- rst_n is asserted asynchronously and released through two flops on clk_ref, so the logic acts from the second reference edge after the release, and APB writes in those two cycles are lost.
+- sleep is honoured in every state. In bias it holds, in start it turns the DCO off and restarts the t_start wait, and fail and open return to their own state on wake with the DCO and divider off in standby. Sleep takes priority over recal.
+- A tracking pass whose mean sits at an end with one-sided decisions is never loaded into I. The first such pass reruns the acquisition gear, and a second in a row sets cal_fail.
+- Auto-recalibration enters the acquisition gear exactly as a fresh calibration does, so the tracking pass always follows.
