@@ -20,8 +20,11 @@ smoke:
 logic: deps
 	$(PYTHON) tb/logic_bench.py --out build/logic/bench
 
+# Sign-off starts its benches in the order of the rows, so with one slot a core the loop runs would
+# wait behind the dco and model runs. Every bench run starts at once instead, and the benches other
+# than the loops lower their own priority.
 signoff:
-	signoff run $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
+	signoff run -j 16 $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # BENCHES, ONE CORNER
 # The loop bench prints its progress from the logic's trace into command.log, which is followed here.

@@ -193,7 +193,7 @@ def tracking_lsb(results):
 
 
 def main():
-    os.nice(10)  # the typical loop run is the critical path of sign-off, so this bench yields its cores
+    os.nice(10)  # the loop runs are the critical path of sign-off, so this bench yields its cores
     started = time.time()
     header, netlist, run_dir, vdd = environment()
     top_text = circuit()

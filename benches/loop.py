@@ -576,8 +576,6 @@ def main():
     began = time.time()
     folder = Path(setting("DIR"))
     cycles, beyond, kp_wake, window = PLANS.get(setting("CORNER"), IN_LOCK)
-    if setting("CORNER") not in PLANS:
-        os.nice(10)  # the typical run is the critical path of sign-off, so the others yield their cores
     found = presets(folder)
     wave, start = closed_run(folder, found, cycles, beyond, kp_wake)
     figures, reasons, errors = loop_figures(folder, wave, found, start, cycles, window)

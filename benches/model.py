@@ -118,7 +118,7 @@ def write_noise(folder, figures):
 
 
 def main():
-    os.nice(10)  # the typical loop run is the critical path of sign-off, so this bench yields its cores
+    os.nice(10)  # the loop runs are the critical path of sign-off, so this bench yields its cores
     began = time.time()
     folder = Path(setting("DIR"))
     plant = fitted_plant(folder / "blocks")

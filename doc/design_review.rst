@@ -26,8 +26,8 @@ First review
        mean, then PI through the Kp halving schedule.
      - Smoke test cold locks (Icarus, behavioural phase model). Logic bench cold locks across both
        banks, with the 13-LSB residual at both start signs. model bench ``cold_lock_us`` at every
-       corner over four restart phases. The model's sweep of the acquisition residual over ±1 LSB
-       is not built yet.
+       corner over four restart phases. ``make model-sweep`` (outside CI, recorded in the design
+       notes): residuals of -1 to +1 LSB at the tracking entry, four phases, every corner.
    * - DR-2
      - With W = 64 and no skip, the gear mean carried the start transient and the curvature bias
        of f against C. PVT froze up to 0.9 step off and acquisition up to 2 LSB off.
@@ -35,8 +35,9 @@ First review
      - Skip S = 32, average W = 128, then a fine pass around round(mean). Acquisition span of at
        least 1.8 PVT steps. A fine mean within two codes of an end steps PVT and reruns acquisition.
      - Smoke test and logic bench cold locks near each PVT end, PVT target 13.89 at -47 ps,
-       acquisition target 27.2 at +312 ps, PVT target 7.2 at both restart signs. The model sweep of
-       target and restart phase at 0.02 step is not built yet.
+       acquisition target 27.2 at +312 ps, PVT target 7.2 at both restart signs. ``make
+       model-sweep``: targets across one PVT and one acquisition code at 0.02 step, four restart
+       phases, every corner (worst 15.6 us).
    * - DR-3
      - A centre tap at avdd put the tank nodes at avdd plus the swing, up to 2.44 V on 1.8 V
        devices, and 4 mA gave 0.26 V per side.
@@ -60,8 +61,8 @@ First review
        qualification.
      - div32 bench prints ``release_delay_ns``. model bench ``relock_us`` at every corner over four
        restart phases, with the release delay fitted at the corner. Logic bench wakes across the
-       whole pull-in. The sweep over the whole realign window with the wake settling is not built
-       yet.
+       whole pull-in. ``make model-sweep``: 20 phases over the realign window with the fitted wake,
+       at div_preset 13 (worst 1.08 us) and 0 (worst 2.49 us).
    * - DR-6
      - ``lost`` fired on every long pull-in, and autorecal then looped. An unsaturated y wrapped
        the tracking code from 68 to 4.

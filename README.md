@@ -109,8 +109,12 @@ finds there:
    flips is the threshold. This round repeats while its codes do not bracket the target.
 4. The closed run repeats the frozen run at the lower code until the logic leaves reset, so its
    start is aligned on that run's divider edges, 5 ps (tt) or 3 ps (ss, ff) beyond the threshold.
-   At tt it runs 40 reference cycles through the Kp halving schedule. At ss and ff it runs ten
-   cycles at normal gains after one entry cycle.
+   At tt it runs 40 reference cycles through the Kp halving schedule from kp_wake = 3. At ss and
+   ff it runs ten cycles at normal gains after one entry cycle. The frozen runs hold their codes in
+   the logic's open-loop state, and rst_n is released two reference edges early for the logic's
+   reset synchroniser.
+5. The model runs the RTL around a plant with this run's own preset, tracking LSB and threshold,
+   from the same start, and `step_err_pct` compares the two phase-error records.
 
 `locked` is 1 when, over the last 16 cycles (ten at ss and ff), the logic is at its normal gains,
 the phase error stays within 3 ps of its mean, that mean is within 15 ps of zero, no run of equal

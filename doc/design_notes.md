@@ -252,3 +252,33 @@ and 125 °C, ss transistors with low passives at 125 °C, and ff transistors wit
   and sign-off then voids the run on that failed measure, although the deck's own figures are
   right. The crossings configuration runs a copy of the bench that allows those two measures to
   fail.
+
+## Model sweeps
+
+`make model-sweep` ran at tt, ss and ff from the fitted plant of each corner, every case from reset
+at the register defaults (Kp 2/8, Ki 2^-8). It moved the lock target across one PVT code and one
+acquisition code at 0.02-code steps with four restart phases (204 cases each), forced acquisition
+residuals of −1 to +1 LSB at the cold tracking entry (164 cases), and woke the loop at 20 restart
+phases over the realign window at div_preset 13 and 0. These are model figures.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Cold lock over the PVT and acquisition sweeps, worst / mean | 13.44 / 11.2 us | 14.59 / 11.0 us | 15.58 / 11.4 us |
+| Cold locks over 20 us, without lock, or with cal_fail | 0 | 0 | 0 |
+| Acquisition residual left by the gears | −0.55 to +0.49 LSB | −0.56 to +0.48 LSB | −0.58 to +0.68 LSB |
+| Tracking entry with a forced residual, worst (from the entry) | 19.64 us at +0.85 LSB | 15.06 us | 12.92 us |
+| Relock at div_preset 13, worst / mean | 1.04 / 0.84 us | 0.97 / 0.80 us | 1.08 / 0.82 us |
+| Relock at div_preset 0, worst (cases over 2 us) | 2.31 us (8 of 20) | 1.99 us (0) | 2.49 us (17 of 20) |
+| Cold locks in which lost rose after the first lock | 9 of 572 | 17 of 572 | 8 of 572 |
+
+- **lost after the first lock.** In 1.4 to 3 % of cold locks the lock flag rose, and 25 to 41
+  cycles later a run of more than 32 equal decisions set lost and irq while I was still settling.
+  Lock returned 17 to 78 cycles later, but lost is sticky, and with autorecal set this would start
+  a recalibration after a good cold lock. The 16-cycle lock qualification does not yet wait for I.
+  Not fixed yet, and on the pending list.
+- **Residual past DR-1's bound at ff.** The gears left up to +0.68 LSB at ff against the ±0.6 LSB
+  of the review's case. Forced residuals of 0.85 to 0.95 LSB took up to 19.6 us from the entry at
+  tt, where the tracking code settled near the top of the bank, but no case that went through the
+  gears from reset came near 20 us.
+- **div_preset at its reset value.** At 0 the relock misses 2 us at tt and ff, so the datasheet
+  makes writing 13 part of the start-up.
