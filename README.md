@@ -30,39 +30,47 @@ bits.
 
 Nothing is drawn or extracted yet. Transistor figures are schematic figures, and model figures
 come from the behavioural model fitted to the model bench's own block runs at the same corner.
-"CI run" is the sign-off run `signoff run signoff/kauri.toml` of commit CIRUN on a clean clone: the
-dco bench at tt, ss and ff, each at −40 and 125 °C, the detector bench with 20 fixed-seed mismatch
-samples a corner, the model, settle and loop benches at each corner (40 cycles at tt, ten judged
-cycles at ss and ff, 5 ps step), and the logic bench once. The tt loop's cycle log made
-`plots/lock_transient.png`, and the tt model run made `plots/phase_noise.png`.
+The runs named below:
+
+- "CI af83c60" is `.ci/run` on a clean clone of commit af83c60. Its spec check ran the loop bench at
+  tt (40 cycles), ss and ff (ten judged cycles), the detector bench (20 mismatch seeds a corner),
+  the logic bench, and the settle bench at tt and ss. The run ended in ERROR: the dco and model runs
+  and the settle run at ff timed out at their limits (see `ci_time` on the pending list), so their
+  figures come from the runs below.
+- "CI 87309bd" is the green CI run of the previous landing. The DCO's circuits are unchanged since.
+- "sim" is `signoff sim signoff/kauri.toml BENCH --corner C` of this work's code: the model bench at
+  tt, ss and ff, and the settle bench at ff.
+
+The tt loop's cycle log made `plots/lock_transient.png`, and the tt model run made
+`plots/phase_noise.png`.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.681 to 3.049 GHz over six points (worst ff −40 °C) | yes | CI run, dco bench, schematic |
-| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.341 to 3.716 GHz (worst ss 125 °C) | yes | CI run, dco bench, schematic |
-| band_overlap (dco.overlap_pct) | ≥ 25 % | 92.2 to 120.6 % (worst ff 125 °C) | yes | CI run, dco bench, schematic |
-| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.05 ppm at worst (ff 125 °C) | yes | CI run, dco bench, schematic |
-| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.46 ppm at worst (ss −40 °C) | yes | CI run, dco bench, schematic |
-| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.909 V at worst (ff −40 °C) | yes | CI run, dco bench, schematic |
-| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 3.02 (tt), 2.84 (ss), 3.12 MHz (ff), sigma 0.36, 0.52, 0.26 ps | yes | CI run, model bench, model |
-| track_peaking (model.peaking_db) | ≤ 2 dB | 0.77, 0.80, 0.76 dB | yes | CI run, model bench, model |
-| random_jitter (model.rj_ps) | ≤ 2 ps | 0.27, 0.30, 0.31 ps, an estimate from simulated sensitivities and device noise | yes | CI run, model bench, model |
-| relock (model.relock_us) | ≤ 2 us | 1.02, 0.84, 1.00 us with div_preset = 13 (stretch 1 us missed at tt) | yes | CI run, model bench, model |
-| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.84, 10.38, 11.31 us | yes | CI run, model bench, model |
-| lock_tt (loop.locked, tt) | 1 | 1: normal gains from cycle 16, last 16 cycles within 0.11 ps of their mean of 8.00 ps, threshold 8.15 ps | yes | CI run, loop bench, schematic |
-| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, where the ten cycles from 3 ps beyond the threshold at normal gains are one run of equal decisions | no | CI run, loop bench, schematic |
-| lock_count (loop.count_ok) | 1 | 1 at tt, ss and ff | yes | CI run, loop bench, schematic |
-| lock_sign (loop.sign_ok) | 1 | 1 at tt, ss and ff | yes | CI run, loop bench, schematic |
-| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 186, 197 and 305 cycles | yes | CI run, settle bench, behavioural DCO and divider front end, other blocks schematic |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 3.6 (tt), 6.4 (ss), 0.3 % (ff) | yes | CI run, loop bench, model against schematic |
-| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −93.5, −96.9, −93.1 dBc | yes | CI run, loop bench, schematic |
-| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.26, 0.27, 0.17 ps | yes | CI run, loop bench, schematic |
-| power (loop.power_mw, tt) | ≤ 50 mW | 21.2 mW at tt (analog and code buffers; the logic is not in it) | yes | CI run, loop bench, schematic |
-| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 4.75 ps (tt), 6.25 ps (ss), 3.65 ps (ff), worst of 20 seeds | yes | CI run, bbpd bench, schematic |
-| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures of 216 checks, cal_fail flagged, no unknown output | yes | CI run, logic bench, RTL |
+| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.681 to 3.049 GHz over six points (worst ff −40 °C) | yes | CI 87309bd, dco bench, schematic |
+| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.341 to 3.716 GHz (worst ss 125 °C) | yes | CI 87309bd, dco bench, schematic |
+| band_overlap (dco.overlap_pct) | ≥ 25 % | 92.2 to 120.6 % (worst ff 125 °C) | yes | CI 87309bd, dco bench, schematic |
+| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.05 ppm at worst (ff 125 °C) | yes | CI 87309bd, dco bench, schematic |
+| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.46 ppm at worst (ss −40 °C) | yes | CI 87309bd, dco bench, schematic |
+| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.909 V at worst (ff −40 °C) | yes | CI 87309bd, dco bench, schematic |
+| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 3.02 (tt), 2.84 (ss), 3.12 MHz (ff), sigma 0.36, 0.52, 0.26 ps | yes | sim, model bench, model |
+| track_peaking (model.peaking_db) | ≤ 2 dB | 0.77, 0.80, 0.76 dB | yes | sim, model bench, model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.27, 0.30, 0.31 ps, an estimate from simulated sensitivities and device noise | yes | sim, model bench, model |
+| relock (model.relock_us) | ≤ 2 us | 1.02, 0.84, 1.00 us with div_preset = 13 (stretch 1 us missed at tt) | yes | sim, model bench, model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.84, 10.38, 11.31 us | yes | sim, model bench, model |
+| lock_tt (loop.locked, tt) | 1 | 1: normal gains from cycle 16, last 16 cycles within 0.11 ps of their mean of 8.00 ps, threshold 8.15 ps | yes | CI af83c60, loop bench, schematic |
+| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, where the ten cycles from 3 ps beyond the threshold at normal gains are one run of equal decisions | no | CI af83c60, loop bench, schematic |
+| lock_count (loop.count_ok) | 1 | 1 at tt, ss and ff | yes | CI af83c60, loop bench, schematic |
+| lock_sign (loop.sign_ok) | 1 | 1 at tt, ss and ff | yes | CI af83c60, loop bench, schematic |
+| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 186, 197 and 305 cycles | yes | CI af83c60 (tt, ss) and sim (ff), settle bench, behavioural DCO and divider front end, other blocks schematic |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 3.6 (tt), 6.4 (ss), 0.3 % (ff) | yes | CI af83c60, loop bench, model against schematic |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −93.5, −96.9, −93.1 dBc | yes | CI af83c60, loop bench, schematic |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.26, 0.27, 0.17 ps | yes | CI af83c60, loop bench, schematic |
+| power (loop.power_mw, tt) | ≤ 50 mW | 21.2 mW at tt (analog and code buffers; the logic is not in it) | yes | CI af83c60, loop bench, schematic |
+| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 4.75 ps (tt), 6.25 ps (ss), 3.65 ps (ff), worst of 20 seeds | yes | CI af83c60, bbpd bench, schematic |
+| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures of 216 checks, cal_fail flagged, no unknown output | yes | CI af83c60, logic bench, RTL |
 | logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
 
-Other figures of the CI run: the loop's thresholds lie at +8.15 (tt), +12.62 (ss) and +3.26 ps
+Other figures of CI af83c60: the loop's thresholds lie at +8.15 (tt), +12.62 (ss) and +3.26 ps
 (ff), and the model's detector fit finds +8.32, +12.50 and +4.25 ps with div driven by the
 divider's own last stages. The ss run's fractional preset moved by 0.85 LSB from the first round
 and its window drifts by 0.25 LSB, so its mean over the judged cycles (14.91 ps) lies close to the
@@ -173,21 +181,23 @@ any output after reset, `reset_x_outputs`. `make logic` runs it.
 
 ## Run times
 
-Each bench's `minutes` in `signoff/kauri.toml` comes from these records of the CI run of commit
-87309bd (one ngspice thread a run, eight cores shared, up to two loop runs side by side inside one
-loop bench).
+These records come from CI af83c60, where every bench run started at once (`signoff run -j 16`),
+the loop runs at normal priority and the other benches at a lowered one, and from the `sim` runs
+while other work shared the machine.
 
 | Bench | Run time | minutes |
 |---|---|---|
-| dco, one corner and temperature | 5.5 to 6.7 min (dco_minutes) | 20 |
-| bbpd, one mismatch sample | not timed in this run; 10 to 16 s in the first landing | 5 |
-| loop, tt: presets, threshold walk and 40 cycles | 48.2 min (loop_minutes) | 55 |
-| loop, ss and ff: presets, threshold walk and 11 cycles | 30.1 and 37.4 min | 55 |
+| loop, tt: presets, threshold walk and 40 cycles | 50.4 min (CI af83c60) | 75 |
+| loop, ss and ff: presets, threshold walk and 11 cycles | 34.7 and 42.3 min (CI af83c60) | 75 |
+| settle, tt and ss | 37.6 and 39.1 min (CI af83c60); ff timed out at 40; 11 to 16 min in sim | 60 |
+| dco, one corner and temperature | over 20 min at the lowered priority (CI af83c60, timed out); 5.5 to 6.7 min in CI 87309bd | 60 |
+| model, one corner | over 20 min at the lowered priority (CI af83c60, timed out); 13 to 18 min in sim | 60 |
+| logic | about 2 min | 10 |
 
-Sign-off's spec check took 48 minutes, set by the loop at tt, whose closed run alone took about
-27 minutes for 460 ns of the whole loop at a 5 ps step. The fault reruns the dco bench at every
-corner afterwards. The whole CI run took 56 minutes, against an aim of 30 and a bound of 60, so the
-next bench must come with a shorter loop run.
+Sign-off's spec check took 50.5 minutes in CI af83c60, set by the loop at tt, and the faults run
+after it. With the raised limits the whole CI would take about 65 to 75 minutes, over the bound of
+60, which stands on the pending list (`ci_time`). The model and settle benches each repeat the
+DCO's block runs, and the loops' presets take about half of each loop run.
 
 ## Sign-off
 

@@ -36,33 +36,36 @@ The controller's own ports and registers are listed in `doc/registers.md`.
 
 ## Performance
 
-The figures come from the CI sign-off run of commit CIRUN on a clean clone. Transistor figures are
-schematic figures. Model figures come from the behavioural model, whose plant is fitted to block
-runs made by the model bench at the same corner. The loops run at a 5 ps maximum step with their
-presets found in their own deck.
+Transistor figures are schematic figures. Model figures come from the behavioural model, whose
+plant is fitted to block runs made by the model bench at the same corner. The loops run at a 5 ps
+maximum step with their presets found in their own deck. The Source column names the bench and the
+run: "CI af83c60" is the CI run of this version (loop, detector, logic and settle at tt and ss),
+"CI 87309bd" the previous green CI run (the DCO's circuits are unchanged since), and "sim" a
+`signoff sim` run of this version's code (model, and settle at ff), because the model, dco and
+ff settle runs of CI af83c60 timed out.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.681 to 3.049 GHz | ≤ 3.14 GHz | dco bench |
-| Highest frequency, every bank empty | same | 3.341 to 3.716 GHz | ≥ 3.26 GHz | dco bench |
-| Overlap of adjacent PVT bands | same | 92 to 121 % of a PVT step | ≥ 25 % | dco bench |
-| Tracking LSB | lowest and highest band, same points | 16.0 to 36.5 ppm | 15 to 40 ppm | dco bench |
-| Largest voltage on a 1.8 V device in the DCO bench | same | 1.91 V | ≤ 1.95 V | dco bench |
-| Detector offset, 20 mismatch seeds | tt, ss, ff | 4.75, 6.25 and 3.65 ps at worst | ≤ 15 ps | bbpd bench |
-| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 3.02, 2.84 and 3.12 MHz | 1 to 5 MHz | model |
-| Peaking | tt, ss, ff | 0.77, 0.80 and 0.76 dB | ≤ 2 dB | model |
-| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.36, 0.52 and 0.26 ps | | model |
-| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.27, 0.30 and 0.31 ps rms | ≤ 2 ps | model |
-| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.84, 10.38 and 11.31 us | ≤ 20 us | model |
-| Relock after standby, div_preset = 13, worst of four restart phases | tt, ss, ff | 1.02, 0.84 and 1.00 us | ≤ 2 us (stretch 1 us) | model |
-| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.11 ps of their mean | locked | loop bench |
-| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing (see the pending list) | locked | loop bench |
-| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 186, 197 and 305 cycles | locked | settle bench |
-| Count and correction sign | tt, ss, ff | right at every corner | right | loop bench |
-| Model against transistors, phase step | tt, ss, ff | 3.6, 6.4 and 0.3 % | ≤ 20 % | loop bench |
-| Reference spur | tt, ss, ff | −93.5, −96.9 and −93.1 dBc | ≤ −42 dBc | loop bench |
-| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.26, 0.27 and 0.17 ps | ≤ 3 ps | loop bench |
-| Power, whole loop on transistors | tt | 21.2 mW (logic not included) | ≤ 50 mW | loop bench |
+| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.681 to 3.049 GHz | ≤ 3.14 GHz | dco bench, CI 87309bd |
+| Highest frequency, every bank empty | same | 3.341 to 3.716 GHz | ≥ 3.26 GHz | dco bench, CI 87309bd |
+| Overlap of adjacent PVT bands | same | 92 to 121 % of a PVT step | ≥ 25 % | dco bench, CI 87309bd |
+| Tracking LSB | lowest and highest band, same points | 16.0 to 36.5 ppm | 15 to 40 ppm | dco bench, CI 87309bd |
+| Largest voltage on a 1.8 V device in the DCO bench | same | 1.91 V | ≤ 1.95 V | dco bench, CI 87309bd |
+| Detector offset, 20 mismatch seeds | tt, ss, ff | 4.75, 6.25 and 3.65 ps at worst | ≤ 15 ps | bbpd bench, CI af83c60 |
+| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 3.02, 2.84 and 3.12 MHz | 1 to 5 MHz | model bench, sim |
+| Peaking | tt, ss, ff | 0.77, 0.80 and 0.76 dB | ≤ 2 dB | model bench, sim |
+| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.36, 0.52 and 0.26 ps | | model bench, sim |
+| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.27, 0.30 and 0.31 ps rms | ≤ 2 ps | model bench, sim |
+| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.84, 10.38 and 11.31 us | ≤ 20 us | model bench, sim |
+| Relock after standby, div_preset = 13, worst of four restart phases | tt, ss, ff | 1.02, 0.84 and 1.00 us | ≤ 2 us (stretch 1 us) | model bench, sim |
+| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.11 ps of their mean | locked | loop bench, CI af83c60 |
+| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing (see the pending list) | locked | loop bench, CI af83c60 |
+| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 186, 197 and 305 cycles | locked | settle bench, CI af83c60 and sim |
+| Count and correction sign | tt, ss, ff | right at every corner | right | loop bench, CI af83c60 |
+| Model against transistors, phase step | tt, ss, ff | 3.6, 6.4 and 0.3 % | ≤ 20 % | loop bench, CI af83c60 |
+| Reference spur | tt, ss, ff | −93.5, −96.9 and −93.1 dBc | ≤ −42 dBc | loop bench, CI af83c60 |
+| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.26, 0.27 and 0.17 ps | ≤ 3 ps | loop bench, CI af83c60 |
+| Power, whole loop on transistors | tt | 21.2 mW (logic not included) | ≤ 50 mW | loop bench, CI af83c60 |
 
 ## Noise budget
 

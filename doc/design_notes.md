@@ -282,3 +282,19 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   gears from reset came near 20 us.
 - **div_preset at its reset value.** At 0 the relock misses 2 us at tt and ff, so the datasheet
   makes writing 13 part of the start-up.
+
+## Sign-off run time
+
+- **Loop runs queued behind the others.** Sign-off gives each bench run one of its slots, one a
+  core, and starts the benches in the order of their rows. The first CI attempt of this work had
+  all eight slots taken by the six dco runs and two model runs, so no loop run had started after
+  ten minutes, and the loops would have ended about 70 minutes in. That run was stopped. The
+  check now runs with 16 slots, so every bench run starts at once, and the dco, model and settle
+  benches lower their own priority so that the three loop runs keep theirs.
+- **Time-outs at the lowered priority.** With every bench run started at once, the loop runs
+  finished (tt in 50.4 minutes, spec check 50.5 minutes), but the dco and model runs passed their
+  20-minute limits and the settle run at ff its 40 minutes, starved by the loops and by each other,
+  so that CI run ended in ERROR. The limits are now 60 minutes (75 for the loop). The whole CI then
+  takes longer than its 60-minute bound, and fitting it needs less work in the benches themselves:
+  the model and settle benches each repeat the DCO's block runs, and the loops' preset rounds take
+  about half of each loop run.
