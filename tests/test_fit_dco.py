@@ -1,12 +1,40 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from kauri import fit_dco
 from kauri.measure import MeasureError
 
-CASES = Path(__file__).parent / "cases" / "fit_dco"
+# A two-point ASCII raw file, written by hand in the layout ngspice uses
+SNAPSHOT = (
+    'Title: dco settling settle\n'
+    'Date: test case\n'
+    'Plotname: Transient Analysis\n'
+    'Flags: real\n'
+    'No. Variables: 6\n'
+    'No. Points: 2\n'
+    'Variables:\n'
+    '\t0\ttime\ttime\n'
+    '\t1\tv(p)\tvoltage\n'
+    '\t2\tv(n)\tvoltage\n'
+    '\t3\tv(m.xa.msky130#body)\tvoltage\n'
+    '\t4\ti(l.xdco.xcoil.lp)\tcurrent\n'
+    '\t5\ti(lfeed_a)\tcurrent\n'
+    'Values:\n'
+    ' 0\t0.000000000000000e+00\n'
+    '\t7.000000000000000e-01\n'
+    '\t7.000000000000000e-01\n'
+    '\t0.000000000000000e+00\n'
+    '\t-2.500000000000000e-03\n'
+    '\t6.900000000000000e-03\n'
+    '\n'
+    ' 1\t1.000000000000000e-11\n'
+    '\t1.05\n'
+    '\t0.35\n'
+    '\t1.800000000000000e+00\n'
+    '\t3.100000000000000e-03\n'
+    '\t7.000000000000000e-03\n'
+    '\n'
+)
 LAW_WEIGHTS = {"pvt": 0.026, "acq": 0.0043, "trk": 6.0e-5}
 
 
@@ -98,8 +126,15 @@ def test_window_without_cycles_fails():
 
 # RAW FILES AND SNAPSHOTS
 
-def test_raw_reads_every_vector():
-    vectors = fit_dco.read_raw(CASES / "snapshot.raw")
+@pytest.fixture
+def snapshot(tmp_path):
+    path = tmp_path / "snapshot.raw"
+    path.write_text(SNAPSHOT)
+    return path
+
+
+def test_raw_reads_every_vector(snapshot):
+    vectors = fit_dco.read_raw(snapshot)
     assert set(vectors) == {"time", "v(p)", "v(n)", "v(m.xa.msky130#body)", "i(l.xdco.xcoil.lp)", "i(lfeed_a)"}
     assert vectors["v(p)"][-1] == pytest.approx(1.05)
     assert vectors["i(l.xdco.xcoil.lp)"][0] == pytest.approx(-2.5e-3)
@@ -113,20 +148,20 @@ def test_raw_reads_every_vector():
 ])
 def test_raw_garbled_fails(tmp_path, edit):
     path = tmp_path / "bad.raw"
-    path.write_text(edit((CASES / "snapshot.raw").read_text()))
+    path.write_text(edit(SNAPSHOT))
     with pytest.raises(MeasureError):
         fit_dco.read_raw(path)
 
 
-def test_snapshot_sets_nodes_and_coil_currents():
-    ics, alters = fit_dco.snapshot(fit_dco.read_raw(CASES / "snapshot.raw"))
+def test_snapshot_sets_nodes_and_coil_currents(snapshot):
+    ics, alters = fit_dco.snapshot(fit_dco.read_raw(snapshot))
     assert ".ic v(p)=1.05" in ics and ".ic v(n)=0.35" in ics
     assert not any("#" in line for line in ics)
     assert alters == ["alter @l.xdco.xcoil.lp[ic]=0.0031", "alter @lfeed_a[ic]=0.007"]
 
 
-def test_snapshot_without_tank_fails():
-    vectors = fit_dco.read_raw(CASES / "snapshot.raw")
+def test_snapshot_without_tank_fails(snapshot):
+    vectors = fit_dco.read_raw(snapshot)
     del vectors["v(p)"]
     with pytest.raises(fit_dco.FitError):
         fit_dco.snapshot(vectors)
