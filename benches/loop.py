@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from kauri import measure, model  # noqa: E402
 from kauri.plant import code_frequency  # noqa: E402
 from kauri.rtl_loop import RtlLoopError, run_cases  # noqa: E402
+from kauri.decks import supply_feed  # noqa: E402
 from kauri.runs import cpu_seconds  # noqa: E402
 
 F_TARGET = 3.2e9
@@ -86,18 +87,6 @@ def logic_parameters(codes, frozen, fraction=0.0, kp_wake=4):
 
 # DECKS
 
-def supplies():
-    return """* SUPPLIES
-vavdd avdd_pin 0 {vdd}
-ravdd avdd_pin avdd_feed 0.5
-lavdd avdd_feed avdd 1n
-vdvdd dvdd_pin 0 {vdd}
-rdvdd dvdd_pin dvdd_feed 0.5
-ldvdd dvdd_feed dvdd 1n
-vbench bench 0 {vdd}
-"""
-
-
 def analysis(stop, saved):
     return f"""
 .tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
@@ -131,7 +120,7 @@ def tank_deck(codes, stop, kick):
 .include {setting('NETLIST')}
 .include {ROOT}/analog/dco.spice
 
-{supplies()}
+{supply_feed()}
 * CODES
 {sources}
 
@@ -180,7 +169,7 @@ def loop_deck(vvp, ref_delay, ref_period, stop, codes, kick, release):
 .include {ROOT}/analog/div32.spice
 .include {ROOT}/analog/kauri.spice
 
-{supplies()}
+{supply_feed()}
 * REFERENCE
 vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 60p 60p {REF_PERIOD / 2 - 60e-12:.6e} {ref_period:.6e})
 xref_a ref_src 0 0 bench bench ref_mid sky130_fd_sc_hd__inv_2

@@ -10,6 +10,7 @@ import numpy as np
 
 from kauri import measure
 from kauri.devices import parse_subckts
+from kauri.decks import supply_feed
 from kauri.runs import cpu_seconds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,15 +148,7 @@ def includes(*files):
 
 
 def supplies():
-    return """* SUPPLIES
-vavdd avdd_pin 0 {vdd}
-ravdd avdd_pin avdd_feed 0.5
-lavdd avdd_feed avdd 1n
-vdvdd dvdd_pin 0 {vdd}
-rdvdd dvdd_pin dvdd_feed 0.5
-ldvdd dvdd_feed dvdd 1n
-vbench bench 0 {vdd}
-xdec_avdd avdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
+    return supply_feed() + """xdec_avdd avdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 xdec_dvdd dvdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28"""
 
 
