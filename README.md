@@ -70,16 +70,16 @@ The tt loop's cycle log made `plots/lock_transient.png`, and the tt model run ma
 | logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures of 216 checks, cal_fail flagged, no unknown output | yes | CI af83c60, logic bench, RTL |
 | logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
 
-Other figures of CI af83c60: the loop's thresholds lie at +8.15 (tt), +12.62 (ss) and +3.26 ps
-(ff), and the model's detector fit finds +8.32, +12.50 and +4.25 ps with div driven by the
+Other figures of CI af83c60 (schematic): the loop's thresholds lie at +8.15 (tt), +12.62 (ss) and +3.26 ps
+(ff), and the model bench's detector fit (`sim`, schematic) finds +8.32, +12.50 and +4.25 ps with div driven by the
 divider's own last stages. The ss run's fractional preset moved by 0.85 LSB from the first round
 and its window drifts by 0.25 LSB, so its mean over the judged cycles (14.91 ps) lies close to the
-15 ps bound. In the model, the reference (assumed) gives most of the random jitter at every corner,
+15 ps bound. In the model (`sim` runs), the reference (assumed) gives most of the random jitter at every corner,
 and the DCO's share is largest at ff (0.17 ps), where its 1/f^3 corner lies near 50 MHz.
 
 The crossings (`make crossings`, outside CI, recorded in the design notes) ran each block's shortest
 bench at ss and −40 °C, ff at 1.71 V and 125 °C, and the two passives-against-transistors corners.
-Every block worked and every DCO row was met, with the tracking LSB at 15.4 ppm at ss with low
+Every block worked and every DCO row was met (schematic), with the tracking LSB at 15.4 ppm at ss with low
 passives as the thinnest margin.
 
 ## Running it

@@ -72,7 +72,8 @@ ff settle runs of CI af83c60 timed out.
 The model integrates each source's phase noise at the output from 10 kHz to 50 MHz, shaped by the
 loop (reference, detector and divider low-passed, DCO and quantisation high-passed, output buffer
 outside the loop). These are estimates from simulated sensitivities and device noise, with the
-reference assumed. `plots/phase_noise.png` shows the spectrum by source at tt.
+reference assumed. The figures are the model bench's `sim` runs at each corner, and
+`plots/phase_noise.png` shows the spectrum by source from the tt run.
 
 | Source, rms time error | tt | ss | ff |
 |---|---|---|---|
@@ -90,7 +91,8 @@ The register defaults are Kp = 2/8 LSB and Ki = 2^-8, chosen with the model: Kp 
 5.1 MHz of bandwidth. Write div_preset = 13 after reset. Each count delays the divider's first
 edge after a release by one 1.6 GHz period, and 13 puts that edge 0 to 0.7 ns after the next
 reference edge at every corner, which is what the relock time above assumes. At the reset value of
-0 the model relocks in up to 2.09 us at tt.
+0 the model relocks in up to 2.09 us at tt (an offline model run from this work's block fits), and
+`make model-sweep` found up to 2.31 us (tt) and 2.49 us (ff) over 20 wake phases (model).
 
 ## Standby and wake-up
 
@@ -102,7 +104,7 @@ and re-enters the tracking gear through the Kp halving schedule.
 
 The DCO, enabled from its settled standby state, starts oscillating 36 ns (tt), 92 ns (ss) and 22
 ns (ff) after dco_en, and its frequency then settles from +68, −4,433 and +1,618 ppm with a time
-constant of 35, 1.6 and 3.1 ns (block runs of the model bench). The relock time from the wake
+constant of 35, 1.6 and 3.1 ns (schematic block runs of the model bench, `sim` runs). The relock time from the wake
 request to the lock flag is given above. The standby supply current is not measured yet: the
 transistor standby check is on the pending list.
 
