@@ -234,6 +234,14 @@ causes found since, with their fixes.
   presets I as it does after the acquisition gear, and the tt run settled in 186 cycles (11
   minutes).
 
+- **Source edges off the step grid.** The block fits' divider deck stopped with "timestep too
+  small" near 24 ns when a source edge fell a few ulps off the 5 ps step. The fits' transient decks
+  use a 4.9 ps maximum step, and were not compared with a finer step.
+- **A circuit fault the bench could not measure.** The first model fault drew the tracking series
+  capacitors at a quarter of their area. The tracking LSB fell about nine times, the DCO law's
+  settled check (halves within 0.2 tracking LSB) then failed, and the bench printed no figure. The
+  fault now draws them at twice their area, and the tt run gave 7.42 MHz against the 5 MHz limit.
+
 ## Crossings
 
 `make crossings` ran each block's shortest bench once (the six unit decks, div32, bbpd without
