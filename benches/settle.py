@@ -34,7 +34,7 @@ OSC_START = 4e-9
 RISE_GUESS = 80e-12
 START_LIMIT = 120
 BANKS = {"pvt": 4, "acq": 5, "trk": 6}
-SAVED = ["v(ref_in)", "v(div)", "v(q1)", "v(q2)", "v(late)", "v(normal)"]
+SAVED = ["v(ref_in)", "v(div)", "v(q0)", "v(q1)", "v(late)", "v(normal)"]
 
 
 class BenchError(RuntimeError):
@@ -253,7 +253,7 @@ def read_trace(path, edges):
 
 
 def read_edges(path):
-    """The oscillator model's q1 rising edges: DCO cycle and mid-rail time (s). Fails on a logged stop."""
+    """The oscillator model's q0 rising edges: DCO cycle and mid-rail time (s). Fails on a logged stop."""
     if not path.is_file():
         raise BenchError(f"no edge log {path}")
     with open(path, newline="") as source:
@@ -268,11 +268,11 @@ def read_edges(path):
             raise BenchError(f"{path}:{number}: garbled row {','.join(row)[:60]!r}") from None
         if event == "disabled":
             raise BenchError(f"the logic dropped an enable or the divider reset at {when * 1e9:.3f} ns")
-        if event == "q1":
+        if event == "q0":
             cycles.append(cycle)
             times.append(when)
     if len(times) < 2:
-        raise BenchError(f"{path}: fewer than two q1 edges")
+        raise BenchError(f"{path}: fewer than two q0 edges")
     return np.array(cycles), np.array(times)
 
 
@@ -282,15 +282,15 @@ def rising(wave, node):
     return measure.crossings(wave["time"], wave[node], float(setting("VDD")) / 2)
 
 
-def divided_counts(q1_cycles, q1_times, divided):
-    """DCO cycles between consecutive divided edges, each edge taken from the q1 edge that clocked it."""
-    q1_times, divided = np.asarray(q1_times, float), np.asarray(divided, float)
+def divided_counts(q0_cycles, q0_times, divided):
+    """DCO cycles between consecutive divided edges, each edge taken from the q0 edge that clocked it."""
+    q0_times, divided = np.asarray(q0_times, float), np.asarray(divided, float)
     if divided.size < 2:
         raise measure.MeasureError("need two or more divided edges to count cycles")
-    index = np.searchsorted(q1_times, divided) - 1
+    index = np.searchsorted(q0_times, divided) - 1
     if np.any(index < 0):
-        raise measure.MeasureError("a divided edge comes before any q1 edge")
-    return np.diff(np.asarray(q1_cycles)[index])
+        raise measure.MeasureError("a divided edge comes before any q0 edge")
+    return np.diff(np.asarray(q0_cycles)[index])
 
 
 def rise_time(t, v, vdd):
@@ -315,16 +315,16 @@ def first_lock(errors, decisions, counts, codes, normal, window=WINDOW):
 
 
 def tail_run(folder, plan):
-    """The first divided edges with the logic held in reset: the tail's delay from q1, and q2's ramp."""
+    """The first divided edges with the logic held in reset: the tail's delay from q0, and q1's ramp."""
     compile_logic(folder, top_parameters(*plan["law"], *plan["codes"], OSC_START, plan["delay"], RISE_GUESS))
     stop = OSC_START + 2 * REF_PERIOD
     wave = run_deck(folder, deck(stop, stop + 1e-9, RISE_GUESS, stop_early=False))
     divided = rising(wave, "v(div)")
-    q1 = rising(wave, "v(q1)")
-    if divided.size == 0 or not np.any(q1 < divided[-1]):
-        raise BenchError(f"no divided edge after a q1 edge by {stop * 1e9:.1f} ns")
-    tail = divided[-1] - q1[q1 < divided[-1]][-1]
-    rise = rise_time(wave["time"], wave["v(q2)"], float(setting("VDD")))
+    q0 = rising(wave, "v(q0)")
+    if divided.size == 0 or not np.any(q0 < divided[-1]):
+        raise BenchError(f"no divided edge after a q0 edge by {stop * 1e9:.1f} ns")
+    tail = divided[-1] - q0[q0 < divided[-1]][-1]
+    rise = rise_time(wave["time"], wave["v(q1)"], float(setting("VDD")))
     front = plan["delay"] - tail
     if front < 0:
         raise BenchError(f"the divider delay {plan['delay'] * 1e12:.1f} ps is shorter than its last stages' "
@@ -375,10 +375,10 @@ def settle_figures(folder, wave, start):
         first = int(np.nonzero(decisions != late)[0][0])
         raise BenchError(f"the logic's late differs from the deck's at cycle {first}")
 
-    q1_cycles, q1_times = read_edges(folder / "settle_edges.csv")
+    q0_cycles, q0_times = read_edges(folder / "settle_edges.csv")
     paired = np.array([divided[np.argmin(np.abs(divided - edge))] for edge in reference])
     before = paired[0] - REF_PERIOD
-    counts = divided_counts(q1_cycles, q1_times, np.concatenate(([divided[np.argmin(np.abs(divided - before))]],
+    counts = divided_counts(q0_cycles, q0_times, np.concatenate(([divided[np.argmin(np.abs(divided - before))]],
                                                                   paired)))
     locked, reasons = measure.lock_state(errors, decisions, counts, codes, normal, window=WINDOW)
     settled = first_lock(errors, decisions, counts, codes, normal)

@@ -470,11 +470,12 @@ def noise_deck_rms(folder):
 
 # DIVIDER
 
-DIVIDER_CHAIN = ["v(div)", "v(xdiv.q2)", "v(xdiv.q1)", "v(xdiv.q0)", "v(xdiv.clk)"]
+# The retiming flop takes every divided edge from a rising q0 edge, so stages 1 to 3 are off the path.
+DIVIDER_CHAIN = ["v(div)", "v(xdiv.q0)", "v(xdiv.clk)"]
 PRESCALER_NODES = ["v(xdiv.xprescaler.a_p)", "v(xdiv.xprescaler.a_n)", "v(xdiv.xprescaler.clk_p)",
                    "v(xdiv.xprescaler.clk_n)"]
 # Blocks along the divided edge, output first, as divider_trace walks them.
-DIVIDER_STAGES = ["stage3", "stage2", "stage1", "stage0", "converter", "prescaler"]
+DIVIDER_STAGES = ["retime", "stage0", "converter", "prescaler"]
 DIVIDER_SAVED = ["v(p)", "v(n)", "v(div_rst_n)", "v(xdiv.half_p)", "v(xdiv.half_n)", *DIVIDER_CHAIN,
                  *PRESCALER_NODES]
 
@@ -606,20 +607,23 @@ def shortest_release(delays):
 def divider_noise_decks(wave, traced):
     """Noise decks for the output stage of every block in the divided edge's path.
 
-    Every TSPC stage has its d node held, the searched one at its trip point and the others high, and
-    the prescaler's latch 2 is held as at the edge. rst_n_div is held high, because div_sync would
-    keep the stages in reset at DC and take the next clock gate off each stage's output. A free stage, or the free prescaler, is a loop
-    with an odd number of inversions at DC and left Newton stepping gmin at each point.
+    Every TSPC stage has its d node held, and the retiming flop its m node, the searched one at its
+    trip point and the others high. The prescaler's latch 2 is held as at the edge. rst_n_div is held
+    high, because div_sync would keep the stages in reset at DC and take the next clock gate off each
+    stage's output. A free stage, or the free prescaler, is a loop with an odd number of inversions at
+    DC and left Newton stepping gmin at each point.
     """
     vdd = supply_volts()
     cells = netlist_text()
     t = wave["time"]
     when = dict((name, time_) for name, time_, _ in traced)["half"]
     probes = "\n".join([probe_subckt(cells, "div2_cml", ["a_p", "a_n", "clk_p", "clk_n"]),
-                        probe_subckt(cells, "cml2cmos", ["copy"]), probe_subckt(cells, "tspc_div2", ["d"])])
+                        probe_subckt(cells, "cml2cmos", ["copy"]), probe_subckt(cells, "tspc_div2", ["d"]),
+                        probe_subckt(cells, "tspc_dff", ["m"])])
     stages = ["xstage0", "xstage1", "xstage2", "xstage3", "xtoggle"]
-    held = {f"force_{stage}": vdd for stage in stages} | {"xdiv_rst_n_div": vdd}
+    held = {f"force_{stage}": vdd for stage in [*stages, "xretime"]} | {"xdiv_rst_n_div": vdd}
     tspc = {stage: ("tspc_div2_probe", [f"force_{stage}"]) for stage in stages}
+    tspc["xretime"] = ("tspc_dff_probe", ["force_xretime"])
 
     def deck(name, swaps, forces, output, search=None):
         sources = []
@@ -662,11 +666,11 @@ def divider_noise_decks(wave, traced):
     decks["converter"] = deck("converter", {"xconvert": ("cml2cmos_probe", ["force_copy"])},
                               {"force_copy": vdd / 2} | prescaler | held, "xdiv_clk", (0, vdd))
 
-    # Output inverter of each TSPC stage
-    for stage, output in enumerate(["xdiv_q0", "xdiv_q1", "xdiv_q2", "div"]):
-        subject = f"force_xstage{stage}"
+    # Output inverters of the first stage and the retiming flop
+    for name, (instance, output) in {"stage0": ("xstage0", "xdiv_q0"), "retime": ("xretime", "div")}.items():
+        subject = f"force_{instance}"
         forces = {subject: vdd / 2} | prescaler | {net: value for net, value in held.items() if net != subject}
-        decks[f"stage{stage}"] = deck(f"stage{stage}", {}, forces, output, (0, vdd))
+        decks[name] = deck(name, {}, forces, output, (0, vdd))
     return decks
 
 
@@ -754,23 +758,28 @@ def div32_wire(node):
 
 
 def output_stage():
-    """The last two ripple stages of div32 with their loads, clocked by a 400 MHz edge like q1."""
+    """The divider's TSPC chain and retiming flop with their loads, clocked by a 1.6 GHz edge like clk.
+
+    Stage 0 makes the real 800 MHz q0 edge that clocks the flop, and stages 1 to 3 its real ripple d.
+    """
     vdd = supply_volts()
-    quarter = REF_PERIOD / 4
-    return f"""* DIVIDER OUTPUT STAGE
-* Stage 2 makes the real q2 edge that clocks stage 3, whose output is div.
-vclk clk_src 0 pulse(0 {{vdd}} 1n 60p 60p {quarter / 2 - 60e-12:.6e} {quarter:.6e})
-xclk_drive clk_src 0 0 bench bench q1 sky130_fd_sc_hd__inv_2
-vrst div_rst_n 0 {pwl([(0, 0), (0.5e-9, 0), (0.55e-9, vdd)])}
-xbuf_div_rst_n div_rst_n 0 0 dvdd dvdd rst_n_div sky130_fd_sc_hd__buf_2
-xstage2 q1 rst_n_div 0 q2 dvdd 0 tspc_div2
-xstage3 q2 rst_n_div 0 div dvdd 0 tspc_div2
-* The toggle stage hangs behind its buffer, which is all that div sees of it.
-xtog_buf div 0 0 dvdd dvdd div_tog_clk sky130_fd_sc_hd__buf_2
-cwire_q1 q1 0 {div32_wire('q1'):.3e}
-cwire_q2 q2 0 {div32_wire('q2'):.3e}
-cwire_div div 0 {div32_wire('div'):.3e}
-cwire_tog_clk div_tog_clk 0 {div32_wire('div_tog_clk'):.3e}"""
+    sixteenth = REF_PERIOD / 16
+    chain = [("clk", "q0"), ("q0", "q1"), ("q1", "q2"), ("q2", "ripple")]
+    stages = [f"xstage{index} {clock} rst_n_div 0 {output} dvdd 0 tspc_div2"
+              for index, (clock, output) in enumerate(chain)]
+    wires = [f"cwire_{node} {node} 0 {div32_wire(node):.3e}"
+             for node in ("clk", "q0", "q1", "q2", "ripple", "div", "div_tog_clk")]
+    return "\n".join([
+        "* DIVIDER OUTPUT STAGE",
+        f"vclk clk_src 0 pulse(0 {{vdd}} 1n 60p 60p {sixteenth / 2 - 60e-12:.6e} {sixteenth:.6e})",
+        "xclk_drive clk_src 0 0 bench bench clk sky130_fd_sc_hd__inv_2",
+        f"vrst div_rst_n 0 {pwl([(0, 0), (0.5e-9, 0), (0.55e-9, vdd)])}",
+        "xbuf_div_rst_n div_rst_n 0 0 dvdd dvdd rst_n_div sky130_fd_sc_hd__buf_2",
+        *stages,
+        "xretime q0 rst_n_div ripple div dvdd 0 tspc_dff",
+        "* The toggle stage hangs behind its buffer, which is all that the ripple output sees of it.",
+        "xtog_buf ripple 0 0 dvdd dvdd div_tog_clk sky130_fd_sc_hd__buf_2",
+        *wires])
 
 
 def detector_deck(delay, period, stop, start=0.0):

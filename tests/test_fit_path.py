@@ -264,7 +264,7 @@ def test_release_without_divided_edge_fails(corner):
 
 
 def chain_wave(delays, stop=24e-9, step=1e-12, freq=3.2e9):
-    """A tank and a divider chain in which each stage toggles a fixed delay after its input's edges."""
+    """A tank and a divider path in which each stage moves a fixed delay after its input's edges."""
     t = np.arange(0, stop, step)
     tank = 0.5 * np.sin(2 * np.pi * freq * t)
     falling = (np.arange(int(stop * freq)) + 0.5) / freq
@@ -274,17 +274,16 @@ def chain_wave(delays, stop=24e-9, step=1e-12, freq=3.2e9):
     wave["v(xdiv.half_n)"] = 2.5 - wave["v(xdiv.half_p)"]
     clk = half + delays["converter"]
     wave["v(xdiv.clk)"] = ramp_edges(t, clk, 40e-12)
-    previous = clk
-    for name, node in zip(["stage0", "stage1", "stage2", "stage3"], ["q0", "q1", "q2", "div"]):
-        toggles = previous[0::2] + delays[name]
-        wave["v(div)" if node == "div" else f"v(xdiv.{node})"] = ramp_edges(t, toggles, 50e-12)
-        previous = toggles
-    return wave, previous[0::2]
+    q0 = clk[0::2] + delays["stage0"]
+    wave["v(xdiv.q0)"] = ramp_edges(t, q0, 50e-12)
+    # The retiming flop rises on every eighth rising q0 edge and falls four later.
+    divided = q0[0::2][0::4] + delays["retime"]
+    wave["v(div)"] = ramp_edges(t, divided, 50e-12)
+    return wave, divided[0::2]
 
 
 def test_divider_delay_counts_from_the_rising_tank_crossing(corner):
-    delays = {"prescaler": 40e-12, "converter": 150e-12, "stage0": 130e-12, "stage1": 131e-12,
-              "stage2": 132e-12, "stage3": 160e-12}
+    delays = {"prescaler": 40e-12, "converter": 150e-12, "stage0": 130e-12, "retime": 110e-12}
     wave, rising = chain_wave(delays)
     delay, traced = fit_path.divider_delay(wave, rising[1])
     assert delay == pytest.approx(sum(delays.values()) + 0.5 / 3.2e9, abs=0.05e-12)

@@ -141,12 +141,14 @@ def test_missing_key_fails():
         kp.check(p)
 
 
-@pytest.mark.parametrize("preset, expected", [(0, 2.2e-9), (3, 2.2e-9 + 3 * 0.625e-9), (13, 2.2e-9 + 13 * 0.625e-9 - 10e-9)])
+# First counted div edges of the retimed transistor divider after a release at tt, from the div32 bench's
+# deck with the presets set. An edge past half a period pairs with the next reference edge.
+@pytest.mark.parametrize("preset, expected", [(0, 3.051e-9), (1, 3.674e-9), (8, 8.050e-9 - 10e-9),
+                                              (13, 11.175e-9 - 10e-9)])
 def test_div_preset_delays_the_first_edge(preset, expected):
-    # The transistor divider's first edge came 2.201 ns after a release at preset 0 and 10.329 ns at preset 13
-    p = quiet({"divider": {"release_delay_s": 2.2e-9}})
+    p = quiet({"divider": {"release_delay_s": 3.051e-9}})
     p["dco"]["f0_hz"] = kp.f0_for_target(p, 8, 15, 32)
     model = kp.Plant(p, seed=1)
     model.cycle(8, 15, 32, dco_en=1, div_rst_n=0)
     model.cycle(8, 15, 32, dco_en=1, div_rst_n=1, div_preset=preset)
-    assert model.cycle(8, 15, 32, dco_en=1, div_rst_n=1, div_preset=preset)[2] == pytest.approx(expected, abs=1e-13)
+    assert model.cycle(8, 15, 32, dco_en=1, div_rst_n=1, div_preset=preset)[2] == pytest.approx(expected, abs=3e-12)

@@ -81,33 +81,33 @@ def test_trace_wrong_header_or_no_file_fails(tmp_path):
 
 def test_edge_log(tmp_path):
     path = tmp_path / "settle_edges.csv"
-    path.write_text("event,dco_cycle,time_ps\nstart,0,4000.0\nq1,8,6900.5\nq1,16,9400.9\n")
+    path.write_text("event,dco_cycle,time_ps\nstart,0,4000.0\nq0,4,5650.5\nq0,8,6900.9\n")
     cycles, times = settle.read_edges(path)
-    assert cycles.tolist() == [8, 16] and times[1] == pytest.approx(9.4009e-9)
+    assert cycles.tolist() == [4, 8] and times[1] == pytest.approx(6.9009e-9)
 
 
-@pytest.mark.parametrize("row", ["disabled,40,12000.0\n", "q1,24\n", "q1,x,11900.0\n"])
+@pytest.mark.parametrize("row", ["disabled,40,12000.0\n", "q0,12\n", "q0,x,8150.0\n"])
 def test_edge_log_stop_or_garbled_fails(tmp_path, row):
     path = tmp_path / "settle_edges.csv"
-    path.write_text("event,dco_cycle,time_ps\nq1,8,6900.5\nq1,16,9400.9\n" + row)
+    path.write_text("event,dco_cycle,time_ps\nq0,4,5650.5\nq0,8,6900.9\n" + row)
     with pytest.raises(settle.BenchError):
         settle.read_edges(path)
 
 
 # COUNTS, RAMP AND LOCK
 
-def test_counts_from_the_clocking_q1_edge():
-    cycles = np.arange(8, 8 * 40, 8)
+def test_counts_from_the_clocking_q0_edge():
+    cycles = np.arange(4, 4 * 80, 4)
     times = cycles * 312.5e-12
-    divided = times[3::4] + 280e-12
+    divided = times[7::8] + 120e-12
     assert settle.divided_counts(cycles, times, divided).tolist() == [32] * (divided.size - 1)
     skipped = np.delete(divided, 2)
     assert settle.divided_counts(cycles, times, skipped).tolist()[1] == 64
 
 
-def test_counts_need_a_q1_edge_first():
+def test_counts_need_a_q0_edge_first():
     with pytest.raises(measure.MeasureError):
-        settle.divided_counts([8, 16], [3e-9, 5e-9], [1e-9, 11e-9])
+        settle.divided_counts([4, 8], [3e-9, 5e-9], [1e-9, 11e-9])
 
 
 def test_rise_time_of_a_linear_ramp():

@@ -1,4 +1,4 @@
-// Phase-accumulator DCO with the divider's front end, up to the second TSPC stage.
+// Phase-accumulator DCO with the divider's front end, up to the first TSPC stage.
 `timescale 1fs/1fs
 module kauri_settle_osc #(
   parameter real F0_HZ   = 3.7e9,       // every bank code at 0
@@ -18,20 +18,19 @@ module kauri_settle_osc #(
   parameter real W_TRK4  = 0.0,
   parameter real W_TRK5  = 0.0,
   parameter real START_S = 4e-9,        // first DCO cycle
-  parameter real FRONT_S = 200e-12,     // DCO rising crossing to q1 at mid-rail
+  parameter real FRONT_S = 200e-12,     // DCO rising crossing to q0 at mid-rail
   parameter real LEAD_S  = 120e-12      // co-simulation output delay plus half the bridge ramp
 ) (
   /* verilator lint_off ASCRANGE */
-  input  logic [0:19] in_vec,           // pvt, acq, trk, dco_en, bias_en, div_rst_n, preset0, preset1
-  output logic [0:1]  out_vec           // q1, rst_n_div
+  input  logic [0:18] in_vec,           // pvt, acq, trk, dco_en, bias_en, div_rst_n, preset0
+  output logic [0:1]  out_vec           // q0, rst_n_div
   /* verilator lint_on ASCRANGE */
 );
 
   logic [3:0] pvt;
   logic [4:0] acq;
   logic [5:0] trk;
-  logic       dco_en, bias_en, div_rst_n;
-  logic [1:0] preset;
+  logic       dco_en, bias_en, div_rst_n, preset;
 
   assign pvt       = {in_vec[3], in_vec[2], in_vec[1], in_vec[0]};
   assign acq       = {in_vec[8], in_vec[7], in_vec[6], in_vec[5], in_vec[4]};
@@ -39,10 +38,10 @@ module kauri_settle_osc #(
   assign dco_en    = in_vec[15];
   assign bias_en   = in_vec[16];
   assign div_rst_n = in_vec[17];
-  assign preset    = {in_vec[19], in_vec[18]};
+  assign preset    = in_vec[18];
 
-  logic q1 = 1'b0, rst_n_div = 1'b0;
-  assign out_vec[0] = q1;
+  logic q0 = 1'b0, rst_n_div = 1'b0;
+  assign out_vec[0] = q0;
   assign out_vec[1] = rst_n_div;
 
   // ACCUMULATOR
@@ -56,8 +55,8 @@ module kauri_settle_osc #(
   // FRONT-END STATE
   int   sync_count = 0;
   bit   released = 1'b0;
-  logic q0 = 1'b0, q1_state = 1'b0;
-  logic q1_event, rst_event;
+  logic q0_state = 1'b0;
+  logic q0_event, rst_event;
   integer log_file;
 
   function automatic real now_s();
@@ -136,25 +135,21 @@ module kauri_settle_osc #(
           sync_count++;
         if (sync_count == 2) begin
           released = 1'b1;
-          q0       = preset[0];
-          q1_state = preset[1];
+          q0_state = preset;
           rst_event <= #((ahead_s - LEAD_S) * 1.0e15) 1'b1;
         end
       end else begin
-        q0 = !q0;
-        if (q0) begin
-          q1_state = !q1_state;
-          q1_event <= #((ahead_s - LEAD_S) * 1.0e15) q1_state;
-          if (q1_state)
-            $fdisplay(log_file, "q1,%0d,%0.4f", 2 * next_edge + 2, (now_s() + ahead_s) * 1.0e12);
-        end
+        q0_state = !q0_state;
+        q0_event <= #((ahead_s - LEAD_S) * 1.0e15) q0_state;
+        if (q0_state)
+          $fdisplay(log_file, "q0,%0d,%0.4f", 2 * next_edge + 2, (now_s() + ahead_s) * 1.0e12);
       end
 
       next_edge++;
       plan_edge();
     end
 
-  always @(q1_event)  q1 = q1_event;
+  always @(q0_event)  q0 = q0_event;
   always @(rst_event) rst_n_div = rst_event;
 
 endmodule

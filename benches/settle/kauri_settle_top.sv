@@ -28,7 +28,7 @@ module kauri_settle_top #(
 ) (
   /* verilator lint_off ASCRANGE */
   input  logic [0:4]  in_vec,            // clk_ref, rst_n, late, div_tog, sleep
-  output logic [0:29] out_vec            // controller outputs, q1, rst_n_div, settled
+  output logic [0:29] out_vec            // controller outputs, q0, rst_n_div, settled
   /* verilator lint_on ASCRANGE */
 );
 
@@ -63,7 +63,7 @@ module kauri_settle_top #(
     .FRONT_S (FRONT_S),
     .LEAD_S  (LEAD_S)
   ) u_osc (
-    .in_vec  (ctrl_out[0:19]),
+    .in_vec  (ctrl_out[0:18]),
     .out_vec (osc_out)
   );
 
