@@ -19,7 +19,7 @@ KP, KI_SHIFT = 2, 8  # register defaults
 DIV_PRESET = 13  # the datasheet's setting, which centres the release at every corner
 PERIOD = 10e-9
 PHASES = (0.0, 0.25, 0.5, 0.75)  # restart phase in the 1.6 GHz period, at every divider release
-SLEEP_AT = 2000  # 20 us, the specification's cold-lock limit
+SLEEP_AT = 3000  # 30 us, so that a cold lock past the specification's 20 us is still timed
 SLEEP_CYCLES = 50
 RELOCK_CYCLES = 400  # 4 us, twice the specification's relock limit
 
@@ -88,19 +88,27 @@ def lock_cases():
 
 
 def lock_times(results):
-    """Worst cold-lock and relock times over the cases."""
-    cold, relock = [], []
+    """Worst cold-lock and relock times over the cases, each None with its reason when a case has none.
+
+    A loop that never locks is a measured outcome, not a failed simulation, so the other figures are
+    still printed and the missing one leaves its row unmeasured.
+    """
+    cold, relock, missing = [], [], []
     for result in results:
         if result["failures"]:
             raise BenchError(f"{result['name']}: {'; '.join(result['failures'])}")
         first = result.get("lock_time_s")
         if first is None or first >= SLEEP_AT * PERIOD:
-            raise BenchError(f"{result['name']}: no cold lock within {SLEEP_AT} cycles")
+            missing.append(f"{result['name']}: no cold lock within {SLEEP_AT} cycles")
+        else:
+            cold.append(first)
         if result.get("relock_time_s") is None:
-            raise BenchError(f"{result['name']}: no relock within {RELOCK_CYCLES} cycles of the wake")
-        cold.append(first)
-        relock.append(result["relock_time_s"])
-    return max(cold), max(relock)
+            missing.append(f"{result['name']}: no relock within {RELOCK_CYCLES} cycles of the wake")
+        else:
+            relock.append(result["relock_time_s"])
+    worst_cold = max(cold) if len(cold) == len(results) else None
+    worst_relock = max(relock) if len(relock) == len(results) else None
+    return worst_cold, worst_relock, missing
 
 
 # MAIN
@@ -126,7 +134,7 @@ def main():
 
     linear = model.tracking_figures(plant, KP, KI_SHIFT)
     write_noise(folder, linear)
-    cold, relock = lock_times(run_cases(folder / "loop", plant, lock_cases()))
+    cold, relock, missing = lock_times(run_cases(folder / "loop", plant, lock_cases()))
 
     figures = {
         "lock_pvt": linear["codes"][0],
@@ -139,12 +147,15 @@ def main():
         "rj_ps": linear["rj_s"] * 1e12,
         **{f"rj_{name}_ps": value * 1e12 for name, value in linear["shares"].items()},
         "threshold_ps": plant["detector"]["threshold_s"] * 1e12,
-        "cold_lock_us": cold * 1e6,
-        "relock_us": relock * 1e6,
+        "cold_lock_us": None if cold is None else cold * 1e6,
+        "relock_us": None if relock is None else relock * 1e6,
         "model_minutes": (time.time() - began) / 60,
     }
+    for reason in missing:
+        print(f"not measured, {reason}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if value is not None:
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -338,9 +338,9 @@ def dco_law(folder):
 # WAKE
 
 WAKE_CODES = (7, 16, 32)  # mid-range codes, near 3.2 GHz at tt
-WAKE_STEP = 6.25e-12  # 50 steps a cycle at 3.2 GHz, enough for a frequency record
+WAKE_STEP = 10e-12  # 31 steps a cycle; the fit takes only ratios of frequency, so the trapezoidal slowing cancels
 WAKE_ENABLE = 1e-9
-WAKE_STOP = 160e-9  # the swing appears about 90 ns after the enable at ss
+WAKE_STOP = 240e-9  # the swing appears about 90 ns after the enable at ss, and later on a weaker core
 WAKE_TAIL = 40e-9  # least record after the swing has settled
 START_SHARE = 0.5  # cycles count once the swing reaches this share of its settled value
 FIT_SHARE = 0.9  # the frequency fit starts once the swing is nearly settled

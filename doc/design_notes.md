@@ -241,6 +241,37 @@ causes found since, with their fixes.
   capacitors at a quarter of their area. The tracking LSB fell about nine times, the DCO law's
   settled check (halves within 0.2 tracking LSB) then failed, and the bench printed no figure. The
   fault now draws them at twice their area, and the tt run gave 7.42 MHz against the 5 MHz limit.
+- **Wake run too short for a weaker core.** In the CI run of commit 611e842 the planted fault
+  (series capacitors at twice their area) failed at ss with no figure, because its DCO reached a
+  settled swing 121 ns after the enable and the wake run ended 39 ns later, short of the 40 ns the
+  frequency fit needs. The wake run now lasts 240 ns, at a 10 ps step so that it costs no more. The
+  fit takes only ratios of the frequency, in which the trapezoidal slowing cancels.
+- **A missed lock voided every model figure.** With the wake run mended, the same fault at ss put
+  the DCO below its range (the gears ended at PVT 0 and acquisition 0), no cold lock came, and the
+  bench exited with an error, so bandwidth (7.06 MHz, which fails its row) was never printed. A
+  loop that does not lock is a measured outcome, so the bench now prints every figure it has and
+  leaves out cold_lock_us or relock_us, with the reason, when a case has none; sign-off then fails
+  that row as unmeasured. The sleep now comes at cycle 3000, so that a cold lock past the
+  specification's 20 us is still timed. The relock from that later sleep came out at 0.90, 0.90
+  and 0.85 us (tt, ss, ff; model on the plants of the earlier model runs) against 1.02, 0.84 and
+  1.00 us from a sleep at cycle 2000, which shows how much relock moves with the loop's state at
+  the sleep. The relock sweep over wake phases (make model-sweep) gave up to 1.08 us at tt.
+
+## Rows out of reach
+
+- **lock_corners at ss and ff.** The ten-cycle runs start in lock at the normal gains with the
+  phase 3 ps beyond the detector's threshold, and the lock rule allows no run of more than 8 equal
+  decisions. At the normal gains each late decision moves the phase back by Kp times the tracking
+  LSB over one reference period, 0.25 x 26.4 ppm x 10 ns = 0.066 ps at ss and 0.032 ps at ff
+  (tracking steps from the loop bench's presets, CI af83c60), and Ki = 2^-8 adds under 0.01 ps in
+  eight cycles. Undoing 3 ps within eight decisions needs about 0.375 ps a cycle, so Kp of at least
+  1.4 tracking LSB at ss and 2.9 at ff. The model at Kp = 12/8 (`model.tracking_figures` on the plants
+  fitted by the model bench's signoff sim runs) gives 20.5 MHz of bandwidth and 3.6 dB of peaking at ss and
+  21.0 MHz and 4.1 dB at ff, against the specification's 5 MHz and 2 dB, and Kp = 3/8 already gives
+  4.6 and 5.08 MHz. The row was missed in three recorded runs at each corner: the CI runs of commits
+  af83c60 and 611e842 and the signoff sim runs of the same code. Its best figure is locked = 0,
+  with one run of 10 equal decisions over the ten cycles and the count and sign right in every
+  cycle. It stays printed as unmet in `signoff/pending`.
 
 ## Crossings
 
