@@ -314,7 +314,18 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   cycles later a run of more than 32 equal decisions set lost and irq while I was still settling.
   Lock returned 17 to 78 cycles later, but lost is sticky, and with autorecal set this would start
   a recalibration after a good cold lock. The 16-cycle lock qualification does not yet wait for I.
-  Not fixed yet, and on the pending list.
+  Not fixed yet, and on the pending list. A settling check was tried in the logic: after every load
+  of I the halving schedule holds at the normal Kp until the 32 decisions of a window balance to
+  within 4, still doubling after 8 equal decisions and integrating with Ki of at least 2^-8. In the
+  sweeps (every group, plants of the model runs, relock sleep at cycle 2000) it gave no lost after
+  lock at any corner, the longest run after lock fell from 81 to 16 decisions, worst cold lock moved
+  to 13.87, 13.98 and 14.14 us, and the logic bench's Ki = 2^-12 cases with div_preset 13 and with
+  kp_wake 3 held lock. The settle bench's cold entry at tt then took 351 cycles (13.6 minutes)
+  against 186, and its ff run already comes near its CI limit, so the check waits for a shorter
+  settle run.
+- **lost after a wake with drift.** In logic runs on the nominal plant with the frequency moved by
+  0.3 to 1.5 tracking LSB in standby, lost rose after relock in 2 of 48 wakes, with and without the
+  settling check, by the same mechanism. On the pending list.
 - **Residual past DR-1's bound at ff.** The gears left up to +0.68 LSB at ff against the ±0.6 LSB
   of the review's case. Forced residuals of 0.85 to 0.95 LSB took up to 19.6 us from the entry at
   tt, where the tracking code settled near the top of the bank, but no case that went through the
