@@ -37,6 +37,11 @@ The runs named below:
   the logic bench, and the settle bench at tt and ss. The run ended in ERROR: the dco and model runs
   and the settle run at ff timed out at their limits (see `ci_time` on the pending list), so their
   figures come from the runs below.
+- "CI 3c84a7e" is `.ci/run` on a clean clone of commit 3c84a7e, run while other simulations
+  loaded the machine (load average near 30 for its first 40 minutes). Its spec check passed 23 of
+  28 items and ended in ERROR because the settle run at ff had not finished after its 60 minutes.
+  Every other bench run finished, with the same figures as CI af83c60 where the circuits are the
+  same, and the model's relock from the later sleep (cycle 3000).
 - "CI 87309bd" is the green CI run of the previous landing. The DCO's circuits are unchanged since.
 - "sim" is `signoff sim signoff/kauri.toml BENCH --corner C` of this work's code: the model bench at
   tt, ss and ff, and the settle bench at ff.
@@ -52,16 +57,16 @@ The tt loop's cycle log made `plots/lock_transient.png`, and the tt model run ma
 | track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.05 ppm at worst (ff 125 °C) | yes | CI 87309bd, dco bench, schematic |
 | track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.46 ppm at worst (ss −40 °C) | yes | CI 87309bd, dco bench, schematic |
 | device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.909 V at worst (ff −40 °C) | yes | CI 87309bd, dco bench, schematic |
-| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 3.02 (tt), 2.84 (ss), 3.12 MHz (ff), sigma 0.36, 0.52, 0.26 ps | yes | sim, model bench, model |
-| track_peaking (model.peaking_db) | ≤ 2 dB | 0.77, 0.80, 0.76 dB | yes | sim, model bench, model |
-| random_jitter (model.rj_ps) | ≤ 2 ps | 0.27, 0.30, 0.31 ps, an estimate from simulated sensitivities and device noise | yes | sim, model bench, model |
-| relock (model.relock_us) | ≤ 2 us | 1.02, 0.84, 1.00 us with div_preset = 13 (stretch 1 us missed at tt) | yes | sim, model bench, model |
-| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.84, 10.38, 11.31 us | yes | sim, model bench, model |
+| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 3.02 (tt), 2.84 (ss), 3.12 MHz (ff), sigma 0.36, 0.52, 0.26 ps | yes | CI 3c84a7e, model bench, model |
+| track_peaking (model.peaking_db) | ≤ 2 dB | 0.77, 0.80, 0.76 dB | yes | CI 3c84a7e, model bench, model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.27, 0.30, 0.31 ps, an estimate from simulated sensitivities and device noise | yes | CI 3c84a7e, model bench, model |
+| relock (model.relock_us) | ≤ 2 us | 0.90, 0.90, 0.85 us with div_preset = 13, sleep at cycle 3000 (stretch 1 us met) | yes | CI 3c84a7e, model bench, model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.84, 10.38, 11.31 us | yes | CI 3c84a7e, model bench, model |
 | lock_tt (loop.locked, tt) | 1 | 1: normal gains from cycle 16, last 16 cycles within 0.11 ps of their mean of 8.00 ps, threshold 8.15 ps | yes | CI af83c60, loop bench, schematic |
-| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, where the ten cycles from 3 ps beyond the threshold at normal gains are one run of equal decisions | no | CI af83c60, loop bench, schematic |
+| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, where the ten cycles from 3 ps beyond the threshold at normal gains are one run of equal decisions; out of reach by analysis (design notes) | no | CI af83c60 and CI 3c84a7e, loop bench, schematic |
 | lock_count (loop.count_ok) | 1 | 1 at tt, ss and ff | yes | CI af83c60, loop bench, schematic |
 | lock_sign (loop.sign_ok) | 1 | 1 at tt, ss and ff | yes | CI af83c60, loop bench, schematic |
-| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 186, 197 and 305 cycles | yes | CI af83c60 (tt, ss) and sim (ff), settle bench, behavioural DCO and divider front end, other blocks schematic |
+| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 186, 197 and 305 cycles | yes | CI af83c60 and CI 3c84a7e (tt, ss), sim (ff; timed out in CI 3c84a7e), settle bench, behavioural DCO and divider front end, other blocks schematic |
 | model_agreement (loop.step_err_pct) | ≤ 20 % | 3.6 (tt), 6.4 (ss), 0.3 % (ff) | yes | CI af83c60, loop bench, model against schematic |
 | reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −93.5, −96.9, −93.1 dBc | yes | CI af83c60, loop bench, schematic |
 | limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.26, 0.27, 0.17 ps | yes | CI af83c60, loop bench, schematic |

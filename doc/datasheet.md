@@ -56,10 +56,10 @@ ff settle runs of CI af83c60 timed out.
 | Peaking | tt, ss, ff | 0.77, 0.80 and 0.76 dB | ≤ 2 dB | model bench, sim |
 | rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.36, 0.52 and 0.26 ps | | model bench, sim |
 | Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.27, 0.30 and 0.31 ps rms | ≤ 2 ps | model bench, sim |
-| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.84, 10.38 and 11.31 us | ≤ 20 us | model bench, sim |
-| Relock after standby, div_preset = 13, worst of four restart phases | tt, ss, ff | 1.02, 0.84 and 1.00 us | ≤ 2 us (stretch 1 us) | model bench, sim |
+| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.84, 10.38 and 11.31 us | ≤ 20 us | model bench, CI 3c84a7e |
+| Relock after standby, div_preset = 13, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.90, 0.90 and 0.85 us | ≤ 2 us (stretch 1 us) | model bench, CI 3c84a7e |
 | Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.11 ps of their mean | locked | loop bench, CI af83c60 |
-| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing (see the pending list) | locked | loop bench, CI af83c60 |
+| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, out of reach at the bandwidth limit (see the pending list) | locked | loop bench, CI af83c60 |
 | Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 186, 197 and 305 cycles | locked | settle bench, CI af83c60 and sim |
 | Count and correction sign | tt, ss, ff | right at every corner | right | loop bench, CI af83c60 |
 | Model against transistors, phase step | tt, ss, ff | 3.6, 6.4 and 0.3 % | ≤ 20 % | loop bench, CI af83c60 |

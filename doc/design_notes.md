@@ -228,6 +228,11 @@ causes found since, with their fixes.
   watchdog while ngspice was still in gmin stepping, with the load average at 10. The same deck
   found its operating point in 23 s of CPU. The watchdogs of the loop, settle and block-fit decks
   now count CPU seconds of the ngspice process instead of wall time.
+- **A wall-clock limit left in the loop bench.** The tank deck's operating point still runs under a
+  120 s wall-clock time-out, while every other watchdog of the bench counts CPU time. A signoff sim
+  run of the loop bench at the lowest priority, beside a CI run with a load near 30, stopped there
+  with "did not converge" at that limit. Whether that deck would have converged was not checked.
+  Not fixed yet, and on the pending list.
 - **Settle bench entry.** Started in the halving schedule with I 8 LSB off, the settle runs took
   440 to 740 cycles and 19 to 22 minutes a corner, because Ki alone had to remove the offset.
   kauri_cosim can now start at the pull-in of a cold tracking entry, so the proportional pass
