@@ -228,6 +228,11 @@ causes found since, with their fixes.
   watchdog while ngspice was still in gmin stepping, with the load average at 10. The same deck
   found its operating point in 23 s of CPU. The watchdogs of the loop, settle and block-fit decks
   now count CPU seconds of the ngspice process instead of wall time.
+- **A wall-clock limit left in the loop bench.** The tank deck's operating point still runs under a
+  120 s wall-clock time-out, while every other watchdog of the bench counts CPU time. A signoff sim
+  run of the loop bench at the lowest priority, beside a CI run with a load near 30, stopped there
+  with "did not converge" at that limit. Whether that deck would have converged was not checked.
+  Not fixed yet, and on the pending list.
 - **Settle bench entry.** Started in the halving schedule with I 8 LSB off, the settle runs took
   440 to 740 cycles and 19 to 22 minutes a corner, because Ki alone had to remove the offset.
   kauri_cosim can now start at the pull-in of a cold tracking entry, so the proportional pass
@@ -241,6 +246,37 @@ causes found since, with their fixes.
   capacitors at a quarter of their area. The tracking LSB fell about nine times, the DCO law's
   settled check (halves within 0.2 tracking LSB) then failed, and the bench printed no figure. The
   fault now draws them at twice their area, and the tt run gave 7.42 MHz against the 5 MHz limit.
+- **Wake run too short for a weaker core.** In the CI run of commit 611e842 the planted fault
+  (series capacitors at twice their area) failed at ss with no figure, because its DCO reached a
+  settled swing 121 ns after the enable and the wake run ended 39 ns later, short of the 40 ns the
+  frequency fit needs. The wake run now lasts 240 ns, at a 10 ps step so that it costs no more. The
+  fit takes only ratios of the frequency, in which the trapezoidal slowing cancels.
+- **A missed lock voided every model figure.** With the wake run mended, the same fault at ss put
+  the DCO below its range (the gears ended at PVT 0 and acquisition 0), no cold lock came, and the
+  bench exited with an error, so bandwidth (7.06 MHz, which fails its row) was never printed. A
+  loop that does not lock is a measured outcome, so the bench now prints every figure it has and
+  leaves out cold_lock_us or relock_us, with the reason, when a case has none; sign-off then fails
+  that row as unmeasured. The sleep now comes at cycle 3000, so that a cold lock past the
+  specification's 20 us is still timed. The relock from that later sleep came out at 0.90, 0.90
+  and 0.85 us (tt, ss, ff; model on the plants of the earlier model runs) against 1.02, 0.84 and
+  1.00 us from a sleep at cycle 2000, which shows how much relock moves with the loop's state at
+  the sleep. The relock sweep over wake phases (make model-sweep) gave up to 1.08 us at tt.
+
+## Rows out of reach
+
+- **lock_corners at ss and ff.** The ten-cycle runs start in lock at the normal gains with the
+  phase 3 ps beyond the detector's threshold, and the lock rule allows no run of more than 8 equal
+  decisions. At the normal gains each late decision moves the phase back by Kp times the tracking
+  LSB over one reference period, 0.25 x 26.4 ppm x 10 ns = 0.066 ps at ss and 0.032 ps at ff
+  (tracking steps from the loop bench's presets, CI af83c60), and Ki = 2^-8 adds under 0.01 ps in
+  eight cycles. Undoing 3 ps within eight decisions needs about 0.375 ps a cycle, so Kp of at least
+  1.4 tracking LSB at ss and 2.9 at ff. The model at Kp = 12/8 (`model.tracking_figures` on the plants
+  fitted by the model bench's signoff sim runs) gives 20.5 MHz of bandwidth and 3.6 dB of peaking at ss and
+  21.0 MHz and 4.1 dB at ff, against the specification's 5 MHz and 2 dB, and Kp = 3/8 already gives
+  4.6 and 5.08 MHz. The row was missed in three recorded runs at each corner: the CI runs of commits
+  af83c60 and 611e842 and the signoff sim runs of the same code. Its best figure is locked = 0,
+  with one run of 10 equal decisions over the ten cycles and the count and sign right in every
+  cycle. It stays printed as unmet in `signoff/pending`.
 
 ## Crossings
 
@@ -283,7 +319,18 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   cycles later a run of more than 32 equal decisions set lost and irq while I was still settling.
   Lock returned 17 to 78 cycles later, but lost is sticky, and with autorecal set this would start
   a recalibration after a good cold lock. The 16-cycle lock qualification does not yet wait for I.
-  Not fixed yet, and on the pending list.
+  Not fixed yet, and on the pending list. A settling check was tried in the logic: after every load
+  of I the halving schedule holds at the normal Kp until the 32 decisions of a window balance to
+  within 4, still doubling after 8 equal decisions and integrating with Ki of at least 2^-8. In the
+  sweeps (every group, plants of the model runs, relock sleep at cycle 2000) it gave no lost after
+  lock at any corner, the longest run after lock fell from 81 to 16 decisions, worst cold lock moved
+  to 13.87, 13.98 and 14.14 us, and the logic bench's Ki = 2^-12 cases with div_preset 13 and with
+  kp_wake 3 held lock. The settle bench's cold entry at tt then took 351 cycles (13.6 minutes)
+  against 186, and its ff run already comes near its CI limit, so the check waits for a shorter
+  settle run.
+- **lost after a wake with drift.** In logic runs on the nominal plant with the frequency moved by
+  0.3 to 1.5 tracking LSB in standby, lost rose after relock in 2 of 48 wakes, with and without the
+  settling check, by the same mechanism. On the pending list.
 - **Residual past DR-1's bound at ff.** The gears left up to +0.68 LSB at ff against the ±0.6 LSB
   of the review's case. Forced residuals of 0.85 to 0.95 LSB took up to 19.6 us from the entry at
   tt, where the tracking code settled near the top of the bank, but no case that went through the
