@@ -25,9 +25,9 @@ xb3 b_n1 a_d vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=
 xb4 b_n2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge within the low phase, light clock load
 xb5 b_n2 b_n1 b_x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast evaluate
 xb6 b_x2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast evaluate
-xb7 rst_n_div b_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ release edge into five divider stages
+xb7 rst_n_div b_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ release edge into the four stages, the retiming flop and the toggle stage
 xb8 rst_n_div clk b_x3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, only the reset edge
 xb9 b_x3 b_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, only the reset edge
 cwire_ck clk vss 2f $ estimated wire
-cwire_out rst_n_div vss 10f $ estimated wire to five stages
+cwire_out rst_n_div vss 10f $ estimated wire to the six reset inputs
 .ends

@@ -468,6 +468,7 @@ def run(folder):
 
 
 def main():
+    os.nice(10)  # the loop runs are the critical path of sign-off, so this bench yields its cores
     figures = run(Path(setting("DIR")))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

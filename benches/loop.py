@@ -274,16 +274,21 @@ def tank_operating_point(folder, codes):
     text = text.replace(".control\n", ".control\nop\nprint v(p) v(n)\nquit\n", 1)
     text = re.sub(r"(?m)^\.(tran|save) .*$", "", text)
     (folder / "tank_op.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "tank_op.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=START_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"the tank deck's operating point did not converge in {START_LIMIT} s") from None
-    values = dict(re.findall(r"(?m)^v\((\S+)\) = (\S+)", done.stdout))
+    with open(folder / "tank_op.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "tank_op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        while process.poll() is None:
+            if cpu_seconds(process.pid) > START_LIMIT:
+                process.kill()
+                process.wait()
+                raise BenchError(f"the tank deck's operating point did not converge in {START_LIMIT} s of CPU; "
+                                 f"see {folder / 'tank_op.log'}")
+            time.sleep(0.5)
+    output = (folder / "tank_op.log").read_text(errors="replace")
+    values = dict(re.findall(r"(?m)^v\((\S+)\) = (\S+)", output))
     try:
         return float(values["p"]) + KICK, float(values["n"]) - KICK
     except (KeyError, ValueError):
-        raise BenchError(f"no operating point for the tank: {done.stdout[-300:]}") from None
+        raise BenchError(f"no operating point for the tank: {output[-300:]}") from None
 
 
 def kick_line(kick, prefix=""):

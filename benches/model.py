@@ -16,7 +16,7 @@ from kauri.measure import MeasureError  # noqa: E402
 from kauri.rtl_loop import RtlLoopError, run_cases  # noqa: E402
 
 KP, KI_SHIFT = 2, 8  # register defaults
-DIV_PRESET = 13  # the datasheet's setting, which centres the release at every corner
+DIV_PRESET = 11  # the datasheet's setting, which centres the release at every corner with the retimed divider
 PERIOD = 10e-9
 PHASES = (0.0, 0.25, 0.5, 0.75)  # restart phase in the 1.6 GHz period, at every divider release
 SLEEP_AT = 3000  # 30 us, so that a cold lock past the specification's 20 us is still timed

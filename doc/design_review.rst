@@ -190,17 +190,21 @@ Review of the first whole-loop landing
      - The div_tog stage loaded the last ripple stage by its state, so every other divided edge
        came about 1.4 ps late. The ripple of stages 2 to 4 can also exceed one 1.6 GHz period.
      - Blocks lock_count, reference_spur, limit_cycle_jitter
-     - The toggle stage now hangs on a buffer, which removed the alternation in a divider run at
-       tt (2.8 ps to under 0.01 ps between successive periods). The tspc_dff retiming on the first
-       stage's edge is not built yet.
-     - The loop bench's threshold walk fails when the phase error does not move one way. The
-       retiming margins are not covered yet.
+     - The toggle stage now hangs on a buffer off the ripple output, and the new leaf tspc_dff
+       takes the ripple output on the next rising q0 edge, so every div edge is one TSPC stage and
+       the flop after a clk edge.
+     - div32 command bench, rows of the project's configuration at every corner and both
+       temperatures: divider_setup_margin, divider_hold_margin, divider_period_difference,
+       divider_release, divider_toggle and divider_speed. The crossings run the same bench
+       (``make crossings``).
    * - DR-14
      - The detector bench drives div from an inv_2 with 100 ps edges. In the loop the divider's
        own edge put the threshold at +4.5 ps.
      - Blocks detector_offset as a loop figure
-     - Not done yet: the bbpd bench still drives div from an inv_2.
-     - The loop bench prints its own ``threshold_ps`` beside the row.
+     - The bbpd bench drives div from the divider's own output stage and retiming flop with its
+       wire, and ref through the loop's two kit inverters and wire.
+     - Row detector_offset (bbpd bench, 20 mismatch samples a corner); the loop bench prints its
+       own ``threshold_ps`` beside it.
    * - DR-15
      - 40 cycles at 1.3 ps took 80 minutes a corner, CI took 100 of its 120 minutes, and the ff
        deck never found its operating point.

@@ -32,7 +32,6 @@ TANK_PAD = 20e-15
 
 DIV_ROUTE = 10e-15  # divider to detector, as in the IP's top level
 REF_WIRE = 10e-15
-FMAX_FACTOR = 1.25
 RELEASES = 4
 RELEASE_AFTER_REF = 0.3e-9  # logic output after its reference edge
 SAMPLE_AFTER_REF = 3e-9  # late is read this long after the reference edge
@@ -530,31 +529,6 @@ xbuf_div_rst_n div_rst_n 0 0 dvdd dvdd div_rst_n_b sky130_fd_sc_hd__buf_2
 {transient_control(stop, DIVIDER_SAVED)}"""
 
 
-def divider_fmax_deck(freq):
-    vdd = supply_volts()
-    stop = 4.5e-9 + 3.2 * DIVIDE / freq
-    return f"""divider at its highest input frequency
-{includes('div32.spice')}
-
-{supplies()}
-
-{divider_controls(released=False)}
-vrst div_rst_n 0 {pwl([(0, 0), (2e-9, 0), (2.05e-9, vdd)])}
-xbuf_div_rst_n div_rst_n 0 0 dvdd dvdd div_rst_n_b sky130_fd_sc_hd__buf_2
-
-{bias_block()}
-
-{tank_source(freq)}
-
-{divider_instance('div_rst_n_b')}
-
-{reference_path(1e-9, REF_PERIOD)}
-
-{detector_load()}
-
-{transient_control(stop, ['v(p)', 'v(n)', 'v(div)'], step=min(MAX_STEP, 1 / (freq * 50)))}"""
-
-
 def divider_trace(wave, when):
     """The divided edge nearest `when` traced back to the tank crossing that started it."""
     vdd = supply_volts()
@@ -675,12 +649,13 @@ def divider_noise_decks(wave, traced):
 
 
 def divider(folder, noise=True):
-    """Delay, release delay, edge noise (unless noise is False) and a speed check of div32 at the corner."""
+    """Delay, release delay and edge noise (unless noise is False) of div32 at the corner.
+
+    The divider's highest input frequency is a row of the div32 bench, so the fit does not measure it.
+    """
     folder = Path(folder)
     releases, period = release_plan()
-    fmax = FMAX_FACTOR * F_DCO
-    runs = run_decks(folder, {"divider_release": divider_release_deck(),
-                              "divider_fmax": divider_fmax_deck(fmax)})
+    runs = run_decks(folder, {"divider_release": divider_release_deck()})
 
     # RELEASE AND DELAY
     wave = measure.read_wrdata(runs["divider_release"] / "wave.txt", DIVIDER_SAVED)
@@ -698,15 +673,6 @@ def divider(folder, noise=True):
                     for release, value in zip(measure.crossings(wave["time"], wave["v(div_rst_n)"],
                                                                 supply_volts() / 2), delays)]
 
-    # SPEED
-    fast = measure.read_wrdata(runs["divider_fmax"] / "wave.txt", ["v(p)", "v(n)", "v(div)"])
-    fast_edges = measure.crossings(fast["time"], fast["v(div)"], supply_volts() / 2)
-    fast_counts = []
-    if fast_edges.size >= 3:
-        fast_counts = measure.cycle_counts(measure.crossings(fast["time"], fast["v(p)"] - fast["v(n)"]),
-                                           fast_edges[-3:]).tolist()
-    fmax_ok = len(fast_counts) == 2 and all(count == DIVIDE for count in fast_counts)
-
     # EDGE NOISE
     terms = {}
     if noise:
@@ -719,13 +685,10 @@ def divider(folder, noise=True):
         "delay_s": delay,
         "release_delay_s": shortest_release(delays),
         "edge_noise_rms_s": quadrature(terms.values()) if noise else None,
-        "fmax_ok": bool(fmax_ok),
         "release_samples_s": delays.tolist(),
         "delay_spread_s": float(np.ptp(first_delays + [delay])),
         "stage_delays_s": stage_delays,
         "edge_noise_terms_s": terms,
-        "fmax_hz": fmax,
-        "fmax_counts": fast_counts,
         "noise_note": "estimate from simulated sensitivities and device noise",
     }
 

@@ -548,6 +548,7 @@ def main():
     parser = argparse.ArgumentParser(description="Closed-loop cocotb bench of kauri_ctrl around the Python plant")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
     folder = Path(parser.parse_args().out).resolve()
+    os.nice(10)  # the loop runs are the critical path of sign-off, so this bench yields its cores
     try:
         run(folder)
     except (RtlLoopError, OSError, KeyError, ValueError) as error:

@@ -159,7 +159,7 @@ it is self-consistent. Random jitter is an estimate from simulated sensitivities
 each source is shaped by the loop and integrated from 10 kHz to 50 MHz. Cold lock and relock come
 from the RTL itself, run by Icarus under cocotb around the Python plant `kauri/plant.py`
 (`kauri/rtl_loop.py`), from reset over four restart phases, then after standby and a wake with
-div_preset written to 13.
+div_preset written to 11.
 
 The `loop` bench runs the same RTL and plant from its transistor run's own start, with that run's
 preset, tracking LSB and threshold, and prints `step_err_pct`, the larger of the difference in the

@@ -24,7 +24,7 @@ figures are schematic figures.
 
 | Pin | Dir | Domain | Function |
 |---|---|---|---|
-| ref_in | in | dvdd | 100 MHz reference |
+| ref_in | in | dvdd | 100 MHz reference. The benches drive it from a kit inv_2 through 10 fF of wire, and the detector offset and loop rows hold for that edge; a slower edge moves the detector's threshold |
 | clk_out | out | avdd | 3.2 GHz output, rail to rail, low in standby |
 | clk_ref | out | dvdd | Buffered reference for the controller |
 | late, div_tog | out | dvdd | Detector decision and divider toggle, to the controller |
@@ -88,11 +88,12 @@ reference assumed. The figures are the model bench's `sim` runs at each corner, 
 ## Loop settings
 
 The register defaults are Kp = 2/8 LSB and Ki = 2^-8, chosen with the model: Kp = 3/8 gave 4.6 to
-5.1 MHz of bandwidth. Write div_preset = 13 after reset. Each count delays the divider's first
-edge after a release by one 1.6 GHz period, and 13 puts that edge 0 to 0.7 ns after the next
-reference edge at every corner, which is what the relock time above assumes. At the reset value of
-0 the model relocks in up to 2.09 us at tt (an offline model run from this work's block fits), and
-`make model-sweep` found up to 2.31 us (tt) and 2.49 us (ff) over 20 wake phases (model).
+5.1 MHz of bandwidth (model runs before the divider was retimed). Write div_preset = 11 after reset.
+Each count delays the divider's first edge after a release by one 1.6 GHz period, and 11 puts that
+edge within about 0.8 ns of the next reference edge at every corner, which is what the relock time
+above assumes. At the reset value of 0 the model relocks in 2.68 us at tt (an offline model run on
+the plant fitted by a model-bench run of the retimed divider at tt). The `make model-sweep` relock
+sweep over 20 wake phases has not been run again since the divider was retimed.
 
 ## Standby and wake-up
 

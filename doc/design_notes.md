@@ -59,6 +59,18 @@ the first cut of the blocks and the whole loop at typical.
   (1σ). The front end is four times larger, which gives about 1.7 ps.
 - **TSPC release hazard.** A TSPC stage misses a clock edge if rst_n rises less than about 150 ps
   before it, so div_sync releases just after an edge.
+- **Retiming flop too strong for the detector.** The first tspc_dff drove div through a 4 um
+  pull-up, so div reached the detector with a much faster edge than the reference gets from its
+  kit inv_2. The detector's flip then sat at +18 ps at ss in the bbpd bench driven by the divider's
+  own stages. The flop's output inverter is now 1.75/0.9 um, which keeps the flip within +1.8 to
+  +2.5 ps of the bench's zero at tt, ss and ff (bbpd bench runs while sizing).
+  A whole-loop run at tt with the 4 um flop had locked, with its threshold at 3.29 ps.
+- **Preset after the retiming.** The retiming adds about two 1.6 GHz periods (1.2 ns) to the
+  divider's release delay (2.96 ns at tt in the model bench's fit, 3.14 to 3.25 ns at ss and 2.97 ns
+  at ff in the div32 bench). With div_preset 13 the first divided edge then came about 1.2 ns after
+  the reference edge it pairs with, and the model's relock at tt took 1.83 us against 0.81 us with
+  11. The datasheet's setting is now 11, which puts the first edge between -0.2 and +0.5 ns of that
+  reference edge at tt (model).
 
 ## Whole loop
 
@@ -232,7 +244,7 @@ causes found since, with their fixes.
   120 s wall-clock time-out, while every other watchdog of the bench counts CPU time. A signoff sim
   run of the loop bench at the lowest priority, beside a CI run with a load near 30, stopped there
   with "did not converge" at that limit. Whether that deck would have converged was not checked.
-  Not fixed yet, and on the pending list.
+  The tank deck now runs under the same 120 s CPU watchdog as the loop decks.
 - **Settle bench entry.** Started in the halving schedule with I 8 LSB off, the settle runs took
   440 to 740 cycles and 19 to 22 minutes a corner, because Ki alone had to remove the offset.
   kauri_cosim can now start at the pull-in of a cold tracking entry, so the proportional pass

@@ -26,7 +26,7 @@ The reset values give a cold lock with no register write: the sequencer waits fo
 | 0x0C | CODE_SET | 3:0 | pvt | 8 | RW | PVT code for a warm start or open loop |
 | | | 8:4 | acq | 15 | RW | Acquisition code |
 | | | 14:9 | trk | 32 | RW | Tracking code. A warm start also loads it into I with a zero fraction |
-| 0x10 | DIV | 3:0 | div_preset | 0 | RW | Reset state of the divider chain. Each count delays the first divided edge after a release by one 1.6 GHz period. Write 13, which brings the first edge 0 to 0.7 ns after the next reference edge at every corner, for the datasheet's relock time |
+| 0x10 | DIV | 3:0 | div_preset | 0 | RW | Reset state of the divider chain. Each count delays the first divided edge after a release by one 1.6 GHz period. Write 11, which brings the first edge within about 0.8 ns of the next reference edge at every corner, for the datasheet's relock time. With bit 3 set the last stage starts high, so div also rises on the first q0 edge after the release and falls with the last stage, half a divided period before the first divided edge; the detector reads div only at reference edges |
 | 0x14 | CODES | 3:0 | pvt | - | RO | PVT code as driven |
 | | | 8:4 | acq | - | RO | Acquisition code as driven |
 | | | 14:9 | trk | - | RO | Tracking code as driven |
