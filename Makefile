@@ -21,10 +21,11 @@ logic: deps
 	$(PYTHON) tb/logic_bench.py --out build/logic/bench
 
 # Sign-off starts its benches in the order of the rows, so with one slot a core the loop runs would
-# wait behind the dco and model runs. Every bench run starts at once instead, and the benches other
-# than the loops lower their own priority.
+# wait behind the dco and model runs. Every command bench run starts at once instead, beside nine of
+# the detector bench's 60 short decks, and the div32 and logic runs start once those have all begun.
+# The loop runs raise their priority, and the command benches other than the loops lower theirs.
 signoff:
-	signoff run -j 16 $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
+	signoff run -j 24 $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # BENCHES, ONE CORNER
 # The loop bench prints its progress from the logic's trace into command.log, which is followed here.

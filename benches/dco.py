@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import csv
+import importlib.util
 import os
 import subprocess
 import sys
@@ -16,9 +17,19 @@ from kauri.devices import DeviceError, flatten, input_devices, logical_lines, ma
 from kauri.measure import (MeasureError, band_overlap_pct, crossings, read_wrdata, trap_law_error_ppm,  # noqa: E402
                            tracking_lsb_ppm)
 
-STEP = 1.3e-12  # T/200 at the highest frequency, the project's one step for compared runs
-STOP = 2.7e-9
-SETTLE = 1.0e-9
+
+def _loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# The code sets run at the loops' maximum step, so the codes and figures found here hold in the loop
+# decks. Started from the operating point, the swing has grown by 1.5 ns, and the window runs to 4 ns.
+STEP = _loop_bench().MAX_STEP
+STOP = 4.0e-9
+SETTLE = 1.5e-9
 LAW_STOP = 4.0e-9  # longer window for the step-rule runs, which compare ppm-sized shifts
 KICK = 0.05  # initial imbalance on each side
 PVT_CODES, ACQ_TOP, TRK_TOP = 16, 31, 63

@@ -16,9 +16,10 @@ F_IN = 3.2e9
 REF_PERIOD = 10e-9
 DIVIDE = 32
 RELEASE = 20e-9  # reference edge whose release the bench times
-STEADY_PERIODS = 16  # divided periods after the first two, for the period differences
+STEADY_PERIODS = 8  # divided periods after the first two, for the period differences; div_tog repeats every two
 STEADY_STEP = 12e-12
-FMAX_START, FMAX_STEP, FMAX_LIMIT = 3.2e9, 0.8e9, 12.1e9
+FMAX_START = 4.8e9  # the first grid point above the row's 4.65 GHz bound
+FMAX_STEP, FMAX_RESOLUTION, FMAX_LIMIT = 1.6e9, 0.2e9, 12.1e9
 GROWTH = 1.1  # clk-to-q growth that marks the edge of the setup and hold windows
 BUDGET_SHARE = 0.8  # ripple of stages 2 to 4 plus setup, as a share of the q0 period
 CLOCK_PERIOD = 1.25e-9  # q0 at 3.2 GHz in
@@ -375,26 +376,38 @@ def counts_right(folder, freq):
     return bool(np.all(measure.cycle_counts(tank, divided[:3]) == DIVIDE))
 
 
-def speed_search(counts_at, start=FMAX_START, step=FMAX_STEP, limit=FMAX_LIMIT):
-    """Highest input frequency at which counts_at(freq) holds, on a grid from `start`.
+def speed_search(counts_at, start=FMAX_START, step=FMAX_STEP, resolution=FMAX_RESOLUTION, limit=FMAX_LIMIT):
+    """Highest input frequency at which counts_at(freq) holds, on a grid of `resolution` from `start`.
 
-    Steps of 0.8 GHz run up to the first failure, and the step is then halved twice from the last
-    pass, which leaves 0.2 GHz of resolution. 0 means that `start` itself failed.
+    Steps of `step` run up to the first failure or the limit, and bisection on the grid then closes
+    the gap between the highest pass and the lowest failure. 0 means that `start` itself failed.
     """
-    fmax, refining, freq = 0.0, False, start
-    while freq <= limit:
+    def grid(freq):
+        return start + round((freq - start) / resolution) * resolution
+
+    if not counts_at(start):
+        return 0.0
+    passed, failed = start, None
+    while failed is None:
+        freq = passed + step
+        if freq > limit:
+            freq = start + np.floor((limit - start) / resolution + 1e-9) * resolution
+            if freq <= passed:
+                return passed
+            if counts_at(freq):
+                return freq
+            failed = freq
+        elif counts_at(freq):
+            passed = freq
+        else:
+            failed = freq
+    while failed - passed > resolution * 1.5:
+        freq = grid((passed + failed) / 2)
         if counts_at(freq):
-            fmax = freq
-            if not refining:
-                freq += step
-                continue
-        elif fmax == 0:
-            break
-        if step < 0.3e9:
-            break
-        step, refining = step / 2, True
-        freq = fmax + step
-    return fmax
+            passed = freq
+        else:
+            failed = freq
+    return passed
 
 
 # FIGURES
@@ -446,7 +459,7 @@ def run(folder):
 
     def flop_and_speed():
         found = windows(folder)
-        return found, speed_search(lambda freq: freq == FMAX_START or counts_right(folder, freq))
+        return found, speed_search(lambda freq: counts_right(folder, freq))
 
     with ThreadPoolExecutor(2) as pool:
         steady = pool.submit(fit_path.run_decks, folder, {"steady": steady_deck()})

@@ -436,7 +436,9 @@ def run(folder, law=None):
 
 
 def main():
-    os.nice(10)  # the loop runs are the critical path of sign-off, so this bench yields its cores
+    # The loop runs are the critical path of sign-off, so this bench yields its cores to them, but its
+    # closed run is one long serial deck after the fits, so it goes ahead of the other benches.
+    os.nice(5)
     figures, reasons = run(Path(setting("DIR")))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -233,6 +233,10 @@ Review of the first whole-loop landing
      - The dco bench takes each frequency over 1.0 to 2.7 ns from its operating point, and the two
        halves of that window differed by 78 to 375 ppm.
      - Blocks trust in track_lsb_low and track_lsb_high
-     - Not done yet in the dco bench. The loop bench's own frequencies come from windows after 60
-       ns, on a deck whose bank midpoints now settle in about 10 ns.
-     - loop bench: ``window_drift_lsb``. The dco bench's settled windows are pending.
+     - In part. The dco bench runs every code set at the loops' 5 ps step and prints each run's
+       largest drift between the window halves, but its window is 1.5 to 4 ns from the operating
+       point, where the halves still differ by up to about 170 ppm (tt). Settled windows from
+       snapshot chains took about 25 CPU-minutes a run in a trial, against the plan's 5 minutes.
+       The loop bench's own frequencies come from windows after 60 ns.
+     - loop bench: ``window_drift_lsb``; dco bench: ``drift_max_ppm``. The settled dco windows
+       stand on the pending list (``dco_settled``).

@@ -25,6 +25,7 @@ def _bench_module():
 bench = _bench_module()
 
 COARSE_STEP = 10e-12  # settling only, the slow bank bias nodes don't see the step
+LAW_STEP = 1.3e-12  # T/200 at the highest frequency: the law's windows, for the model's accuracy
 SETTLE_TIME = 80e-9  # five times the 16 ns of the PVT bank's mid node
 RESETTLE_TIME = 25e-9  # after a tracking code change from a settled state
 SNAPSHOT_SPAN = 1.0e-9
@@ -197,7 +198,7 @@ def measure(folder, name, levels, start, stop=WINDOW[1]):
     ics, alters = start
     control = alters + [
         "save p n vmeter_dco#branch",
-        f"tran {bench.STEP:.4e} {stop:.4e} 0 {bench.STEP:.4e} uic",
+        f"tran {LAW_STEP:.4e} {stop:.4e} 0 {LAW_STEP:.4e} uic",
         f"wrdata {name}.txt v(p) v(n) i(vmeter_dco)",
     ]
     simulate(folder, name, deck(f"dco measure {name}", testbench(levels, ics), control))

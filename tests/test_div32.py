@@ -140,7 +140,7 @@ def test_period_difference_skips_the_first_periods():
 
 def test_period_difference_short_of_periods_fails():
     with pytest.raises(div32.BenchError):
-        div32.period_difference(np.arange(18) * 10e-9)
+        div32.period_difference(np.arange(10) * 10e-9)
 
 
 def chain(ripple_delays, period=1.25e-9, stage=150 * PS, cycles=6):
@@ -189,7 +189,8 @@ def test_retiming_without_a_launching_edge_fails():
 
 # SPEED SEARCH
 
-@pytest.mark.parametrize("limit, found", [(8.3e9, 8.2e9), (5.05e9, 5.0e9), (4.5e9, 4.4e9), (20e9, 12.0e9)])
+@pytest.mark.parametrize("limit, found", [(8.3e9, 8.2e9), (5.05e9, 5.0e9), (4.9e9, 4.8e9), (11.9e9, 11.8e9),
+                                          (20e9, 12.0e9)])
 def test_speed_search_lands_on_the_grid_below_the_limit(limit, found):
     tried = []
 
@@ -203,3 +204,11 @@ def test_speed_search_lands_on_the_grid_below_the_limit(limit, found):
 
 def test_speed_search_that_fails_at_its_start_is_zero():
     assert div32.speed_search(lambda freq: False) == 0.0
+    assert div32.speed_search(lambda freq: freq <= 4.6e9) == 0.0
+
+
+def test_speed_search_takes_fewer_runs_than_a_walk_at_its_resolution():
+    tried = []
+    div32.speed_search(lambda freq: tried.append(freq) or freq <= 8.3e9)
+    assert len(tried) <= 7
+    assert len(set(round(f / 1e6) for f in tried)) == len(tried)

@@ -65,6 +65,11 @@ the first cut of the blocks and the whole loop at typical.
   own stages. The flop's output inverter is now 1.75/0.9 um, which keeps the flip within +1.8 to
   +2.5 ps of the bench's zero at tt, ss and ff (bbpd bench runs while sizing).
   A whole-loop run at tt with the 4 um flop had locked, with its threshold at 3.29 ps.
+- **Ports beside the plan.** The plan gives tspc_dff the ports clk d q vdd vss. The flop
+  here also takes rst_n, because the clock stays static while the chain is held in reset, and its
+  precharged node and output would float; rst_n low clears that node and holds div low. The plan's
+  div_sync also takes preset[3:0]; here each tspc_div2 stage takes its own preset bit, and div_sync
+  only retimes the release.
 - **Preset after the retiming.** The retiming adds about two 1.6 GHz periods (1.2 ns) to the
   divider's release delay (2.96 ns at tt in the model bench's fit, 3.14 to 3.25 ns at ss and 2.97 ns
   at ff in the div32 bench). With div_preset 13 the first divided edge then came about 1.2 ns after
@@ -365,3 +370,14 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   takes longer than its 60-minute bound, and fitting it needs less work in the benches themselves:
   the model and settle benches each repeat the DCO's block runs, and the loops' preset rounds take
   about half of each loop run.
+- **Long serial runs started last.** A CI run of the retimed divider (`.ci/run` on a clean clone of
+  commit 765bbba, with a dco bench run at tt beside it from minute 38 to 48) took 3526 s in the spec
+  check alone. At the lowered priority the settle bench's block fits shared two or three cores with
+  about twenty other low-priority runs, so its three closed runs, each one serial deck of about ten
+  minutes, started 47 to 49 minutes in and ended the check. The div32 runs, whose rows come last,
+  waited 38 minutes for a slot behind the detector bench's 60 decks. The tt loop took 47.2 minutes
+  against 39.7 minutes in a signoff sim run beside a few single-corner bench runs. Now the settle
+  bench lowers its priority less than the other benches, the loop runs raise theirs where the
+  machine allows it, and sign-off runs with 24 slots, so the div32 runs start once the detector
+  decks have, a few minutes in. The dco bench runs at the loops' 5 ps step over 1.5 to 4 ns, and the
+  div32 bench's speed search bisects from 4.8 GHz, over 8 steady periods.
