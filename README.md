@@ -22,7 +22,7 @@ bits.
   │               div_preset   ▼             │         │    │ coil (pi)   │
   │ ┌──────────────────────────────────────────┐ ┌──────┐   └──────┬──────┘
   └─┤ div32: div2_cml → cml2cmos → div_sync →  │◄┤ bias ├──────────►│
-    │ tspc_div2 ×4 → div_tog                   │ └──────┘          │ p/n
+    │ tspc_div2 ×4 → tspc_dff retime, div_tog  │ └──────┘          │ p/n
     └──────────────────────────────────────────┘◄──────────────────┘
 ```
 
@@ -141,7 +141,7 @@ the error ends closer to it than it started.
 `kauri/model.py` is the loop's behavioural model. The `model` bench builds its plant at the corner
 from block runs of its own (`kauri/fit_dco.py`, `kauri/fit_path.py`):
 
-- the DCO law f = f0 / sqrt(1 + sum of w × bit) from five settled code sets at the 1.3 ps step,
+- the DCO law f = f0 / sqrt(1 + sum of w × bit) from five settled code sets at the loops' 5 ps step,
 - the DCO's impulse sensitivity from 32 charge kicks in one transient, and its noise sources from
   `.noise` at twelve bias points of the cycle, combined into L(f) and a random walk a cycle,
 - the DCO's frequency against time when enabled from its settled standby state,

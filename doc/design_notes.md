@@ -278,6 +278,20 @@ causes found since, with their fixes.
   and 0.85 us (tt, ss, ff; model on the plants of the earlier model runs) against 1.02, 0.84 and
   1.00 us from a sleep at cycle 2000, which shows how much relock moves with the loop's state at
   the sleep. The relock sweep over wake phases (make model-sweep) gave up to 1.08 us at tt.
+- **The model fault no longer broke its row.** With the retimed divider the detector's input
+  jitter rose (sigma 0.51 ps at tt against 0.36 ps) and the loop's bandwidth fell to 2.0 to 2.06
+  MHz. In a CI run of commit 765bbba the planted series capacitors at twice their area then gave
+  4.81, 4.62 and 4.85 MHz (tt, ss, ff), inside the 5 MHz limit, and the faults check failed. A larger
+  tracking LSB also raises the limit cycle and sigma, so the bandwidth grows more slowly than the
+  LSB. That case stays planted and stands on the pending list as a miss. The series capacitors at a
+  quarter of their area were tried again, and the DCO law's settled check failed as before (0.39
+  tracking LSB between window halves at 0/0/0). The pad capacitors at a quarter of their area give
+  8.19 MHz at tt (model bench on a patched copy), and are the second planted model fault.
+- **The DCO law at the loops' step.** The law's five windows ran at 1.3 ps. At the loops' 5 ps
+  step the model at tt gave the same bandwidth (2.058 against 2.058 MHz), sigma, relock and cold
+  lock, with every frequency about 960 ppm lower, as the trapezoidal law predicts, and the settle
+  bench's DCO fit took 1.7 instead of 3.9 minutes. The plan asks for one step in every deck whose
+  frequency feeds a fit, so the fits and the dco bench now use the loops' step.
 
 ## Rows out of reach
 
