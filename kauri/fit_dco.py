@@ -25,7 +25,7 @@ def _bench_module():
 bench = _bench_module()
 
 COARSE_STEP = 10e-12  # settling only, the slow bank bias nodes don't see the step
-LAW_STEP = bench.STEP  # the loops' maximum step, the plan's one step for decks whose frequency feeds a fit
+LAW_STEP = 1.3e-12  # T/200 at the highest frequency; at the loops' 5 ps step the ff windows did not settle
 SETTLE_TIME = 80e-9  # five times the 16 ns of the PVT bank's mid node
 RESETTLE_TIME = 25e-9  # after a tracking code change from a settled state
 SNAPSHOT_SPAN = 1.0e-9

@@ -141,7 +141,7 @@ the error ends closer to it than it started.
 `kauri/model.py` is the loop's behavioural model. The `model` bench builds its plant at the corner
 from block runs of its own (`kauri/fit_dco.py`, `kauri/fit_path.py`):
 
-- the DCO law f = f0 / sqrt(1 + sum of w × bit) from five settled code sets at the loops' 5 ps step,
+- the DCO law f = f0 / sqrt(1 + sum of w × bit) from five settled code sets at the 1.3 ps step,
 - the DCO's impulse sensitivity from 32 charge kicks in one transient, and its noise sources from
   `.noise` at twelve bias points of the cycle, combined into L(f) and a random walk a cycle,
 - the DCO's frequency against time when enabled from its settled standby state,
@@ -169,12 +169,23 @@ against the initial error.
 ## The settle bench
 
 The `settle` bench runs from presets 8 tracking LSB off and 150 ps of phase error until the loop is
-locked by the loop bench's own rule. The DCO and the divider up to its second TSPC stage are a
+locked by the loop bench's own rule. The DCO and the divider up to its first TSPC stage are a
 phase accumulator in the co-simulated Verilog, with the DCO law and divider delay fitted at the
-corner, so the deck has no 3.2 GHz node. The last two TSPC stages, the detector, the reference path
-and the kit buffers on late and div_tog are transistors. The logic starts at the pull-in of a cold
+corner, so the deck has no 3.2 GHz node. The last three TSPC stages, the retiming flop, the toggle
+stage, the detector, the reference path and the kit buffers on late and div_tog are transistors. The logic starts at the pull-in of a cold
 tracking entry, so the proportional pass on the tracking bank presets I as after the acquisition
 gear.
+
+## The divider bench
+
+`benches/div32.py` runs div32 loaded by the detector, with the reference through the loop's path, at
+each corner and both temperatures. A release and a steady run at 3.2 GHz give `release_ok`,
+`toggle_ok` and `period_diff_ps`, the largest difference of successive divided periods over 8
+periods. Copies of the retiming flop, driven and loaded like the divider's own, give its setup and
+hold windows, and against the ripple of stages 2 to 4 in the steady run these give
+`setup_margin_ps` and `hold_margin_ps`. The highest input frequency at which the divider still
+counts 32, `fmax_in_ghz`, comes from steps of 1.6 GHz from 4.8 GHz and bisection to 0.2 GHz. These
+figures are rows of the project's own configuration.
 
 ## The logic bench
 

@@ -287,11 +287,13 @@ causes found since, with their fixes.
   quarter of their area were tried again, and the DCO law's settled check failed as before (0.39
   tracking LSB between window halves at 0/0/0). The pad capacitors at a quarter of their area give
   8.19 MHz at tt (model bench on a patched copy), and are the second planted model fault.
-- **The DCO law at the loops' step.** The law's five windows ran at 1.3 ps. At the loops' 5 ps
-  step the model at tt gave the same bandwidth (2.058 against 2.058 MHz), sigma, relock and cold
-  lock, with every frequency about 960 ppm lower, as the trapezoidal law predicts, and the settle
-  bench's DCO fit took 1.7 instead of 3.9 minutes. The plan asks for one step in every deck whose
-  frequency feeds a fit, so the fits and the dco bench now use the loops' step.
+- **The DCO law at the loops' step, tried and undone.** The law's five windows run at 1.3 ps. At
+  the loops' 5 ps step the model at tt gave the same bandwidth (2.058 against 2.058 MHz), sigma,
+  relock and cold lock, with every frequency about 960 ppm lower, as the trapezoidal law predicts,
+  and the settle bench's DCO fit took 1.7 instead of 3.9 minutes. In the CI run of commit 8b90625
+  (stopped at 37 minutes) the settle bench at ff then failed its law's settled check: the window
+  halves of 0/0/63, 15/0/0 and 0/31/0 differed by 0.23 to 0.42 tracking LSB against 0.2. The law's
+  windows are back at 1.3 ps; the dco bench stays at the loops' step.
 
 ## Rows out of reach
 
