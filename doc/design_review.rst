@@ -235,7 +235,7 @@ Review of the first whole-loop landing
      - Blocks trust in track_lsb_low and track_lsb_high
      - In part. The dco bench runs every code set at the loops' 5 ps step and prints each run's
        largest drift between the window halves, but its window is 1.5 to 4 ns from the operating
-       point, where the halves still differ by up to about 170 ppm (tt). Settled windows from
+       point, where the halves still differ by up to 494 ppm (ss, 125 °C). Settled windows from
        snapshot chains took about 25 CPU-minutes a run in a trial, against the plan's 5 minutes.
        The loop bench's own frequencies come from windows after 60 ns.
      - loop bench: ``window_drift_lsb``; dco bench: ``drift_max_ppm``. The settled dco windows

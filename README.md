@@ -32,61 +32,72 @@ Nothing is drawn or extracted yet. Transistor figures are schematic figures, and
 come from the behavioural model fitted to the model bench's own block runs at the same corner.
 The runs named below:
 
-- "CI af83c60" is `.ci/run` on a clean clone of commit af83c60. Its spec check ran the loop bench at
-  tt (40 cycles), ss and ff (ten judged cycles), the detector bench (20 mismatch seeds a corner),
-  the logic bench, and the settle bench at tt and ss. The run ended in ERROR: the dco and model runs
-  and the settle run at ff timed out at their limits (see `ci_time` on the pending list), so their
-  figures come from the runs below.
-- "CI 3c84a7e" is `.ci/run` on a clean clone of commit 3c84a7e, run while other simulations
-  loaded the machine (load average near 30 for its first 40 minutes). Its spec check passed 23 of
-  28 items and ended in ERROR because the settle run at ff had not finished after its 60 minutes.
-  Every other bench run finished, with the same figures as CI af83c60 where the circuits are the
-  same, and the model's relock from the later sleep (cycle 3000). Its faults check passed 3 of 3
-  (the model fault gave 7.42, 7.06 and 7.58 MHz), and the whole run took 83 minutes.
-- "CI 87309bd" is the green CI run of the previous landing. The DCO's circuits are unchanged since.
-- "sim" is `signoff sim signoff/kauri.toml BENCH --corner C` of this work's code: the model bench at
-  tt, ss and ff, and the settle bench at ff.
+- "CI 387cd26" is `.ci/run` on a clean clone of commit 387cd26, on this machine with nothing else
+  running. Its spec check ran every bench at every corner: the loop at tt (40 cycles), ss and ff
+  (ten judged cycles), the dco bench at six points, the detector bench (20 mismatch seeds a corner),
+  the div32 bench at six points, the model and settle benches at three corners, and the logic
+  bench. Its run time and verdict are in the run-time section below.
+- "CI 765bbba" is `.ci/run` on a clean clone of commit 765bbba, the retimed divider before the
+  changes for run time: the same circuits, loop, model and settle benches, with the dco bench at
+  1.3 ps and the div32 bench's longer search. It took 75 minutes, and its faults check failed on the
+  series-capacitor fault (see the pending list).
+- "sim" is `signoff sim signoff/kauri.toml BENCH --corner C` of this work's code.
 
 The tt loop's cycle log made `plots/lock_transient.png`, and the tt model run made
 `plots/phase_noise.png`.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.681 to 3.049 GHz over six points (worst ff −40 °C) | yes | CI 87309bd, dco bench, schematic |
-| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.341 to 3.716 GHz (worst ss 125 °C) | yes | CI 87309bd, dco bench, schematic |
-| band_overlap (dco.overlap_pct) | ≥ 25 % | 92.2 to 120.6 % (worst ff 125 °C) | yes | CI 87309bd, dco bench, schematic |
-| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.05 ppm at worst (ff 125 °C) | yes | CI 87309bd, dco bench, schematic |
-| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.46 ppm at worst (ss −40 °C) | yes | CI 87309bd, dco bench, schematic |
-| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.909 V at worst (ff −40 °C) | yes | CI 87309bd, dco bench, schematic |
-| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 3.02 (tt), 2.84 (ss), 3.12 MHz (ff), sigma 0.36, 0.52, 0.26 ps | yes | CI 3c84a7e, model bench, model |
-| track_peaking (model.peaking_db) | ≤ 2 dB | 0.77, 0.80, 0.76 dB | yes | CI 3c84a7e, model bench, model |
-| random_jitter (model.rj_ps) | ≤ 2 ps | 0.27, 0.30, 0.31 ps, an estimate from simulated sensitivities and device noise | yes | CI 3c84a7e, model bench, model |
-| relock (model.relock_us) | ≤ 2 us | 0.90, 0.90, 0.85 us with div_preset = 13, sleep at cycle 3000 (stretch 1 us met) | yes | CI 3c84a7e, model bench, model |
-| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.84, 10.38, 11.31 us | yes | CI 3c84a7e, model bench, model |
-| lock_tt (loop.locked, tt) | 1 | 1: normal gains from cycle 16, last 16 cycles within 0.11 ps of their mean of 8.00 ps, threshold 8.15 ps | yes | CI af83c60, loop bench, schematic |
-| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, where the ten cycles from 3 ps beyond the threshold at normal gains are one run of equal decisions; out of reach by analysis (design notes) | no | CI af83c60 and CI 3c84a7e, loop bench, schematic |
-| lock_count (loop.count_ok) | 1 | 1 at tt, ss and ff | yes | CI af83c60, loop bench, schematic |
-| lock_sign (loop.sign_ok) | 1 | 1 at tt, ss and ff | yes | CI af83c60, loop bench, schematic |
-| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 186, 197 and 305 cycles | yes | CI af83c60 and CI 3c84a7e (tt, ss), sim (ff; timed out in CI 3c84a7e), settle bench, behavioural DCO and divider front end, other blocks schematic |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 3.6 (tt), 6.4 (ss), 0.3 % (ff) | yes | CI af83c60, loop bench, model against schematic |
-| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −93.5, −96.9, −93.1 dBc | yes | CI af83c60, loop bench, schematic |
-| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.26, 0.27, 0.17 ps | yes | CI af83c60, loop bench, schematic |
-| power (loop.power_mw, tt) | ≤ 50 mW | 21.2 mW at tt (analog and code buffers; the logic is not in it) | yes | CI af83c60, loop bench, schematic |
-| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 4.75 ps (tt), 6.25 ps (ss), 3.65 ps (ff), worst of 20 seeds | yes | CI af83c60, bbpd bench, schematic |
-| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures of 216 checks, cal_fail flagged, no unknown output | yes | CI af83c60, logic bench, RTL |
+| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.678 to 3.047 GHz over six points (worst ff −40 °C) | yes | CI 387cd26, dco bench, schematic |
+| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.338 to 3.712 GHz (worst ss 125 °C) | yes | CI 387cd26, dco bench, schematic |
+| band_overlap (dco.overlap_pct) | ≥ 25 % | 92.2 to 120.5 % (worst ff 125 °C) | yes | CI 387cd26, dco bench, schematic |
+| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.01 ppm at worst (ff 125 °C) | yes | CI 387cd26, dco bench, schematic |
+| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.37 ppm at worst (ss −40 °C) | yes | CI 387cd26, dco bench, schematic |
+| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.911 V at worst (ff −40 °C) | yes | CI 387cd26, dco bench, schematic |
+| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.06 (tt), 2.06 (ss), 2.00 MHz (ff), sigma 0.51, 0.69, 0.38 ps | yes | CI 387cd26, model bench, model |
+| track_peaking (model.peaking_db) | ≤ 2 dB | 1.00, 1.00, 1.02 dB | yes | CI 387cd26, model bench, model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.27, 0.31, 0.34 ps, an estimate from simulated sensitivities and device noise | yes | CI 387cd26, model bench, model |
+| relock (model.relock_us) | ≤ 2 us | 0.75, 0.78, 0.91 us with div_preset = 11, sleep at cycle 3000 (stretch 1 us met) | yes | CI 387cd26, model bench, model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.90, 10.85, 10.38 us | yes | CI 387cd26, model bench, model |
+| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.16 ps of their mean of 2.45 ps, threshold 3.29 ps | yes | CI 387cd26, loop bench, schematic |
+| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, where the ten cycles from 3 ps beyond the threshold at normal gains are one run of equal decisions; out of reach by analysis (design notes) | no | CI 387cd26, loop bench, schematic |
+| lock_count (loop.count_ok) | 1 | 1 at tt, ss and ff | yes | CI 387cd26, loop bench, schematic |
+| lock_sign (loop.sign_ok) | 1 | 1 at tt, ss and ff | yes | CI 387cd26, loop bench, schematic |
+| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 189, 193 and 187 cycles | yes | CI 387cd26, settle bench, behavioural DCO and divider front end, other blocks schematic |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 15.7 (tt), 6.5 (ss), 1.5 % (ff) | yes | CI 387cd26, loop bench, model against schematic |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −95.6, −99.9, −92.9 dBc | yes | CI 387cd26, loop bench, schematic |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.27, 0.27, 0.17 ps | yes | CI 387cd26, loop bench, schematic |
+| power (loop.power_mw, tt) | ≤ 50 mW | 21.2 mW at tt (analog and code buffers; the logic is not in it) | yes | CI 387cd26, loop bench, schematic |
+| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 5.05 ps (tt), 6.15 ps (ss), 5.10 ps (ff), worst of 20 seeds | yes | CI 387cd26, bbpd bench, schematic |
+| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI 387cd26, logic bench, RTL |
 | logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
 
-Other figures of CI af83c60 (schematic): the loop's thresholds lie at +8.15 (tt), +12.62 (ss) and +3.26 ps
-(ff), and the model bench's detector fit (`sim`, schematic) finds +8.32, +12.50 and +4.25 ps with div driven by the
-divider's own last stages. The ss run's fractional preset moved by 0.85 LSB from the first round
-and its window drifts by 0.25 LSB, so its mean over the judged cycles (14.91 ps) lies close to the
-15 ps bound. In the model (`sim` runs), the reference (assumed) gives most of the random jitter at every corner,
-and the DCO's share is largest at ff (0.17 ps), where its 1/f^3 corner lies near 50 MHz.
+The project's own rows on the divider (div32 bench, schematic, CI 387cd26, six points):
+
+| Row | Limit | Figure |
+|---|---|---|
+| divider_setup_margin (div32.setup_margin_ps) | ≥ 0 ps | 272.8 ps at worst (ss −40 °C) |
+| divider_hold_margin (div32.hold_margin_ps) | ≥ 50 ps | 278.5 ps at worst (ff −40 °C) |
+| divider_period_difference (div32.period_diff_ps) | ≤ 0.2 ps | 0.10 ps at worst |
+| divider_release, divider_toggle | 1 | 1 at every point |
+| divider_speed (div32.fmax_in_ghz) | ≥ 4.65 GHz | 5.8 GHz at worst (ss −40 °C), up to 10.8 GHz (ff −40 °C) |
+
+Other figures of CI 387cd26 (schematic): the loop's thresholds lie at +3.29 (tt), +2.61 (ss) and
++2.45 ps (ff), beside the model's detector fit at +2.55, +2.61 and +2.49 ps. The ss run's fractional
+preset moved by 0.85 LSB from its first round, because that round's codes did not bracket the
+target, and the second round's pair measured it directly. In the model the reference (assumed)
+gives most of the random jitter at tt and ss, and the DCO's share is largest at ff (0.23 ps). The
+dco bench's window halves differ by up to 494 ppm (ss 125 °C), which is why its settled
+measurement stands on the pending list.
 
 The crossings (`make crossings`, outside CI, recorded in the design notes) ran each block's shortest
-bench at ss and −40 °C, ff at 1.71 V and 125 °C, and the two passives-against-transistors corners.
-Every block worked and every DCO row was met (schematic), with the tracking LSB at 15.4 ppm at ss with low
-passives as the thinnest margin.
+bench at ss and −40 °C, ff at 1.71 V and 125 °C, and the two passives-against-transistors corners,
+with the divider before its retiming and the dco bench at 1.3 ps. Every block worked and every DCO
+row was met (schematic), with the tracking LSB at 15.4 ppm at ss with low passives as the thinnest
+margin. The div32 bench of the retimed divider (before its search and steady run were shortened) ran at
+the four crossings while it was built (`signoff sim benches/crossings.toml div32_crossing`): every
+divider row held, with the setup margin at 272.8 ps (ss and −40 °C) and the speed at 5.8 GHz or
+more.
 
 ## Running it
 

@@ -37,53 +37,54 @@ The controller's own ports and registers are listed in `doc/registers.md`.
 ## Performance
 
 Transistor figures are schematic figures. Model figures come from the behavioural model, whose
-plant is fitted to block runs made by the model bench at the same corner. The loops run at a 5 ps
-maximum step with their presets found in their own deck. The Source column names the bench and the
-run: "CI af83c60" is the CI run of this version (loop, detector, logic and settle at tt and ss),
-"CI 87309bd" the previous green CI run (the DCO's circuits are unchanged since), and "sim" a
-`signoff sim` run of this version's code (model, and settle at ff), because the model, dco and
-ff settle runs of CI af83c60 timed out.
+plant is fitted to block runs made by the model bench at the same corner. The loops and the dco
+bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
+column names the bench and the run: "CI 387cd26" is the CI run of this version.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.681 to 3.049 GHz | ≤ 3.14 GHz | dco bench, CI 87309bd |
-| Highest frequency, every bank empty | same | 3.341 to 3.716 GHz | ≥ 3.26 GHz | dco bench, CI 87309bd |
-| Overlap of adjacent PVT bands | same | 92 to 121 % of a PVT step | ≥ 25 % | dco bench, CI 87309bd |
-| Tracking LSB | lowest and highest band, same points | 16.0 to 36.5 ppm | 15 to 40 ppm | dco bench, CI 87309bd |
-| Largest voltage on a 1.8 V device in the DCO bench | same | 1.91 V | ≤ 1.95 V | dco bench, CI 87309bd |
-| Detector offset, 20 mismatch seeds | tt, ss, ff | 4.75, 6.25 and 3.65 ps at worst | ≤ 15 ps | bbpd bench, CI af83c60 |
-| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 3.02, 2.84 and 3.12 MHz | 1 to 5 MHz | model bench, sim |
-| Peaking | tt, ss, ff | 0.77, 0.80 and 0.76 dB | ≤ 2 dB | model bench, sim |
-| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.36, 0.52 and 0.26 ps | | model bench, sim |
-| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.27, 0.30 and 0.31 ps rms | ≤ 2 ps | model bench, sim |
-| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.84, 10.38 and 11.31 us | ≤ 20 us | model bench, CI 3c84a7e |
-| Relock after standby, div_preset = 13, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.90, 0.90 and 0.85 us | ≤ 2 us (stretch 1 us) | model bench, CI 3c84a7e |
-| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.11 ps of their mean | locked | loop bench, CI af83c60 |
-| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, out of reach at the bandwidth limit (see the pending list) | locked | loop bench, CI af83c60 |
-| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 186, 197 and 305 cycles | locked | settle bench, CI af83c60 and sim |
-| Count and correction sign | tt, ss, ff | right at every corner | right | loop bench, CI af83c60 |
-| Model against transistors, phase step | tt, ss, ff | 3.6, 6.4 and 0.3 % | ≤ 20 % | loop bench, CI af83c60 |
-| Reference spur | tt, ss, ff | −93.5, −96.9 and −93.1 dBc | ≤ −42 dBc | loop bench, CI af83c60 |
-| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.26, 0.27 and 0.17 ps | ≤ 3 ps | loop bench, CI af83c60 |
-| Power, whole loop on transistors | tt | 21.2 mW (logic not included) | ≤ 50 mW | loop bench, CI af83c60 |
+| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.678 to 3.047 GHz | ≤ 3.14 GHz | dco bench, CI 387cd26 |
+| Highest frequency, every bank empty | same | 3.338 to 3.712 GHz | ≥ 3.26 GHz | dco bench, CI 387cd26 |
+| Overlap of adjacent PVT bands | same | 92 to 120 % of a PVT step | ≥ 25 % | dco bench, CI 387cd26 |
+| Tracking LSB | lowest and highest band, same points | 16.0 to 36.4 ppm | 15 to 40 ppm | dco bench, CI 387cd26 |
+| Largest voltage on a 1.8 V device in the DCO bench | same | 1.91 V | ≤ 1.95 V | dco bench, CI 387cd26 |
+| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 5.05, 6.15 and 5.10 ps at worst | ≤ 15 ps | bbpd bench, CI 387cd26 |
+| Divider: retiming setup and hold margins | tt, ss, ff at −40 and 125 °C | 272.8 ps and 278.5 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI 387cd26 |
+| Divider: difference of successive divided periods | same | 0.10 ps at worst | ≤ 0.2 ps | div32 bench, CI 387cd26 |
+| Divider: highest input frequency | same | 5.8 GHz at worst (ss −40 °C) | ≥ 4.65 GHz | div32 bench, CI 387cd26 |
+| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI 387cd26 |
+| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 2.06, 2.06 and 2.00 MHz | 1 to 5 MHz | model bench, CI 387cd26 |
+| Peaking | tt, ss, ff | 1.00, 1.00 and 1.02 dB | ≤ 2 dB | model bench, CI 387cd26 |
+| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.51, 0.69 and 0.38 ps | | model bench, CI 387cd26 |
+| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.27, 0.31 and 0.34 ps rms | ≤ 2 ps | model bench, CI 387cd26 |
+| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.90, 10.85 and 10.38 us | ≤ 20 us | model bench, CI 387cd26 |
+| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.75, 0.78 and 0.91 us | ≤ 2 us (stretch 1 us) | model bench, CI 387cd26 |
+| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.16 ps of their mean | locked | loop bench, CI 387cd26 |
+| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, out of reach at the bandwidth limit (see the pending list) | locked | loop bench, CI 387cd26 |
+| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 189, 193 and 187 cycles | locked | settle bench, CI 387cd26 |
+| Count and correction sign | tt, ss, ff | right at every corner | right | loop bench, CI 387cd26 |
+| Model against transistors, phase step | tt, ss, ff | 15.7, 6.5 and 1.5 % | ≤ 20 % | loop bench, CI 387cd26 |
+| Reference spur | tt, ss, ff | −95.6, −99.9 and −92.9 dBc | ≤ −42 dBc | loop bench, CI 387cd26 |
+| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.27, 0.27 and 0.17 ps | ≤ 3 ps | loop bench, CI 387cd26 |
+| Power, whole loop on transistors | tt | 21.2 mW (logic not included) | ≤ 50 mW | loop bench, CI 387cd26 |
 
 ## Noise budget
 
 The model integrates each source's phase noise at the output from 10 kHz to 50 MHz, shaped by the
 loop (reference, detector and divider low-passed, DCO and quantisation high-passed, output buffer
 outside the loop). These are estimates from simulated sensitivities and device noise, with the
-reference assumed. The figures are the model bench's `sim` runs at each corner, and
+reference assumed. The figures are the model bench's runs in CI 387cd26 at each corner, and
 `plots/phase_noise.png` shows the spectrum by source from the tt run.
 
 | Source, rms time error | tt | ss | ff |
 |---|---|---|---|
-| Reference (assumed: −130 dBc/Hz at 10 kHz, −150 dBc/Hz floor) | 0.233 ps | 0.230 ps | 0.235 ps |
-| Detector | 0.041 ps | 0.063 ps | 0.028 ps |
-| Divider | 0.091 ps | 0.122 ps | 0.066 ps |
-| DCO | 0.042 ps | 0.073 ps | 0.170 ps |
-| Sigma-delta and bank quantisation | 0.074 ps | 0.099 ps | 0.054 ps |
+| Reference (assumed: −130 dBc/Hz at 10 kHz, −150 dBc/Hz floor) | 0.214 ps | 0.214 ps | 0.213 ps |
+| Detector | 0.036 ps | 0.057 ps | 0.024 ps |
+| Divider | 0.116 ps | 0.153 ps | 0.087 ps |
+| DCO | 0.051 ps | 0.083 ps | 0.234 ps |
+| Sigma-delta and bank quantisation | 0.073 ps | 0.098 ps | 0.053 ps |
 | Output buffer | 0.053 ps | 0.073 ps | 0.038 ps |
-| Total | 0.273 ps | 0.304 ps | 0.306 ps |
+| Total | 0.267 ps | 0.307 ps | 0.335 ps |
 
 ## Loop settings
 
@@ -103,11 +104,11 @@ low. The bias reference stays on. On wake the controller raises dco_en, waits t_
 cycles (10), releases the divider on a reference edge, pulls the phase in on the acquisition bank
 and re-enters the tracking gear through the Kp halving schedule.
 
-The DCO, enabled from its settled standby state, starts oscillating 36 ns (tt), 92 ns (ss) and 22
-ns (ff) after dco_en, and its frequency then settles from +68, −4,433 and +1,618 ppm with a time
-constant of 35, 1.6 and 3.1 ns (schematic block runs of the model bench, `sim` runs). The relock time from the wake
-request to the lock flag is given above. The standby supply current is not measured yet: the
-transistor standby check is on the pending list.
+The DCO, enabled from its settled standby state, starts oscillating 37 ns (tt), 92 ns (ss) and 22 ns
+(ff) after dco_en, and its frequency then settles from +65, −4,484 and +1,511 ppm with a time
+constant of 29, 1.6 and 3.3 ns (schematic block runs of the model bench, CI 387cd26). The relock
+time from the wake request to the lock flag is given above. The standby supply current is not
+measured yet: the transistor standby check is on the pending list.
 
 ## Area
 

@@ -396,4 +396,9 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   bench lowers its priority less than the other benches, the loop runs raise theirs where the
   machine allows it, and sign-off runs with 24 slots, so the div32 runs start once the detector
   decks have, a few minutes in. The dco bench runs at the loops' 5 ps step over 1.5 to 4 ns, and the
-  div32 bench's speed search bisects from 4.8 GHz, over 8 steady periods.
+  div32 bench's speed search bisects from 4.8 GHz, over 8 steady periods. In the next two CI runs
+  the loops at raised priority and nine detector decks at normal priority left each low-priority dco
+  run with half a minute of CPU in its first 16 minutes (commit 8b90625, stopped at 37 minutes for
+  another fault), and in the run of commit 1cde1d4 the div32 and logic runs, started 21 minutes in,
+  reached their 15- and 10-minute wall-clock limits without a figure. That run was stopped at 44
+  minutes. Those limits are now 45 and 30 minutes, and the detector decks' 15.
