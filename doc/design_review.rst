@@ -214,10 +214,9 @@ Review of the first whole-loop landing
        converge, and a deck with no reference cycle after 120 s of CPU fails.
      - ``max_step_ps`` and ``loop_minutes`` of every loop run. The step comparison (bench
        ``loop_step``) is recorded in the design notes: 5 ps holds the LSB and threshold bounds
-       and misses the divider-delay bound by 0.09 ps, which stands on the pending list. CI took
-       56 minutes before the model, settle and logic benches. With them the spec check took 50.5
-       minutes and the dco, model and ff settle runs timed out, so CI is over its 60 minutes again
-       (``ci_time`` on the pending list).
+       and misses the divider-delay bound by 0.09 ps, which stands on the pending list. With every
+       bench of the specification built, CI 387cd26 took more than 70 minutes, with the tt loop at 46.9
+       minutes, so CI is over its 60 minutes (``ci_time`` on the pending list).
    * - DR-16 to DR-19
      - Logic faults in pull-in exit, auto-recalibration state, the short-window tracking pass, Kp
        doubling, k_wake = 0, sleep in FAIL and OPEN, and the reset synchroniser.

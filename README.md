@@ -36,7 +36,8 @@ The runs named below:
   running. Its spec check ran every bench at every corner: the loop at tt (40 cycles), ss and ff
   (ten judged cycles), the dco bench at six points, the detector bench (20 mismatch seeds a corner),
   the div32 bench at six points, the model and settle benches at three corners, and the logic
-  bench. Its run time and verdict are in the run-time section below.
+  bench. Its spec check ended OPEN, with every failing item on the pending list; its run time is in
+  the run-time section below.
 - "CI 765bbba" is `.ci/run` on a clean clone of commit 765bbba, the retimed divider before the
   changes for run time: the same circuits, loop, model and settle benches, with the dco bench at
   1.3 ps and the div32 bench's longer search. It took 75 minutes, and its faults check failed on the
@@ -209,23 +210,28 @@ any output after reset, `reset_x_outputs`. `make logic` runs it.
 
 ## Run times
 
-These records come from CI af83c60, where every bench run started at once (`signoff run -j 16`),
-the loop runs at normal priority and the other benches at a lowered one, and from the `sim` runs
-while other work shared the machine.
+These records come from CI 387cd26 on 8 cores, where sign-off ran with 24 slots: every command bench
+run started at once beside nine of the detector bench's decks, the loop runs at a raised priority,
+the settle runs at a lowered one and the other benches at a lower one still. The times are wall
+times from the start of the spec check, so each includes the time a run waited for a core.
 
-| Bench | Run time | minutes |
+| Bench | Run time in CI 387cd26 | minutes |
 |---|---|---|
-| loop, tt: presets, threshold walk and 40 cycles | 50.4 min (CI af83c60) | 75 |
-| loop, ss and ff: presets, threshold walk and 11 cycles | 34.7 and 42.3 min (CI af83c60) | 75 |
-| settle, tt and ss | 37.6 and 39.1 min (CI af83c60); ff timed out at 40; 11 to 16 min in sim | 60 |
-| dco, one corner and temperature | over 20 min at the lowered priority (CI af83c60, timed out); 5.5 to 6.7 min in CI 87309bd | 60 |
-| model, one corner | over 20 min at the lowered priority (CI af83c60, timed out); 13 to 18 min in sim | 60 |
-| logic | about 2 min | 10 |
+| loop, tt: presets, threshold walk and 40 cycles | 46.9 min | 75 |
+| loop, ss and ff: presets, threshold walk and 11 cycles | 32.4 and 37.7 min | 75 |
+| settle, tt, ss and ff | 51.9, 50.9 and 53.6 min | 60 |
+| dco, one corner and temperature | 38.6 to 41.0 min | 60 |
+| model, one corner | 51.7 to 52.3 min | 60 |
+| div32, one corner and temperature | 21.9 to 28.8 min, started 20 to 23 minutes in | 45 |
+| detector, 60 decks | all 60 within the first 23.3 min, nine at a time | 15 a deck |
+| logic | 15.0 min, started 20 minutes in | 30 |
 
-Sign-off's spec check took 50.5 minutes in CI af83c60, set by the loop at tt, and the faults run
-after it. With the raised limits the whole CI would take about 65 to 75 minutes, over the bound of
-60, which stands on the pending list (`ci_time`). The model and settle benches each repeat the
-DCO's block runs, and the loops' presets take about half of each loop run.
+Sign-off's spec check took 3159 s, and its faults check ran for more than 17 minutes after it, so
+the whole CI run took more than 70 minutes, over the bound of 60, which stands on the pending list
+(`ci_time`). The benches need more CPU than 8 cores give in that time: the three loop runs, whose tt
+run alone takes about 40 minutes, the model and settle benches, which each repeat the DCO's block
+runs, and the faults check after the spec check, which runs the model bench at three corners for
+each of the two model faults.
 
 ## Sign-off
 
