@@ -215,7 +215,7 @@ Review of the first whole-loop landing
      - ``max_step_ps`` and ``loop_minutes`` of every loop run. The step comparison (bench
        ``loop_step``) is recorded in the design notes: 5 ps holds the LSB and threshold bounds
        and misses the divider-delay bound by 0.09 ps, which stands on the pending list. With every
-       bench of the specification built, CI 387cd26 took more than 70 minutes, with the tt loop at 46.9
+       bench of the specification built, CI 387cd26 took 4688 s, with the tt loop at 46.9
        minutes, so CI is over its 60 minutes (``ci_time`` on the pending list).
    * - DR-16 to DR-19
      - Logic faults in pull-in exit, auto-recalibration state, the short-window tracking pass, Kp

@@ -226,8 +226,8 @@ times from the start of the spec check, so each includes the time a run waited f
 | detector, 60 decks | all 60 within the first 23.3 min, nine at a time | 15 a deck |
 | logic | 15.0 min, started 20 minutes in | 30 |
 
-Sign-off's spec check took 3159 s, and its faults check ran for more than 17 minutes after it, so
-the whole CI run took more than 70 minutes, over the bound of 60, which stands on the pending list
+Sign-off's spec check took 3159 s, and its faults check 1453 s (3 of 4 caught, the fourth a listed miss), so
+the whole CI run took 4688 s (78 minutes, exit 0, SIGNOFF OPEN), over the bound of 60, which stands on the pending list
 (`ci_time`). The benches need more CPU than 8 cores give in that time: the three loop runs, whose tt
 run alone takes about 40 minutes, the model and settle benches, which each repeat the DCO's block
 runs, and the faults check after the spec check, which runs the model bench at three corners for
