@@ -10,9 +10,18 @@ xm2 n p vss vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=18 ad=13.05 as=14.5 p
 * took about 50 ns at ss and 125 C.
 xmd ib ib avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ reference diode for the 100 uA that bias sinks
 xmtail tail ib avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=90 $ 90 times the diode, about 9 mA, for 0.35 V per side at ss and 125 C with every bank on
-xmen tail en ct vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ about 50 mV at 9 mA
+xmen tail en_gate ct vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ about 50 mV at 9 mA
+xcen en_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 pF against 0.6 pF of switch gate shunts the ct ripple that the gate picks up
 xcgate ib avdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the mirror gate against the 6.4 GHz kick from ct
 xcct ct vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ shorts the second harmonic at the centre tap
+
+* ENABLE DRIVER
+* A local driver charges the enable switch's gate, so the ct ripple stays off the en line, which
+* reached 1.95 V at ff and -40 C when it drove the switch directly.
+xinv1_p en_b en avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv1_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2_p en_gate en_b avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ charges 2.6 pF in about 1 ns at ss
+xinv2_n en_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * FIXED TANK CAPACITANCE
 xcfix p n sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75 $ centres the bank range on 3.2 GHz

@@ -22,6 +22,42 @@ the first cut of the blocks and the whole loop at typical.
 - **Overlap measured against the wrong step.** The first overlap figure divided by the local step
   between adjacent bands, which hides a misordered bit. The PVT step now comes from a straight-line
   fit of 1/f² against the code.
+- **Diluted small bank bits (DR-21).** Every tracking bit had the same 0.35 × 35.9 µm bias
+  resistor per side, and each acquisition bit one resistor sized for its own time constant. At
+  3.2 GHz a 37 kΩ resistor is only about four times the impedance of a 1 µm unit node, so its loss
+  and its own capacitance shunt the small bits, while a large bit spreads the same resistor over
+  many units. In a 3.1 GHz AC study of the banks (kit models, five corners) bit 0 stepped 0.69 to
+  0.84 of the mean tracking step and the 31→32 carry 1.9 to 2.3 of it, and the acquisition bank's
+  15→16 step was 1.25 to 1.30 of its mean. Every bit of both banks is now 2^k copies of one unit:
+  the MIM, the switch, the bias resistor and an estimated 0.2 fF (tracking) or 0.5 fF
+  (acquisition) of wire on the unit node, so the weights stay binary whatever the resistor's model
+  does. The tracking unit resistor is 45 µm (46 kΩ with its head in the kit model), near the length
+  that gives the largest on-off step, because a shorter one loads the node and a longer one adds
+  capacitance. Note that the model puts 0.66 fF at each end of a 0.35 × 35.9 µm resistor and
+  5.3 kΩ in a 0.35 × 4.33 µm one (AC run at tt). The diluted unit steps less, so the tracking unit
+  MIM grew from 1 to 1.225 µm and the acquisition unit from 2.25 to 2.4 µm, which keeps the mean
+  tracking LSB and the acquisition span (2.0 to 2.2 PVT steps in the banks deck at tt, ss −40 °C
+  and ff 125 °C) near their former values.
+- **Small swing at the slow end (DR-22).** At ss and 125 °C with every bank on (codes 15/31/63)
+  the core settled at 0.18 V per side with 6 mA (scratch transient from a 1 mV seed). The linear
+  losses of the tank, banks and loads at 3.0 GHz add up to 157 Ω differential, which would carry
+  0.30 V per side at that current, so the pair did not switch the whole tail. Twice the pair width
+  alone gave 0.28 V, and 9 mA alone 0.35 V. The pair is now 90 µm and the tail 90 units (8.2 mA at
+  ss and 125 °C), which gives 0.36 V. Neither was pushed further: the wider pair adds tank
+  capacitance (the highest frequency at ss and 125 °C fell to 3.29 GHz), and the larger swing at
+  ff couples onto the bank switch gates, whose code lines then reach 1.92 V at ff and −40 °C.
+- **Slow start from dco_en.** With the larger tail the start from dco_en at ss and 125 °C took
+  81 ns to 90 % of the settled swing, with or without a 50 µV seed. The 2.7 pF mirror gate slewed
+  down from avdd on the bias current alone, so the tail reached its current about 60 ns after the
+  enable. The enable switch now sits in the tail's drain and the mirror gate stays biased in
+  standby, so the tail conducts at once. The same start now takes 21 ns. A start with no seed takes
+  as long, because the divider's state loads the two tank nodes unequally and the enable itself
+  kicks the tank.
+- **Enable line lifted by the centre-tap ripple.** Driven straight from en, the 400 µm enable
+  switch coupled the 0.12 V second-harmonic ripple of ct onto the en line, which the kit buffer
+  could not hold, and the line reached 1.95 V at ff and −40 °C. A local driver now charges the
+  switch gate, and a 2 pF MIM on that gate shunts the ripple. The largest device voltage at ff and
+  −40 °C is back to 1.92 V, on a PVT switch gate.
 
 ## Bias and CML blocks
 
