@@ -68,7 +68,7 @@ model-sweep: deps
 crossings:
 	rm -rf build/crossings
 	status=0; \
-	signoff sim benches/crossings.toml bias_unit cml2cmos_unit div2_cml_unit div_sync_unit outbuf_unit tspc_div2_unit div32_crossing bbpd \
+	signoff sim benches/crossings.toml bias_unit cml2cmos_unit div2_cml_unit div_sync_unit outbuf_unit tspc_div2_unit bias_crossing div32_crossing bbpd \
 		--corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --samples 0 -j 2 --out build/crossings/blocks || status=1; \
 	signoff sim benches/crossings.toml dco --corner ss_cold,ff_passives_high --at temp=-40 -j 2 --out build/crossings/dco_cold || status=1; \
 	signoff sim benches/crossings.toml dco --corner ff_hot_low,ss_passives_low --at temp=125 -j 2 --out build/crossings/dco_hot || status=1; \

@@ -15,13 +15,20 @@ xnand_nb nand_mid en_clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xref ref_d ref_g vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ near threshold at 25 uA
 xfollow mirror ref_d ref_g vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low threshold keeps ref_d below avdd
 xrref ref_g vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=8.3 $ sets 25 uA
+* The kit's xhigh_po model turns to negative resistance at tens of volts, and Newton found a dead bias
+* with ref_g at 63 kV in a deck with steady supplies. The drain junction of this off PMOS rules that
+* solution out.
+xclamp_ref ref_g avdd avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate at avdd, junction only, long for low leakage
 xmirror_a ref_d mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low threshold for headroom at 1.71 V
 xmirror_b mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ PMOS diode
 xcomp ref_d vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole, the loop rings without it
 
 * START-UP
-xstart_pull start en_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA
-xstart_sense start ref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls start low once the core conducts
+* The kick stays on until a copy of the mirror current outweighs the pull-up. The sense gate is the
+* sink diode, which only mirror current can lift, because a sense on ref_d read a node voltage that
+* does not show whether the core carries current.
+xstart_pull start en_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 0.8 to 1.6 uA
+xstart_sense start sink_g vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the sink diode, trips below 13 % of the running current
 xstart_kick mirror start ref_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, injects current while start is high
 xstart_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds start low when disabled
 

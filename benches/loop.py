@@ -134,8 +134,6 @@ chalf half 0 15f
 xout p n dco_en_b ib_buf clk_out avdd 0 outbuf
 xload clk_out 0 0 bench bench load_out sky130_fd_sc_hd__inv_4
 cload clk_out 0 100f
-* The bias has a second, nearly unbiased operating point at ss and 125 C; the nodeset picks the running one.
-.nodeset v(ib_dco)=0.6
 {kick}
 {analysis(stop, ["v(p)", "v(n)"])}"""
 
@@ -204,8 +202,6 @@ xkauri ref_in clk_out clk_ref late div_tog {' '.join(CODE_NODES + CONTROL_NODES)
 xload clk_out 0 0 bench bench load_out sky130_fd_sc_hd__inv_4
 cload clk_out 0 100f
 
-* The bias has a second, nearly unbiased operating point at ss and 125 C; the nodeset picks the running one.
-.nodeset v(xkauri.ib_dco)=0.6
 {kick}
 {analysis(stop, SAVED)}"""
 

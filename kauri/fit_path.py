@@ -169,8 +169,6 @@ def bias_block(outbuf_present=False):
     if not outbuf_present:
         lines.append("xbuf_diode ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 "
                      "pd=16.58 ps=16.58 $ outbuf reference diode")
-    # The bias has a second, nearly unbiased operating point at ss and 125 C.
-    lines.append(".nodeset v(ib_dco)=0.6")
     return "\n".join(lines)
 
 

@@ -14,7 +14,6 @@ rsrc_p src_p in_p 50
 rsrc_n src_n in_n 50
 
 * DEVICE UNDER TEST
-.nodeset v(xbias.ref_d)=1.3 v(xbias.mirror)=1.1 v(xbias.ref_g)=0.6
 xbias en en ib_dco ib_div ib_buf avdd_bias 0 bias
 xdiv in_p in_n ib_div out_p out_n avdd 0 div2_cml
 

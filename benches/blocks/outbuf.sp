@@ -15,7 +15,6 @@ rsrc_p src_p in_p 50
 rsrc_n src_n in_n 50
 
 * DEVICE UNDER TEST
-.nodeset v(xbias.ref_d)=1.3 v(xbias.mirror)=1.1 v(xbias.ref_g)=0.6
 xbias bias_en en ib_dco ib_div ib_buf avdd_bias 0 bias
 xbuf in_p in_n en ib_buf out avdd 0 outbuf
 
