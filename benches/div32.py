@@ -34,6 +34,20 @@ class BenchError(RuntimeError):
     pass
 
 
+# TANK-LIKE INPUT
+# The smallest swing per side that the DCO guarantees, below fit_path's 0.5 V.
+TANK_SWING = 0.35
+
+
+def tank_source(freq):
+    return "\n".join([
+        "* TANK-LIKE INPUT",
+        f"vtank_p tank_p 0 sin({fit_path.TANK_COMMON} {TANK_SWING} {freq:.6e} 0 0 0)",
+        f"vtank_n tank_n 0 sin({fit_path.TANK_COMMON} {TANK_SWING} {freq:.6e} 0 0 180)",
+        f"rtank_p tank_p p {fit_path.TANK_RESISTANCE}", f"rtank_n tank_n n {fit_path.TANK_RESISTANCE}",
+        f"cpad_p p 0 {fit_path.TANK_PAD:.3e}", f"cpad_n n 0 {fit_path.TANK_PAD:.3e}"])
+
+
 def setting(name):
     value = os.environ.get(f"SIGNOFF_{name}")
     if not value:
@@ -256,7 +270,7 @@ xbuf_div_rst_n div_rst_n 0 0 dvdd dvdd div_rst_n_b sky130_fd_sc_hd__buf_2
 
 {fit_path.bias_block()}
 
-{fit_path.tank_source(F_IN)}
+{tank_source(F_IN)}
 
 {fit_path.divider_instance('div_rst_n_b')}
 
@@ -353,7 +367,7 @@ xbuf_div_rst_n div_rst_n 0 0 dvdd dvdd div_rst_n_b sky130_fd_sc_hd__buf_2
 
 {fit_path.bias_block()}
 
-{fit_path.tank_source(freq)}
+{tank_source(freq)}
 
 {fit_path.divider_instance('div_rst_n_b')}
 

@@ -32,9 +32,19 @@ the first cut of the blocks and the whole loop at typical.
   start-up circuit, which gives 83 to 128 µA.
 - **Bias ringing and a second state.** The Vgs/R reference rang after start-up, so a MIM capacitor
   now damps its high-impedance node. Kicking start-up current into the resistor node made a second
-  stable state, so the kick now goes into the follower's gate. A nearly unbiased DC solution still
-  exists at ss and 125 °C: the operating point can land on it, so the benches give the solver a
-  nodeset on ib_dco, and the dco bench fails any run that draws under 2 mA.
+  stable state, so the kick now goes into the follower's gate. The operating point could still land
+  on a nearly unbiased solution at ss and 125 °C, so the benches gave the solver a nodeset on ib_dco.
+- **Dead bias at the operating point.** With the nodesets removed, the outbuf unit deck at tt found
+  an operating point with ref_g at 63 kV and no bias current, and the div2_cml unit deck at tt had
+  no bias current either. The kit's xhigh_po model has a voltage coefficient that turns its
+  resistance negative at tens of volts, so Newton can settle there. An off PMOS now puts its drain
+  junction on ref_g, which rules that solution out, and the loop decks, the block fits and the unit
+  benches set no nodeset on the bias or on ib_dco. The start-up also sensed ref_d, a node voltage
+  that does not show whether the core carries current. It now senses a copy of the sink diode's
+  current against the start-up's 0.8 to 1.6 µA pull-up, so the kick stays on until the core carries
+  7 to 13 % of its running current, above which the core's own loop takes it up. The bias bench
+  forces ref_d over the whole supply and finds exactly one DC state (the running one, stable) at
+  every corner, both temperatures and the four crossings.
 - **div2_cml did not divide.** The latch gain was below one. The pairs were widened and the loads
   raised to 750 Ω. At ff and 125 °C with a 0.35 V input it took 8 ns to lock, until a larger input
   capacitor passed 0.7 of the swing to the clock gates.
