@@ -15,10 +15,10 @@ xnand_nb nand_mid en_clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xref ref_d ref_g vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ near threshold at 25 uA
 xfollow mirror ref_d ref_g vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low threshold keeps ref_d below avdd
 xrref ref_g vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=8.3 $ sets 25 uA
-* The kit's xhigh_po model turns to negative resistance at tens of volts, and Newton found a dead bias
-* with ref_g at 63 kV in a deck with steady supplies. The drain junction of this off PMOS rules that
-* solution out.
-xclamp_ref ref_g avdd avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate at avdd, junction only, long for low leakage
+* The kit's xhigh_po model turns to negative resistance at tens of volts, and Newton found a dead
+* bias with ref_g at 63 kV in a deck with steady supplies. With this diode on ref_g the same deck
+* found the running bias. An off PMOS's drain junction in its place did not (ref_g at 58 V).
+xclamp_ref ref_g avdd sky130_fd_pr__diode_pd2nw_05v5 area=0.2025 pj=1.8 $ smallest p+ diode, reverse biased by 1 V in use
 xmirror_a ref_d mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low threshold for headroom at 1.71 V
 xmirror_b mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ PMOS diode
 xcomp ref_d vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole, the loop rings without it

@@ -36,15 +36,17 @@ the first cut of the blocks and the whole loop at typical.
   on a nearly unbiased solution at ss and 125 °C, so the benches gave the solver a nodeset on ib_dco.
 - **Dead bias at the operating point.** With the nodesets removed, the outbuf unit deck at tt found
   an operating point with ref_g at 63 kV and no bias current, and the div2_cml unit deck at tt had
-  no bias current either. The kit's xhigh_po model has a voltage coefficient that turns its
-  resistance negative at tens of volts, so Newton can settle there. An off PMOS now puts its drain
-  junction on ref_g, which rules that solution out, and the loop decks, the block fits and the unit
-  benches set no nodeset on the bias or on ib_dco. The start-up also sensed ref_d, a node voltage
-  that does not show whether the core carries current. It now senses a copy of the sink diode's
-  current against the start-up's 0.8 to 1.6 µA pull-up, so the kick stays on until the core carries
-  7 to 13 % of its running current, above which the core's own loop takes it up. The bias bench
-  forces ref_d over the whole supply and finds exactly one DC state (the running one, stable) at
-  every corner, both temperatures and the four crossings.
+  no bias current either. The kit's xhigh_po model has a voltage coefficient that takes its
+  resistance through zero at tens of volts, so Newton can settle there, and no clamp removes that
+  solution itself. A small p+ diode from ref_g to avdd steered every deck we ran to the running bias
+  (an off PMOS's drain junction in its place left the outbuf deck at tt with ref_g at 58 V). The
+  loop decks, the block fits and the unit benches now set no nodeset on the bias or on ib_dco, and
+  the bias bench checks that a deck with steady supplies finds the running bias. The start-up also
+  sensed ref_d, a node voltage that does not show whether the core carries current. It now senses a
+  copy of the sink diode's current against the start-up's 0.8 to 1.6 µA pull-up, so the kick stays
+  on until the core carries 7 to 13 % of its running current, above which the core's own loop takes
+  it up. The bias bench forces ref_d over the whole supply and finds exactly one DC state within the
+  supply (the running one, stable) at every corner, both temperatures and the four crossings.
 - **div2_cml did not divide.** The latch gain was below one. The pairs were widened and the loads
   raised to 750 Ω. At ff and 125 °C with a 0.35 V input it took 8 ns to lock, until a larger input
   capacitor passed 0.7 of the swing to the clock gates.
