@@ -20,12 +20,19 @@ smoke:
 logic: deps
 	$(PYTHON) tb/logic_bench.py --out build/logic/bench
 
-# Sign-off starts its benches in the order of the rows, so with one slot a core the loop runs would
-# wait behind the dco and model runs. Every command bench run starts at once instead, beside nine of
-# the detector bench's 60 short decks, and the div32 and logic runs start once those have all begun.
-# The loop runs raise their priority, and the command benches other than the loops lower theirs.
+# Sign-off starts its runs in the order of the rows, one a slot. With 32 slots every dco, model, loop
+# and settle run starts at once beside 17 of the detector bench's 60 short decks, and the logic,
+# div32 and bias runs start once those decks have all begun. The faults check then plants its four
+# faults side by side, with 8 slots each.
+# Every command bench sets its own nice level from the serial CPU minutes it has left (set_priority
+# in kauri/runs.py): one level is a factor of 1.25 in CFS weight, and 4 minutes left is nice 0, the
+# level of the detector decks. The runs then share the cores in proportion to the work each has
+# left and head for one end, the tt loop starts highest (nice -8), and the loop and settle runs
+# lower their priority as their cycles pass. Under this rule a short run can stretch towards the
+# end of the check, so the wall-clock limits in the configuration allow for the whole check.
+# Fixed levels by bench starved the long serial runs at the lowest level.
 signoff:
-	signoff run -j 24 $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
+	signoff run -j 32 $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # BENCHES, ONE CORNER
 # The loop bench prints its progress from the logic's trace into command.log, which is followed here.

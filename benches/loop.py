@@ -15,7 +15,7 @@ from kauri import measure, model  # noqa: E402
 from kauri.plant import code_frequency  # noqa: E402
 from kauri.rtl_loop import RtlLoopError, run_cases  # noqa: E402
 from kauri.decks import supply_feed  # noqa: E402
-from kauri.runs import cpu_seconds  # noqa: E402
+from kauri.runs import cpu_seconds, run_minutes, set_priority  # noqa: E402
 
 F_TARGET = 3.2e9
 REF_PERIOD = 10e-9
@@ -27,10 +27,11 @@ GUESS_CYCLES = 3
 WALK = 2e-12
 WALK_FROM = 16e-12
 WALK_CYCLES = 17
-PRESET_TOLERANCE = 0.05
+SPAN = 12  # codes between the two runs of a first round
+ROUNDS = 4  # of each kind; each round that does not bracket the target adds one
 RESET_SYNC = 2  # reference edges from the release of rst_n to the logic's own
 START_LIMIT = 120  # CPU seconds of a deck without a reference cycle
-PRIORITY = -5  # niceness of the loop runs, ahead of the other benches
+CPU_PER_NS = 2.0 / 60 * 5e-12 / MAX_STEP  # CPU minutes a simulated ns of the whole loop, beside other runs
 TANK_FROM = 6e-9
 TANK_STOP = 14e-9
 KICK = 0.01
@@ -215,10 +216,10 @@ cload clk_out 0 100f
 class Run:
     """One ngspice run in a folder of its own, started in the background."""
 
-    def __init__(self, folder, name, text, saved, parameters=None, progress=0):
+    def __init__(self, folder, name, text, saved, parameters=None, progress=0, minutes=0.0):
         self.folder = folder / name
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.name, self.saved, self.progress = name, saved, progress
+        self.name, self.saved, self.progress, self.minutes = name, saved, progress, minutes
         text = text.replace("{vvp}", compile_logic(self.folder, parameters) if parameters else "")
         (self.folder / "deck.sp").write_text(text)
         self.log = open(self.folder / "deck.log", "w")
@@ -253,13 +254,18 @@ class Run:
 
 
 def run_all(runs):
-    """Wait for runs started together, printing the closed run's progress."""
+    """Wait for runs started together, printing the closed run's progress.
+
+    A run with a CPU estimate lowers its priority as its cycles pass, so the work it has left sets it.
+    """
     shown = 0
     while not all(run.poll() for run in runs):
         for run in runs:
             if run.progress and run.cycles() >= shown + 5:
                 shown = run.cycles()
                 print(f"{run.name}: reference cycle {shown} of {run.progress}", file=sys.stderr, flush=True)
+                if run.minutes:
+                    set_priority(max(run.minutes * (1 - shown / run.progress), 0.1))
         time.sleep(2)
     return [run.result() for run in runs]
 
@@ -365,6 +371,23 @@ def bracket(low, high, freq_low, freq_high):
     return low + (freq_low / F_TARGET - 1) / lsb, lsb
 
 
+def next_centre(low, high, target):
+    """None when the codes low and high bracket the target code, else the centre of one more round.
+
+    A pair whose two codes lie on one side of the target does not count: the next round is centred
+    on the target, and never further than the pair's span beyond the pair, because the step of the
+    bank is not linear enough to extrapolate from.
+    """
+    if not high > low:
+        raise BenchError(f"a round needs two rising codes, not {low} and {high}")
+    if not np.isfinite(target):
+        raise BenchError(f"the round between codes {low} and {high} gave no target code")
+    if low <= target <= high:
+        return None
+    span = high - low
+    return float(np.clip(target, low - span, high + span))
+
+
 def predicted_edges(waves, codes, code):
     """Divider edges at a tracking code, interpolated between two runs that started alike."""
     first, second = (edges(wave, "v(xkauri.div)") for wave in waves)
@@ -391,11 +414,19 @@ def walk_run(wave, start):
     return errors, decisions
 
 
-def presets(folder, centre=0.0):
+def round_minutes(kind):
+    """Serial CPU minutes of one preset round: its two runs go side by side."""
+    span = SETTLE + (GUESS_CYCLES * REF_PERIOD if kind == "a" else WALK_CYCLES * REF_PERIOD + 4e-9)
+    return span * 1e9 * CPU_PER_NS
+
+
+def presets(folder, walk_centre=0.0, after=0.0):
     """Codes, the fractional preset, the tracking LSB, and the walks that give the detector's threshold.
 
-    Each walk starts WALK_FROM beyond centre and crosses it at WALK a cycle.
+    Each walk starts WALK_FROM beyond walk_centre and crosses it at WALK a cycle. after: the serial
+    CPU minutes that follow the presets, for the run's priority.
     """
+    set_priority(round_minutes("a") + round_minutes("b") + after)
     codes = search_tank(folder)
     kick = kick_line(tank_operating_point(folder, codes), "xkauri.")
     stop = SETTLE + GUESS_CYCLES * REF_PERIOD
@@ -403,32 +434,39 @@ def presets(folder, centre=0.0):
     rounds = []
 
     # TWO CODES ABOUT THE TANK'S GUESS
-    for attempt in range(3):
-        low, high = int(np.clip(guess - 6, 0, 57)), int(np.clip(guess - 6, 0, 57)) + 12
+    centre = guess
+    for attempt in range(ROUNDS):
+        low = int(np.clip(round(centre) - SPAN // 2, 0, 63 - SPAN))
+        high = low + SPAN
         waves = frozen_runs(folder, f"a{attempt}", [((pvt, acq, low), 2e-9, REF_PERIOD, stop),
                                                      ((pvt, acq, high), 2e-9, REF_PERIOD, stop)], kick)
         (f_low, drift_low), (f_high, drift_high) = (settled_frequency(w, SETTLE, stop) for w in waves)
         target, lsb = bracket(low, high, f_low, f_high)
         rounds.append(("a", low, high, f_low, f_high, target, max(abs(drift_low), abs(drift_high)) / lsb))
-        if 2 <= target <= 61:
+        if not 2 <= target <= 61:
+            acq = int(np.clip(acq + round((target - 32) * lsb / STEP_GUESS["acq"]), 0, CODE_MAX["acq"]))
+            centre = 32
+            continue
+        centre = next_centre(low, high, target)
+        if centre is None:
             break
-        acq = int(np.clip(acq + round((target - 32) * lsb / STEP_GUESS["acq"]), 0, CODE_MAX["acq"]))
-        guess = 32
     else:
-        raise BenchError(f"tracking code {target:.2f} is out of reach at acquisition code {acq}")
+        raise BenchError(f"no pair of tracking codes bracketed the target in {ROUNDS} rounds: "
+                         + ", ".join(f"{r[1]}/{r[2]} at acquisition {acq} gave {r[5]:.2f}" for r in rounds))
     buffer_delay = edges(waves[0], "v(ref_in)")[0] - 2e-9
+    set_priority(round_minutes("b") + after)
 
     # NEIGHBOURING CODES, WALKING THE REFERENCE THROUGH THE THRESHOLD
     estimate = target
     pair = (low, high)
-    for attempt in range(3):
-        whole = int(np.floor(estimate))
+    for attempt in range(ROUNDS):
+        whole = int(np.clip(np.floor(estimate), 0, 62))
         divided = [predicted_edges(waves, pair, code) for code in (whole, whole + 1)]
         runs, starts = [], []
         for code, predicted, sign in zip((whole, whole + 1), divided, (1, -1)):
             first = predicted[predicted >= SETTLE][0]
             period = REF_PERIOD + sign * WALK
-            delay = reference_delay(first - centre - sign * WALK_FROM, period, buffer_delay)
+            delay = reference_delay(first - walk_centre - sign * WALK_FROM, period, buffer_delay)
             runs.append(((pvt, acq, code), delay, period, first + WALK_CYCLES * REF_PERIOD + 4e-9))
             starts.append(first)
         waves = frozen_runs(folder, f"b{attempt}", runs, kick)
@@ -438,11 +476,13 @@ def presets(folder, centre=0.0):
         measured, lsb = bracket(whole, whole + 1, f_low, f_high)
         rounds.append(("b", whole, whole + 1, f_low, f_high, measured, max(abs(drift_low), abs(drift_high)) / lsb))
         change = measured - estimate
-        estimate = measured
-        if abs(change) <= PRESET_TOLERANCE or int(np.floor(measured)) == whole:
+        estimate = next_centre(whole, whole + 1, measured)
+        if estimate is None:
+            estimate = measured
             break
     else:
-        raise BenchError(f"the preset moved by {change:.3f} LSB in its last round")
+        raise BenchError(f"no pair of neighbouring codes bracketed the target in {ROUNDS} rounds: "
+                         + ", ".join(f"{r[1]}/{r[2]} gave {r[5]:.3f}" for r in rounds if r[0] == "b"))
 
     walks = [walk_run(wave, first) for wave, first in zip(waves, starts)]
     try:
@@ -484,6 +524,11 @@ def model_comparison(folder, found, errors, kp_wake):
 
 # MAIN
 
+def closed_minutes(cycles):
+    """CPU minutes of the closed run of `cycles` reference cycles."""
+    return (SETTLE + cycles * REF_PERIOD) * 1e9 * CPU_PER_NS
+
+
 def closed_run(folder, found, cycles, beyond, kp_wake):
     """The closed loop from the presets, started `beyond` past the threshold. Returns its wave and start."""
     threshold = float(np.mean(found["thresholds"]))
@@ -499,9 +544,11 @@ def closed_run(folder, found, cycles, beyond, kp_wake):
     start = first - threshold - beyond
     stop = start + cycles * REF_PERIOD + 1e-9
     release = start + 2e-9 - RESET_SYNC * REF_PERIOD
+    minutes = closed_minutes(cycles)
+    set_priority(minutes)
     closed = Run(folder, "closed", loop_deck("{vvp}", delay, REF_PERIOD, stop, codes, found["kick"], release),
                  SAVED, logic_parameters(codes, frozen=False, fraction=preset - codes[2], kp_wake=kp_wake),
-                 progress=int(stop / REF_PERIOD))
+                 progress=int(stop / REF_PERIOD), minutes=minutes)
     return run_all([closed])[0], start
 
 
@@ -567,24 +614,13 @@ def loop_figures(folder, wave, found, start, cycles, window):
     return figures, reasons, errors
 
 
-def raise_priority():
-    """The loop runs are the critical path of sign-off, so they run ahead of the detector bench's
-    decks, which keep the normal priority, where the machine allows it (as root, in CI)."""
-    try:
-        os.setpriority(os.PRIO_PROCESS, 0, PRIORITY)
-    except PermissionError:
-        print("note: the loop run keeps the normal priority, because raising it needs root", file=sys.stderr)
-
-
 def main():
     began = time.time()
-    raise_priority()
     folder = Path(setting("DIR"))
     cycles, beyond, kp_wake, window = PLANS.get(setting("CORNER"), IN_LOCK)
-    found = presets(folder)
+    found = presets(folder, after=closed_minutes(cycles))
     wave, start = closed_run(folder, found, cycles, beyond, kp_wake)
     figures, reasons, errors = loop_figures(folder, wave, found, start, cycles, window)
-    figures["loop_minutes"] = (time.time() - began) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     if reasons:
@@ -595,8 +631,8 @@ def main():
         compared = model_comparison(folder, found, errors, kp_wake)
     except (BenchError, RtlLoopError, model.ModelError) as error:
         print(f"model comparison failed: {error}", file=sys.stderr)
-        return
-    for name, value in compared.items():
+        compared = {}
+    for name, value in (compared | run_minutes("loop", began)).items():
         print(f"{name} = {value:.6g}")
 
 

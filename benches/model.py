@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from kauri import fit_dco, fit_path, model  # noqa: E402
 from kauri.measure import MeasureError  # noqa: E402
 from kauri.rtl_loop import RtlLoopError, run_cases  # noqa: E402
+from kauri.runs import run_minutes, set_priority  # noqa: E402
 
 KP, KI_SHIFT = 2, 8  # register defaults
 DIV_PRESET = 11  # the datasheet's setting, which centres the release at every corner with the retimed divider
@@ -22,6 +23,9 @@ PHASES = (0.0, 0.25, 0.5, 0.75)  # restart phase in the 1.6 GHz period, at every
 SLEEP_AT = 3000  # 30 us, so that a cold lock past the specification's 20 us is still timed
 SLEEP_CYCLES = 50
 RELOCK_CYCLES = 400  # 4 us, twice the specification's relock limit
+# Serial CPU minutes of the block fits and of the RTL cases, for the run's priority
+FIT_MINUTES = 6.0
+CASE_MINUTES = 1.0
 
 
 class BenchError(RuntimeError):
@@ -126,11 +130,12 @@ def write_noise(folder, figures):
 
 
 def main():
-    os.nice(10)  # the loop runs are the critical path of sign-off, so this bench yields its cores
     began = time.time()
+    set_priority(FIT_MINUTES + CASE_MINUTES)
     folder = Path(setting("DIR"))
     plant = fitted_plant(folder / "blocks")
     (folder / "plant.json").write_text(json.dumps(plant, indent=1))
+    set_priority(CASE_MINUTES)
 
     linear = model.tracking_figures(plant, KP, KI_SHIFT)
     write_noise(folder, linear)
@@ -149,7 +154,7 @@ def main():
         "threshold_ps": plant["detector"]["threshold_s"] * 1e12,
         "cold_lock_us": None if cold is None else cold * 1e6,
         "relock_us": None if relock is None else relock * 1e6,
-        "model_minutes": (time.time() - began) / 60,
+        **run_minutes("model", began),
     }
     for reason in missing:
         print(f"not measured, {reason}")

@@ -17,12 +17,14 @@ from kauri import fit_dco, fit_path, model  # noqa: E402
 from kauri.measure import MeasureError  # noqa: E402
 from kauri.plant import bank_load, capacitance, f0_for_target  # noqa: E402
 from kauri.rtl_loop import RtlLoopError, run_cases  # noqa: E402
+from kauri.runs import run_minutes, set_priority  # noqa: E402
 
 bench_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 model_bench = importlib.util.module_from_spec(bench_spec)
 bench_spec.loader.exec_module(model_bench)
 
 PERIOD = 10e-9
+SWEEP_MINUTES = 20.0  # serial CPU minutes of fits and sweeps at one corner, for the run's priority
 COLD_LIMIT = 20e-6  # the specification's cold-lock limit
 RELOCK_LIMIT = 2e-6  # the specification's relock limit
 COLD_CYCLES = 3000  # a lock past the limit is still timed, and lost is watched for the rest of the run
@@ -273,6 +275,7 @@ def main():
         raise SweepError(f"unknown groups {sorted(set(chosen) - set(GROUPS))}")
 
     began = time.time()
+    set_priority(SWEEP_MINUTES)
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model_sweep" / "work")
     plant = corner_plant(arguments, work)
     corner = plant["corner"]
@@ -296,6 +299,7 @@ def main():
     figures, worst_names = summary(rows)
     figures["fit_minutes"] = (fitted - began) / 60
     figures["sweep_minutes"] = (time.time() - fitted) / 60
+    figures |= run_minutes("model_sweep", began)
     unusual = [row for row in rows if row["outcome"] != "locked" or flagged(row)]
     (out / "summary.txt").write_text(summary_text(figures, worst_names, unusual))
     for name, value in figures.items():

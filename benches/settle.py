@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 HERE = ROOT / "benches" / "settle"
 sys.path.insert(0, str(ROOT))
 from kauri import measure  # noqa: E402
-from kauri.runs import cpu_seconds  # noqa: E402
+from kauri.runs import cpu_seconds, run_minutes, set_priority  # noqa: E402
 
 F_TARGET = 3.2e9
 REF_PERIOD = 10e-9
@@ -33,6 +33,11 @@ RELEASE_AFTER = 2e-9
 OSC_START = 4e-9
 RISE_GUESS = 80e-12
 START_LIMIT = 120
+# Serial CPU minutes of the stages, for the run's priority: the block fits, and the closed run to
+# about the cycle count of a settled tt run, past which it lowers its priority as its cycles pass.
+FIT_MINUTES = 4.0
+CLOSED_MINUTES = 10.0
+CLOSED_CYCLES = 300
 BANKS = {"pvt": 4, "acq": 5, "trk": 6}
 SAVED = ["v(ref_in)", "v(div)", "v(q0)", "v(q1)", "v(late)", "v(normal)"]
 
@@ -186,6 +191,7 @@ def run_deck(folder, text, progress=0):
             if progress and rows >= shown + 50:
                 shown = rows
                 print(f"settle: reference cycle {rows} of {progress}", file=sys.stderr, flush=True)
+                set_priority(max(CLOSED_MINUTES * (1 - rows / CLOSED_CYCLES), 0.5))
             time.sleep(2)
     text = (folder / "deck.log").read_text(errors="replace")
     bad = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", text)
@@ -405,8 +411,8 @@ def settle_figures(folder, wave, start):
 
 def run(folder, law=None):
     """The settle bench at the environment's corner. law: (dco_law, divider) dicts, else the corner's fits."""
-    began = time.time()
     folder.mkdir(parents=True, exist_ok=True)
+    set_priority((0 if law else FIT_MINUTES) + CLOSED_MINUTES)
     law, path = law or fitted(folder)
     (folder / "plant.json").write_text(json.dumps({"dco": law, "divider": path}, indent=1, default=str))
     f0, weights, delay = checked_law(law, path)
@@ -416,6 +422,7 @@ def run(folder, law=None):
     plan = {"law": (f0, weights), "codes": (pvt, acq, preset), "delay": delay}
     found = tail_run(folder / "tail", plan)
     start, error = phase_run(folder / "phase", plan, found)
+    set_priority(CLOSED_MINUTES)
     wave = settle_run(folder / "closed", plan, found, start, error, sign * PHASE_START)
     figures, reasons = settle_figures(folder / "closed", wave, start)
     lsb = frequency(f0, weights, pvt, acq, 32) / frequency(f0, weights, pvt, acq, 33) - 1
@@ -431,16 +438,13 @@ def run(folder, law=None):
         "tail_delay_ps": found["tail"] * 1e12,
         "q1_rise_ps": found["rise"] * 1e12,
         "max_step_ps": MAX_STEP * 1e12,
-        "settle_minutes": (time.time() - began) / 60,
     }, reasons
 
 
 def main():
-    # The loop runs are the critical path of sign-off, so this bench yields its cores to them, but its
-    # closed run is one long serial deck after the fits, so it goes ahead of the other benches.
-    os.nice(5)
+    began = time.time()
     figures, reasons = run(Path(setting("DIR")))
-    for name, value in figures.items():
+    for name, value in (figures | run_minutes("settle", began)).items():
         print(f"{name} = {value:.6g}")
     if reasons:
         print("not locked: " + "; ".join(reasons), file=sys.stderr)

@@ -212,7 +212,7 @@ Review of the first whole-loop landing
      - The loops run at 5 ps. 40 cycles at tt only, ten cycles started in lock at ss and ff. The
        loop decks hold the divider in reset at the operating point, which lets the ff deck
        converge, and a deck with no reference cycle after 120 s of CPU fails.
-     - ``max_step_ps`` and ``loop_minutes`` of every loop run. The step comparison (bench
+     - ``max_step_ps`` and ``loop_wall_minutes`` of every loop run. The step comparison (bench
        ``loop_step``) is recorded in the design notes: 5 ps holds the LSB and threshold bounds
        and misses the divider-delay bound by 0.09 ps, which stands on the pending list. With every
        bench of the specification built, CI 387cd26 took 4688 s, with the tt loop at 46.9

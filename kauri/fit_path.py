@@ -38,11 +38,13 @@ SAMPLE_AFTER_REF = 3e-9  # late is read this long after the reference edge
 NOISE_BAND = (1e4, 1e11)  # from the lower edge of the jitter band
 BISECTIONS = 14
 
-# Threshold walks in skew (div minus ref). The coarse walk runs as two decks, the second continuing
-# the first, and brackets the flip. The fine walks cross the bracket both ways.
+# Threshold walks in skew (div minus ref). The coarse walk brackets the flip in decks of 10 cycles, each
+# continuing the last, and a deck runs only while the decision has not yet turned. The fine walks
+# cross the bracket both ways.
 COARSE_START = -24e-12
 COARSE_STEP = 4e-12
 COARSE_CYCLES = 10
+COARSE_DECKS = 2
 FINE_STEP = 0.5e-12
 FINE_MARGIN = 0.5e-12
 WALK_WARMUP = 10e-9
@@ -810,11 +812,15 @@ def bracket(skews, decisions):
 def detector_walks(folder, divided, buffer_delay):
     """Coarse bracket, then a fine walk each way. Returns both fine thresholds and the up walk's data."""
     first = divided[divided >= WALK_WARMUP][0]
-    decks = {f"coarse{part}": walk_deck(first, COARSE_START + part * COARSE_CYCLES * COARSE_STEP, COARSE_STEP,
-                                        COARSE_CYCLES, buffer_delay) for part in range(2)}
-    runs = run_decks(folder, decks)
-    found = [walk_result(measure.read_wrdata(runs[name] / "wave.txt", DETECTOR_SAVED), first, COARSE_CYCLES)
-             for name in decks]
+    found = []
+    for part in range(COARSE_DECKS):
+        name = f"coarse{part}"
+        deck = walk_deck(first, COARSE_START + part * COARSE_CYCLES * COARSE_STEP, COARSE_STEP, COARSE_CYCLES,
+                         buffer_delay)
+        wave = measure.read_wrdata(run_decks(folder, {name: deck})[name] / "wave.txt", DETECTOR_SAVED)
+        found.append(walk_result(wave, first, COARSE_CYCLES))
+        if found[-1][1].any():
+            break
     low, high = bracket(np.concatenate([skews for skews, _, _ in found]),
                         np.concatenate([decisions for _, decisions, _ in found]))
 

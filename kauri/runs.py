@@ -1,5 +1,17 @@
+import math
 import os
+import resource
+import time
 from pathlib import Path
+
+# PRIORITY RULE
+# A run's CFS weight follows the serial CPU minutes it has left, so the runs that share the cores
+# all head for the same end and the longest chain keeps a core. One nice level is a weight ratio
+# of 1.25, and a run with FULL_WEIGHT_MINUTES left keeps nice 0, the level at which sign-off
+# starts every deck of its own.
+NICE_RATIO = 1.25
+FULL_WEIGHT_MINUTES = 4.0
+NICE_RANGE = (-15, 19)
 
 
 def cpu_seconds(pid):
@@ -12,3 +24,69 @@ def cpu_seconds(pid):
     except OSError:
         return 0.0
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+# RUN TIME
+
+def cpu_minutes():
+    """CPU minutes of this process, its threads and every child process that has ended."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def run_minutes(bench, began):
+    """The figures BENCH_cpu_minutes and BENCH_wall_minutes of a run that began at time.time() `began`.
+
+    Call it once every child has been waited for, because a child counts only after it has ended.
+    """
+    if not bench or not isinstance(began, (int, float)) or not began > 0:
+        raise ValueError("run_minutes needs a bench name and the run's start time")
+    return {f"{bench}_cpu_minutes": cpu_minutes(), f"{bench}_wall_minutes": (time.time() - began) / 60}
+
+
+# PRIORITY
+
+def niceness(minutes_left):
+    """Nice level for a run with `minutes_left` serial CPU minutes of work left."""
+    if not isinstance(minutes_left, (int, float)) or not 0 < minutes_left < math.inf:
+        raise ValueError(f"serial work left must be a positive number of minutes, not {minutes_left!r}")
+    level = round(math.log(FULL_WEIGHT_MINUTES / minutes_left) / math.log(NICE_RATIO))
+    return int(min(max(level, NICE_RANGE[0]), NICE_RANGE[1]))
+
+
+def _threads():
+    return [int(name) for name in os.listdir("/proc/self/task")]
+
+
+def _children():
+    """Process ids whose parent is this process."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            parent = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
+        except (OSError, IndexError, ValueError):
+            continue
+        if parent == os.getpid():
+            found.append(int(entry.name))
+    return found
+
+
+def set_priority(minutes_left):
+    """Nice every thread of this process, and its running children, by the serial work left.
+
+    Later children inherit the level. On Linux the nice level belongs to a thread, so each thread
+    is set, and a process that may not raise its priority (not root) keeps the level it has.
+    Returns the level taken.
+    """
+    level = niceness(minutes_left)
+    for who in _threads() + _children():
+        try:
+            os.setpriority(os.PRIO_PROCESS, who, level)
+        except PermissionError:
+            os.setpriority(os.PRIO_PROCESS, who, max(level, os.getpriority(os.PRIO_PROCESS, who)))
+        except ProcessLookupError:
+            continue
+    return level

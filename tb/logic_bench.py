@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from kauri import plant as kp  # noqa: E402
 from kauri.rtl_loop import RtlLoopError, reset_test, run_cases  # noqa: E402
+from kauri.runs import run_minutes, set_priority  # noqa: E402
 
 # The bench's nominal plant: the shared schema's typical values with binary bank weights. It is not
 # fitted to any corner, and only the targets below move its f0.
@@ -23,6 +24,7 @@ RELOCK_LIMIT = 300           # cycles from the wake request, catches a stalled w
 DRIFT_RELOCK_LIMIT = 1000
 RECAL_LIMIT = 2000           # cycles from lost to the next lock
 PULL_EXIT_WINDOW = 60e-12    # a pull-in must end this close to the threshold
+SERIAL_MINUTES = 5.0         # CPU minutes of the longest of the two case streams, for the run's priority
 
 OFF, BIAS, START, RESTART, PVT_GEAR, ACQ_GEAR, PULL_IN, P_PASS, HALVING, TRACK, SLEEP, WAKE, OPEN, FAIL = range(14)
 STATE_NAMES = ["off", "bias", "start", "restart", "pvt_gear", "acq_gear", "pull_in", "p_pass", "halving", "track",
@@ -537,6 +539,8 @@ def run(folder):
     print(f"failures = {len(failed)}")
     print(f"cal_fail_flagged = {flagged}")
     print(f"reset_x_outputs = {reset['reset_x_outputs']}")
+    for name, value in run_minutes("logic", started).items():
+        print(f"{name} = {value:.6g}")
 
 
 def strip(case):
@@ -548,7 +552,7 @@ def main():
     parser = argparse.ArgumentParser(description="Closed-loop cocotb bench of kauri_ctrl around the Python plant")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
     folder = Path(parser.parse_args().out).resolve()
-    os.nice(10)  # the loop runs are the critical path of sign-off, so this bench yields its cores
+    set_priority(SERIAL_MINUTES)
     try:
         run(folder)
     except (RtlLoopError, OSError, KeyError, ValueError) as error:

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -240,6 +242,52 @@ def test_bracket_of_a_rising_walk():
 def test_bracket_without_one_turn_to_late_fails(decisions):
     with pytest.raises(fit_path.FitError):
         fit_path.bracket(np.arange(4) * 1e-12, decisions)
+
+
+def fake_walks(monkeypatch, flip):
+    """Walk decks as (start, step, cycles), each deck's late high above flip. Returns the decks run, in order."""
+    ran, decks = [], {}
+
+    def walk_deck(first, start, step, cycles, buffer_delay):
+        return (start, step, cycles)
+
+    def run_decks(folder, named):
+        ran.extend(named)
+        decks.update(named)
+        return {name: Path(name) for name in named}
+
+    def walk_result(wave, first, cycles):
+        start, step, _ = wave
+        skews = start + step * np.arange(cycles)
+        return skews, (skews > flip).astype(int), skews
+
+    monkeypatch.setattr(fit_path, "walk_deck", walk_deck)
+    monkeypatch.setattr(fit_path, "run_decks", run_decks)
+    monkeypatch.setattr(fit_path.measure, "read_wrdata", lambda path, names: decks[path.parent.name])
+    monkeypatch.setattr(fit_path, "walk_result", walk_result)
+    monkeypatch.setattr(fit_path, "walk_threshold", lambda wave, first, cycles: (flip, *walk_result(wave, first, cycles)[::2]))
+    return ran
+
+
+def test_coarse_walk_stops_once_the_decision_turns(monkeypatch, tmp_path):
+    ran = fake_walks(monkeypatch, 1.2e-12)
+    fine, coarse = fit_path.detector_walks(tmp_path, np.array([3e-9, 13e-9]), 0.4e-9)
+    assert ran == ["coarse0", "fine_up", "fine_down"]
+    assert coarse == (pytest.approx(0.0, abs=1e-16), pytest.approx(4e-12, abs=1e-16))
+
+
+def test_coarse_walk_continues_while_the_decision_has_not_turned(monkeypatch, tmp_path):
+    ran = fake_walks(monkeypatch, 17e-12)
+    _, coarse = fit_path.detector_walks(tmp_path, np.array([3e-9, 13e-9]), 0.4e-9)
+    assert ran == ["coarse0", "coarse1", "fine_up", "fine_down"]
+    assert coarse == (pytest.approx(16e-12, abs=1e-16), pytest.approx(20e-12, abs=1e-16))
+
+
+@pytest.mark.parametrize("flip", [-40e-12, 80e-12])
+def test_coarse_walk_without_a_turn_fails(monkeypatch, tmp_path, flip):
+    fake_walks(monkeypatch, flip)
+    with pytest.raises(fit_path.FitError):
+        fit_path.detector_walks(tmp_path, np.array([3e-9, 13e-9]), 0.4e-9)
 
 
 # DIVIDER RELEASE

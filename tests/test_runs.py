@@ -1,6 +1,9 @@
 import subprocess
 import sys
 import time
+from pathlib import Path
+
+import pytest
 
 from kauri.runs import cpu_seconds
 
@@ -26,3 +29,66 @@ def test_busy_process_counts_cpu_and_sleeping_one_does_not():
 
 def test_gone_process_reads_zero():
     assert cpu_seconds(2 ** 22 + 12345) == 0.0
+
+
+# RUN TIME
+
+def test_run_minutes_count_ended_children_and_wall_time():
+    from kauri.runs import cpu_minutes, run_minutes
+    began = time.time() - 90
+    before = cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\n"
+                    "while time.process_time() < end: pass"], check=True)
+    figures = run_minutes("loop", began)
+    assert set(figures) == {"loop_cpu_minutes", "loop_wall_minutes"}
+    assert 0.6 / 60 <= figures["loop_cpu_minutes"] - before < 1.2 / 60
+    assert 1.5 <= figures["loop_wall_minutes"] < 1.6
+
+
+def test_run_minutes_need_a_name_and_a_start():
+    from kauri.runs import run_minutes
+    for name, began in (("", time.time()), ("loop", 0), ("loop", None)):
+        with pytest.raises(ValueError):
+            run_minutes(name, began)
+
+
+# PRIORITY
+
+def test_niceness_follows_the_work_left():
+    from kauri.runs import niceness
+    assert niceness(4) == 0
+    assert niceness(26) == -8  # the tt loop at its start
+    assert niceness(0.5) == 9
+    assert niceness(8) == -3  # twice the work, three levels, 1.25 ** 3 = 1.95 in weight
+    assert niceness(1e6) == -15
+    assert niceness(1e-6) == 19
+    assert niceness(10) < niceness(5) < niceness(2)
+
+
+def test_niceness_of_garbled_work_fails():
+    from kauri.runs import niceness
+    for minutes in (0, -3, float("nan"), float("inf"), None):
+        with pytest.raises(ValueError):
+            niceness(minutes)
+
+
+def test_set_priority_reaches_every_thread_and_running_child():
+    # In a process of its own, so the test run keeps its level. Raising niceness needs no privilege.
+    script = """
+import os, subprocess, sys, threading, time
+from kauri.runs import set_priority
+stop = threading.Event()
+worker = threading.Thread(target=stop.wait)
+worker.start()
+child = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)"])
+level = set_priority(0.5)
+tids = [int(t) for t in os.listdir("/proc/self/task")]
+levels = {os.getpriority(os.PRIO_PROCESS, tid) for tid in tids}
+print(level, len(tids), sorted(levels), os.getpriority(os.PRIO_PROCESS, child.pid))
+child.kill(); child.wait(); stop.set(); worker.join()
+"""
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True,
+                          cwd=Path(__file__).resolve().parents[1])
+    level, threads, levels, child = done.stdout.replace("[", "").replace("]", "").split()
+    assert (level, levels, child) == ("9", "9", "9")
+    assert int(threads) >= 2

@@ -129,10 +129,12 @@ finds there:
 
 1. Open-loop runs of the loaded oscillator choose the PVT and acquisition codes.
 2. Two whole-loop runs with the logic frozen, at tracking codes 12 apart, give a first estimate.
+   While the two codes do not bracket the target, the round repeats centred on it, at most 12 codes
+   beyond the pair.
 3. Two more, at the two tracking codes either side of it, give the fractional preset from their
    frequencies over 60 to 110 ns. Their reference periods are 2 ps longer and shorter, so the
    phase error walks through the detector's threshold one way and back, and the mean of the two
-   flips is the threshold. This round repeats while its codes do not bracket the target.
+   flips is the threshold. This round repeats in the same way, at most one code beyond its pair.
 4. The closed run repeats the frozen run at the lower code until the logic leaves reset, so its
    start is aligned on that run's divider edges, 5 ps (tt) or 3 ps (ss, ff) beyond the threshold.
    At tt it runs 40 reference cycles through the Kp halving schedule from kp_wake = 3. At ss and

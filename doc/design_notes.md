@@ -402,3 +402,22 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   another fault), and in the run of commit 1cde1d4 the div32 and logic runs, started 21 minutes in,
   reached their 15- and 10-minute wall-clock limits without a figure. That run was stopped at 44
   minutes. Those limits are now 45 and 30 minutes, and the detector decks' 15.
+- **Priorities by bench starved the long serial runs.** In the CI run of commit 387cd26 (24 slots,
+  78 minutes) nice levels were set by bench: the loops at −5, the settle runs at 5 and the dco,
+  model, div32 and logic runs at 10, beside the detector decks at sign-off's own level. A dco deck
+  at nice 10 got 8.5 % of a core and took 40 minutes of wall time. Every command bench now sets its
+  nice level from the serial CPU minutes it has left (`set_priority` in `kauri/runs.py`). One level
+  is a factor of 1.25 in CFS weight, and 4 minutes left is nice 0, the level of the detector decks,
+  so the tt loop starts at nice −8 and a 0.5-minute run sits at 9. Runs that each fit on one core
+  then share the cores in proportion to the work they have left, which brings them to a common end
+  with the longest chain on a core of its own. The loop and settle runs lower their priority as
+  their closed runs' cycles pass, and each bench prints its CPU and wall minutes
+  (`BENCH_cpu_minutes`, `BENCH_wall_minutes`, counted over the bench and all its ended children).
+  Sign-off runs with 32 slots, so every long run takes one of the first slots, and 17 detector decks
+  at a time hold the slots that the logic, div32 and bias runs wait for. A short run now stretches
+  towards the end of the check, so the wall-clock limits allow for the whole check.
+- **Preset rounds extrapolated past their pair.** In the same CI run, preset rounds extrapolated 11
+  to 18 codes past a pair that did not bracket the target, and the ss run's first round of
+  neighbouring codes did not bracket it either and moved 0.85 LSB. A round now counts only when its two codes
+  bracket the target. Otherwise one more round is centred on the target, at most the pair's span
+  beyond the pair, because the bank's step is not linear enough to extrapolate over many codes.
