@@ -3,6 +3,7 @@ import csv
 import json
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,9 +24,10 @@ PHASES = (0.0, 0.25, 0.5, 0.75)  # restart phase in the 1.6 GHz period, at every
 SLEEP_AT = 3000  # 30 us, so that a cold lock past the specification's 20 us is still timed
 SLEEP_CYCLES = 50
 RELOCK_CYCLES = 400  # 4 us, twice the specification's relock limit
+DCO_PROCESSES = 3
 # Serial CPU minutes of the block fits and of the RTL cases, for the run's priority
-FIT_MINUTES = 6.0
-CASE_MINUTES = 1.0
+FIT_MINUTES = 5.0
+CASE_MINUTES = 0.5
 
 
 class BenchError(RuntimeError):
@@ -41,9 +43,13 @@ def setting(name):
 
 # BLOCK RUNS
 
-def fitted_plant(folder):
-    """The plant at the corner, from the blocks' own runs."""
+def fitted_plant(folder, dco_processes=DCO_PROCESSES):
+    """The plant at the corner, from the blocks' own runs.
+
+    The DCO's fits take three processes beside the path's two by default, because they are the longer chain.
+    """
     folder.mkdir(parents=True, exist_ok=True)
+    fit_dco.SLOTS = threading.Semaphore(dco_processes)
     with ThreadPoolExecutor(2) as pool:
         oscillator = pool.submit(dco_part, folder / "dco")
         path = pool.submit(path_part, folder / "path")

@@ -5,7 +5,6 @@ import importlib.util
 import json
 import os
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -259,9 +258,8 @@ def corner_plant(arguments, folder):
     if not os.environ.get("SIGNOFF_CORNER"):
         raise SweepError("SIGNOFF_CORNER is not set: run through signoff, or give --plant")
     # One ngspice process for each of the two fits that run side by side.
-    fit_dco.SLOTS = threading.Semaphore(1)
     fit_path.PARALLEL = 1
-    return model_bench.fitted_plant(folder / "blocks")
+    return model_bench.fitted_plant(folder / "blocks", dco_processes=1)
 
 
 def main():

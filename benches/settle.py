@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -35,7 +36,7 @@ RISE_GUESS = 80e-12
 START_LIMIT = 120
 # Serial CPU minutes of the stages, for the run's priority: the block fits, and the closed run to
 # about the cycle count of a settled tt run, past which it lowers its priority as its cycles pass.
-FIT_MINUTES = 4.0
+FIT_MINUTES = 4.5
 CLOSED_MINUTES = 10.0
 CLOSED_CYCLES = 300
 BANKS = {"pvt": 4, "acq": 5, "trk": 6}
@@ -68,10 +69,14 @@ def fitted(folder):
         raise BenchError(f"the block fits can't be loaded: {error}") from None
     (folder / "fit_dco").mkdir(parents=True, exist_ok=True)
     (folder / "fit_path").mkdir(parents=True, exist_ok=True)
-    try:
-        return dco_law(folder / "fit_dco"), divider(folder / "fit_path", noise=False)
-    except RuntimeError as error:
-        raise BenchError(f"block fit failed: {error}") from None
+    # The divider's one deck runs beside the law's, which take two processes.
+    with ThreadPoolExecutor(2) as pool:
+        law = pool.submit(dco_law, folder / "fit_dco")
+        path = pool.submit(divider, folder / "fit_path", noise=False)
+        try:
+            return law.result(), path.result()
+        except RuntimeError as error:
+            raise BenchError(f"block fit failed: {error}") from None
 
 
 def checked_law(law, path):

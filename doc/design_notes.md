@@ -421,3 +421,25 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   neighbouring codes did not bracket it either and moved 0.85 LSB. A round now counts only when its two codes
   bracket the target. Otherwise one more round is centred on the target, at most the pair's span
   beyond the pair, because the bank's step is not linear enough to extrapolate over many codes.
+- **The model bench's block runs.** One model bench run at tt (`signoff sim signoff/kauri.toml model
+  --corner tt`, schematic, all its processes on one shared core) spent 21.5 CPU minutes in ngspice
+  and 0.2 in the RTL cases. The block runs split as follows.
+
+  | Block runs | Decks | CPU s |
+  |---|---|---|
+  | DCO law | 4 settling runs, 1 resettling run, 5 windows at 1.3 ps | 488 |
+  | Detector | edge times, 2 coarse walks, 2 fine walks, 7 noise decks | 367 |
+  | DCO noise | settling run, reference and kicked runs, noise sources | 204 |
+  | DCO wake | one run of 240 ns | 129 |
+  | Divider | release, 4 noise decks | 98 |
+  | Output buffer | edges, 5 noise decks | 8 |
+
+  The settle bench repeats the law and the divider's release deck, 566 s a run. The detector's
+  coarse walk flipped between −0.5 and 3.4 ps in its first deck, so its second deck (97 s) was
+  spent on ten cycles that were all late, and it now runs only when the first has not turned. The
+  DCO's fits now take three processes beside the path's two in the model bench, and the settle
+  bench runs the divider's deck beside the law's, which shortens both benches' serial chains. A
+  second run at tt with these changes, its five processes on one shared core, gave the same
+  figures (bw_mhz 2.0577, threshold_ps 2.5502, cold_lock_us 9.9, relock_us 0.75) from one coarse
+  deck, and model_cpu_minutes 23.6. Decks that shared the core with four others took 23 to 40 %
+  more CPU than the same decks in the first run, so a CPU record holds only for a like load.
