@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from kauri import fit_path, measure, startup  # noqa: E402
 from kauri.decks import supply_feed  # noqa: E402
 from kauri.devices import parse_subckts  # noqa: E402
-from kauri.runs import cpu_seconds  # noqa: E402
+from kauri.runs import cpu_seconds, run_minutes, set_priority  # noqa: E402
 
 RAMP = 0.2e-6  # every supply from 0 V to vdd, starting at 0
 STOP = 6e-6
@@ -20,6 +19,7 @@ MAX_STEP = 2e-9
 OP_LIMIT = 120  # CPU seconds for the operating point or the DC sweep
 FORCE_STEP = 5e-3  # two states closer than this read as none
 RUN_LIMIT = 600  # CPU seconds for the whole deck
+SERIAL_MINUTES = 0.3  # CPU minutes of one run
 
 # The running range of ib_dco. This bench gave 86 to 130 uA over every corner and temperature
 # (ss and 125 C, ff and -40 C), so the range leaves 13 % below and 19 % above, and a bias at half its
@@ -219,6 +219,7 @@ def run(folder, text):
 
 def main():
     began = time.time()
+    set_priority(SERIAL_MINUTES)
     folder = Path(setting("DIR"))
     vdd = float(setting("VDD"))
     netlist = Path(setting("NETLIST")).read_text()
@@ -248,7 +249,6 @@ def main():
         print(f"DC state: ref_d at {voltage:.4f} V, {'stable' if stable else 'unstable'}")
     stable_states = sum(stable for _, stable in states)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bias_started = {dco.started}")
     print(f"bias_settle_us = {dco.settle * 1e6:.4f}")
     print(f"bias_idco_ua = {dco.final * 1e6:.3f}")
@@ -258,8 +258,8 @@ def main():
     print(f"bias_op_idco_ua = {op_dco * 1e6:.3f}")
     print(f"bias_dc_states = {len(states)}")
     print(f"bias_stable_states = {stable_states}")
-    print(f"bias_cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3f}")
-    print(f"bias_wall_minutes = {(time.time() - began) / 60:.3f}")
+    for name, value in run_minutes("bias", began).items():
+        print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":
