@@ -1,7 +1,7 @@
-import importlib.util
 import json
 import os
 import re
+import subprocess
 import sys
 import threading
 import time
@@ -13,37 +13,49 @@ from kauri.devices import DeviceError, flatten, logical_lines, parse_subckts
 from kauri.measure import MeasureError, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def _bench_module():
-    spec = importlib.util.spec_from_file_location("dco_bench", ROOT / "benches" / "dco.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = _bench_module()
+PARENT = ROOT / "analog" / "dco.spice"
 
 COARSE_STEP = 10e-12  # settling only, the slow bank bias nodes don't see the step
-LAW_STEP = 1.3e-12  # T/200 at the highest frequency; at the loops' 5 ps step the ff windows did not settle
+LAW_STEP = 2.6e-12  # about T/100 at the highest frequency, corrected by the trap law
 SETTLE_TIME = 80e-9  # five times the 16 ns of the PVT bank's mid node
-RESETTLE_TIME = 25e-9  # after a tracking code change from a settled state
+WINDOW_TIME = 3e-9
+EDGE_TIME = 50e-12  # on either side of a code edge, which takes 25 ps from 10 to 90 %
+TRK_HOLD = 6e-9
 SNAPSHOT_SPAN = 1.0e-9
-WINDOW = (16e-9, 20e-9)  # after the uic start has relaxed, see the settling check in dco_law
 DRIFT_LSB = 0.2
+CARRY_LSB = 0.5  # largest miss of the fitted step at a tracking carry
+MIN_CURRENT = 2e-3
+MIN_SWING = 0.1  # per side; a tank ring left alone is gone long before the window
+KICK = 0.05  # initial imbalance on each side
 WORKERS = 2
 
-# Five code sets for four unknowns, f0 and one weight per bank. The bits of a bank are m-multiples of
-# one unit cell, so one weight fixes every bit of it. Each bank at its top alone sets its weight, and
-# the PVT and acquisition tops together leave one degree of freedom that tests additivity. The fit
-# spreads the banks' interaction over the tops, which leaves the middle of the range, where the loop
-# works, within about a quarter of the residual. A tracking code change moves the bias nodes little, so the tracking top
-# settles from the snapshot at code 0 in a shorter run.
-LAW_CHAINS = [[(0, 0, 0), (0, 0, 63)], [(15, 0, 0)], [(0, 31, 0)], [(15, 31, 0)]]
-LAW_SETS = [codes for chain in LAW_CHAINS for codes in chain]
+CODES = [f"pvt{i}" for i in range(4)] + [f"acq{i}" for i in range(5)] + [f"trk{i}" for i in range(6)]
 BANK_WIDTHS = {"pvt": 4, "acq": 5, "trk": 6}
-MAX_CONDITION = 50  # of the code matrix scaled to the bank tops; two sets with near-equal code ratios fail
 ZERO = (0, 0, 0)
+
+# Windows of the law, one run at the law's step a chain, each from the operating point. The bits chain
+# steps the tracking code through its carries and then the acquisition code through its own, one hold
+# a code set, and every bit takes its own weight from a least-squares fit over all of them. The bits
+# of a bank are not quite additive (DR-21's bias resistors load every switch node), so the fit is
+# judged by its step at each measured tracking carry. The PVT bank takes one unit weight from its
+# top, because a PVT code change resettles with 16 ns against about 7 ns in the other banks and the
+# loop never moves it.
+TRK_CODES = (1, 2, 3, 4, 7, 8, 15, 16, 31, 63, 32)
+ACQ_CODES = (1, 3, 7, 15, 31, 16)
+ACQ_HOLDS = (8e-9, 11e-9, 15e-9, 20e-9, 26e-9, 26e-9)  # bias tails of about 7 ns, up to 70 ppm at bit 4
+TRK_CHAIN = [(0, 0, code) for code in TRK_CODES]
+ACQ_CHAIN = [(0, code, 32) for code in ACQ_CODES]
+PVT_TOP = (15, 0, 0)
+LAW_RUNS = {
+    "bits": [(ZERO, SETTLE_TIME + WINDOW_TIME, True)] + [(codes, TRK_HOLD, True) for codes in TRK_CHAIN]
+            + [(codes, hold, True) for codes, hold in zip(ACQ_CHAIN, ACQ_HOLDS)],
+    "pvt": [(PVT_TOP, SETTLE_TIME + WINDOW_TIME, True)],
+}
+LAW_SETS = [codes for run in LAW_RUNS.values() for codes, _, measured in run if measured]
+TRK_CARRIES = [((0, 0, code), (0, 0, code + 1)) for code in (1, 3, 7, 15, 31)]
+ACQ_CARRIES = [((0, 15, 32), (0, 16, 32))]
+UNKNOWNS = ["pvt"] + [f"acq{bit}" for bit in range(5)] + [f"trk{bit}" for bit in range(6)]
+MAX_CONDITION = 50  # of the code matrix with every column scaled to its largest entry
 
 
 class FitError(RuntimeError):
@@ -110,13 +122,66 @@ def snapshot(vectors):
     return ics, alters
 
 
+# TEST CIRCUIT
+# The fits keep their own copy of the DCO test circuit, so that the dco bench can change its own.
+
+def circuit():
+    lines = [
+        "* SUPPLIES",
+        "vsupply supply 0 {vdd}",
+        "rfeed_a supply feed_a 0.5",
+        "lfeed_a feed_a avdd 1n",
+        "rfeed_d supply feed_d 0.5",
+        "lfeed_d feed_d dvdd 1n",
+        "xdecap_a avdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56",
+        "xdecap_d dvdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56",
+        "",
+        "* CODES AND ENABLES",
+    ]
+    for name in CODES + ["dco_en", "bias_en"]:
+        level = "{vdd}" if name.endswith("_en") else "0"
+        lines.append(f"vset_{name} set_{name} 0 {level}")
+        lines.append(f"xbuf_{name} set_{name} 0 0 dvdd dvdd {name} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "",
+        "* OSCILLATOR",
+        "vmeter_dco avdd avdd_dco 0",
+        "xdco p n " + " ".join(CODES) + " dco_en ib_dco avdd_dco 0 dco",
+        "xbias bias_en dco_en ib_dco ib_div ib_buf avdd 0 bias",
+        "",
+        "* LOADS",
+        "xdiv p n ib_div div_p div_n avdd 0 div2_cml",
+        "xconv div_p div_n dco_en div_out dvdd 0 cml2cmos",
+        "cload_conv div_out 0 5f",
+        "xout p n dco_en ib_buf clk_out avdd 0 outbuf",
+        "cload_out clk_out 0 100f",
+        "xload_out clk_out 0 0 dvdd dvdd clk_load sky130_fd_sc_hd__inv_4",
+        "",
+        "* START",
+        "* The bias reference has a second, nearly unbiased operating point at ss and 125 C that the",
+        "* solver can land on; the nodeset picks the running one and the fits check the DCO current.",
+        ".nodeset v(ib_dco)=0.6",
+        f".ic v(p)={{vdd/2+{KICK}}} v(n)={{vdd/2-{KICK}}}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def code_levels(codes, vdd):
+    levels = {}
+    for (bank, width), value in zip(BANK_WIDTHS.items(), codes):
+        for bit in range(width):
+            levels[f"{bank}{bit}"] = vdd if (value >> bit) & 1 else 0.0
+    return levels
+
+
 # DECKS
 
 def testbench(levels, start=None):
-    """The DCO bench circuit with the given source values, and a snapshot start in place of the kick."""
-    text = bench.circuit()
+    """The DCO test circuit with the given source values, and a snapshot start in place of the kick."""
+    text = circuit()
     for name, value in levels.items():
-        text, count = re.subn(rf"^(vset_{name} set_{name} 0 ).*$", rf"\g<1>{value}", text, flags=re.M)
+        line = f"bset_{name} set_{name} 0 {value}" if value.startswith("v=") else f"vset_{name} set_{name} 0 {value}"
+        text, count = re.subn(rf"^vset_{name} set_{name} 0 .*$", lambda _: line, text, flags=re.M)
         if count != 1:
             raise FitError(f"no source vset_{name} in the DCO test circuit")
     if start is not None:
@@ -125,7 +190,7 @@ def testbench(levels, start=None):
 
 
 def code_sources(codes, vdd):
-    return {name: f"{level:.4f}" for name, level in bench.code_levels(*codes, vdd).items()}
+    return {name: f"{level:.4f}" for name, level in code_levels(codes, vdd).items()}
 
 
 def deck(title, top_text, control, solver="klu"):
@@ -134,7 +199,7 @@ def deck(title, top_text, control, solver="klu"):
         title,
         f".include {header}",
         f".include {netlist}",
-        f".include {bench.PARENT}",
+        f".include {PARENT}",
         top_text,
         ".control",
         "set num_threads=1",
@@ -153,19 +218,23 @@ SLOTS = threading.Semaphore(WORKERS)  # ngspice processes at once, over every fi
 
 def simulate(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
-    with SLOTS:
-        try:
-            bench.simulate(folder, name, text)
-        except bench.BenchError as problem:
-            raise FitError(str(problem)) from None
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with SLOTS, log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    body = log.read_text(errors="replace")
+    fatal = [line for line in body.split("\n")
+             if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if result.returncode != 0 or fatal:
+        raise FitError(f"{path.name} failed (exit {result.returncode}): {' | '.join(fatal[:3])}; see {log}")
 
 
 def settle(folder, name, levels, stop, start=None):
     """Coarse-step run that ends on a settled oscillator, returning its last-point snapshot.
 
-    The bank bias networks take about 80 ns to settle from the operating point. A run at the compared
-    step continues from the snapshot (uic with every node voltage and coil current), which costs about
-    a sixth of settling at that step.
+    The bank bias networks take about 80 ns to settle from the operating point. The noise fit's runs
+    continue from the snapshot (uic with every node voltage and coil current).
     """
     ics, alters = start if start is not None else (None, [])
     control = alters + [
@@ -177,7 +246,7 @@ def settle(folder, name, levels, stop, start=None):
     return snapshot(read_raw(folder / f"{name}.raw"))
 
 
-def window_figures(t, p, n, current, window=WINDOW):
+def window_figures(t, p, n, current, window):
     """Mean frequency over whole cycles in the window, drift between its halves, swing and mean current."""
     edges = crossings(t, p - n)
     edges = edges[(edges >= window[0]) & (edges <= window[1])]
@@ -193,20 +262,70 @@ def window_figures(t, p, n, current, window=WINDOW):
     return f, float(abs(second / first - 1)), float(swing), float(np.mean(current[inside]))
 
 
-def measure(folder, name, levels, start, stop=WINDOW[1]):
-    """Run at the compared-run step from a snapshot and return frequency, drift, swing and current."""
-    ics, alters = start
-    control = alters + [
+def trap_corrected(f, step=LAW_STEP):
+    """Frequency with the trapezoidal slowing of an LC tank, (wh)^2/12, taken out."""
+    return f * (1 + (2 * np.pi * f * step) ** 2 / 12)
+
+
+def code_plan(run):
+    """Code edge times (the middle of each edge) and measured windows of a chain of holds."""
+    edges, windows, time_s = [], [], 0.0
+    for index, (codes, hold, measured) in enumerate(run):
+        stop = time_s + hold
+        if measured:
+            windows.append((codes, (stop - WINDOW_TIME, stop)))
+        if index + 1 < len(run):
+            edges.append((stop + EDGE_TIME, run[index + 1][0]))
+        time_s = stop + 2 * EDGE_TIME
+    return edges, windows, stop
+
+
+def chain_sources(run, vdd):
+    """Code sources that step through a chain of holds, and the chain's windows and stop time.
+
+    A bit that changes is driven by a behavioural source with tanh edges. PWL corners are
+    breakpoints, and one that fell a few ulps from a time point stopped the run with "timestep too
+    small".
+    """
+    edges, windows, stop = code_plan(run)
+    levels = [code_levels(run[0][0], vdd)] + [code_levels(codes, vdd) for _, codes in edges]
+    sources = {}
+    for name in CODES:
+        terms = [f"{levels[0][name]:.4f}"]
+        for (time_s, _), before, after in zip(edges, levels, levels[1:]):
+            change = after[name] - before[name]
+            if change:
+                terms.append(f"{change / 2:+.4f}*(1+tanh((time-{time_s:.6e})/{EDGE_TIME / 4.4:.4e}))")
+        sources[name] = f"v={''.join(terms)}" if len(terms) > 1 else terms[0]
+    return sources, windows, stop
+
+
+def chain_figures(waves, windows):
+    """Frequency (trap law taken out), drift, swing and current of every window of a chain's record."""
+    figures = {}
+    for codes, window in windows:
+        f, drift, swing, current = window_figures(waves["time"], waves["v(p)"], waves["v(n)"], waves["i(vmeter_dco)"], window)
+        label = "{}/{}/{}".format(*codes)
+        if current < MIN_CURRENT:
+            raise FitError(f"{label}: the DCO draws {current * 1e3:.3f} mA, so it is not biased")
+        if swing < MIN_SWING:
+            raise FitError(f"{label}: {swing:.3f} V per side, so the DCO does not oscillate on its own")
+        figures[codes] = (trap_corrected(f), drift, swing, current)
+    return figures
+
+
+def measure_chain(folder, name, run, vdd):
+    """One run at the law's step from the operating point through a chain of code holds."""
+    sources, windows, stop = chain_sources(run, vdd)
+    first = windows[0][1][0] - 1e-9
+    control = [
         "save p n vmeter_dco#branch",
-        f"tran {LAW_STEP:.4e} {stop:.4e} 0 {LAW_STEP:.4e} uic",
+        f"tran {LAW_STEP:.4e} {stop:.4e} {first:.4e} {LAW_STEP:.4e}",
         f"wrdata {name}.txt v(p) v(n) i(vmeter_dco)",
     ]
-    simulate(folder, name, deck(f"dco measure {name}", testbench(levels, ics), control))
+    simulate(folder, name, deck(f"dco law {name}", testbench(sources), control))
     waves = read_wrdata(folder / f"{name}.txt", ["time", "v(p)", "v(n)", "i(vmeter_dco)"])
-    figures = window_figures(waves["time"], waves["v(p)"], waves["v(n)"], waves["i(vmeter_dco)"])
-    if figures[3] < bench.MIN_CURRENT:
-        raise FitError(f"{name}: the DCO draws {figures[3] * 1e3:.3f} mA, so it is not biased")
-    return figures
+    return chain_figures(waves, windows)
 
 
 class Jobs:
@@ -242,29 +361,43 @@ class Jobs:
 
 # FREQUENCY LAW
 
-def fit_law(results):
-    """f0 and per-bank weights of f = f0 / sqrt(1 + sum of w * code), with the worst residual in ppm.
+def code_columns(codes):
+    """Columns of the law's code matrix: the PVT code, then every acquisition and tracking bit."""
+    for (bank, width), code in zip(BANK_WIDTHS.items(), codes):
+        if not 0 <= code < 2 ** width or code != int(code):
+            raise FitError(f"{bank} code {code} outside 0 to {2 ** width - 1}")
+    pvt, acq, trk = codes
+    return [pvt] + [(acq >> bit) & 1 for bit in range(5)] + [(trk >> bit) & 1 for bit in range(6)]
 
-    f0 is the code-0 run itself. 1/f^2 is linear in the codes under this law, so the weights are a
-    least-squares fit of (f0/f)^2 - 1 over the other sets. The banks are not quite additive (the swing
-    and so the switch capacitances change with the band), and the residual shows by how much.
+
+def fit_law(results, sets=None):
+    """f0 and per-bit weights of f = f0 / sqrt(1 + sum of w * bit), with the worst residual in ppm.
+
+    1/f^2 is linear in the bits under this law, so 1/f0^2 and the weights over f0^2 are a least-squares
+    fit in relative terms over the given sets. The PVT bank has one unit weight, binary over its bits.
     """
-    if ZERO not in results:
-        raise MeasureError("the law needs the set with every code at 0")
-    sets = sorted(codes for codes in results if codes != ZERO)
-    frequencies = np.array([results[ZERO]] + [results[codes] for codes in sets], float)
-    if np.any(frequencies <= 0):
-        raise MeasureError("frequencies must be positive")
-    matrix = np.array(sets, float)
-    if len(sets) < 3 or np.linalg.cond(matrix / [2 ** width - 1 for width in BANK_WIDTHS.values()]) > MAX_CONDITION:
-        raise MeasureError("the code sets do not separate the three banks")
-    f0 = float(frequencies[0])
-    bank_weights, *_ = np.linalg.lstsq(matrix, (f0 / frequencies[1:]) ** 2 - 1, rcond=None)
-    fitted = f0 / np.sqrt(1 + matrix @ bank_weights)
-    residual = float(np.max(np.abs(fitted / frequencies[1:] - 1)) * 1e6)
-    weights = {bank: [float(weight * 2 ** bit) for bit in range(width)]
-               for (bank, width), weight in zip(BANK_WIDTHS.items(), bank_weights)}
-    return f0, weights, residual
+    sets = list(LAW_SETS if sets is None else sets)
+    missing = [codes for codes in sets if codes not in results]
+    if missing:
+        raise FitError("the law misses the code sets " + ", ".join("{}/{}/{}".format(*codes) for codes in missing))
+    frequencies = np.array([results[codes] for codes in sets], float)
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise FitError("frequencies must be positive numbers")
+    matrix = np.array([[1] + code_columns(codes) for codes in sets], float)
+    tops = np.abs(matrix).max(axis=0)
+    if np.any(tops == 0) or len(sets) < matrix.shape[1] or np.linalg.cond(matrix / tops) > MAX_CONDITION:
+        raise FitError("the code sets do not separate every bit")
+    inverse = frequencies ** -2.0
+    solution, *_ = np.linalg.lstsq(matrix / inverse[:, None], np.ones(len(sets)), rcond=None)
+    if solution[0] <= 0:
+        raise FitError("the law has no positive 1/f0^2")
+    f0 = float(solution[0] ** -0.5)
+    unit = dict(zip(UNKNOWNS, solution[1:] / solution[0]))
+    weights = {"pvt": [float(unit["pvt"] * 2 ** bit) for bit in range(4)],
+               "acq": [float(unit[f"acq{bit}"]) for bit in range(5)],
+               "trk": [float(unit[f"trk{bit}"]) for bit in range(6)]}
+    errors = [law_frequency(f0, weights, codes) / results[codes] - 1 for codes in results]
+    return f0, weights, float(np.max(np.abs(errors)) * 1e6)
 
 
 def law_load(weights, codes):
@@ -277,9 +410,59 @@ def law_frequency(f0, weights, codes):
 
 
 def tracking_lsb(weights, codes):
-    """Relative frequency step of one tracking LSB at a code set, under the fitted law."""
+    """Relative frequency step of the mean tracking LSB (the bank's span over 63) at a code set."""
     load = law_load(weights, codes)
-    return float(1 - np.sqrt(load / (load + weights["trk"][0])))
+    return float(1 - np.sqrt(load / (load + sum(weights["trk"]) / 63)))
+
+
+def carry_misses(f0, weights, results, pairs):
+    """Fitted minus measured step (tracking LSB at the lower set) at each pair of neighbouring code sets."""
+    misses = []
+    for low, high in pairs:
+        if low not in results or high not in results:
+            raise FitError("no run at the carry from {}/{}/{}".format(*low))
+        fitted = law_frequency(f0, weights, low) / law_frequency(f0, weights, high)
+        misses.append(float((fitted - results[low] / results[high]) / tracking_lsb(weights, low)))
+    return misses
+
+
+def law_figures(figures):
+    """The fitted law and its window records, failing on an unsettled window or a missed carry.
+
+    The settling check takes each window's drift between halves against the mean tracking LSB at its
+    codes.
+    """
+    results = {codes: values[0] for codes, values in figures.items()}
+    f0, weights, residual = fit_law(results)
+    tracking = carry_misses(f0, weights, results, TRK_CARRIES)
+    acquisition = carry_misses(f0, weights, results, ACQ_CARRIES)
+    carry = max(tracking, key=abs)
+    runs, unsettled = [], []
+    for codes in LAW_SETS:
+        if codes not in figures:
+            raise FitError("no window at {}/{}/{}".format(*codes))
+        f, drift, swing, current = figures[codes]
+        lsb = tracking_lsb(weights, codes)
+        run = {"pvt": codes[0], "acq": codes[1], "trk": codes[2], "f_hz": f, "drift_ppm": drift * 1e6,
+               "swing_v": swing, "idco_a": current, "lsb_ppm": lsb * 1e6, "drift_lsb": drift / lsb,
+               "fit_error_ppm": float((law_frequency(f0, weights, codes) / f - 1) * 1e6)}
+        runs.append(run)
+        label = "{}/{}/{}".format(*codes)
+        print(f"dco law {label}: {f / 1e9:.6f} GHz, drift {run['drift_ppm']:.2f} ppm ({run['drift_lsb']:.3f} tracking LSB)",
+              file=sys.stderr)
+        if run["drift_lsb"] > DRIFT_LSB:
+            unsettled.append(f"{label} ({run['drift_lsb']:.3f} LSB)")
+    if unsettled:
+        raise FitError(f"code sets not settled, window halves more than {DRIFT_LSB} tracking LSB apart: "
+                       + ", ".join(unsettled))
+    for (low, _), miss in zip(TRK_CARRIES + ACQ_CARRIES, tracking + acquisition):
+        print(f"dco law carry from {low[1]}/{low[2]}: fitted step misses by {miss:+.3f} tracking LSB", file=sys.stderr)
+    if not abs(carry) <= CARRY_LSB:
+        worst = TRK_CARRIES[tracking.index(carry)][0][2]
+        raise FitError(f"the law misses the tracking carry from {worst} by {carry:.3f} LSB, beyond {CARRY_LSB}")
+    return {"f0_hz": f0, "weights": weights, "residual_ppm": residual, "carry_miss_lsb": carry,
+            "acq_carry_miss_lsb": acquisition[0],
+            "drift_max_lsb": max(run["drift_lsb"] for run in runs), "law_step_s": LAW_STEP, "runs": runs}
 
 
 def dco_law(folder):
@@ -287,53 +470,11 @@ def dco_law(folder):
     _, _, vdd = environment()
     started = time.time()
     jobs = Jobs()
-
-    def settled(codes, previous=None):
-        name = "settle_{}_{}_{}".format(*codes)
-        stop = SETTLE_TIME if previous is None else RESETTLE_TIME
-        return lambda start: settle(folder / name, name, code_sources(codes, vdd), stop, start)
-
-    def measured(codes):
-        name = "law_{}_{}_{}".format(*codes)
-        return lambda start: measure(folder / name, name, code_sources(codes, vdd), start)
-
-    for chain in LAW_CHAINS:
-        jobs.add(("settle", chain[0]), settled(chain[0]))
-        for previous, codes in zip(chain, chain[1:]):
-            jobs.add(("settle", codes), settled(codes, previous), after=("settle", previous))
-    for codes in LAW_SETS:
-        jobs.add(("law", codes), measured(codes), after=("settle", codes))
+    for chain, run in LAW_RUNS.items():
+        jobs.add(chain, lambda _, chain=chain, run=run: measure_chain(folder / chain, chain, run, vdd))
     done = jobs.run()
-
-    results, runs = {}, []
-    for codes in LAW_SETS:
-        f, drift, swing, current = done[("law", codes)]
-        results[codes] = f
-        runs.append({"pvt": codes[0], "acq": codes[1], "trk": codes[2], "f_hz": f, "drift_ppm": drift * 1e6,
-                     "swing_v": swing, "idco_a": current})
-    f0, weights, residual = fit_law(results)
-
-    # SETTLING CHECK
-    # A uic start moves the frequency by up to 70 ppm (ff), which relaxes with about 6 ns, and by a tenth
-    # of that at tt with about 16 ns. The likely cause is the kit's device-internal body nodes, which take
-    # no .ic and start at 0 V. The window opens 16 ns after the start, and its drift is checked against
-    # the tracking LSB at each code set.
-    unsettled = []
-    for run in runs:
-        codes = (run["pvt"], run["acq"], run["trk"])
-        run["lsb_ppm"] = tracking_lsb(weights, codes) * 1e6
-        run["drift_lsb"] = run["drift_ppm"] / run["lsb_ppm"]
-        run["fit_error_ppm"] = float((law_frequency(f0, weights, codes) / run["f_hz"] - 1) * 1e6)
-        print(f"dco law {run['pvt']}/{run['acq']}/{run['trk']}: {run['f_hz'] / 1e9:.6f} GHz, "
-              f"drift {run['drift_ppm']:.2f} ppm ({run['drift_lsb']:.3f} tracking LSB)", file=sys.stderr)
-        if run["drift_lsb"] > DRIFT_LSB:
-            unsettled.append(f"{run['pvt']}/{run['acq']}/{run['trk']} ({run['drift_lsb']:.3f} LSB)")
-    if unsettled:
-        raise FitError(f"code sets not settled, window halves more than {DRIFT_LSB} tracking LSB apart: "
-                       + ", ".join(unsettled))
-    return {"f0_hz": f0, "weights": weights, "residual_ppm": residual,
-            "drift_max_lsb": max(run["drift_lsb"] for run in runs), "runs": runs,
-            "minutes": (time.time() - started) / 60}
+    figures = {codes: values for chain in LAW_RUNS for codes, values in done[chain].items()}
+    return {**law_figures(figures), "minutes": (time.time() - started) / 60}
 
 
 # WAKE
@@ -435,7 +576,7 @@ def dco_wake(folder):
     middles = (edges[1:] + edges[:-1]) / 2
     settled, offset, tau = fit_decay(middles, 1 / np.diff(edges), begin)
     current = float(np.mean(waves["i(vmeter_dco)"][t >= t[-1] - 5e-9]))
-    if current < bench.MIN_CURRENT:
+    if current < MIN_CURRENT:
         raise FitError(f"the DCO draws {current * 1e3:.3f} mA after the enable, so it is not biased")
     return {"start_s": begin - enabled[0], "offset_ppm": offset * 1e6, "tau_s": tau,
             "settled_hz": settled, "codes": list(WAKE_CODES)}
@@ -634,7 +775,7 @@ def held_tank(levels):
     The coil is a short at DC, so it sits on nodes of its own, held at 0 V.
     """
     text = testbench(levels, [])
-    parent = bench.PARENT.read_text().split("\n")
+    parent = PARENT.read_text().split("\n")
     header = next(line.split() for line in parent if line.lower().startswith(".subckt dco "))
     ports = header[2:]
     instance = next(line for line in text.split("\n") if line.startswith("xdco "))
@@ -670,7 +811,7 @@ def held_tank(levels):
 def trapped_switches(top_text):
     """Devices of the noise deck that the kit models with negative thermal noise when fully on."""
     _, netlist, _ = environment()
-    subckts = parse_subckts(netlist.read_text() + "\n" + bench.PARENT.read_text())
+    subckts = parse_subckts(netlist.read_text() + "\n" + PARENT.read_text())
     try:
         devices = flatten(logical_lines(top_text), subckts)
     except DeviceError as problem:

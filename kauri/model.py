@@ -61,6 +61,23 @@ def tracking_step_s(plant, codes):
     return relative / plant["f_ref_hz"]
 
 
+def local_step_s(plant, pvt, acq, trk):
+    """Phase step per reference cycle of the one-code tracking step from trk (rounded down) up.
+
+    The weights are per bit, so a carry can step much further than the mean.
+    """
+    low = int(np.clip(np.floor(trk), 0, TRK_TOP - 1))
+    f_low, f_high = frequency(plant, pvt, acq, low), frequency(plant, pvt, acq, low + 1)
+    return (f_low - f_high) / (0.5 * (f_low + f_high)) / plant["f_ref_hz"]
+
+
+def step_extremes(plant, pvt, acq):
+    """Smallest and largest one-code tracking steps (s) over the bank at pvt and acq, with their lower codes."""
+    steps = [local_step_s(plant, pvt, acq, code) for code in range(TRK_TOP)]
+    low, high = int(np.argmin(steps)), int(np.argmax(steps))
+    return (steps[low], low), (steps[high], high)
+
+
 # TRACKING GEAR, CYCLE BY CYCLE
 
 def tracking_run(step_s, kp, ki_shift, cycles, seed, input_noise_s=0.0, walk_s=0.0, theta0_s=0.0, delta_s=0.0):
@@ -192,8 +209,17 @@ def tracking_figures(plant, kp=3, ki_shift=8):
     gain = detector_gain(sigma)
     bw, peaking = bandwidth_and_peaking(gain, step_s, kp, ki_shift, plant["f_ref_hz"])
     f, sources, shares, total = noise_budget(plant, gain, step_s, kp, ki_shift)
+
+    # BANDWIDTH AT THE EXTREME LOCAL STEPS
+    extremes = {}
+    for name, (local, code) in zip(("min", "max"), step_extremes(plant, codes[0], codes[1])):
+        local_sigma = limit_cycle_sigma(local, kp, ki_shift, input_noise, plant["dco"]["walk_rms_s"])
+        extremes[f"step_{name}_s"] = local
+        extremes[f"step_{name}_code"] = code
+        extremes[f"bw_step_{name}_hz"] = bandwidth_and_peaking(detector_gain(local_sigma), local, kp, ki_shift,
+                                                                plant["f_ref_hz"])[0]
     return {"codes": codes, "step_s": step_s, "sigma_s": sigma, "gain": gain, "bw_hz": bw, "peaking_db": peaking,
-            "rj_s": total, "shares": shares, "f": f, "sources": sources}
+            "rj_s": total, "shares": shares, "f": f, "sources": sources, **extremes}
 
 
 # STEP RESPONSE AGAINST TRANSISTORS

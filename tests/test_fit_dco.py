@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from kauri import fit_dco
-from kauri.measure import MeasureError
+from kauri.measure import MeasureError, read_wrdata
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 # A two-point ASCII raw file, written by hand in the layout ngspice uses
 SNAPSHOT = (
@@ -35,72 +39,209 @@ SNAPSHOT = (
     '\t7.000000000000000e-03\n'
     '\n'
 )
-LAW_WEIGHTS = {"pvt": 0.026, "acq": 0.0043, "trk": 6.0e-5}
+# Non-binary bits, in the ratios the kit model gives the tracking bank, on a 2.9e-5 tracking unit
+TRK_BITS = [0.58 * 2.9e-5, 1.51 * 2.9e-5, 3.54 * 2.9e-5, 7.75 * 2.9e-5, 16.3 * 2.9e-5, 33.4 * 2.9e-5]
+ACQ_BITS = [2.3e-3, 3.9e-3, 7.6e-3, 1.55e-2, 3.1e-2]
+PVT_UNIT = 0.0305
+WEIGHTS = {"pvt": [PVT_UNIT * 2 ** bit for bit in range(4)], "acq": ACQ_BITS, "trk": TRK_BITS}
 
 
-def law_results(f0=3.5e9, bank=LAW_WEIGHTS, sets=fit_dco.LAW_SETS):
-    return {codes: f0 / np.sqrt(1 + sum(w * c for w, c in zip(bank.values(), codes))) for codes in sets}
+def law_results(f0=3.5e9, weights=WEIGHTS, sets=fit_dco.LAW_SETS):
+    return {codes: fit_dco.law_frequency(f0, weights, codes) for codes in sets}
+
+
+def law_windows(results, drift=1e-7):
+    return {codes: (f, drift, 0.5, 6.8e-3) for codes, f in results.items()}
 
 
 # FREQUENCY LAW
 
-def test_law_recovers_known_weights():
+def test_law_recovers_known_bit_weights():
     f0, weights, residual = fit_dco.fit_law(law_results())
     assert f0 == pytest.approx(3.5e9, rel=1e-9)
-    for bank, weight in LAW_WEIGHTS.items():
-        assert weights[bank] == pytest.approx([weight * 2 ** bit for bit in range(fit_dco.BANK_WIDTHS[bank])], rel=1e-6)
+    for bank, known in WEIGHTS.items():
+        assert weights[bank] == pytest.approx(known, rel=1e-6)
     assert residual < 1e-3
 
 
-def test_law_keeps_the_banks_apart():
-    swapped = {"pvt": LAW_WEIGHTS["acq"], "acq": LAW_WEIGHTS["pvt"], "trk": LAW_WEIGHTS["trk"]}
-    _, weights, _ = fit_dco.fit_law(law_results(bank=swapped))
-    assert weights["pvt"][0] == pytest.approx(LAW_WEIGHTS["acq"], rel=1e-6)
-    assert weights["acq"][0] == pytest.approx(LAW_WEIGHTS["pvt"], rel=1e-6)
+def test_law_keeps_the_bits_apart():
+    swapped = {**WEIGHTS, "trk": [TRK_BITS[1], TRK_BITS[0]] + TRK_BITS[2:]}
+    _, weights, _ = fit_dco.fit_law(law_results(weights=swapped))
+    assert weights["trk"][0] == pytest.approx(TRK_BITS[1], rel=1e-6)
+    assert weights["trk"][1] == pytest.approx(TRK_BITS[0], rel=1e-6)
+    doubled = {**WEIGHTS, "acq": [2 * ACQ_BITS[0]] + ACQ_BITS[1:]}
+    _, weights, _ = fit_dco.fit_law(law_results(weights=doubled))
+    assert weights["acq"][0] == pytest.approx(2 * ACQ_BITS[0], rel=1e-6)
+    assert weights["acq"][1:] == pytest.approx(ACQ_BITS[1:], rel=1e-6)
 
 
-def test_law_residual_shows_a_misfit():
+def test_law_step_at_the_tracking_carry():
+    f0, weights, _ = fit_dco.fit_law(law_results())
+    step = fit_dco.law_frequency(f0, weights, (0, 0, 31)) / fit_dco.law_frequency(f0, weights, (0, 0, 32)) - 1
+    load = 1 + sum(TRK_BITS[:5])
+    assert step == pytest.approx(np.sqrt((load - sum(TRK_BITS[:5]) + TRK_BITS[5]) / load) - 1, rel=1e-6)
+    assert step > 1.5 * sum(TRK_BITS) / 63 / 2  # the carry is far from a mean step
+
+
+def test_law_misses_a_broken_carry():
     results = law_results()
-    results[(15, 31, 0)] *= 1 + 20e-6
-    _, _, residual = fit_dco.fit_law(results)
-    assert 3 < residual < 20
+    high = (0, 0, 32)
+    lsb = fit_dco.tracking_lsb(WEIGHTS, (0, 0, 31))
+    f0, weights, _ = fit_dco.fit_law(results)
+    assert max(map(abs, fit_dco.carry_misses(f0, weights, results, fit_dco.TRK_CARRIES))) < 1e-6
+    for sign in (1, -1):
+        broken = dict(results)
+        broken[high] = results[high] * (1 + sign * 3.0 * lsb)  # the carry steps 3 LSB less (sign 1) or more
+        f0, weights, residual = fit_dco.fit_law(broken)
+        misses = fit_dco.carry_misses(f0, weights, broken, fit_dco.TRK_CARRIES)
+        worst = max(misses, key=abs)
+        assert misses.index(worst) == 4
+        assert 0.3 < sign * worst < 3.0  # the fit takes part of it up
+        assert residual > 10
+    with pytest.raises(fit_dco.FitError):
+        fit_dco.carry_misses(f0, weights, {k: v for k, v in results.items() if k != high}, fit_dco.TRK_CARRIES)
 
 
-def test_law_keeps_f0_at_code_0():
-    results = law_results()
-    results[(15, 0, 0)] *= 1 - 300e-6
-    f0, _, residual = fit_dco.fit_law(results)
-    assert f0 == results[(0, 0, 0)]
-    assert 50 < residual < 300
-    del results[(0, 0, 0)]
-    with pytest.raises(MeasureError):
-        fit_dco.fit_law(results)
-
-
-@pytest.mark.parametrize("sets", [
-    [(0, 0, 0), (15, 31, 0), (15, 31, 63), (0, 0, 63)],
-    [(0, 0, 0), (0, 0, 63), (15, 31, 0), (15, 31, 63), (8, 16, 32)],
+@pytest.mark.parametrize("change", [
+    lambda sets: [codes for codes in sets if codes[2] & 3 in (0, 3)],  # tracking bits 0 and 1 always together
+    lambda sets: [codes for codes in sets if codes[1] != 16 and codes[1] != 15],  # acquisition bit 3 never alone
+    lambda sets: [codes for codes in sets if (codes[2] < 32 or codes[1] > 0) and codes[1] != 16],  # tracking bit 5 with acquisition bit 0
 ])
-def test_law_needs_separable_sets(sets):
-    with pytest.raises(MeasureError):
-        fit_dco.fit_law(law_results(sets=sets))
+def test_law_needs_every_bit_separated(change):
+    sets = change(fit_dco.LAW_SETS)
+    with pytest.raises(fit_dco.FitError):
+        fit_dco.fit_law(law_results(sets=sets), sets)
 
 
-def test_law_rejects_a_bad_frequency():
+def test_law_rejects_a_missing_or_bad_frequency():
     results = law_results()
-    results[(8, 16, 32)] = -1.0
-    with pytest.raises(MeasureError):
+    del results[(0, 3, 32)]
+    with pytest.raises(fit_dco.FitError):
         fit_dco.fit_law(results)
+    for bad in (-1.0, np.nan):
+        results = law_results()
+        results[(0, 0, 7)] = bad
+        with pytest.raises(fit_dco.FitError):
+            fit_dco.fit_law(results)
 
 
-def test_tracking_lsb_follows_the_load():
-    weights = {bank: [w * 2 ** bit for bit in range(fit_dco.BANK_WIDTHS[bank])] for bank, w in LAW_WEIGHTS.items()}
-    top = fit_dco.tracking_lsb(weights, (0, 0, 0))
-    bottom = fit_dco.tracking_lsb(weights, (15, 31, 63))
-    assert top == pytest.approx(1 - 1 / np.sqrt(1 + 6e-5), rel=1e-9)
-    load = 1 + 15 * 0.026 + 31 * 0.0043 + 63 * 6e-5
-    assert bottom == pytest.approx(1 - np.sqrt(load / (load + 6e-5)), rel=1e-9)
+def test_law_figures_pass_settled_windows():
+    law = fit_dco.law_figures(law_windows(law_results()))
+    assert law["weights"]["trk"] == pytest.approx(TRK_BITS, rel=1e-6)
+    assert abs(law["carry_miss_lsb"]) < 1e-4 and abs(law["acq_carry_miss_lsb"]) < 1e-4
+    assert len(law["runs"]) == len(fit_dco.LAW_SETS)
+    slowest = fit_dco.tracking_lsb(WEIGHTS, fit_dco.PVT_TOP)
+    assert law["drift_max_lsb"] == pytest.approx(1e-7 / slowest, rel=1e-9)
+
+
+def test_law_figures_fail_an_unsettled_window():
+    windows = law_windows(law_results())
+    lsb = fit_dco.tracking_lsb(WEIGHTS, (0, 7, 32))
+    f, _, swing, current = windows[(0, 7, 32)]
+    windows[(0, 7, 32)] = (f, 0.25 * lsb, swing, current)
+    with pytest.raises(fit_dco.FitError, match="0/7/32"):
+        fit_dco.law_figures(windows)
+    windows[(0, 7, 32)] = (f, 0.15 * lsb, swing, current)
+    fit_dco.law_figures(windows)
+
+
+def test_law_figures_fail_a_missed_carry():
+    results = law_results()
+    results[(0, 0, 16)] *= 1 + 2.0 * fit_dco.tracking_lsb(WEIGHTS, (0, 0, 15))
+    with pytest.raises(fit_dco.FitError, match="carry from"):
+        fit_dco.law_figures(law_windows(results))
+
+
+def test_tracking_lsb_is_the_mean_step():
+    top = fit_dco.tracking_lsb(WEIGHTS, (0, 0, 0))
+    bottom = fit_dco.tracking_lsb(WEIGHTS, (15, 31, 63))
+    mean = sum(TRK_BITS) / 63
+    assert top == pytest.approx(1 - 1 / np.sqrt(1 + mean), rel=1e-9)
+    load = 1 + 15 * PVT_UNIT + sum(ACQ_BITS) + sum(TRK_BITS)
+    assert bottom == pytest.approx(1 - np.sqrt(load / (load + mean)), rel=1e-9)
     assert bottom < top
+
+
+def test_trap_law_correction():
+    f = 3.5e9
+    assert fit_dco.trap_corrected(f, 2.6e-12) == pytest.approx(f * (1 + (2 * np.pi * f * 2.6e-12) ** 2 / 12), rel=1e-12)
+    assert fit_dco.trap_corrected(f, 2.6e-12) / f - 1 == pytest.approx(2.72e-4, rel=0.01)
+
+
+# CHAINS
+
+def test_chain_plan_windows_and_edges():
+    run = [((0, 0, 0), 10e-9, True), ((0, 0, 1), 4e-9, False), ((0, 0, 3), 5e-9, True)]
+    edges, windows, stop = fit_dco.code_plan(run)
+    edge = fit_dco.EDGE_TIME
+    assert edges == [(pytest.approx(10e-9 + edge), (0, 0, 1)), (pytest.approx(14e-9 + 3 * edge), (0, 0, 3))]
+    assert [codes for codes, _ in windows] == [(0, 0, 0), (0, 0, 3)]
+    assert windows[0][1] == pytest.approx((10e-9 - fit_dco.WINDOW_TIME, 10e-9))
+    assert windows[1][1] == pytest.approx((19e-9 + 4 * edge - fit_dco.WINDOW_TIME, 19e-9 + 4 * edge))
+    assert stop == pytest.approx(19e-9 + 4 * edge)
+
+
+def source_level(expression, time_s):
+    return eval(expression[2:], {"tanh": np.tanh, "time": time_s})
+
+
+def test_chain_sources_step_the_bits():
+    run = [((0, 0, 0), 10e-9, True), ((0, 0, 32), 6e-9, True), ((0, 3, 32), 6e-9, True)]
+    sources, windows, _ = fit_dco.chain_sources(run, 1.8)
+    assert sources["trk0"] == "0.0000" and sources["pvt3"] == "0.0000" and sources["acq2"] == "0.0000"
+    for name, levels in (("trk5", (0.0, 1.8, 1.8)), ("acq1", (0.0, 0.0, 1.8))):
+        for (_, (start, stop)), level in zip(windows, levels):
+            assert source_level(sources[name], start) == pytest.approx(level, abs=1e-3)
+            assert source_level(sources[name], stop) == pytest.approx(level, abs=1e-3)
+    middle = 10e-9 + fit_dco.EDGE_TIME
+    assert source_level(sources["trk5"], middle) == pytest.approx(0.9, abs=1e-6)
+    ten, ninety = (middle + sign * 12.5e-12 for sign in (-1, 1))
+    assert source_level(sources["trk5"], ten) == pytest.approx(0.18, abs=0.01)
+    assert source_level(sources["trk5"], ninety) == pytest.approx(1.62, abs=0.01)
+    text = fit_dco.testbench(sources)
+    assert "bset_trk5 set_trk5 0 v=" in text and "vset_trk5" not in text and "vset_trk0 set_trk0 0 0.0000" in text
+
+
+def chain_record(segments, step=2.6e-12):
+    """A wrdata record whose frequency takes the given value in each (start, stop, f) segment."""
+    t = np.arange(0, segments[-1][1], step)
+    f = np.zeros_like(t)
+    for start, stop, value in segments:
+        f[(t >= start) & (t < stop)] = value
+    phase = 2 * np.pi * np.cumsum(f) * step
+    return {"time": t, "v(p)": 0.9 + 0.4 * np.sin(phase), "v(n)": 0.9 - 0.4 * np.sin(phase),
+            "i(vmeter_dco)": np.full_like(t, 6.8e-3)}
+
+
+def test_chain_figures_known_frequencies():
+    waves = chain_record([(0, 10e-9, 3.5e9), (10e-9, 16e-9, 3.49e9)])
+    windows = [((0, 0, 0), (7e-9, 10e-9)), ((0, 0, 1), (13e-9, 16e-9))]
+    figures = fit_dco.chain_figures(waves, windows)
+    assert figures[(0, 0, 0)][0] == pytest.approx(fit_dco.trap_corrected(3.5e9), rel=2e-6)
+    assert figures[(0, 0, 1)][0] == pytest.approx(fit_dco.trap_corrected(3.49e9), rel=2e-6)
+    assert figures[(0, 0, 0)][1] < 1e-6 and figures[(0, 0, 0)][2] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_chain_figures_fail_a_dead_or_unbiased_core():
+    waves = chain_record([(0, 10e-9, 3.5e9)])
+    for name in ("v(p)", "v(n)"):
+        waves[name] = 0.9 + (waves[name] - 0.9) * 0.1
+    with pytest.raises(fit_dco.FitError, match="oscillate"):
+        fit_dco.chain_figures(waves, [((0, 0, 0), (7e-9, 10e-9))])
+    waves = chain_record([(0, 10e-9, 3.5e9)])
+    waves["i(vmeter_dco)"][:] = 1e-3
+    with pytest.raises(fit_dco.FitError, match="biased"):
+        fit_dco.chain_figures(waves, [((0, 0, 0), (7e-9, 10e-9))])
+
+
+def test_chain_record_garbled_fails(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text((CASES / "law_chain_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["time", "v(p)", "v(n)", "i(vmeter_dco)"])
+    waves = chain_record([(0, 10e-9, 3.5e9)])
+    with pytest.raises(MeasureError):
+        fit_dco.chain_figures(waves, [((0, 0, 0), (12e-9, 15e-9))])
 
 
 # WINDOW FIGURES
@@ -121,7 +262,7 @@ def test_window_without_cycles_fails():
     t = np.linspace(0, 10e-9, 1000)
     flat = np.full_like(t, 0.7)
     with pytest.raises(MeasureError):
-        fit_dco.window_figures(t, flat, flat, flat)
+        fit_dco.window_figures(t, flat, flat, flat, (1e-9, 9e-9))
 
 
 # RAW FILES AND SNAPSHOTS

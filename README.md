@@ -153,7 +153,8 @@ the error ends closer to it than it started.
 `kauri/model.py` is the loop's behavioural model. The `model` bench builds its plant at the corner
 from block runs of its own (`kauri/fit_dco.py`, `kauri/fit_path.py`):
 
-- the DCO law f = f0 / sqrt(1 + sum of w × bit) from five settled code sets at the 1.3 ps step,
+- the DCO law f = f0 / sqrt(1 + sum of w × bit), with a weight for every tracking and acquisition bit
+  and one unit for the PVT bank, from 19 settled code sets at the 2.6 ps step less the trap law,
 - the DCO's impulse sensitivity from 32 charge kicks in one transient, and its noise sources from
   `.noise` at twelve bias points of the cycle, combined into L(f) and a random walk a cycle,
 - the DCO's frequency against time when enabled from its settled standby state,

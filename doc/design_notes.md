@@ -294,6 +294,28 @@ causes found since, with their fixes.
   (stopped at 37 minutes) the settle bench at ff then failed its law's settled check: the window
   halves of 0/0/63, 15/0/0 and 0/31/0 differed by 0.23 to 0.42 tracking LSB against 0.2. The law's
   windows are back at 1.3 ps; the dco bench stays at the loops' step.
+- **A law with one weight a bank.** The law took binary units inside each bank and one weight a bank
+  from five code sets, so the model saw only the mean tracking step, while the kit model's bias
+  resistors make the bits non-binary (DR-21). The law now has a weight for every tracking and
+  acquisition bit, from a least-squares fit over 19 code sets. One run from the operating point
+  steps the tracking code through 1, 2, 3, 4, 7, 8, 15, 16, 31, 63 and 32, then the acquisition code
+  through 1, 3, 7, 15, 31 and 16, and a second run sits at the PVT top. The PVT bank keeps one unit
+  weight, because its code change resettles with 16 ns and the loop never moves it. In a fit run
+  alone at tt (schematic) the tracking bits came out at 0.76, 1.77, 3.90, 8.04, 16.20 and 32.34 mean
+  LSB, so 31 to 32 steps 1.67 LSB, and the fitted step missed the measured one by 0.13 LSB at most
+  over the five carries. The bits are not quite additive: the law misses the level of 0/0/32 and
+  0/0/63 by about 10 ppm (0.35 LSB) while the steps hold, so the fit is judged at the carries
+  (0.5 LSB at most). The fit took 6.0 CPU minutes against 7.0 for the five-set fit.
+- **Law windows at 1.3 ps read high.** From one settled snapshot at 0/0/0 (tt, schematic), runs at
+  1.0, 2.0 and 2.6 ps agreed within 3 ppm once the trap law's (wh)^2/12 was taken out, but the run
+  at 1.3 ps read 455 ppm above them. The cause was not found. The law now runs at 2.6 ps, and its
+  f0 at tt came out 453 ppm below the five-set fit's.
+- **Snapshot start at 2.6 ps.** Started from the 10 ps settling snapshot, the 2.6 ps run drifted by
+  35 ppm over its first 20 ns (about 1 tracking LSB), against a few ppm at 1.3 ps. The chain runs
+  therefore settle for 80 ns at the law's own step from the operating point.
+- **PWL code edges.** The first chain run stopped with "timestep too small" at a PWL corner of a
+  code source. The bits that change are now driven by behavioural sources with tanh edges, which
+  set no breakpoints.
 
 ## Rows out of reach
 
