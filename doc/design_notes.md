@@ -305,14 +305,23 @@ causes found since, with their fixes.
   LSB, so 31 to 32 steps 1.67 LSB, and the fitted step missed the measured one by 0.13 LSB at most
   over the five carries. The bits are not quite additive: the law misses the level of 0/0/32 and
   0/0/63 by about 10 ppm (0.35 LSB) while the steps hold, so the fit is judged at the carries
-  (0.5 LSB at most). The fit took 6.0 CPU minutes against 7.0 for the five-set fit.
-- **Law windows at 1.3 ps read high.** From one settled snapshot at 0/0/0 (tt, schematic), runs at
-  1.0, 2.0 and 2.6 ps agreed within 3 ppm once the trap law's (wh)^2/12 was taken out, but the run
-  at 1.3 ps read 455 ppm above them. The cause was not found. The law now runs at 2.6 ps, and its
-  f0 at tt came out 453 ppm below the five-set fit's.
+  (0.5 LSB at most). The fit took 6.0 CPU minutes against 7.0 for the five-set fit, run alone one
+  after the other at tt. With this law the model bench at tt (signoff sim, schematic) locked at
+  6/15/37.25 with 2.01 MHz of bandwidth. The one-code step there runs from 0.185 ps (62 to 63) to
+  0.424 ps (15 to 16), which gives 1.57 and 3.66 MHz of bandwidth.
+- **Two bias states in one deck.** The law's bits run at tt gave f0 = 3.52430 GHz when run alone
+  and 3.52611 GHz (514 ppm higher, about 17 tracking LSB) inside the model bench, from the same deck
+  but for the include paths. The operating points already differ (ib_dco 0.5297 against 0.5347 V),
+  the DCO draws 7.02 against 6.82 mA in every window, and the difference holds over 250 ns. The
+  weights agree within 0.01 tracking LSB, so only f0 and the lock codes move. Runs from one 10 ps
+  snapshot at 0/0/0 drift the same way: at 1.0, 2.0 and 2.6 ps the current rose from 6.88 toward
+  7.0 mA and the frequency fell, at 1.3 ps it fell to 6.82 mA and the frequency stayed 455 ppm
+  higher, so those runs do not test the trap law. The bias has a second, nearly unbiased solution
+  (DR-23), and this is a further sign that its operating point is poorly defined. It stays open
+  with the bias redesign.
 - **Snapshot start at 2.6 ps.** Started from the 10 ps settling snapshot, the 2.6 ps run drifted by
-  35 ppm over its first 20 ns (about 1 tracking LSB), against a few ppm at 1.3 ps. The chain runs
-  therefore settle for 80 ns at the law's own step from the operating point.
+  35 ppm over its first 20 ns (about 1 tracking LSB) as the DCO current rose, against a few ppm at
+  1.3 ps. The chain runs therefore settle for 80 ns at the law's own step from the operating point.
 - **PWL code edges.** The first chain run stopped with "timestep too small" at a PWL corner of a
   code source. The bits that change are now driven by behavioural sources with tanh edges, which
   set no breakpoints.
