@@ -305,8 +305,9 @@ causes found since, with their fixes.
   LSB, so 31 to 32 steps 1.67 LSB, and the fitted step missed the measured one by 0.13 LSB at most
   over the five carries. The bits are not quite additive: the law misses the level of 0/0/32 and
   0/0/63 by about 10 ppm (0.35 LSB) while the steps hold, so the fit is judged at the carries
-  (0.5 LSB at most). The fit took 6.0 CPU minutes against 7.0 for the five-set fit, run alone one
-  after the other at tt. With this law the model bench at tt (signoff sim, schematic) locked at
+  (0.5 LSB at most). Run alone one after the other, the fit took 6.0 CPU minutes against 7.0 for the
+  five-set fit at tt, and 8.0 against 8.6 at ff. At ff every window's halves agreed within 0.12
+  tracking LSB and the carries within 0.13 LSB, and f0 came out 893 ppm above the five-set fit's. With this law the model bench at tt (signoff sim, schematic) locked at
   6/15/37.25 with 2.01 MHz of bandwidth. The one-code step there runs from 0.185 ps (62 to 63) to
   0.424 ps (15 to 16), which gives 1.57 and 3.66 MHz of bandwidth.
 - **Two bias states in one deck.** The law's bits run at tt gave f0 = 3.52430 GHz when run alone
