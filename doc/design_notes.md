@@ -342,6 +342,38 @@ causes found since, with their fixes.
   (stopped at 37 minutes) the settle bench at ff then failed its law's settled check: the window
   halves of 0/0/63, 15/0/0 and 0/31/0 differed by 0.23 to 0.42 tracking LSB against 0.2. The law's
   windows are back at 1.3 ps; the dco bench stays at the loops' step.
+- **A law with one weight a bank.** The law took binary units inside each bank and one weight a bank
+  from five code sets, so the model saw only the mean tracking step, while the kit model's bias
+  resistors make the bits non-binary (DR-21). The law now has a weight for every tracking and
+  acquisition bit, from a least-squares fit over 19 code sets. One run from the operating point
+  steps the tracking code through 1, 2, 3, 4, 7, 8, 15, 16, 31, 63 and 32, then the acquisition code
+  through 1, 3, 7, 15, 31 and 16, and a second run sits at the PVT top. The PVT bank keeps one unit
+  weight, because its code change resettles with 16 ns and the loop never moves it. In a fit run
+  alone at tt (schematic) the tracking bits came out at 0.76, 1.77, 3.90, 8.04, 16.20 and 32.34 mean
+  LSB, so 31 to 32 steps 1.67 LSB, and the fitted step missed the measured one by 0.13 LSB at most
+  over the five carries. The bits are not quite additive: the law misses the level of 0/0/32 and
+  0/0/63 by about 10 ppm (0.35 LSB) while the steps hold, so the fit is judged at the carries
+  (0.5 LSB at most). Run alone one after the other, the fit took 6.0 CPU minutes against 7.0 for the
+  five-set fit at tt, and 8.0 against 8.6 at ff. At ff every window's halves agreed within 0.12
+  tracking LSB and the carries within 0.13 LSB, and f0 came out 893 ppm above the five-set fit's. With this law the model bench at tt (signoff sim, schematic) locked at
+  6/15/37.25 with 2.01 MHz of bandwidth. The one-code step there runs from 0.185 ps (62 to 63) to
+  0.424 ps (15 to 16), which gives 1.57 and 3.66 MHz of bandwidth.
+- **Two bias states in one deck.** The law's bits run at tt gave f0 = 3.52430 GHz when run alone
+  and 3.52611 GHz (514 ppm higher, about 17 tracking LSB) inside the model bench, from the same deck
+  but for the include paths. The operating points already differ (ib_dco 0.5297 against 0.5347 V),
+  the DCO draws 7.02 against 6.82 mA in every window, and the difference holds over 250 ns. The
+  weights agree within 0.01 tracking LSB, so only f0 and the lock codes move. Runs from one 10 ps
+  snapshot at 0/0/0 drift the same way: at 1.0, 2.0 and 2.6 ps the current rose from 6.88 toward
+  7.0 mA and the frequency fell, at 1.3 ps it fell to 6.82 mA and the frequency stayed 455 ppm
+  higher, so those runs do not test the trap law. The bias has a second, nearly unbiased solution
+  (DR-23), and this is a further sign that its operating point is poorly defined. It stays open
+  with the bias redesign.
+- **Snapshot start at 2.6 ps.** Started from the 10 ps settling snapshot, the 2.6 ps run drifted by
+  35 ppm over its first 20 ns (about 1 tracking LSB) as the DCO current rose, against a few ppm at
+  1.3 ps. The chain runs therefore settle for 80 ns at the law's own step from the operating point.
+- **PWL code edges.** The first chain run stopped with "timestep too small" at a PWL corner of a
+  code source. The bits that change are now driven by behavioural sources with tanh edges, which
+  set no breakpoints.
 
 ## Rows out of reach
 
