@@ -26,7 +26,7 @@ DRIFT_LSB = 0.2
 CARRY_LSB = 0.5  # largest miss of the fitted step at a tracking carry
 MIN_CURRENT = 2e-3
 MIN_SWING = 0.1  # per side; a tank ring left alone is gone long before the window
-KICK = 0.05  # initial imbalance on each side
+KICK = 1e-3  # seed on each side; the swing must grow from it on its own
 WORKERS = 2
 
 CODES = [f"pvt{i}" for i in range(4)] + [f"acq{i}" for i in range(5)] + [f"trk{i}" for i in range(6)]
@@ -158,9 +158,6 @@ def circuit():
         "xload_out clk_out 0 0 dvdd dvdd clk_load sky130_fd_sc_hd__inv_4",
         "",
         "* START",
-        "* The bias reference has a second, nearly unbiased operating point at ss and 125 C that the",
-        "* solver can land on; the nodeset picks the running one and the fits check the DCO current.",
-        ".nodeset v(ib_dco)=0.6",
         f".ic v(p)={{vdd/2+{KICK}}} v(n)={{vdd/2-{KICK}}}",
     ]
     return "\n".join(lines) + "\n"
