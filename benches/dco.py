@@ -2,8 +2,10 @@
 import csv
 import importlib.util
 import os
+import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -14,8 +16,9 @@ PARENT = ROOT / "analog" / "dco.spice"
 sys.path.insert(0, str(ROOT))
 
 from kauri.devices import DeviceError, flatten, input_devices, logical_lines, max_terminal_voltage, needed_nodes, parse_subckts  # noqa: E402
-from kauri.measure import (MeasureError, band_overlap_pct, crossings, read_wrdata, trap_law_error_ppm,  # noqa: E402
-                           tracking_lsb_ppm)
+from kauri.measure import (MeasureError, band_overlap_pct, binary_steps_ppm, cycle_envelope,  # noqa: E402
+                           fine_crossings, read_raw_binary, read_wrdata, start_time, sustained_envelope,
+                           swing_per_side, trap_law_error_ppm, tracking_lsb_ppm, window_frequency)
 
 
 def _loop_bench():
@@ -25,18 +28,55 @@ def _loop_bench():
     return module
 
 
-# The code sets run at the loops' maximum step, so the codes and figures found here hold in the loop
-# decks. Started from the operating point, the swing has grown by 1.5 ns, and the window runs to 4 ns.
+# The code sets run at the loops' maximum step, so the codes and figures found here hold in the loop decks.
 STEP = _loop_bench().MAX_STEP
-STOP = 4.0e-9
-SETTLE = 1.5e-9
-LAW_STOP = 4.0e-9  # longer window for the step-rule runs, which compare ppm-sized shifts
-KICK = 0.05  # initial imbalance on each side
 PVT_CODES, ACQ_TOP, TRK_TOP = 16, 31, 63
 CODES = [f"pvt{i}" for i in range(4)] + [f"acq{i}" for i in range(5)] + [f"trk{i}" for i in range(6)]
-CHUNK = 40  # nodes per wrdata file
 MIN_CURRENT = 2e-3
-MAX_DRIFT = 3e-3  # between the two halves of the window; beyond this the tank has not settled
+KICK = 0.05  # initial imbalance on each side, for the step-rule runs and the kicked circuit()
+LAW_STOP = 4.0e-9
+LAW_SETTLE = 1.5e-9
+NICE = int(os.environ.get("KAURI_DCO_NICE", "10"))
+
+# START
+# dco_en rises once the bias has settled from its operating point. The seed is a train of differential
+# charge kicks of SEED each, one every SEED_EVERY (about the tank's decay time), standing in for the
+# tank's own noise: the tail takes tens of nanoseconds to come up, and a single kick at the enable would
+# have rung out long before the core could take it up.
+ENABLE = 2e-9
+EDGE = 50e-12
+SEED = 50e-6  # differential, about the tank's kT/C at 125 C
+SEED_EVERY = 1e-9
+TANK_CAP = 1 / ((2 * np.pi * 2.7e9) ** 2 * 1e-9)  # differential, 1 nH coil at the slowest codes
+SEED_MAX = 1e-3
+
+# SETTLING
+# Each code set is held for its settling time and then measured over WINDOW. The start holds longest:
+# the tail takes about 40 ns to come up, the slowest codes at ss and 125 C take up the seed only once
+# it is fully up, and at tt and 125 C the frequency still wobbled by 6 ppm 150 ns after dco_en. A PVT
+# change kicks the bank's mid node, which recovers with about 20 ns.
+START_HOLD = 250e-9
+HOLDS = {"pvt": 100e-9, "acq": 35e-9, "trk": 15e-9}
+WINDOW = 3e-9
+DRIFT_LSB = 0.2
+ENVELOPE_HOLD = 0.01
+GROWTH = 100.0
+START_SHARE = 0.9
+
+# CODE SETS
+# Both chains walk the tracking bits alone and the carries 15/16, 31/32 and 47/48 at their band. The
+# slow chain starts at the slowest codes for the timed start and then walks the acquisition bits alone,
+# and the fast chain walks the PVT bits alone, so every band edge follows by superposition.
+LOW_BAND, HIGH_BAND = (0, 0), (PVT_CODES - 1, ACQ_TOP)
+TRACK_WALK = [0, 1, 2, 4, 8, 16, 15, 31, 32, 48, 47, 63]
+CARRIES = {15: (15, 16), 31: (31, 32), 47: (47, 48)}
+CHAINS = {
+    "slow": [(*HIGH_BAND, TRK_TOP)] + [(*HIGH_BAND, code) for code in TRACK_WALK[:-1]]
+            + [(PVT_CODES - 1, code, 0) for code in (0, 1, 2, 4, 8, 16)],
+    "fast": [(*LOW_BAND, 0)] + [(*LOW_BAND, code) for code in TRACK_WALK[1:]] + [(0, ACQ_TOP, TRK_TOP)]
+            + [(1 << bit, 0, 0) for bit in range(4)],
+}
+STRESSED = {(0, 0, 0), (PVT_CODES - 1, ACQ_TOP, TRK_TOP)}
 
 
 class BenchError(RuntimeError):
@@ -53,9 +93,70 @@ def environment():
     return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), run, float(os.environ["SIGNOFF_VDD"])
 
 
+def code_levels(pvt, acq, trk, vdd):
+    levels = {}
+    for prefix, value, width in (("pvt", pvt, 4), ("acq", acq, 5), ("trk", trk, 6)):
+        for bit in range(width):
+            levels[f"{prefix}{bit}"] = vdd if (value >> bit) & 1 else 0.0
+    return levels
+
+
+# SCHEDULE
+
+def hold(previous, codes):
+    if previous is None:
+        return START_HOLD
+    changed = [bank for bank, old, new in zip(("pvt", "acq", "trk"), previous, codes) if old != new]
+    return max((HOLDS[bank] for bank in changed), default=HOLDS["trk"])
+
+
+def schedule(chain):
+    """(codes, change time, window start, window end) for each code set of a chain."""
+    rows, now, previous = [], ENABLE, None
+    for codes in chain:
+        settle = hold(previous, codes)
+        rows.append((codes, now if previous is not None else 0.0, now + settle, now + settle + WINDOW))
+        now += settle + WINDOW
+        previous = codes
+    return rows
+
+
+def pwl(points):
+    pairs = [f"{t:.6e} {v:.4g}" for t, v in points]
+    return "PWL(" + "\n+ ".join(" ".join(pairs[part:part + 8]) for part in range(0, len(pairs), 8)) + ")"
+
+
+def code_sources(rows, vdd):
+    lines = []
+    for name in CODES:
+        points, level = [], None
+        for codes, change, _, _ in rows:
+            new = code_levels(*codes, vdd)[name]
+            if level is None:
+                points.append((0.0, new))
+            elif new != level:
+                points += [(change, level), (change + EDGE, new)]
+            level = new
+        lines.append(f"vset_{name} set_{name} 0 {pwl(points)}")
+    return lines
+
+
+def seed_source(stop):
+    charge = SEED * TANK_CAP
+    current = charge / 30e-12  # 10 ps edges around 20 ps flat
+    points, kick = [(0.0, 0.0)], ENABLE
+    while kick < stop:
+        points += [(kick, 0.0), (kick + 10e-12, current), (kick + 30e-12, current), (kick + 40e-12, 0.0)]
+        kick += SEED_EVERY
+    return f"iseed n p {pwl(points)}"
+
+
 # TEST CIRCUIT
 
-def circuit():
+def circuit(rows=None, vdd=None, fixed=None):
+    """The test circuit. With rows from schedule(), the codes step and the DCO starts from dco_en with
+    the seed train. Without, the codes hold their fixed levels (0 unless given), dco_en is high from
+    the operating point and the tank starts kicked (the step-rule runs and the block fits)."""
     lines = [
         "* SUPPLIES",
         "vsupply supply 0 {vdd}",
@@ -68,9 +169,15 @@ def circuit():
         "",
         "* CODES AND ENABLES",
     ]
-    for name in CODES + ["dco_en", "bias_en"]:
-        level = "{vdd}" if name.endswith("_en") else "0"
-        lines.append(f"vset_{name} set_{name} 0 {level}")
+    if rows is None:
+        sources = [f"vset_{name} set_{name} 0 {(fixed or {}).get(name, 0):.4g}" for name in CODES]
+        sources.append("vset_dco_en set_dco_en 0 {vdd}")
+    else:
+        enable = pwl([(0.0, 0.0), (ENABLE, 0.0), (ENABLE + EDGE, vdd)])
+        sources = code_sources(rows, vdd) + [f"vset_dco_en set_dco_en 0 {enable}"]
+    sources.append("vset_bias_en set_bias_en 0 {vdd}")
+    for name, source in zip(CODES + ["dco_en", "bias_en"], sources):
+        lines.append(source)
         lines.append(f"xbuf_{name} set_{name} 0 0 dvdd dvdd {name} sky130_fd_sc_hd__buf_2")
     lines += [
         "",
@@ -88,11 +195,11 @@ def circuit():
         "xload_out clk_out 0 0 dvdd dvdd clk_load sky130_fd_sc_hd__inv_4",
         "",
         "* START",
-        "* The bias reference has a second, nearly unbiased operating point at ss and 125 C that the",
-        "* solver can land on; the nodeset picks the running one and measure_run checks the DCO current.",
-        ".nodeset v(ib_dco)=0.6",
-        f".ic v(p)={{vdd/2+{KICK}}} v(n)={{vdd/2-{KICK}}}",
     ]
+    if rows is None:
+        lines.append(f".ic v(p)={{vdd/2+{KICK}}} v(n)={{vdd/2-{KICK}}}")
+    else:
+        lines.append(seed_source(rows[0][2] - 20e-9))
     return "\n".join(lines) + "\n"
 
 
@@ -109,26 +216,7 @@ def stressed_devices(netlist_text, top_text):
 
 # DECKS
 
-def deck(header, netlist, top_text, runs, watch, prefix="run", stop=STOP):
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap", "option klu"]
-    state = {}
-    for index, (codes, step, stress) in enumerate(runs):
-        for name in CODES:
-            level = codes[name]
-            if state.get(name) != level:
-                control.append(f"alter vset_{name} dc={level:.4f}")
-                state[name] = level
-        saved = ["p", "n", "vmeter_dco#branch"] + (watch if stress else [])
-        control.append("delete all")
-        for part in range(0, len(saved), CHUNK):
-            control.append("save " + " ".join(saved[part:part + CHUNK]))
-        control.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
-        control.append(f"wrdata {prefix}{index}.txt v(p) v(n) i(vmeter_dco)")
-        if stress:
-            for part in range(0, len(watch), CHUNK):
-                nodes = " ".join(f"v({node})" for node in watch[part:part + CHUNK])
-                control.append(f"wrdata {prefix}{index}_nodes{part // CHUNK}.txt {nodes}")
-        control.append("destroy all")
+def deck(header, netlist, top_text, control):
     return "\n".join([
         "dco bench",
         f".include {header}",
@@ -136,10 +224,38 @@ def deck(header, netlist, top_text, runs, watch, prefix="run", stop=STOP):
         f".include {PARENT}",
         top_text,
         ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        "option klu",
         *control,
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def chain_deck(header, netlist, rows, watch, name, vdd):
+    stop = rows[-1][3]
+    vectors = " ".join(["p", "n", "vmeter_dco#branch"] + watch)
+    control = [
+        f"save {vectors}",
+        f"tran 1p {stop:.6e} 0 {STEP:.4e}",
+        f"write {name}.raw {vectors}",
+    ]
+    return deck(header, netlist, circuit(rows, vdd), control)
+
+
+def law_deck(header, netlist, steps, fixed):
+    control = []
+    for index, step in enumerate(steps):
+        control += [
+            "save p n vmeter_dco#branch",
+            f"tran {step:.4e} {LAW_STOP:.4e} 0 {step:.4e}",
+            f"wrdata step{index}.txt v(p) v(n) i(vmeter_dco)",
+            "destroy all",
+        ]
+    return deck(header, netlist, circuit(fixed=fixed), control)
 
 
 def simulate(run_dir, name, text):
@@ -154,128 +270,236 @@ def simulate(run_dir, name, text):
         raise BenchError(f"{path.name} failed (exit {result.returncode}): {' | '.join(fatal[:3])}; see {log}")
 
 
-def code_levels(pvt, acq, trk, vdd):
-    levels = {}
-    for prefix, value, width in (("pvt", pvt, 4), ("acq", acq, 5), ("trk", trk, 6)):
-        for bit in range(width):
-            levels[f"{prefix}{bit}"] = vdd if (value >> bit) & 1 else 0.0
-    return levels
+def parallel(run_dir, jobs):
+    """Run (name, text) decks, two at a time at most, and re-raise the first failure."""
+    errors, slots = [], threading.Semaphore(2)
+
+    def body(name, text):
+        with slots:
+            try:
+                simulate(run_dir, name, text)
+            except BenchError as problem:
+                errors.append(problem)
+
+    threads = [threading.Thread(target=body, args=job) for job in jobs]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise errors[0]
 
 
-def measure_run(run_dir, index, prefix="run"):
-    waves = read_wrdata(run_dir / f"{prefix}{index}.txt", ["time", "v(p)", "v(n)", "i(vmeter_dco)"])
-    t, p, n = waves["time"], waves["v(p)"], waves["v(n)"]
-    edges = crossings(t, p - n)
-    edges = edges[edges >= SETTLE]
-    if edges.size < 4:
-        raise BenchError(f"{prefix} {index}: only {edges.size} rising crossings after {SETTLE * 1e9:g} ns")
-    f = (edges.size - 1) / (edges[-1] - edges[0])
-    middle = edges.size // 2
-    first = middle / (edges[middle] - edges[0])
-    second = (edges.size - 1 - middle) / (edges[-1] - edges[middle])
-    window = t >= edges[0]
-    current = np.mean(waves["i(vmeter_dco)"][window])
-    if current < MIN_CURRENT:
-        raise BenchError(f"{prefix} {index}: the DCO draws {current * 1e3:.3f} mA, so it is not biased")
-    last = (t >= edges[-2]) & (t <= edges[-1])
-    swing = min(np.ptp(p[last]), np.ptp(n[last])) / 2
-    return f, swing, abs(second / first - 1), current
+# MEASUREMENT
 
-
-def stress_waves(run_dir, index, watch):
-    waves = {}
-    for part in range(0, len(watch), CHUNK):
-        columns = read_wrdata(run_dir / f"run{index}_nodes{part // CHUNK}.txt")
-        for key, values in columns.items():
-            waves[key[2:-1] if key.startswith("v(") else key] = values
-    return waves
+def measure_chain(run_dir, name, rows, stressed_groups):
+    """Frequency, drift, swing, envelope and current of each code set, the start, and device stress."""
+    waves = read_raw_binary(run_dir / f"{name}.raw", ["time", "p", "n", "i(vmeter_dco)"])
+    t, p, n, current = waves["time"], waves["p"], waves["n"], waves["i(vmeter_dco)"]
+    difference = p - n
+    edges = fine_crossings(t, difference)
+    middles, envelope = cycle_envelope(t, difference, edges)
+    sets, stress = {}, {}
+    for index, (codes, change, opens, closes) in enumerate(rows):
+        label = "{}/{}/{}".format(*codes)
+        inside = (t >= opens) & (t <= closes)
+        drawn = float(np.mean(current[inside]))
+        if drawn < MIN_CURRENT:
+            raise BenchError(f"{name} {label}: the DCO draws {drawn * 1e3:.3f} mA, so it is not biased")
+        try:
+            settled = sustained_envelope(middles, envelope, (opens, closes),
+                                         start=ENABLE if index == 0 else None, growth=GROWTH, hold=ENVELOPE_HOLD)
+            f, drift = window_frequency(edges, opens, closes)
+            swing = swing_per_side(t, p, n, edges, (opens, closes))
+        except MeasureError as problem:
+            raise BenchError(f"{name} {label}: {problem}") from None
+        sets[codes] = {"f": f, "drift": drift, "swing": swing, "envelope": settled, "current": drawn}
+        print(f"dco {name} {label}: {f / 1e9:.6f} GHz, drift {drift * 1e6:+.2f} ppm, swing {swing:.4f} V a side, "
+              f"{drawn * 1e3:.2f} mA", file=sys.stderr)
+        if index == 0:
+            sets[codes]["start"] = start_time(middles, envelope, ENABLE + EDGE / 2, settled, START_SHARE)
+            early = envelope[(middles >= ENABLE + 1e-9) & (middles <= ENABLE + 6e-9)]
+            if early.size == 0:
+                raise BenchError(f"{name}: no cycles of the seed after dco_en")
+            sets[codes]["seed"] = float(np.median(early))
+        if codes in STRESSED:
+            window = {key: values[inside] for key, values in waves.items()}
+            for group, members in stressed_groups.items():
+                worst = max_terminal_voltage(members, window)
+                if worst[0] > stress.get(group, (-1.0,))[0]:
+                    stress[group] = worst
+    return sets, stress
 
 
 # FIGURES
 
-def band_figures(results):
-    codes = range(PVT_CODES)
-    return band_overlap_pct([results[(pvt, 0, 0)] for pvt in codes], [results[(pvt, ACQ_TOP, TRK_TOP)] for pvt in codes])
+def load(f0, f):
+    return (f0 / f) ** 2 - 1
 
 
-def tracking_lsb(results):
-    return [tracking_lsb_ppm(results[(pvt, acq, 0)], results[(pvt, acq, TRK_TOP)], TRK_TOP)
-            for pvt, acq in ((0, 0), (PVT_CODES - 1, ACQ_TOP))]
+def band_edges(results):
+    """Band tops and bottoms, measured where the code set ran and otherwise by superposition.
+
+    A top adds the PVT bits' loads to code 0. A bottom adds the acquisition and tracking tops' load,
+    which falls with the band, by a straight line between the lowest and highest band.
+    """
+    f0 = results[(0, 0, 0)]
+    bits = [load(f0, results[(1 << bit, 0, 0)]) for bit in range(4)]
+    low = load(f0, results[(0, ACQ_TOP, TRK_TOP)])
+    high = load(f0, results[(PVT_CODES - 1, ACQ_TOP, TRK_TOP)]) - load(f0, results[(PVT_CODES - 1, 0, 0)])
+    tops, bottoms, placed = [], [], {}
+    for pvt in range(PVT_CODES):
+        top = sum(weight for bit, weight in enumerate(bits) if (pvt >> bit) & 1)
+        span = low + (high - low) * pvt / (PVT_CODES - 1)
+        placed[(pvt, 0, 0)] = f0 / np.sqrt(1 + top)
+        placed[(pvt, ACQ_TOP, TRK_TOP)] = f0 / np.sqrt(1 + top + span)
+        tops.append(results.get((pvt, 0, 0), placed[(pvt, 0, 0)]))
+        bottoms.append(results.get((pvt, ACQ_TOP, TRK_TOP), placed[(pvt, ACQ_TOP, TRK_TOP)]))
+    return tops, bottoms, placed
+
+
+def bank_steps(results, band, width, bank):
+    """Single steps of one bank's code at a band, from its bits alone and the measured carries."""
+    def codes(code):
+        return (*band, code) if bank == "trk" else (band[0], code, band[1])
+
+    frequencies = {code: results[codes(code)] for code in [0] + [1 << bit for bit in range(width)]}
+    direct = {}
+    if bank == "trk":
+        direct = {start: (results[codes(a)], results[codes(b)]) for start, (a, b) in CARRIES.items()}
+    return binary_steps_ppm(frequencies, width, direct)
 
 
 def main():
-    os.nice(10)  # the loop runs are the critical path of sign-off, so this bench yields its cores
+    os.nice(NICE)  # the loop runs are the critical path of sign-off, so this bench yields its cores
     started = time.time()
     header, netlist, run_dir, vdd = environment()
-    top_text = circuit()
-    core, inputs = stressed_devices(netlist.read_text() + "\n" + PARENT.read_text(), top_text)
+    core, inputs = stressed_devices(netlist.read_text() + "\n" + PARENT.read_text(), circuit())
     watch = needed_nodes(core + inputs)
+    groups = {"dco": core, "loads": inputs}
 
-    # TUNING RUNS
-    sets = []
-    for pvt in range(PVT_CODES):
-        sets += [(pvt, 0, 0), (pvt, ACQ_TOP, TRK_TOP)]
-    sets += [(0, 0, TRK_TOP), (PVT_CODES - 1, ACQ_TOP, 0)]
-    stress = {(0, 0, 0), (PVT_CODES - 1, ACQ_TOP, TRK_TOP)}
-    runs = [(code_levels(*s, vdd), STEP, s in stress) for s in sets]
-    simulate(run_dir, "dco_tuning", deck(header, netlist, top_text, runs, watch))
+    # CHAINS
+    plans = {name: schedule(chain) for name, chain in CHAINS.items()}
+    parallel(run_dir, [(name, chain_deck(header, netlist, rows, watch, name, vdd)) for name, rows in plans.items()])
+    sets, vmax, problems = {}, {}, []
+    for name, rows in plans.items():
+        measured, stress = measure_chain(run_dir, name, rows, groups)
+        sets.update({codes: dict(values, chain=name) for codes, values in measured.items()})
+        for group, worst in stress.items():
+            if worst[0] > vmax.get(group, (-1.0,))[0]:
+                vmax[group] = worst
+        (run_dir / f"{name}.raw").unlink()
+    results = {codes: values["f"] for codes, values in sets.items()}
 
-    results, swings, currents, drifts = {}, [], [], []
-    vmax = {"dco": (-1.0,), "loads": (-1.0,)}
-    for index, codes in enumerate(sets):
-        f, swing, drift, current = measure_run(run_dir, index)
-        currents.append(current)
-        drifts.append(drift)
-        if drift > MAX_DRIFT:
-            raise BenchError(f"code set {codes} has not settled: {drift * 1e6:.0f} ppm between window halves")
-        results[codes] = f
-        swings.append(swing)
-        if codes in stress:
-            waves = stress_waves(run_dir, index, watch)
-            for group, members in (("dco", core), ("loads", inputs)):
-                worst = max_terminal_voltage(members, waves, start=(SETTLE + STOP) / 2)
-                if worst[0] > vmax[group][0]:
-                    vmax[group] = worst
+    # WORST PAIR AND STEP RULE
+    # The pair with the least overlap is run directly, beside the step-rule runs. The step-rule runs
+    # compare one ring at three steps, so they start kicked from the operating point, and no row takes
+    # their frequency.
+    tops, bottoms, placed = band_edges(results)
+    _, overlaps = band_overlap_pct(tops, bottoms)
+    worst = int(np.argmin(overlaps))
+    pair = [codes for codes in ((worst + 1, 0, 0), (worst, ACQ_TOP, TRK_TOP)) if codes not in results]
+    middle = min(range(PVT_CODES), key=lambda pvt: abs(tops[pvt] - 3.2e9))
+    period = 1 / tops[middle]
+    law_steps = [period / steps for steps in (50, 100, 200)]
+    jobs = [("law", law_deck(header, netlist, law_steps, code_levels(middle, 0, 0, vdd)))]
+    pair_rows = schedule(pair) if pair else []
+    if pair:
+        jobs.append(("pair", chain_deck(header, netlist, pair_rows, [], "pair", vdd)))
+    parallel(run_dir, jobs)
+    if pair:
+        measured, _ = measure_chain(run_dir, "pair", pair_rows, {})
+        sets.update({codes: dict(values, chain="pair") for codes, values in measured.items()})
+        results.update({codes: values["f"] for codes, values in measured.items()})
+        (run_dir / "pair.raw").unlink()
+    superposition = {codes: (placed[codes] / results[codes] - 1) * 1e6 for codes in placed if codes in results}
+    tops, bottoms, _ = band_edges(results)
+    overlap, _ = band_overlap_pct(tops, bottoms)
+    law = []
+    for index in range(3):
+        waves = read_wrdata(run_dir / f"step{index}.txt", ["time", "v(p)", "v(n)"])
+        edges = fine_crossings(waves["time"], waves["v(p)"] - waves["v(n)"])
+        edges = edges[edges >= LAW_SETTLE]
+        if edges.size < 4:
+            raise BenchError(f"step-rule run {index}: only {edges.size} rising crossings after {LAW_SETTLE * 1e9:g} ns")
+        law.append((edges.size - 1) / (edges[-1] - edges[0]))
 
-    # STEP RULE
-    middle = min(((p, 0, 0) for p in range(PVT_CODES)), key=lambda s: abs(results[s] - 3.2e9))
-    period = 1 / results[middle]
-    law_runs = [(code_levels(*middle, vdd), period / steps, False) for steps in (50, 100, 200)]
-    simulate(run_dir, "dco_step", deck(header, netlist, top_text, law_runs, watch, prefix="step", stop=LAW_STOP))
-    f50, f100, f200 = (measure_run(run_dir, index, prefix="step")[0] for index in range(3))
+    # TRACKING AND ACQUISITION STEPS
+    lsb = [tracking_lsb_ppm(results[(*band, 0)], results[(*band, TRK_TOP)], TRK_TOP) for band in (LOW_BAND, HIGH_BAND)]
+    track_steps, carry_errors = [], []
+    for band in (LOW_BAND, HIGH_BAND):
+        steps, errors = bank_steps(results, band, 6, "trk")
+        track_steps.append(steps)
+        carry_errors += list(errors.values())
+    acq_steps, _ = bank_steps(results, (PVT_CODES - 1, 0), 5, "acq")
+    acq_placed = results[(PVT_CODES - 1, 0, 0)] / np.sqrt(1 + sum(
+        load(results[(PVT_CODES - 1, 0, 0)], results[(PVT_CODES - 1, 1 << bit, 0)]) for bit in range(5)))
 
-    overlap, _ = band_figures(results)
-    lsb = tracking_lsb(results)
+    # SETTLING CHECK
+    unsettled = []
+    for codes, values in sorted(sets.items()):
+        values["drift_ppm"] = abs(values["drift"]) * 1e6
+        values["drift_lsb"] = values["drift_ppm"] / min(lsb)
+        print(f"dco drift {codes[0]}/{codes[1]}/{codes[2]}: {values['drift_ppm']:.2f} ppm ({values['drift_lsb']:.3f} LSB)",
+              file=sys.stderr)
+        if values["drift_lsb"] > DRIFT_LSB:
+            unsettled.append(f"{codes[0]}/{codes[1]}/{codes[2]} ({values['drift_lsb']:.3f} LSB)")
+    for codes, error in sorted(superposition.items()):
+        print(f"dco superposition at {codes[0]}/{codes[1]}/{codes[2]}: measured {error:+.1f} ppm from the placed value",
+              file=sys.stderr)
+    seeds = [values["seed"] for values in sets.values() if "seed" in values]
+    if max(seeds) > SEED_MAX:
+        problems.append(f"the seed reached {max(seeds) * 1e3:.3f} mV, above {SEED_MAX * 1e3:g} mV")
+    if unsettled:
+        problems.append(f"code sets not settled, window halves more than {DRIFT_LSB} tracking LSB apart: " + ", ".join(unsettled))
+
     with (run_dir / "tuning.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["pvt", "acq", "trk", "f_ghz"])
-        for (pvt, acq, trk), f in sorted(results.items()):
-            writer.writerow([pvt, acq, trk, f"{f / 1e9:.6f}"])
+        writer.writerow(["pvt", "acq", "trk", "f_ghz", "source"])
+        for codes in sorted(set(results) | set(placed)):
+            source = "run" if codes in results else "superposed"
+            writer.writerow([*codes, f"{results.get(codes, placed.get(codes)) / 1e9:.6f}", source])
 
+    slow = sets[CHAINS["slow"][0]]
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "fmin_ghz": results[(PVT_CODES - 1, ACQ_TOP, TRK_TOP)] / 1e9,
         "fmax_ghz": results[(0, 0, 0)] / 1e9,
         "overlap_pct": overlap,
+        "overlap_pair_pvt": worst,
         "trk_lsb_min_ppm": min(lsb),
         "trk_lsb_max_ppm": max(lsb),
+        "trk_step_min_ppm": float(min(steps.min() for steps in track_steps)),
+        "trk_step_max_ppm": float(max(steps.max() for steps in track_steps)),
+        "trk_carry_err_max_ppm": float(max(np.abs(carry_errors))),
+        "acq_step_max_ratio": float(acq_steps.max() / acq_steps.mean()),
+        "acq_step_min_ratio": float(acq_steps.min() / acq_steps.mean()),
+        "acq_superposition_ppm": float((acq_placed / results[(PVT_CODES - 1, ACQ_TOP, 0)] - 1) * 1e6),
+        "superposition_max_ppm": float(max(abs(error) for error in superposition.values())),
+        "swing_min_v": min(values["swing"] for values in sets.values()),
+        "start_ns": slow["start"] * 1e9,
+        "seed_uv": max(seeds) * 1e6,
         "vmax_v": max(vmax["dco"][0], vmax["loads"][0]),
         "vmax_dco_v": vmax["dco"][0],
         "vmax_loads_v": vmax["loads"][0],
-        "swing_v": min(swings),
-        "swing_band_v": min((s for s, f in zip(swings, results.values()) if 3.14e9 <= f <= 3.26e9), default=min(swings)),
-        "idco_ma": float(np.mean(currents)) * 1e3,
-        "drift_max_ppm": max(drifts) * 1e6,
-        "step_code_pvt": middle[0],
-        "f50_ghz": f50 / 1e9,
-        "f100_ghz": f100 / 1e9,
-        "f200_ghz": f200 / 1e9,
-        "trap_law_err_ppm": trap_law_error_ppm(f50, f100, f200),
-        "dco_minutes": (time.time() - started) / 60,
+        "idco_ma": float(np.mean([values["current"] for values in sets.values()])) * 1e3,
+        "drift_max_ppm": max(values["drift_ppm"] for values in sets.values()),
+        "drift_max_lsb": max(values["drift_lsb"] for values in sets.values()),
+        "step_code_pvt": middle,
+        "f50_ghz": law[0] / 1e9,
+        "f100_ghz": law[1] / 1e9,
+        "f200_ghz": law[2] / 1e9,
+        "trap_law_err_ppm": trap_law_error_ppm(*law),
+        "dco_cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
+        "dco_wall_minutes": (time.time() - started) / 60,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     for group, worst in vmax.items():
         print(f"{group}: worst device voltage on {worst[1]} between {worst[2]} and {worst[3]} at {worst[4] * 1e9:.3f} ns", file=sys.stderr)
+    stream = sys.stderr if problems else sys.stdout
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=stream)
+    if problems:
+        raise BenchError("; ".join(problems) + " (figures above are not judged)")
 
 
 if __name__ == "__main__":

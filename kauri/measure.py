@@ -271,3 +271,213 @@ def trap_law_error_ppm(f50, f100, f200):
     law = (2 * np.pi) ** 2 / 12
     shifts = {50: (f200 - f50) / f200, 100: (f200 - f100) / f200}
     return max(abs(shift - law * (1 / n ** 2 - 1 / 200 ** 2)) for n, shift in shifts.items()) * 1e6
+
+
+def read_raw_binary(path, names=None):
+    """Every vector of an ngspice binary raw file with one real plot, keyed by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no raw file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary section")
+    lines = data[:marker].decode(errors="replace").split("\n")
+    fields, variables = {}, []
+    for index, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            variables = [words.split() for words in lines[index + 1:] if words.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    if fields.get("Flags", "real").split()[0] != "real":
+        raise MeasureError(f"{path}: only real plots are read")
+    if len(variables) != count or any(len(words) < 2 for words in variables):
+        raise MeasureError(f"{path}: garbled variable list")
+    body = data[marker + len(b"Binary:\n"):]
+    if points < 2 or len(body) != points * count * 8:
+        raise MeasureError(f"{path}: {len(body)} bytes where {points} points of {count} vectors need {points * count * 8}")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value that is not finite")
+    columns = {}
+    for column, words in enumerate(variables):
+        name = words[1].lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        columns[name] = table[:, column]
+    if "time" not in columns or np.any(np.diff(columns["time"]) <= 0):
+        raise MeasureError(f"{path}: no rising time vector")
+    for name in names or []:
+        if name.lower() not in columns:
+            raise MeasureError(f"{path}: no vector {name}")
+    return columns
+
+
+# SETTLED OSCILLATION
+
+def _record(t, *waves, least=4):
+    t = np.asarray(t, float)
+    arrays = [np.asarray(w, float) for w in waves]
+    if t.ndim != 1 or t.size < least or any(a.shape != t.shape for a in arrays):
+        raise MeasureError(f"time and waveforms must be equal arrays of {least} or more samples")
+    if not all(np.all(np.isfinite(a)) for a in [t] + arrays):
+        raise MeasureError("a sample that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not rise")
+    return t, arrays
+
+
+def fine_crossings(t, v, level=0.0):
+    """Rising crossings of level, each placed by a cubic through the four samples around it.
+
+    A straight line between two samples misplaces the crossing of a wave with harmonics by a few
+    per cent of the step, which beats with the step's phase and reads as frequency drift.
+    """
+    t, (v,) = _record(t, v)
+    v = v - level
+    index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    index = index[(index >= 1) & (index <= v.size - 3)]
+    if index.size == 0:
+        return np.zeros(0)
+    span = t[index + 1] - t[index]
+    x = (t[index[:, None] + np.arange(-1, 3)] - t[index, None]) / span[:, None]
+    y = v[index[:, None] + np.arange(-1, 3)]
+    coefficients = np.linalg.solve(x[:, :, None] ** np.arange(4), y[:, :, None])[:, :, 0]
+    root = -y[:, 1] / (y[:, 2] - y[:, 1])
+    for _ in range(6):
+        value = sum(coefficients[:, k] * root ** k for k in range(4))
+        slope = sum(k * coefficients[:, k] * root ** (k - 1) for k in range(1, 4))
+        root = np.clip(root - value / np.where(slope > 0, slope, np.inf), 0.0, 1.0)
+    return t[index] + root * span
+
+
+def window_frequency(edges, start, stop, least=8):
+    """Frequency from a straight-line fit of the rising edges in [start, stop] against their count,
+    and the relative difference of the fits over the second and the first half of those edges."""
+    edges = np.asarray(edges, float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < least:
+        raise MeasureError(f"only {edges.size} rising edges between {start:g} s and {stop:g} s, {least} needed")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges do not rise")
+
+    def fitted(part):
+        return 1 / np.polyfit(np.arange(part.size), part, 1)[0]
+
+    middle = edges.size // 2
+    first, second = fitted(edges[:middle + 1]), fitted(edges[middle:])
+    return float(fitted(edges)), float(second / first - 1)
+
+
+def cycle_envelope(t, v, edges):
+    """Half the peak-to-peak of v over each whole cycle between successive edges, and the cycles' mid times."""
+    t, (v,) = _record(t, v)
+    edges = np.asarray(edges, float)
+    edges = edges[(edges >= t[0]) & (edges <= t[-1])]
+    if edges.size < 2:
+        raise MeasureError("fewer than two edges, so no whole cycle")
+    bounds = np.searchsorted(t, edges)
+    cycles = [(a, b, (low + high) / 2) for a, b, low, high in zip(bounds[:-1], bounds[1:], edges[:-1], edges[1:]) if b - a >= 2]
+    if not cycles:
+        raise MeasureError("no cycle holds two samples")
+    middles = np.array([middle for _, _, middle in cycles])
+    return middles, np.array([np.ptp(v[a:b]) / 2 for a, b, _ in cycles])
+
+
+def sustained_envelope(middles, envelope, window, start=None, growth=100.0, hold=0.01):
+    """Mean envelope over the window of an oscillation that sustains itself.
+
+    The envelope's means over the window's two halves must agree within hold, so a ring that decays
+    (or still grows) fails. Given start, the envelope must also have grown since then: its smallest
+    cycle between start and the window must lie below the settled envelope by the factor growth,
+    because a kicked tank rings at full size for several nanoseconds even when the core can't
+    sustain it.
+    """
+    middles, envelope = np.asarray(middles, float), np.asarray(envelope, float)
+    if middles.shape != envelope.shape or not np.all(np.isfinite(envelope)):
+        raise MeasureError("cycle times and envelope must be equal finite arrays")
+    inside = envelope[(middles >= window[0]) & (middles <= window[1])]
+    if inside.size < 4:
+        raise MeasureError(f"only {inside.size} whole cycles in the window, 4 needed")
+    half = inside.size // 2
+    first, second = inside[:half].mean(), inside[-half:].mean()
+    if first <= 0 or abs(second / first - 1) > hold:
+        trend = "decays" if second < first else "grows"
+        raise MeasureError(f"the envelope {trend} by {abs(second / first - 1) * 100:.2f} % across the window, "
+                           f"{hold * 100:g} % allowed, so the oscillation has not settled")
+    settled = float(inside.mean())
+    if start is not None:
+        early = envelope[(middles >= start) & (middles < window[0])]
+        if early.size == 0:
+            raise MeasureError("no cycles between the start and the window, so no growth shows")
+        if early.min() * growth > settled:
+            raise MeasureError(f"the envelope did not grow: {early.min() * 1e3:.3g} mV at least after the start "
+                               f"against {settled * 1e3:.3g} mV settled, a factor of {growth:g} needed")
+    return settled
+
+
+def swing_per_side(t, p, n, edges, window, least=4):
+    """Smallest half peak-to-peak of either tank node over the whole cycles in the window."""
+    t, (p, n) = _record(t, p, n)
+    edges = np.asarray(edges, float)
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    if edges.size < least + 1 or edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError(f"fewer than {least} whole cycles of record in the window")
+    bounds = np.searchsorted(t, edges)
+    if np.any(np.diff(bounds) < 4):
+        raise MeasureError("a cycle in the window holds fewer than four samples")
+    return float(min(min(np.ptp(p[a:b]), np.ptp(n[a:b])) for a, b in zip(bounds[:-1], bounds[1:])) / 2)
+
+
+def start_time(middles, envelope, start, settled, share=0.9):
+    """Time from start to the first cycle whose envelope reaches share of the settled envelope."""
+    middles, envelope = np.asarray(middles, float), np.asarray(envelope, float)
+    if middles.shape != envelope.shape or middles.size == 0:
+        raise MeasureError("cycle times and envelope must be equal arrays of one or more cycles")
+    if not settled > 0:
+        raise MeasureError("the settled envelope must be positive")
+    reached = np.nonzero((middles >= start) & (envelope >= share * settled))[0]
+    if reached.size == 0:
+        raise MeasureError(f"the envelope never reached {share * 100:g} % of its settled value")
+    return float(middles[reached[0]] - start)
+
+
+def binary_steps_ppm(frequencies, width, direct=None):
+    """Every single step k to k+1 of a binary bank's code, in ppm of frequency (positive when it falls).
+
+    frequencies holds code 0 and each bit alone. Capacitance adds, so the loads (f(0)/f)^2 - 1 of the
+    bits are summed to place every code. direct maps a code k to the measured frequencies at k and k+1
+    (a carry), whose step replaces the superposed one. Returns the steps and, for each direct pair,
+    its measured step less the superposed one.
+    """
+    needed = [0] + [1 << bit for bit in range(width)]
+    missing = [code for code in needed if code not in frequencies]
+    if missing:
+        raise MeasureError(f"no frequency at codes {missing}")
+    values = np.array([frequencies[code] for code in needed], float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("frequencies must be positive")
+    loads = (values[0] / values[1:]) ** 2 - 1
+    codes = np.arange(1 << width)
+    bits = (codes[:, None] >> np.arange(width)) & 1
+    placed = values[0] / np.sqrt(1 + bits @ loads)
+
+    def step(high, low):
+        return (high - low) / ((high + low) / 2) * 1e6
+
+    steps = step(placed[:-1], placed[1:])
+    errors = {}
+    for code, (high, low) in (direct or {}).items():
+        if not 0 <= code < codes.size - 1:
+            raise MeasureError(f"no step from code {code} in a {width}-bit bank")
+        if not (high > 0 and low > 0):
+            raise MeasureError("frequencies must be positive")
+        measured = step(high, low)
+        errors[code] = float(measured - steps[code])
+        steps[code] = measured
+    return steps, errors

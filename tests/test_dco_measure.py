@@ -1,0 +1,234 @@
+import numpy as np
+import pytest
+
+from kauri import measure
+from kauri.measure import MeasureError
+
+F = 3.2e9
+STEP = 5e-12
+
+
+def ring(amplitude, stop=40e-9, frequency=F, step=STEP, harmonic=0.1):
+    """A differential ring with a second harmonic, sampled at a slightly uneven step."""
+    rng = np.random.default_rng(3)
+    t = np.cumsum(np.concatenate(([0.0], step * rng.uniform(0.9, 1.0, int(stop / step * 1.12)))))
+    t = t[t <= stop]
+    phase = 2 * np.pi * frequency * t
+    return t, amplitude(t) * (np.sin(phase) + harmonic * np.sin(2 * phase + 0.4))
+
+
+def shape_peak(harmonic=0.1):
+    x = np.linspace(0, 2 * np.pi, 200001)
+    return np.ptp(np.sin(x) + harmonic * np.sin(2 * x + 0.4)) / 2
+
+
+def envelope_of(t, v):
+    edges = measure.fine_crossings(t, v)
+    return measure.cycle_envelope(t, v, edges)
+
+
+# RAW FILES
+
+def raw_file(tmp_path, rows, names=("time", "v(p)"), points=None, flags="real"):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path = tmp_path / "run.raw"
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, "<f8").tobytes())
+    return path
+
+
+def test_binary_raw_reads_vectors(tmp_path):
+    path = raw_file(tmp_path, [[0, 0.5], [1e-12, -0.25]])
+    table = measure.read_raw_binary(path, ["p"])
+    assert table["p"][1] == -0.25 and table["time"][1] == 1e-12
+
+
+@pytest.mark.parametrize("rows, points", [([[0, 0.5], [1e-12, -0.25]], 3), ([[0, 0.5], [0, 0.2]], None),
+                                          ([[0, 0.5], [1e-12, np.nan]], None), ([[0, 0.5]], None)])
+def test_binary_raw_garbled_fails(tmp_path, rows, points):
+    with pytest.raises(MeasureError):
+        measure.read_raw_binary(raw_file(tmp_path, rows, points=points))
+
+
+def test_binary_raw_missing_vector_or_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_raw_binary(raw_file(tmp_path, [[0, 1], [1, 2]]), ["n"])
+    with pytest.raises(MeasureError):
+        measure.read_raw_binary(tmp_path / "none.raw")
+
+
+# CROSSINGS AND WINDOW FREQUENCY
+
+def test_fine_crossings_place_edges_of_a_distorted_wave():
+    t, v = ring(lambda t: np.ones_like(t), stop=5e-9)
+    edges = measure.fine_crossings(t, v)
+    cycle = 1 / F
+    # the true rising crossings of sin(x) + 0.1 sin(2x + 0.4)
+    x = np.linspace(-0.5, 0.5, 200001)
+    shift = x[np.argmin(np.abs(np.sin(x) + 0.1 * np.sin(2 * x + 0.4)))] / (2 * np.pi * F)
+    expected = np.arange(1, edges.size + 1) * cycle + shift
+    assert np.max(np.abs(edges - expected)) < 2e-15
+
+
+def test_window_frequency_with_known_drift():
+    # frequency rising linearly by 40 ppm over the window: the halves differ by about 20 ppm
+    start, span = 10e-9, 4e-9
+    t = np.arange(0, 16e-9, 1e-13)
+    slope = 40e-6 / span
+    phase = 2 * np.pi * F * (t + slope * np.clip(t - start, 0, None) ** 2 / 2)
+    edges = measure.fine_crossings(t, np.sin(phase))
+    f, drift = measure.window_frequency(edges, start, start + span)
+    assert f == pytest.approx(F * (1 + 20e-6), rel=2e-6)
+    assert drift == pytest.approx(20e-6, rel=0.1)
+
+
+def test_window_frequency_sign_of_falling_drift():
+    t = np.arange(0, 8e-9, 1e-13)
+    phase = 2 * np.pi * F * (t - 10e-6 / 8e-9 * t ** 2 / 2)
+    _, drift = measure.window_frequency(measure.fine_crossings(t, np.sin(phase)), 0, 8e-9)
+    assert drift == pytest.approx(-5e-6, rel=0.1)
+
+
+def test_window_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        measure.window_frequency(np.arange(5) / F, 0, 1e-9)
+
+
+# SUSTAINED OSCILLATION
+
+def test_growing_ring_passes_and_times_its_start():
+    # grows by e every 3 ns from 50 uV, limits at 0.7 V from about 30 ns
+    t, v = ring(lambda t: 0.7 / (1 + (0.7 / 50e-6) * np.exp(-t / 3e-9)), stop=60e-9)
+    middles, envelope = envelope_of(t, v)
+    settled = measure.sustained_envelope(middles, envelope, (55e-9, 58e-9), start=0.0)
+    assert settled == pytest.approx(0.7 * shape_peak(), rel=2e-3)
+    # 90 % of a logistic from 50 uV: t = 3 ns * ln(9 * 0.7 / 50e-6)
+    expected = 3e-9 * np.log(9 * (0.7 / 50e-6))
+    assert measure.start_time(middles, envelope, 0.0, settled) == pytest.approx(expected, abs=0.4e-9)
+
+
+def test_decaying_ring_fails():
+    t, v = ring(lambda t: 0.05 * np.exp(-t / 1e-9), stop=8e-9)
+    middles, envelope = envelope_of(t, v)
+    with pytest.raises(MeasureError, match="decays"):
+        measure.sustained_envelope(middles, envelope, (4e-9, 7e-9))
+
+
+def test_slowly_decaying_ring_fails():
+    t, v = ring(lambda t: 0.6 * np.exp(-t / 100e-9), stop=40e-9)
+    middles, envelope = envelope_of(t, v)
+    with pytest.raises(MeasureError, match="decays"):
+        measure.sustained_envelope(middles, envelope, (30e-9, 33e-9))
+
+
+def test_kicked_ring_that_holds_but_never_grew_fails():
+    t, v = ring(lambda t: 0.5 + 0 * t, stop=20e-9)
+    middles, envelope = envelope_of(t, v)
+    assert measure.sustained_envelope(middles, envelope, (15e-9, 18e-9)) == pytest.approx(0.5 * shape_peak(), rel=2e-3)
+    with pytest.raises(MeasureError, match="did not grow"):
+        measure.sustained_envelope(middles, envelope, (15e-9, 18e-9), start=0.0)
+
+
+def test_envelope_still_growing_fails():
+    t, v = ring(lambda t: 1e-3 * np.exp(t / 3e-9), stop=12e-9)
+    middles, envelope = envelope_of(t, v)
+    with pytest.raises(MeasureError, match="grows"):
+        measure.sustained_envelope(middles, envelope, (8e-9, 11e-9), start=0.0)
+
+
+def test_start_time_never_reached_fails():
+    with pytest.raises(MeasureError):
+        measure.start_time(np.arange(10) * 1e-9, np.full(10, 0.1), 0.0, 0.5)
+
+
+# SWING
+
+def test_swing_takes_the_smaller_side():
+    t, v = ring(lambda t: np.ones_like(t), stop=6e-9, harmonic=0)
+    p, n = 0.8 + 0.42 * v, 0.8 - 0.40 * v
+    edges = measure.fine_crossings(t, p - n)
+    assert measure.swing_per_side(t, p, n, edges, (1e-9, 5e-9)) == pytest.approx(0.40, rel=3e-3)
+    assert measure.swing_per_side(t, n, p, edges, (1e-9, 5e-9)) == pytest.approx(0.40, rel=3e-3)
+
+
+def test_swing_from_short_record_fails():
+    t, v = ring(lambda t: np.ones_like(t), stop=6e-9, harmonic=0)
+    edges = measure.fine_crossings(t, v)
+    with pytest.raises(MeasureError):
+        measure.swing_per_side(t, v, -v, edges, (1e-9, 1.8e-9))
+    with pytest.raises(MeasureError):
+        measure.swing_per_side(t[:3], v[:3], -v[:3], edges, (0, 1e-9))
+
+
+@pytest.mark.parametrize("spoil", ["nan", "length", "time"])
+def test_swing_from_garbled_record_fails(spoil):
+    t, v = ring(lambda t: np.ones_like(t), stop=6e-9, harmonic=0)
+    edges = measure.fine_crossings(t, v)
+    p, n = v.copy(), -v
+    if spoil == "nan":
+        p[400] = np.nan
+    elif spoil == "length":
+        p = p[:-5]
+    else:
+        t = t.copy()
+        t[300] = t[299]
+    with pytest.raises(MeasureError):
+        measure.swing_per_side(t, p, n, edges, (1e-9, 5e-9))
+
+
+# BINARY BANK STEPS
+
+def bank(weights, f0=3.2e9):
+    """Frequencies at 0 and each bit alone, and the exact frequency of every code, from unit loads."""
+    codes = np.arange(1 << len(weights))
+    loads = ((codes[:, None] >> np.arange(len(weights))) & 1) @ np.array(weights)
+    exact = f0 / np.sqrt(1 + loads)
+    return {code: exact[code] for code in [0] + [1 << b for b in range(len(weights))]}, exact
+
+
+def test_binary_steps_of_an_exact_bank():
+    weights = [5e-5 * 2 ** b for b in range(6)]
+    frequencies, exact = bank(weights)
+    steps, _ = measure.binary_steps_ppm(frequencies, 6)
+    assert steps == pytest.approx((exact[:-1] - exact[1:]) / ((exact[:-1] + exact[1:]) / 2) * 1e6, rel=1e-9)
+    assert steps.min() == pytest.approx(25, rel=0.01) and steps.max() == pytest.approx(25, rel=0.01)
+
+
+def test_binary_steps_light_bit_0_and_heavy_bit_5():
+    # every even step is bit 0 (18.75 ppm); 31 to 32 is 48 - 30.75 units
+    weights = [5e-5 * 2 ** b for b in range(6)]
+    weights[0] *= 0.75
+    weights[5] *= 1.5
+    steps, _ = measure.binary_steps_ppm(bank(weights)[0], 6)
+    assert np.argmin(steps) % 2 == 0 and steps.min() == pytest.approx(0.75 * 25, rel=0.01)
+    assert np.argmax(steps) == 31 and steps.max() == pytest.approx(25 * 17.25, rel=0.01)
+
+
+def test_binary_steps_heavy_bit_0():
+    # bit 0 at 1.4 units: the even steps are largest, every carry is 0.6 units
+    weights = [5e-5 * 2 ** b for b in range(6)]
+    weights[0] *= 1.4
+    steps, _ = measure.binary_steps_ppm(bank(weights)[0], 6)
+    assert np.argmax(steps) % 2 == 0 and steps.max() == pytest.approx(1.4 * 25, rel=0.01)
+    assert np.argmin(steps) % 2 == 1 and steps.min() == pytest.approx(0.6 * 25, rel=0.01)
+
+
+def test_binary_steps_take_a_measured_carry():
+    weights = [5e-5 * 2 ** b for b in range(6)]
+    frequencies, exact = bank(weights)
+    measured = (exact[31], exact[31] * (1 - 60e-6))
+    steps, errors = measure.binary_steps_ppm(frequencies, 6, {31: measured})
+    assert steps[31] == pytest.approx(60, rel=1e-3)
+    assert errors[31] == pytest.approx(60 - 25, rel=0.02)
+    assert steps.max() == pytest.approx(60, rel=1e-3)
+
+
+def test_binary_steps_missing_bit_or_bad_input_fails():
+    frequencies, _ = bank([1e-4, 2e-4, 4e-4])
+    with pytest.raises(MeasureError):
+        measure.binary_steps_ppm({k: v for k, v in frequencies.items() if k != 2}, 3)
+    with pytest.raises(MeasureError):
+        measure.binary_steps_ppm({**frequencies, 4: -1.0}, 3)
+    with pytest.raises(MeasureError):
+        measure.binary_steps_ppm(frequencies, 3, {7: (1.0, 2.0)})

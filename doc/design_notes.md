@@ -22,6 +22,26 @@ the first cut of the blocks and the whole loop at typical.
 - **Overlap measured against the wrong step.** The first overlap figure divided by the local step
   between adjacent bands, which hides a misordered bit. The PVT step now comes from a straight-line
   fit of 1/f² against the code.
+- **A kicked tank passed a weak core.** The dco bench forced 0.9 ± 0.05 V on the tank and measured
+  1.5 to 4 ns later, while a Q = 10 tank still rings. The bench now starts the DCO from dco_en with
+  a 50 µV differential seed, requires the swing to grow by a factor of 100 and to hold within 1 %
+  over each window, and only then takes the frequency. Run so at ss and 125 °C, the slowest codes
+  (15, 31, 63) settle at 0.154 V per side with 5.5 mA, and 90 % of that swing comes 226 ns after
+  dco_en (61 ns at tt and 125 °C, 31 ns at tt and −40 °C). Both miss (0.35 V, 60 ns) until the core
+  is redesigned.
+- **The tail takes about 40 ns to come up.** The 100 µA diode slews the gate of the 65 tail devices
+  and its 100 µm² MIM down from avdd, so at tt and 125 °C the core drew 3.8 mA 30 ns after dco_en
+  and 6.6 mA after 50 ns. A single seed at the enable rings out (Q = 10) long before the core can
+  take it up, so the bench's seed is a train of 50 µV kicks, one a nanosecond, until 20 ns before
+  the first window. The start time includes this delay.
+- **The fast codes wobble at 125 °C.** At (0, 0, x) and 125 °C the window halves disagreed by up to
+  6.5 ppm (tt) and 4.1 ppm (ss), with alternating sign from one code set to the next, for about
+  150 ns after the first window, while the slow band held within 1 ppm. At tt that is 0.33 tracking
+  LSB, so the bench fails there. The cause is not found yet.
+- **Bank settling sets the bench's run time.** After a PVT change the PVT bank's mid node needs about
+  100 ns before the window halves agree within 0.2 tracking LSB, the acquisition bank's 31 to 0
+  change about 30 ns and a tracking change about 10 ns. With the 250 ns start, one run takes about
+  20 CPU minutes on two ngspice processes (12 to 13 minutes of wall time).
 
 ## Bias and CML blocks
 
