@@ -53,11 +53,12 @@ SEED_MAX = 1e-3
 # SETTLING
 # Each code set is held for its settling time and then measured over WINDOW. The start holds longest:
 # the tail takes about 40 ns to come up, the slowest codes at ss and 125 C take up the seed only once
-# it is fully up, and at tt and 125 C the frequency still wobbled by 6 ppm 150 ns after dco_en. A PVT
-# change kicks the bank's mid node, which recovers with about 20 ns.
+# it is fully up. A PVT change kicks the bank's mid node, which recovers with about 20 ns. The window
+# is one reference period, over which the loop sees the frequency: at 125 C the loads leave a few ppm
+# of period jitter from cycle to cycle, which a shorter window reads as drift.
 START_HOLD = 250e-9
-HOLDS = {"pvt": 100e-9, "acq": 35e-9, "trk": 15e-9}
-WINDOW = 3e-9
+HOLDS = {"pvt": 120e-9, "acq": 35e-9, "trk": 15e-9}
+WINDOW = 10e-9
 DRIFT_LSB = 0.2
 ENVELOPE_HOLD = 0.01
 GROWTH = 100.0

@@ -34,14 +34,18 @@ the first cut of the blocks and the whole loop at typical.
   and 6.6 mA after 50 ns. A single seed at the enable rings out (Q = 10) long before the core can
   take it up, so the bench's seed is a train of 50 µV kicks, one a nanosecond, until 20 ns before
   the first window. The start time includes this delay.
-- **The fast codes wobble at 125 °C.** At (0, 0, x) and 125 °C the window halves disagreed by up to
-  6.5 ppm (tt) and 4.1 ppm (ss), with alternating sign from one code set to the next, for about
-  150 ns after the first window, while the slow band held within 1 ppm. At tt that is 0.33 tracking
-  LSB, so the bench fails there. The cause is not found yet.
+- **Short windows read period jitter as drift.** At the fast codes (0, 0, x) and 125 °C the halves
+  of a 3 ns window disagreed by up to 6.5 ppm (tt) and 4.1 ppm (ss), with a sign that changed from
+  one code set to the next, while the slow band held within 1 ppm. In a diagnostic run at tt and
+  125 °C the periods there scattered by about 3 ppm rms from cycle to cycle once the seed had
+  stopped, and without the divider and the output buffer the same windows disagreed by at most
+  2.7 ppm, so the loads add most of it. The window is now one reference period (10 ns), over which
+  the loop sees the frequency, and in the same run such windows agreed within 1.6 ppm.
 - **Bank settling sets the bench's run time.** After a PVT change the PVT bank's mid node needs about
   100 ns before the window halves agree within 0.2 tracking LSB, the acquisition bank's 31 to 0
-  change about 30 ns and a tracking change about 10 ns. With the 250 ns start, one run takes about
-  20 CPU minutes on two ngspice processes (12 to 13 minutes of wall time).
+  change about 30 ns and a tracking change about 10 ns. With a 250 ns start, 120 ns after a PVT
+  change and 10 ns windows, the run at tt and 125 °C took 30 CPU minutes on two ngspice processes
+  (19 minutes of wall time beside other runs), against an aim of 4.
 
 ## Bias and CML blocks
 
