@@ -58,6 +58,30 @@ the first cut of the blocks and the whole loop at typical.
   could not hold, and the line reached 1.95 V at ff and −40 °C. A local driver now charges the
   switch gate, and a 2 pF MIM on that gate shunts the ripple. The largest device voltage at ff and
   −40 °C is back to 1.92 V, on a PVT switch gate.
+- **A kicked tank passed a weak core.** The dco bench forced 0.9 ± 0.05 V on the tank and measured
+  1.5 to 4 ns later, while a Q = 10 tank still rings. The bench now starts the DCO from dco_en with
+  a 50 µV differential seed, requires the swing to grow by a factor of 100 and to hold within 1 %
+  over each window, and only then takes the frequency. Run so at ss and 125 °C, the slowest codes
+  (15, 31, 63) settle at 0.154 V per side with 5.5 mA, and 90 % of that swing comes 226 ns after
+  dco_en (61 ns at tt and 125 °C, 31 ns at tt and −40 °C). Both miss (0.35 V, 60 ns) until the core
+  is redesigned.
+- **The tail takes about 40 ns to come up.** The 100 µA diode slews the gate of the 65 tail devices
+  and its 100 µm² MIM down from avdd, so at tt and 125 °C the core drew 3.8 mA 30 ns after dco_en
+  and 6.6 mA after 50 ns. A single seed at the enable rings out (Q = 10) long before the core can
+  take it up, so the bench's seed is a train of 50 µV kicks, one a nanosecond, until 20 ns before
+  the first window. The start time includes this delay.
+- **Short windows read period jitter as drift.** At the fast codes (0, 0, x) and 125 °C the halves
+  of a 3 ns window disagreed by up to 6.5 ppm (tt) and 4.1 ppm (ss), with a sign that changed from
+  one code set to the next, while the slow band held within 1 ppm. In a diagnostic run at tt and
+  125 °C the periods there scattered by about 3 ppm rms from cycle to cycle once the seed had
+  stopped, and without the divider and the output buffer the same windows disagreed by at most
+  2.7 ppm, so the loads add most of it. The window is now one reference period (10 ns), over which
+  the loop sees the frequency, and in the same run such windows agreed within 1.6 ppm.
+- **Bank settling sets the bench's run time.** After a PVT change the PVT bank's mid node needs about
+  100 ns before the window halves agree within 0.2 tracking LSB, the acquisition bank's 31 to 0
+  change about 30 ns and a tracking change about 10 ns. With a 250 ns start, 120 ns after a PVT
+  change and 10 ns windows, the run at tt and 125 °C took 30 CPU minutes on two ngspice processes
+  (19 minutes of wall time beside other runs), against an aim of 4.
 
 ## Bias and CML blocks
 
