@@ -371,8 +371,10 @@ def next_centre(low, high, target):
     """None when the codes low and high bracket the target code, else the centre of one more round.
 
     A pair whose two codes lie on one side of the target does not count: the next round is centred
-    on the target, and never further than the pair's span beyond the pair, because the step of the
-    bank is not linear enough to extrapolate from.
+    on the target, and never further than twice the pair's span beyond the pair. The open-loop tank
+    deck reads a few hundred ppm off the whole-loop deck, so the first pair can miss the target by
+    more than its span (22/34 against 52.3 at tt), and a limit of one span cost a round of five
+    minutes there.
     """
     if not high > low:
         raise BenchError(f"a round needs two rising codes, not {low} and {high}")
@@ -381,7 +383,7 @@ def next_centre(low, high, target):
     if low <= target <= high:
         return None
     span = high - low
-    return float(np.clip(target, low - span, high + span))
+    return float(np.clip(target, low - 2 * span, high + 2 * span))
 
 
 def predicted_edges(waves, codes, code):

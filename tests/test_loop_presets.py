@@ -23,11 +23,12 @@ def test_pair_on_one_side_centres_the_next_round_on_the_target():
     assert loop.next_centre(20, 21, 19.15) == pytest.approx(19.15)
 
 
-def test_never_beyond_the_pair_by_more_than_its_span():
-    assert loop.next_centre(20, 32, 50.0) == pytest.approx(44.0)
-    assert loop.next_centre(20, 32, 1.0) == pytest.approx(8.0)
-    assert loop.next_centre(20, 21, 22.85) == pytest.approx(22.0)
-    assert loop.next_centre(20, 21, 17.2) == pytest.approx(19.0)
+def test_never_beyond_the_pair_by_more_than_twice_its_span():
+    assert loop.next_centre(20, 32, 60.0) == pytest.approx(56.0)
+    assert loop.next_centre(20, 32, 52.3) == pytest.approx(52.3)
+    assert loop.next_centre(20, 32, -10.0) == pytest.approx(-4.0)
+    assert loop.next_centre(20, 21, 23.85) == pytest.approx(23.0)
+    assert loop.next_centre(20, 21, 17.2) == pytest.approx(18.0)
 
 
 def test_garbled_round_fails():
@@ -72,18 +73,18 @@ def test_far_guess_adds_a_centred_round(monkeypatch, tmp_path):
     assert found["codes"] == (7, 16, 43)
 
 
-def test_farther_guess_moves_one_span_a_round(monkeypatch, tmp_path):
+def test_farther_guess_moves_at_most_two_spans_a_round(monkeypatch, tmp_path):
     started = fake_presets(monkeypatch, guess=12)
     found = loop.presets(tmp_path)
-    assert [runs for tag, runs in started if tag.startswith("a")] == [[6, 18], [24, 36], [37, 49]]
+    assert [runs for tag, runs in started if tag.startswith("a")] == [[6, 18], [36, 48]]
     assert found["preset"] == pytest.approx(TARGET)
 
 
-def test_neighbours_on_one_side_step_one_code_a_round(monkeypatch, tmp_path):
-    # The first round's chord puts the target near 45; the neighbours then walk down a code a round.
+def test_neighbours_on_one_side_step_at_most_two_codes_a_round(monkeypatch, tmp_path):
+    # The first round's chord puts the target near 45; the neighbours then walk down to it.
     started = fake_presets(monkeypatch, guess=43, curvature=0.05)
     found = loop.presets(tmp_path)
-    assert started == [("a0", [37, 49]), ("b0", [45, 46]), ("b1", [44, 45]), ("b2", [43, 44])]
+    assert started == [("a0", [37, 49]), ("b0", [45, 46]), ("b1", [43, 44])]
     assert found["codes"][2] == 43
     assert found["preset"] == pytest.approx(TARGET, abs=0.02)
     assert found["rounds"][-1][1:3] == (43, 44)
