@@ -24,7 +24,7 @@ PHASES = (0.0, 0.25, 0.5, 0.75)  # restart phase in the 1.6 GHz period, at every
 SLEEP_AT = 3000  # 30 us, so that a cold lock past the specification's 20 us is still timed
 SLEEP_CYCLES = 50
 RELOCK_CYCLES = 400  # 4 us, twice the specification's relock limit
-DCO_PROCESSES = 3
+BLOCK_PROCESSES = 3  # ngspice runs at once over every block fit
 # Serial CPU minutes of the block fits and of the RTL cases, for the run's priority
 FIT_MINUTES = 5.0
 CASE_MINUTES = 0.5
@@ -43,18 +43,18 @@ def setting(name):
 
 # BLOCK RUNS
 
-def fitted_plant(folder, dco_processes=DCO_PROCESSES):
-    """The plant at the corner, from the blocks' own runs.
-
-    The DCO's fits take three processes beside the path's two by default, because they are the longer chain.
-    """
+def fitted_plant(folder, processes=BLOCK_PROCESSES):
+    """The plant at the corner, from the blocks' own runs, with `processes` ngspice runs at once."""
     folder.mkdir(parents=True, exist_ok=True)
-    fit_dco.SLOTS = threading.Semaphore(dco_processes)
-    with ThreadPoolExecutor(2) as pool:
+    slots = threading.Semaphore(processes)
+    fit_dco.SLOTS = fit_path.SLOTS = slots
+    with ThreadPoolExecutor(4) as pool:
         oscillator = pool.submit(dco_part, folder / "dco")
-        path = pool.submit(path_part, folder / "path")
+        parts = [pool.submit(fit, folder / "path" / name)
+                 for name, fit in (("detector", fit_path.detector), ("divider", fit_path.divider),
+                                   ("outbuf", fit_path.outbuf))]
         dco, wake = oscillator.result()
-        detector, divider, outbuf = path.result()
+        detector, divider, outbuf = (part.result() for part in parts)
     plant = {
         "corner": setting("CORNER"),
         "f_ref_hz": 100e6,
@@ -73,14 +73,12 @@ def fitted_plant(folder, dco_processes=DCO_PROCESSES):
 
 def dco_part(folder):
     jobs = fit_dco.Jobs()
-    for name, fit in (("law", fit_dco.dco_law), ("noise", fit_dco.dco_noise), ("wake", fit_dco.dco_wake)):
-        jobs.add(name, lambda _, fit=fit, name=name: fit(folder / name))
+    jobs.add("law", lambda _: fit_dco.dco_law(folder / "law"))
+    jobs.add("wake", lambda _: fit_dco.dco_wake(folder / "wake"))
+    # The noise fit starts from the wake run's settled end, at the same codes.
+    jobs.add("noise", lambda _: fit_dco.dco_noise(folder / "noise", folder / "wake"), after="wake")
     done = jobs.run()
     return {**done["law"], **done["noise"]}, done["wake"]
-
-
-def path_part(folder):
-    return fit_path.detector(folder / "detector"), fit_path.divider(folder / "divider"), fit_path.outbuf(folder / "outbuf")
 
 
 # TIME-DOMAIN LOOP

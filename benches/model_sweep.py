@@ -257,9 +257,8 @@ def corner_plant(arguments, folder):
         return plant
     if not os.environ.get("SIGNOFF_CORNER"):
         raise SweepError("SIGNOFF_CORNER is not set: run through signoff, or give --plant")
-    # One ngspice process for each of the two fits that run side by side.
     fit_path.PARALLEL = 1
-    return model_bench.fitted_plant(folder / "blocks", dco_processes=1)
+    return model_bench.fitted_plant(folder / "blocks", processes=2)
 
 
 def main():

@@ -73,11 +73,14 @@ def environment():
 # RAW FILES AND SNAPSHOTS
 
 def read_raw(path):
-    """Every vector of an ngspice ASCII raw file with one real plot."""
+    """Every vector of an ngspice raw file (ASCII or binary) with one real plot."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no raw file {path}")
-    lines = path.read_text().split("\n")
+    data = path.read_bytes()
+    mark = data.find(b"\nBinary:\n")
+    head = data[:mark + 1] if mark >= 0 else data
+    lines = head.decode(errors="replace").split("\n")
     fields = {}
     for index, line in enumerate(lines):
         if line.startswith("Variables:"):
@@ -92,12 +95,20 @@ def read_raw(path):
         raise MeasureError(f"{path}: no variable or point count") from None
     if fields.get("Flags", "real") != "real":
         raise MeasureError(f"{path}: only real plots are read")
-    names = [line.split()[1].lower() for line in lines[index + 1:index + 1 + count]]
+    names = [line.split()[1].lower() for line in lines[index + 1:index + 1 + count] if len(line.split()) > 1]
+    if len(names) != count or points < 1:
+        raise MeasureError(f"{path}: garbled variable list")
+    if mark >= 0:
+        body = data[mark + len(b"\nBinary:\n"):]
+        if len(body) != points * count * 8:
+            raise MeasureError(f"{path}: {len(body)} bytes where {points} points of {count} vectors need {points * count * 8}")
+        table = np.frombuffer(body, "<f8").reshape(points, count)
+        return {name: table[:, column] for column, name in enumerate(names)}
     start = index + 1 + count
-    if len(names) != count or not lines[start].startswith("Values:"):
+    if not lines[start].startswith("Values:"):
         raise MeasureError(f"{path}: garbled variable list")
     words = " ".join(lines[start + 1:]).split()
-    if points < 1 or len(words) != points * (count + 1):
+    if len(words) != points * (count + 1):
         raise MeasureError(f"{path}: {len(words)} values where {points} points of {count} vectors need {points * (count + 1)}")
     try:
         table = np.array(words, float).reshape(points, count + 1)[:, 1:]
@@ -479,8 +490,9 @@ def dco_law(folder):
 WAKE_CODES = (7, 16, 32)  # mid-range codes, near 3.2 GHz at tt
 WAKE_STEP = 10e-12  # 31 steps a cycle; the fit takes only ratios of frequency, so the trapezoidal slowing cancels
 WAKE_ENABLE = 1e-9
-WAKE_STOP = 240e-9  # the swing appears about 90 ns after the enable at ss, and later on a weaker core
+WAKE_STOPS = (80e-9, 240e-9)  # the start takes about 21 ns at ss and 125 C; the second only for a later start
 WAKE_TAIL = 40e-9  # least record after the swing has settled
+SWING_DRIFT = 0.03  # largest change of the settled swing over the tail
 START_SHARE = 0.5  # cycles count once the swing reaches this share of its settled value
 FIT_SHARE = 0.9  # the frequency fit starts once the swing is nearly settled
 
@@ -490,7 +502,9 @@ def swing_times(t, difference, shares, tail=5e-9):
     edges = crossings(t, difference, edge="both")
     if edges.size < 8:
         raise MeasureError(f"only {edges.size} crossings of the differential swing")
-    index = np.searchsorted(t, edges)
+    # Before the enable the difference is exactly zero or roundoff, and crossings can share a sample.
+    index, first = np.unique(np.searchsorted(t, edges), return_index=True)
+    edges = edges[first]
     peaks = np.array([np.abs(difference[a:b]).max() for a, b in zip(index[:-1], index[1:])])
     times = edges[:-1]
     final = np.median(peaks[times >= t[-1] - tail])
@@ -541,24 +555,21 @@ def fit_decay(t, f, start, taus=None):
     return float(settled), float(change / settled), tau
 
 
-def dco_wake(folder):
-    """Start delay and frequency settling after dco_en rises from standby with the bias on.
-
-    The transient starts from the standby operating point. The tank is not kicked: the loads' own
-    asymmetry gives it a swing of about 0.1 mV while the tail current ramps up, near its thermal
-    level, and the start time depends on that seed only through its logarithm.
-    """
-    folder = Path(folder)
-    _, _, vdd = environment()
+def wake_record(folder, vdd, stop):
+    """The wake run to `stop`, with every vector at its end kept in end.raw for the noise fit's start."""
     edge = f"pwl(0 0 {WAKE_ENABLE:.4e} 0 {WAKE_ENABLE + 50e-12:.4e} {vdd:.4f})"
     levels = {**code_sources(WAKE_CODES, vdd), "dco_en": edge}
     control = [
-        "save p n dco_en vmeter_dco#branch",
-        f"tran {WAKE_STEP:.4e} {WAKE_STOP:.4e} 0 {WAKE_STEP:.4e}",
+        f"tran {WAKE_STEP:.4e} {stop:.4e} 0 {WAKE_STEP:.4e}",
         "wrdata wake.txt v(p) v(n) v(dco_en) i(vmeter_dco)",
+        "write end.raw",
     ]
     simulate(folder, "wake", deck("dco wake", testbench(levels, []), control))
-    waves = read_wrdata(folder / "wake.txt", ["time", "v(p)", "v(n)", "v(dco_en)", "i(vmeter_dco)"])
+    return read_wrdata(folder / "wake.txt", ["time", "v(p)", "v(n)", "v(dco_en)", "i(vmeter_dco)"])
+
+
+def wake_figures(waves, vdd):
+    """Start delay and frequency settling of a wake record, failing on a swing not settled with its tail."""
     t, difference = waves["time"], waves["v(p)"] - waves["v(n)"]
     enabled = crossings(t, waves["v(dco_en)"], vdd / 2)
     if enabled.size != 1:
@@ -568,6 +579,9 @@ def dco_wake(folder):
         raise MeasureError("the tank swings before dco_en rises")
     if t[-1] - steady < WAKE_TAIL:
         raise MeasureError(f"the swing settles {(t[-1] - steady) * 1e9:.1f} ns before the end of the run")
+    drift = swing_drift(t, difference, WAKE_TAIL)
+    if drift > SWING_DRIFT:
+        raise MeasureError(f"the swing still moves by {drift * 100:.1f} % over the last {WAKE_TAIL * 1e9:.0f} ns")
     edges = crossings(t, difference)
     edges = edges[edges >= steady]
     middles = (edges[1:] + edges[:-1]) / 2
@@ -575,8 +589,55 @@ def dco_wake(folder):
     current = float(np.mean(waves["i(vmeter_dco)"][t >= t[-1] - 5e-9]))
     if current < MIN_CURRENT:
         raise FitError(f"the DCO draws {current * 1e3:.3f} mA after the enable, so it is not biased")
-    return {"start_s": begin - enabled[0], "offset_ppm": offset * 1e6, "tau_s": tau,
-            "settled_hz": settled, "codes": list(WAKE_CODES)}
+    return {"start_s": float(begin - enabled[0]), "offset_ppm": offset * 1e6, "tau_s": tau,
+            "settled_hz": settled, "codes": list(WAKE_CODES), "stop_s": float(t[-1])}
+
+
+def swing_drift(t, difference, span, window=5e-9):
+    """Relative change of the differential swing's peak between a window `span` before the end and the last one."""
+    def peak(stop):
+        inside = (t > stop - window) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError("the record is too short for the swing's drift")
+        return np.ptp(difference[inside]) / 2
+
+    last = peak(t[-1])
+    if last <= 0:
+        raise MeasureError("no swing at the end of the record")
+    return float(abs(peak(t[-1] - span) / last - 1))
+
+
+def dco_wake(folder):
+    """Start delay and frequency settling after dco_en rises from standby with the bias on.
+
+    The transient starts from the standby operating point. The tank is not kicked: the loads' own
+    asymmetry gives it a swing of about 0.1 mV while the tail current ramps up, near its thermal
+    level, and the start time depends on that seed only through its logarithm. The run stops at
+    the first of WAKE_STOPS that holds the settled swing and its tail.
+    """
+    folder = Path(folder)
+    _, _, vdd = environment()
+    for stop in WAKE_STOPS:
+        waves = wake_record(folder, vdd, stop)
+        try:
+            return wake_figures(waves, vdd)
+        except MeasureError as problem:
+            if stop == WAKE_STOPS[-1]:
+                raise
+            print(f"dco wake: {problem} at {stop * 1e9:.0f} ns, run again to {WAKE_STOPS[-1] * 1e9:.0f} ns",
+                  file=sys.stderr)
+
+
+def wake_state(folder):
+    """The wake run's end state as .ic and alter lines, and its last nanosecond of p minus n."""
+    folder = Path(folder)
+    path = folder / "end.raw"
+    vectors = read_raw(path)
+    state = snapshot(vectors)
+    path.unlink()  # every vector of the whole run, about 60 MB
+    t = vectors["time"]
+    last = t >= t[-1] - SNAPSHOT_SPAN
+    return state, t[last], (vectors["v(p)"] - vectors["v(n)"])[last]
 
 
 # PHASE NOISE
@@ -837,19 +898,28 @@ def noise_spectra(folder, levels, points):
     return spectra, read_columns(folder / "noise_coil.txt", names)
 
 
-def dco_noise(folder):
+def dco_noise(folder, start=None):
+    """Phase noise figures at NOISE_CODES, from the end of the wake run in folder `start` if given.
+
+    Without a start, a settling run of its own from the operating point comes first.
+    """
     folder = Path(folder)
     _, _, vdd = environment()
     levels = code_sources(NOISE_CODES, vdd)
 
     # SETTLED START
-    state = settle(folder / "settle", "settle", levels, SETTLE_TIME)
-    vectors = read_raw(folder / "settle" / "settle.raw")
-    edges = crossings(vectors["time"], vectors["v(p)"] - vectors["v(n)"], edge="both")
+    if start is None:
+        state = settle(folder / "settle", "settle", levels, SETTLE_TIME)
+        vectors = read_raw(folder / "settle" / "settle.raw")
+        t, difference = vectors["time"], vectors["v(p)"] - vectors["v(n)"]
+    else:
+        state, t, difference = wake_state(start)
+    edges = crossings(t, difference, edge="both")
     if edges.size < 3:
         raise MeasureError("the settling run ends without a swing")
     coarse = 2 * np.mean(np.diff(edges))
-    period = coarse * (1 - (2 * np.pi * COARSE_STEP / coarse) ** 2 / 12)  # trap runs slow at the coarse step
+    used = COARSE_STEP if start is None else WAKE_STEP
+    period = coarse * (1 - (2 * np.pi * used / coarse) ** 2 / 12)  # trap runs slow at the coarse step
     step = period / STEPS_PER_CYCLE
     plan = kick_plan(KICK_LEAD * period, period)
     stop = plan[-1][0] + (KICK_SPACING + 1) * period
@@ -912,18 +982,21 @@ def dco_noise(folder):
 
 # ENTRY
 
-FITS = {"dco": dco_law, "noise": dco_noise, "wake": dco_wake}
+FITS = {"dco": dco_law, "wake": dco_wake, "noise": dco_noise}  # the noise fit starts from the wake run's end
 
 
 def main(argv):
     if len(argv) < 2 or any(name not in FITS for name in argv[2:]):
         print(f"usage: python3 -m kauri.fit_dco OUTFOLDER [{'|'.join(FITS)} ...]", file=sys.stderr)
         return 2
-    folder, chosen = Path(argv[1]), argv[2:] or list(FITS)
+    folder, chosen = Path(argv[1]), [name for name in FITS if name in (argv[2:] or FITS)]
     started = time.time()
     jobs = Jobs()
     for name in chosen:
-        jobs.add(name, lambda _, name=name: FITS[name](folder / name))
+        if name == "noise" and "wake" in chosen:
+            jobs.add(name, lambda _: dco_noise(folder / "noise", folder / "wake"), after="wake")
+        else:
+            jobs.add(name, lambda _, name=name: FITS[name](folder / name))
     try:
         done = jobs.run()
     except (FitError, MeasureError, OSError) as problem:

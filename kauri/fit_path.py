@@ -23,6 +23,7 @@ DIVIDE = 32
 MAX_STEP = 4.9e-12
 OP_LIMIT = 120  # CPU seconds a deck may take to find its operating point
 PARALLEL = 2
+SLOTS = None  # a semaphore shared with the other fits of the process, if any
 
 # Tank-like drive, as the div32 bench builds it
 TANK_COMMON = 0.9
@@ -40,13 +41,14 @@ BISECTIONS = 14
 
 # Threshold walks in skew (div minus ref). The coarse walk brackets the flip in decks of 10 cycles, each
 # continuing the last, and a deck runs only while the decision has not yet turned. The fine walks
-# cross the bracket both ways.
+# cross the bracket both ways, the down walk on a grid shifted by half a step, so that the mean of
+# the two flip midpoints lies within a quarter step of the threshold.
 COARSE_START = -24e-12
 COARSE_STEP = 4e-12
 COARSE_CYCLES = 10
 COARSE_DECKS = 2
-FINE_STEP = 0.5e-12
-FINE_MARGIN = 0.5e-12
+FINE_STEP = 1e-12
+FINE_MARGIN = 1e-12
 WALK_WARMUP = 10e-9
 
 REFERENCE = {"f_hz": 100e6, "floor_dbc": -150.0, "l_10khz_dbc": -130.0}
@@ -344,22 +346,37 @@ class Run:
         return self.folder
 
 
+def take_slot(block):
+    return SLOTS is None or SLOTS.acquire(blocking=block)
+
+
+def give_slot():
+    if SLOTS is not None:
+        SLOTS.release()
+
+
 def run_decks(folder, decks):
-    """Run named deck texts, PARALLEL at a time. Returns each run's folder by name."""
+    """Run named deck texts, PARALLEL at a time and each in a shared slot. Returns each run's folder by name."""
     waiting = list(decks.items())
     running, done = [], {}
     try:
         while waiting or running:
-            while waiting and len(running) < PARALLEL:
+            while waiting and len(running) < PARALLEL and take_slot(not running):
                 name, text = waiting.pop(0)
-                running.append(Run(folder, name, text))
+                try:
+                    running.append(Run(folder, name, text))
+                except BaseException:
+                    give_slot()
+                    raise
             for run in [run for run in running if run.finished()]:
                 running.remove(run)
+                give_slot()
                 done[run.name] = run.check()
             time.sleep(0.2)
     finally:
         for run in running:
             run.stop()
+            give_slot()
     return done
 
 
@@ -826,7 +843,7 @@ def detector_walks(folder, divided, buffer_delay):
     span = (cycles - 1) * FINE_STEP
     centre = (low + high) / 2
     decks = {"fine_up": walk_deck(first, centre - span / 2, FINE_STEP, cycles, buffer_delay),
-             "fine_down": walk_deck(first, centre + span / 2, -FINE_STEP, cycles, buffer_delay)}
+             "fine_down": walk_deck(first, centre + span / 2 + FINE_STEP / 2, -FINE_STEP, cycles, buffer_delay)}
     runs = run_decks(folder, decks)
     fine = {}
     for name in decks:

@@ -491,3 +491,87 @@ def test_read_columns(tmp_path):
     path.write_text(" frequency onoise_spectrum\n 1e3 2e-12\n 1e4 x\n")
     with pytest.raises(MeasureError):
         fit_dco.read_columns(path, ["frequency", "onoise_spectrum"])
+
+
+# BINARY RAW AND WAKE STOP
+
+def binary_raw(path, names, table, points=None):
+    rows = np.asarray(table, float)
+    lines = ["Title: dco wake", "Date: test case", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {rows.shape[0] if points is None else points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + rows.astype("<f8").tobytes())
+    return path
+
+
+def test_raw_reads_a_binary_record(tmp_path):
+    path = binary_raw(tmp_path / "end.raw", ["time", "v(p)", "v(n)"], [[0, 0.9, 0.9], [1e-11, 1.3, 0.5]])
+    vectors = fit_dco.read_raw(path)
+    assert vectors["v(p)"][-1] == pytest.approx(1.3) and vectors["v(n)"][0] == pytest.approx(0.9)
+    assert vectors["time"][-1] == pytest.approx(1e-11)
+
+
+def test_raw_binary_short_fails(tmp_path):
+    path = binary_raw(tmp_path / "end.raw", ["time", "v(p)", "v(n)"], [[0, 0.9, 0.9], [1e-11, 1.3, 0.5]], points=3)
+    with pytest.raises(MeasureError):
+        fit_dco.read_raw(path)
+
+
+def wake_waves(stop, start=20e-9, growth=1e-9, offset=60e-6, tau=15e-9, step=10e-12):
+    """A wake record: dco_en at 1 ns, a logistic swing envelope centred on `start`, a decaying frequency offset."""
+    t = np.arange(0, stop + step / 2, step)
+    envelope = 0.45 / (1 + np.exp(-(t - start) / growth))
+    frequency = 3.2e9 * (1 + offset * np.exp(-np.maximum(t - start, 0) / tau))
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)))
+    difference = 2 * envelope * np.sin(phase)
+    return {"time": t, "v(p)": 0.9 + difference / 2, "v(n)": 0.9 - difference / 2,
+            "v(dco_en)": np.where(t > fit_dco.WAKE_ENABLE, 1.8, 0.0), "i(vmeter_dco)": np.full_like(t, 5e-3)}
+
+
+def test_wake_figures_known_answer():
+    figures = fit_dco.wake_figures(wake_waves(100e-9), 1.8)
+    assert figures["start_s"] == pytest.approx(19e-9, abs=0.3e-9)
+    assert figures["tau_s"] == pytest.approx(15e-9, rel=0.1)
+    assert figures["offset_ppm"] > 0
+
+
+def test_swing_drift_of_a_growing_swing():
+    settled = wake_waves(100e-9)
+    growing = wake_waves(100e-9, start=75e-9, growth=8e-9)
+    assert fit_dco.swing_drift(settled["time"], settled["v(p)"] - settled["v(n)"], 40e-9) < 0.01
+    assert fit_dco.swing_drift(growing["time"], growing["v(p)"] - growing["v(n)"], 40e-9) > 0.5
+    with pytest.raises(MeasureError):
+        fit_dco.swing_drift(settled["time"][:100], (settled["v(p)"] - settled["v(n)"])[:100], 40e-9)
+
+
+def fake_wake(monkeypatch, start):
+    stops = []
+
+    def record(folder, vdd, stop):
+        stops.append(stop)
+        return wake_waves(stop, start=start)
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(fit_dco, "wake_record", record)
+    return stops
+
+
+def test_wake_stops_at_the_first_stop_once_settled(monkeypatch, tmp_path):
+    stops = fake_wake(monkeypatch, 20e-9)
+    assert fit_dco.dco_wake(tmp_path)["stop_s"] == pytest.approx(fit_dco.WAKE_STOPS[0])
+    assert stops == [fit_dco.WAKE_STOPS[0]]
+
+
+def test_late_wake_runs_to_the_longer_stop(monkeypatch, tmp_path):
+    stops = fake_wake(monkeypatch, 80e-9)
+    figures = fit_dco.dco_wake(tmp_path)
+    assert stops == list(fit_dco.WAKE_STOPS)
+    assert figures["start_s"] == pytest.approx(79e-9, abs=0.3e-9)
+
+
+def test_wake_never_settled_fails(monkeypatch, tmp_path):
+    fake_wake(monkeypatch, 230e-9)
+    with pytest.raises(MeasureError):
+        fit_dco.dco_wake(tmp_path)

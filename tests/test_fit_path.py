@@ -357,3 +357,19 @@ def test_reference_is_assumed():
     found = fit_path.reference()
     assert found["assumed"] is True and found["f_hz"] == 100e6
     assert found["floor_dbc"] == -150.0 and found["l_10khz_dbc"] == -130.0
+
+
+@pytest.mark.parametrize("flip", np.linspace(0.01e-12, 3.99e-12, 23))
+def test_fine_walks_give_the_threshold_within_a_quarter_step(monkeypatch, tmp_path, flip):
+    fake_walks(monkeypatch, flip)
+
+    def threshold(wave, first, cycles):
+        start, step, _ = wave
+        skews = start + step * np.arange(cycles)
+        return fit_path.measure.walk_threshold(skews, (skews > flip).astype(int)), skews, skews
+
+    monkeypatch.setattr(fit_path, "walk_threshold", threshold)
+    fine, _ = fit_path.detector_walks(tmp_path, np.array([3e-9, 13e-9]), 0.4e-9)
+    up, down = fine["fine_up"][0], fine["fine_down"][0]
+    assert abs(up - down) == pytest.approx(fit_path.FINE_STEP / 2)
+    assert abs((up + down) / 2 - flip) <= fit_path.FINE_STEP / 4 + 1e-16
