@@ -73,10 +73,8 @@ def fitted_plant(folder, processes=BLOCK_PROCESSES):
 
 def dco_part(folder):
     jobs = fit_dco.Jobs()
-    jobs.add("law", lambda _: fit_dco.dco_law(folder / "law"))
-    jobs.add("wake", lambda _: fit_dco.dco_wake(folder / "wake"))
-    # The noise fit starts from the wake run's settled end, at the same codes.
-    jobs.add("noise", lambda _: fit_dco.dco_noise(folder / "noise", folder / "wake"), after="wake")
+    for name, fit in (("law", fit_dco.dco_law), ("noise", fit_dco.dco_noise), ("wake", fit_dco.dco_wake)):
+        jobs.add(name, lambda _, fit=fit, name=name: fit(folder / name))
     done = jobs.run()
     return {**done["law"], **done["noise"]}, done["wake"]
 

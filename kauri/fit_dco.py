@@ -73,14 +73,11 @@ def environment():
 # RAW FILES AND SNAPSHOTS
 
 def read_raw(path):
-    """Every vector of an ngspice raw file (ASCII or binary) with one real plot."""
+    """Every vector of an ngspice ASCII raw file with one real plot."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no raw file {path}")
-    data = path.read_bytes()
-    mark = data.find(b"\nBinary:\n")
-    head = data[:mark + 1] if mark >= 0 else data
-    lines = head.decode(errors="replace").split("\n")
+    lines = path.read_text().split("\n")
     fields = {}
     for index, line in enumerate(lines):
         if line.startswith("Variables:"):
@@ -95,20 +92,12 @@ def read_raw(path):
         raise MeasureError(f"{path}: no variable or point count") from None
     if fields.get("Flags", "real") != "real":
         raise MeasureError(f"{path}: only real plots are read")
-    names = [line.split()[1].lower() for line in lines[index + 1:index + 1 + count] if len(line.split()) > 1]
-    if len(names) != count or points < 1:
-        raise MeasureError(f"{path}: garbled variable list")
-    if mark >= 0:
-        body = data[mark + len(b"\nBinary:\n"):]
-        if len(body) != points * count * 8:
-            raise MeasureError(f"{path}: {len(body)} bytes where {points} points of {count} vectors need {points * count * 8}")
-        table = np.frombuffer(body, "<f8").reshape(points, count)
-        return {name: table[:, column] for column, name in enumerate(names)}
+    names = [line.split()[1].lower() for line in lines[index + 1:index + 1 + count]]
     start = index + 1 + count
-    if not lines[start].startswith("Values:"):
+    if len(names) != count or not lines[start].startswith("Values:"):
         raise MeasureError(f"{path}: garbled variable list")
     words = " ".join(lines[start + 1:]).split()
-    if len(words) != points * (count + 1):
+    if points < 1 or len(words) != points * (count + 1):
         raise MeasureError(f"{path}: {len(words)} values where {points} points of {count} vectors need {points * (count + 1)}")
     try:
         table = np.array(words, float).reshape(points, count + 1)[:, 1:]
@@ -556,13 +545,13 @@ def fit_decay(t, f, start, taus=None):
 
 
 def wake_record(folder, vdd, stop):
-    """The wake run to `stop`, with every vector at its end kept in end.raw for the noise fit's start."""
+    """The wake run from standby to `stop`."""
     edge = f"pwl(0 0 {WAKE_ENABLE:.4e} 0 {WAKE_ENABLE + 50e-12:.4e} {vdd:.4f})"
     levels = {**code_sources(WAKE_CODES, vdd), "dco_en": edge}
     control = [
+        "save p n dco_en vmeter_dco#branch",
         f"tran {WAKE_STEP:.4e} {stop:.4e} 0 {WAKE_STEP:.4e}",
         "wrdata wake.txt v(p) v(n) v(dco_en) i(vmeter_dco)",
-        "write end.raw",
     ]
     simulate(folder, "wake", deck("dco wake", testbench(levels, []), control))
     return read_wrdata(folder / "wake.txt", ["time", "v(p)", "v(n)", "v(dco_en)", "i(vmeter_dco)"])
@@ -626,18 +615,6 @@ def dco_wake(folder):
                 raise
             print(f"dco wake: {problem} at {stop * 1e9:.0f} ns, run again to {WAKE_STOPS[-1] * 1e9:.0f} ns",
                   file=sys.stderr)
-
-
-def wake_state(folder):
-    """The wake run's end state as .ic and alter lines, and its last nanosecond of p minus n."""
-    folder = Path(folder)
-    path = folder / "end.raw"
-    vectors = read_raw(path)
-    state = snapshot(vectors)
-    path.unlink()  # every vector of the whole run, about 60 MB
-    t = vectors["time"]
-    last = t >= t[-1] - SNAPSHOT_SPAN
-    return state, t[last], (vectors["v(p)"] - vectors["v(n)"])[last]
 
 
 # PHASE NOISE
@@ -898,28 +875,19 @@ def noise_spectra(folder, levels, points):
     return spectra, read_columns(folder / "noise_coil.txt", names)
 
 
-def dco_noise(folder, start=None):
-    """Phase noise figures at NOISE_CODES, from the end of the wake run in folder `start` if given.
-
-    Without a start, a settling run of its own from the operating point comes first.
-    """
+def dco_noise(folder):
     folder = Path(folder)
     _, _, vdd = environment()
     levels = code_sources(NOISE_CODES, vdd)
 
     # SETTLED START
-    if start is None:
-        state = settle(folder / "settle", "settle", levels, SETTLE_TIME)
-        vectors = read_raw(folder / "settle" / "settle.raw")
-        t, difference = vectors["time"], vectors["v(p)"] - vectors["v(n)"]
-    else:
-        state, t, difference = wake_state(start)
-    edges = crossings(t, difference, edge="both")
+    state = settle(folder / "settle", "settle", levels, SETTLE_TIME)
+    vectors = read_raw(folder / "settle" / "settle.raw")
+    edges = crossings(vectors["time"], vectors["v(p)"] - vectors["v(n)"], edge="both")
     if edges.size < 3:
         raise MeasureError("the settling run ends without a swing")
     coarse = 2 * np.mean(np.diff(edges))
-    used = COARSE_STEP if start is None else WAKE_STEP
-    period = coarse * (1 - (2 * np.pi * used / coarse) ** 2 / 12)  # trap runs slow at the coarse step
+    period = coarse * (1 - (2 * np.pi * COARSE_STEP / coarse) ** 2 / 12)  # trap runs slow at the coarse step
     step = period / STEPS_PER_CYCLE
     plan = kick_plan(KICK_LEAD * period, period)
     stop = plan[-1][0] + (KICK_SPACING + 1) * period
@@ -982,21 +950,18 @@ def dco_noise(folder, start=None):
 
 # ENTRY
 
-FITS = {"dco": dco_law, "wake": dco_wake, "noise": dco_noise}  # the noise fit starts from the wake run's end
+FITS = {"dco": dco_law, "noise": dco_noise, "wake": dco_wake}
 
 
 def main(argv):
     if len(argv) < 2 or any(name not in FITS for name in argv[2:]):
         print(f"usage: python3 -m kauri.fit_dco OUTFOLDER [{'|'.join(FITS)} ...]", file=sys.stderr)
         return 2
-    folder, chosen = Path(argv[1]), [name for name in FITS if name in (argv[2:] or FITS)]
+    folder, chosen = Path(argv[1]), argv[2:] or list(FITS)
     started = time.time()
     jobs = Jobs()
     for name in chosen:
-        if name == "noise" and "wake" in chosen:
-            jobs.add(name, lambda _: dco_noise(folder / "noise", folder / "wake"), after="wake")
-        else:
-            jobs.add(name, lambda _, name=name: FITS[name](folder / name))
+        jobs.add(name, lambda _, name=name: FITS[name](folder / name))
     try:
         done = jobs.run()
     except (FitError, MeasureError, OSError) as problem:

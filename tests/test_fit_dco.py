@@ -493,29 +493,7 @@ def test_read_columns(tmp_path):
         fit_dco.read_columns(path, ["frequency", "onoise_spectrum"])
 
 
-# BINARY RAW AND WAKE STOP
-
-def binary_raw(path, names, table, points=None):
-    rows = np.asarray(table, float)
-    lines = ["Title: dco wake", "Date: test case", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {rows.shape[0] if points is None else points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + rows.astype("<f8").tobytes())
-    return path
-
-
-def test_raw_reads_a_binary_record(tmp_path):
-    path = binary_raw(tmp_path / "end.raw", ["time", "v(p)", "v(n)"], [[0, 0.9, 0.9], [1e-11, 1.3, 0.5]])
-    vectors = fit_dco.read_raw(path)
-    assert vectors["v(p)"][-1] == pytest.approx(1.3) and vectors["v(n)"][0] == pytest.approx(0.9)
-    assert vectors["time"][-1] == pytest.approx(1e-11)
-
-
-def test_raw_binary_short_fails(tmp_path):
-    path = binary_raw(tmp_path / "end.raw", ["time", "v(p)", "v(n)"], [[0, 0.9, 0.9], [1e-11, 1.3, 0.5]], points=3)
-    with pytest.raises(MeasureError):
-        fit_dco.read_raw(path)
-
+# WAKE STOP
 
 def wake_waves(stop, start=20e-9, growth=1e-9, offset=60e-6, tau=15e-9, step=10e-12):
     """A wake record: dco_en at 1 ns, a logistic swing envelope centred on `start`, a decaying frequency offset."""
