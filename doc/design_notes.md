@@ -547,3 +547,45 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   figures (bw_mhz 2.0577, threshold_ps 2.5502, cold_lock_us 9.9, relock_us 0.75) from one coarse
   deck, and model_cpu_minutes 23.6. Decks that shared the core with four others took 23 to 40 %
   more CPU than the same decks in the first run, so a CPU record holds only for a like load.
+- **Model bench block runs, second pass.** We measured each deck's CPU with `/usr/bin/time` around
+  ngspice, in `signoff sim signoff/kauri.toml model --corner tt` runs (schematic) with at most two
+  decks at once. The run of commit 6fd3e75 and the run after the changes below are compared here.
+  The second shared the machine with a heavier load (load average about 11 on 8 cores), which
+  made the unchanged DCO law deck 24 % dearer, so the changed decks are compared against the
+  first run of the new code as well.
+
+  | Block runs | 6fd3e75 (CPU s) | Now (CPU s) | Change |
+  |---|---|---|---|
+  | DCO law, bits and PVT chains | 536 | 550, 679 | none |
+  | DCO wake | 111 (240 ns) | 46, 51 (80 ns) | stops at 80 ns |
+  | DCO noise | 207 | 282 (loaded) | none |
+  | Detector fine walks | 151 | 106, 121 | 1 ps steps, 7 cycles each |
+  | Rest of the detector | 84 | 106 (loaded) | none |
+  | Divider | 102 | 115 (loaded) | none |
+  | Output buffer | 9 | 9 | none |
+  | model_cpu_minutes | 20.2 | 18.0, 23.0 | |
+  | model_wall_minutes | 14.4 | 9.4, 12.2 | two decks at once |
+
+  The wake's swing settles about 6 ns after the enable at tt (21 ns at ss and 125 °C), so the wake
+  run now stops at 80 ns and runs again to 240 ns only when the swing has not settled with its
+  40 ns tail, and it fails when the swing still moves by more than 3 % over that tail. Refitted on
+  the first 80 ns of the old 240 ns record, the wake gave an offset of −556 ppm and a time constant
+  of 8.1 ns against −533 ppm and 7.1 ns, and the base plant with only this wake relocked in the same
+  0.75 µs. The fine threshold walks step by 1 ps, and the down walk's grid is shifted by half a
+  step, so the mean of the two flip midpoints lies within 0.25 ps of the flip, as with 0.5 ps steps
+  on one grid. The threshold moved from 2.5502 to 2.5555 ps, and that alone moved relock_us from
+  0.75 to 0.73 (two reference cycles) in the RTL cases. Every fit now takes its ngspice runs from
+  one pool of `BLOCK_PROCESSES` (3) slots, and the detector, divider and output buffer fits run side
+  by side.
+- **Noise fit from the wake's end state.** Started from the wake run's last point (all vectors,
+  codes 7/16/32, 80 ns after the enable) instead of its own 80 ns settling run, the DCO noise fit
+  gave the centre tap an ISF mean of −0.036 against −0.047 and −0.046 from the settling run
+  (settled for 80 and 80.1 ns), so the flicker corner fell from 14 to 8.7 MHz and rj_dco_ps from
+  0.124 to 0.097 at tt, while the white walk stayed within 1 %. The wake's supply current, swing
+  and common mode were flat from 60 ns on, so we did not find the slower node behind it. The noise
+  fit keeps its own settling run.
+- **Repeated crossings before the enable.** A wake run outside sign-off (without its ngspice
+  initialisation file, so without the compatibility mode) had an exactly zero difference before
+  dco_en, and two crossings fell on one sample, which stopped the swing fit with an empty slice. The
+  fit now drops repeated crossings. That run also gave a settled frequency 0.16 % lower than the
+  same deck under sign-off, so block runs are compared only under sign-off's setup.
