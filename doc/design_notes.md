@@ -550,9 +550,9 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
 - **Model bench block runs, second pass.** We measured each deck's CPU with `/usr/bin/time` around
   ngspice, in `signoff sim signoff/kauri.toml model --corner tt` runs (schematic) with at most two
   decks at once. The run of commit 6fd3e75 and the run after the changes below are compared here.
-  The second shared the machine with a heavier load (load average about 11 on 8 cores), which
-  made the unchanged DCO law deck 24 % dearer, so the changed decks are compared against the
-  first run of the new code as well.
+  The later run shared the machine with a heavier load (load average about 11 on 8 cores), which
+  made the unchanged DCO law deck 24 % dearer, so the changed decks are also given from an earlier
+  run of the new code under a lighter load, whose noise fit started from the wake's end (see below).
 
   | Block runs | 6fd3e75 (CPU s) | Now (CPU s) | Change |
   |---|---|---|---|
@@ -563,8 +563,11 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   | Rest of the detector | 84 | 106 (loaded) | none |
   | Divider | 102 | 115 (loaded) | none |
   | Output buffer | 9 | 9 | none |
-  | model_cpu_minutes | 20.2 | 18.0, 23.0 | |
+  | model_cpu_minutes | 20.2 | 18.0 (noise from the wake's end), 23.0 | |
   | model_wall_minutes | 14.4 | 9.4, 12.2 | two decks at once |
+
+  At a like load the cuts save about 110 CPU seconds a run, so the bench takes about 18 CPU minutes
+  at tt, of which the DCO law alone takes 9. It is still above the plan's 14 minutes.
 
   The wake's swing settles about 6 ns after the enable at tt (21 ns at ss and 125 °C), so the wake
   run now stops at 80 ns and runs again to 240 ns only when the swing has not settled with its
