@@ -373,3 +373,43 @@ def test_fine_walks_give_the_threshold_within_a_quarter_step(monkeypatch, tmp_pa
     up, down = fine["fine_up"][0], fine["fine_down"][0]
     assert abs(up - down) == pytest.approx(fit_path.FINE_STEP / 2)
     assert abs((up + down) / 2 - flip) <= fit_path.FINE_STEP / 4 + 1e-16
+
+
+def test_shared_slots_cap_runs_over_threads(monkeypatch, tmp_path):
+    import threading
+    running, peak, lock = [0], [0], threading.Lock()
+
+    class FakeRun:
+        def __init__(self, folder, name, text):
+            self.name, self.polls = name, 0
+            with lock:
+                running[0] += 1
+                peak[0] = max(peak[0], running[0])
+
+        def finished(self):
+            self.polls += 1
+            if self.polls < 20:
+                return False
+            with lock:
+                running[0] -= 1
+            return True
+
+        def check(self):
+            return tmp_path / self.name
+
+        def stop(self):
+            pass
+
+    monkeypatch.setattr(fit_path, "Run", FakeRun)
+    pause = fit_path.time.sleep
+    monkeypatch.setattr(fit_path.time, "sleep", lambda seconds: pause(0.001))
+    monkeypatch.setattr(fit_path, "SLOTS", threading.Semaphore(3))
+    results = {}
+    threads = [threading.Thread(target=lambda k=k: results.update(fit_path.run_decks(tmp_path, {f"{k}{n}": "" for n in range(4)})))
+               for k in "ab"]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(results) == 8 and peak[0] == 3
+    assert [fit_path.SLOTS.acquire(blocking=False) for _ in range(4)] == [True, True, True, False]
