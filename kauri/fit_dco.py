@@ -479,8 +479,9 @@ def dco_law(folder):
 WAKE_CODES = (7, 16, 32)  # mid-range codes, near 3.2 GHz at tt
 WAKE_STEP = 10e-12  # 31 steps a cycle; the fit takes only ratios of frequency, so the trapezoidal slowing cancels
 WAKE_ENABLE = 1e-9
-WAKE_STOP = 240e-9  # the swing appears about 90 ns after the enable at ss, and later on a weaker core
+WAKE_STOPS = (80e-9, 240e-9)  # the start takes about 21 ns at ss and 125 C; the second only for a later start
 WAKE_TAIL = 40e-9  # least record after the swing has settled
+SWING_DRIFT = 0.03  # largest change of the settled swing over the tail
 START_SHARE = 0.5  # cycles count once the swing reaches this share of its settled value
 FIT_SHARE = 0.9  # the frequency fit starts once the swing is nearly settled
 
@@ -490,7 +491,9 @@ def swing_times(t, difference, shares, tail=5e-9):
     edges = crossings(t, difference, edge="both")
     if edges.size < 8:
         raise MeasureError(f"only {edges.size} crossings of the differential swing")
-    index = np.searchsorted(t, edges)
+    # Before the enable the difference is exactly zero or roundoff, and crossings can share a sample.
+    index, first = np.unique(np.searchsorted(t, edges), return_index=True)
+    edges = edges[first]
     peaks = np.array([np.abs(difference[a:b]).max() for a, b in zip(index[:-1], index[1:])])
     times = edges[:-1]
     final = np.median(peaks[times >= t[-1] - tail])
@@ -541,24 +544,21 @@ def fit_decay(t, f, start, taus=None):
     return float(settled), float(change / settled), tau
 
 
-def dco_wake(folder):
-    """Start delay and frequency settling after dco_en rises from standby with the bias on.
-
-    The transient starts from the standby operating point. The tank is not kicked: the loads' own
-    asymmetry gives it a swing of about 0.1 mV while the tail current ramps up, near its thermal
-    level, and the start time depends on that seed only through its logarithm.
-    """
-    folder = Path(folder)
-    _, _, vdd = environment()
+def wake_record(folder, vdd, stop):
+    """The wake run from standby to `stop`."""
     edge = f"pwl(0 0 {WAKE_ENABLE:.4e} 0 {WAKE_ENABLE + 50e-12:.4e} {vdd:.4f})"
     levels = {**code_sources(WAKE_CODES, vdd), "dco_en": edge}
     control = [
         "save p n dco_en vmeter_dco#branch",
-        f"tran {WAKE_STEP:.4e} {WAKE_STOP:.4e} 0 {WAKE_STEP:.4e}",
+        f"tran {WAKE_STEP:.4e} {stop:.4e} 0 {WAKE_STEP:.4e}",
         "wrdata wake.txt v(p) v(n) v(dco_en) i(vmeter_dco)",
     ]
     simulate(folder, "wake", deck("dco wake", testbench(levels, []), control))
-    waves = read_wrdata(folder / "wake.txt", ["time", "v(p)", "v(n)", "v(dco_en)", "i(vmeter_dco)"])
+    return read_wrdata(folder / "wake.txt", ["time", "v(p)", "v(n)", "v(dco_en)", "i(vmeter_dco)"])
+
+
+def wake_figures(waves, vdd):
+    """Start delay and frequency settling of a wake record, failing on a swing not settled with its tail."""
     t, difference = waves["time"], waves["v(p)"] - waves["v(n)"]
     enabled = crossings(t, waves["v(dco_en)"], vdd / 2)
     if enabled.size != 1:
@@ -568,6 +568,9 @@ def dco_wake(folder):
         raise MeasureError("the tank swings before dco_en rises")
     if t[-1] - steady < WAKE_TAIL:
         raise MeasureError(f"the swing settles {(t[-1] - steady) * 1e9:.1f} ns before the end of the run")
+    drift = swing_drift(t, difference, WAKE_TAIL)
+    if drift > SWING_DRIFT:
+        raise MeasureError(f"the swing still moves by {drift * 100:.1f} % over the last {WAKE_TAIL * 1e9:.0f} ns")
     edges = crossings(t, difference)
     edges = edges[edges >= steady]
     middles = (edges[1:] + edges[:-1]) / 2
@@ -575,8 +578,43 @@ def dco_wake(folder):
     current = float(np.mean(waves["i(vmeter_dco)"][t >= t[-1] - 5e-9]))
     if current < MIN_CURRENT:
         raise FitError(f"the DCO draws {current * 1e3:.3f} mA after the enable, so it is not biased")
-    return {"start_s": begin - enabled[0], "offset_ppm": offset * 1e6, "tau_s": tau,
-            "settled_hz": settled, "codes": list(WAKE_CODES)}
+    return {"start_s": float(begin - enabled[0]), "offset_ppm": offset * 1e6, "tau_s": tau,
+            "settled_hz": settled, "codes": list(WAKE_CODES), "stop_s": float(t[-1])}
+
+
+def swing_drift(t, difference, span, window=5e-9):
+    """Relative change of the differential swing's peak between a window `span` before the end and the last one."""
+    def peak(stop):
+        inside = (t > stop - window) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError("the record is too short for the swing's drift")
+        return np.ptp(difference[inside]) / 2
+
+    last = peak(t[-1])
+    if last <= 0:
+        raise MeasureError("no swing at the end of the record")
+    return float(abs(peak(t[-1] - span) / last - 1))
+
+
+def dco_wake(folder):
+    """Start delay and frequency settling after dco_en rises from standby with the bias on.
+
+    The transient starts from the standby operating point. The tank is not kicked: the loads' own
+    asymmetry gives it a swing of about 0.1 mV while the tail current ramps up, near its thermal
+    level, and the start time depends on that seed only through its logarithm. The run stops at
+    the first of WAKE_STOPS that holds the settled swing and its tail.
+    """
+    folder = Path(folder)
+    _, _, vdd = environment()
+    for stop in WAKE_STOPS:
+        waves = wake_record(folder, vdd, stop)
+        try:
+            return wake_figures(waves, vdd)
+        except MeasureError as problem:
+            if stop == WAKE_STOPS[-1]:
+                raise
+            print(f"dco wake: {problem} at {stop * 1e9:.0f} ns, run again to {WAKE_STOPS[-1] * 1e9:.0f} ns",
+                  file=sys.stderr)
 
 
 # PHASE NOISE

@@ -357,3 +357,59 @@ def test_reference_is_assumed():
     found = fit_path.reference()
     assert found["assumed"] is True and found["f_hz"] == 100e6
     assert found["floor_dbc"] == -150.0 and found["l_10khz_dbc"] == -130.0
+
+
+@pytest.mark.parametrize("flip", np.linspace(0.01e-12, 3.99e-12, 23))
+def test_fine_walks_give_the_threshold_within_a_quarter_step(monkeypatch, tmp_path, flip):
+    fake_walks(monkeypatch, flip)
+
+    def threshold(wave, first, cycles):
+        start, step, _ = wave
+        skews = start + step * np.arange(cycles)
+        return fit_path.measure.walk_threshold(skews, (skews > flip).astype(int)), skews, skews
+
+    monkeypatch.setattr(fit_path, "walk_threshold", threshold)
+    fine, _ = fit_path.detector_walks(tmp_path, np.array([3e-9, 13e-9]), 0.4e-9)
+    up, down = fine["fine_up"][0], fine["fine_down"][0]
+    assert abs(up - down) == pytest.approx(fit_path.FINE_STEP / 2)
+    assert abs((up + down) / 2 - flip) <= fit_path.FINE_STEP / 4 + 1e-16
+
+
+def test_shared_slots_cap_runs_over_threads(monkeypatch, tmp_path):
+    import threading
+    running, peak, lock = [0], [0], threading.Lock()
+
+    class FakeRun:
+        def __init__(self, folder, name, text):
+            self.name, self.polls = name, 0
+            with lock:
+                running[0] += 1
+                peak[0] = max(peak[0], running[0])
+
+        def finished(self):
+            self.polls += 1
+            if self.polls < 20:
+                return False
+            with lock:
+                running[0] -= 1
+            return True
+
+        def check(self):
+            return tmp_path / self.name
+
+        def stop(self):
+            pass
+
+    monkeypatch.setattr(fit_path, "Run", FakeRun)
+    pause = fit_path.time.sleep
+    monkeypatch.setattr(fit_path.time, "sleep", lambda seconds: pause(0.001))
+    monkeypatch.setattr(fit_path, "SLOTS", threading.Semaphore(3))
+    results = {}
+    threads = [threading.Thread(target=lambda k=k: results.update(fit_path.run_decks(tmp_path, {f"{k}{n}": "" for n in range(4)})))
+               for k in "ab"]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(results) == 8 and peak[0] == 3
+    assert [fit_path.SLOTS.acquire(blocking=False) for _ in range(4)] == [True, True, True, False]
