@@ -2,7 +2,6 @@
 import csv
 import importlib.util
 import os
-import resource
 import subprocess
 import sys
 import threading
@@ -16,6 +15,7 @@ PARENT = ROOT / "analog" / "dco.spice"
 sys.path.insert(0, str(ROOT))
 
 from kauri.devices import DeviceError, flatten, input_devices, logical_lines, max_terminal_voltage, needed_nodes, parse_subckts  # noqa: E402
+from kauri.runs import run_minutes, set_priority  # noqa: E402
 from kauri.measure import (MeasureError, band_overlap_pct, binary_steps_ppm, cycle_envelope,  # noqa: E402
                            fine_crossings, read_raw_binary, read_wrdata, start_time, sustained_envelope,
                            swing_per_side, trap_law_error_ppm, tracking_lsb_ppm, window_frequency)
@@ -33,16 +33,18 @@ STEP = _loop_bench().MAX_STEP
 PVT_CODES, ACQ_TOP, TRK_TOP = 16, 31, 63
 CODES = [f"pvt{i}" for i in range(4)] + [f"acq{i}" for i in range(5)] + [f"trk{i}" for i in range(6)]
 MIN_CURRENT = 2e-3
-KICK = 0.05  # initial imbalance on each side, for the step-rule runs and the kicked circuit()
-LAW_STOP = 4.0e-9
-LAW_SETTLE = 1.5e-9
-NICE = int(os.environ.get("KAURI_DCO_NICE", "10"))
+KICK = 0.05  # initial imbalance on each side of the kicked circuit()
+LAW_KICK = 0.025  # rings up to the settled swing within about 2 ns
+LAW_SETTLE = 4e-9
+LAW_STOP = 7e-9
+LAW_HOLD = 0.05  # a ring the core can't sustain loses most of its swing over the window
+SERIAL_MINUTES = 18.0
 
 # START
 # dco_en rises once the bias has settled from its operating point. The seed is a train of differential
 # charge kicks of SEED each, one every SEED_EVERY (about the tank's decay time), standing in for the
-# tank's own noise: the tail takes tens of nanoseconds to come up, and a single kick at the enable would
-# have rung out long before the core could take it up.
+# tank's own noise. The train pulls the frequency (by 14 ppm at the codes 15/0/0, ss and 125 C), so it
+# stops 20 ns before the first window, and the start hold covers its recovery.
 ENABLE = 2e-9
 EDGE = 50e-12
 SEED = 50e-6  # differential, about the tank's kT/C at 125 C
@@ -51,31 +53,38 @@ TANK_CAP = 1 / ((2 * np.pi * 2.7e9) ** 2 * 1e-9)  # differential, 1 nH coil at t
 SEED_MAX = 1e-3
 
 # SETTLING
-# Each code set is held for its settling time and then measured over WINDOW. The start holds longest:
-# the tail takes about 40 ns to come up, the slowest codes at ss and 125 C take up the seed only once
-# it is fully up. A PVT change kicks the bank's mid node, which recovers with about 20 ns. The window
-# is one reference period, over which the loop sees the frequency: at 125 C the loads leave a few ppm
-# of period jitter from cycle to cycle, which a shorter window reads as drift.
-START_HOLD = 250e-9
-HOLDS = {"pvt": 120e-9, "acq": 35e-9, "trk": 15e-9}
-WINDOW = 10e-9
+# Each code set is held for its settling time and then measured over WINDOW. An off PVT bit leaves its
+# unit nodes on the PVT bank's mid node, which follows the swing after the start with up to 37 ns (ss,
+# 125 C), so a start holds longer the more PVT units are off, and no chain changes its PVT code. A
+# chain that walks codes after such a start holds longest, because the drift left adds to the steps
+# between its code sets. An acquisition change moves the swing and settles with about 10 ns, from a
+# drift that follows the units switched. Every window's halves are gated, so a window too short for
+# the loads' period scatter fails loudly.
+START_HOLDS = {"clamped": 50e-9, "open": 110e-9, "walk": 150e-9}
+HOLDS = {"acq_small": 14e-9, "acq": 28e-9, "acq_large": 60e-9, "trk": 6e-9}
+ACQ_SMALL, ACQ_LARGE = 4, 16  # units switched
+WINDOW = 6e-9
 DRIFT_LSB = 0.2
 ENVELOPE_HOLD = 0.01
 GROWTH = 100.0
 START_SHARE = 0.9
 
 # CODE SETS
-# Both chains walk the tracking bits alone and the carries 15/16, 31/32 and 47/48 at their band. The
-# slow chain starts at the slowest codes for the timed start and then walks the acquisition bits alone,
-# and the fast chain walks the PVT bits alone, so every band edge follows by superposition.
+# The slow chain starts at the slowest codes for the timed start, walks the tracking bits alone and
+# the carries 15/16, 31/32 and 47/48 at the highest band, and then the acquisition bits alone. The
+# fast chain starts at the bottom of the lowest band, whose figures need the least precision, so its
+# tracking walk begins after one more acquisition hold. The PVT bits come from single code sets
+# that clear one more low bit each, so the sets with fewer units off start sooner, and every band
+# edge follows by superposition.
 LOW_BAND, HIGH_BAND = (0, 0), (PVT_CODES - 1, ACQ_TOP)
 TRACK_WALK = [0, 1, 2, 4, 8, 16, 15, 31, 32, 48, 47, 63]
 CARRIES = {15: (15, 16), 31: (31, 32), 47: (47, 48)}
+PVT_SUMS = [0b1000, 0b1100, 0b1110, 0b1111]
 CHAINS = {
     "slow": [(*HIGH_BAND, TRK_TOP)] + [(*HIGH_BAND, code) for code in TRACK_WALK[:-1]]
-            + [(PVT_CODES - 1, code, 0) for code in (0, 1, 2, 4, 8, 16)],
-    "fast": [(*LOW_BAND, 0)] + [(*LOW_BAND, code) for code in TRACK_WALK[1:]] + [(0, ACQ_TOP, TRK_TOP)]
-            + [(1 << bit, 0, 0) for bit in range(4)],
+            + [(PVT_CODES - 1, code, 0) for code in (16, 0, 1, 2, 4, 8)],
+    "fast": [(0, ACQ_TOP, TRK_TOP)] + [(*LOW_BAND, code) for code in TRACK_WALK],
+    **{f"pvt{code}": [(code, 0, 0)] for code in PVT_SUMS[:-1]},
 }
 STRESSED = {(0, 0, 0), (PVT_CODES - 1, ACQ_TOP, TRK_TOP)}
 
@@ -104,18 +113,29 @@ def code_levels(pvt, acq, trk, vdd):
 
 # SCHEDULE
 
+def start_hold(codes, walks):
+    off = PVT_CODES - 1 - codes[0]
+    if off and walks:
+        return START_HOLDS["walk"]
+    return START_HOLDS["clamped"] + (START_HOLDS["open"] - START_HOLDS["clamped"]) * np.log1p(off) / np.log(PVT_CODES)
+
+
 def hold(previous, codes):
-    if previous is None:
-        return START_HOLD
-    changed = [bank for bank, old, new in zip(("pvt", "acq", "trk"), previous, codes) if old != new]
-    return max((HOLDS[bank] for bank in changed), default=HOLDS["trk"])
+    if codes[0] != previous[0]:
+        raise BenchError(f"a chain changes its PVT code from {previous[0]} to {codes[0]}")
+    units = abs(codes[1] - previous[1])
+    if units > ACQ_LARGE:
+        return HOLDS["acq_large"]
+    if units:
+        return HOLDS["acq" if units > ACQ_SMALL else "acq_small"]
+    return HOLDS["trk"]
 
 
 def schedule(chain):
     """(codes, change time, window start, window end) for each code set of a chain."""
     rows, now, previous = [], ENABLE, None
     for codes in chain:
-        settle = hold(previous, codes)
+        settle = start_hold(codes, len(chain) > 1) if previous is None else hold(previous, codes)
         rows.append((codes, now if previous is not None else 0.0, now + settle, now + settle + WINDOW))
         now += settle + WINDOW
         previous = codes
@@ -154,7 +174,7 @@ def seed_source(stop):
 
 # TEST CIRCUIT
 
-def circuit(rows=None, vdd=None, fixed=None):
+def circuit(rows=None, vdd=None, fixed=None, kick=KICK):
     """The test circuit. With rows from schedule(), the codes step and the DCO starts from dco_en with
     the seed train. Without, the codes hold their fixed levels (0 unless given), dco_en is high from
     the operating point and the tank starts kicked (the step-rule runs and the block fits)."""
@@ -198,7 +218,7 @@ def circuit(rows=None, vdd=None, fixed=None):
         "* START",
     ]
     if rows is None:
-        lines.append(f".ic v(p)={{vdd/2+{KICK}}} v(n)={{vdd/2-{KICK}}}")
+        lines.append(f".ic v(p)={{vdd/2+{kick:.4g}}} v(n)={{vdd/2-{kick:.4g}}}")
     else:
         lines.append(seed_source(rows[0][2] - 20e-9))
     return "\n".join(lines) + "\n"
@@ -256,7 +276,7 @@ def law_deck(header, netlist, steps, fixed):
             f"wrdata step{index}.txt v(p) v(n) i(vmeter_dco)",
             "destroy all",
         ]
-    return deck(header, netlist, circuit(fixed=fixed), control)
+    return deck(header, netlist, circuit(fixed=fixed, kick=LAW_KICK), control)
 
 
 def simulate(run_dir, name, text):
@@ -341,11 +361,13 @@ def load(f0, f):
 def band_edges(results):
     """Band tops and bottoms, measured where the code set ran and otherwise by superposition.
 
-    A top adds the PVT bits' loads to code 0. A bottom adds the acquisition and tracking tops' load,
+    A top adds the PVT bits' loads to code 0, each bit's load being the difference of two successive
+    PVT_SUMS sets. A bottom adds the acquisition and tracking tops' load,
     which falls with the band, by a straight line between the lowest and highest band.
     """
     f0 = results[(0, 0, 0)]
-    bits = [load(f0, results[(1 << bit, 0, 0)]) for bit in range(4)]
+    sums = [0.0] + [load(f0, results[(code, 0, 0)]) for code in PVT_SUMS]
+    bits = list(np.diff(sums))[::-1]
     low = load(f0, results[(0, ACQ_TOP, TRK_TOP)])
     high = load(f0, results[(PVT_CODES - 1, ACQ_TOP, TRK_TOP)]) - load(f0, results[(PVT_CODES - 1, 0, 0)])
     tops, bottoms, placed = [], [], {}
@@ -372,15 +394,15 @@ def bank_steps(results, band, width, bank):
 
 
 def main():
-    os.nice(NICE)  # the loop runs are the critical path of sign-off, so this bench yields its cores
     started = time.time()
+    set_priority(SERIAL_MINUTES)
     header, netlist, run_dir, vdd = environment()
     core, inputs = stressed_devices(netlist.read_text() + "\n" + PARENT.read_text(), circuit())
     watch = needed_nodes(core + inputs)
     groups = {"dco": core, "loads": inputs}
 
     # CHAINS
-    plans = {name: schedule(chain) for name, chain in CHAINS.items()}
+    plans = {name: schedule(chain) for name, chain in sorted(CHAINS.items(), key=lambda item: -schedule(item[1])[-1][3])}
     parallel(run_dir, [(name, chain_deck(header, netlist, rows, watch, name, vdd)) for name, rows in plans.items()])
     sets, vmax, problems = {}, {}, []
     for name, rows in plans.items():
@@ -393,9 +415,11 @@ def main():
     results = {codes: values["f"] for codes, values in sets.items()}
 
     # WORST PAIR AND STEP RULE
-    # The pair with the least overlap is run directly, beside the step-rule runs. The step-rule runs
-    # compare one ring at three steps, so they start kicked from the operating point, and no row takes
-    # their frequency.
+    # The pair with the least overlap is run directly, each code set from its own start, beside the
+    # step-rule runs. Those compare one oscillation at three steps and feed no row, so they start kicked
+    # from the operating point and each window must hold its envelope within LAW_HOLD. The kick's
+    # overshoot still decays by 1.5 % over the window at ss and -40 C, and the frequency drifts with
+    # the PVT bank's mid node equally at every step, so the halves are not gated.
     tops, bottoms, placed = band_edges(results)
     _, overlaps = band_overlap_pct(tops, bottoms)
     worst = int(np.argmin(overlaps))
@@ -403,27 +427,29 @@ def main():
     middle = min(range(PVT_CODES), key=lambda pvt: abs(tops[pvt] - 3.2e9))
     period = 1 / tops[middle]
     law_steps = [period / steps for steps in (50, 100, 200)]
-    jobs = [("law", law_deck(header, netlist, law_steps, code_levels(middle, 0, 0, vdd)))]
-    pair_rows = schedule(pair) if pair else []
-    if pair:
-        jobs.append(("pair", chain_deck(header, netlist, pair_rows, [], "pair", vdd)))
+    pair_plans = {f"pair{index}": schedule([codes]) for index, codes in enumerate(pair)}
+    jobs = [(name, chain_deck(header, netlist, rows, [], name, vdd)) for name, rows in pair_plans.items()]
+    jobs.append(("law", law_deck(header, netlist, law_steps, code_levels(middle, 0, 0, vdd))))
     parallel(run_dir, jobs)
-    if pair:
-        measured, _ = measure_chain(run_dir, "pair", pair_rows, {})
-        sets.update({codes: dict(values, chain="pair") for codes, values in measured.items()})
+    for name, rows in pair_plans.items():
+        measured, _ = measure_chain(run_dir, name, rows, {})
+        sets.update({codes: dict(values, chain=name) for codes, values in measured.items()})
         results.update({codes: values["f"] for codes, values in measured.items()})
-        (run_dir / "pair.raw").unlink()
+        (run_dir / f"{name}.raw").unlink()
     superposition = {codes: (placed[codes] / results[codes] - 1) * 1e6 for codes in placed if codes in results}
     tops, bottoms, _ = band_edges(results)
     overlap, _ = band_overlap_pct(tops, bottoms)
     law = []
     for index in range(3):
         waves = read_wrdata(run_dir / f"step{index}.txt", ["time", "v(p)", "v(n)"])
-        edges = fine_crossings(waves["time"], waves["v(p)"] - waves["v(n)"])
-        edges = edges[edges >= LAW_SETTLE]
-        if edges.size < 4:
-            raise BenchError(f"step-rule run {index}: only {edges.size} rising crossings after {LAW_SETTLE * 1e9:g} ns")
-        law.append((edges.size - 1) / (edges[-1] - edges[0]))
+        difference = waves["v(p)"] - waves["v(n)"]
+        edges = fine_crossings(waves["time"], difference)
+        try:
+            middles, envelope = cycle_envelope(waves["time"], difference, edges)
+            sustained_envelope(middles, envelope, (LAW_SETTLE, LAW_STOP), hold=LAW_HOLD)
+            law.append(window_frequency(edges, LAW_SETTLE, LAW_STOP)[0])
+        except MeasureError as problem:
+            raise BenchError(f"step-rule run {index}: {problem}") from None
 
     # TRACKING AND ACQUISITION STEPS
     lsb = [tracking_lsb_ppm(results[(*band, 0)], results[(*band, TRK_TOP)], TRK_TOP) for band in (LOW_BAND, HIGH_BAND)]
@@ -462,7 +488,6 @@ def main():
             writer.writerow([*codes, f"{results.get(codes, placed.get(codes)) / 1e9:.6f}", source])
 
     slow = sets[CHAINS["slow"][0]]
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "fmin_ghz": results[(PVT_CODES - 1, ACQ_TOP, TRK_TOP)] / 1e9,
         "fmax_ghz": results[(0, 0, 0)] / 1e9,
@@ -491,8 +516,7 @@ def main():
         "f100_ghz": law[1] / 1e9,
         "f200_ghz": law[2] / 1e9,
         "trap_law_err_ppm": trap_law_error_ppm(*law),
-        "dco_cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
-        "dco_wall_minutes": (time.time() - started) / 60,
+        **run_minutes("dco", started),
     }
     for group, worst in vmax.items():
         print(f"{group}: worst device voltage on {worst[1]} between {worst[2]} and {worst[3]} at {worst[4] * 1e9:.3f} ns", file=sys.stderr)

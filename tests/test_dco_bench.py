@@ -31,9 +31,16 @@ def test_chains_hold_every_set_the_figures_need():
             assert (*band, code) in results
     for code in (0, 1, 2, 4, 8, 16):
         assert (15, code, 0) in results
-    for bit in range(4):
-        assert (1 << bit, 0, 0) in results
-    assert (0, 31, 63) in results and (15, 0, 0) in results
+    for code in (8, 12, 14, 15):
+        assert (code, 0, 0) in results
+    assert (0, 31, 63) in results
+
+
+def test_no_chain_changes_its_pvt_code():
+    for chain in dco.CHAINS.values():
+        assert len({codes[0] for codes in chain}) == 1
+    with pytest.raises(dco.BenchError):
+        dco.schedule([(0, 0, 0), (1, 0, 0)])
 
 
 def test_superposed_band_edges_of_an_additive_bank():
@@ -60,12 +67,19 @@ def test_bank_steps_read_the_right_codes():
 
 
 def test_schedule_holds_and_windows():
-    rows = dco.schedule([(0, 0, 0), (0, 0, 1), (0, 1, 1), (1, 1, 1)])
-    assert rows[0][1] == 0 and rows[0][2] == pytest.approx(dco.ENABLE + dco.START_HOLD)
-    gaps = [rows[i][2] - rows[i][1] for i in range(1, 4)]
-    assert gaps == pytest.approx([dco.HOLDS["trk"], dco.HOLDS["acq"], dco.HOLDS["pvt"]])
+    rows = dco.schedule([(0, 0, 0), (0, 0, 1), (0, 1, 1), (0, 2, 0), (0, 31, 0)])
+    assert rows[0][1] == 0 and rows[0][2] == pytest.approx(dco.ENABLE + dco.START_HOLDS["walk"])
+    assert dco.schedule([(0, 0, 0)])[0][2] == pytest.approx(dco.ENABLE + dco.START_HOLDS["open"])
+    starts = [dco.schedule([(pvt, 0, 0)])[0][2] for pvt in (15, 14, 12, 8, 1)]
+    assert starts[0] == pytest.approx(dco.ENABLE + dco.START_HOLDS["clamped"]) and np.all(np.diff(starts) > 0)
+    gaps = [rows[i][2] - rows[i][1] for i in range(1, 5)]
+    assert gaps == pytest.approx([dco.HOLDS["trk"], dco.HOLDS["acq_small"], dco.HOLDS["acq_small"], dco.HOLDS["acq_large"]])
+    assert dco.hold((0, 0, 0), (0, 16, 0)) == dco.HOLDS["acq"] > dco.HOLDS["acq_small"]
     assert all(row[3] - row[2] == pytest.approx(dco.WINDOW) for row in rows)
     assert all(later[1] == pytest.approx(earlier[3]) for earlier, later in zip(rows, rows[1:]))
+    clamped = dco.schedule([(15, 31, 63)])
+    assert clamped[0][2] == pytest.approx(dco.ENABLE + dco.START_HOLDS["clamped"])
+    assert clamped[0][2] < rows[0][2]
 
 
 def test_circuit_starts_from_dco_en_with_a_small_seed_and_no_nodeset():
@@ -96,3 +110,5 @@ def test_kicked_circuit_keeps_the_fit_sources():
         assert re.search(rf"^vset_{name} set_{name} 0 \S+$", text, re.M)
     assert re.search(r"^vset_pvt0 set_pvt0 0 1.8$", text, re.M)
     assert ".nodeset" not in text and ".ic v(p)" in text
+    kicked = dco.circuit(kick=0.4)
+    assert ".ic v(p)={vdd/2+0.4} v(n)={vdd/2-0.4}" in kicked

@@ -59,29 +59,45 @@ the first cut of the blocks and the whole loop at typical.
   switch gate, and a 2 pF MIM on that gate shunts the ripple. The largest device voltage at ff and
   −40 °C is back to 1.92 V, on a PVT switch gate.
 - **A kicked tank passed a weak core.** The dco bench forced 0.9 ± 0.05 V on the tank and measured
-  1.5 to 4 ns later, while a Q = 10 tank still rings. The bench now starts the DCO from dco_en with
-  a 50 µV differential seed, requires the swing to grow by a factor of 100 and to hold within 1 %
-  over each window, and only then takes the frequency. Run so at ss and 125 °C, the slowest codes
-  (15, 31, 63) settle at 0.154 V per side with 5.5 mA, and 90 % of that swing comes 226 ns after
-  dco_en (61 ns at tt and 125 °C, 31 ns at tt and −40 °C). Both miss (0.35 V, 60 ns) until the core
-  is redesigned.
-- **The tail takes about 40 ns to come up.** The 100 µA diode slews the gate of the 65 tail devices
-  and its 100 µm² MIM down from avdd, so at tt and 125 °C the core drew 3.8 mA 30 ns after dco_en
-  and 6.6 mA after 50 ns. A single seed at the enable rings out (Q = 10) long before the core can
-  take it up, so the bench's seed is a train of 50 µV kicks, one a nanosecond, until 20 ns before
-  the first window. The start time includes this delay.
+  1.5 to 4 ns later, while a Q = 10 tank still rings, and the old core settled at only 0.154 V per
+  side at ss and 125 °C. The bench now starts the DCO from dco_en with a 50 µV differential seed,
+  requires the swing to grow by a factor of 100 and to hold within 1 % over each window, and only
+  then takes a frequency. The redesigned core (the two notes above) starts the slowest codes
+  (15, 31, 63) at ss and 125 °C in 19.5 ns, within the 60 ns row, but settles there at 0.337 V per
+  side, below the 0.35 V row (`signoff sim signoff/kauri.toml dco --corner ss`, schematic).
+- **The seed train pulls the frequency.** The old tail took about 40 ns to come up, so a single seed
+  at the enable rang out first, and the seed became a train of 50 µV kicks, one a nanosecond. The
+  enable switch in the tail's drain removed that delay. The train stays as the tank's noise, but
+  while it runs it pulls the frequency (14 ppm at the codes 15/0/0, ss and 125 °C, in a scratch
+  chain), so it stops 20 ns before each chain's first window.
 - **Short windows read period jitter as drift.** At the fast codes (0, 0, x) and 125 °C the halves
   of a 3 ns window disagreed by up to 6.5 ppm (tt) and 4.1 ppm (ss), with a sign that changed from
   one code set to the next, while the slow band held within 1 ppm. In a diagnostic run at tt and
   125 °C the periods there scattered by about 3 ppm rms from cycle to cycle once the seed had
   stopped, and without the divider and the output buffer the same windows disagreed by at most
-  2.7 ppm, so the loads add most of it. The window is now one reference period (10 ns), over which
-  the loop sees the frequency, and in the same run such windows agreed within 1.6 ppm.
-- **Bank settling sets the bench's run time.** After a PVT change the PVT bank's mid node needs about
-  100 ns before the window halves agree within 0.2 tracking LSB, the acquisition bank's 31 to 0
-  change about 30 ns and a tracking change about 10 ns. With a 250 ns start, 120 ns after a PVT
-  change and 10 ns windows, the run at tt and 125 °C took 30 CPU minutes on two ngspice processes
-  (19 minutes of wall time beside other runs), against an aim of 4.
+  2.7 ppm, so the loads add most of it. The window became one reference period (10 ns). With the
+  new core's larger swing, the settled tracking sets of a bench run at ss and 125 °C held within
+  1.1 ppm over 6 ns windows, and the window is now 6 ns.
+- **Bank settling sets the bench's run time.** With the old core the bench held 250 ns after the
+  start, 120 ns after a PVT change and 10 ns windows, and a run took 20 to 30 CPU minutes. For the
+  new core we timed each change in scratch chains at ss and 125 °C (schematic, window halves against
+  0.2 tracking LSB, about 5 ppm there). A tracking change settles within 6 ns and an acquisition
+  change of 16 units within about 25 ns. A start with PVT units off is the slow case: the off units'
+  switch nodes follow the PVT bank's mid node, so the frequency falls from about 1,500 ppm above
+  its settled value and 5 ns halves still differed by 2.4 ppm 100 ns after dco_en. A PVT change
+  settled no faster. The bench therefore never changes the PVT code within a chain. The slowest
+  codes start with every PVT unit on and hold 50 ns, single code sets 8, 12 and 14 give the PVT bits
+  with start holds of 67 to 97 ns that grow with the units off, the low-band walk holds 150 ns, and
+  windows are 6 ns. The run at ss and 125 °C took 18.2 CPU minutes (10.3 minutes of wall time on a
+  shared machine), with window halves within 3.4 ppm (0.13 LSB). The aim of 4 minutes, and 10, is
+  not met, because the starts with PVT units off take about half of the 1.05 µs simulated, at
+  about one CPU second a nanosecond. A faster mid node in bank_pvt would remove most of it.
+- **Steps biased by the drift between code sets.** Each bit's step is taken against code 0, so an
+  error in the code 0 window enters every bit, and the binary carries add it up. With the low-band
+  walk right after its 150 ns start, code 0 read 3.6 ppm high at ss and 125 °C and bit 0 stepped
+  44.4 ppm against a 40.7 ppm mean. Started one acquisition change (31 units) earlier with a 28 ns
+  hold, code 0 read about 5 ppm low and a derived step reached 56.8 ppm, while its halves differed
+  by only 3.4 ppm, within the gate. The walk now follows that change after 60 ns.
 
 ## Bias and CML blocks
 
