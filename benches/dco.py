@@ -57,8 +57,8 @@ SEED_MAX = 1e-3
 # unit nodes on the PVT bank's mid node, which follows the swing after the start with up to 37 ns (ss,
 # 125 C), so a start holds longer the more PVT units are off, and no chain changes its PVT code. A
 # chain that walks codes after such a start holds longest, because the drift left adds to the steps
-# between its code sets. An acquisition change moves the swing and settles with about 10 ns, from a
-# drift that follows the units switched. Every window's halves are gated, so a window too short for
+# between its code sets. An acquisition change moves the swing and settles with about 10 ns, from an
+# offset that follows the units switched. Every window's halves are gated, so a window too short for
 # the loads' period scatter fails loudly.
 START_HOLDS = {"clamped": 50e-9, "open": 110e-9, "walk": 150e-9}
 HOLDS = {"acq_small": 14e-9, "acq": 28e-9, "acq_large": 60e-9, "trk": 6e-9}
@@ -339,7 +339,9 @@ def measure_chain(run_dir, name, rows, stressed_groups):
               f"{drawn * 1e3:.2f} mA", file=sys.stderr)
         if index == 0:
             sets[codes]["start"] = start_time(middles, envelope, ENABLE + EDGE / 2, settled, START_SHARE)
-            early = envelope[(middles >= ENABLE + 1e-9) & (middles <= ENABLE + 6e-9)]
+            # The seed is read over its first kick only, because at ff and -40 C the core has taken
+            # it up to 0.9 V within 6 ns.
+            early = envelope[(middles >= ENABLE + EDGE) & (middles <= ENABLE + SEED_EVERY)]
             if early.size == 0:
                 raise BenchError(f"{name}: no cycles of the seed after dco_en")
             sets[codes]["seed"] = float(np.median(early))
@@ -362,8 +364,8 @@ def band_edges(results):
     """Band tops and bottoms, measured where the code set ran and otherwise by superposition.
 
     A top adds the PVT bits' loads to code 0, each bit's load being the difference of two successive
-    PVT_SUMS sets. A bottom adds the acquisition and tracking tops' load,
-    which falls with the band, by a straight line between the lowest and highest band.
+    PVT_SUMS sets. A bottom adds the acquisition and tracking tops' load, which falls with the band,
+    by a straight line between the lowest and highest band.
     """
     f0 = results[(0, 0, 0)]
     sums = [0.0] + [load(f0, results[(code, 0, 0)]) for code in PVT_SUMS]

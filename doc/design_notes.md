@@ -92,6 +92,10 @@ the first cut of the blocks and the whole loop at typical.
   shared machine), with window halves within 3.4 ppm (0.13 LSB). The aim of 4 minutes, and 10, is
   not met, because the starts with PVT units off take about half of the 1.05 µs simulated, at
   about one CPU second a nanosecond. A faster mid node in bank_pvt would remove most of it.
+- **The seed check read the oscillation.** The bench read the seed as the median envelope 1 to 6 ns
+  after dco_en, which with the old core's slow tail held only the seed. The new core at ff and
+  −40 °C had grown to 0.89 V there, so the check failed a 50 µV seed. It now reads the first
+  nanosecond after dco_en, which holds only the first kick.
 - **Steps biased by the drift between code sets.** Each bit's step is taken against code 0, so an
   error in the code 0 window enters every bit, and the binary carries add it up. With the low-band
   walk right after its 150 ns start, code 0 read 3.6 ppm high at ss and 125 °C and bit 0 stepped
