@@ -88,10 +88,11 @@ the first cut of the blocks and the whole loop at typical.
   settled no faster. The bench therefore never changes the PVT code within a chain. The slowest
   codes start with every PVT unit on and hold 50 ns, single code sets 8, 12 and 14 give the PVT bits
   with start holds of 67 to 97 ns that grow with the units off, the low-band walk holds 150 ns, and
-  windows are 6 ns. The run at ss and 125 °C took 18.2 CPU minutes (10.3 minutes of wall time on a
-  shared machine), with window halves within 3.4 ppm (0.13 LSB). The aim of 4 minutes, and 10, is
-  not met, because the starts with PVT units off take about half of the 1.05 µs simulated, at
-  about one CPU second a nanosecond. A faster mid node in bank_pvt would remove most of it.
+  windows are 6 ns. The run at ss and 125 °C (with 28 ns where the low-band walk now holds 60 ns)
+  took 18.2 CPU minutes and 10.3 minutes of wall time on a shared machine, with window halves
+  within 3.4 ppm (0.13 LSB). The aim of 4 CPU minutes, and 10, is not met, because the starts with
+  PVT units off take about half of the 1.05 µs simulated, at about one CPU second a nanosecond. A
+  faster mid node in bank_pvt would remove most of it.
 - **The seed check read the oscillation.** The bench read the seed as the median envelope 1 to 6 ns
   after dco_en, which with the old core's slow tail held only the seed. The new core at ff and
   −40 °C had grown to 0.89 V there, so the check failed a 50 µV seed. It now reads the first
@@ -101,7 +102,8 @@ the first cut of the blocks and the whole loop at typical.
   walk right after its 150 ns start, code 0 read 3.6 ppm high at ss and 125 °C and bit 0 stepped
   44.4 ppm against a 40.7 ppm mean. Started one acquisition change (31 units) earlier with a 28 ns
   hold, code 0 read about 5 ppm low and a derived step reached 56.8 ppm, while its halves differed
-  by only 3.4 ppm, within the gate. The walk now follows that change after 60 ns.
+  by only 3.4 ppm, within the gate. The walk now follows that change after 60 ns, which has not yet
+  been run at ss and 125 °C.
 
 ## Bias and CML blocks
 
