@@ -34,9 +34,9 @@ PVT_CODES, ACQ_TOP, TRK_TOP = 16, 31, 63
 CODES = [f"pvt{i}" for i in range(4)] + [f"acq{i}" for i in range(5)] + [f"trk{i}" for i in range(6)]
 MIN_CURRENT = 2e-3
 KICK = 0.05  # initial imbalance on each side of the kicked circuit()
-LAW_KICK = 0.025  # rings up to the settled swing within about 2 ns
-LAW_SETTLE = 4e-9
-LAW_STOP = 7e-9
+LAW_KICK = 0.1  # a third of the smallest settled swing, so the swing grows to it within a few ns at ss
+LAW_SETTLE = 8e-9
+LAW_STOP = 12e-9
 LAW_HOLD = 0.05  # a ring the core can't sustain loses most of its swing over the window
 SERIAL_MINUTES = 18.0
 
@@ -162,6 +162,15 @@ def code_sources(rows, vdd):
     return lines
 
 
+def kick_source(kick, at=0.2e-9):
+    """One charge pulse across the tank that moves p up and n down by about kick each.
+
+    An .ic on p and n is lost in the operating point, because the coil shorts them at DC.
+    """
+    current = 2 * kick * TANK_CAP / 30e-12
+    return f"ikick n p {pwl([(0.0, 0.0), (at, 0.0), (at + 10e-12, current), (at + 30e-12, current), (at + 40e-12, 0.0)])}"
+
+
 def seed_source(stop):
     charge = SEED * TANK_CAP
     current = charge / 30e-12  # 10 ps edges around 20 ps flat
@@ -218,7 +227,7 @@ def circuit(rows=None, vdd=None, fixed=None, kick=KICK):
         "* START",
     ]
     if rows is None:
-        lines.append(f".ic v(p)={{vdd/2+{kick:.4g}}} v(n)={{vdd/2-{kick:.4g}}}")
+        lines.append(kick_source(kick))
     else:
         lines.append(seed_source(rows[0][2] - 20e-9))
     return "\n".join(lines) + "\n"

@@ -1,7 +1,8 @@
 Kauri design review
 ===================
 
-The plan was reviewed twice by reading and calculation before the circuits were designed. Each
+The plan was reviewed twice by reading and calculation before the circuits were designed, and
+again after the first whole-loop landing and after the corners. Each
 row below is one fault that a reviewer could show with a concrete case, the fix now in the design,
 and the test or run that covers it. "Not covered yet" means that no test runs the case today; the
 part that would run it is on the pending list in ``signoff/pending``.
@@ -232,10 +233,88 @@ Review of the first whole-loop landing
      - The dco bench takes each frequency over 1.0 to 2.7 ns from its operating point, and the two
        halves of that window differed by 78 to 375 ppm.
      - Blocks trust in track_lsb_low and track_lsb_high
-     - In part. The dco bench runs every code set at the loops' 5 ps step and prints each run's
-       largest drift between the window halves, but its window is 1.5 to 4 ns from the operating
-       point, where the halves still differ by up to 494 ppm (ss, 125 °C). Settled windows from
-       snapshot chains took about 25 CPU-minutes a run in a trial, against the plan's 5 minutes.
-       The loop bench's own frequencies come from windows after 60 ns.
-     - loop bench: ``window_drift_lsb``; dco bench: ``drift_max_ppm``. The settled dco windows
-       stand on the pending list (``dco_settled``).
+     - The dco bench starts the DCO from dco_en, holds each code set for its settling time and
+       takes it over a 6 ns window whose halves must agree within 0.2 tracking LSB, or the bench
+       fails. The DCO law does the same at 2.6 ps.
+     - dco bench: ``drift_max_ppm`` and ``drift_max_lsb`` of every run; the model bench's law
+       fails on an unsettled window.
+
+Review of the corners
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - Every tracking bit had the same 35.9 µm bias resistor, so the small bits were diluted: at tt
+       bit 0 stepped 0.75 of the mean and the 31/32 carry 1.82 of it (45.2 ppm). The acquisition
+       bank's 15/16 step was 1.25 to 1.30 of its mean.
+     - Blocks track_bandwidth_max, limit_cycle_jitter, cold_lock
+     - Every bit of both banks is 2^k copies of one unit: MIM, switch, bias resistor and wire. The
+       DCO law fits one weight a bit for the tracking and acquisition banks.
+     - dco bench rows dco_track_step_min, dco_track_step_max (each bit alone and the carries
+       15/16, 31/32 and 47/48 at the lowest and highest PVT band) and dco_acq_step_ratio, at every
+       corner and both temperatures. Tests of the per-bit fit on synthetic records.
+   * - DR-22
+     - The dco bench forced 0.9 ± 0.05 V on the tank and measured 1.5 to 4 ns later, so a dead core
+       passed. At ss, 125 °C and the slowest codes the core settled at 0.15 to 0.18 V per side.
+     - Blocks range_low, range_high, relock
+     - The pair is 90 µm and the tail 90 units, switched in its drain so it conducts at once. The
+       dco bench starts the DCO from dco_en with a 50 µV seed and takes every figure on a
+       sustained, settled oscillation. The div32 bench drives the divider at 0.35 V per side.
+     - dco bench rows dco_swing and dco_start at every corner and both temperatures; the divider
+       rows at 0.35 V per side. Tests: a decaying ring fails the sustained check, a growing one
+       passes, a short or garbled record fails.
+   * - DR-23
+     - The bias had a nearly unbiased DC solution, and every deck set ``.nodeset v(ib_dco)=0.6``.
+     - Reliability
+     - The start-up senses the mirror current, and a p+ diode on ref_g keeps the solver off the kit
+       resistor model's solution at tens of volts. No deck sets a nodeset on the bias or the
+       oscillator.
+     - bias bench, from a supply ramp with no nodeset, at every corner and both temperatures: rows
+       bias_started, bias_settle_time, bias_dco_current, bias_operating_point, bias_one_state and
+       bias_own_current. ``make crossings`` runs it at the four crossings.
+   * - DR-24
+     - σ left out the reference, and the divider's edge noise counted the full stage gain and the
+       slow wander as white noise.
+     - Blocks track_bandwidth_min, track_bandwidth_max
+     - Not fixed yet.
+     - Not covered yet.
+   * - DR-25
+     - The threshold walk moved 2 ps a cycle and placed the threshold only within about ±1 ps.
+     - Blocks lock_sign, model_agreement
+     - Not fixed yet.
+     - Not covered yet.
+   * - DR-26
+     - The ten-cycle runs at ss and ff started 3 ps beyond the threshold at normal gains, where ten
+       equal decisions follow, so lock_corners could never be met.
+     - Blocks lock_corners
+     - Not fixed yet (runs A and B).
+     - Not covered yet. lock_corners is on the pending list.
+   * - DR-27
+     - lost rose 25 to 41 cycles after a good lock in 1.4 to 3 % of the model's cold locks and in 2
+       of 48 wakes with drift.
+     - Reliability
+     - Not fixed yet.
+     - Not covered yet. lost_after_lock and lost_after_wake_drift are on the pending list.
+   * - DR-28
+     - The step comparison passed at ss and ff with a model that does nothing, because no record
+       crossed the threshold.
+     - Blocks model_agreement
+     - Not fixed yet.
+     - Not covered yet.
+   * - DR-29
+     - CI took 78 minutes. Fixed nice levels by bench starved the long serial runs, and preset
+       rounds extrapolated past pairs that did not bracket the target.
+     - Blocks every later landing
+     - Every command bench sets its nice level from the serial CPU minutes it has left and prints
+       its CPU and wall minutes. A preset round counts only when its pair brackets the target. The
+       DCO law is fitted at 2.6 ps less the trap law.
+     - The run-time table in the README, from the CI log. ``ci_time`` stays on the pending list
+       while CI takes over 50 minutes.

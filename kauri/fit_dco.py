@@ -27,6 +27,7 @@ CARRY_LSB = 0.5  # largest miss of the fitted step at a tracking carry
 MIN_CURRENT = 2e-3
 MIN_SWING = 0.1  # per side; a tank ring left alone is gone long before the window
 KICK = 1e-3  # seed on each side; the swing must grow from it on its own
+TANK_CAP = 1 / ((2 * np.pi * 2.7e9) ** 2 * 1e-9)  # differential, 1 nH coil at the slowest codes
 WORKERS = 2
 
 CODES = [f"pvt{i}" for i in range(4)] + [f"acq{i}" for i in range(5)] + [f"trk{i}" for i in range(6)]
@@ -125,6 +126,17 @@ def snapshot(vectors):
 # TEST CIRCUIT
 # The fits keep their own copy of the DCO test circuit, so that the dco bench can change its own.
 
+def kick_source(kick, at=0.2e-9):
+    """A charge pulse across the tank that moves p up and n down by about kick each.
+
+    An .ic on p and n is lost in the operating point, because the coil shorts them at DC, so
+    the tank would start from roundoff.
+    """
+    current = 2 * kick * TANK_CAP / 30e-12  # 10 ps edges around 20 ps flat
+    points = [(0.0, 0.0), (at, 0.0), (at + 10e-12, current), (at + 30e-12, current), (at + 40e-12, 0.0)]
+    return "ikick n p pwl(" + " ".join(f"{t:.4e} {value:.6e}" for t, value in points) + ")"
+
+
 def circuit():
     lines = [
         "* SUPPLIES",
@@ -158,7 +170,7 @@ def circuit():
         "xload_out clk_out 0 0 dvdd dvdd clk_load sky130_fd_sc_hd__inv_4",
         "",
         "* START",
-        f".ic v(p)={{vdd/2+{KICK}}} v(n)={{vdd/2-{KICK}}}",
+        kick_source(KICK),
     ]
     return "\n".join(lines) + "\n"
 
@@ -182,7 +194,7 @@ def testbench(levels, start=None):
         if count != 1:
             raise FitError(f"no source vset_{name} in the DCO test circuit")
     if start is not None:
-        text = "\n".join(line for line in text.split("\n") if not line.startswith(".ic ")) + "\n" + "\n".join(start) + "\n"
+        text = "\n".join(line for line in text.split("\n") if not line.startswith((".ic ", "ikick "))) + "\n" + "\n".join(start) + "\n"
     return text
 
 

@@ -109,6 +109,16 @@ def test_kicked_circuit_keeps_the_fit_sources():
     for name in dco.CODES:
         assert re.search(rf"^vset_{name} set_{name} 0 \S+$", text, re.M)
     assert re.search(r"^vset_pvt0 set_pvt0 0 1.8$", text, re.M)
-    assert ".nodeset" not in text and ".ic v(p)" in text
+    assert ".nodeset" not in text and ".ic" not in text and "ikick n p" in text
     kicked = dco.circuit(kick=0.4)
-    assert ".ic v(p)={vdd/2+0.4} v(n)={vdd/2-0.4}" in kicked
+    assert dco.kick_source(0.4) in kicked
+
+
+def test_kick_carries_the_charge_of_its_swing():
+    # 0.4 V up on p and down on n across the tank's differential capacitance
+    line = dco.kick_source(0.4, at=1e-9)
+    values = [float(v) for v in re.findall(r"[-+0-9.e]+", line.split("PWL(")[1])]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    charge = np.sum(np.diff(times) * (currents[1:] + currents[:-1]) / 2)
+    assert charge == pytest.approx(0.8 * dco.TANK_CAP, rel=1e-3)
+    assert times[1] == pytest.approx(1e-9)

@@ -311,7 +311,16 @@ def test_snapshot_without_tank_fails(snapshot):
 def test_testbench_sets_sources_and_start():
     text = fit_dco.testbench({"trk5": "1.8000", "dco_en": "pwl(0 0 1n 1.8)"}, [".ic v(p)=1"])
     assert "vset_trk5 set_trk5 0 1.8000" in text and "vset_dco_en set_dco_en 0 pwl(0 0 1n 1.8)" in text
-    assert ".ic v(p)=1" in text and "vdd/2+" not in text
+    assert ".ic v(p)=1" in text and "vdd/2+" not in text and "ikick" not in text
+    assert fit_dco.kick_source(fit_dco.KICK) in fit_dco.testbench({})
+
+
+def test_kick_carries_the_charge_of_its_swing():
+    line = fit_dco.kick_source(1e-3)
+    values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    charge = np.sum(np.diff(times) * (currents[1:] + currents[:-1]) / 2)
+    assert charge == pytest.approx(2e-3 * fit_dco.TANK_CAP, rel=1e-3)
     with pytest.raises(fit_dco.FitError):
         fit_dco.testbench({"nokit": "0"})
 

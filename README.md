@@ -129,12 +129,12 @@ finds there:
 
 1. Open-loop runs of the loaded oscillator choose the PVT and acquisition codes.
 2. Two whole-loop runs with the logic frozen, at tracking codes 12 apart, give a first estimate.
-   While the two codes do not bracket the target, the round repeats centred on it, at most 12 codes
+   While the two codes do not bracket the target, the round repeats centred on it, at most 24 codes
    beyond the pair.
 3. Two more, at the two tracking codes either side of it, give the fractional preset from their
    frequencies over 60 to 110 ns. Their reference periods are 2 ps longer and shorter, so the
    phase error walks through the detector's threshold one way and back, and the mean of the two
-   flips is the threshold. This round repeats in the same way, at most one code beyond its pair.
+   flips is the threshold. This round repeats in the same way, at most two codes beyond its pair.
 4. The closed run repeats the frozen run at the lower code until the logic leaves reset, so its
    start is aligned on that run's divider edges, 5 ps (tt) or 3 ps (ss, ff) beyond the threshold.
    At tt it runs 40 reference cycles through the Kp halving schedule from kp_wake = 3. At ss and
@@ -191,10 +191,44 @@ stage, the detector, the reference path and the kit buffers on late and div_tog 
 tracking entry, so the proportional pass on the tracking bank presets I as after the acquisition
 gear.
 
+## The dco bench
+
+`benches/dco.py` runs the DCO with its coil, loaded by div2_cml with cml2cmos and by outbuf into
+100 fF and a kit inv_4, with the codes and enables through kit buffers. The DCO starts from
+dco_en, seeded by a train of 50 µV differential kicks (about the tank's kT/C at 125 °C) that stops
+well before the first window. Two transients walk chains of code sets without a PVT change inside
+either chain: the slow chain starts at the slowest codes (15, 31, 63), which times the start,
+then walks the tracking bits alone and the carries 15/16, 31/32 and 47/48 at the highest band and
+then the acquisition bits. The fast chain does the same at the lowest band, and separate starts
+give the PVT bits, from which the band edges follow by superposition. The worst overlap pair is
+then run directly.
+
+Each code set is held for its settling time and measured over a 6 ns window. A frequency counts
+only when the swing has grown at least a hundredfold from the seed and holds its envelope over the
+window, and when the two halves of the window agree within 0.2 tracking LSB, so a core that can't
+sustain its own oscillation, or a window that has not settled, fails the bench with its reason.
+Besides the specification's figures the bench prints `trk_step_min_ppm` and `trk_step_max_ppm`
+(the smallest and largest single step of the tracking code), `acq_step_max_ratio`, `swing_min_v`
+(the smallest settled swing per side over every code set), `start_ns` (dco_en to 90 % of the
+settled swing at the slowest codes) and the drift of every window, and these are rows of the
+project's own configuration.
+
+## The bias bench
+
+`benches/bias.py` ramps every supply from 0 V in 0.2 µs through the package feed, with no nodeset,
+and loads the bias as the loop does: ib_dco into the DCO core's own mirror diode (its tank shorted
+at the centre tap), ib_div into div2_cml's tail and ib_buf into outbuf's. It prints whether ib_dco
+reached its running range and stayed there (`bias_started`), the time from the end of the ramp to
+within 2 % of the final current (`bias_settle_us`), ib_dco at the end and at a separate operating
+point with steady supplies, the bias's own current, and the number of DC states found by forcing
+ref_d across the supply. These are rows of the project's own configuration at every corner and
+both temperatures.
+
 ## The divider bench
 
 `benches/div32.py` runs div32 loaded by the detector, with the reference through the loop's path, at
-each corner and both temperatures. A release and a steady run at 3.2 GHz give `release_ok`,
+each corner and both temperatures, driven at 0.35 V per side, the smallest swing that the dco bench
+holds the DCO to. A release and a steady run at 3.2 GHz give `release_ok`,
 `toggle_ok` and `period_diff_ps`, the largest difference of successive divided periods over 8
 periods. Copies of the retiming flop, driven and loaded like the divider's own, give its setup and
 hold windows, and against the ripple of stages 2 to 4 in the steady run these give

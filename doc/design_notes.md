@@ -381,6 +381,13 @@ causes found since, with their fixes.
   quarter of their area were tried again, and the DCO law's settled check failed as before (0.39
   tracking LSB between window halves at 0/0/0). The pad capacitors at a quarter of their area give
   8.19 MHz at tt (model bench on a patched copy), and are the second planted model fault.
+- **The series fault breaks its row again.** With the binary tracking bank the loop locks at
+  another band and the tracking step at the lock codes is larger, so the model gives 2.51 MHz at
+  tt, and the planted series capacitors at twice their area give 6.16 MHz (model bench on a patched
+  copy, tt, before the tail went to 98 units), past the 5 MHz limit. The pad capacitors at a quarter
+  of their area gave 9.03 MHz in the same trial. Both planted faults aimed at the same row of the
+  same bench, and each reruns the model bench at three corners, so the pad fault was retired, and
+  the series fault is the circuit fault that moves a model row.
 - **The DCO law at the loops' step, tried and undone.** The law's five windows run at 1.3 ps. At
   the loops' 5 ps step the model at tt gave the same bandwidth (2.058 against 2.058 MHz), sigma,
   relock and cold lock, with every frequency about 960 ppm lower, as the trapezoidal law predicts,
@@ -423,19 +430,14 @@ causes found since, with their fixes.
 
 ## Rows out of reach
 
-- **lock_corners at ss and ff.** The ten-cycle runs start in lock at the normal gains with the
-  phase 3 ps beyond the detector's threshold, and the lock rule allows no run of more than 8 equal
-  decisions. At the normal gains each late decision moves the phase back by Kp times the tracking
-  LSB over one reference period, 0.25 x 26.4 ppm x 10 ns = 0.066 ps at ss and 0.032 ps at ff
-  (tracking steps from the loop bench's presets, CI af83c60), and Ki = 2^-8 adds under 0.01 ps in
-  eight cycles. Undoing 3 ps within eight decisions needs about 0.375 ps a cycle, so Kp of at least
-  1.4 tracking LSB at ss and 2.9 at ff. The model at Kp = 12/8 (`model.tracking_figures` on the plants
-  fitted by the model bench's signoff sim runs) gives 20.5 MHz of bandwidth and 3.6 dB of peaking at ss and
-  21.0 MHz and 4.1 dB at ff, against the specification's 5 MHz and 2 dB, and Kp = 3/8 already gives
-  4.6 and 5.08 MHz. The row was missed in three recorded runs at each corner: the CI runs of commits
-  af83c60 and 611e842 and the signoff sim runs of the same code. Its best figure is locked = 0,
-  with one run of 10 equal decisions over the ten cycles and the count and sign right in every
-  cycle. It stays printed as unmet in `signoff/pending`.
+- **lock_corners at ss and ff, a fault of the start and not of the circuit.** The ten-cycle runs
+  started at the normal gains 3 ps beyond the detector's threshold, where one decision moves the
+  phase only 0.066 ps (ss) or 0.032 ps (ff), so ten equal decisions followed and the lock rule
+  (no run of more than 8) could never hold. An earlier version of these notes called the row out of
+  reach because undoing 3 ps within eight decisions needs a Kp of 1.4 to 2.9 tracking LSB. That
+  analysis judged the start, not the loop. Run A, handed over within about 0.25 ps of the threshold,
+  and run B, a step on the wake schedule for the sign and the model comparison, replace it, and
+  the row stays on the pending list until they are built.
 
 ## Crossings
 
@@ -547,6 +549,12 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   neighbouring codes did not bracket it either and moved 0.85 LSB. A round now counts only when its two codes
   bracket the target. Otherwise one more round is centred on the target, at most the pair's span
   beyond the pair, because the bank's step is not linear enough to extrapolate over many codes.
+- **One span a round cost a round at tt.** In a loop run at tt with the binary tracking bank
+  (`signoff sim signoff/kauri.toml loop --corner tt`) the tank deck's guess put the first pair at
+  22/34 against a target of 52.3, because the open-loop tank deck reads a few hundred ppm off the
+  whole-loop deck. With one span a round the next pairs were 40/52 and 46/58, three rounds of
+  about five minutes each. The binary bank steps evenly, so a round now moves up to twice its
+  pair's span, and the same case brackets in the second round.
 - **The model bench's block runs.** One model bench run at tt (`signoff sim signoff/kauri.toml model
   --corner tt`, schematic, all its processes on one shared core) spent 21.5 CPU minutes in ngspice
   and 0.2 in the RTL cases. The block runs split as follows.
