@@ -105,6 +105,26 @@ the first cut of the blocks and the whole loop at typical.
   by only 3.4 ppm, within the gate. The walk now follows that change after 60 ns, which has not yet
   been run at ss and 125 °C.
 
+- **Swing and LSB at ss with the new bias.** The merged design (pair 90 µm, tail 90 units, the
+  bias with its current-sensing start-up) settled at 0.337 V per side at ss and 125 °C with every
+  bank on, and its mean tracking LSB at the highest band read 40.5 ppm there (dco bench, signoff
+  sim). The new bias sinks 86 µA at that point, so the tail carried 7.6 mA rather than the 8.2 mA of
+  the core's own scratch runs. The tail is now 98 units and the tracking unit MIM 1.195 µm, which
+  gave 0.368 V and 38.7 ppm at ss and 125 °C, 39.3 ppm at ss and −40 °C, and 18.1 ppm as the
+  smallest mean at ff and 125 °C (dco bench, signoff sim at every point). The largest single step
+  is then 41.6 and 42.0 ppm at ss, past the 40 ppm bound, and stands on the pending list.
+- **A kick that never reached the tank.** Every deck that started the tank from its operating
+  point put `.ic v(p)` and `.ic v(n)` apart by the kick, but the coil shorts p and n at DC, so the
+  operating point held them equal and the tank grew from roundoff. At ff and −40 °C the dco bench's
+  step-rule run then reached its swing only about 5.5 ns in and failed its settled check. The
+  kick is now a charge pulse across the tank 0.2 ns after the start, in the dco bench and in the
+  block fits, and the step-rule runs take their window over 8 to 12 ns.
+- **Short law windows at ff.** The law's 3 ns windows at 2.6 ps differed by up to 0.32 tracking
+  LSB between their halves at ff and −40 °C after a tracking change, against 0.9 ppm at code 0
+  (model bench, signoff sim at ff). That is the loads' period scatter that the dco bench met too.
+  The windows are now 6 ns and every hold 3 ns longer, and the same fit at ff held its halves
+  within 0.14 LSB (scratch run of the fit alone).
+
 ## Bias and CML blocks
 
 - **Bias stuck at −40 °C.** A strong start-up transistor shorted the two reference diodes, and the
