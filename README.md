@@ -30,52 +30,74 @@ bits.
 
 Nothing is drawn or extracted yet. Transistor figures are schematic figures, and model figures
 come from the behavioural model fitted to the model bench's own block runs at the same corner.
-The runs named below:
+The circuits changed in this version: binary tracking and acquisition banks, a DCO core of 90 µm
+pair and 98 tail units switched in the tail's drain, and a bias whose start-up senses the mirror
+current. The runs named below:
 
-- "CI 387cd26" is `.ci/run` on a clean clone of commit 387cd26, on this machine with nothing else
-  running. Its spec check ran every bench at every corner: the loop at tt (40 cycles), ss and ff
-  (ten judged cycles), the dco bench at six points, the detector bench (20 mismatch seeds a corner),
-  the div32 bench at six points, the model and settle benches at three corners, and the logic
-  bench. Its spec check ended OPEN, with every failing item on the pending list; its run time is in
-  the run-time section below.
-- "CI 765bbba" is `.ci/run` on a clean clone of commit 765bbba, the retimed divider before the
-  changes for run time: the same circuits, loop, model and settle benches, with the dco bench at
-  1.3 ps and the div32 bench's longer search. It took 75 minutes, and its faults check failed on the
-  series-capacitor fault (see the pending list).
-- "sim" is `signoff sim signoff/kauri.toml BENCH --corner C` of this work's code.
+- "sim dco" is `signoff sim signoff/kauri.toml dco` of commit 77b047d at tt (both temperatures),
+  ss (both) and ff at 125 °C, and of commit 384110d at ff and −40 °C, one run at a time beside the
+  other runs of this work. The two commits differ only in the step-rule runs' kick, which feeds
+  no row.
+- "sim loop" is `signoff sim signoff/kauri.toml loop --corner tt` of commit 86acd5d, whose DCO had
+  90 tail units and a 1.225 µm tracking unit (6 % more LSB and 8 % less tail than now).
+- "sim model" and "sim settle" are the same command for those benches at tt, of commit 70d372e
+  (the same DCO as "sim loop").
+- "sim bias" and "sim div32" are the bias bench at every corner and both temperatures and the div32
+  bench at ss, of the bias work's last commit (34f4a64), before the DCO's tail changed.
+- "CI 387cd26" is `.ci/run` on a clean clone of commit 387cd26, the earlier circuits, for the rows
+  whose blocks did not change (detector, logic).
+- "CI e0c9896" is `.ci/run` on a clean clone of commit e0c9896, this version; its outcome and run
+  times are given in the run-time section.
 
-The tt loop's cycle log made `plots/lock_transient.png`, and the tt model run made
-`plots/phase_noise.png`.
+The tt loop's cycle log made `plots/lock_transient.png` (CI 387cd26, the earlier circuits), and the
+tt model run made `plots/phase_noise.png` (the same run).
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.678 to 3.047 GHz over six points (worst ff −40 °C) | yes | CI 387cd26, dco bench, schematic |
-| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.338 to 3.712 GHz (worst ss 125 °C) | yes | CI 387cd26, dco bench, schematic |
-| band_overlap (dco.overlap_pct) | ≥ 25 % | 92.2 to 120.5 % (worst ff 125 °C) | yes | CI 387cd26, dco bench, schematic |
-| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.01 ppm at worst (ff 125 °C) | yes | CI 387cd26, dco bench, schematic |
-| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.37 ppm at worst (ss −40 °C) | yes | CI 387cd26, dco bench, schematic |
-| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.911 V at worst (ff −40 °C) | yes | CI 387cd26, dco bench, schematic |
-| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.06 (tt), 2.06 (ss), 2.00 MHz (ff), sigma 0.51, 0.69, 0.38 ps | yes | CI 387cd26, model bench, model |
-| track_peaking (model.peaking_db) | ≤ 2 dB | 1.00, 1.00, 1.02 dB | yes | CI 387cd26, model bench, model |
-| random_jitter (model.rj_ps) | ≤ 2 ps | 0.27, 0.31, 0.34 ps, an estimate from simulated sensitivities and device noise | yes | CI 387cd26, model bench, model |
-| relock (model.relock_us) | ≤ 2 us | 0.75, 0.78, 0.91 us with div_preset = 11, sleep at cycle 3000 (stretch 1 us met) | yes | CI 387cd26, model bench, model |
-| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.90, 10.85, 10.38 us | yes | CI 387cd26, model bench, model |
-| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.16 ps of their mean of 2.45 ps, threshold 3.29 ps | yes | CI 387cd26, loop bench, schematic |
-| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, where the ten cycles from 3 ps beyond the threshold at normal gains are one run of equal decisions; out of reach by analysis (design notes) | no | CI 387cd26, loop bench, schematic |
-| lock_count (loop.count_ok) | 1 | 1 at tt, ss and ff | yes | CI 387cd26, loop bench, schematic |
-| lock_sign (loop.sign_ok) | 1 | 1 at tt, ss and ff | yes | CI 387cd26, loop bench, schematic |
-| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 189, 193 and 187 cycles | yes | CI 387cd26, settle bench, behavioural DCO and divider front end, other blocks schematic |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 15.7 (tt), 6.5 (ss), 1.5 % (ff) | yes | CI 387cd26, loop bench, model against schematic |
-| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −95.6, −99.9, −92.9 dBc | yes | CI 387cd26, loop bench, schematic |
-| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.27, 0.27, 0.17 ps | yes | CI 387cd26, loop bench, schematic |
-| power (loop.power_mw, tt) | ≤ 50 mW | 21.2 mW at tt (analog and code buffers; the logic is not in it) | yes | CI 387cd26, loop bench, schematic |
+| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.654 to 3.000 GHz over six points (worst ff 125 °C) | yes | sim dco, schematic |
+| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.294 GHz at worst (ss 125 °C), up to 3.642 GHz | yes | sim dco, schematic |
+| band_overlap (dco.overlap_pct) | ≥ 25 % | 108.5 % at worst (ff 125 °C) | yes | sim dco, schematic |
+| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 18.11 ppm at worst (ff 125 °C) | yes | sim dco, schematic |
+| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 39.32 ppm at worst (ss −40 °C) | yes | sim dco, schematic |
+| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.924 V at worst (ff −40 °C) | yes | sim dco, schematic |
+| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.51 MHz at tt, sigma 0.52 ps | yes at tt | sim model |
+| track_peaking (model.peaking_db) | ≤ 2 dB | 0.87 dB at tt | yes at tt | sim model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.31 ps at tt, an estimate from simulated sensitivities and device noise | yes at tt | sim model |
+| relock (model.relock_us) | ≤ 2 us | 0.75 us at tt with div_preset = 11 (stretch 1 us met) | yes at tt | sim model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 10.91 us at tt | yes at tt | sim model |
+| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.13 ps of their mean of 2.38 ps, threshold 2.26 ps | yes | sim loop, schematic |
+| lock_corners (loop.locked) | 1 | 1 at tt; ss and ff start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | sim loop at tt, CI 387cd26 at ss and ff, schematic |
+| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt | yes at tt | sim loop, schematic |
+| lock_settle (settle.locked) | 1 | 1 at tt, after 187 cycles | yes at tt | sim settle, behavioural DCO and divider front end, other blocks schematic |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 4.6 % at tt | yes at tt | sim loop, model against schematic |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −90.0 dBc at tt | yes at tt | sim loop, schematic |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.22 ps at tt | yes at tt | sim loop, schematic |
+| power (loop.power_mw, tt) | ≤ 50 mW | 25.9 mW at tt (analog and code buffers; the logic is not in it) | yes | sim loop, schematic |
 | detector_offset (bbpd.offset_ps) | ≤ 15 ps | 5.05 ps (tt), 6.15 ps (ss), 5.10 ps (ff), worst of 20 seeds | yes | CI 387cd26, bbpd bench, schematic |
 | logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI 387cd26, logic bench, RTL |
 | logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
 
-The project's own rows on the divider (div32 bench, schematic, CI 387cd26, six points):
+The project's own rows on the oscillator (sim dco, schematic, six points):
 
 | Row | Limit | Figure |
+|---|---|---|
+| dco_track_step_min (dco.trk_step_min_ppm) | ≥ 15 ppm | 17.26 ppm at worst (ff 125 °C) |
+| dco_track_step_max (dco.trk_step_max_ppm) | ≤ 40 ppm | 42.02 ppm (ss −40 °C) and 41.65 ppm (ss 125 °C), not met and on the pending list; 35.7 ppm at worst at tt and 30.2 ppm at ff |
+| dco_acq_step_ratio (dco.acq_step_max_ratio) | ≤ 1.2 | 1.048 at worst (ss 125 °C) |
+| dco_swing (dco.swing_min_v) | ≥ 0.35 V | 0.368 V at worst (ss 125 °C), 0.75 V at ff −40 °C |
+| dco_start (dco.start_ns) | ≤ 60 ns | 18.4 ns at worst (ss 125 °C), 5.1 ns at ff −40 °C |
+
+The project's own rows on the bias (sim bias, schematic, six points): bias_started 1 everywhere,
+bias_settle_time 0.05 to 0.16 us (limit 2 us), bias_dco_current and bias_operating_point 86.1 to
+130.4 uA (75 to 155 uA), one DC state everywhere, and the bias's own current 52 to 80 uA (limit
+300 uA). At the four crossings it started too, settling within 0.16 us at 90.4 to 117.8 uA.
+
+The project's own rows on the divider (div32 bench, schematic). The divider did not change, but
+its drive fell from 0.5 V to 0.35 V per side. At 0.35 V it has run at ss only (sim div32): every row
+held, with the setup margin at 272.5 ps (−40 °C), the hold margin at 465.4 ps (125 °C), period
+differences of 0.094 ps at most and the speed at 5.4 GHz (−40 °C). The six points at 0.5 V:
+
+| Row | Limit | Figure (CI 387cd26, 0.5 V per side) |
 |---|---|---|
 | divider_setup_margin (div32.setup_margin_ps) | ≥ 0 ps | 272.8 ps at worst (ss −40 °C) |
 | divider_hold_margin (div32.hold_margin_ps) | ≥ 50 ps | 278.5 ps at worst (ff −40 °C) |
@@ -83,22 +105,18 @@ The project's own rows on the divider (div32 bench, schematic, CI 387cd26, six p
 | divider_release, divider_toggle | 1 | 1 at every point |
 | divider_speed (div32.fmax_in_ghz) | ≥ 4.65 GHz | 5.8 GHz at worst (ss −40 °C), up to 10.8 GHz (ff −40 °C) |
 
-Other figures of CI 387cd26 (schematic): the loop's thresholds lie at +3.29 (tt), +2.61 (ss) and
-+2.45 ps (ff), beside the model's detector fit at +2.55, +2.61 and +2.49 ps. The ss run's fractional
-preset moved by 0.85 LSB from its first round, because that round's codes did not bracket the
-target, and the second round's pair measured it directly. In the model the reference (assumed)
-gives most of the random jitter at tt and ss, and the DCO's share is largest at ff (0.23 ps). The
-dco bench's window halves differ by up to 494 ppm (ss 125 °C), which is why its settled
-measurement stands on the pending list.
+Other figures (schematic): the tt loop's threshold lies at +2.26 ps (sim loop) beside the model's
+detector fit at +2.55 ps (sim model). Its preset came out within 0.008 LSB of the target, and the
+frequency drifted by 0.07 LSB over the run. The dco bench's window halves agree within 0.19
+tracking LSB at every point (ff 125 °C is the closest to the 0.2 LSB gate), and the DCO draws 8.3 mA
+(ss 125 °C) to 12.5 mA (ff −40 °C). In the model at tt the reference (assumed) gives most of the
+random jitter.
 
 The crossings (`make crossings`, outside CI, recorded in the design notes) ran each block's shortest
 bench at ss and −40 °C, ff at 1.71 V and 125 °C, and the two passives-against-transistors corners,
-with the divider before its retiming and the dco bench at 1.3 ps. Every block worked and every DCO
-row was met (schematic), with the tracking LSB at 15.4 ppm at ss with low passives as the thinnest
-margin. The div32 bench of the retimed divider (before its search and steady run were shortened) ran at
-the four crossings while it was built (`signoff sim benches/crossings.toml div32_crossing`): every
-divider row held, with the setup margin at 272.8 ps (ss and −40 °C) and the speed at 5.8 GHz or
-more.
+with the earlier DCO and the divider before its retiming. Every block worked and every DCO row was
+met (schematic). They have not been run again on the binary banks and the new core, except the bias
+bench, which started at all four.
 
 ## Running it
 

@@ -39,34 +39,44 @@ The controller's own ports and registers are listed in `doc/registers.md`.
 Transistor figures are schematic figures. Model figures come from the behavioural model, whose
 plant is fitted to block runs made by the model bench at the same corner. The loops and the dco
 bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
-column names the bench and the run: "CI 387cd26" is the CI run of this version.
+column names the bench and the run. "sim dco" is the dco bench of this version run at every corner
+and both temperatures by `signoff sim`. "sim loop", "sim model" and "sim settle" are the tt runs of
+a version with 90 tail units and a 1.225 µm tracking unit, about 6 % more tracking LSB and 8 % less
+tail current than now. "sim bias" is the bias bench at every point. "CI 387cd26" is the CI run of
+the earlier circuits, kept where the block did not change or the corner has not been run again.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.678 to 3.047 GHz | ≤ 3.14 GHz | dco bench, CI 387cd26 |
-| Highest frequency, every bank empty | same | 3.338 to 3.712 GHz | ≥ 3.26 GHz | dco bench, CI 387cd26 |
-| Overlap of adjacent PVT bands | same | 92 to 120 % of a PVT step | ≥ 25 % | dco bench, CI 387cd26 |
-| Tracking LSB | lowest and highest band, same points | 16.0 to 36.4 ppm | 15 to 40 ppm | dco bench, CI 387cd26 |
-| Largest voltage on a 1.8 V device in the DCO bench | same | 1.91 V | ≤ 1.95 V | dco bench, CI 387cd26 |
+| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.654 to 3.000 GHz | ≤ 3.14 GHz | dco bench, sim dco |
+| Highest frequency, every bank empty | same | 3.294 to 3.642 GHz | ≥ 3.26 GHz | dco bench, sim dco |
+| Overlap of adjacent PVT bands | same | 108.5 to 134.5 % of a PVT step | ≥ 25 % | dco bench, sim dco |
+| Tracking LSB, mean over the code | lowest and highest band, same points | 18.1 to 39.3 ppm | 15 to 40 ppm | dco bench, sim dco |
+| Tracking step, each bit alone and the carries 15/16, 31/32, 47/48 | same | 17.3 to 42.0 ppm (over 40 ppm at ss, on the pending list) | 15 to 40 ppm | dco bench, sim dco |
+| Acquisition step, largest over mean | highest band, same points | 1.048 at most | ≤ 1.2 | dco bench, sim dco |
+| Settled swing per side, every code set | same | 0.368 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, sim dco |
+| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 18.4 ns | ≤ 60 ns | dco bench, sim dco |
+| DCO current | same | 8.3 to 12.5 mA | | dco bench, sim dco |
+| Largest voltage on a 1.8 V device in the DCO bench | same | 1.924 V | ≤ 1.95 V | dco bench, sim dco |
+| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, sim bias |
 | Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 5.05, 6.15 and 5.10 ps at worst | ≤ 15 ps | bbpd bench, CI 387cd26 |
 | Divider: retiming setup and hold margins | tt, ss, ff at −40 and 125 °C | 272.8 ps and 278.5 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI 387cd26 |
 | Divider: difference of successive divided periods | same | 0.10 ps at worst | ≤ 0.2 ps | div32 bench, CI 387cd26 |
 | Divider: highest input frequency | same | 5.8 GHz at worst (ss −40 °C) | ≥ 4.65 GHz | div32 bench, CI 387cd26 |
 | Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI 387cd26 |
-| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 2.06, 2.06 and 2.00 MHz | 1 to 5 MHz | model bench, CI 387cd26 |
-| Peaking | tt, ss, ff | 1.00, 1.00 and 1.02 dB | ≤ 2 dB | model bench, CI 387cd26 |
-| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.51, 0.69 and 0.38 ps | | model bench, CI 387cd26 |
-| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.27, 0.31 and 0.34 ps rms | ≤ 2 ps | model bench, CI 387cd26 |
-| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.90, 10.85 and 10.38 us | ≤ 20 us | model bench, CI 387cd26 |
-| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.75, 0.78 and 0.91 us | ≤ 2 us (stretch 1 us) | model bench, CI 387cd26 |
-| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.16 ps of their mean | locked | loop bench, CI 387cd26 |
-| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, out of reach at the bandwidth limit (see the pending list) | locked | loop bench, CI 387cd26 |
-| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 189, 193 and 187 cycles | locked | settle bench, CI 387cd26 |
-| Count and correction sign | tt, ss, ff | right at every corner | right | loop bench, CI 387cd26 |
-| Model against transistors, phase step | tt, ss, ff | 15.7, 6.5 and 1.5 % | ≤ 20 % | loop bench, CI 387cd26 |
-| Reference spur | tt, ss, ff | −95.6, −99.9 and −92.9 dBc | ≤ −42 dBc | loop bench, CI 387cd26 |
-| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.27, 0.27 and 0.17 ps | ≤ 3 ps | loop bench, CI 387cd26 |
-| Power, whole loop on transistors | tt | 21.2 mW (logic not included) | ≤ 50 mW | loop bench, CI 387cd26 |
+| Tracking bandwidth, closed loop −3 dB | tt | 2.51 MHz | 1 to 5 MHz | model bench, sim model |
+| Peaking | tt | 0.87 dB | ≤ 2 dB | model bench, sim model |
+| rms time error at the detector (sigma of the linearisation) | tt | 0.52 ps | | model bench, sim model |
+| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt | 0.31 ps rms | ≤ 2 ps | model bench, sim model |
+| Cold lock from reset, worst of four restart phases | tt | 10.91 us | ≤ 20 us | model bench, sim model |
+| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt | 0.75 us | ≤ 2 us (stretch 1 us) | model bench, sim model |
+| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.13 ps of their mean | locked | loop bench, sim loop |
+| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI 387cd26 |
+| Settling from 8 tracking LSB and 150 ps | tt | locked after 187 cycles | locked | settle bench, sim settle |
+| Count and correction sign | tt | right | right | loop bench, sim loop |
+| Model against transistors, phase step | tt | 4.6 % | ≤ 20 % | loop bench, sim loop |
+| Reference spur | tt | −90.0 dBc | ≤ −42 dBc | loop bench, sim loop |
+| Limit-cycle jitter, peak to peak | tt | 0.22 ps | ≤ 3 ps | loop bench, sim loop |
+| Power, whole loop on transistors | tt | 25.9 mW (logic not included) | ≤ 50 mW | loop bench, sim loop |
 
 ## Noise budget
 
@@ -86,6 +96,10 @@ reference assumed. The figures are the model bench's runs in CI 387cd26 at each 
 | Output buffer | 0.053 ps | 0.073 ps | 0.038 ps |
 | Total | 0.267 ps | 0.307 ps | 0.335 ps |
 
+With the binary banks and the new core (sim model, tt) the shares are 0.223 ps (reference), 0.040 ps
+(detector), 0.127 ps (divider), 0.124 ps (DCO), 0.089 ps (quantisation) and 0.053 ps (output buffer),
+0.306 ps in all. The ss and ff columns have not been run again on this version outside CI.
+
 ## Loop settings
 
 The register defaults are Kp = 2/8 LSB and Ki = 2^-8, chosen with the model: Kp = 3/8 gave 4.6 to
@@ -104,11 +118,11 @@ low. The bias reference stays on. On wake the controller raises dco_en, waits t_
 cycles (10), releases the divider on a reference edge, pulls the phase in on the acquisition bank
 and re-enters the tracking gear through the Kp halving schedule.
 
-The DCO, enabled from its settled standby state, starts oscillating 37 ns (tt), 92 ns (ss) and 22 ns
-(ff) after dco_en, and its frequency then settles from +65, −4,484 and +1,511 ppm with a time
-constant of 29, 1.6 and 3.3 ns (schematic block runs of the model bench, CI 387cd26). The relock
-time from the wake request to the lock flag is given above. The standby supply current is not
-measured yet: the transistor standby check is on the pending list.
+The DCO starts from dco_en in 5.1 to 18.4 ns to 90 % of its swing at the slowest codes (dco bench,
+50 µV differential seed, sim dco), because the tail's enable switch sits in its drain and the
+mirror gate stays biased in standby. The relock time from the wake request to the lock flag is
+given above. The standby supply current is not measured yet: the transistor standby check is on
+the pending list.
 
 ## Area
 
