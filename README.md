@@ -34,37 +34,36 @@ The circuits changed in this version: binary tracking and acquisition banks, a D
 pair and 98 tail units switched in the tail's drain, and a bias whose start-up senses the mirror
 current. The runs named below:
 
-- "sim dco" is `signoff sim signoff/kauri.toml dco` of commit 77b047d at tt (both temperatures),
-  ss (both) and ff at 125 °C, and of commit 384110d at ff and −40 °C, one run at a time beside the
-  other runs of this work. The two commits differ only in the step-rule runs' kick, which feeds
-  no row.
+- "CI e0c9896" is `.ci/run` on a clean clone of commit e0c9896, this version's circuits and
+  benches. Its dco, div32, model and detector runs ended at every point, and their figures are
+  given from it. Its bias and settle runs were stopped by the bench limits of that commit before
+  they ended, so that run ended in FAIL (see the run-time section). The dco figures equal those of
+  `signoff sim` runs of the same circuits at every point, to the last digit.
 - "sim loop" is `signoff sim signoff/kauri.toml loop --corner tt` of commit 86acd5d, whose DCO had
   90 tail units and a 1.225 µm tracking unit (6 % more LSB and 8 % less tail than now).
-- "sim model" and "sim settle" are the same command for those benches at tt, of commit 70d372e
-  (the same DCO as "sim loop").
+- "sim settle" is the same command for the settle bench at tt, of commit 70d372e (the same DCO as
+  "sim loop").
 - "sim bias" and "sim div32" are the bias bench at every corner and both temperatures and the div32
   bench at ss, of the bias work's last commit (34f4a64), before the DCO's tail changed.
 - "CI 387cd26" is `.ci/run` on a clean clone of commit 387cd26, the earlier circuits, for the rows
   whose blocks did not change (detector, logic).
-- "CI e0c9896" is `.ci/run` on a clean clone of commit e0c9896, this version; its outcome and run
-  times are given in the run-time section.
 
-The tt loop's cycle log made `plots/lock_transient.png` (CI 387cd26, the earlier circuits), and the
-tt model run made `plots/phase_noise.png` (the same run).
+The plots are from CI 387cd26, the earlier circuits: the tt loop's cycle log made
+`plots/lock_transient.png`, and the tt model run made `plots/phase_noise.png`.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.654 to 3.000 GHz over six points (worst ff 125 °C) | yes | sim dco, schematic |
-| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.294 GHz at worst (ss 125 °C), up to 3.642 GHz | yes | sim dco, schematic |
-| band_overlap (dco.overlap_pct) | ≥ 25 % | 108.5 % at worst (ff 125 °C) | yes | sim dco, schematic |
-| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 18.11 ppm at worst (ff 125 °C) | yes | sim dco, schematic |
-| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 39.32 ppm at worst (ss −40 °C) | yes | sim dco, schematic |
-| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.924 V at worst (ff −40 °C) | yes | sim dco, schematic |
-| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.51 MHz at tt, sigma 0.52 ps | yes at tt | sim model |
-| track_peaking (model.peaking_db) | ≤ 2 dB | 0.87 dB at tt | yes at tt | sim model |
-| random_jitter (model.rj_ps) | ≤ 2 ps | 0.31 ps at tt, an estimate from simulated sensitivities and device noise | yes at tt | sim model |
-| relock (model.relock_us) | ≤ 2 us | 0.75 us at tt with div_preset = 11 (stretch 1 us met) | yes at tt | sim model |
-| cold_lock (model.cold_lock_us) | ≤ 20 us | 10.91 us at tt | yes at tt | sim model |
+| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.654 to 3.000 GHz over six points (worst ff 125 °C) | yes | CI e0c9896, dco bench, schematic |
+| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.294 GHz at worst (ss 125 °C), up to 3.642 GHz | yes | CI e0c9896, dco bench, schematic |
+| band_overlap (dco.overlap_pct) | ≥ 25 % | 108.5 % at worst (ff 125 °C) | yes | CI e0c9896, dco bench, schematic |
+| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 18.11 ppm at worst (ff 125 °C) | yes | CI e0c9896, dco bench, schematic |
+| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 39.32 ppm at worst (ss −40 °C) | yes | CI e0c9896, dco bench, schematic |
+| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.924 V at worst (ff −40 °C) | yes | CI e0c9896, dco bench, schematic |
+| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.34 (tt), 2.30 (ss), 2.45 MHz (ff), sigma 0.52, 0.69, 0.39 ps | yes | CI e0c9896, model bench, model |
+| track_peaking (model.peaking_db) | ≤ 2 dB | 0.91, 0.92, 0.88 dB | yes | CI e0c9896, model bench, model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.31, 0.31, 0.32 ps, an estimate from simulated sensitivities and device noise | yes | CI e0c9896, model bench, model |
+| relock (model.relock_us) | ≤ 2 us | 0.78, 0.69, 0.78 us with div_preset = 11 (stretch 1 us met) | yes | CI e0c9896, model bench, model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 11.09, 10.38, 10.73 us | yes | CI e0c9896, model bench, model |
 | lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.13 ps of their mean of 2.38 ps, threshold 2.26 ps | yes | sim loop, schematic |
 | lock_corners (loop.locked) | 1 | 1 at tt; ss and ff start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | sim loop at tt, CI 387cd26 at ss and ff, schematic |
 | lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt | yes at tt | sim loop, schematic |
@@ -77,7 +76,7 @@ tt model run made `plots/phase_noise.png` (the same run).
 | logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI 387cd26, logic bench, RTL |
 | logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
 
-The project's own rows on the oscillator (sim dco, schematic, six points):
+The project's own rows on the oscillator (CI e0c9896, dco bench, schematic, six points):
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -92,25 +91,23 @@ bias_settle_time 0.05 to 0.16 us (limit 2 us), bias_dco_current and bias_operati
 130.4 uA (75 to 155 uA), one DC state everywhere, and the bias's own current 52 to 80 uA (limit
 300 uA). At the four crossings it started too, settling within 0.16 us at 90.4 to 117.8 uA.
 
-The project's own rows on the divider (div32 bench, schematic). The divider did not change, but
-its drive fell from 0.5 V to 0.35 V per side. At 0.35 V it has run at ss only (sim div32): every row
-held, with the setup margin at 272.5 ps (−40 °C), the hold margin at 465.4 ps (125 °C), period
-differences of 0.094 ps at most and the speed at 5.4 GHz (−40 °C). The six points at 0.5 V:
+The project's own rows on the divider (CI e0c9896, div32 bench, schematic, six points, driven at
+0.35 V per side):
 
-| Row | Limit | Figure (CI 387cd26, 0.5 V per side) |
+| Row | Limit | Figure |
 |---|---|---|
-| divider_setup_margin (div32.setup_margin_ps) | ≥ 0 ps | 272.8 ps at worst (ss −40 °C) |
+| divider_setup_margin (div32.setup_margin_ps) | ≥ 0 ps | 272.5 ps at worst (ss −40 °C) |
 | divider_hold_margin (div32.hold_margin_ps) | ≥ 50 ps | 278.5 ps at worst (ff −40 °C) |
-| divider_period_difference (div32.period_diff_ps) | ≤ 0.2 ps | 0.10 ps at worst |
+| divider_period_difference (div32.period_diff_ps) | ≤ 0.2 ps | 0.099 ps at worst (tt −40 °C) |
 | divider_release, divider_toggle | 1 | 1 at every point |
-| divider_speed (div32.fmax_in_ghz) | ≥ 4.65 GHz | 5.8 GHz at worst (ss −40 °C), up to 10.8 GHz (ff −40 °C) |
+| divider_speed (div32.fmax_in_ghz) | ≥ 4.65 GHz | 5.4 GHz at worst (ss −40 °C), up to 10.6 GHz (ff) |
 
 Other figures (schematic): the tt loop's threshold lies at +2.26 ps (sim loop) beside the model's
-detector fit at +2.55 ps (sim model). Its preset came out within 0.008 LSB of the target, and the
+detector fit at +2.56 ps (CI e0c9896). Its preset came out within 0.008 LSB of the target, and the
 frequency drifted by 0.07 LSB over the run. The dco bench's window halves agree within 0.19
 tracking LSB at every point (ff 125 °C is the closest to the 0.2 LSB gate), and the DCO draws 8.3 mA
-(ss 125 °C) to 12.5 mA (ff −40 °C). In the model at tt the reference (assumed) gives most of the
-random jitter.
+(ss 125 °C) to 12.5 mA (ff −40 °C) (CI e0c9896). In the model the reference (assumed) gives most of
+the random jitter at every corner, and the DCO's share is largest at ff (0.20 ps).
 
 The crossings (`make crossings`, outside CI, recorded in the design notes) ran each block's shortest
 bench at ss and −40 °C, ff at 1.71 V and 125 °C, and the two passives-against-transistors corners,

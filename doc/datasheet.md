@@ -39,36 +39,37 @@ The controller's own ports and registers are listed in `doc/registers.md`.
 Transistor figures are schematic figures. Model figures come from the behavioural model, whose
 plant is fitted to block runs made by the model bench at the same corner. The loops and the dco
 bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
-column names the bench and the run. "sim dco" is the dco bench of this version run at every corner
-and both temperatures by `signoff sim`. "sim loop", "sim model" and "sim settle" are the tt runs of
-a version with 90 tail units and a 1.225 µm tracking unit, about 6 % more tracking LSB and 8 % less
-tail current than now. "sim bias" is the bias bench at every point. "CI 387cd26" is the CI run of
-the earlier circuits, kept where the block did not change or the corner has not been run again.
+column names the bench and the run. "CI e0c9896" is the CI run of this version, whose dco, div32,
+model and detector runs ended at every point (its bias and settle runs were stopped by that
+commit's bench limits). "sim loop" and "sim settle" are `signoff sim` runs at tt of a version with
+90 tail units and a 1.225 µm tracking unit, about 6 % more tracking LSB and 8 % less tail current
+than now. "sim bias" is the bias bench at every point. "CI 387cd26" is the CI run of the earlier
+circuits, kept where the block did not change or the corner has not been run again.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.654 to 3.000 GHz | ≤ 3.14 GHz | dco bench, sim dco |
-| Highest frequency, every bank empty | same | 3.294 to 3.642 GHz | ≥ 3.26 GHz | dco bench, sim dco |
-| Overlap of adjacent PVT bands | same | 108.5 to 134.5 % of a PVT step | ≥ 25 % | dco bench, sim dco |
-| Tracking LSB, mean over the code | lowest and highest band, same points | 18.1 to 39.3 ppm | 15 to 40 ppm | dco bench, sim dco |
-| Tracking step, each bit alone and the carries 15/16, 31/32, 47/48 | same | 17.3 to 42.0 ppm (over 40 ppm at ss, on the pending list) | 15 to 40 ppm | dco bench, sim dco |
-| Acquisition step, largest over mean | highest band, same points | 1.048 at most | ≤ 1.2 | dco bench, sim dco |
-| Settled swing per side, every code set | same | 0.368 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, sim dco |
-| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 18.4 ns | ≤ 60 ns | dco bench, sim dco |
-| DCO current | same | 8.3 to 12.5 mA | | dco bench, sim dco |
-| Largest voltage on a 1.8 V device in the DCO bench | same | 1.924 V | ≤ 1.95 V | dco bench, sim dco |
+| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.654 to 3.000 GHz | ≤ 3.14 GHz | dco bench, CI e0c9896 |
+| Highest frequency, every bank empty | same | 3.294 to 3.642 GHz | ≥ 3.26 GHz | dco bench, CI e0c9896 |
+| Overlap of adjacent PVT bands | same | 108.5 to 134.5 % of a PVT step | ≥ 25 % | dco bench, CI e0c9896 |
+| Tracking LSB, mean over the code | lowest and highest band, same points | 18.1 to 39.3 ppm | 15 to 40 ppm | dco bench, CI e0c9896 |
+| Tracking step, each bit alone and the carries 15/16, 31/32, 47/48 | same | 17.3 to 42.0 ppm (over 40 ppm at ss, on the pending list) | 15 to 40 ppm | dco bench, CI e0c9896 |
+| Acquisition step, largest over mean | highest band, same points | 1.048 at most | ≤ 1.2 | dco bench, CI e0c9896 |
+| Settled swing per side, every code set | same | 0.368 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI e0c9896 |
+| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 18.4 ns | ≤ 60 ns | dco bench, CI e0c9896 |
+| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI e0c9896 |
+| Largest voltage on a 1.8 V device in the DCO bench | same | 1.924 V | ≤ 1.95 V | dco bench, CI e0c9896 |
 | Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, sim bias |
 | Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 5.05, 6.15 and 5.10 ps at worst | ≤ 15 ps | bbpd bench, CI 387cd26 |
-| Divider: retiming setup and hold margins | tt, ss, ff at −40 and 125 °C | 272.8 ps and 278.5 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI 387cd26 |
-| Divider: difference of successive divided periods | same | 0.10 ps at worst | ≤ 0.2 ps | div32 bench, CI 387cd26 |
-| Divider: highest input frequency | same | 5.8 GHz at worst (ss −40 °C) | ≥ 4.65 GHz | div32 bench, CI 387cd26 |
+| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.5 ps and 278.5 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI e0c9896 |
+| Divider: difference of successive divided periods | same | 0.099 ps at worst | ≤ 0.2 ps | div32 bench, CI e0c9896 |
+| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C) | ≥ 4.65 GHz | div32 bench, CI e0c9896 |
 | Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI 387cd26 |
-| Tracking bandwidth, closed loop −3 dB | tt | 2.51 MHz | 1 to 5 MHz | model bench, sim model |
-| Peaking | tt | 0.87 dB | ≤ 2 dB | model bench, sim model |
-| rms time error at the detector (sigma of the linearisation) | tt | 0.52 ps | | model bench, sim model |
-| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt | 0.31 ps rms | ≤ 2 ps | model bench, sim model |
-| Cold lock from reset, worst of four restart phases | tt | 10.91 us | ≤ 20 us | model bench, sim model |
-| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt | 0.75 us | ≤ 2 us (stretch 1 us) | model bench, sim model |
+| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 2.34, 2.30 and 2.45 MHz | 1 to 5 MHz | model bench, CI e0c9896 |
+| Peaking | tt, ss, ff | 0.91, 0.92 and 0.88 dB | ≤ 2 dB | model bench, CI e0c9896 |
+| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.52, 0.69 and 0.39 ps | | model bench, CI e0c9896 |
+| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.31, 0.31 and 0.32 ps rms | ≤ 2 ps | model bench, CI e0c9896 |
+| Cold lock from reset, worst of four restart phases | tt, ss, ff | 11.09, 10.38 and 10.73 us | ≤ 20 us | model bench, CI e0c9896 |
+| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.78, 0.69 and 0.78 us | ≤ 2 us (stretch 1 us) | model bench, CI e0c9896 |
 | Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.13 ps of their mean | locked | loop bench, sim loop |
 | Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI 387cd26 |
 | Settling from 8 tracking LSB and 150 ps | tt | locked after 187 cycles | locked | settle bench, sim settle |
@@ -96,9 +97,10 @@ reference assumed. The figures are the model bench's runs in CI 387cd26 at each 
 | Output buffer | 0.053 ps | 0.073 ps | 0.038 ps |
 | Total | 0.267 ps | 0.307 ps | 0.335 ps |
 
-With the binary banks and the new core (sim model, tt) the shares are 0.223 ps (reference), 0.040 ps
-(detector), 0.127 ps (divider), 0.124 ps (DCO), 0.089 ps (quantisation) and 0.053 ps (output buffer),
-0.306 ps in all. The ss and ff columns have not been run again on this version outside CI.
+With the binary banks and the new core (CI e0c9896, model bench) the totals are 0.307 ps (tt), 0.312 ps
+(ss) and 0.322 ps (ff). At tt the shares are 0.220 ps (reference), 0.038 ps (detector), 0.123 ps
+(divider), 0.140 ps (DCO), 0.083 ps (quantisation) and 0.053 ps (output buffer), and at ff the DCO's
+share is 0.197 ps.
 
 ## Loop settings
 
