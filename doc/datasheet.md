@@ -121,7 +121,7 @@ cycles (10), releases the divider on a reference edge, pulls the phase in on the
 and re-enters the tracking gear through the Kp halving schedule.
 
 The DCO starts from dco_en in 5.1 to 18.4 ns to 90 % of its swing at the slowest codes (dco bench,
-50 µV differential seed, sim dco), because the tail's enable switch sits in its drain and the
+50 µV differential seed, CI e0c9896), because the tail's enable switch sits in its drain and the
 mirror gate stays biased in standby. The relock time from the wake request to the lock flag is
 given above. The standby supply current is not measured yet: the transistor standby check is on
 the pending list.
