@@ -262,28 +262,29 @@ any output after reset, `reset_x_outputs`. `make logic` runs it.
 
 ## Run times
 
-These records come from CI 387cd26 on 8 cores, where sign-off ran with 24 slots: every command bench
-run started at once beside nine of the detector bench's decks, the loop runs at a raised priority,
-the settle runs at a lowered one and the other benches at a lower one still. The times are wall
-times from the start of the spec check, so each includes the time a run waited for a core.
+These records come from CI e0c9896 on 8 cores, where sign-off ran with 32 slots, so every command
+bench run started at once beside 17 of the detector bench's decks, and each bench set its nice level
+from the serial CPU minutes it had left. CPU minutes count the bench and all its ngspice runs; wall
+minutes run from the bench's own start.
 
-| Bench | Run time in CI 387cd26 | minutes |
-|---|---|---|
-| loop, tt: presets, threshold walk and 40 cycles | 46.9 min | 75 |
-| loop, ss and ff: presets, threshold walk and 11 cycles | 32.4 and 37.7 min | 75 |
-| settle, tt, ss and ff | 51.9, 50.9 and 53.6 min | 60 |
-| dco, one corner and temperature | 38.6 to 41.0 min | 60 |
-| model, one corner | 51.7 to 52.3 min | 60 |
-| div32, one corner and temperature | 21.9 to 28.8 min, started 20 to 23 minutes in | 45 |
-| detector, 60 decks | all 60 within the first 23.3 min, nine at a time | 15 a deck |
-| logic | 15.0 min, started 20 minutes in | 30 |
+| Bench | CPU minutes a run | Wall minutes a run | Limit (minutes) |
+|---|---|---|---|
+| loop, ss | 44.1 | 67.8 | 110 |
+| dco, one corner and temperature | 16.7 to 19.7 | 30.6 to 33.7 | 100 |
+| model, one corner | 20.8 to 23.8 | 59.3 to 59.4 | 100 |
+| div32, one corner and temperature | 5.2 to 9.2 | 18.1 to 25.7 | 100 |
+| logic | 2.2 | 7.6 | 100 |
+| settle, bias | stopped at their limits of 60 and 10 minutes before they ended | | 110, 100 |
 
-Sign-off's spec check took 3159 s, and its faults check 1453 s (3 of 4 caught, the fourth a listed miss), so
-the whole CI run took 4688 s (78 minutes, exit 0, SIGNOFF OPEN), over the bound of 60, which stands on the pending list
-(`ci_time`). The benches need more CPU than 8 cores give in that time: the three loop runs, whose tt
-run alone takes about 40 minutes, the model and settle benches, which each repeat the DCO's block
-runs, and the faults check after the spec check, which runs the model bench at three corners for
-each of the two model faults.
+The spec check's work came to about 550 CPU minutes, over an hour of the 8 cores before the faults
+check starts, so CI is far over its 50 minutes (`ci_time` on the pending list). The starved settle
+and bias runs reached the limits of that commit, which were set for a shorter check, so that CI run
+ended in FAIL; the limits now cover the whole check. Outside CI the tt loop took 89.7 CPU and 63.7
+wall minutes (sim loop), the settle bench 23.7 and 20.7 (sim settle) and the bias bench 0.12 to
+0.27 CPU minutes a run (sim bias). The work is spread as follows: the three loop runs about 200 CPU
+minutes, the dco bench about 110 (the PVT bank's mid node keeps its starts drifting for about
+100 ns), the settle and model benches about 75 and 67 (each repeats the DCO law, about 9 CPU
+minutes), div32 about 40 and the detector decks about 27.
 
 ## Sign-off
 
