@@ -125,7 +125,7 @@ Icarus Verilog and `signoff` on the path). Each installs the Python packages tha
 | Main job: the whole loop on transistors at typical, which writes `plots/lock_transient.png` | `make loop` |
 | Set-up and every test, as CI runs them | `bash .ci/run` |
 
-`make loop` takes 25 to 50 minutes, by the machine's load, and prints the reference cycles done from the logic's trace
+`make loop` takes about an hour (64 minutes in sim loop, beside other runs), and prints the reference cycles done from the logic's trace
 every 30 s. `.ci/run` installs the apt and pip packages that the checks use and then runs the test
 command, `make check`. That runs the measurement tests (`pytest`), the logic's Icarus smoke test
 and `signoff run signoff/kauri.toml`, and prints `signoff/pending`.
