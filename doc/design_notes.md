@@ -642,3 +642,11 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   dco_en, and two crossings fell on one sample, which stopped the swing fit with an empty slice. The
   fit now drops repeated crossings. That run also gave a settled frequency 0.16 % lower than the
   same deck under sign-off, so block runs are compared only under sign-off's setup.
+- **Limits below the whole check.** In the CI run of commit e0c9896 (`.ci/run` on a clean clone)
+  the spec check's work came to about 550 CPU minutes. Under the priority rule the bias runs, with
+  well under a CPU minute left, sat at nice 12 and got almost no CPU until the long runs ended, and
+  the settle runs shared the cores with the three loops. The bias runs reached their limit of 10
+  minutes and the settle runs theirs of 60, mid-run, so that CI run ended in FAIL. Every bench's
+  limit now covers the whole check (100 minutes, 110 for the loop and settle benches), because the
+  rule lets a short run wait until the end by design. The bias bench at every point and the settle
+  bench at ss and ff were run again with `signoff sim` on the same circuits.
