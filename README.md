@@ -40,7 +40,8 @@ current. The runs named below:
   they ended, so that run ended in FAIL (see the run-time section). The dco figures equal those of
   `signoff sim` runs of the same circuits at every point, to the last digit.
 - "sim loop" is `signoff sim signoff/kauri.toml loop --corner tt` of commit 86acd5d, whose DCO had
-  90 tail units and a 1.225 µm tracking unit (6 % more LSB and 8 % less tail than now).
+  90 tail units and a 1.225 µm tracking unit (6 % more LSB and 8 % less tail than now). It locked
+  with step_err_pct at 4.6 % and took 63.7 minutes.
 - "sim settle" is the same command for the settle bench at tt, of commit 70d372e (the same DCO as
   "sim loop").
 - "sim bias" and "sim div32" are the bias bench at every corner and both temperatures and the div32
@@ -64,14 +65,14 @@ The plots are from CI 387cd26, the earlier circuits: the tt loop's cycle log mad
 | random_jitter (model.rj_ps) | ≤ 2 ps | 0.31, 0.31, 0.32 ps, an estimate from simulated sensitivities and device noise | yes | CI e0c9896, model bench, model |
 | relock (model.relock_us) | ≤ 2 us | 0.78, 0.69, 0.78 us with div_preset = 11 (stretch 1 us met) | yes | CI e0c9896, model bench, model |
 | cold_lock (model.cold_lock_us) | ≤ 20 us | 11.09, 10.38, 10.73 us | yes | CI e0c9896, model bench, model |
-| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.13 ps of their mean of 2.38 ps, threshold 2.26 ps | yes | sim loop, schematic |
-| lock_corners (loop.locked) | 1 | 1 at tt; ss and ff start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | sim loop at tt, CI 387cd26 at ss and ff, schematic |
-| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt | yes at tt | sim loop, schematic |
+| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.16 ps of their mean of 2.36 ps, threshold 1.54 ps | yes | CI e0c9896, loop bench, schematic |
+| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss, which starts 3 ps beyond the threshold at normal gains and can't lock (pending list); the ff run reached the bench limit of that commit | no | CI e0c9896, loop bench, schematic |
+| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt and ss; ff not measured | yes at tt and ss | CI e0c9896, loop bench, schematic |
 | lock_settle (settle.locked) | 1 | 1 at tt, after 187 cycles | yes at tt | sim settle, behavioural DCO and divider front end, other blocks schematic |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 4.6 % at tt | yes at tt | sim loop, model against schematic |
-| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −90.0 dBc at tt | yes at tt | sim loop, schematic |
-| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.22 ps at tt | yes at tt | sim loop, schematic |
-| power (loop.power_mw, tt) | ≤ 50 mW | 25.9 mW at tt (analog and code buffers; the logic is not in it) | yes | sim loop, schematic |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 17.6 % (tt), 7.9 % (ss); ff not measured | yes at tt and ss | CI e0c9896, loop bench, model against schematic |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −90.8 (tt), −101.7 dBc (ss); ff not measured | yes at tt and ss | CI e0c9896, loop bench, schematic |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.47 (tt), 0.23 ps (ss); ff not measured | yes at tt and ss | CI e0c9896, loop bench, schematic |
+| power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI e0c9896, loop bench, schematic |
 | detector_offset (bbpd.offset_ps) | ≤ 15 ps | 5.05 ps (tt), 6.15 ps (ss), 5.10 ps (ff), worst of 20 seeds | yes | CI 387cd26, bbpd bench, schematic |
 | logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI 387cd26, logic bench, RTL |
 | logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
@@ -102,9 +103,10 @@ The project's own rows on the divider (CI e0c9896, div32 bench, schematic, six p
 | divider_release, divider_toggle | 1 | 1 at every point |
 | divider_speed (div32.fmax_in_ghz) | ≥ 4.65 GHz | 5.4 GHz at worst (ss −40 °C), up to 10.6 GHz (ff) |
 
-Other figures (schematic): the tt loop's threshold lies at +2.26 ps (sim loop) beside the model's
-detector fit at +2.56 ps (CI e0c9896). Its preset came out within 0.008 LSB of the target, and the
-frequency drifted by 0.07 LSB over the run. The dco bench's window halves agree within 0.19
+Other figures (CI e0c9896, schematic): the tt loop's walked threshold lies at +1.54 ps, beside the
+model's detector fit at +2.56 ps and the locked mean of +2.36 ps; the 2 ps walk places it only within
+about 1 ps (DR-25). Its preset came out within 0.018 LSB of the target, and the frequency drifted by
+0.03 LSB over the run. The dco bench's window halves agree within 0.19
 tracking LSB at every point (ff 125 °C is the closest to the 0.2 LSB gate), and the DCO draws 8.3 mA
 (ss 125 °C) to 12.5 mA (ff −40 °C) (CI e0c9896). In the model the reference (assumed) gives most of
 the random jitter at every corner, and the DCO's share is largest at ff (0.20 ps).
