@@ -40,9 +40,8 @@ Transistor figures are schematic figures. Model figures come from the behavioura
 plant is fitted to block runs made by the model bench at the same corner. The loops and the dco
 bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
 column names the bench and the run. "CI e0c9896" is the CI run of this version, whose dco, div32,
-model and detector runs ended at every point (its bias and settle runs were stopped by that
-commit's bench limits). "sim loop" and "sim settle" are `signoff sim` runs at tt of a version with
-90 tail units and a 1.225 µm tracking unit, about 6 % more tracking LSB and 8 % less tail current
+model and detector runs ended at every point, and its loop runs at tt and ss (its bias, settle
+and ff loop runs were stopped by that commit's bench limits). "sim settle" is a `signoff sim` run at tt of a version with 90 tail units and a 1.225 µm tracking unit, about 6 % more tracking LSB and 8 % less tail current
 than now. "sim bias" is the bias bench at every point. "CI 387cd26" is the CI run of the earlier
 circuits, kept where the block did not change or the corner has not been run again.
 
@@ -70,14 +69,14 @@ circuits, kept where the block did not change or the corner has not been run aga
 | Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.31, 0.31 and 0.32 ps rms | ≤ 2 ps | model bench, CI e0c9896 |
 | Cold lock from reset, worst of four restart phases | tt, ss, ff | 11.09, 10.38 and 10.73 us | ≤ 20 us | model bench, CI e0c9896 |
 | Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.78, 0.69 and 0.78 us | ≤ 2 us (stretch 1 us) | model bench, CI e0c9896 |
-| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.13 ps of their mean | locked | loop bench, sim loop |
+| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.16 ps of their mean | locked | loop bench, CI e0c9896 |
 | Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI 387cd26 |
 | Settling from 8 tracking LSB and 150 ps | tt | locked after 187 cycles | locked | settle bench, sim settle |
-| Count and correction sign | tt | right | right | loop bench, sim loop |
-| Model against transistors, phase step | tt | 4.6 % | ≤ 20 % | loop bench, sim loop |
-| Reference spur | tt | −90.0 dBc | ≤ −42 dBc | loop bench, sim loop |
-| Limit-cycle jitter, peak to peak | tt | 0.22 ps | ≤ 3 ps | loop bench, sim loop |
-| Power, whole loop on transistors | tt | 25.9 mW (logic not included) | ≤ 50 mW | loop bench, sim loop |
+| Count and correction sign | tt, ss | right | right | loop bench, CI e0c9896 |
+| Model against transistors, phase step | tt, ss | 17.6 and 7.9 % | ≤ 20 % | loop bench, CI e0c9896 |
+| Reference spur | tt, ss | −90.8 and −101.7 dBc | ≤ −42 dBc | loop bench, CI e0c9896 |
+| Limit-cycle jitter, peak to peak | tt, ss | 0.47 and 0.23 ps | ≤ 3 ps | loop bench, CI e0c9896 |
+| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI e0c9896 |
 
 ## Noise budget
 
