@@ -281,7 +281,10 @@ minutes run from the bench's own start.
 The spec check's work came to about 550 CPU minutes, over an hour of the 8 cores before the faults
 check starts, so CI is far over its 50 minutes (`ci_time` on the pending list). The starved settle
 and bias runs reached the limits of that commit, which were set for a shorter check, so that CI run
-ended in FAIL; the limits now cover the whole check. Outside CI the tt loop took 89.7 CPU and 63.7
+ended in FAIL after 5499 s (spec check 4500 s, faults check 978 s); the limits now cover the whole
+check. Its faults check caught the logic fault, and the series-capacitor fault broke its row at tt
+and ff but stopped without a figure at ss (on the pending list). The bias fault could not be judged,
+because the bias rows had no value without it either. Outside CI the tt loop took 89.7 CPU and 63.7
 wall minutes (sim loop), the settle bench 23.7 and 20.7 (sim settle) and the bias bench 0.12 to
 0.27 CPU minutes a run (sim bias). The work is spread as follows: the three loop runs about 200 CPU
 minutes, the dco bench about 110 (the PVT bank's mid node keeps its starts drifting for about

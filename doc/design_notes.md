@@ -407,7 +407,10 @@ causes found since, with their fixes.
   copy, tt, before the tail went to 98 units), past the 5 MHz limit. The pad capacitors at a quarter
   of their area gave 9.03 MHz in the same trial. Both planted faults aimed at the same row of the
   same bench, and each reruns the model bench at three corners, so the pad fault was retired, and
-  the series fault is the circuit fault that moves a model row.
+  the series fault is the circuit fault that moves a model row. In the faults check of the CI run
+  of commit e0c9896 it gave 5.80 MHz (tt) and 5.14 MHz (ff), but at ss the patched DCO no longer
+  reached 3.2 GHz and the model bench stopped without a figure, which sign-off counts as no catch,
+  so it stands on the pending list as a miss.
 - **The DCO law at the loops' step, tried and undone.** The law's five windows run at 1.3 ps. At
   the loops' 5 ps step the model at tt gave the same bandwidth (2.058 against 2.058 MHz), sigma,
   relock and cold lock, with every frequency about 960 ppm lower, as the trapezoidal law predicts,
