@@ -44,8 +44,8 @@ current. The runs named below:
   with step_err_pct at 4.6 % and took 63.7 minutes.
 - "sim settle" is the same command for the settle bench at tt, of commit 70d372e (the same DCO as
   "sim loop").
-- "sim bias" and "sim div32" are the bias bench at every corner and both temperatures and the div32
-  bench at ss, of the bias work's last commit (34f4a64), before the DCO's tail changed.
+- "sim bias" and "sim settle ss/ff" are the bias bench at every corner and both temperatures and the
+  settle bench at ss and ff, of commit 4a25779, the final circuits.
 - "CI 387cd26" is `.ci/run` on a clean clone of commit 387cd26, the earlier circuits, for the rows
   whose blocks did not change (detector, logic).
 
@@ -88,9 +88,10 @@ The project's own rows on the oscillator (CI e0c9896, dco bench, schematic, six 
 | dco_start (dco.start_ns) | ≤ 60 ns | 18.4 ns at worst (ss 125 °C), 5.1 ns at ff −40 °C |
 
 The project's own rows on the bias (sim bias, schematic, six points): bias_started 1 everywhere,
-bias_settle_time 0.05 to 0.16 us (limit 2 us), bias_dco_current and bias_operating_point 86.1 to
-130.4 uA (75 to 155 uA), one DC state everywhere, and the bias's own current 52 to 80 uA (limit
-300 uA). At the four crossings it started too, settling within 0.16 us at 90.4 to 117.8 uA.
+bias_settle_time 0.053 to 0.163 us (limit 2 us), bias_dco_current 86.1 to 130.3 uA and
+bias_operating_point 86.2 to 130.3 uA (75 to 155 uA), one DC state everywhere, and the bias's own
+current 51.8 to 79.8 uA (limit 300 uA). The settle bench locked at ss after 317 cycles and at ff after
+181 (sim settle ss/ff, behavioural DCO and divider front end, other blocks schematic).
 
 The project's own rows on the divider (CI e0c9896, div32 bench, schematic, six points, driven at
 0.35 V per side):
