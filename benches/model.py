@@ -141,7 +141,12 @@ def main():
 
     linear = model.tracking_figures(plant, KP, KI_SHIFT)
     write_noise(folder, linear)
-    cold, relock, missing = lock_times(run_cases(folder / "loop", plant, lock_cases()))
+    if linear["reaches"]:
+        cold, relock, missing = lock_times(run_cases(folder / "loop", plant, lock_cases()))
+    else:
+        cold, relock = None, None
+        missing = [f"cold lock and relock: 3.2 GHz is out of the DCO's range, so the tracking figures are "
+                   f"taken at its nearest end, codes {linear['codes'][0]}/{linear['codes'][1]}/{linear['codes'][2]}"]
 
     figures = {
         "lock_pvt": linear["codes"][0],

@@ -52,6 +52,13 @@ def lock_codes(plant, target=None):
     return best
 
 
+def nearest_codes(plant, target=None):
+    """The end of the DCO's range nearest target, where a calibration that can't reach it stops."""
+    target = target or plant["f_ref_hz"] * plant["n_div"]
+    ends = [(pvt, acq, trk) for pvt in range(16) for acq in range(32) for trk in (0, TRK_TOP)]
+    return min(ends, key=lambda codes: abs(frequency(plant, *codes) - target))
+
+
 def tracking_step_s(plant, codes):
     """Phase step at the detector per tracking LSB per reference cycle, over the four codes about the lock."""
     pvt, acq, trk = codes
@@ -200,9 +207,15 @@ def to_dbc(psd, carrier):
 # LINEAR FIGURES
 
 def tracking_figures(plant, kp=3, ki_shift=8):
-    """Bandwidth, peaking, the self-consistent sigma and the random jitter at the corner's lock codes."""
+    """Bandwidth, peaking, the self-consistent sigma and the random jitter at the corner's lock codes.
+
+    A DCO that can't reach the target is judged at the end of its range nearest it, and reaches is False.
+    """
     check_plant(plant)
-    codes = lock_codes(plant)
+    try:
+        codes, reaches = lock_codes(plant), True
+    except ModelError:
+        codes, reaches = nearest_codes(plant), False
     step_s = tracking_step_s(plant, codes)
     input_noise = np.hypot(plant["detector"]["noise_rms_s"], plant["divider"]["edge_noise_rms_s"])
     sigma = limit_cycle_sigma(step_s, kp, ki_shift, input_noise, plant["dco"]["walk_rms_s"])
@@ -218,7 +231,7 @@ def tracking_figures(plant, kp=3, ki_shift=8):
         extremes[f"step_{name}_code"] = code
         extremes[f"bw_step_{name}_hz"] = bandwidth_and_peaking(detector_gain(local_sigma), local, kp, ki_shift,
                                                                 plant["f_ref_hz"])[0]
-    return {"codes": codes, "step_s": step_s, "sigma_s": sigma, "gain": gain, "bw_hz": bw, "peaking_db": peaking,
+    return {"codes": codes, "reaches": reaches, "step_s": step_s, "sigma_s": sigma, "gain": gain, "bw_hz": bw, "peaking_db": peaking,
             "rj_s": total, "shares": shares, "f": f, "sources": sources, **extremes}
 
 

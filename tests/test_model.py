@@ -53,6 +53,24 @@ def test_target_out_of_range_fails():
         model.lock_codes(plant(), target=5e9)
 
 
+def test_nearest_codes_take_the_end_beside_the_target():
+    p = plant()
+    fastest = max(((a, b, 0) for a in range(16) for b in range(32)), key=lambda c: model.frequency(p, *c))
+    slowest = min(((a, b, 63) for a in range(16) for b in range(32)), key=lambda c: model.frequency(p, *c))
+    assert model.nearest_codes(p, target=5e9) == fastest
+    assert model.nearest_codes(p, target=1e9) == slowest
+
+
+def test_out_of_range_figures_at_the_nearest_end():
+    p = plant()
+    p["n_div"] = 50
+    figures = model.tracking_figures(p)
+    assert figures["reaches"] is False
+    assert figures["codes"] == model.nearest_codes(p)
+    assert np.isfinite(figures["bw_hz"]) and figures["bw_hz"] > 0
+    assert model.tracking_figures(plant())["reaches"] is True
+
+
 def test_missing_key_fails():
     p = plant()
     del p["detector"]["noise_rms_s"]

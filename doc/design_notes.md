@@ -411,6 +411,10 @@ causes found since, with their fixes.
   of commit e0c9896 it gave 5.80 MHz (tt) and 5.14 MHz (ff), but at ss the patched DCO no longer
   reached 3.2 GHz and the model bench stopped without a figure, which sign-off counts as no catch,
   so it stands on the pending list as a miss.
+- **A DCO out of range voided the tracking figures.** The lock codes came from a search that raised
+  an error when no band reached 3.2 GHz, so the bench printed nothing. The tracking figures are now
+  taken at the end of the range nearest the target, where a calibration that can't reach it stops,
+  and the bench runs no lock case and leaves cold_lock_us and relock_us out with that reason.
 - **The DCO law at the loops' step, tried and undone.** The law's five windows run at 1.3 ps. At
   the loops' 5 ps step the model at tt gave the same bandwidth (2.058 against 2.058 MHz), sigma,
   relock and cold lock, with every frequency about 960 ppm lower, as the trapezoidal law predicts,
