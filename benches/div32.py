@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import itertools
 import os
 import sys
 import time
@@ -16,19 +17,20 @@ from kauri.runs import run_minutes, set_priority  # noqa: E402
 F_IN = 3.2e9
 REF_PERIOD = 10e-9
 DIVIDE = 32
-RELEASE = 20e-9  # reference edge whose release the bench times
+RELEASE = 5e-9  # reference edge whose release the bench times
 STEADY_PERIODS = 8  # divided periods after the first two, for the period differences; div_tog repeats every two
-STEADY_STEP = 12e-12
+STEADY_STEP = 20e-12  # 500 steps a reference period
 FMAX_START = 4.8e9  # the first grid point above the row's 4.65 GHz bound
-FMAX_STEP, FMAX_RESOLUTION, FMAX_LIMIT = 1.6e9, 0.2e9, 12.1e9
+# The search starts at 5.6 GHz, 1.5 times the DCO's highest frequency, so a faster divider reads 5.6.
+FMAX_RESOLUTION, FMAX_LIMIT = 0.2e9, 5.6e9
 GROWTH = 1.1  # clk-to-q growth that marks the edge of the setup and hold windows
 BUDGET_SHARE = 0.8  # ripple of stages 2 to 4 plus setup, as a share of the q0 period
 CLOCK_PERIOD = 1.25e-9  # q0 at 3.2 GHz in
 WINDOW_EDGES = [1e-9, 1e-9 + CLOCK_PERIOD]  # clock source edges of the window deck
 WINDOW_STOP = 3.2e-9
 WINDOW_STEP = 5e-12
-COARSE_SKEWS = np.arange(-250e-12, 351e-12, 50e-12)  # at the sources, ahead of or after clock edge 1
-FINE_POINTS = 11
+WINDOW_SAFEST, WINDOW_RISKIEST = 350e-12, -250e-12  # at the sources, ahead of or after clock edge 1
+WINDOW_RESOLUTION = 5e-12  # bracket at the sources where bisection stops
 
 
 class BenchError(RuntimeError):
@@ -38,7 +40,7 @@ class BenchError(RuntimeError):
 # TANK-LIKE INPUT
 # The smallest swing per side that the DCO guarantees, below fit_path's 0.5 V.
 TANK_SWING = 0.35
-SERIAL_MINUTES = 4.6  # CPU minutes of one run at ss
+SERIAL_MINUTES = 3.0  # CPU minutes of one run at ss
 
 
 def tank_source(freq):
@@ -225,23 +227,57 @@ def window_sweep(folder, name, grids):
     return {copy: (np.array(skews), np.array(delays)) for copy, (skews, delays) in found.items()}
 
 
-def windows(folder):
-    """Setup and hold times of tspc_dff for each d direction, and its nominal clk-to-q delays.
+def bisect_windows(sweep, safest=WINDOW_SAFEST, riskiest=WINDOW_RISKIEST, resolution=WINDOW_RESOLUTION):
+    """Pin skews and delays of each copy from runs that bisect its window edge, and its nominal delay.
 
-    A coarse sweep brackets each window edge between two source skews, and a fine sweep across that
-    bracket places it, against the nominal delay of the coarse sweep's safest skew.
+    sweep(grids) runs every copy at the source skews grids[copy] and gives back its pin skews and
+    delays in that order. The first run also holds the safest skew, which sets the nominal delay.
+    The riskiest skew is never run, so a copy that never fails leaves window_edge without an edge.
     """
-    swept = window_sweep(folder, "window_coarse", {copy: COARSE_SKEWS for copy in COPIES})
-    fine, nominal = {}, {}
-    for copy, (skews, delays) in swept.items():
-        order = np.argsort(skews)
-        if np.any(order != np.arange(order.size)):
+    good = {copy: safest for copy in COPIES}
+    bad = {copy: riskiest for copy in COPIES}
+    samples = {copy: [] for copy in COPIES}
+    nominal = {}
+    grids = {copy: [safest, (safest + riskiest) / 2] for copy in COPIES}
+    while True:
+        found = sweep(grids)
+        for copy in COPIES:
+            skews, delays = found[copy]
+            if len(skews) != len(grids[copy]) or len(delays) != len(grids[copy]):
+                raise BenchError(f"{copy}: the window run gave {len(skews)} skews for {len(grids[copy])} runs")
+            for source, skew, delay in zip(grids[copy], skews, delays):
+                samples[copy].append((source, float(skew), float(delay)))
+                if source == safest:
+                    nominal[copy] = float(delay)
+                    continue
+                if not np.isfinite(nominal[copy]) or nominal[copy] <= 0:
+                    raise BenchError(f"{copy}: the flop fails at its safest skew")
+                if np.isfinite(delay) and delay <= GROWTH * nominal[copy]:
+                    good[copy] = source
+                else:
+                    bad[copy] = source
+        if max(good[copy] - bad[copy] for copy in COPIES) <= resolution * (1 + 1e-9):
+            break
+        grids = {copy: [(good[copy] + bad[copy]) / 2] for copy in COPIES}
+
+    result = {}
+    for copy, rows in samples.items():
+        rows.sort()
+        pins = np.array([row[1] for row in rows])
+        if np.any(np.diff(pins) <= 0):
             raise BenchError(f"{copy}: the skews at the pins do not follow the skews at the sources")
-        edge = window_edge(skews, delays)
-        index = int(np.searchsorted(skews, edge))
-        fine[copy] = np.linspace(COARSE_SKEWS[index - 1], COARSE_SKEWS[index], FINE_POINTS)
-        nominal[copy] = delays[-1]
-    swept = window_sweep(folder, "window_fine", fine)
+        result[copy] = (pins, np.array([row[2] for row in rows]))
+    return result, nominal
+
+
+def windows(folder):
+    """Setup and hold times of tspc_dff for each d direction, and its nominal clk-to-q delays."""
+    runs = itertools.count()
+
+    def sweep(grids):
+        return window_sweep(folder, f"window_{next(runs)}", grids)
+
+    swept, nominal = bisect_windows(sweep)
     times = {copy: window_edge(skews, delays, nominal[copy]) for copy, (skews, delays) in swept.items()}
     return times, nominal
 
@@ -392,38 +428,15 @@ def counts_right(folder, freq):
     return bool(np.all(measure.cycle_counts(tank, divided[:3]) == DIVIDE))
 
 
-def speed_search(counts_at, start=FMAX_START, step=FMAX_STEP, resolution=FMAX_RESOLUTION, limit=FMAX_LIMIT):
-    """Highest input frequency at which counts_at(freq) holds, on a grid of `resolution` from `start`.
-
-    Steps of `step` run up to the first failure or the limit, and bisection on the grid then closes
-    the gap between the highest pass and the lowest failure. 0 means that `start` itself failed.
-    """
-    def grid(freq):
-        return start + round((freq - start) / resolution) * resolution
-
-    if not counts_at(start):
-        return 0.0
-    passed, failed = start, None
-    while failed is None:
-        freq = passed + step
-        if freq > limit:
-            freq = start + np.floor((limit - start) / resolution + 1e-9) * resolution
-            if freq <= passed:
-                return passed
-            if counts_at(freq):
-                return freq
-            failed = freq
-        elif counts_at(freq):
-            passed = freq
-        else:
-            failed = freq
-    while failed - passed > resolution * 1.5:
-        freq = grid((passed + failed) / 2)
+def speed_search(counts_at, start=FMAX_START, limit=FMAX_LIMIT, resolution=FMAX_RESOLUTION):
+    """Highest input frequency at which counts_at(freq) holds, on a grid of `resolution` from `start` up
+    to `limit`. The grid is walked down from its top, and 0 means that no point of it counted."""
+    top = int(np.floor((limit - start) / resolution + 1e-9))
+    for index in range(top, -1, -1):
+        freq = start + index * resolution
         if counts_at(freq):
-            passed = freq
-        else:
-            failed = freq
-    return passed
+            return freq
+    return 0.0
 
 
 # FIGURES

@@ -189,9 +189,9 @@ def test_retiming_without_a_launching_edge_fails():
 
 # SPEED SEARCH
 
-@pytest.mark.parametrize("limit, found", [(8.3e9, 8.2e9), (5.05e9, 5.0e9), (4.9e9, 4.8e9), (11.9e9, 11.8e9),
-                                          (20e9, 12.0e9)])
-def test_speed_search_lands_on_the_grid_below_the_limit(limit, found):
+@pytest.mark.parametrize("limit, found, runs", [(20e9, 5.6e9, 1), (5.59e9, 5.4e9, 2), (5.45e9, 5.4e9, 2),
+                                                (5.05e9, 5.0e9, 4), (4.9e9, 4.8e9, 5), (4.6e9, 0.0, 5)])
+def test_speed_search_walks_down_to_the_highest_grid_point_that_counts(limit, found, runs):
     tried = []
 
     def counts_at(freq):
@@ -199,16 +199,97 @@ def test_speed_search_lands_on_the_grid_below_the_limit(limit, found):
         return freq <= limit
 
     assert div32.speed_search(counts_at) == pytest.approx(found, abs=1e6)
-    assert max(tried) <= div32.FMAX_LIMIT
+    assert len(tried) == runs
+    assert tried[0] == pytest.approx(div32.FMAX_LIMIT, abs=1e6)
+    assert np.all(np.diff(tried) == pytest.approx(-div32.FMAX_RESOLUTION, abs=1e6))
 
 
-def test_speed_search_that_fails_at_its_start_is_zero():
+def test_speed_search_takes_the_highest_of_two_counting_points():
+    counting = {5.2e9, 4.8e9}
+    assert div32.speed_search(lambda freq: round(freq, -6) in counting) == pytest.approx(5.2e9, abs=1e6)
+
+
+def test_speed_search_that_never_counts_is_zero():
     assert div32.speed_search(lambda freq: False) == 0.0
-    assert div32.speed_search(lambda freq: freq <= 4.6e9) == 0.0
 
 
-def test_speed_search_takes_fewer_runs_than_a_walk_at_its_resolution():
-    tried = []
-    div32.speed_search(lambda freq: tried.append(freq) or freq <= 8.3e9)
-    assert len(tried) <= 7
-    assert len(set(round(f / 1e6) for f in tried)) == len(tried)
+# WINDOW BISECTION
+
+def flop_sweep(edges, offsets, failing=(), log=None):
+    """A window run of four copies whose pin skew is the source skew plus an offset, slow below each edge.
+
+    A copy in `failing` fails outright below its edge instead of slowing down.
+    """
+    def sweep(grids):
+        if log is not None:
+            log.append(grids)
+        found = {}
+        for copy, sources in grids.items():
+            pins = np.asarray(sources) + offsets[copy]
+            delays = slow_below(pins, edges[copy])
+            if copy in failing:
+                delays = np.where(pins < edges[copy], np.nan, 100 * PS)
+            found[copy] = (pins, delays)
+        return found
+    return sweep
+
+
+EDGES = {"setup_rise": -20 * PS, "setup_fall": 90 * PS, "hold_rise": 50 * PS, "hold_fall": -70 * PS}
+OFFSETS = {"setup_rise": 160 * PS, "setup_fall": 40 * PS, "hold_rise": -70 * PS, "hold_fall": 110 * PS}
+
+
+def test_bisected_windows_find_each_copy_edge():
+    log = []
+    swept, nominal = div32.bisect_windows(flop_sweep(EDGES, OFFSETS, log=log))
+    for copy, (skews, delays) in swept.items():
+        # 110 ps is reached 5 ps below the knee
+        edge = div32.window_edge(skews, delays, nominal[copy])
+        assert edge == pytest.approx(EDGES[copy] - 5 * PS, abs=2.5 * PS)
+        assert nominal[copy] == pytest.approx(100 * PS)
+    assert len(log) == 7
+    assert sum(len(grids["setup_rise"]) for grids in log) == 8
+
+
+def test_bisected_window_at_a_failure_is_the_last_good_skew():
+    swept, nominal = div32.bisect_windows(flop_sweep(EDGES, OFFSETS, failing={"hold_fall"}))
+    edge = div32.window_edge(*swept["hold_fall"], nominal["hold_fall"])
+    assert EDGES["hold_fall"] <= edge <= EDGES["hold_fall"] + div32.WINDOW_RESOLUTION
+
+
+def test_bisected_window_that_never_fails_has_no_edge():
+    edges = EDGES | {"setup_fall": -400 * PS}
+    swept, nominal = div32.bisect_windows(flop_sweep(edges, OFFSETS))
+    with pytest.raises(div32.BenchError):
+        div32.window_edge(*swept["setup_fall"], nominal["setup_fall"])
+
+
+def test_bisected_window_failing_at_its_safest_skew_fails():
+    edges = EDGES | {"hold_rise": 600 * PS}
+    with pytest.raises(div32.BenchError):
+        div32.bisect_windows(flop_sweep(edges, OFFSETS, failing={"hold_rise"}))
+
+
+def test_bisected_window_with_pins_against_the_sources_fails():
+    sweep = flop_sweep(EDGES, OFFSETS)
+
+    def reversed_pins(grids):
+        found = sweep(grids)
+        pins, delays = found["setup_rise"]
+        found["setup_rise"] = (-pins, delays)
+        return found
+
+    with pytest.raises(div32.BenchError):
+        div32.bisect_windows(reversed_pins)
+
+
+def test_bisected_window_with_a_missing_run_fails():
+    sweep = flop_sweep(EDGES, OFFSETS)
+
+    def short(grids):
+        found = sweep(grids)
+        pins, delays = found["hold_rise"]
+        found["hold_rise"] = (pins[:-1], delays[:-1])
+        return found
+
+    with pytest.raises(div32.BenchError):
+        div32.bisect_windows(short)

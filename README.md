@@ -250,9 +250,12 @@ holds the DCO to. A release and a steady run at 3.2 GHz give `release_ok`,
 `toggle_ok` and `period_diff_ps`, the largest difference of successive divided periods over 8
 periods. Copies of the retiming flop, driven and loaded like the divider's own, give its setup and
 hold windows, and against the ripple of stages 2 to 4 in the steady run these give
-`setup_margin_ps` and `hold_margin_ps`. The highest input frequency at which the divider still
-counts 32, `fmax_in_ghz`, comes from steps of 1.6 GHz from 4.8 GHz and bisection to 0.2 GHz. These
-figures are rows of the project's own configuration.
+`setup_margin_ps` and `hold_margin_ps`. Each window edge is bisected from a 600 ps span of skews to
+4.7 ps. The highest input frequency at which the divider still counts 32, `fmax_in_ghz`, is read on
+a 0.2 GHz grid from 5.6 GHz, 1.5 times the DCO's highest frequency, down to 4.8 GHz, the first grid
+point above the row's bound. The first point that counts right is the figure, so a divider that
+still counts at 5.6 GHz reads 5.6, and one that counts at none reads 0. These figures are rows of
+the project's own configuration.
 
 ## The logic bench
 

@@ -657,3 +657,38 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   limit now covers the whole check (100 minutes, 110 for the loop and settle benches), because the
   rule lets a short run wait until the end by design. The bias bench at every point and the settle
   bench at ss and ff were run again with `signoff sim` on the same circuits.
+- **The divider bench over its CPU budget.** In the CI run of commit e0c9896 a div32 run took 5.2
+  to 9.2 CPU minutes against the plan's 2. A run of that bench at ss and 125 °C (`signoff sim
+  signoff/kauri.toml div32 --corner ss --at temp=125`, schematic, on one shared core) took 6.4 CPU
+  minutes. Its steady run held a 12 ps step over 126 ns, the windows took 24 runs (13 coarse, 11
+  fine), and the speed search stepped up from 4.8 GHz by 1.6 GHz and bisected to 0.2 GHz in six
+  decks of about 20 ns each. The bench now works as follows.
+  - Every window edge is bisected from the old coarse span (−250 to 350 ps at the sources) to
+    4.7 ps, in 8 runs. The edge is still interpolated at 1.1 times the nominal delay, or taken at
+    the last good skew where the flop fails outright.
+  - The speed search walks a 0.2 GHz grid down from 5.6 GHz, 1.5 times the DCO's highest
+    frequency, to 4.8 GHz and stops at the first point that counts right. A divider that counts at
+    5.6 GHz takes one deck, and ss at −40 °C takes two. The speed decks keep their step of 1/25 of
+    the input period. At 1/16 the ss −40 °C deck at 5.6 GHz counted 32 and 32, where at 1/25 it
+    counted 28 and 32, so the coarser step would have raised that figure to 5.6 GHz.
+  - The steady run steps at 20 ps (500 steps a reference period) and is released at 5 ns instead
+    of 20 ns. At ss and 125 °C the period difference read 0.077 ps at 12 ps and 0.087 ps at 20 ps
+    with the 20 ns release, and 0.086 ps with the 5 ns release. Beyond the first two periods that
+    the figure skips, the successive differences alternate by 0.07 to 0.09 ps in every case.
+
+  The new bench with `signoff sim` at four points (schematic, one shared core) gave these figures.
+
+  | Figure | ss 125 °C, old bench | ss 125 °C | ss −40 °C | ff −40 °C | tt −40 °C |
+  |---|---|---|---|---|---|
+  | div32_cpu_minutes | 6.37 | 1.72 | 2.29 | 2.25 | 2.33 |
+  | fmax_in_ghz | 7.8 | 5.6 | 5.4 | 5.6 | 5.6 |
+  | period_diff_ps | 0.077 | 0.086 | 0.076 | 0.031 | 0.071 |
+  | setup_margin_ps | 322.2 | 321.6 | 272.1 | 580.7 | 459.7 |
+  | hold_margin_ps | 465.4 | 466.4 | 491.4 | 279.6 | 363.7 |
+  | release_delay_ns | 3.146 | 3.147 | 3.255 | 2.976 | 3.073 |
+
+  The worst figures of the CI run of e0c9896 were 272.5 ps setup margin (ss −40 °C), 278.5 ps hold
+  margin (ff −40 °C), 0.099 ps period difference (tt −40 °C) and 5.4 GHz (ss −40 °C). The margins
+  moved by 1.1 ps or less with the window resolution and the step. The period difference at tt and
+  −40 °C fell to 0.071 ps, which shows how far the step moves it, well inside the 0.2 ps row. A
+  divider faster than 5.6 GHz now reads 5.6.
