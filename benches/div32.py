@@ -40,7 +40,7 @@ class BenchError(RuntimeError):
 # TANK-LIKE INPUT
 # The smallest swing per side that the DCO guarantees, below fit_path's 0.5 V.
 TANK_SWING = 0.35
-SERIAL_MINUTES = 3.0  # CPU minutes of one run at ss
+SERIAL_MINUTES = 2.3  # CPU minutes of one run at ss
 
 
 def tank_source(freq):
