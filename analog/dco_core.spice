@@ -43,8 +43,8 @@ xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * own capacitance and the junctions scale with the bit and the weights stay binary.
 
 * BIT 0
-xct0p sp t0p sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=1 $ 3.55 fF unit keeps the mean LSB under 40 ppm at the highest band at ss and 125 C
-xct0n sn t0n sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=1
+xct0p sp t0p sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=1 $ 3.3 fF unit puts the largest tracking step near 38 ppm at ss and the smallest near 15.7 ppm at ff and 125 C
+xct0n sn t0n sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=1
 xst0 t0p trk0 t0n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xrt0p mid t0p vss sky130_fd_pr__res_high_po w=0.35 l=45 m=1 $ 46 kohm with its head, near the length that gives the unit its largest on-off step, and settles the node in 0.3 ns
 xrt0n mid t0n vss sky130_fd_pr__res_high_po w=0.35 l=45 m=1
@@ -52,8 +52,8 @@ cwire_t0p t0p vss 0.2f m=1 $ estimated wire of one unit
 cwire_t0n t0n vss 0.2f m=1
 
 * BIT 1
-xct1p sp t1p sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=2
-xct1n sn t1n sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=2
+xct1p sp t1p sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=2
+xct1n sn t1n sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=2
 xst1 t1p trk1 t1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 xrt1p mid t1p vss sky130_fd_pr__res_high_po w=0.35 l=45 m=2
 xrt1n mid t1n vss sky130_fd_pr__res_high_po w=0.35 l=45 m=2
@@ -61,8 +61,8 @@ cwire_t1p t1p vss 0.2f m=2
 cwire_t1n t1n vss 0.2f m=2
 
 * BIT 2
-xct2p sp t2p sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=4
-xct2n sn t2n sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=4
+xct2p sp t2p sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=4
+xct2n sn t2n sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=4
 xst2 t2p trk2 t2n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xrt2p mid t2p vss sky130_fd_pr__res_high_po w=0.35 l=45 m=4
 xrt2n mid t2n vss sky130_fd_pr__res_high_po w=0.35 l=45 m=4
@@ -70,8 +70,8 @@ cwire_t2p t2p vss 0.2f m=4
 cwire_t2n t2n vss 0.2f m=4
 
 * BIT 3
-xct3p sp t3p sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=8
-xct3n sn t3n sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=8
+xct3p sp t3p sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=8
+xct3n sn t3n sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=8
 xst3 t3p trk3 t3n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 xrt3p mid t3p vss sky130_fd_pr__res_high_po w=0.35 l=45 m=8
 xrt3n mid t3n vss sky130_fd_pr__res_high_po w=0.35 l=45 m=8
@@ -79,8 +79,8 @@ cwire_t3p t3p vss 0.2f m=8
 cwire_t3n t3n vss 0.2f m=8
 
 * BIT 4
-xct4p sp t4p sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=16
-xct4n sn t4n sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=16
+xct4p sp t4p sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=16
+xct4n sn t4n sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=16
 xst4 t4p trk4 t4n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 xrt4p mid t4p vss sky130_fd_pr__res_high_po w=0.35 l=45 m=16
 xrt4n mid t4n vss sky130_fd_pr__res_high_po w=0.35 l=45 m=16
@@ -88,8 +88,8 @@ cwire_t4p t4p vss 0.2f m=16
 cwire_t4n t4n vss 0.2f m=16
 
 * BIT 5
-xct5p sp t5p sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=32
-xct5n sn t5n sky130_fd_pr__cap_mim_m3_1 w=1.195 l=1.195 m=32
+xct5p sp t5p sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=32
+xct5n sn t5n sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=32
 xst5 t5p trk5 t5n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
 xrt5p mid t5p vss sky130_fd_pr__res_high_po w=0.35 l=45 m=32
 xrt5n mid t5n vss sky130_fd_pr__res_high_po w=0.35 l=45 m=32
