@@ -257,7 +257,8 @@ Review of the corners
        bank's 15/16 step was 1.25 to 1.30 of its mean.
      - Blocks track_bandwidth_max, limit_cycle_jitter, cold_lock
      - Every bit of both banks is 2^k copies of one unit: MIM, switch, bias resistor and wire. The
-       DCO law fits one weight a bit for the tracking and acquisition banks.
+       DCO law fits one weight a bit for the tracking and acquisition banks. A 1.15 µm tracking unit
+       keeps the largest step under 40 ppm at ss and the smallest over 15 ppm at ff.
      - dco bench rows dco_track_step_min, dco_track_step_max (each bit alone and the carries
        15/16, 31/32 and 47/48 at the lowest and highest PVT band) and dco_acq_step_ratio, at every
        corner and both temperatures. Tests of the per-bit fit on synthetic records.

@@ -113,6 +113,12 @@ the first cut of the blocks and the whole loop at typical.
   gave 0.368 V and 38.7 ppm at ss and 125 °C, 39.3 ppm at ss and −40 °C, and 18.1 ppm as the
   smallest mean at ff and 125 °C (dco bench, signoff sim at every point). The largest single step
   is then 41.6 and 42.0 ppm at ss, past the 40 ppm bound, and stands on the pending list.
+- **Largest tracking step past 40 ppm at ss.** The binary bank keeps every step within about 1.08
+  of the mean, so the mean at the highest band had to come down, while the smallest step at ff and
+  125 °C (17.3 ppm) leaves room for about 13 % less. The third unit size, a 1.15 µm MIM, gave a
+  largest step of 38.35 ppm at ss and 125 °C and 38.81 ppm at ss and −40 °C, and a smallest of
+  15.53 ppm at ff and 125 °C, where the smallest mean LSB is 16.42 ppm (dco bench, signoff sim,
+  schematic, the bench of commit 2a5627e).
 - **A kick that never reached the tank.** Every deck that started the tank from its operating
   point put `.ic v(p)` and `.ic v(n)` apart by the kick, but the coil shorts p and n at DC, so the
   operating point held them equal and the tank grew from roundoff. At ff and −40 °C the dco bench's
