@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kauri.devices import DeviceError, flatten, logical_lines, parse_subckts
-from kauri.measure import MeasureError, crossings, read_wrdata
+from kauri.measure import MeasureError, crossings, fine_crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENT = ROOT / "analog" / "dco.spice"
@@ -18,14 +18,17 @@ PARENT = ROOT / "analog" / "dco.spice"
 COARSE_STEP = 10e-12  # settling only, the slow bank bias nodes don't see the step
 LAW_STEP = 2.6e-12  # about T/100 at the highest frequency, corrected by the trap law
 SETTLE_TIME = 80e-9  # five times the 16 ns of the PVT bank's mid node
-WINDOW_TIME = 6e-9  # 3 ns windows read the loads' period scatter as up to 0.32 LSB of drift at ff
+LAW_SETTLE = 70e-9  # at the coarse step, before the bits chain
+HANDOVER_TIME = 20e-9  # at the law's step, for the bias nodes that the change of step moves by about 30 ppm
+PVT_SETTLE = 26e-9  # from the operating point; with every PVT unit on, the swing and frequency settle within 20 ns at ss
+WINDOW_TIME = 4e-9
 EDGE_TIME = 50e-12  # on either side of a code edge, which takes 25 ps from 10 to 90 %
-TRK_HOLD = 9e-9
+TRK_HOLD = 6e-9  # a tracking change settles within 1 ns
 SNAPSHOT_SPAN = 1.0e-9
 DRIFT_LSB = 0.2
 CARRY_LSB = 0.5  # largest miss of the fitted step at a tracking carry
 MIN_CURRENT = 2e-3
-MIN_SWING = 0.1  # per side; a tank ring left alone is gone long before the window
+MIN_SWING = 0.35  # per side, the swing the divider is proven with; a 1 mV seed must grow to it
 KICK = 1e-3  # seed on each side; the swing must grow from it on its own
 TANK_CAP = 1 / ((2 * np.pi * 2.7e9) ** 2 * 1e-9)  # differential, 1 nH coil at the slowest codes
 WORKERS = 2
@@ -34,24 +37,25 @@ CODES = [f"pvt{i}" for i in range(4)] + [f"acq{i}" for i in range(5)] + [f"trk{i
 BANK_WIDTHS = {"pvt": 4, "acq": 5, "trk": 6}
 ZERO = (0, 0, 0)
 
-# Windows of the law, one run at the law's step a chain, each from the operating point. The bits chain
-# steps the tracking code through its carries and then the acquisition code through its own, one hold
-# a code set, and every bit takes its own weight from a least-squares fit over all of them. The bits
-# of a bank are not quite additive (DR-21's bias resistors load every switch node), so the fit is
-# judged by its step at each measured tracking carry. The PVT bank takes one unit weight from its
-# top, because a PVT code change resettles with 16 ns against about 7 ns in the other banks and the
-# loop never moves it.
+# Windows of the law, one run at the law's step a chain. The bits chain settles at the coarse step from
+# the operating point and hands its last point over to the law's step, and then steps the tracking code
+# through its carries and the acquisition code through its own, one hold a code set. Every bit takes its
+# own weight from a least-squares fit over all of them. The bits of a bank are not quite additive
+# (DR-21's bias resistors load every switch node), so the fit is judged by its step at each measured
+# tracking carry. The PVT bank takes one unit weight from its top, because a PVT code change resettles
+# with 16 ns against about 7 ns in the other banks and the loop never moves it.
 TRK_CODES = (1, 2, 3, 4, 7, 8, 15, 16, 31, 63, 32)
 ACQ_CODES = (1, 3, 7, 15, 31, 16)
-ACQ_HOLDS = (11e-9, 14e-9, 18e-9, 23e-9, 29e-9, 29e-9)  # bias tails of about 7 ns, up to 70 ppm at bit 4
+ACQ_HOLDS = (8e-9, 12e-9, 16e-9, 21e-9, 19e-9, 27e-9)  # bias tails of about 6 ns at ss, up to 8 tracking LSB at 16
 TRK_CHAIN = [(0, 0, code) for code in TRK_CODES]
 ACQ_CHAIN = [(0, code, 32) for code in ACQ_CODES]
 PVT_TOP = (15, 0, 0)
 LAW_RUNS = {
-    "bits": [(ZERO, SETTLE_TIME + WINDOW_TIME, True)] + [(codes, TRK_HOLD, True) for codes in TRK_CHAIN]
+    "bits": [(ZERO, HANDOVER_TIME + WINDOW_TIME, True)] + [(codes, TRK_HOLD, True) for codes in TRK_CHAIN]
             + [(codes, hold, True) for codes, hold in zip(ACQ_CHAIN, ACQ_HOLDS)],
-    "pvt": [(PVT_TOP, SETTLE_TIME + WINDOW_TIME, True)],
+    "pvt": [(PVT_TOP, PVT_SETTLE + WINDOW_TIME, True)],
 }
+COARSE_SETTLES = {"bits": LAW_SETTLE, "pvt": 0.0}
 LAW_SETS = [codes for run in LAW_RUNS.values() for codes, _, measured in run if measured]
 TRK_CARRIES = [((0, 0, code), (0, 0, code + 1)) for code in (1, 3, 7, 15, 31)]
 ACQ_CARRIES = [((0, 15, 32), (0, 16, 32))]
@@ -243,7 +247,7 @@ def settle(folder, name, levels, stop, start=None):
     """Coarse-step run that ends on a settled oscillator, returning its last-point snapshot.
 
     The bank bias networks take about 80 ns to settle from the operating point. The noise fit's runs
-    continue from the snapshot (uic with every node voltage and coil current).
+    and the law's bits chain continue from the snapshot (uic with every node voltage and coil current).
     """
     ics, alters = start if start is not None else (None, [])
     control = alters + [
@@ -257,7 +261,7 @@ def settle(folder, name, levels, stop, start=None):
 
 def window_figures(t, p, n, current, window):
     """Mean frequency over whole cycles in the window, drift between its halves, swing and mean current."""
-    edges = crossings(t, p - n)
+    edges = fine_crossings(t, p - n)
     edges = edges[(edges >= window[0]) & (edges <= window[1])]
     if edges.size < 5:
         raise MeasureError(f"only {edges.size} rising crossings in the window")
@@ -323,16 +327,21 @@ def chain_figures(waves, windows):
     return figures
 
 
-def measure_chain(folder, name, run, vdd):
-    """One run at the law's step from the operating point through a chain of code holds."""
+def measure_chain(folder, name, run, vdd, coarse=0.0):
+    """One run at the law's step through a chain of code holds, from the operating point or, given a
+    coarse settling time, from the last point of a coarse-step run at the first codes."""
+    ics, alters, uic = None, [], ""
+    if coarse > 0:
+        ics, alters = settle(folder, f"{name}_settle", code_sources(run[0][0], vdd), coarse)
+        uic = " uic"
     sources, windows, stop = chain_sources(run, vdd)
     first = windows[0][1][0] - 1e-9
-    control = [
+    control = alters + [
         "save p n vmeter_dco#branch",
-        f"tran {LAW_STEP:.4e} {stop:.4e} {first:.4e} {LAW_STEP:.4e}",
+        f"tran {LAW_STEP:.4e} {stop:.4e} {first:.4e} {LAW_STEP:.4e}{uic}",
         f"wrdata {name}.txt v(p) v(n) i(vmeter_dco)",
     ]
-    simulate(folder, name, deck(f"dco law {name}", testbench(sources), control))
+    simulate(folder, name, deck(f"dco law {name}", testbench(sources, ics), control))
     waves = read_wrdata(folder / f"{name}.txt", ["time", "v(p)", "v(n)", "i(vmeter_dco)"])
     return chain_figures(waves, windows)
 
@@ -480,7 +489,7 @@ def dco_law(folder):
     started = time.time()
     jobs = Jobs()
     for chain, run in LAW_RUNS.items():
-        jobs.add(chain, lambda _, chain=chain, run=run: measure_chain(folder / chain, chain, run, vdd))
+        jobs.add(chain, lambda _, chain=chain, run=run: measure_chain(folder / chain, chain, run, vdd, COARSE_SETTLES[chain]))
     done = jobs.run()
     figures = {codes: values for chain in LAW_RUNS for codes, values in done[chain].items()}
     return {**law_figures(figures), "minutes": (time.time() - started) / 60}

@@ -234,6 +234,85 @@ def test_chain_figures_fail_a_dead_or_unbiased_core():
         fit_dco.chain_figures(waves, [((0, 0, 0), (7e-9, 10e-9))])
 
 
+def test_chain_figures_need_the_sustained_swing():
+    waves = chain_record([(0, 10e-9, 3.5e9)])
+    for name in ("v(p)", "v(n)"):
+        waves[name] = 0.9 + (waves[name] - 0.9) * 0.8
+    with pytest.raises(fit_dco.FitError, match="0.320 V per side"):
+        fit_dco.chain_figures(waves, [((0, 0, 0), (7e-9, 10e-9))])
+
+
+def test_law_plan_measures_every_carry_and_settles_every_hold():
+    for low, high in fit_dco.TRK_CARRIES + fit_dco.ACQ_CARRIES:
+        assert low in fit_dco.LAW_SETS and high in fit_dco.LAW_SETS
+    assert len(set(fit_dco.LAW_SETS)) == len(fit_dco.LAW_SETS)
+    assert fit_dco.LAW_RUNS["bits"][0][1] >= fit_dco.HANDOVER_TIME + fit_dco.WINDOW_TIME
+    assert fit_dco.LAW_RUNS["pvt"][0][1] >= fit_dco.PVT_SETTLE + fit_dco.WINDOW_TIME
+    assert fit_dco.COARSE_SETTLES["bits"] >= fit_dco.LAW_SETTLE > 0
+    for run in fit_dco.LAW_RUNS.values():
+        assert all(hold - fit_dco.WINDOW_TIME > 1.9e-9 for _, hold, _ in run)
+
+
+def write_record(path, waves):
+    names = ["time", "v(p)", "v(n)", "i(vmeter_dco)"]
+    rows = np.column_stack([waves[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+@pytest.fixture
+def law_decks(monkeypatch):
+    """measure_chain with the settling run and ngspice replaced, recording what each was given."""
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    calls = {"settle": [], "decks": []}
+
+    def settle(folder, name, levels, stop, start=None):
+        calls["settle"].append((name, levels, stop))
+        return [".ic v(p)=1.05", ".ic v(n)=0.35"], ["alter @l.xdco.xcoil.lp[ic]=0.0031"]
+
+    def simulate(folder, name, text):
+        calls["decks"].append(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        write_record(folder / f"{name}.txt", chain_record([(0, 8e-9, 3.5e9), (8e-9, 15e-9, 3.49e9)]))
+
+    monkeypatch.setattr(fit_dco, "settle", settle)
+    monkeypatch.setattr(fit_dco, "simulate", simulate)
+    return calls
+
+
+CHAIN = [((0, 0, 0), 8e-9, True), ((0, 0, 1), 7e-9, True)]
+
+
+def test_chain_hands_over_from_the_coarse_settling_run(law_decks, tmp_path):
+    figures = fit_dco.measure_chain(tmp_path, "bits", CHAIN, 1.8, 70e-9)
+    assert law_decks["settle"] == [("bits_settle", fit_dco.code_sources((0, 0, 0), 1.8), 70e-9)]
+    lines = law_decks["decks"][0].split("\n")
+    assert ".ic v(p)=1.05" in lines and ".ic v(n)=0.35" in lines and not any(line.startswith("ikick") for line in lines)
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert tran.endswith(" uic") and float(tran.split()[1]) == float(tran.split()[4]) == fit_dco.LAW_STEP
+    assert lines.index("alter @l.xdco.xcoil.lp[ic]=0.0031") < lines.index(tran)
+    assert figures[(0, 0, 0)][0] == pytest.approx(fit_dco.trap_corrected(3.5e9), rel=2e-6)
+    assert figures[(0, 0, 1)][0] == pytest.approx(fit_dco.trap_corrected(3.49e9), rel=2e-6)
+
+
+def test_chain_without_coarse_settling_starts_kicked(law_decks, tmp_path):
+    fit_dco.measure_chain(tmp_path, "pvt", CHAIN, 1.8)
+    assert law_decks["settle"] == []
+    lines = law_decks["decks"][0].split("\n")
+    assert any(line.startswith("ikick ") for line in lines) and not any(line.startswith(".ic ") for line in lines)
+    assert not next(line for line in lines if line.startswith("tran ")).endswith("uic")
+
+
+def test_chain_stops_when_its_settling_run_fails(law_decks, monkeypatch, tmp_path):
+    def broken(*_):
+        raise fit_dco.FitError("settling run failed")
+
+    monkeypatch.setattr(fit_dco, "settle", broken)
+    with pytest.raises(fit_dco.FitError, match="settling"):
+        fit_dco.measure_chain(tmp_path, "bits", CHAIN, 1.8, 70e-9)
+    assert law_decks["decks"] == []
+
+
 def test_chain_record_garbled_fails(tmp_path):
     path = tmp_path / "bits.txt"
     path.write_text((CASES / "law_chain_garbled.txt").read_text())
@@ -256,6 +335,33 @@ def test_window_frequency_and_drift():
     assert drift == pytest.approx(3e-6, rel=0.15)
     assert swing == pytest.approx(0.3, rel=1e-3)
     assert current == pytest.approx(6e-3)
+
+
+def harmonic_tank(f_start, f_stop, step, stop=10e-9):
+    """A tank wave with a strong third harmonic, sampled at the law's step, whose frequency ramps linearly."""
+    t = np.arange(0, stop, step)
+    f = f_start + (f_stop - f_start) * t / stop
+    phase = 2 * np.pi * np.cumsum(f) * step
+    wave = 0.4 * np.sin(phase) + 0.06 * np.sin(3 * phase + 0.4)
+    return t, 0.9 + wave, 0.9 - wave
+
+
+def test_window_at_the_law_step_reads_no_drift_from_the_grid():
+    t, p, n = harmonic_tank(3.47e9, 3.47e9, 5e-12)
+    frequency, drift, swing, _ = fit_dco.window_figures(t, p, n, np.full_like(t, 6e-3), (3e-9, 9e-9))
+    assert frequency == pytest.approx(3.47e9, rel=3e-7)
+    assert drift < 0.5e-6
+    assert swing == pytest.approx(0.4, rel=0.1)
+
+
+def test_window_at_the_law_step_reads_a_ramp():
+    t, p, n = harmonic_tank(3.47e9, 3.47e9 * (1 + 20e-6), 5e-12)
+    frequency, drift, _, _ = fit_dco.window_figures(t, p, n, np.full_like(t, 6e-3), (3e-9, 9e-9))
+    assert frequency == pytest.approx(3.47e9 * (1 + 12e-6), rel=5e-7)
+    assert drift == pytest.approx(6e-6, rel=0.2)
+    _, reverse, _, _ = fit_dco.window_figures(*harmonic_tank(3.47e9 * (1 + 20e-6), 3.47e9, 5e-12),
+                                              np.full_like(t, 6e-3), (3e-9, 9e-9))
+    assert reverse == pytest.approx(6e-6, rel=0.2)
 
 
 def test_window_without_cycles_fails():

@@ -446,10 +446,36 @@ causes found since, with their fixes.
   with the bias redesign.
 - **Snapshot start at 2.6 ps.** Started from the 10 ps settling snapshot, the 2.6 ps run drifted by
   35 ppm over its first 20 ns (about 1 tracking LSB) as the DCO current rose, against a few ppm at
-  1.3 ps. The chain runs therefore settle for 80 ns at the law's own step from the operating point.
+  1.3 ps. The chain runs therefore settled for 80 ns at the law's own step from the operating point,
+  until the bias with its current-sensing start-up came in (see the hand-over note below).
 - **PWL code edges.** The first chain run stopped with "timestep too small" at a PWL corner of a
   code source. The bits that change are now driven by behavioural sources with tanh edges, which
   set no breakpoints.
+- **Straight-line crossings read the time grid as drift.** The law placed each rising crossing by a
+  straight line between two samples. The tank wave has harmonics, so the placement error beats with
+  the sample grid, and at 5 ps the tracking windows' halves read up to 0.21 tracking LSB apart on a
+  flat frequency at tt (the same records measured with cubic crossings gave 0.04 LSB or less). At
+  2.6 ps the same error made up much of the scatter that the 6 ns windows were chosen against. The
+  law windows now use the cubic crossings of the dco bench (`fine_crossings`). Refitted from the
+  records of the 2.6 ps runs at tt, ss and ff with 3 ns windows at the end of each hold, the law
+  moved by 0.09 tracking LSB at most on any bit and 0.3 ppm in f0, and the halves agreed within
+  0.06 LSB, so the windows are now 4 ns.
+- **The law at 5 ps, tried and undone.** At the loops' 5 ps step with the trapezoidal correction,
+  the window halves held and the tracking weights moved by 0.05 LSB at most, but f0 came out 21 ppm
+  (tt) and 97 ppm (ff) above the 2.6 ps law, while the PVT top moved by only −4 ppm, so the PVT unit
+  moved by 0.07 % at ff (2.7 tracking LSB at its top bit). The loaded DCO does not follow (ωh)²/12 at
+  5 ps closely enough for the level of the law (fit runs alone, schematic). The law stays at 2.6 ps.
+- **Coarse settling with a hand-over.** With the current bias, a 2.6 ps run started from the last
+  point of a 70 ns run at 10 ps (every node voltage and coil current, uic) began 33 ppm low, was
+  within 3 ppm of the settled frequency after 16 ns and read 1.2 ppm high over 24 to 30 ns at tt,
+  where the run at 2.6 ps from the operating point needed about 65 ns (scratch runs of the law's
+  decks under sign-off's setup, schematic). The bits chain now settles for 70 ns at
+  10 ps and holds 20 ns at 2.6 ps before its first window. The PVT top, with every unit on, settles
+  within 20 ns of the operating point at ss (swing and frequency), so its run starts there and holds
+  26 ns. Tracking changes settle within 1 ns and hold 6 ns. The acquisition windows start where
+  they did, after the tails of 1 to 8 tracking LSB have decayed at ss, except those of the change to
+  1, which settles within 2 ns, and of the change to 31, which settles by 15 ns at ss and was held
+  29 ns.
 
 ## Rows out of reach
 
