@@ -480,9 +480,9 @@ causes found since, with their fixes.
   against 9.1 before these changes (28 s for the coarse settling, 42 s for the PVT top and 271 s for
   the bits chain). Alone, it took 5.0 at ss and 5.9 at ff against 11.0 and 7.9. Against the law run
   before the changes, f0 moved by 0.4, 0.8 and 1.3 ppm at tt, ss and ff, every bit's step by
-  0.1 tracking LSB at most and each carry miss by 0.05 LSB at most (fit runs alone, schematic). The
-  aim of about 3 CPU minutes is not met. The bits chain still simulates 193 ns at 2.6 ps, and about
-  half of it waits out the acquisition tails.
+  0.1 tracking LSB at most and each carry miss by 0.06 LSB at most (fit runs alone, schematic). The
+  aim of about 3 CPU minutes is not met. The bits chain still simulates 193 ns at 2.6 ps, and 79 ns
+  of it wait out the acquisition tails.
 
 ## Rows out of reach
 
