@@ -421,6 +421,12 @@ causes found since, with their fixes.
   an error when no band reached 3.2 GHz, so the bench printed nothing. The tracking figures are now
   taken at the end of the range nearest the target, where a calibration that can't reach it stops,
   and the bench runs no lock case and leaves cold_lock_us and relock_us out with that reason.
+- **The series fault at the edge of its row.** With the 1.15 µm tracking unit the series
+  capacitors at twice their area gave 5.05 MHz at tt, 1 % past the 5 MHz limit, so any small
+  change to the law could hide the fault. The planted slip is now a side typed at twice its value
+  (four times the area), which gave 9.37 MHz at tt and 8.57 MHz at ss, where the DCO no longer
+  reaches 3.2 GHz and the figures come from the nearest end of its range (model bench on a
+  patched copy, signoff sim).
 - **The DCO law at the loops' step, tried and undone.** The law's five windows run at 1.3 ps. At
   the loops' 5 ps step the model at tt gave the same bandwidth (2.058 against 2.058 MHz), sigma,
   relock and cold lock, with every frequency about 960 ppm lower, as the trapezoidal law predicts,
