@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import subprocess
 import sys
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from kauri import fit_path, measure, startup  # noqa: E402
 from kauri.decks import supply_feed  # noqa: E402
 from kauri.devices import parse_subckts  # noqa: E402
-from kauri.runs import cpu_seconds, run_minutes, set_priority  # noqa: E402
+from kauri.runs import BenchError, cpu_seconds, run_minutes, set_priority, setting  # noqa: E402
 
 RAMP = 0.2e-6  # every supply from 0 V to vdd, starting at 0
 STOP = 6e-6
@@ -28,17 +27,6 @@ IDCO_LOW = 75e-6
 IDCO_HIGH = 155e-6
 
 SAVED = ["i(vsense_dco)", "i(vsense_div)", "i(vsense_buf)", "i(vsense_own)", "v(avdd)"]
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
-    return value
 
 
 # DECK

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import itertools
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from kauri import fit_path, measure  # noqa: E402
 from kauri.fit_path import FitError  # noqa: E402
-from kauri.runs import run_minutes, set_priority  # noqa: E402
+from kauri.runs import BenchError, run_minutes, set_priority, setting  # noqa: E402
 
 F_IN = 3.2e9
 REF_PERIOD = 10e-9
@@ -33,10 +32,6 @@ WINDOW_SAFEST, WINDOW_RISKIEST = 350e-12, -250e-12  # at the sources, ahead of o
 WINDOW_RESOLUTION = 5e-12  # bracket at the sources where bisection stops
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # TANK-LIKE INPUT
 # The smallest swing per side that the DCO guarantees, below fit_path's 0.5 V.
 TANK_SWING = 0.35
@@ -50,13 +45,6 @@ def tank_source(freq):
         f"vtank_n tank_n 0 sin({fit_path.TANK_COMMON} {TANK_SWING} {freq:.6e} 0 0 180)",
         f"rtank_p tank_p p {fit_path.TANK_RESISTANCE}", f"rtank_n tank_n n {fit_path.TANK_RESISTANCE}",
         f"cpad_p p 0 {fit_path.TANK_PAD:.3e}", f"cpad_n n 0 {fit_path.TANK_PAD:.3e}"])
-
-
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
-    return value
 
 
 # FLOP WINDOWS

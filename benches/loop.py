@@ -15,7 +15,7 @@ from kauri import measure, model  # noqa: E402
 from kauri.plant import code_frequency  # noqa: E402
 from kauri.rtl_loop import RtlLoopError, run_cases  # noqa: E402
 from kauri.decks import supply_feed  # noqa: E402
-from kauri.runs import cpu_seconds, run_minutes, set_priority  # noqa: E402
+from kauri.runs import BenchError, cpu_seconds, run_minutes, set_priority, setting  # noqa: E402
 
 F_TARGET = 3.2e9
 REF_PERIOD = 10e-9
@@ -50,17 +50,6 @@ CODE_NODES = [f"pvt{b}" for b in range(4)] + [f"acq{b}" for b in range(5)] + [f"
 CONTROL_NODES = ["dco_en", "bias_en", "div_rst_n"] + [f"preset{b}" for b in range(4)]
 SAVED = ["v(ref_in)", "v(xkauri.div)", "v(late)", "v(normal)", "v(xkauri.p)", "v(xkauri.n)", "v(clk_out)",
          *[f"v(trk{bit})" for bit in range(6)], "i(vavdd)", "i(vdvdd)"]
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
-    return value
 
 
 # LOGIC

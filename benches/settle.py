@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import csv
 import json
-import os
 import re
 import subprocess
 import sys
@@ -16,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 HERE = ROOT / "benches" / "settle"
 sys.path.insert(0, str(ROOT))
 from kauri import measure  # noqa: E402
-from kauri.runs import cpu_seconds, run_minutes, set_priority  # noqa: E402
+from kauri.runs import BenchError, cpu_seconds, run_minutes, set_priority, setting  # noqa: E402
 
 F_TARGET = 3.2e9
 REF_PERIOD = 10e-9
@@ -43,19 +42,8 @@ BANKS = {"pvt": 4, "acq": 5, "trk": 6}
 SAVED = ["v(ref_in)", "v(div)", "v(q0)", "v(q1)", "v(late)", "v(normal)"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 class DeckTemplate(Template):
     delimiter = "@"
-
-
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
-    return value
 
 
 # FREQUENCY LAW AND PRESETS

@@ -4,6 +4,18 @@ import resource
 import time
 from pathlib import Path
 
+class BenchError(RuntimeError):
+    """A bench run that can't give its figures."""
+
+
+def setting(name):
+    """The sign-off setting SIGNOFF_<name> of this run."""
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+    return value
+
+
 # PRIORITY RULE
 # A run's CFS weight follows the serial CPU minutes it has left, so the runs that share the cores
 # all head for the same end and the longest chain keeps a core. One nice level is a weight ratio
