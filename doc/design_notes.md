@@ -737,3 +737,15 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   moved by 1.1 ps or less with the window resolution and the step. The period difference at tt and
   −40 °C fell to 0.071 ps, which shows how far the step moves it, well inside the 0.2 ps row. A
   divider faster than 5.6 GHz now reads 5.6.
+- **The dco bench at a coarser step, tried and set aside.** Half of the dco bench's 1.05 µs of
+  simulated time goes to starts with PVT units off, whose bank node takes about 100 ns to settle at
+  ss and 125 °C, while a PVT change that clears units settles in 24 to 74 ns. A rework of the bench
+  on a branch took the PVT bits from single-bit clears inside the slow chain and ran the chains at
+  10 ps. It took 6.7 to 7.0 CPU minutes at ss and 125 °C, but at ff and −40 °C ngspice cut about a
+  tenth of the 10 ps steps short, and the window halves then differed by up to 11 ppm at five to
+  eleven code sets against the 0.2 LSB gate (about 3.8 ppm there). At 8 ps five sets still failed,
+  and a looser trtol cured the halves but moved the 31/32 carry from 19.2 to 15.5 ppm. Back at the
+  loops' 5 ps step the reworked bench took 13.3 CPU minutes at ss and 125 °C and 16.8 at ff and
+  −40 °C, no better than the bench it would replace, and its acquisition step ratio at ss and 125 °C
+  read 1.022 against 1.048 for a reason not found, so the bench was left as it was (signoff sim runs,
+  schematic, on a machine loaded by other runs).
