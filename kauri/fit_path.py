@@ -21,6 +21,7 @@ DIVIDE = 32
 # Just under the loop's 5 ps: on an exact 5 ps grid a source corner fell within a few ulps of a step
 # and ngspice stopped with timestep too small.
 MAX_STEP = 4.9e-12
+RELEASE_STEP = 9.9e-12  # 32 steps a cycle of the 3.2 GHz drive, delays within 0.8 ps of the 4.9 ps deck
 OP_LIMIT = 120  # CPU seconds a deck may take to find its operating point
 PARALLEL = 2
 SLOTS = None  # a semaphore shared with the other fits of the process, if any
@@ -39,14 +40,15 @@ SAMPLE_AFTER_REF = 3e-9  # late is read this long after the reference edge
 NOISE_BAND = (1e4, 1e11)  # from the lower edge of the jitter band
 BISECTIONS = 14
 
-# Threshold walks in skew (div minus ref). The coarse walk brackets the flip in decks of 10 cycles, each
-# continuing the last, and a deck runs only while the decision has not yet turned. The fine walks
-# cross the bracket both ways, the down walk on a grid shifted by half a step, so that the mean of
-# the two flip midpoints lies within a quarter step of the threshold.
-COARSE_START = -24e-12
-COARSE_STEP = 4e-12
-COARSE_CYCLES = 10
-COARSE_DECKS = 2
+# Threshold walks in skew (div minus ref). The coarse walk brackets the flip in decks of 5 cycles, each
+# continuing the last upward, or downward when its first decision is already late, and a deck runs only
+# while the decision has not yet turned. The fine walks cross the bracket both ways, the down walk on a
+# grid shifted by half a step, so that the mean of the two flip midpoints lies within a quarter step of
+# the threshold.
+COARSE_START = -6e-12  # the threshold lies near 2.5 ps at every corner
+COARSE_STEP = 3e-12
+COARSE_CYCLES = 5
+COARSE_DECKS = 3
 FINE_STEP = 1e-12
 FINE_MARGIN = 1e-12
 WALK_WARMUP = 10e-9
@@ -543,7 +545,7 @@ xbuf_div_rst_n div_rst_n 0 0 dvdd dvdd div_rst_n_b sky130_fd_sc_hd__buf_2
 
 {detector_load()}
 
-{transient_control(stop, DIVIDER_SAVED)}"""
+{transient_control(stop, DIVIDER_SAVED, step=RELEASE_STEP)}"""
 
 
 def divider_trace(wave, when):
@@ -827,17 +829,26 @@ def bracket(skews, decisions):
 def detector_walks(folder, divided, buffer_delay):
     """Coarse bracket, then a fine walk each way. Returns both fine thresholds and the up walk's data."""
     first = divided[divided >= WALK_WARMUP][0]
-    found = []
+    skews, decisions = np.empty(0), np.empty(0, int)
+    lowest = highest = COARSE_START
+    start = COARSE_START
     for part in range(COARSE_DECKS):
         name = f"coarse{part}"
-        deck = walk_deck(first, COARSE_START + part * COARSE_CYCLES * COARSE_STEP, COARSE_STEP, COARSE_CYCLES,
-                         buffer_delay)
+        deck = walk_deck(first, start, COARSE_STEP, COARSE_CYCLES, buffer_delay)
         wave = measure.read_wrdata(run_decks(folder, {name: deck})[name] / "wave.txt", DETECTOR_SAVED)
-        found.append(walk_result(wave, first, COARSE_CYCLES))
-        if found[-1][1].any():
+        found_skews, found_decisions, _ = walk_result(wave, first, COARSE_CYCLES)
+        skews = np.concatenate([skews, found_skews])
+        decisions = np.concatenate([decisions, found_decisions])
+        order = np.argsort(skews)
+        skews, decisions = skews[order], decisions[order]
+        lowest, highest = min(lowest, start), max(highest, start + (COARSE_CYCLES - 1) * COARSE_STEP)
+        if decisions.all():
+            start = lowest - COARSE_CYCLES * COARSE_STEP
+        elif decisions.any():
             break
-    low, high = bracket(np.concatenate([skews for skews, _, _ in found]),
-                        np.concatenate([decisions for _, decisions, _ in found]))
+        else:
+            start = highest + COARSE_STEP
+    low, high = bracket(skews, decisions)
 
     cycles = int(np.ceil((high - low + 2 * FINE_MARGIN) / FINE_STEP)) + 1
     span = (cycles - 1) * FINE_STEP

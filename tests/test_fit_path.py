@@ -68,6 +68,19 @@ def test_div32_ports_match_the_deck(monkeypatch, tmp_path):
     assert "xdiv p n ib_div dco_en_b div_rst_n_b" in text
 
 
+def test_release_deck_at_its_own_step_and_walks_at_the_loop_step(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    release = next(line for line in fit_path.divider_release_deck().split("\n") if line.startswith("tran "))
+    walk = next(line for line in fit_path.detector_deck(1e-9, 10e-9, 14e-9).split("\n") if line.startswith("tran "))
+    assert float(release.split()[-1]) == pytest.approx(fit_path.RELEASE_STEP)
+    assert float(walk.split()[-1]) == pytest.approx(fit_path.MAX_STEP)
+    assert fit_path.RELEASE_STEP < 1 / (30 * fit_path.F_DCO)
+
+
 def test_missing_corner_setting_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(fit_path.FitError):
@@ -273,17 +286,24 @@ def test_coarse_walk_stops_once_the_decision_turns(monkeypatch, tmp_path):
     ran = fake_walks(monkeypatch, 1.2e-12)
     fine, coarse = fit_path.detector_walks(tmp_path, np.array([3e-9, 13e-9]), 0.4e-9)
     assert ran == ["coarse0", "fine_up", "fine_down"]
-    assert coarse == (pytest.approx(0.0, abs=1e-16), pytest.approx(4e-12, abs=1e-16))
+    assert coarse == (pytest.approx(0.0, abs=1e-16), pytest.approx(3e-12, abs=1e-16))
 
 
 def test_coarse_walk_continues_while_the_decision_has_not_turned(monkeypatch, tmp_path):
     ran = fake_walks(monkeypatch, 17e-12)
     _, coarse = fit_path.detector_walks(tmp_path, np.array([3e-9, 13e-9]), 0.4e-9)
     assert ran == ["coarse0", "coarse1", "fine_up", "fine_down"]
-    assert coarse == (pytest.approx(16e-12, abs=1e-16), pytest.approx(20e-12, abs=1e-16))
+    assert coarse == (pytest.approx(15e-12, abs=1e-16), pytest.approx(18e-12, abs=1e-16))
 
 
-@pytest.mark.parametrize("flip", [-40e-12, 80e-12])
+def test_coarse_walk_goes_down_when_the_first_decision_is_late(monkeypatch, tmp_path):
+    ran = fake_walks(monkeypatch, -10e-12)
+    _, coarse = fit_path.detector_walks(tmp_path, np.array([3e-9, 13e-9]), 0.4e-9)
+    assert ran == ["coarse0", "coarse1", "fine_up", "fine_down"]
+    assert coarse == (pytest.approx(-12e-12, abs=1e-16), pytest.approx(-9e-12, abs=1e-16))
+
+
+@pytest.mark.parametrize("flip", [-60e-12, 80e-12])
 def test_coarse_walk_without_a_turn_fails(monkeypatch, tmp_path, flip):
     fake_walks(monkeypatch, flip)
     with pytest.raises(fit_path.FitError):

@@ -683,6 +683,44 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   0.124 to 0.097 at tt, while the white walk stayed within 1 %. The wake's supply current, swing
   and common mode were flat from 60 ns on, so we did not find the slower node behind it. The noise
   fit keeps its own settling run.
+- **Model bench block runs, third pass.** With the DCO law cut to about 5.5 CPU minutes, we
+  measured every deck again with `/usr/bin/time` around ngspice in `signoff sim signoff/kauri.toml
+  model --corner tt` runs (schematic, three decks at once, load average about 8 on 8 cores). The
+  release deck now runs at 9.9 ps, 32 steps a cycle of its 3.2 GHz drive, and the coarse threshold
+  walk starts at −6 ps with 3 ps steps over 5 cycles, walking down instead when its first decision
+  is already late, so that each fine walk needs 6 cycles instead of 7.
+
+  | Block runs | Before (CPU s) | After (CPU s) |
+  |---|---|---|
+  | DCO noise (settling, reference, kicked, sources) | 188 | 184 |
+  | DCO wake | 42 | 33 |
+  | Detector (edges, coarse walk, fine walks, noise) | 195 | 159 |
+  | Divider (release, noise) | 91 | 45 |
+  | Output buffer | 7 | 7 |
+  | All but the law | 523 | 428 |
+  | model_cpu_minutes | 14.4 | 13.1 |
+
+  The DCO noise, wake and law figures came out identical. The divider's delay moved by +0.6 ps at
+  tt and +0.7 ps at ss (0.1 %), its release samples by 0.8 ps at most and its edge noise by −0.7 %
+  at tt and −2.6 % at ss. The threshold moved from 2.5555 to 2.5177 ps at tt and from 2.611 to
+  2.604 ps at ss, inside the walks' quarter step, and the detector's noise by 0.1 %. The model at tt
+  gave bw_mhz 2.2008 against 2.1873, peaking_db 0.951 against 0.955, rj_ps 0.604 against 0.607,
+  cold_lock_us 9.89 against 10.38 and relock_us 0.81 against 0.78 (RTL cases, fitted plant). Walks
+  at 9.9 ps saved another 28 s but moved the threshold by 0.25 ps, so they stay at 4.9 ps. The ss
+  figures come from the path fits run alone under sign-off's setup. The cut falls short of half,
+  because the noise fit and the wake, 217 s, did not hold their figures at a coarser step (below).
+- **DCO noise fit not resolved in its step.** The kicked and reference runs at 100, 200 and 400
+  steps a cycle (tt, fit runs alone, same settling run) gave a p-node ISF mean of −0.11, −0.33 and
+  −0.21, a centre-tap ISF mean of 0.001, 0.19 and 0.07, and L(1 MHz) of −126.0, −102.2 and
+  −110.5 dBc (flicker corner 0.06, 145 and 32 MHz), while their white levels stayed within 2.4 dB.
+  The phase delay records of the three runs agreed within about 20 fs out of 350 fs, so the
+  split between each kick's prompt step and its slow term amplifies small differences. Between the
+  CI run of commit e0c9896 and this run, with the kicked start and the new tracking unit in
+  between, rj_dco_ps at tt moved from 0.14 to 0.54. The fit's step stays at 200 a cycle until the
+  measurement is redefined. The wake at 20 ps moved its offset from −771 to −844 ppm and its time
+  constant from 9.2 to 7.5 ns, so it stays at 10 ps. At ss the wake still runs to 80 ns and again
+  to 240 ns, and a shorter second stop moved the fitted time constant (49 ns at 160 ns against
+  42 ns at 240 ns).
 - **Repeated crossings before the enable.** A wake run outside sign-off (without its ngspice
   initialisation file, so without the compatibility mode) had an exactly zero difference before
   dco_en, and two crossings fell on one sample, which stopped the swing fit with an empty slice. The
