@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import signal
 import subprocess
 import sys
 import threading
@@ -500,7 +501,7 @@ def dco_law(folder):
 WAKE_CODES = (7, 16, 32)  # mid-range codes, near 3.2 GHz at tt
 WAKE_STEP = 10e-12  # 31 steps a cycle; the fit takes only ratios of frequency, so the trapezoidal slowing cancels
 WAKE_ENABLE = 1e-9
-WAKE_STOPS = (80e-9, 240e-9)  # the start takes about 21 ns at ss and 125 C; the second only for a later start
+WAKE_STOPS = (80e-9, 240e-9)  # one run, halted at 80 ns; at ss and 125 C the frequency settles with about 42 ns
 WAKE_TAIL = 40e-9  # least record after the swing has settled
 SWING_DRIFT = 0.03  # largest change of the settled swing over the tail
 START_SHARE = 0.5  # cycles count once the swing reaches this share of its settled value
@@ -565,17 +566,64 @@ def fit_decay(t, f, start, taus=None):
     return float(settled), float(change / settled), tau
 
 
-def wake_record(folder, vdd, stop):
-    """The wake run from standby to `stop`."""
+WAKE_NAMES = ["time", "v(p)", "v(n)", "v(dco_en)", "i(vmeter_dco)"]
+
+
+def wake_control(stops):
+    """One run to the last stop that halts at each earlier stop, writes its record so far and resumes."""
+    control = ["save p n dco_en vmeter_dco#branch"]
+    for index, stop in enumerate(stops[:-1]):
+        control += [f"stop when time > {stop:.4e}"]
+        control += [f"tran {WAKE_STEP:.4e} {stops[-1]:.4e} 0 {WAKE_STEP:.4e}"] if index == 0 else ["resume"]
+        control += [f"wrdata wake{index}.txt v(p) v(n) v(dco_en) i(vmeter_dco)", f"shell touch wake{index}.done",
+                    "delete all"]
+    control += ["resume" if len(stops) > 1 else f"tran {WAKE_STEP:.4e} {stops[-1]:.4e} 0 {WAKE_STEP:.4e}",
+                f"wrdata wake{len(stops) - 1}.txt v(p) v(n) v(dco_en) i(vmeter_dco)"]
+    return control
+
+
+def record_until(waves, stop):
+    """A record cut at `stop`, ending on a point at `stop` as a run that ended there would."""
+    t = waves["time"]
+    kept = t < stop * (1 - 1e-9)
+    if np.count_nonzero(kept) < 2 or t[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the record ends before {stop * 1e9:.1f} ns")
+    return {name: np.append(values[kept], stop if name == "time" else np.interp(stop, t, values))
+            for name, values in waves.items()}
+
+
+def wake_records(folder, vdd, stops=WAKE_STOPS):
+    """Yield (stop, record) at each stop of one wake run from standby; the run is ended once the caller stops asking.
+
+    A halted run resumes with the same time steps, so each record is the one a run to that stop gives.
+    """
     edge = f"pwl(0 0 {WAKE_ENABLE:.4e} 0 {WAKE_ENABLE + 50e-12:.4e} {vdd:.4f})"
     levels = {**code_sources(WAKE_CODES, vdd), "dco_en": edge}
-    control = [
-        "save p n dco_en vmeter_dco#branch",
-        f"tran {WAKE_STEP:.4e} {stop:.4e} 0 {WAKE_STEP:.4e}",
-        "wrdata wake.txt v(p) v(n) v(dco_en) i(vmeter_dco)",
-    ]
-    simulate(folder, "wake", deck("dco wake", testbench(levels, []), control))
-    return read_wrdata(folder / "wake.txt", ["time", "v(p)", "v(n)", "v(dco_en)", "i(vmeter_dco)"])
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in [*folder.glob("wake*.txt"), *folder.glob("wake*.done")]:
+        stale.unlink()
+    (folder / "wake.sp").write_text(deck("dco wake", testbench(levels, []), wake_control(list(stops))))
+    with SLOTS, (folder / "wake.log").open("w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "wake.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   start_new_session=True)
+        try:
+            for index, stop in enumerate(stops):
+                if index == len(stops) - 1:
+                    process.wait()
+                while not (folder / f"wake{index}.done").is_file() and process.poll() is None:
+                    time.sleep(0.2)
+                body = (folder / "wake.log").read_text(errors="replace")
+                fatal = [line for line in body.split("\n")
+                         if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+                if fatal or (process.poll() not in (None, 0)) or not (folder / f"wake{index}.txt").is_file():
+                    raise FitError(f"wake.sp failed at {stop * 1e9:.0f} ns (exit {process.poll()}): "
+                                   f"{' | '.join(fatal[:3])}; see {folder / 'wake.log'}")
+                yield stop, record_until(read_wrdata(folder / f"wake{index}.txt", WAKE_NAMES), stop)
+        finally:
+            # The whole group is ended, so that no ngspice is left behind a wrapper.
+            if process.poll() is None:
+                os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
 
 
 def wake_figures(waves, vdd):
@@ -622,20 +670,24 @@ def dco_wake(folder):
 
     The transient starts from the standby operating point. The tank is not kicked: the loads' own
     asymmetry gives it a swing of about 0.1 mV while the tail current ramps up, near its thermal
-    level, and the start time depends on that seed only through its logarithm. The run stops at
-    the first of WAKE_STOPS that holds the settled swing and its tail.
+    level, and the start time depends on that seed only through its logarithm. The run is taken at
+    the first of WAKE_STOPS that holds the settled swing and its tail, and ended there.
     """
     folder = Path(folder)
     _, _, vdd = environment()
-    for stop in WAKE_STOPS:
-        waves = wake_record(folder, vdd, stop)
-        try:
-            return wake_figures(waves, vdd)
-        except MeasureError as problem:
-            if stop == WAKE_STOPS[-1]:
-                raise
-            print(f"dco wake: {problem} at {stop * 1e9:.0f} ns, run again to {WAKE_STOPS[-1] * 1e9:.0f} ns",
-                  file=sys.stderr)
+    records = wake_records(folder, vdd)
+    try:
+        for stop, waves in records:
+            try:
+                return wake_figures(waves, vdd)
+            except MeasureError as problem:
+                if stop == WAKE_STOPS[-1]:
+                    raise
+                print(f"dco wake: {problem} at {stop * 1e9:.0f} ns, run on to {WAKE_STOPS[-1] * 1e9:.0f} ns",
+                      file=sys.stderr)
+    finally:
+        records.close()
+    raise FitError("the wake run gave no record")
 
 
 # PHASE NOISE

@@ -640,15 +640,34 @@ def test_swing_drift_of_a_growing_swing():
 def fake_wake(monkeypatch, start):
     stops = []
 
-    def record(folder, vdd, stop):
-        stops.append(stop)
-        return wake_waves(stop, start=start)
+    def records(folder, vdd):
+        for stop in fit_dco.WAKE_STOPS:
+            stops.append(stop)
+            yield stop, wake_waves(stop, start=start)
 
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(fit_dco, "wake_record", record)
+    monkeypatch.setattr(fit_dco, "wake_records", records)
     return stops
+
+
+def test_wake_control_halts_at_the_first_stop_and_resumes():
+    control = fit_dco.wake_control([80e-9, 240e-9])
+    assert [line.split()[0] for line in control] == ["save", "stop", "tran", "wrdata", "shell", "delete", "resume",
+                                                     "wrdata"]
+    assert control[1] == "stop when time > 8.0000e-08"
+    assert control[2].split()[2] == "2.4000e-07"
+    assert control[3].startswith("wrdata wake0.txt") and control[-1].startswith("wrdata wake1.txt")
+
+
+def test_record_cut_at_a_stop_ends_on_it():
+    waves = {"time": np.array([0.0, 1.0, 2.0, 3.0]) * 1e-9, "v(p)": np.array([0.0, 1.0, 3.0, 5.0])}
+    cut = fit_dco.record_until(waves, 1.5e-9)
+    assert cut["time"].tolist() == pytest.approx([0.0, 1e-9, 1.5e-9])
+    assert cut["v(p)"].tolist() == pytest.approx([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        fit_dco.record_until(waves, 4e-9)
 
 
 def test_wake_stops_at_the_first_stop_once_settled(monkeypatch, tmp_path):

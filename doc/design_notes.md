@@ -718,9 +718,17 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   CI run of commit e0c9896 and this run, with the kicked start and the new tracking unit in
   between, rj_dco_ps at tt moved from 0.14 to 0.54. The fit's step stays at 200 a cycle until the
   measurement is redefined. The wake at 20 ps moved its offset from −771 to −844 ppm and its time
-  constant from 9.2 to 7.5 ns, so it stays at 10 ps. At ss the wake still runs to 80 ns and again
-  to 240 ns, and a shorter second stop moved the fitted time constant (49 ns at 160 ns against
-  42 ns at 240 ns).
+  constant from 9.2 to 7.5 ns, so it stays at 10 ps.
+- **The wake run repeated its first 80 ns at ss.** At ss and 125 °C the frequency settles with
+  about 42 ns, so the 80 ns wake run always failed its fit and the run to 240 ns started again from
+  standby (31 and 108 CPU s). A stop at 160 ns instead moved the fitted time constant to 49 ns, so
+  the record stays 240 ns long. The wake is now one run that halts at 80 ns (`stop when`), writes
+  its record and resumes, and it is ended there when the 80 ns record passes. At tt the figures came
+  out identical to the separate 80 ns run. At ss the one run took 104 CPU s and gave an offset of
+  210.25 ppm and a time constant of 41.84 ns against 210.52 ppm and 41.54 ns from the separate
+  240 ns run, with the same start time (wake fits run alone under sign-off's setup, schematic). The
+  run is started in a process group of its own and ended with it, so no ngspice is left behind a
+  wrapper.
 - **Repeated crossings before the enable.** A wake run outside sign-off (without its ngspice
   initialisation file, so without the compatibility mode) had an exactly zero difference before
   dco_en, and two crossings fell on one sample, which stopped the swing fit with an empty slice. The
