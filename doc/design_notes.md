@@ -685,20 +685,23 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   fit keeps its own settling run.
 - **Model bench block runs, third pass.** With the DCO law cut to about 5.5 CPU minutes, we
   measured every deck again with `/usr/bin/time` around ngspice in `signoff sim signoff/kauri.toml
-  model --corner tt` runs (schematic, three decks at once, load average about 8 on 8 cores). The
-  release deck now runs at 9.9 ps, 32 steps a cycle of its 3.2 GHz drive, and the coarse threshold
-  walk starts at −6 ps with 3 ps steps over 5 cycles, walking down instead when its first decision
+  model --corner tt` runs (schematic, three decks at once). The release deck now runs at 9.9 ps,
+  32 steps a cycle of its 3.2 GHz drive, and the coarse threshold walk starts at −6 ps with 3 ps steps over 5 cycles, walking down instead when its first decision
   is already late, so that each fine walk needs 6 cycles instead of 7.
 
   | Block runs | Before (CPU s) | After (CPU s) |
   |---|---|---|
-  | DCO noise (settling, reference, kicked, sources) | 188 | 184 |
-  | DCO wake | 42 | 33 |
-  | Detector (edges, coarse walk, fine walks, noise) | 195 | 159 |
-  | Divider (release, noise) | 91 | 45 |
-  | Output buffer | 7 | 7 |
-  | All but the law | 523 | 428 |
-  | model_cpu_minutes | 14.4 | 13.1 |
+  | DCO noise (settling, reference, kicked, sources) | 203 | 187 |
+  | DCO wake | 35 | about 35, ended with its process group so not timed |
+  | Detector (edges, coarse walk, fine walks, noise) | 201 | 150 |
+  | Divider (release, noise) | 80 | 55 |
+  | Output buffer | 8 | 7 |
+  | All but the law | 527 | about 434 |
+  | model_cpu_minutes | 14.7 | 12.2 |
+
+  The two columns come from runs one after the other on a lightly loaded machine (load average 2 to
+  4), before and after both changes here. The noise decks are the same in both, so their 8 %
+  difference is the scatter of a CPU record.
 
   The DCO noise, wake and law figures came out identical. The divider's delay moved by +0.6 ps at
   tt and +0.7 ps at ss (0.1 %), its release samples by 0.8 ps at most and its edge noise by −0.7 %
@@ -708,7 +711,8 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   cold_lock_us 9.89 against 10.38 and relock_us 0.81 against 0.78 (RTL cases, fitted plant). Walks
   at 9.9 ps saved another 28 s but moved the threshold by 0.25 ps, so they stay at 4.9 ps. The ss
   figures come from the path fits run alone under sign-off's setup. The cut falls short of half,
-  because the noise fit and the wake, 217 s, did not hold their figures at a coarser step (below).
+  because the noise fit and the wake, about 220 s, did not hold their figures at a coarser step
+  (below).
 - **DCO noise fit not resolved in its step.** The kicked and reference runs at 100, 200 and 400
   steps a cycle (tt, fit runs alone, same settling run) gave a p-node ISF mean of −0.11, −0.33 and
   −0.21, a centre-tap ISF mean of 0.001, 0.19 and 0.07, and L(1 MHz) of −126.0, −102.2 and
