@@ -689,6 +689,56 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   0.124 to 0.097 at tt, while the white walk stayed within 1 %. The wake's supply current, swing
   and common mode were flat from 60 ns on, so we did not find the slower node behind it. The noise
   fit keeps its own settling run.
+- **Model bench block runs, third pass.** With the DCO law cut to about 5.5 CPU minutes, we
+  measured every deck again with `/usr/bin/time` around ngspice in `signoff sim signoff/kauri.toml
+  model --corner tt` runs (schematic, three decks at once). The release deck now runs at 9.9 ps,
+  32 steps a cycle of its 3.2 GHz drive, and the coarse threshold walk starts at −6 ps with 3 ps steps over 5 cycles, walking down instead when its first decision
+  is already late, so that each fine walk needs 6 cycles instead of 7.
+
+  | Block runs | Before (CPU s) | After (CPU s) |
+  |---|---|---|
+  | DCO noise (settling, reference, kicked, sources) | 203 | 187 |
+  | DCO wake | 35 | about 35, ended with its process group so not timed |
+  | Detector (edges, coarse walk, fine walks, noise) | 201 | 150 |
+  | Divider (release, noise) | 80 | 55 |
+  | Output buffer | 8 | 7 |
+  | All but the law | 527 | about 434 |
+  | model_cpu_minutes | 14.7 | 12.2 |
+
+  The two columns come from runs one after the other on a lightly loaded machine (load average 2 to
+  4), before and after both changes here. The noise decks are the same in both, so their 8 %
+  difference is the scatter of a CPU record.
+
+  The DCO noise, wake and law figures came out identical. The divider's delay moved by +0.6 ps at
+  tt and +0.7 ps at ss (0.1 %), its release samples by 0.8 ps at most and its edge noise by −0.7 %
+  at tt and −2.6 % at ss. The threshold moved from 2.5555 to 2.5177 ps at tt and from 2.611 to
+  2.604 ps at ss, inside the walks' quarter step, and the detector's noise by 0.1 %. The model at tt
+  gave bw_mhz 2.2008 against 2.1873, peaking_db 0.951 against 0.955, rj_ps 0.604 against 0.607,
+  cold_lock_us 9.89 against 10.38 and relock_us 0.81 against 0.78 (RTL cases, fitted plant). Walks
+  at 9.9 ps saved another 28 s but moved the threshold by 0.25 ps, so they stay at 4.9 ps. The ss
+  figures come from the path fits run alone under sign-off's setup. The cut falls short of half,
+  because the noise fit and the wake, about 220 s, did not hold their figures at a coarser step
+  (below).
+- **DCO noise fit not resolved in its step.** The kicked and reference runs at 100, 200 and 400
+  steps a cycle (tt, fit runs alone, same settling run) gave a p-node ISF mean of −0.11, −0.33 and
+  −0.21, a centre-tap ISF mean of 0.001, 0.19 and 0.07, and L(1 MHz) of −126.0, −102.2 and
+  −110.5 dBc (flicker corner 0.06, 145 and 32 MHz), while their white levels stayed within 2.4 dB.
+  The phase delay records of the three runs agreed within about 20 fs out of 350 fs, so the
+  split between each kick's prompt step and its slow term amplifies small differences. Between the
+  CI run of commit e0c9896 and this run, with the kicked start and the new tracking unit in
+  between, rj_dco_ps at tt moved from 0.14 to 0.54. The fit's step stays at 200 a cycle until the
+  measurement is redefined. The wake at 20 ps moved its offset from −771 to −844 ppm and its time
+  constant from 9.2 to 7.5 ns, so it stays at 10 ps.
+- **The wake run repeated its first 80 ns at ss.** At ss and 125 °C the frequency settles with
+  about 42 ns, so the 80 ns wake run always failed its fit and the run to 240 ns started again from
+  standby (31 and 108 CPU s). A stop at 160 ns instead moved the fitted time constant to 49 ns, so
+  the record stays 240 ns long. The wake is now one run that halts at 80 ns (`stop when`), writes
+  its record and resumes, and it is ended there when the 80 ns record passes. At tt the figures came
+  out identical to the separate 80 ns run. At ss the one run took 104 CPU s and gave an offset of
+  210.25 ppm and a time constant of 41.84 ns against 210.52 ppm and 41.54 ns from the separate
+  240 ns run, with the same start time (wake fits run alone under sign-off's setup, schematic). The
+  run is started in a process group of its own and ended with it, so no ngspice is left behind a
+  wrapper.
 - **Repeated crossings before the enable.** A wake run outside sign-off (without its ngspice
   initialisation file, so without the compatibility mode) had an exactly zero difference before
   dco_en, and two crossings fell on one sample, which stopped the swing fit with an empty slice. The
