@@ -16,9 +16,9 @@ from kauri.runs import BenchError, run_minutes, set_priority, setting  # noqa: E
 F_IN = 3.2e9
 REF_PERIOD = 10e-9
 DIVIDE = 32
-RELEASE = 5e-9  # reference edge whose release the bench times
+RELEASE = 20e-9  # reference edge whose release the bench times
 STEADY_PERIODS = 8  # divided periods after the first two, for the period differences; div_tog repeats every two
-STEADY_STEP = 20e-12  # 500 steps a reference period
+STEADY_STEP = 12e-12
 FMAX_START = 4.8e9  # the first grid point above the row's 4.65 GHz bound
 # The search starts at 5.6 GHz, 1.5 times the DCO's highest frequency, so a faster divider reads 5.6.
 FMAX_RESOLUTION, FMAX_LIMIT = 0.2e9, 5.6e9

@@ -766,12 +766,14 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
     5.6 GHz takes one deck, and ss at −40 °C takes two. The speed decks keep their step of 1/25 of
     the input period. At 1/16 the ss −40 °C deck at 5.6 GHz counted 32 and 32, where at 1/25 it
     counted 28 and 32, so the coarser step would have raised that figure to 5.6 GHz.
-  - The steady run steps at 20 ps (500 steps a reference period) and is released at 5 ns instead
-    of 20 ns. At ss and 125 °C the period difference read 0.077 ps at 12 ps and 0.087 ps at 20 ps
-    with the 20 ns release, and 0.086 ps with the 5 ns release. Beyond the first two periods that
-    the figure skips, the successive differences alternate by 0.07 to 0.09 ps in every case.
+  - The steady run was tried at a 20 ps step with the release at 5 ns instead of 20 ns. At ss and
+    125 °C the period difference read 0.077 ps at 12 ps and 0.086 ps with both changes, but in the
+    CI run of commit 6372de2 it read 1.574 ps at tt and 125 °C, a point the trial had not run,
+    against the 0.2 ps row. The steady run is back at 12 ps with the release at 20 ns, the deck of
+    the CI run of e0c9896, and gave 0.036 ps at tt and 125 °C (signoff sim, 2.1 CPU minutes).
 
-  The new bench with `signoff sim` at four points (schematic, one shared core) gave these figures.
+  The trial bench, with the 20 ps steady run, gave these figures with `signoff sim` at four points
+  (schematic, one shared core).
 
   | Figure | ss 125 °C, old bench | ss 125 °C | ss −40 °C | ff −40 °C | tt −40 °C |
   |---|---|---|---|---|---|
@@ -784,9 +786,8 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
 
   The worst figures of the CI run of e0c9896 were 272.5 ps setup margin (ss −40 °C), 278.5 ps hold
   margin (ff −40 °C), 0.099 ps period difference (tt −40 °C) and 5.4 GHz (ss −40 °C). The margins
-  moved by 1.1 ps or less with the window resolution and the step. The period difference at tt and
-  −40 °C fell to 0.071 ps, which shows how far the step moves it, well inside the 0.2 ps row. A
-  divider faster than 5.6 GHz now reads 5.6.
+  moved by 1.1 ps or less with the window resolution and the step. A divider faster than 5.6 GHz
+  now reads 5.6.
 - **The dco bench at a coarser step, tried and set aside.** Half of the dco bench's 1.05 µs of
   simulated time goes to starts with PVT units off, whose bank node takes about 100 ns to settle at
   ss and 125 °C, while a PVT change that clears units settles in 24 to 74 ns. A rework of the bench
