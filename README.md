@@ -30,87 +30,87 @@ bits.
 
 Nothing is drawn or extracted yet. Transistor figures are schematic figures, and model figures
 come from the behavioural model fitted to the model bench's own block runs at the same corner.
-The circuits changed in this version: binary tracking and acquisition banks, a DCO core of 90 µm
-pair and 98 tail units switched in the tail's drain, and a bias whose start-up senses the mirror
-current. The runs named below:
+This version's circuits: binary tracking and acquisition banks with a 1.15 µm tracking unit MIM, a
+DCO core of 90 µm pair and 98 tail units switched in the tail's drain, and a bias whose start-up
+senses the mirror current. The runs named below:
 
-- "CI e0c9896" is `.ci/run` on a clean clone of commit e0c9896, this version's circuits and
-  benches. Its dco, div32, model and detector runs ended at every point, and their figures are
-  given from it. Its bias and settle runs were stopped by the bench limits of that commit before
-  they ended, so that run ended in FAIL (see the run-time section). The dco figures equal those of
-  `signoff sim` runs of the same circuits at every point, to the last digit.
-- "sim loop" is `signoff sim signoff/kauri.toml loop --corner tt` of commit 86acd5d, whose DCO had
-  90 tail units and a 1.225 µm tracking unit (6 % more LSB and 8 % less tail than now). It locked
-  with step_err_pct at 4.6 % and took 63.7 minutes.
-- "sim settle" is the same command for the settle bench at tt, of commit 70d372e (the same DCO as
-  "sim loop").
-- "sim bias" and "sim settle ss/ff" are the bias bench at every corner and both temperatures and the
-  settle bench at ss and ff, of commit 4a25779, the final circuits.
-- "CI 387cd26" is `.ci/run` on a clean clone of commit 387cd26, the earlier circuits, for the rows
-  whose blocks did not change (detector, logic).
+- "CI 6372de2" is `.ci/run` on a clean clone of commit 6372de2, on 8 cores with nothing else
+  running. It ran every bench at every point. Its spec check failed on one row, the divider's
+  period difference at tt and 125 °C (1.574 ps), which came from a trial steady run at a 20 ps
+  step. That run is back at the 12 ps step and 20 ns release of the CI run of e0c9896, so the
+  divider's period difference is given from there, and the other figures from CI 6372de2. Later
+  commits change only that deck, the settle bench's cycle cap (above every run's stop) and
+  documents.
+- "CI e0c9896" is `.ci/run` on a clean clone of commit e0c9896 (a 1.195 µm tracking unit), here
+  only for the divider's steady run, whose deck and circuits are the same now.
+- "sim div32 tt 125" is `signoff sim signoff/kauri.toml div32 --corner tt --at temp=125` of the
+  present divider bench.
 
-The plots are from CI 387cd26, the earlier circuits: the tt loop's cycle log made
-`plots/lock_transient.png`, and the tt model run made `plots/phase_noise.png`.
+The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (tt loop) and
+`plots/phase_noise.png` (tt model) are made from the records of CI 6372de2.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.654 to 3.000 GHz over six points (worst ff 125 °C) | yes | CI e0c9896, dco bench, schematic |
-| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.294 GHz at worst (ss 125 °C), up to 3.642 GHz | yes | CI e0c9896, dco bench, schematic |
-| band_overlap (dco.overlap_pct) | ≥ 25 % | 108.5 % at worst (ff 125 °C) | yes | CI e0c9896, dco bench, schematic |
-| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 18.11 ppm at worst (ff 125 °C) | yes | CI e0c9896, dco bench, schematic |
-| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 39.32 ppm at worst (ss −40 °C) | yes | CI e0c9896, dco bench, schematic |
-| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.924 V at worst (ff −40 °C) | yes | CI e0c9896, dco bench, schematic |
-| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.34 (tt), 2.30 (ss), 2.45 MHz (ff), sigma 0.52, 0.69, 0.39 ps | yes | CI e0c9896, model bench, model |
-| track_peaking (model.peaking_db) | ≤ 2 dB | 0.91, 0.92, 0.88 dB | yes | CI e0c9896, model bench, model |
-| random_jitter (model.rj_ps) | ≤ 2 ps | 0.31, 0.31, 0.32 ps, an estimate from simulated sensitivities and device noise | yes | CI e0c9896, model bench, model |
-| relock (model.relock_us) | ≤ 2 us | 0.78, 0.69, 0.78 us with div_preset = 11 (stretch 1 us met) | yes | CI e0c9896, model bench, model |
-| cold_lock (model.cold_lock_us) | ≤ 20 us | 11.09, 10.38, 10.73 us | yes | CI e0c9896, model bench, model |
-| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.16 ps of their mean of 2.36 ps, threshold 1.54 ps | yes | CI e0c9896, loop bench, schematic |
-| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss, which starts 3 ps beyond the threshold at normal gains and can't lock (pending list); the ff run reached the bench limit of that commit | no | CI e0c9896, loop bench, schematic |
-| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt and ss; ff not measured | yes at tt and ss | CI e0c9896, loop bench, schematic |
-| lock_settle (settle.locked) | 1 | 1 at tt, after 187 cycles | yes at tt | sim settle, behavioural DCO and divider front end, other blocks schematic |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 17.6 % (tt), 7.9 % (ss); ff not measured | yes at tt and ss | CI e0c9896, loop bench, model against schematic |
-| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −90.8 (tt), −101.7 dBc (ss); ff not measured | yes at tt and ss | CI e0c9896, loop bench, schematic |
-| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.47 (tt), 0.23 ps (ss); ff not measured | yes at tt and ss | CI e0c9896, loop bench, schematic |
-| power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI e0c9896, loop bench, schematic |
-| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 5.05 ps (tt), 6.15 ps (ss), 5.10 ps (ff), worst of 20 seeds | yes | CI 387cd26, bbpd bench, schematic |
-| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI 387cd26, logic bench, RTL |
+| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.654 to 3.000 GHz over six points (worst ff 125 °C) | yes | CI 6372de2, dco bench, schematic |
+| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.294 GHz at worst (ss 125 °C), up to 3.642 GHz | yes | CI 6372de2, dco bench, schematic |
+| band_overlap (dco.overlap_pct) | ≥ 25 % | 107.4 % at worst (ff 125 °C) | yes | CI 6372de2, dco bench, schematic |
+| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.42 ppm at worst (ff 125 °C) | yes | CI 6372de2, dco bench, schematic |
+| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.37 ppm at worst (ss −40 °C) | yes | CI 6372de2, dco bench, schematic |
+| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.924 V at worst (ff −40 °C) | yes | CI 6372de2, dco bench, schematic |
+| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.20 (tt), 2.17 (ss), 2.23 MHz (ff), sigma 0.51, 0.68, 0.39 ps | yes | CI 6372de2, model bench, model |
+| track_peaking (model.peaking_db) | ≤ 2 dB | 0.95, 0.96, 0.94 dB | yes | CI 6372de2, model bench, model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.60, 0.30, 0.40 ps, an estimate from simulated sensitivities and device noise, whose DCO share is not converged in the fit's time step (pending list) | yes | CI 6372de2, model bench, model |
+| relock (model.relock_us) | ≤ 2 us | 0.81, 0.78, 0.80 us with div_preset = 11 (stretch 1 us met) | yes | CI 6372de2, model bench, model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.89, 10.86, 10.94 us | yes | CI 6372de2, model bench, model |
+| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.10 ps of their mean of 2.35 ps, threshold 2.11 ps | yes | CI 6372de2, loop bench, schematic |
+| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, whose ten-cycle runs start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | CI 6372de2, loop bench, schematic |
+| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt, ss and ff | yes | CI 6372de2, loop bench, schematic |
+| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 206, 220 and 460 cycles | yes | CI 6372de2, settle bench, behavioural DCO and divider front end, other blocks schematic |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 7.1 % (tt), 7.8 % (ss), 0.5 % (ff); the ss and ff records never cross the threshold (DR-28) | yes | CI 6372de2, loop bench, model against schematic |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −86.6 (tt), −97.4 (ss), −94.3 dBc (ff) | yes | CI 6372de2, loop bench, schematic |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.24 (tt), 0.30 (ss), 0.24 ps (ff); ss and ff from unlocked windows | yes | CI 6372de2, loop bench, schematic |
+| power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI 6372de2, loop bench, schematic |
+| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 5.05 ps (tt), 6.15 ps (ss), 5.10 ps (ff), worst of 20 seeds | yes | CI 6372de2, bbpd bench, schematic |
+| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI 6372de2, logic bench, RTL |
 | logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
 
-The project's own rows on the oscillator (CI e0c9896, dco bench, schematic, six points):
+The project's own rows on the oscillator (CI 6372de2, dco bench, schematic, six points):
 
 | Row | Limit | Figure |
 |---|---|---|
-| dco_track_step_min (dco.trk_step_min_ppm) | ≥ 15 ppm | 17.26 ppm at worst (ff 125 °C) |
-| dco_track_step_max (dco.trk_step_max_ppm) | ≤ 40 ppm | 42.02 ppm (ss −40 °C) and 41.65 ppm (ss 125 °C), not met and on the pending list; 35.7 ppm at worst at tt and 30.2 ppm at ff |
-| dco_acq_step_ratio (dco.acq_step_max_ratio) | ≤ 1.2 | 1.048 at worst (ss 125 °C) |
+| dco_track_step_min (dco.trk_step_min_ppm) | ≥ 15 ppm | 15.53 ppm at worst (ff 125 °C) |
+| dco_track_step_max (dco.trk_step_max_ppm) | ≤ 40 ppm | 38.81 ppm at worst (ss −40 °C), 38.35 ppm at ss 125 °C |
+| dco_acq_step_ratio (dco.acq_step_max_ratio) | ≤ 1.2 | 1.045 at worst (ss 125 °C) |
 | dco_swing (dco.swing_min_v) | ≥ 0.35 V | 0.368 V at worst (ss 125 °C), 0.75 V at ff −40 °C |
 | dco_start (dco.start_ns) | ≤ 60 ns | 18.4 ns at worst (ss 125 °C), 5.1 ns at ff −40 °C |
 
-The project's own rows on the bias (sim bias, schematic, six points): bias_started 1 everywhere,
-bias_settle_time 0.053 to 0.163 us (limit 2 us), bias_dco_current 86.1 to 130.3 uA and
+The project's own rows on the bias (CI 6372de2, bias bench, schematic, six points): bias_started 1
+everywhere, bias_settle_time 0.053 to 0.163 us (limit 2 us), bias_dco_current 86.1 to 130.2 uA and
 bias_operating_point 86.2 to 130.3 uA (75 to 155 uA), one DC state everywhere, and the bias's own
-current 51.8 to 79.8 uA (limit 300 uA). The settle bench locked at ss after 317 cycles and at ff after
-181 (sim settle ss/ff, behavioural DCO and divider front end, other blocks schematic).
+current 51.8 to 79.8 uA (limit 300 uA).
 
-The project's own rows on the divider (CI e0c9896, div32 bench, schematic, six points, driven at
-0.35 V per side):
+The project's own rows on the divider (div32 bench, schematic, six points, driven at 0.35 V per
+side):
 
-| Row | Limit | Figure |
-|---|---|---|
-| divider_setup_margin (div32.setup_margin_ps) | ≥ 0 ps | 272.5 ps at worst (ss −40 °C) |
-| divider_hold_margin (div32.hold_margin_ps) | ≥ 50 ps | 278.5 ps at worst (ff −40 °C) |
-| divider_period_difference (div32.period_diff_ps) | ≤ 0.2 ps | 0.099 ps at worst (tt −40 °C) |
-| divider_release, divider_toggle | 1 | 1 at every point |
-| divider_speed (div32.fmax_in_ghz) | ≥ 4.65 GHz | 5.4 GHz at worst (ss −40 °C), up to 10.6 GHz (ff) |
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| divider_setup_margin (div32.setup_margin_ps) | ≥ 0 ps | 272.1 ps at worst (ss −40 °C) | CI 6372de2 |
+| divider_hold_margin (div32.hold_margin_ps) | ≥ 50 ps | 279.6 ps at worst (ff −40 °C) | CI 6372de2 |
+| divider_period_difference (div32.period_diff_ps) | ≤ 0.2 ps | 0.099 ps at worst (tt −40 °C), 0.036 ps at tt 125 °C | CI e0c9896, sim div32 tt 125 |
+| divider_release, divider_toggle | 1 | 1 at every point | CI 6372de2 |
+| divider_speed (div32.fmax_in_ghz) | ≥ 4.65 GHz | 5.4 GHz at worst (ss −40 °C), 5.6 GHz, the search's top, elsewhere | CI 6372de2 |
 
-Other figures (CI e0c9896, schematic): the tt loop's walked threshold lies at +1.54 ps, beside the
-model's detector fit at +2.56 ps and the locked mean of +2.36 ps; the 2 ps walk places it only within
-about 1 ps (DR-25). Its preset came out within 0.018 LSB of the target, and the frequency drifted by
-0.03 LSB over the run. The dco bench's window halves agree within 0.19
-tracking LSB at every point (ff 125 °C is the closest to the 0.2 LSB gate), and the DCO draws 8.3 mA
-(ss 125 °C) to 12.5 mA (ff −40 °C) (CI e0c9896). In the model the reference (assumed) gives most of
-the random jitter at every corner, and the DCO's share is largest at ff (0.20 ps).
+The margins of CI 6372de2 were taken against the ripple of the trial 20 ps steady run. The present
+deck gave 472.1 and 364.5 ps at tt and 125 °C (sim div32 tt 125) against 469.5 and 365.3 ps there.
+
+Other figures (CI 6372de2, schematic): the tt loop's walked threshold lies at +2.11 ps, beside the
+model's detector fit at +2.52 ps and the locked mean of +2.35 ps; the 2 ps walk places it only within
+about 1 ps (DR-25), and at ss the two walks disagree by 2.1 ps. The tt preset came out within
+0.003 LSB of the target, and the frequency drifted by 0.09 LSB over the run. The dco bench's window
+halves agree within 0.16 tracking LSB at every point (ff 125 °C is the closest to the 0.2 LSB gate),
+and the DCO draws 8.3 mA (ss 125 °C) to 12.5 mA (ff −40 °C). In the model the reference (assumed)
+gives about 0.22 ps of the random jitter at every corner, and the DCO's share reads 0.54 ps at tt,
+0.05 ps at ss and 0.31 ps at ff, a spread that comes from the DCO noise fit (pending list).
 
 The crossings (`make crossings`, outside CI, recorded in the design notes) ran each block's shortest
 bench at ss and −40 °C, ff at 1.71 V and 125 °C, and the two passives-against-transistors corners,
@@ -268,32 +268,32 @@ any output after reset, `reset_x_outputs`. `make logic` runs it.
 
 ## Run times
 
-These records come from CI e0c9896 on 8 cores, where sign-off ran with 32 slots, so every command
-bench run started at once beside 17 of the detector bench's decks, and each bench set its nice level
-from the serial CPU minutes it had left. CPU minutes count the bench and all its ngspice runs; wall
-minutes run from the bench's own start.
+These records come from CI 6372de2 on 8 cores with nothing else running, where sign-off ran with
+32 slots, so every command bench run started at once beside 17 of the detector bench's decks, and
+each bench set its nice level from the serial CPU minutes it had left. CPU minutes count the bench
+and all its ngspice runs; wall minutes run from the bench's own start.
 
 | Bench | CPU minutes a run | Wall minutes a run | Limit (minutes) |
 |---|---|---|---|
-| loop, ss | 44.1 | 67.8 | 110 |
-| dco, one corner and temperature | 16.7 to 19.7 | 30.6 to 33.7 | 100 |
-| model, one corner | 20.8 to 23.8 | 59.3 to 59.4 | 100 |
-| div32, one corner and temperature | 5.2 to 9.2 | 18.1 to 25.7 | 100 |
-| logic | 2.2 | 7.6 | 100 |
-| settle, bias | stopped at their limits of 60 and 10 minutes before they ended | | 110, 100 |
+| loop, tt / ss / ff | 64.0 / 49.9 / 61.4 | 68.2 / 64.2 / 70.0 | 110 |
+| dco, one corner and temperature | 20.0 to 22.4 | 34.9 to 37.5 | 100 |
+| settle, tt / ss / ff | 20.8 / 20.7 / 37.5 | 57.0 / 57.2 / 73.0 | 110 |
+| model, one corner | 16.3 to 18.7 | 52.6 to 53.6 | 100 |
+| div32, one corner and temperature | 2.0 to 2.8 | 10.5 to 13.2 | 100 |
+| bias, one corner and temperature | 0.14 to 0.27 | 11.0 to 14.8 | 100 |
+| logic | 2.2 | 6.9 | 100 |
+| detector decks | not printed by the plain deck | up to 16.3 | 100 |
 
-The spec check's work came to about 550 CPU minutes, over an hour of the 8 cores before the faults
-check starts, so CI is far over its 50 minutes (`ci_time` on the pending list). The starved settle
-and bias runs reached the limits of that commit, which were set for a shorter check, so that CI run
-ended in FAIL after 5499 s (spec check 4500 s, faults check 978 s); the limits now cover the whole
-check. Its faults check caught the logic fault, and the series-capacitor fault broke its row at tt
-and ff but stopped without a figure at ss (on the pending list). The bias fault could not be judged,
-because the bias rows had no value without it either. Outside CI the tt loop took 89.7 CPU and 63.7
-wall minutes (sim loop), the settle bench 23.7 and 20.7 (sim settle) and the bias bench 0.12 to
-0.27 CPU minutes a run (sim bias). The work is spread as follows: the three loop runs about 200 CPU
-minutes, the dco bench about 110 (the PVT bank's mid node keeps its starts drifting for about
-100 ns), the settle and model benches about 75 and 67 (each repeats the DCO law, about 9 CPU
-minutes), div32 about 40 and the detector decks about 27.
+The spec check took 4385 s (73 minutes), and its work came to about 480 CPU minutes: the loops 175,
+the dco bench 124, settle 79, model 52, the detector decks about 30, div32 14, and the rest 3. CI is
+over its 50 minutes (`ci_time` on the pending list). The same decks cost about a third more CPU when
+the machine is full than on a lightly loaded one (the dco bench 13.3 to 15.8 against 20.0 to 22.4,
+the model bench 12.2 to 13.8 against 16.3 to 18.7), so the CPU budget is read from loaded runs. The
+tt loop's first preset round took 15.5 minutes of wall time there against 5.0 in a signoff sim run
+of the same loop beside a few other runs, because every long run starts at once at a nearly equal
+nice level, and its serial work then ends the spec check. In the CI run of e0c9896 the detector
+decks took up to 13.7 minutes of their 15-minute limit, and here up to 16.3, so that limit now
+covers the whole check like the others.
 
 ## Sign-off
 

@@ -39,67 +39,67 @@ The controller's own ports and registers are listed in `doc/registers.md`.
 Transistor figures are schematic figures. Model figures come from the behavioural model, whose
 plant is fitted to block runs made by the model bench at the same corner. The loops and the dco
 bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
-column names the bench and the run. "CI e0c9896" is the CI run of this version, whose dco, div32,
-model and detector runs ended at every point, and its loop runs at tt and ss (its bias, settle
-and ff loop runs were stopped by that commit's bench limits). "sim settle" is a `signoff sim` run at tt of a version with 90 tail units and a 1.225 µm tracking unit, about 6 % more tracking LSB and 8 % less tail current
-than now. "sim bias" is the bias bench at every point. "CI 387cd26" is the CI run of the earlier
-circuits, kept where the block did not change or the corner has not been run again.
+column names the bench and the run. "CI 6372de2" is the CI run of this version, which ran every
+bench at every point. Its divider figures other than the period difference are given from it, but
+its steady divider run was a trial at a 20 ps step, since set back to the deck of "CI e0c9896", the
+CI run of the same divider and bench deck. "sim div32 tt 125" is `signoff sim` of the present
+divider bench at tt and 125 °C.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.654 to 3.000 GHz | ≤ 3.14 GHz | dco bench, CI e0c9896 |
-| Highest frequency, every bank empty | same | 3.294 to 3.642 GHz | ≥ 3.26 GHz | dco bench, CI e0c9896 |
-| Overlap of adjacent PVT bands | same | 108.5 to 134.5 % of a PVT step | ≥ 25 % | dco bench, CI e0c9896 |
-| Tracking LSB, mean over the code | lowest and highest band, same points | 18.1 to 39.3 ppm | 15 to 40 ppm | dco bench, CI e0c9896 |
-| Tracking step, each bit alone and the carries 15/16, 31/32, 47/48 | same | 17.3 to 42.0 ppm (over 40 ppm at ss, on the pending list) | 15 to 40 ppm | dco bench, CI e0c9896 |
-| Acquisition step, largest over mean | highest band, same points | 1.048 at most | ≤ 1.2 | dco bench, CI e0c9896 |
-| Settled swing per side, every code set | same | 0.368 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI e0c9896 |
-| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 18.4 ns | ≤ 60 ns | dco bench, CI e0c9896 |
-| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI e0c9896 |
-| Largest voltage on a 1.8 V device in the DCO bench | same | 1.924 V | ≤ 1.95 V | dco bench, CI e0c9896 |
-| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, sim bias |
-| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 5.05, 6.15 and 5.10 ps at worst | ≤ 15 ps | bbpd bench, CI 387cd26 |
-| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.5 ps and 278.5 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI e0c9896 |
-| Divider: difference of successive divided periods | same | 0.099 ps at worst | ≤ 0.2 ps | div32 bench, CI e0c9896 |
-| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C) | ≥ 4.65 GHz | div32 bench, CI e0c9896 |
-| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI 387cd26 |
-| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 2.34, 2.30 and 2.45 MHz | 1 to 5 MHz | model bench, CI e0c9896 |
-| Peaking | tt, ss, ff | 0.91, 0.92 and 0.88 dB | ≤ 2 dB | model bench, CI e0c9896 |
-| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.52, 0.69 and 0.39 ps | | model bench, CI e0c9896 |
-| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.31, 0.31 and 0.32 ps rms | ≤ 2 ps | model bench, CI e0c9896 |
-| Cold lock from reset, worst of four restart phases | tt, ss, ff | 11.09, 10.38 and 10.73 us | ≤ 20 us | model bench, CI e0c9896 |
-| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.78, 0.69 and 0.78 us | ≤ 2 us (stretch 1 us) | model bench, CI e0c9896 |
-| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.16 ps of their mean | locked | loop bench, CI e0c9896 |
-| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI 387cd26 |
-| Settling from 8 tracking LSB and 150 ps | tt | locked after 187 cycles | locked | settle bench, sim settle |
-| Count and correction sign | tt, ss | right | right | loop bench, CI e0c9896 |
-| Model against transistors, phase step | tt, ss | 17.6 and 7.9 % | ≤ 20 % | loop bench, CI e0c9896 |
-| Reference spur | tt, ss | −90.8 and −101.7 dBc | ≤ −42 dBc | loop bench, CI e0c9896 |
-| Limit-cycle jitter, peak to peak | tt, ss | 0.47 and 0.23 ps | ≤ 3 ps | loop bench, CI e0c9896 |
-| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI e0c9896 |
+| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.654 to 3.000 GHz | ≤ 3.14 GHz | dco bench, CI 6372de2 |
+| Highest frequency, every bank empty | same | 3.294 to 3.642 GHz | ≥ 3.26 GHz | dco bench, CI 6372de2 |
+| Overlap of adjacent PVT bands | same | 107.4 to 133.4 % of a PVT step | ≥ 25 % | dco bench, CI 6372de2 |
+| Tracking LSB, mean over the code | lowest and highest band, same points | 16.4 to 36.4 ppm | 15 to 40 ppm | dco bench, CI 6372de2 |
+| Tracking step, each bit alone and the carries 15/16, 31/32, 47/48 | same | 15.5 to 38.8 ppm | 15 to 40 ppm | dco bench, CI 6372de2 |
+| Acquisition step, largest over mean | highest band, same points | 1.045 at most | ≤ 1.2 | dco bench, CI 6372de2 |
+| Settled swing per side, every code set | same | 0.368 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI 6372de2 |
+| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 18.4 ns | ≤ 60 ns | dco bench, CI 6372de2 |
+| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI 6372de2 |
+| Largest voltage on a 1.8 V device in the DCO bench | same | 1.924 V | ≤ 1.95 V | dco bench, CI 6372de2 |
+| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI 6372de2 |
+| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 5.05, 6.15 and 5.10 ps at worst | ≤ 15 ps | bbpd bench, CI 6372de2 |
+| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.1 ps and 279.6 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI 6372de2 |
+| Divider: difference of successive divided periods | same | 0.099 ps at worst, 0.036 ps at tt 125 °C | ≤ 0.2 ps | div32 bench, CI e0c9896 and sim div32 tt 125 |
+| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.65 GHz | div32 bench, CI 6372de2 |
+| Divider: release delay from div_rst_n, preset 0 | same | 2.98 to 3.25 ns | | div32 bench, CI 6372de2 |
+| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 2.20, 2.17 and 2.23 MHz | 1 to 5 MHz | model bench, CI 6372de2 |
+| Peaking | tt, ss, ff | 0.95, 0.96 and 0.94 dB | ≤ 2 dB | model bench, CI 6372de2 |
+| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.51, 0.68 and 0.39 ps | | model bench, CI 6372de2 |
+| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.60, 0.30 and 0.40 ps rms | ≤ 2 ps | model bench, CI 6372de2 |
+| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.89, 10.86 and 10.94 us | ≤ 20 us | model bench, CI 6372de2 |
+| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.81, 0.78 and 0.80 us | ≤ 2 us (stretch 1 us) | model bench, CI 6372de2 |
+| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.10 ps of their mean | locked | loop bench, CI 6372de2 |
+| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI 6372de2 |
+| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 206, 220 and 460 cycles | locked | settle bench, CI 6372de2 |
+| Count and correction sign | tt, ss, ff | right | right | loop bench, CI 6372de2 |
+| Model against transistors, phase step | tt, ss, ff | 7.1, 7.8 and 0.5 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI 6372de2 |
+| Reference spur | tt, ss, ff | −86.6, −97.4 and −94.3 dBc | ≤ −42 dBc | loop bench, CI 6372de2 |
+| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.24, 0.30 and 0.24 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI 6372de2 |
+| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI 6372de2 |
 
 ## Noise budget
 
 The model integrates each source's phase noise at the output from 10 kHz to 50 MHz, shaped by the
 loop (reference, detector and divider low-passed, DCO and quantisation high-passed, output buffer
 outside the loop). These are estimates from simulated sensitivities and device noise, with the
-reference assumed. The figures are the model bench's runs in CI 387cd26 at each corner, and
+reference assumed. The figures are the model bench's runs in CI 6372de2 at each corner, and
 `plots/phase_noise.png` shows the spectrum by source from the tt run.
 
 | Source, rms time error | tt | ss | ff |
 |---|---|---|---|
-| Reference (assumed: −130 dBc/Hz at 10 kHz, −150 dBc/Hz floor) | 0.214 ps | 0.214 ps | 0.213 ps |
-| Detector | 0.036 ps | 0.057 ps | 0.024 ps |
-| Divider | 0.116 ps | 0.153 ps | 0.087 ps |
-| DCO | 0.051 ps | 0.083 ps | 0.234 ps |
-| Sigma-delta and bank quantisation | 0.073 ps | 0.098 ps | 0.053 ps |
+| Reference (assumed: −130 dBc/Hz at 10 kHz, −150 dBc/Hz floor) | 0.217 ps | 0.217 ps | 0.218 ps |
+| Detector | 0.037 ps | 0.059 ps | 0.026 ps |
+| Divider | 0.119 ps | 0.153 ps | 0.091 ps |
+| DCO | 0.542 ps | 0.054 ps | 0.312 ps |
+| Sigma-delta and bank quantisation | 0.078 ps | 0.101 ps | 0.060 ps |
 | Output buffer | 0.053 ps | 0.073 ps | 0.038 ps |
-| Total | 0.267 ps | 0.307 ps | 0.335 ps |
+| Total | 0.604 ps | 0.304 ps | 0.398 ps |
 
-With the binary banks and the new core (CI e0c9896, model bench) the totals are 0.307 ps (tt), 0.312 ps
-(ss) and 0.322 ps (ff). At tt the shares are 0.220 ps (reference), 0.038 ps (detector), 0.123 ps
-(divider), 0.140 ps (DCO), 0.083 ps (quantisation) and 0.053 ps (output buffer), and at ff the DCO's
-share is 0.197 ps.
+The DCO's share is not a converged figure. Its noise fit splits each kick's phase step from its
+slow drift, and at tt that split moves with the fit's time step (L at 1 MHz of −126.0, −102.2 and
+−110.5 dBc at 100, 200 and 400 steps a cycle), so the DCO share read 0.140 ps at tt on the 1.195 µm
+tracking unit and 0.542 ps now. It stands on the pending list.
 
 ## Loop settings
 
@@ -120,7 +120,7 @@ cycles (10), releases the divider on a reference edge, pulls the phase in on the
 and re-enters the tracking gear through the Kp halving schedule.
 
 The DCO starts from dco_en in 5.1 to 18.4 ns to 90 % of its swing at the slowest codes (dco bench,
-50 µV differential seed, CI e0c9896), because the tail's enable switch sits in its drain and the
+50 µV differential seed, CI 6372de2), because the tail's enable switch sits in its drain and the
 mirror gate stays biased in standby. The relock time from the wake request to the lock flag is
 given above. The standby supply current is not measured yet: the transistor standby check is on
 the pending list.
