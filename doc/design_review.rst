@@ -316,6 +316,8 @@ Review of the corners
      - Blocks every later landing
      - Every command bench sets its nice level from the serial CPU minutes it has left and prints
        its CPU and wall minutes. A preset round counts only when its pair brackets the target. The
-       DCO law is fitted at 2.6 ps less the trap law.
+       DCO law is fitted at 2.6 ps less the trap law, from a coarse settle, and the divider bench
+       bisects its windows. The CI run of 6372de2 took 80 minutes, about 480 CPU minutes in the
+       spec check.
      - The run-time table in the README, from the CI log. ``ci_time`` stays on the pending list
-       while CI takes over 50 minutes.
+       while CI takes over 50 minutes. Not fixed yet.

@@ -800,3 +800,17 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   −40 °C, no better than the bench it would replace, and its acquisition step ratio at ss and 125 °C
   read 1.022 against 1.048 for a reason not found, so the bench was left as it was (signoff sim runs,
   schematic, on a machine loaded by other runs).
+- **The CI run of commit 6372de2.** `.ci/run` on a clean clone took 4790 s, with the spec check
+  at 4385 s and the faults check at 381 s. The spec check's work came to about 480 CPU minutes, and
+  the same decks took about a third more CPU than in runs on a lightly loaded machine. Every long
+  run starts at once with a nice level between −6 and −8, so the tt loop's first preset round got
+  about a third of a core (15.5 minutes against 5.0 in a signoff sim run), and the three loops and
+  the settle run at ff then ended the check alone. The detector decks took up to 16.3 minutes of
+  wall time at sign-off's own level, past the 15-minute limit of the landed commit before it, which
+  is the likely cause of that landing's FAIL; their limit now covers the whole check.
+- **A slow settle at ff.** In the same run the settle bench locked at tt and ss after 206 and 220
+  cycles, but at ff only after 460. The proportional pass left the phase on one side of the
+  threshold, and the tracking gear's decisions were all early for about 300 cycles while the
+  integrator took up the residue at 2^-8 LSB a cycle, because one tracking LSB moves the phase only
+  about 0.2 ps a cycle at ff. That is the behaviour DR-27 describes for the tracking entry. The run
+  now stops at 800 cycles, so a run that never settles ends with locked = 0 inside the bench limit.
