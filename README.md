@@ -295,6 +295,15 @@ nice level, and its serial work then ends the spec check. In the CI run of e0c98
 decks took up to 13.7 minutes of their 15-minute limit, and here up to 16.3, so that limit now
 covers the whole check like the others.
 
+The faults check plants three faults, each a patch in `tests/faults/` applied to a copy: the bias's
+reference resistor with its width and length swapped (bias_dco_current), the logic's pull-in sign
+(logic_bench), and the tracking bank's pad capacitors at a quarter of their area
+(track_bandwidth_max, a row of the model). In CI 6372de2 the first two were caught. The model fault
+was then the series capacitors at four times their area, whose DCO at ss settled at 0.332 V per side
+on the PVT top, below the 0.35 V floor of the DCO law, so the model bench gave no figure there and
+sign-off counted no catch. The pad fault gave 8.00, 7.53 and 8.76 MHz at tt, ss and ff (model bench
+on a patched copy, signoff sim). The layout fault comes with the drawn core.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`).

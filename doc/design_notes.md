@@ -814,3 +814,10 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   integrator took up the residue at 2^-8 LSB a cycle, because one tracking LSB moves the phase only
   about 0.2 ps a cycle at ff. That is the behaviour DR-27 describes for the tracking entry. The run
   now stops at 800 cycles, so a run that never settles ends with locked = 0 inside the bench limit.
+- **The model fault broke the DCO's swing floor at ss.** In the CI run of 6372de2 the series
+  capacitors at four times their area loaded the tank so far that the DCO settled at 0.332 V per
+  side on the PVT top at ss, below the 0.35 V floor that the DCO law now holds every window to, so
+  the model bench stopped there without a figure and sign-off counted no catch. The planted model
+  fault is now the pad capacitors at a quarter of their area, which raise the tracking units'
+  coupling without that loading: 8.00, 7.53 and 8.76 MHz at tt, ss and ff against the 5 MHz limit
+  (model bench on a patched copy, signoff sim, schematic).
