@@ -38,13 +38,11 @@ senses the mirror current. The runs named below:
   running. It ran every bench at every point. Its spec check failed on one row, the divider's
   period difference at tt and 125 °C (1.574 ps), which came from a trial steady run at a 20 ps
   step. That run is back at the 12 ps step and 20 ns release of the CI run of e0c9896, so the
-  divider's period difference is given from there, and the other figures from CI 6372de2. Later
-  commits change only that deck, the settle bench's cycle cap (above every run's stop) and
-  documents.
-- "CI e0c9896" is `.ci/run` on a clean clone of commit e0c9896 (a 1.195 µm tracking unit), here
-  only for the divider's steady run, whose deck and circuits are the same now.
-- "sim div32 tt 125" is `signoff sim signoff/kauri.toml div32 --corner tt --at temp=125` of the
-  present divider bench.
+  divider's figures are given from "sim div32", and the others from CI 6372de2. Later commits
+  change only that deck, the settle bench's cycle cap (above every run's stop), the planted model
+  fault and documents.
+- "sim div32" is `signoff sim signoff/kauri.toml div32 --corner C --at temp=T` of the present
+  divider bench at every corner and both temperatures.
 
 The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (tt loop) and
 `plots/phase_noise.png` (tt model) are made from the records of CI 6372de2.
@@ -89,19 +87,16 @@ everywhere, bias_settle_time 0.053 to 0.163 us (limit 2 us), bias_dco_current 86
 bias_operating_point 86.2 to 130.3 uA (75 to 155 uA), one DC state everywhere, and the bias's own
 current 51.8 to 79.8 uA (limit 300 uA).
 
-The project's own rows on the divider (div32 bench, schematic, six points, driven at 0.35 V per
-side):
+The project's own rows on the divider (sim div32, div32 bench, schematic, six points, driven at
+0.35 V per side):
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| divider_setup_margin (div32.setup_margin_ps) | ≥ 0 ps | 272.1 ps at worst (ss −40 °C) | CI 6372de2 |
-| divider_hold_margin (div32.hold_margin_ps) | ≥ 50 ps | 279.6 ps at worst (ff −40 °C) | CI 6372de2 |
-| divider_period_difference (div32.period_diff_ps) | ≤ 0.2 ps | 0.099 ps at worst (tt −40 °C), 0.036 ps at tt 125 °C | CI e0c9896, sim div32 tt 125 |
-| divider_release, divider_toggle | 1 | 1 at every point | CI 6372de2 |
-| divider_speed (div32.fmax_in_ghz) | ≥ 4.65 GHz | 5.4 GHz at worst (ss −40 °C), 5.6 GHz, the search's top, elsewhere | CI 6372de2 |
-
-The margins of CI 6372de2 were taken against the ripple of the trial 20 ps steady run. The present
-deck gave 472.1 and 364.5 ps at tt and 125 °C (sim div32 tt 125) against 469.5 and 365.3 ps there.
+| Row | Limit | Figure |
+|---|---|---|
+| divider_setup_margin (div32.setup_margin_ps) | ≥ 0 ps | 272.9 ps at worst (ss −40 °C) |
+| divider_hold_margin (div32.hold_margin_ps) | ≥ 50 ps | 278.3 ps at worst (ff −40 °C) |
+| divider_period_difference (div32.period_diff_ps) | ≤ 0.2 ps | 0.099 ps at worst (tt −40 °C) |
+| divider_release, divider_toggle | 1 | 1 at every point |
+| divider_speed (div32.fmax_in_ghz) | ≥ 4.65 GHz | 5.4 GHz at worst (ss −40 °C), 5.6 GHz, the search's top, elsewhere |
 
 Other figures (CI 6372de2, schematic): the tt loop's walked threshold lies at +2.11 ps, beside the
 model's detector fit at +2.52 ps and the locked mean of +2.35 ps; the 2 ps walk places it only within
@@ -279,7 +274,7 @@ and all its ngspice runs; wall minutes run from the bench's own start.
 | dco, one corner and temperature | 20.0 to 22.4 | 34.9 to 37.5 | 100 |
 | settle, tt / ss / ff | 20.8 / 20.7 / 37.5 | 57.0 / 57.2 / 73.0 | 110 |
 | model, one corner | 16.3 to 18.7 | 52.6 to 53.6 | 100 |
-| div32, one corner and temperature | 2.0 to 2.8 | 10.5 to 13.2 | 100 |
+| div32, one corner and temperature | 2.0 to 2.8 (2.1 to 2.5 with the present 12 ps steady run, sim div32) | 10.5 to 13.2 | 100 |
 | bias, one corner and temperature | 0.14 to 0.27 | 11.0 to 14.8 | 100 |
 | logic | 2.2 | 6.9 | 100 |
 | detector decks | not printed by the plain deck | up to 16.3 | 100 |

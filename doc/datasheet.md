@@ -40,10 +40,9 @@ Transistor figures are schematic figures. Model figures come from the behavioura
 plant is fitted to block runs made by the model bench at the same corner. The loops and the dco
 bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
 column names the bench and the run. "CI 6372de2" is the CI run of this version, which ran every
-bench at every point. Its divider figures other than the period difference are given from it, but
-its steady divider run was a trial at a 20 ps step, since set back to the deck of "CI e0c9896", the
-CI run of the same divider and bench deck. "sim div32 tt 125" is `signoff sim` of the present
-divider bench at tt and 125 °C.
+bench at every point. Its steady divider run was a trial at a 20 ps step, since set back to 12 ps,
+so the divider's figures come from "sim div32", `signoff sim` of the present divider bench at every
+corner and both temperatures.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
@@ -59,10 +58,10 @@ divider bench at tt and 125 °C.
 | Largest voltage on a 1.8 V device in the DCO bench | same | 1.924 V | ≤ 1.95 V | dco bench, CI 6372de2 |
 | Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI 6372de2 |
 | Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 5.05, 6.15 and 5.10 ps at worst | ≤ 15 ps | bbpd bench, CI 6372de2 |
-| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.1 ps and 279.6 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI 6372de2 |
-| Divider: difference of successive divided periods | same | 0.099 ps at worst, 0.036 ps at tt 125 °C | ≤ 0.2 ps | div32 bench, CI e0c9896 and sim div32 tt 125 |
-| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.65 GHz | div32 bench, CI 6372de2 |
-| Divider: release delay from div_rst_n, preset 0 | same | 2.98 to 3.25 ns | | div32 bench, CI 6372de2 |
+| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, sim div32 |
+| Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, sim div32 |
+| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.65 GHz | div32 bench, sim div32 |
+| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, sim div32 |
 | Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 2.20, 2.17 and 2.23 MHz | 1 to 5 MHz | model bench, CI 6372de2 |
 | Peaking | tt, ss, ff | 0.95, 0.96 and 0.94 dB | ≤ 2 dB | model bench, CI 6372de2 |
 | rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.51, 0.68 and 0.39 ps | | model bench, CI 6372de2 |
