@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import subprocess
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kauri import measure
+from kauri import measure, runs
 from kauri.devices import parse_subckts
 from kauri.decks import supply_feed
 from kauri.runs import cpu_seconds
@@ -61,10 +60,7 @@ class FitError(RuntimeError):
 
 
 def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise FitError(f"SIGNOFF_{name} is not set: source the corner environment or run through signoff")
-    return value
+    return runs.setting(name, FitError)
 
 
 def supply_volts():

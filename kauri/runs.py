@@ -8,11 +8,11 @@ class BenchError(RuntimeError):
     """A bench run that can't give its figures."""
 
 
-def setting(name):
-    """The sign-off setting SIGNOFF_<name> of this run."""
+def setting(name, error=BenchError):
+    """The sign-off setting SIGNOFF_<name> of this run; `error` is raised when it is not set."""
     value = os.environ.get(f"SIGNOFF_{name}")
     if not value:
-        raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+        raise error(f"SIGNOFF_{name} is not set: run this bench through signoff")
     return value
 
 
