@@ -32,8 +32,9 @@ ROUNDS = 4  # of each kind; each round that does not bracket the target adds one
 RESET_SYNC = 2  # reference edges from the release of rst_n to the logic's own
 START_LIMIT = 120  # CPU seconds of a deck without a reference cycle
 CPU_PER_NS = 2.0 / 60 * 5e-12 / MAX_STEP  # CPU minutes a simulated ns of the whole loop, beside other runs
-TANK_FROM = 6e-9
-TANK_STOP = 14e-9
+# Tank decks: short ones step PVT and acquisition, and a settled one, whose window starts once the
+# bank mid nodes have settled as the preset rounds' windows do, places the tracking code.
+TANK_WINDOWS = {"short": (6e-9, 14e-9), "settled": (60e-9, 80e-9)}
 KICK = 0.01
 
 # Closed run: reference cycles, start beyond the threshold, Kp_wake (0 starts at normal gains), cycles judged.
@@ -114,6 +115,11 @@ def tank_deck(codes, stop, kick):
 {supply_feed()}
 * CODES
 {sources}
+
+* DECOUPLING AS IN KAURI
+* Without the 100 pF on avdd the tank deck read 640 ppm below the whole-loop deck at tt.
+xdec_avdd avdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
+xdec_dvdd dvdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
 
 * OSCILLATOR AND ITS LOADS
 xbias bias_en_b dco_en_b ib_dco ib_div ib_buf avdd 0 bias
@@ -262,7 +268,7 @@ def tank_operating_point(folder, codes):
     operating point, and the released current then swings the tank by volts. The whole-loop deck has
     the same tank bias, so its kick comes from here too.
     """
-    text = tank_deck(codes, TANK_STOP, "")
+    text = tank_deck(codes, TANK_WINDOWS["short"][1], "")
     text = text.replace(".control\n", ".control\nop\nprint v(p) v(n)\nquit\n", 1)
     text = re.sub(r"(?m)^\.(tran|save) .*$", "", text)
     (folder / "tank_op.sp").write_text(text)
@@ -318,26 +324,33 @@ def settled_frequency(wave, start, stop):
 # PRESET SEARCH
 
 def search_tank(folder):
-    """Open-loop runs of the loaded oscillator, stepping PVT and acquisition until tracking can reach 3.2 GHz."""
+    """Open-loop runs of the loaded oscillator, stepping PVT and acquisition until tracking can reach 3.2 GHz.
+
+    The short window reads up to about 700 ppm off the settled one, so the tracking code comes from a
+    settled run, which may still move the acquisition code.
+    """
     codes = list(START_CODES)
     kick = kick_line(tank_operating_point(folder, codes))
     history = []
+    window = "short"
     for attempt in range(8):
-        run = Run(folder, f"tank{attempt}", tank_deck(codes, TANK_STOP, kick), ["v(p)", "v(n)"])
+        start, stop = TANK_WINDOWS[window]
+        run = Run(folder, f"tank{attempt}", tank_deck(codes, stop, kick), ["v(p)", "v(n)"])
         wave = run_all([run])[0]
-        freq = measure.frequency(wave["time"], wave["v(p)"] - wave["v(n)"], TANK_FROM, TANK_STOP)
-        history.append((tuple(codes), freq))
+        freq = measure.frequency(wave["time"], wave["v(p)"] - wave["v(n)"], start, stop)
+        history.append((tuple(codes), window, freq))
         error = freq / F_TARGET - 1
         need = codes[2] + error / STEP_GUESS["trk"]
         if abs(error) > 0.6 * STEP_GUESS["pvt"]:
             codes[0] = int(np.clip(codes[0] + round(error / STEP_GUESS["pvt"]), 0, CODE_MAX["pvt"]))
         elif not 12 <= need <= 51:
             codes[1] = int(np.clip(codes[1] + round(error / STEP_GUESS["acq"]), 0, CODE_MAX["acq"]))
-        else:
+        elif window == "settled":
             return codes[0], codes[1], int(round(need))
-        if tuple(codes) == history[-1][0]:
+        window = "settled"
+        if history[-1][:2] == (tuple(codes), window):
             break
-    raise BenchError("no tank preset: " + ", ".join(f"{c} {f / 1e9:.6f} GHz" for c, f in history))
+    raise BenchError("no tank preset: " + ", ".join(f"{c} {w} {f / 1e9:.6f} GHz" for c, w, f in history))
 
 
 def frozen_runs(folder, tag, runs, kick):

@@ -73,7 +73,7 @@ def fitted_plant(folder, processes=BLOCK_PROCESSES):
 
 def dco_part(folder):
     jobs = fit_dco.Jobs()
-    for name, fit in (("law", fit_dco.dco_law), ("noise", fit_dco.dco_noise), ("wake", fit_dco.dco_wake)):
+    for name, fit in (("law", fit_dco.shared_law), ("noise", fit_dco.dco_noise), ("wake", fit_dco.dco_wake)):
         jobs.add(name, lambda _, fit=fit, name=name: fit(folder / name))
     done = jobs.run()
     return {**done["law"], **done["noise"]}, done["wake"]

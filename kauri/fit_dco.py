@@ -1,3 +1,5 @@
+import fcntl
+import hashlib
 import json
 import os
 import re
@@ -494,6 +496,32 @@ def dco_law(folder):
     done = jobs.run()
     figures = {codes: values for chain in LAW_RUNS for codes, values in done[chain].items()}
     return {**law_figures(figures), "minutes": (time.time() - started) / 60}
+
+
+
+def shared_law(folder, cache=None):
+    """dco_law, fitted once for a netlist at a corner and read by every bench run that needs it.
+
+    The model and settle benches run side by side at each corner. The first to take the lock fits the
+    law and the other waits for it. A failed fit leaves nothing behind, so the next run tries again.
+    """
+    header, netlist, vdd = environment()
+    key = hashlib.sha256()
+    for path in (header, netlist, ROOT / "analog" / "dco.spice", Path(__file__), ROOT / "kauri" / "measure.py"):
+        key.update(Path(path).read_bytes())
+    key.update(f"{vdd:.6f}".encode())
+    cache = Path(cache or ROOT / "build" / "shared_law")
+    cache.mkdir(parents=True, exist_ok=True)
+    stored = cache / f"{key.hexdigest()[:20]}.json"
+    with open(stored.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            law = json.loads(stored.read_text())
+            print(f"dco law read from {stored}", file=sys.stderr)
+            return law | {"minutes": 0.0}
+        law = dco_law(folder)
+        stored.write_text(json.dumps(law, default=float))
+        return law
 
 
 # WAKE

@@ -17,11 +17,13 @@ def setting(name, error=BenchError):
 
 
 # PRIORITY RULE
-# A run's CFS weight follows the serial CPU minutes it has left, so the runs that share the cores
-# all head for the same end and the longest chain keeps a core. One nice level is a weight ratio
-# of 1.25, and a run with FULL_WEIGHT_MINUTES left keeps nice 0, the level at which sign-off
-# starts every deck of its own.
+# A run's CFS weight grows with the square of the serial CPU minutes it has left, so the longest
+# chains (the loops) keep a core each while the short runs fill in around them. Weights in plain
+# proportion to the work left gave the tt loop's preset pair about a third of a core each at the
+# start of the check, and it ended last. One nice level is a weight ratio of 1.25, and a run with
+# FULL_WEIGHT_MINUTES left keeps nice 0, the level at which sign-off starts every deck of its own.
 NICE_RATIO = 1.25
+WEIGHT_POWER = 2
 FULL_WEIGHT_MINUTES = 4.0
 NICE_RANGE = (-15, 19)
 
@@ -63,7 +65,7 @@ def niceness(minutes_left):
     """Nice level for a run with `minutes_left` serial CPU minutes of work left."""
     if not isinstance(minutes_left, (int, float)) or not 0 < minutes_left < math.inf:
         raise ValueError(f"serial work left must be a positive number of minutes, not {minutes_left!r}")
-    level = round(math.log(FULL_WEIGHT_MINUTES / minutes_left) / math.log(NICE_RATIO))
+    level = round(WEIGHT_POWER * math.log(FULL_WEIGHT_MINUTES / minutes_left) / math.log(NICE_RATIO))
     return int(min(max(level, NICE_RANGE[0]), NICE_RANGE[1]))
 
 

@@ -687,3 +687,61 @@ def test_wake_never_settled_fails(monkeypatch, tmp_path):
     fake_wake(monkeypatch, 230e-9)
     with pytest.raises(MeasureError):
         fit_dco.dco_wake(tmp_path)
+
+
+# SHARED LAW
+
+def shared_setup(tmp_path, monkeypatch, netlist="* cells\n"):
+    from kauri import fit_dco
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n.temp 27\n")
+    cells.write_text(netlist)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    calls = []
+
+    def fake_law(folder):
+        calls.append(folder)
+        return {"f0_hz": 3.7e9 + len(calls), "weights": {"trk": [0.001, 0.002]}, "minutes": 5.0}
+
+    monkeypatch.setattr(fit_dco, "dco_law", fake_law)
+    return fit_dco, calls
+
+
+def test_shared_law_is_fitted_once_and_read_after(tmp_path, monkeypatch):
+    fit_dco, calls = shared_setup(tmp_path, monkeypatch)
+    first = fit_dco.shared_law(tmp_path / "model", cache=tmp_path / "cache")
+    second = fit_dco.shared_law(tmp_path / "settle", cache=tmp_path / "cache")
+    assert len(calls) == 1
+    assert first["f0_hz"] == second["f0_hz"] == 3.7e9 + 1
+    assert second["weights"] == {"trk": [0.001, 0.002]}
+    assert second["minutes"] == 0.0
+
+
+def test_shared_law_of_another_netlist_is_fitted_again(tmp_path, monkeypatch):
+    fit_dco, calls = shared_setup(tmp_path, monkeypatch)
+    fit_dco.shared_law(tmp_path / "a", cache=tmp_path / "cache")
+    (tmp_path / "cells.spice").write_text("* cells with a planted fault\n")
+    other = fit_dco.shared_law(tmp_path / "b", cache=tmp_path / "cache")
+    assert len(calls) == 2
+    assert other["f0_hz"] == 3.7e9 + 2
+
+
+def test_shared_law_failure_leaves_nothing(tmp_path, monkeypatch):
+    fit_dco, _ = shared_setup(tmp_path, monkeypatch)
+
+    def broken(folder):
+        raise fit_dco.FitError("code sets not settled")
+
+    monkeypatch.setattr(fit_dco, "dco_law", broken)
+    with pytest.raises(fit_dco.FitError):
+        fit_dco.shared_law(tmp_path / "a", cache=tmp_path / "cache")
+    assert not list((tmp_path / "cache").glob("*.json"))
+
+
+def test_shared_law_needs_its_environment(tmp_path, monkeypatch):
+    from kauri import fit_dco
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(fit_dco.FitError):
+        fit_dco.shared_law(tmp_path / "a", cache=tmp_path / "cache")

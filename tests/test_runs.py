@@ -57,9 +57,10 @@ def test_run_minutes_need_a_name_and_a_start():
 def test_niceness_follows_the_work_left():
     from kauri.runs import niceness
     assert niceness(4) == 0
-    assert niceness(26) == -8  # the tt loop at its start
-    assert niceness(0.5) == 9
-    assert niceness(8) == -3  # twice the work, three levels, 1.25 ** 3 = 1.95 in weight
+    assert niceness(16) == -12  # a loop at ss or ff at its start
+    assert niceness(26) == -15  # the tt loop at its start, at the top of the range
+    assert niceness(2) == 6
+    assert niceness(8) == -6  # twice the work, six levels, 1.25 ** 6 = 3.8 in weight
     assert niceness(1e6) == -15
     assert niceness(1e-6) == 19
     assert niceness(10) < niceness(5) < niceness(2)
@@ -81,7 +82,7 @@ stop = threading.Event()
 worker = threading.Thread(target=stop.wait)
 worker.start()
 child = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)"])
-level = set_priority(0.5)
+level = set_priority(1.5)
 tids = [int(t) for t in os.listdir("/proc/self/task")]
 levels = {os.getpriority(os.PRIO_PROCESS, tid) for tid in tids}
 print(level, len(tids), sorted(levels), os.getpriority(os.PRIO_PROCESS, child.pid))

@@ -808,6 +808,29 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   the settle run at ff then ended the check alone. The detector decks took up to 16.3 minutes of
   wall time at sign-off's own level, past the 15-minute limit of the landed commit before it, which
   is the likely cause of that landing's FAIL; their limit now covers the whole check.
+- **The tank deck read 640 ppm off the whole loop.** In the CI run of 6372de2 the first preset round
+  missed its target at every corner (41 against 69 at tt, 31 against 23.6 at ss, 27 against 3.2 at
+  ff), which cost a round of two 90 ns whole-loop runs each. The open-loop tank deck had no
+  decoupling on avdd and dvdd and read the frequency 6 to 14 ns after the start, before the bank mid
+  nodes settle. At tt and codes 5/11/41 it read 3.200241 GHz at 75 to 90 ns without the decoupling
+  and 3.202244 GHz with kauri's 100 pF and 50 pF, against 3.20229 GHz interpolated from the whole-loop
+  runs at 35 and 47. The short window alone moved the reading by 70 ppm. The tank search now steps
+  PVT and acquisition on short runs and places the tracking code from one settled run (60 to 80 ns)
+  with kauri's decoupling. Its first pair bracketed the target at every corner: 29/41 against 35.29
+  at tt, 15/27 against 23.66 at ss and 29/41 against 38.32 at ff (tank search and first round run
+  alone through the loop bench's functions on the CI run's corner netlists, schematic). At ff the
+  search now lands on acquisition code 22 with the tracking code near mid-range, where the CI run
+  preset 23 and 3.25.
+- **Priorities in proportion to the work left.** With every run's CFS weight in proportion to its
+  serial work left, the tt loop's first preset pair got about a third of a core each in the CI run of
+  6372de2, because the six dco runs, three model runs and three settle runs each claimed a nice
+  level within two of the loop's. The weight now grows with the square of the work left (six nice
+  levels for twice the work), so the tt loop starts at nice −15 and the ss and ff loops near −12,
+  and the shorter runs share what is left.
+- **The DCO law fitted twice at each corner.** The model and settle benches each fitted the same
+  law from the same netlist at the same corner, about five CPU minutes a fit. The law is now fitted
+  once for a netlist at a corner and kept in build/shared_law, and the other bench waits for it on a
+  file lock. A planted fault changes the netlist, so a fault's run fits its own law.
 - **A slow settle at ff.** In the same run the settle bench locked at tt and ss after 206 and 220
   cycles, but at ff only after 460. The proportional pass left the phase on one side of the
   threshold, and the tracking gear's decisions were all early for about 300 cycles while the
