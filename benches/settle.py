@@ -25,6 +25,10 @@ PHASE_START = 150e-12      # late for a slow start and early for a fast one, as 
 CYCLE_CAP = 800            # 8 us; the slowest run so far locked at cycle 460 (ff) and stopped at 555
 WINDOW = 16
 HOLD = 16                  # passing windows in a row before the deck may stop
+# The step stays at 100 ps although nothing toggles faster than the reference now. Between edges it
+# sits at this bound for about half the points of a cycle, so 250 ps would save under a minute a run.
+# An open-loop threshold walk at ff gave the same flip at 250 ps, but only within the walk's 0.5 ps
+# scatter of the phase error, which can't show a shift of a few tenths of a picosecond.
 MAX_STEP = 100e-12
 OUTPUT_DELAY = 150e-12     # d_cosim output delay, above MAX_STEP
 REF_DELAY = 5e-9
@@ -32,14 +36,18 @@ START_EDGE = 35e-9         # reference source edge that starts the judged run
 RELEASE_AFTER = 2e-9
 OSC_START = 4e-9
 RISE_GUESS = 80e-12
+TAIL_CYCLES = 6            # the tail's edges move by about 1 ps from cycle to cycle, so several are taken
 START_LIMIT = 120
 # Serial CPU minutes of the stages, for the run's priority: the block fits, and the closed run to
 # about the cycle count of a settled tt run, past which it lowers its priority as its cycles pass.
 FIT_MINUTES = 4.5
-CLOSED_MINUTES = 10.0
+CLOSED_MINUTES = 2.0
 CLOSED_CYCLES = 300
 BANKS = {"pvt": 4, "acq": 5, "trk": 6}
-SAVED = ["v(ref_in)", "v(div)", "v(q0)", "v(q1)", "v(late)", "v(normal)"]
+SAVED = {"tail": ["v(ref_in)", "v(div)", "v(xretime.m)", "v(q0)", "v(div_tog_i)", "v(late)", "v(normal)"],
+         "divided": ["v(ref_in)", "v(div)", "v(late)", "v(normal)", "v(settled)"]}
+COUNT_TOLERANCE = 3e-12   # a divided edge from its logged time: the output stage's delay moves by about 1 ps
+LATE_CODE_LIMIT = 0.03e-12  # the phase step of one decision at normal gains at ff
 
 
 class DeckTemplate(Template):
@@ -129,11 +137,17 @@ def offset_sign(target):
 
 # LOGIC AND DECK
 
-def top_parameters(f0, weights, pvt, acq, preset, start, front, rise):
+def top_parameters(f0, weights, pvt, acq, preset, start, front, found=None):
+    """iverilog parameters. With the tail's `found` timing the model emits div itself, else q0 for the tail."""
     whole = int(np.floor(preset))
     parameters = {"PVT_INIT": pvt, "ACQ_INIT": acq, "TRK_INIT": whole,
                   "TRK_FRAC": int(round((preset - whole) * 4096)), "HOLD": HOLD, "F0_HZ": f"{f0:.9e}",
-                  "START_S": f"{start:.6e}", "FRONT_S": f"{front:.6e}", "LEAD_S": f"{OUTPUT_DELAY + rise / 2:.6e}"}
+                  "START_S": f"{start:.6e}", "FRONT_S": f"{front:.6e}", "DELAY_S": f"{OUTPUT_DELAY:.6e}",
+                  "RAMP_S": f"{RISE_GUESS:.6e}", "DIVIDED": int(found is not None)}
+    if found is not None:
+        parameters |= {"M_FALL_S": f"{found['m_fall']:.6e}", "M_RISE_S": f"{found['m_rise']:.6e}",
+                       "TOG_S": f"{found['tog']:.6e}", "M_FALL_RAMP_S": f"{found['m_fall_ramp']:.6e}",
+                       "M_RISE_RAMP_S": f"{found['m_rise_ramp']:.6e}"}
     for bank in BANKS:
         parameters |= {f"W_{bank.upper()}{bit}": f"{w:.9e}" for bit, w in enumerate(weights[bank])}
     return parameters
@@ -150,21 +164,50 @@ def compile_logic(folder, parameters):
         raise BenchError(f"iverilog failed: {' '.join(errors)[:400]}")
 
 
-def deck(stop, release, rise, stop_early):
+def output_stage(netlist):
+    """tspc_dff's output stage from the netlist, as devices of the deck that drive div from div_m."""
+    body = re.search(r"(?ims)^\.subckt\s+tspc_dff\s+([^\n]*)\n(.*?)^\.ends", netlist)
+    if not body:
+        raise BenchError("no tspc_dff in the netlist")
+    ports = body[1].split()
+    if len(ports) != 6:
+        raise BenchError(f"tspc_dff has ports {' '.join(ports)}, not clk rst_n d q vdd vss")
+    output, vdd, vss = ports[3], ports[4], ports[5]
+    devices = [line.split() for line in body[2].splitlines() if line[:1].lower() == "x" and len(line.split()) > 5]
+    stage = [device for device in devices if device[1] == output]
+    if len(stage) != 2 or len({device[2] for device in stage}) != 1 or stage[0][2] in ports:
+        raise BenchError(f"tspc_dff's output is not one inverter from an inner node ({len(stage)} devices on it)")
+    names = {output: "div", stage[0][2]: "div_m", vdd: "dvdd", vss: "0"}
+    lines = []
+    for device in stage:
+        nodes = [names.get(node, None) for node in device[1:5]]
+        if None in nodes:
+            raise BenchError(f"tspc_dff's output device {device[0]} reaches {' '.join(device[1:5])}")
+        lines.append(" ".join([f"xdiv_{device[0][1:]}", *nodes, *device[5:]]))
+    return "\n".join(lines)
+
+
+def deck(stop, release, stop_early, found=None):
+    """The deck with the transistor tail, or with the model's divided edges when the tail's timing is given."""
     vdd = float(setting("VDD"))
+    divider = "tail" if found is None else "divided"
     values = {
         "header": setting("HEADER"), "netlist": setting("NETLIST"), "ref_delay": f"{REF_DELAY:.6e}",
         "release": f"{release:.6e}", "release_end": f"{release + 50e-12:.6e}", "half": f"{vdd / 2:.4f}",
-        "supply": f"{vdd:.4f}", "output_delay": f"{OUTPUT_DELAY:.3e}", "rise": f"{rise:.3e}",
-        "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:.3e}",
+        "supply": f"{vdd:.4f}", "output_delay": f"{OUTPUT_DELAY:.3e}", "ramp": f"{RISE_GUESS:.3e}",
+        "rise": f"{(found or {}).get('m_rise_ramp', 0):.4e}", "fall": f"{(found or {}).get('m_fall_ramp', 0):.4e}",
+        "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:.3e}", "saved": " ".join(SAVED[divider]),
         "stop_when": f"stop when v(settled) > {vdd / 2:.4f}" if stop_early else "",
     }
-    return DeckTemplate((HERE / "settle.sp").read_text()).substitute(values)
+    text = (HERE / "settle.sp").read_text().replace("@divider", (HERE / f"{divider}.sp").read_text().strip())
+    if found is not None:
+        text = text.replace("@output_stage", output_stage(Path(setting("NETLIST")).read_text()))
+    return DeckTemplate(text).substitute(values)
 
 
 # RUNS
 
-def run_deck(folder, text, progress=0):
+def run_deck(folder, text, saved, progress=0):
     """One ngspice run in its own folder. A deck whose logic sees no reference cycle in START_LIMIT CPU seconds is stopped."""
     folder.mkdir(parents=True, exist_ok=True)
     for old in ("kauri_trace.csv", "settle_edges.csv", "settle.raw"):
@@ -191,7 +234,7 @@ def run_deck(folder, text, progress=0):
     if process.returncode or bad:
         raise BenchError(f"ngspice failed in {folder.name}: {bad[0].strip() if bad else process.returncode}; "
                          f"see {folder / 'deck.log'}")
-    return read_raw(folder / "settle.raw", SAVED)
+    return read_raw(folder / "settle.raw", saved)
 
 
 def read_raw(path, names=()):
@@ -251,8 +294,12 @@ def read_trace(path, edges):
     return np.array(late), np.array(trk)
 
 
-def read_edges(path):
-    """The oscillator model's q0 rising edges: DCO cycle and mid-rail time (s). Fails on a logged stop."""
+def read_edges(path, kind="div"):
+    """The oscillator model's rising `kind` edges (q0 or div): DCO cycle and mid-rail time (s).
+
+    Fails on a logged stop, an edge the model sent too late, or a code change that moved a sent div edge
+    by more than LATE_CODE_LIMIT.
+    """
     if not path.is_file():
         raise BenchError(f"no edge log {path}")
     with open(path, newline="") as source:
@@ -267,11 +314,15 @@ def read_edges(path):
             raise BenchError(f"{path}:{number}: garbled row {','.join(row)[:60]!r}") from None
         if event == "disabled":
             raise BenchError(f"the logic dropped an enable or the divider reset at {when * 1e9:.3f} ns")
-        if event == "q0":
+        if event == "late_edge":
+            raise BenchError(f"the oscillator model sent the edge of DCO cycle {cycle} late at {when * 1e9:.3f} ns")
+        if event == "late_code" and abs(when) > LATE_CODE_LIMIT:
+            raise BenchError(f"a code change moved the sent div edge of DCO cycle {cycle} by {when * 1e12:.3f} ps")
+        if event == kind:
             cycles.append(cycle)
             times.append(when)
     if len(times) < 2:
-        raise BenchError(f"{path}: fewer than two q0 edges")
+        raise BenchError(f"{path}: fewer than two {kind} edges")
     return np.array(cycles), np.array(times)
 
 
@@ -281,15 +332,19 @@ def rising(wave, node):
     return measure.crossings(wave["time"], wave[node], float(setting("VDD")) / 2)
 
 
-def divided_counts(q0_cycles, q0_times, divided):
-    """DCO cycles between consecutive divided edges, each edge taken from the q0 edge that clocked it."""
-    q0_times, divided = np.asarray(q0_times, float), np.asarray(divided, float)
-    if divided.size < 2:
-        raise measure.MeasureError("need two or more divided edges to count cycles")
-    index = np.searchsorted(q0_times, divided) - 1
-    if np.any(index < 0):
-        raise measure.MeasureError("a divided edge comes before any q0 edge")
-    return np.diff(np.asarray(q0_cycles)[index])
+def divided_counts(cycles, times, divided, tolerance=COUNT_TOLERANCE):
+    """DCO cycles between consecutive divided edges, each edge matched to the model's own record of it.
+
+    An edge of the deck with no logged edge within `tolerance` fails, so a wrong early emission shows.
+    """
+    times, divided = np.asarray(times, float), np.asarray(divided, float)
+    if divided.size < 2 or times.size == 0:
+        raise measure.MeasureError("need two or more divided edges and the model's record to count cycles")
+    index = np.argmin(np.abs(times[None, :] - divided[:, None]), axis=1)
+    miss = np.abs(times[index] - divided)
+    if np.any(miss > tolerance):
+        raise measure.MeasureError(f"a divided edge lies {miss.max() * 1e12:.3f} ps from the model's own")
+    return np.diff(np.asarray(cycles)[index])
 
 
 def rise_time(t, v, vdd):
@@ -313,29 +368,71 @@ def first_lock(errors, decisions, counts, codes, normal, window=WINDOW):
     return None
 
 
+def tail_timing(wave, vdd):
+    """The transistor tail's edges from the q0 rising edge that clocks or launches them, and their ramps.
+
+    tail: a rising div edge from the q0 edge before it. m_fall and m_rise: the retiming flop's node m
+    from that q0 edge. tog: a div_tog edge from the q0 edge one period before the one that clocks the div
+    edge nearest it. Each is the median over every edge but the first, which follows the release. Ramps
+    are m's and div's 20 to 80 % times stretched to the whole swing.
+    """
+    t = wave["time"]
+    q0 = measure.crossings(t, wave["v(q0)"], vdd / 2)
+    up = measure.crossings(t, wave["v(div)"], vdd / 2)
+    m_down = measure.crossings(t, -wave["v(xretime.m)"], -vdd / 2)
+    m_up = measure.crossings(t, wave["v(xretime.m)"], vdd / 2)
+    toggles = np.sort(np.concatenate([measure.crossings(t, wave["v(div_tog_i)"], vdd / 2),
+                                      measure.crossings(t, -wave["v(div_tog_i)"], -vdd / 2)]))
+    if min(up.size, m_down.size, m_up.size, toggles.size) < 2:
+        raise measure.MeasureError("the tail gave fewer than two edges of div, m or div_tog")
+
+    def clocking(edge):
+        before = np.nonzero(q0 < edge)[0]
+        if before.size == 0:
+            raise measure.MeasureError(f"no q0 edge before the tail's edge at {edge * 1e9:.3f} ns")
+        return before[-1]
+
+    def launching(toggle):
+        launch = clocking(up[np.argmin(np.abs(up - toggle))]) - 1
+        if launch < 0 or q0[launch] > toggle:
+            raise measure.MeasureError(f"no q0 edge launches the div_tog edge at {toggle * 1e9:.3f} ns")
+        return launch
+
+    def clocked(edges):
+        return float(np.median([edge - q0[clocking(edge)] for edge in edges[1:]]))
+
+    m = wave["v(xretime.m)"]
+    return {"tail": clocked(up), "m_fall": clocked(m_down), "m_rise": clocked(m_up),
+            "tog": float(np.median([edge - q0[launching(edge)] for edge in toggles[1:]])),
+            "m_fall_ramp": rise_time(t, vdd - m, vdd), "m_rise_ramp": rise_time(t, m, vdd),
+            "div_ramp": rise_time(t, wave["v(div)"], vdd)}
+
+
 def tail_run(folder, plan):
-    """The first divided edges with the logic held in reset: the tail's delay from q0, and q1's ramp."""
-    compile_logic(folder, top_parameters(*plan["law"], *plan["codes"], OSC_START, plan["delay"], RISE_GUESS))
-    stop = OSC_START + 2 * REF_PERIOD
-    wave = run_deck(folder, deck(stop, stop + 1e-9, RISE_GUESS, stop_early=False))
-    divided = rising(wave, "v(div)")
-    q0 = rising(wave, "v(q0)")
-    if divided.size == 0 or not np.any(q0 < divided[-1]):
-        raise BenchError(f"no divided edge after a q0 edge by {stop * 1e9:.1f} ns")
-    tail = divided[-1] - q0[q0 < divided[-1]][-1]
-    rise = rise_time(wave["time"], wave["v(q1)"], float(setting("VDD")))
-    front = plan["delay"] - tail
-    if front < 0:
+    """Divided edges through the transistor tail with the logic held in reset: its timing from q0."""
+    compile_logic(folder, top_parameters(*plan["law"], *plan["codes"], OSC_START, plan["delay"]))
+    stop = OSC_START + TAIL_CYCLES * REF_PERIOD
+    wave = run_deck(folder, deck(stop, stop + 1e-9, stop_early=False), SAVED["tail"])
+    try:
+        found = tail_timing(wave, float(setting("VDD")))
+    except measure.MeasureError as error:
+        raise BenchError(f"tail run by {stop * 1e9:.1f} ns: {error}") from None
+    found["front"] = plan["delay"] - found["tail"]
+    if found["front"] < 0:
         raise BenchError(f"the divider delay {plan['delay'] * 1e12:.1f} ps is shorter than its last stages' "
-                         f"{tail * 1e12:.1f} ps")
-    return {"tail": tail, "rise": rise, "front": front}
+                         f"{found['tail'] * 1e12:.1f} ps")
+    lead = OUTPUT_DELAY + max(found["m_fall_ramp"], found["m_rise_ramp"]) / 2
+    if found["front"] + min(found["m_fall"], found["m_rise"], found["tog"]) <= lead:
+        raise BenchError(f"a divided edge comes less than the {lead * 1e12:.0f} ps of its early emission after "
+                         f"the DCO edge that starts it, so a code change could move it once sent")
+    return found
 
 
 def phase_run(folder, plan, found):
     """The deck up to the start edge with the logic held in reset: where the divided edge lands."""
-    compile_logic(folder, top_parameters(*plan["law"], *plan["codes"], OSC_START, found["front"], found["rise"]))
+    compile_logic(folder, top_parameters(*plan["law"], *plan["codes"], OSC_START, found["front"], found))
     stop = START_EDGE + REF_PERIOD / 2 + 2e-9
-    wave = run_deck(folder, deck(stop, stop + 1e-9, found["rise"], stop_early=False))
+    wave = run_deck(folder, deck(stop, stop + 1e-9, stop_early=False, found=found), SAVED["divided"])
     reference = rising(wave, "v(ref_in)")
     start = reference[np.argmin(np.abs(reference - START_EDGE))]
     divided = rising(wave, "v(div)")
@@ -351,13 +448,13 @@ def settle_run(folder, plan, found, start, error, phase):
     pvt, acq, preset = plan["codes"]
     period = DIVIDE / frequency(f0, weights, pvt, acq, int(np.floor(preset)))
     shift = (phase - error) % period
-    compile_logic(folder, top_parameters(f0, weights, pvt, acq, preset, OSC_START + shift, found["front"],
-                                         found["rise"]))
+    compile_logic(folder, top_parameters(f0, weights, pvt, acq, preset, OSC_START + shift, found["front"], found))
     stop = start + CYCLE_CAP * REF_PERIOD + 5e-9
-    return run_deck(folder, deck(stop, start + RELEASE_AFTER, found["rise"], stop_early=True), progress=CYCLE_CAP)
+    return run_deck(folder, deck(stop, start + RELEASE_AFTER, stop_early=True, found=found), SAVED["divided"],
+                    progress=CYCLE_CAP)
 
 
-def settle_figures(folder, wave, start):
+def settle_figures(folder, wave, start, found):
     """Per-cycle record from the start edge, and the figures over the run."""
     reference = rising(wave, "v(ref_in)")
     reference = reference[reference >= start - 1e-9]
@@ -374,11 +471,12 @@ def settle_figures(folder, wave, start):
         first = int(np.nonzero(decisions != late)[0][0])
         raise BenchError(f"the logic's late differs from the deck's at cycle {first}")
 
-    q0_cycles, q0_times = read_edges(folder / "settle_edges.csv")
+    # The model logs m's falling edge, and the output stage adds its delay in the deck.
+    div_cycles, m_times = read_edges(folder / "settle_edges.csv", "div")
     paired = np.array([divided[np.argmin(np.abs(divided - edge))] for edge in reference])
     before = paired[0] - REF_PERIOD
-    counts = divided_counts(q0_cycles, q0_times, np.concatenate(([divided[np.argmin(np.abs(divided - before))]],
-                                                                  paired)))
+    counts = divided_counts(div_cycles, m_times + found["tail"] - found["m_fall"],
+                            np.concatenate(([divided[np.argmin(np.abs(divided - before))]], paired)))
     locked, reasons = measure.lock_state(errors, decisions, counts, codes, normal, window=WINDOW)
     settled = first_lock(errors, decisions, counts, codes, normal)
 
@@ -417,7 +515,7 @@ def run(folder, law=None):
     start, error = phase_run(folder / "phase", plan, found)
     set_priority(CLOSED_MINUTES)
     wave = settle_run(folder / "closed", plan, found, start, error, sign * PHASE_START)
-    figures, reasons = settle_figures(folder / "closed", wave, start)
+    figures, reasons = settle_figures(folder / "closed", wave, start, found)
     lsb = frequency(f0, weights, pvt, acq, 32) / frequency(f0, weights, pvt, acq, 33) - 1
     return {
         **figures,
@@ -429,7 +527,10 @@ def run(folder, law=None):
         "trk_lsb_ppm": lsb * 1e6,
         "divider_delay_ps": delay * 1e12,
         "tail_delay_ps": found["tail"] * 1e12,
-        "q1_rise_ps": found["rise"] * 1e12,
+        "m_fall_ps": found["m_fall"] * 1e12,
+        "m_rise_ps": found["m_rise"] * 1e12,
+        "tog_delay_ps": found["tog"] * 1e12,
+        "div_ramp_ps": found["div_ramp"] * 1e12,
         "max_step_ps": MAX_STEP * 1e12,
     }, reasons
 

@@ -22,20 +22,27 @@ module kauri_settle_top #(
   parameter real W_TRK4    = 0.0,
   parameter real W_TRK5    = 0.0,
   parameter real START_S   = 4e-9,
+  parameter int  DIVIDED   = 1,
   parameter real FRONT_S   = 200e-12,
-  parameter real LEAD_S    = 120e-12,
+  parameter real DELAY_S   = 150e-12,
+  parameter real RAMP_S    = 80e-12,
+  parameter real M_FALL_S  = 80e-12,
+  parameter real M_RISE_S  = 80e-12,
+  parameter real TOG_S     = 400e-12,
+  parameter real M_FALL_RAMP_S = 40e-12,
+  parameter real M_RISE_RAMP_S = 40e-12,
   parameter int  HOLD      = 16          // passing windows in a row before the deck may stop
 ) (
   /* verilator lint_off ASCRANGE */
   input  logic [0:4]  in_vec,            // clk_ref, rst_n, late, div_tog, sleep
-  output logic [0:29] out_vec            // controller outputs, q0, rst_n_div, settled
+  output logic [0:31] out_vec            // controller outputs, q0, rst_n_div, m, div_tog, settled
   /* verilator lint_on ASCRANGE */
 );
 
   // Only one d_cosim instance can run in a deck, so the oscillator shares this
   // one and takes the codes inside.
   logic [0:26] ctrl_out;
-  logic [0:1]  osc_out;
+  logic [0:3]  osc_out;
   logic        settled = 1'b0;
 
   kauri_cosim #(
@@ -60,10 +67,17 @@ module kauri_settle_top #(
     .W_TRK0  (W_TRK0), .W_TRK1 (W_TRK1), .W_TRK2 (W_TRK2), .W_TRK3 (W_TRK3), .W_TRK4 (W_TRK4),
     .W_TRK5  (W_TRK5),
     .START_S (START_S),
+    .DIVIDED (DIVIDED),
     .FRONT_S (FRONT_S),
-    .LEAD_S  (LEAD_S)
+    .DELAY_S (DELAY_S),
+    .RAMP_S  (RAMP_S),
+    .M_FALL_S (M_FALL_S),
+    .M_RISE_S (M_RISE_S),
+    .TOG_S   (TOG_S),
+    .M_FALL_RAMP_S (M_FALL_RAMP_S),
+    .M_RISE_RAMP_S (M_RISE_RAMP_S)
   ) u_osc (
-    .in_vec  (ctrl_out[0:18]),
+    .in_vec  (ctrl_out[0:21]),
     .out_vec (osc_out)
   );
 
@@ -99,7 +113,7 @@ module kauri_settle_top #(
   end
 
   assign out_vec[0:26]  = ctrl_out;
-  assign out_vec[27:28] = osc_out;
-  assign out_vec[29]    = settled;
+  assign out_vec[27:30] = osc_out;
+  assign out_vec[31]    = settled;
 
 endmodule
