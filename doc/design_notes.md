@@ -814,6 +814,46 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   integrator took up the residue at 2^-8 LSB a cycle, because one tracking LSB moves the phase only
   about 0.2 ps a cycle at ff. That is the behaviour DR-27 describes for the tracking entry. The run
   now stops at 800 cycles, so a run that never settles ends with locked = 0 inside the bench limit.
+- **The settle deck's divider tail.** In the CI run of commit 6372de2 the settle bench took 20.8,
+  20.8 and 37.5 CPU minutes at tt, ss and ff. Its closed deck kept three TSPC stages, the retiming
+  flop and the toggle stage of div32 on transistors, clocked by q0 from the oscillator model, so
+  q0 and its stages switched every 625 ps through the whole run. The ff deck needed 439k time points
+  (110k rejected) for 5.55 µs. The oscillator model now runs div32's counter itself, with the
+  presets, the release on the second clk edge with div_rst_n high, the retiming of the ripple
+  output and the toggle stage. It drives the retiming flop's inner node m and div_tog, and the
+  flop's own output stage, copied from the netlist, drives div into the detector. A tail run of
+  64 ns keeps the transistor stages and times m and div_tog from q0 as the median over five edges,
+  because single edges scattered by about 1 ps. The model emits each edge early by the
+  co-simulation delay and half its ramp, and it logs an edge it could not send in time, a code
+  change that would move an edge already sent, and any drop of an enable or of div_rst_n. The bench
+  fails on each of these.
+
+  A linear ramp on div itself, with the tail's 20 to 80 % time (231 ps at ff) and its mid-rail
+  timing, moved the detector's flip. In open-loop walks at ff (0.1 ps a cycle, scratch decks on the
+  netlist of the CI run) the flip lay at about 3.2 ps with that ramp, 2.65 ps with the transistor
+  tail and about 2.7 ps with m driving the output stage, which is within the walk's 0.5 ps scatter
+  of the phase error. The step stays at 100 ps. A walk at 250 ps flipped at about 2.6 ps, but the
+  scatter can't resolve a few tenths of a picosecond, and half the closed run's points fall at
+  the bound, so 250 ps would save under a minute a run.
+
+  | Figure | tt | ss | ff |
+  |---|---|---|---|
+  | cycles_to_lock | 190 (206) | 286 (220) | 398 (460) |
+  | final_mean_ps | 2.61 (2.36) | 2.34 (2.45) | 2.50 (2.42) |
+  | final_spread_ps | 0.62 (0.41) | 0.79 (0.51) | 0.57 (0.80) |
+  | Closed run points | 79k (182k) | 93k (178k) | 136k (439k) |
+  | Closed run, ngspice seconds | 74 | 99 | 164 |
+  | settle_cpu_minutes | 7.54 (20.83) | 7.96 (20.66) | 9.37 (37.53) |
+  | settle_wall_minutes | 6.52 (57.0) | 7.14 (57.2) | 8.30 (73.0) |
+
+  The figures come from `signoff sim signoff/kauri.toml settle --corner CORNER` (behavioural DCO and
+  divider, other blocks schematic), one corner at a time on two cores, with the CI run of 6372de2 in
+  parentheses. Every run locked. The block fits now take about 6 of the bench's CPU minutes. The
+  lock cycle moves by tens of cycles with sub-picosecond changes, because it follows where the
+  proportional pass leaves the phase. At ff the logic spent 21 cycles in the pull-in, 145 in the
+  proportional pass, 22 in the halving schedule and 244 in the tracking gear. There the decisions
+  were early from about cycle 190 to 410, with the phase 1 to 3.6 ps below the threshold, while the
+  integrator took up the pass's residue at 2^-8 LSB a cycle, as in the CI run.
 - **The model fault broke the DCO's swing floor at ss.** In the CI run of 6372de2 the series
   capacitors at four times their area loaded the tank so far that the DCO settled at 0.332 V per
   side on the PVT top at ss, below the 0.35 V floor that the DCO law now holds every window to, so
