@@ -25,8 +25,8 @@ PHASE_START = 150e-12      # late for a slow start and early for a fast one, as 
 CYCLE_CAP = 800            # 8 us; the slowest run so far locked at cycle 460 (ff) and stopped at 555
 WINDOW = 16
 HOLD = 16                  # passing windows in a row before the deck may stop
-# The step stays at 100 ps although nothing toggles faster than the reference now. Between edges it
-# sits at this bound for about half the points of a cycle, so 250 ps would save under a minute a run.
+# The step stays at 100 ps although nothing toggles faster than the reference now. About 40 % of a
+# cycle's points lie between the edges, near this bound, so 250 ps would save under a minute a run.
 # An open-loop threshold walk at ff gave the same flip at 250 ps, but only within the walk's 0.5 ps
 # scatter of the phase error, which can't show a shift of a few tenths of a picosecond.
 MAX_STEP = 100e-12

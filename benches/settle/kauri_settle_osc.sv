@@ -66,15 +66,14 @@ module kauri_settle_osc #(
   integer log_file;
 
   // DIVIDER STATE
-  // Each planner steps its own copy of the ripple chain, q0 to q3 (the
-  // ripple output), one q0 rising edge at a time: the div planner to the
-  // next change of the retimed div, the toggle planner to the next div_tog
-  // edge. clk counts clk edges, and an edge due at DCO cycle 2 * clk.
+  // Each planner steps its own copy of the ripple chain (q0 to the ripple
+  // output q3) one q0 rising edge at a time, to the next change of div or
+  // the next div_tog edge. Both count clk edges.
   bit         release_planned = 1'b0;
   longint     release_clk;
   int         release_epoch = 0, release_fire;
   logic [3:0] div_chain, tog_chain;
-  logic       div_next, tog_next, tog_chain_out;
+  logic       div_next, tog_next;
   longint     div_clk, tog_clk, div_sent_cycle = 0;
   int         div_epoch = 0, div_fire, tog_epoch = 0, tog_fire;
   logic       div_pending = 1'b0, tog_pending = 1'b0;

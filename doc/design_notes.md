@@ -826,15 +826,18 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   because single edges scattered by about 1 ps. The model emits each edge early by the
   co-simulation delay and half its ramp, and it logs an edge it could not send in time, a code
   change that would move an edge already sent, and any drop of an enable or of div_rst_n. The bench
-  fails on each of these.
+  fails on each of these. With div_preset at 13 (scratch decks at ff, the logic held in reset) the
+  model's first three div edges came at 7.055, 15.805 and 25.805 ns and the transistor tail's at
+  7.680, 16.429 and 26.429 ns, the same 625 ps apart as with div_preset at 0. The tail deck's front
+  end releases one clk edge later, and the phase run places the edge in the closed deck's own mode.
 
   A linear ramp on div itself, with the tail's 20 to 80 % time (231 ps at ff) and its mid-rail
   timing, moved the detector's flip. In open-loop walks at ff (0.1 ps a cycle, scratch decks on the
   netlist of the CI run) the flip lay at about 3.2 ps with that ramp, 2.65 ps with the transistor
   tail and about 2.7 ps with m driving the output stage, which is within the walk's 0.5 ps scatter
   of the phase error. The step stays at 100 ps. A walk at 250 ps flipped at about 2.6 ps, but the
-  scatter can't resolve a few tenths of a picosecond, and half the closed run's points fall at
-  the bound, so 250 ps would save under a minute a run.
+  scatter can't resolve a few tenths of a picosecond, and only about 40 % of the closed run's
+  points lie between the edges (82 ps a step there at tt), so 250 ps would save under a minute a run.
 
   | Figure | tt | ss | ff |
   |---|---|---|---|
@@ -852,8 +855,9 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   lock cycle moves by tens of cycles with sub-picosecond changes, because it follows where the
   proportional pass leaves the phase. At ff the logic spent 21 cycles in the pull-in, 145 in the
   proportional pass, 22 in the halving schedule and 244 in the tracking gear. There the decisions
-  were early from about cycle 190 to 410, with the phase 1 to 3.6 ps below the threshold, while the
-  integrator took up the pass's residue at 2^-8 LSB a cycle, as in the CI run.
+  were early from about cycle 190 to 410, with the phase error at −1 to −3.6 ps against a threshold
+  near 2.5 ps, while the integrator took up the pass's residue at 2^-8 LSB a cycle, as in the CI
+  run.
 - **The model fault broke the DCO's swing floor at ss.** In the CI run of 6372de2 the series
   capacitors at four times their area loaded the tank so far that the DCO settled at 0.332 V per
   side on the PVT top at ss, below the 0.35 V floor that the DCO law now holds every window to, so
