@@ -57,9 +57,12 @@ class DeckTemplate(Template):
 # FREQUENCY LAW AND PRESETS
 
 def fitted(folder):
-    """The DCO law and the divider delay from the corner's own block runs."""
+    """The DCO law and the divider delay from the corner's own block runs.
+
+    The law is the one the model bench fits at the same corner, whichever bench fits it first.
+    """
     try:
-        from kauri.fit_dco import dco_law
+        from kauri.fit_dco import shared_law
         from kauri.fit_path import divider
     except ImportError as error:
         raise BenchError(f"the block fits can't be loaded: {error}") from None
@@ -67,7 +70,7 @@ def fitted(folder):
     (folder / "fit_path").mkdir(parents=True, exist_ok=True)
     # The divider's one deck runs beside the law's, which take two processes.
     with ThreadPoolExecutor(2) as pool:
-        law = pool.submit(dco_law, folder / "fit_dco")
+        law = pool.submit(shared_law, folder / "fit_dco")
         path = pool.submit(divider, folder / "fit_path", noise=False)
         try:
             return law.result(), path.result()
