@@ -506,9 +506,11 @@ def shared_law(folder, cache=None):
     law and the other waits for it. A failed fit leaves nothing behind, so the next run tries again.
     """
     header, netlist, vdd = environment()
+    # Comment lines are left out, because sign-off heads each bench's netlist with the bench's name.
     key = hashlib.sha256()
     for path in (header, netlist, ROOT / "analog" / "dco.spice", Path(__file__), ROOT / "kauri" / "measure.py"):
-        key.update(Path(path).read_bytes())
+        text = Path(path).read_text(errors="replace")
+        key.update("\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*")).encode())
     key.update(f"{vdd:.6f}".encode())
     cache = Path(cache or ROOT / "build" / "shared_law")
     cache.mkdir(parents=True, exist_ok=True)

@@ -719,10 +719,18 @@ def test_shared_law_is_fitted_once_and_read_after(tmp_path, monkeypatch):
     assert second["minutes"] == 0.0
 
 
+def test_shared_law_ignores_the_netlists_comment_lines(tmp_path, monkeypatch):
+    fit_dco, calls = shared_setup(tmp_path, monkeypatch, netlist="* The cells of bench model\nr1 a b 1k\n")
+    fit_dco.shared_law(tmp_path / "model", cache=tmp_path / "cache")
+    (tmp_path / "cells.spice").write_text("* The cells of bench settle\nr1 a b 1k\n")
+    fit_dco.shared_law(tmp_path / "settle", cache=tmp_path / "cache")
+    assert len(calls) == 1
+
+
 def test_shared_law_of_another_netlist_is_fitted_again(tmp_path, monkeypatch):
-    fit_dco, calls = shared_setup(tmp_path, monkeypatch)
+    fit_dco, calls = shared_setup(tmp_path, monkeypatch, netlist="r1 a b 1k\n")
     fit_dco.shared_law(tmp_path / "a", cache=tmp_path / "cache")
-    (tmp_path / "cells.spice").write_text("* cells with a planted fault\n")
+    (tmp_path / "cells.spice").write_text("r1 a b 2k\n")
     other = fit_dco.shared_law(tmp_path / "b", cache=tmp_path / "cache")
     assert len(calls) == 2
     assert other["f0_hz"] == 3.7e9 + 2
