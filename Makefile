@@ -25,13 +25,13 @@ logic: deps
 # div32 and bias runs start once those decks have all begun. The faults check then plants its four
 # faults side by side, with 8 slots each.
 # Every command bench sets its own nice level from the serial CPU minutes it has left (set_priority
-# in kauri/runs.py): the CFS weight grows with the square of that work, and 4 minutes left is nice 0,
-# the level of the detector decks. The loops, the longest chains, then keep a core each from the
-# start (the tt loop at nice -15, ss and ff near -12), the short runs fill in around them, and the
-# loop and settle runs lower their priority as their cycles pass. Under this rule a short run can
-# stretch towards the end of the check, so the wall-clock limits in the configuration allow for the
-# whole check. Weights in plain proportion to the work left gave the tt loop's preset pair about a
-# third of a core each at the start of the CI run of 6372de2.
+# in kauri/runs.py). The CFS weight grows with the square of that work, 4 minutes left is nice 0,
+# the level of the detector decks, and no run drops below it. The loops, the longest chains, keep a
+# core each from the start (the tt loop at nice -15, ss and ff near -12), the short runs fill in
+# around them, and the loop and settle runs lower their priority as their cycles pass. A short run
+# can then stretch towards the end of the check, so the wall-clock limits in the configuration allow
+# for the whole check. Weights in plain proportion to the work left gave the tt loop's preset pair
+# about a third of a core each at the start of the CI run of 6372de2.
 signoff:
 	signoff run -j 32 $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
 

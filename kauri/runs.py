@@ -25,7 +25,9 @@ def setting(name, error=BenchError):
 NICE_RATIO = 1.25
 WEIGHT_POWER = 2
 FULL_WEIGHT_MINUTES = 4.0
-NICE_RANGE = (-15, 19)
+# No run drops below nice 0, the level of sign-off's own detector decks, which can't lower theirs,
+# so the last minutes of a long chain are never queued behind a dozen of them.
+NICE_RANGE = (-15, 0)
 
 
 def cpu_seconds(pid):

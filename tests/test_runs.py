@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import time
@@ -59,11 +60,11 @@ def test_niceness_follows_the_work_left():
     assert niceness(4) == 0
     assert niceness(16) == -12  # a loop at ss or ff at its start
     assert niceness(26) == -15  # the tt loop at its start, at the top of the range
-    assert niceness(2) == 6
+    assert niceness(2) == 0  # not below the detector decks' level
     assert niceness(8) == -6  # twice the work, six levels, 1.25 ** 6 = 3.8 in weight
     assert niceness(1e6) == -15
-    assert niceness(1e-6) == 19
-    assert niceness(10) < niceness(5) < niceness(2)
+    assert niceness(1e-6) == 0
+    assert niceness(10) < niceness(5) < niceness(4)
 
 
 def test_niceness_of_garbled_work_fails():
@@ -74,7 +75,8 @@ def test_niceness_of_garbled_work_fails():
 
 
 def test_set_priority_reaches_every_thread_and_running_child():
-    # In a process of its own, so the test run keeps its level. Raising niceness needs no privilege.
+    # In a process of its own, so the test run keeps its level. Without root a raised priority is
+    # refused, and every thread and child keeps the level it had.
     script = """
 import os, subprocess, sys, threading, time
 from kauri.runs import set_priority
@@ -82,7 +84,7 @@ stop = threading.Event()
 worker = threading.Thread(target=stop.wait)
 worker.start()
 child = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)"])
-level = set_priority(1.5)
+level = set_priority(16)
 tids = [int(t) for t in os.listdir("/proc/self/task")]
 levels = {os.getpriority(os.PRIO_PROCESS, tid) for tid in tids}
 print(level, len(tids), sorted(levels), os.getpriority(os.PRIO_PROCESS, child.pid))
@@ -91,5 +93,7 @@ child.kill(); child.wait(); stop.set(); worker.join()
     done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True,
                           cwd=Path(__file__).resolve().parents[1])
     level, threads, levels, child = done.stdout.replace("[", "").replace("]", "").split()
-    assert (level, levels, child) == ("9", "9", "9")
+    expected = "-12" if os.geteuid() == 0 else str(os.getpriority(os.PRIO_PROCESS, 0))
+    assert level == "-12"
+    assert (levels, child) == (expected, expected)
     assert int(threads) >= 2

@@ -63,7 +63,7 @@ The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (t
 | lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.10 ps of their mean of 2.35 ps, threshold 2.11 ps | yes | CI 6372de2, loop bench, schematic |
 | lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, whose ten-cycle runs start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | CI 6372de2, loop bench, schematic |
 | lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt, ss and ff | yes | CI 6372de2, loop bench, schematic |
-| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 206, 220 and 460 cycles | yes | CI 6372de2, settle bench, behavioural DCO and divider front end, other blocks schematic |
+| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 206, 220 and 460 cycles | yes | CI 6372de2, settle bench, behavioural DCO and divider front end, other blocks schematic (the bench's divider is now behavioural up to the retiming flop's output stage) |
 | model_agreement (loop.step_err_pct) | ≤ 20 % | 7.1 % (tt), 7.8 % (ss), 0.5 % (ff); the ss and ff records never cross the threshold (DR-28) | yes | CI 6372de2, loop bench, model against schematic |
 | reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −86.6 (tt), −97.4 (ss), −94.3 dBc (ff) | yes | CI 6372de2, loop bench, schematic |
 | limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.24 (tt), 0.30 (ss), 0.24 ps (ff); ss and ff from unlocked windows | yes | CI 6372de2, loop bench, schematic |
@@ -197,10 +197,13 @@ against the initial error.
 ## The settle bench
 
 The `settle` bench runs from presets 8 tracking LSB off and 150 ps of phase error until the loop is
-locked by the loop bench's own rule. The DCO and the divider up to its first TSPC stage are a
-phase accumulator in the co-simulated Verilog, with the DCO law and divider delay fitted at the
-corner, so the deck has no 3.2 GHz node. The last three TSPC stages, the retiming flop, the toggle
-stage, the detector, the reference path and the kit buffers on late and div_tog are transistors. The logic starts at the pull-in of a cold
+locked by the loop bench's own rule. The DCO and div32 are behavioural in the co-simulated
+Verilog: a phase accumulator with the DCO law fitted at the corner (the same law the model bench
+fits) runs the divider's counter, its presets, the release and the toggle stage, with the timing
+that a transistor run of the divider's tail measures at the corner. The retiming flop's output
+stage stays on transistors, so div reaches the detector with the divider's own drive, and the deck
+has no node faster than the divided clock. The detector, the reference path and the kit buffers on
+late and div_tog are transistors. The logic starts at the pull-in of a cold
 tracking entry, so the proportional pass on the tracking bank presets I as after the acquisition
 gear.
 

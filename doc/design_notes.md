@@ -821,12 +821,19 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   alone through the loop bench's functions on the CI run's corner netlists, schematic). At ff the
   search now lands on acquisition code 22 with the tracking code near mid-range, where the CI run
   preset 23 and 3.25.
+- **A threshold walk longer than the offsets need.** Each preset round of neighbouring codes walked
+  the reference 2 ps a cycle from 16 ps beyond the walk's centre, 17 cycles, while the loops' mean
+  thresholds were 2.1, 2.4 and 1.8 ps at tt, ss and ff (CI run of 6372de2) and the detector bench's
+  largest offset over its mismatch samples was 6.2 ps. The walk now starts 12 ps beyond its centre and runs 13 cycles, on the same
+  2 ps grid, which takes 40 ns off each of the two runs of the round.
 - **Priorities in proportion to the work left.** With every run's CFS weight in proportion to its
   serial work left, the tt loop's first preset pair got about a third of a core each in the CI run of
   6372de2, because the six dco runs, three model runs and three settle runs each claimed a nice
   level within two of the loop's. The weight now grows with the square of the work left (six nice
   levels for twice the work), so the tt loop starts at nice −15 and the ss and ff loops near −12,
-  and the shorter runs share what is left.
+  and the shorter runs share what is left. No run drops below nice 0, because sign-off's own
+  detector decks run there and can't lower theirs, and a loop in its last minutes would otherwise
+  queue behind a dozen of them.
 - **The DCO law fitted twice at each corner.** The model and settle benches each fitted the same
   law from the same netlist at the same corner, about five CPU minutes a fit. The law is now fitted
   once for a netlist at a corner and kept in build/shared_law, and the other bench waits for it on a
