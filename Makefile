@@ -22,7 +22,7 @@ logic: deps
 
 # Sign-off starts its runs in the order of the rows, one a slot. With 32 slots every dco, model, loop
 # and settle run starts at once beside 17 of the detector bench's 60 short decks, and the logic,
-# div32 and bias runs start once those decks have all begun. The faults check then plants its four
+# div32 and bias runs start once those decks have all begun. The faults check then plants its three
 # faults side by side, with 8 slots each.
 # Every command bench sets its own nice level from the serial CPU minutes it has left (set_priority
 # in kauri/runs.py). The CFS weight grows with the square of that work, 4 minutes left is nice 0,
