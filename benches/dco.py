@@ -17,8 +17,9 @@ sys.path.insert(0, str(ROOT))
 from kauri.devices import DeviceError, flatten, input_devices, logical_lines, max_terminal_voltage, needed_nodes, parse_subckts  # noqa: E402
 from kauri.runs import run_minutes, set_priority  # noqa: E402
 from kauri.measure import (MeasureError, band_overlap_pct, binary_steps_ppm, cycle_envelope,  # noqa: E402
-                           fine_crossings, read_raw_binary, read_wrdata, start_time, sustained_envelope,
-                           swing_per_side, trap_law_error_ppm, tracking_lsb_ppm, window_frequency)
+                           fine_crossings, rail_resistance, read_raw_binary, read_wrdata, start_time,
+                           sustained_envelope, swing_per_side, trap_law_error_ppm, tracking_lsb_ppm,
+                           window_frequency)
 
 
 def _loop_bench():
@@ -39,6 +40,23 @@ LAW_SETTLE = 8e-9
 LAW_STOP = 12e-9
 LAW_HOLD = 0.05  # a ring the core can't sustain loses most of its swing over the window
 SERIAL_MINUTES = 18.0
+SLOTS = min(3, len(os.sched_getaffinity(0)))  # decks at once
+
+# CODE LINE DRIVE
+# Every code line and bias_en is driven by a switch to dvdd or ground with the on-resistance that the
+# kit's sky130_fd_sc_hd__buf_2 has at that rail, read from a DC run of the cell at the corner, and
+# loaded by the cell's output capacitance at the DCO's frequencies, from an AC run of the same deck.
+# That capacitance (about 1.5 to 2 fF) is as large as a tracking unit's switch gate, so it is kept.
+# The lines load only gates, so the cell sits at its rail in linear operation, and the stand-in takes
+# about half of the deck's CPU off. A code change is then a step instead of the cell's edge, which
+# has settled long before the next window opens. dco_en keeps the real cell, because the start is
+# timed from its edge.
+# DCO_DRIVE=cell puts the cell back on every line, to compare the two.
+DRIVEN = CODES + ["bias_en"]
+DRIVE_SWEEP = 0.02  # each side of the rail
+DRIVE_POINTS = 9
+DRIVE_OFF = 1e9
+DRIVE_BAND = (2.6e9, 3.7e9)  # AC run of the cell's output capacitance
 
 # START
 # dco_en rises once the bias has settled from its operating point. The seed is a train of differential
@@ -183,10 +201,30 @@ def seed_source(stop):
 
 # TEST CIRCUIT
 
-def circuit(rows=None, vdd=None, fixed=None, kick=KICK):
+def drivers(names, drive, vdd):
+    """The code lines' buffers: the kit cell, or its stand-in with drive = {"high": ohm, "low": ohm,
+    "farad": output capacitance}."""
+    if drive is None:
+        return {name: [f"xbuf_{name} set_{name} 0 0 dvdd dvdd {name} sky130_fd_sc_hd__buf_2"] for name in names}
+    if not all(0 < drive.get(level, 0) < DRIVE_OFF / 1e3 for level in ("high", "low")) \
+            or not 0 < drive.get("farad", 0) < 1e-12:
+        raise BenchError(f"the buffer stand-in needs a high and a low resistance and a capacitance, not {drive}")
+    lines = {name: [f"sdrive_high_{name} dvdd {name} set_{name} 0 drive_high",
+                    f"sdrive_low_{name} {name} 0 0 set_{name} drive_low",
+                    f"cdrive_{name} {name} 0 {drive['farad']:.4e}"] for name in names}
+    first = next(iter(names))
+    lines[first] = [
+        f".model drive_high sw vt={vdd / 2:.4g} vh=0 ron={drive['high']:.6g} roff={DRIVE_OFF:g}",
+        f".model drive_low sw vt={-vdd / 2:.4g} vh=0 ron={drive['low']:.6g} roff={DRIVE_OFF:g}",
+    ] + lines[first]
+    return lines
+
+
+def circuit(rows=None, vdd=None, fixed=None, kick=KICK, drive=None):
     """The test circuit. With rows from schedule(), the codes step and the DCO starts from dco_en with
     the seed train. Without, the codes hold their fixed levels (0 unless given), dco_en is high from
-    the operating point and the tank starts kicked (the step-rule runs and the block fits)."""
+    the operating point and the tank starts kicked (the step-rule runs and the block fits). drive
+    sets the code lines' stand-in (drivers()); vdd is needed with it."""
     lines = [
         "* SUPPLIES",
         "vsupply supply 0 {vdd}",
@@ -206,9 +244,11 @@ def circuit(rows=None, vdd=None, fixed=None, kick=KICK):
         enable = pwl([(0.0, 0.0), (ENABLE, 0.0), (ENABLE + EDGE, vdd)])
         sources = code_sources(rows, vdd) + [f"vset_dco_en set_dco_en 0 {enable}"]
     sources.append("vset_bias_en set_bias_en 0 {vdd}")
+    buffers = drivers(["dco_en"], None, vdd)
+    buffers.update(drivers(DRIVEN, drive, vdd))
     for name, source in zip(CODES + ["dco_en", "bias_en"], sources):
         lines.append(source)
-        lines.append(f"xbuf_{name} set_{name} 0 0 dvdd dvdd {name} sky130_fd_sc_hd__buf_2")
+        lines += buffers[name]
     lines += [
         "",
         "* OSCILLATOR",
@@ -265,7 +305,50 @@ def deck(header, netlist, top_text, control):
     ]) + "\n"
 
 
-def chain_deck(header, netlist, rows, watch, name, vdd):
+def drive_deck(header, netlist, vdd):
+    """DC sweeps of a forced output of buf_2 around each rail, its input at that level, and an AC run
+    of the output admittance at both levels."""
+    lines = [
+        "vdrive_supply dvdd 0 {vdd}",
+        f"vdrive_in_high in_high 0 {vdd:.4g}",
+        "vdrive_in_low in_low 0 0",
+        "xdrive_high in_high 0 0 dvdd dvdd out_high sky130_fd_sc_hd__buf_2",
+        "xdrive_low in_low 0 0 dvdd dvdd out_low sky130_fd_sc_hd__buf_2",
+        f"vforce_high out_high 0 dc {vdd:.4g} ac 1",
+        "vforce_low out_low 0 dc 0 ac 1",
+    ]
+    step = 2 * DRIVE_SWEEP / (DRIVE_POINTS - 1)
+    control = []
+    for level, rail in (("high", vdd), ("low", 0.0)):
+        control += [
+            f"dc vforce_{level} {rail - DRIVE_SWEEP:.6g} {rail + DRIVE_SWEEP + step / 2:.6g} {step:.6g}",
+            f"wrdata drive_{level}.txt i(vforce_{level})",
+            "destroy all",
+        ]
+    control += [
+        f"ac lin 5 {DRIVE_BAND[0]:.4g} {DRIVE_BAND[1]:.4g}",
+        "let c_high = imag(-i(vforce_high)) / (2 * pi * frequency)",
+        "let c_low = imag(-i(vforce_low)) / (2 * pi * frequency)",
+        "wrdata drive_ac.txt real(c_high) real(c_low)",
+    ]
+    return deck(header, netlist, "\n".join(lines) + "\n", control)
+
+
+def buffer_drive(run_dir, vdd):
+    """On-resistance of buf_2 at each rail, from the sweeps of drive_deck()."""
+    drive = {}
+    for level, rail in (("high", vdd), ("low", 0.0)):
+        sweep = read_wrdata(run_dir / f"drive_{level}.txt", ["v-sweep", f"i(vforce_{level})"], scale="v-sweep")
+        drive[level] = rail_resistance(sweep["v-sweep"], sweep[f"i(vforce_{level})"], rail)
+    admittance = read_wrdata(run_dir / "drive_ac.txt", ["real(c_high)", "real(c_low)"], scale="frequency")
+    farads = np.concatenate([admittance["real(c_high)"], admittance["real(c_low)"]])
+    if not np.all(np.isfinite(farads)) or not np.all(farads > 0):
+        raise BenchError("the cell's output capacitance is not a positive number at every frequency")
+    drive["farad"] = float(np.mean(farads))
+    return drive
+
+
+def chain_deck(header, netlist, rows, watch, name, vdd, drive):
     stop = rows[-1][3]
     vectors = " ".join(["p", "n", "vmeter_dco#branch"] + watch)
     control = [
@@ -273,10 +356,10 @@ def chain_deck(header, netlist, rows, watch, name, vdd):
         f"tran 1p {stop:.6e} 0 {STEP:.4e}",
         f"write {name}.raw {vectors}",
     ]
-    return deck(header, netlist, circuit(rows, vdd), control)
+    return deck(header, netlist, circuit(rows, vdd, drive=drive), control)
 
 
-def law_deck(header, netlist, steps, fixed):
+def law_deck(header, netlist, steps, fixed, vdd, drive):
     control = []
     for index, step in enumerate(steps):
         control += [
@@ -285,7 +368,7 @@ def law_deck(header, netlist, steps, fixed):
             f"wrdata step{index}.txt v(p) v(n) i(vmeter_dco)",
             "destroy all",
         ]
-    return deck(header, netlist, circuit(fixed=fixed, kick=LAW_KICK), control)
+    return deck(header, netlist, circuit(vdd=vdd, fixed=fixed, kick=LAW_KICK, drive=drive), control)
 
 
 def simulate(run_dir, name, text):
@@ -293,16 +376,19 @@ def simulate(run_dir, name, text):
     path.write_text(text)
     log = run_dir / f"{name}.log"
     with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    print(f"dco deck {name}: {(usage.ru_utime + usage.ru_stime) / 60:.2f} CPU minutes", file=sys.stderr)
     body = log.read_text(errors="replace")
     fatal = [line for line in body.split("\n") if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if result.returncode != 0 or fatal:
-        raise BenchError(f"{path.name} failed (exit {result.returncode}): {' | '.join(fatal[:3])}; see {log}")
+    if code != 0 or fatal:
+        raise BenchError(f"{path.name} failed (exit {code}): {' | '.join(fatal[:3])}; see {log}")
 
 
 def parallel(run_dir, jobs):
-    """Run (name, text) decks, two at a time at most, and re-raise the first failure."""
-    errors, slots = [], threading.Semaphore(2)
+    """Run (name, text) decks, SLOTS at a time at most, and re-raise the first failure."""
+    errors, slots = [], threading.Semaphore(SLOTS)
 
     def body(name, text):
         with slots:
@@ -344,7 +430,7 @@ def measure_chain(run_dir, name, rows, stressed_groups):
         except MeasureError as problem:
             raise BenchError(f"{name} {label}: {problem}") from None
         sets[codes] = {"f": f, "drift": drift, "swing": swing, "envelope": settled, "current": drawn}
-        print(f"dco {name} {label}: {f / 1e9:.6f} GHz, drift {drift * 1e6:+.2f} ppm, swing {swing:.4f} V a side, "
+        print(f"dco {name} {label}: {f / 1e9:.9f} GHz, drift {drift * 1e6:+.2f} ppm, swing {swing:.4f} V a side, "
               f"{drawn * 1e3:.2f} mA", file=sys.stderr)
         if index == 0:
             sets[codes]["start"] = start_time(middles, envelope, ENABLE + EDGE / 2, settled, START_SHARE)
@@ -411,10 +497,20 @@ def main():
     core, inputs = stressed_devices(netlist.read_text() + "\n" + PARENT.read_text(), circuit())
     watch = needed_nodes(core + inputs)
     groups = {"dco": core, "loads": inputs}
+    drive = None
+    if os.environ.get("DCO_DRIVE", "stand-in") not in ("cell", "stand-in"):
+        raise BenchError(f"DCO_DRIVE must be cell or stand-in, not {os.environ['DCO_DRIVE']}")
+    if os.environ.get("DCO_DRIVE") != "cell":
+        simulate(run_dir, "drive", drive_deck(header, netlist, vdd))
+        drive = buffer_drive(run_dir, vdd)
+        print(f"dco buffer stand-in: {drive['high']:.1f} ohm high, {drive['low']:.1f} ohm low, "
+              f"{drive['farad'] * 1e15:.3f} fF", file=sys.stderr)
 
     # CHAINS
+    # Longest first, SLOTS at a time. With three the PVT sums run one after another beside the slow
+    # and fast chains, so a run's serial work is the drive deck, the fast chain and the pair.
     plans = {name: schedule(chain) for name, chain in sorted(CHAINS.items(), key=lambda item: -schedule(item[1])[-1][3])}
-    parallel(run_dir, [(name, chain_deck(header, netlist, rows, watch, name, vdd)) for name, rows in plans.items()])
+    parallel(run_dir, [(name, chain_deck(header, netlist, rows, watch, name, vdd, drive)) for name, rows in plans.items()])
     sets, vmax, problems = {}, {}, []
     for name, rows in plans.items():
         measured, stress = measure_chain(run_dir, name, rows, groups)
@@ -439,8 +535,8 @@ def main():
     period = 1 / tops[middle]
     law_steps = [period / steps for steps in (50, 100, 200)]
     pair_plans = {f"pair{index}": schedule([codes]) for index, codes in enumerate(pair)}
-    jobs = [(name, chain_deck(header, netlist, rows, [], name, vdd)) for name, rows in pair_plans.items()]
-    jobs.append(("law", law_deck(header, netlist, law_steps, code_levels(middle, 0, 0, vdd))))
+    jobs = [(name, chain_deck(header, netlist, rows, [], name, vdd, drive)) for name, rows in pair_plans.items()]
+    jobs.append(("law", law_deck(header, netlist, law_steps, code_levels(middle, 0, 0, vdd), vdd, drive)))
     parallel(run_dir, jobs)
     for name, rows in pair_plans.items():
         measured, _ = measure_chain(run_dir, name, rows, {})

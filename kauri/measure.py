@@ -9,15 +9,18 @@ class MeasureError(RuntimeError):
 
 # WAVEFORM FILES
 
-def read_wrdata(path, names=None):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names=None, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    scale names the first column: time for a transient, v-sweep for a DC sweep of a source.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
     lines = path.read_text().split("\n")
     header = lines[0].split()
-    if not header or header[0].lower() != "time":
-        raise MeasureError(f"{path}: the first line must name the columns, starting with time")
+    if not header or header[0].lower() != scale:
+        raise MeasureError(f"{path}: the first line must name the columns, starting with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -228,6 +231,28 @@ def mean_power(t, current, volts, start, stop):
     grid = np.concatenate(([start], t[inside], [stop]))
     values = np.interp(grid, t, current)
     return volts * np.trapezoid(values, grid) / (stop - start)
+
+
+# DRIVERS
+
+def rail_resistance(voltage, current, rail):
+    """Output resistance (ohm) of a driver held at a rail, from a DC sweep of a source on its output.
+
+    current is ngspice's i() of that source, from the output to ground, so it falls as the forced
+    voltage rises. The sweep must bracket the rail and the driver's own level, where no current flows.
+    """
+    voltage, current = np.asarray(voltage, float), np.asarray(current, float)
+    if voltage.shape != current.shape or voltage.size < 3 or not np.all(np.isfinite(voltage)) \
+            or not np.all(np.isfinite(current)):
+        raise MeasureError("a rail resistance needs three or more finite points of voltage and current")
+    if not np.all(np.diff(voltage) > 0) or not voltage[0] < rail < voltage[-1]:
+        raise MeasureError(f"the sweep must rise through the rail at {rail:g} V")
+    slope = np.polyfit(voltage, current, 1)[0]
+    if not slope < 0:
+        raise MeasureError("the driver's current does not fall as its output rises, so it does not drive")
+    if not current[-1] < 0 < current[0]:
+        raise MeasureError(f"the driver's own level lies outside the sweep around {rail:g} V")
+    return float(-1 / slope)
 
 
 # DCO TUNING FIGURES

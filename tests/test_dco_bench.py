@@ -114,6 +114,70 @@ def test_kicked_circuit_keeps_the_fit_sources():
     assert dco.kick_source(0.4) in kicked
 
 
+def test_stand_in_drives_every_code_line_and_keeps_the_enable_cell():
+    rows = dco.schedule([(0, 0, 0), (0, 0, 1)])
+    text = dco.circuit(rows, VDD, drive={"high": 2100.0, "low": 570.0, "farad": 1.6e-15})
+    for name in dco.CODES + ["bias_en"]:
+        assert re.search(rf"^sdrive_high_{name} dvdd {name} set_{name} 0 drive_high$", text, re.M)
+        assert re.search(rf"^sdrive_low_{name} {name} 0 0 set_{name} drive_low$", text, re.M)
+        assert re.search(rf"^cdrive_{name} {name} 0 1.6000e-15$", text, re.M)
+        assert f"xbuf_{name} " not in text
+    assert re.search(r"^xbuf_dco_en set_dco_en 0 0 dvdd dvdd dco_en sky130_fd_sc_hd__buf_2$", text, re.M)
+    high = re.search(r"^\.model drive_high sw vt=(\S+) vh=0 ron=(\S+) roff=(\S+)$", text, re.M)
+    low = re.search(r"^\.model drive_low sw vt=(\S+) vh=0 ron=(\S+) roff=(\S+)$", text, re.M)
+    assert float(high.group(1)) == pytest.approx(VDD / 2) and float(low.group(1)) == pytest.approx(-VDD / 2)
+    assert float(high.group(2)) == 2100 and float(low.group(2)) == 570
+    assert text.count(".model drive_") == 2
+    real = dco.circuit(rows, VDD)
+    assert "sdrive_" not in real and real.count("sky130_fd_sc_hd__buf_2") == len(dco.CODES) + 2
+
+
+@pytest.mark.parametrize("drive", [{"high": 2100.0, "farad": 1e-15}, {"high": 0.0, "low": 570.0, "farad": 1e-15},
+                                   {"high": 2100.0, "low": 1e9, "farad": 1e-15}, {"high": 2100.0, "low": 570.0},
+                                   {"high": 2100.0, "low": 570.0, "farad": -1e-15}])
+def test_stand_in_needs_both_resistances(drive):
+    with pytest.raises(dco.BenchError):
+        dco.circuit(fixed={}, vdd=VDD, drive=drive)
+
+
+def test_drive_deck_sweeps_each_rail():
+    text = dco.drive_deck(Path("header.spice"), Path("cells.spice"), VDD)
+    assert re.search(r"^dc vforce_high 1\.78 1\.8225 0\.005$", text, re.M)
+    assert re.search(r"^dc vforce_low -0\.02 0\.0225 0\.005$", text, re.M)
+    assert "wrdata drive_high.txt i(vforce_high)" in text and "wrdata drive_low.txt i(vforce_low)" in text
+    assert re.search(r"^ac lin 5 2.6e\+09 3.7e\+09$", text, re.M) and "wrdata drive_ac.txt" in text
+
+
+def write_drive(folder, high=2100.0, low=570.0, farads=("1.9e-15", "1.4e-15")):
+    for level, rail, ohm in (("high", VDD, high), ("low", 0.0, low)):
+        voltage = np.linspace(rail - 0.02, rail + 0.02, 9)
+        rows = "".join(f" {v:.6e} {(rail - v) / ohm:.6e}\n" for v in voltage)
+        (folder / f"drive_{level}.txt").write_text(f" v-sweep i(vforce_{level})\n" + rows)
+    (folder / "drive_ac.txt").write_text(" frequency real(c_high) real(c_low)\n"
+                                         f" 2.6e9 {farads[0]} {farads[1]}\n 3.7e9 {farads[0]} {farads[1]}\n")
+
+
+def test_buffer_drive_reads_both_rails_and_the_capacitance(tmp_path):
+    write_drive(tmp_path)
+    drive = dco.buffer_drive(tmp_path, VDD)
+    assert drive["high"] == pytest.approx(2100, rel=1e-4) and drive["low"] == pytest.approx(570, rel=1e-4)
+    assert drive["farad"] == pytest.approx(1.65e-15)
+
+
+@pytest.mark.parametrize("farads", [("1.9e-15", "-1.4e-15"), ("1.9e-15", "nan"), ("1.9e-15", "x")])
+def test_buffer_drive_rejects_a_bad_capacitance(tmp_path, farads):
+    write_drive(tmp_path, farads=farads)
+    with pytest.raises((dco.BenchError, dco.MeasureError)):
+        dco.buffer_drive(tmp_path, VDD)
+
+
+def test_buffer_drive_needs_every_file(tmp_path):
+    write_drive(tmp_path)
+    (tmp_path / "drive_low.txt").unlink()
+    with pytest.raises(dco.MeasureError):
+        dco.buffer_drive(tmp_path, VDD)
+
+
 def test_kick_carries_the_charge_of_its_swing():
     # 0.4 V up on p and down on n across the tank's differential capacitance
     line = dco.kick_source(0.4, at=1e-9)

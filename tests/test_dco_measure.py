@@ -232,3 +232,44 @@ def test_binary_steps_missing_bit_or_bad_input_fails():
         measure.binary_steps_ppm({**frequencies, 4: -1.0}, 3)
     with pytest.raises(MeasureError):
         measure.binary_steps_ppm(frequencies, 3, {7: (1.0, 2.0)})
+
+
+# DRIVERS
+
+def driver_sweep(rail, ohm, level=None, points=9, span=0.02):
+    """A forced-output sweep around rail of a driver whose own level is level (rail unless given)."""
+    voltage = np.linspace(rail - span, rail + span, points)
+    return voltage, ((rail if level is None else level) - voltage) / ohm
+
+
+@pytest.mark.parametrize("rail, ohm", [(1.8, 2100.0), (0.0, 570.0), (1.62, 35.0)])
+def test_rail_resistance_of_a_linear_driver(rail, ohm):
+    voltage, current = driver_sweep(rail, ohm)
+    assert measure.rail_resistance(voltage, current, rail) == pytest.approx(ohm, rel=1e-9)
+
+
+def test_rail_resistance_reads_the_slope_not_the_level():
+    voltage, current = driver_sweep(1.8, 500.0, level=1.805)
+    assert measure.rail_resistance(voltage, current, 1.8) == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("case", ["sign", "outside", "short", "nan", "unequal", "falling", "away"])
+def test_rail_resistance_rejects_a_bad_sweep(case):
+    voltage, current = driver_sweep(1.8, 500.0)
+    rail = 1.8
+    if case == "sign":
+        current = -current
+    elif case == "outside":
+        rail = 1.9
+    elif case == "short":
+        voltage, current = voltage[:2], current[:2]
+    elif case == "nan":
+        current[3] = np.nan
+    elif case == "unequal":
+        current = current[:-1]
+    elif case == "falling":
+        voltage, current = voltage[::-1], current[::-1]
+    elif case == "away":
+        voltage, current = driver_sweep(1.8, 500.0, level=1.9)
+    with pytest.raises(MeasureError):
+        measure.rail_resistance(voltage, current, rail)

@@ -31,6 +31,14 @@ def test_wrdata_garbled_fails(tmp_path, text):
         measure.read_wrdata(path)
 
 
+def test_wrdata_reads_a_dc_sweep_only_as_one(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" v-sweep i(vforce)\n 1.78 2e-6\n 1.82 -2e-6\n")
+    assert measure.read_wrdata(path, ["i(vforce)"], scale="v-sweep")["v-sweep"][1] == 1.82
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
 def test_wrdata_missing_column_fails(tmp_path):
     path = tmp_path / "w.txt"
     path.write_text("time v(a)\n0 1\n1 2\n")
