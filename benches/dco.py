@@ -39,7 +39,7 @@ LAW_KICK = 0.1  # a third of the smallest settled swing, so the swing grows to i
 LAW_SETTLE = 8e-9
 LAW_STOP = 12e-9
 LAW_HOLD = 0.05  # a ring the core can't sustain loses most of its swing over the window
-SERIAL_MINUTES = 18.0
+SERIAL_MINUTES = 4.3  # drive deck, fast chain, then the pair or the step-rule runs
 SLOTS = min(3, len(os.sched_getaffinity(0)))  # decks at once
 
 # CODE LINE DRIVE
@@ -335,7 +335,7 @@ def drive_deck(header, netlist, vdd):
 
 
 def buffer_drive(run_dir, vdd):
-    """On-resistance of buf_2 at each rail, from the sweeps of drive_deck()."""
+    """On-resistance of buf_2 at each rail and its mean output capacitance, from drive_deck()."""
     drive = {}
     for level, rail in (("high", vdd), ("low", 0.0)):
         sweep = read_wrdata(run_dir / f"drive_{level}.txt", ["v-sweep", f"i(vforce_{level})"], scale="v-sweep")
@@ -508,7 +508,8 @@ def main():
 
     # CHAINS
     # Longest first, SLOTS at a time. With three the PVT sums run one after another beside the slow
-    # and fast chains, so a run's serial work is the drive deck, the fast chain and the pair.
+    # and fast chains, and a run's serial work is the drive deck, the fast chain and the pair or the
+    # step-rule runs.
     plans = {name: schedule(chain) for name, chain in sorted(CHAINS.items(), key=lambda item: -schedule(item[1])[-1][3])}
     parallel(run_dir, [(name, chain_deck(header, netlist, rows, watch, name, vdd, drive)) for name, rows in plans.items()])
     sets, vmax, problems = {}, {}, []
@@ -536,7 +537,9 @@ def main():
     law_steps = [period / steps for steps in (50, 100, 200)]
     pair_plans = {f"pair{index}": schedule([codes]) for index, codes in enumerate(pair)}
     jobs = [(name, chain_deck(header, netlist, rows, [], name, vdd, drive)) for name, rows in pair_plans.items()]
-    jobs.append(("law", law_deck(header, netlist, law_steps, code_levels(middle, 0, 0, vdd), vdd, drive)))
+    # The step-rule runs keep the cells, because with the stand-in their operating point, found with
+    # the DCO enabled, did not converge at ff and -40 C.
+    jobs.append(("law", law_deck(header, netlist, law_steps, code_levels(middle, 0, 0, vdd), vdd, None)))
     parallel(run_dir, jobs)
     for name, rows in pair_plans.items():
         measured, _ = measure_chain(run_dir, name, rows, {})

@@ -821,3 +821,55 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   fault is now the pad capacitors at a quarter of their area, which raise the tracking units'
   coupling without that loading: 8.00, 7.53 and 8.76 MHz at tt, ss and ff against the 5 MHz limit
   (model bench on a patched copy, signoff sim, schematic).
+- **The dco bench's code buffers stood in for.** In the CI run of 6372de2 the dco bench took 20.0
+  to 22.4 CPU minutes a run, against the plan's 4, and the 17 kit buffers (sky130_fd_sc_hd__buf_2)
+  on its code and enable lines took close to half of it. Every code line and bias_en is now driven
+  by a switch to dvdd or ground with the cell's on-resistance at that rail, and loaded by the cell's
+  output capacitance. The bench reads both from a DC and an AC run of the cell at its own corner,
+  for example 2101 Ω high, 570 Ω low and 1.72 fF at tt and −40 °C, and 1836 Ω, 475 Ω and 1.65 fF
+  at ff and −40 °C. dco_en keeps the cell, because the start is timed from its edge. A first
+  stand-in without the capacitance moved a carry's departure from superposition by up to 1.74 ppm
+  at tt and −40 °C, because 1.4 to 1.9 fF is about the gate of one tracking switch.
+
+  We compared the bench with the same bench with the cell on every line (`DCO_DRIVE=cell`), whose
+  figures equal those of the CI run of 6372de2 exactly, and with the cell bench whose seed was
+  raised by 1 % (50.5 µV), which changes nothing but the numerical history of the runs (signoff
+  sim, schematic). The moves are against the cell bench, and an LSB is the point's smallest
+  tracking LSB (20.0 ppm at tt and −40 °C, 23.3 ppm at ss and 125 °C).
+
+  | Move against the cell bench | Stand-in, tt −40 °C | Stand-in, ss 125 °C | Seed +1 %, tt −40 °C |
+  |---|---|---|---|
+  | Largest move of a code set's frequency | 2.15 ppm | 0.95 ppm | 2.00 ppm |
+  | Spread of those moves (rms) | 0.67 ppm | 0.36 ppm | 0.60 ppm |
+  | Largest move of a single tracking step | 0.045 LSB | 0.044 LSB | 0.101 LSB |
+  | Largest move of a carry's departure from superposition | 0.071 LSB | 0.049 LSB | 0.206 LSB |
+  | Tracking LSB at either band | 0.0008 LSB | 0.0003 LSB | 0.0008 LSB |
+  | trk_step_min_ppm | −0.55 ppm | −0.49 ppm | −0.80 ppm |
+  | trk_step_max_ppm | −0.07 ppm | +0.22 ppm | +0.58 ppm |
+  | trk_carry_err_max_ppm | −0.93 ppm | −0.09 ppm | +1.32 ppm |
+  | acq_step_max_ratio | +0.0011 | −0.0002 | |
+  | swing_min_v, start_ns, vmax_v | 0.01 mV, 0.2 ps, 0.07 mV | 0.02 mV, 0.3 ps, 0.06 mV | |
+  | dco_cpu_minutes (cells, stand-in) | 14.7, 8.2 | 12.3, 6.9 | 14.8, |
+
+  So the stand-in moves the steps and carries less than the bench's own resolution does, which a
+  1 % change of the seed shows. Its frequencies move by up to 2.2 ppm. A carry's departure takes in
+  code 0's window about four times over, so it is the least settled of these figures. At ff the
+  windows scatter more. Against the CI run the stand-in moved the frequencies by up to 3.2 ppm, a
+  carry's departure by up to 0.64 LSB at ff and −40 °C (trk_carry_err_max_ppm 4.64 to 13.88), and
+  trk_step_min_ppm at ff and 125 °C from 15.53 to 14.90 ppm, below the 15 ppm row.
+  The cell bench with its seed raised by 1 % read 15.22 ppm there, and moved trk_carry_err_max_ppm
+  by 3.0 ppm, so the row's margin at ff and 125 °C (0.53 ppm in the CI run) is within the bench's
+  own resolution, with the cells as with the stand-in.
+
+  The step-rule runs keep the cells, because with the stand-in their operating point, found with
+  the DCO enabled, had not converged at ff and −40 °C after 5.5 CPU minutes of its transient
+  operating point, and that run was stopped.
+- **The dco bench's decks three at a time.** The bench runs three decks at once where the machine
+  has the cores, longest first, so the PVT sums run one after another beside the slow and fast
+  chains, and the pair and the step-rule runs follow. A run's serial work is then the drive deck,
+  the fast chain, and the pair or the step-rule runs, 2.9 to 4.3 CPU minutes in the signoff sim runs
+  at the six points, where the whole run took 6.9 to 10.1 CPU minutes and 2.9 to 4.3 minutes of wall
+  time on a machine with other runs on it. Its priority is now set from 4.3 minutes instead of 18.
+  That is still about twice the plan's 4 CPU minutes a run. The holds were left as they were,
+  because the drift at ss and 125 °C (0.11 LSB at the pair's start against the 0.2 LSB gate) leaves
+  little room, and a step's error follows the drift left between code sets more than the halves.
