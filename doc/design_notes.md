@@ -849,7 +849,7 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   | trk_carry_err_max_ppm | −0.93 ppm | −0.09 ppm | +1.32 ppm |
   | acq_step_max_ratio | +0.0011 | −0.0002 | |
   | swing_min_v, start_ns, vmax_v | 0.01 mV, 0.2 ps, 0.07 mV | 0.02 mV, 0.3 ps, 0.06 mV | |
-  | dco_cpu_minutes (cells, stand-in) | 14.7, 8.2 | 12.3, 6.9 | 14.8, |
+  | dco_cpu_minutes | 8.2 (14.7 with the cells) | 6.9 (12.3 with the cells) | 14.8 |
 
   So the stand-in moves the steps and carries less than the bench's own resolution does, which a
   1 % change of the seed shows. Its frequencies move by up to 2.2 ppm. A carry's departure takes in
