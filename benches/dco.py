@@ -43,16 +43,17 @@ SERIAL_MINUTES = 4.3  # drive deck, fast chain, then the pair or the step-rule r
 SLOTS = min(3, len(os.sched_getaffinity(0)))  # decks at once
 
 # CODE LINE DRIVE
-# Every code line and bias_en is driven by a switch to dvdd or ground with the on-resistance that the
-# kit's sky130_fd_sc_hd__buf_2 has at that rail, read from a DC run of the cell at the corner, and
-# loaded by the cell's output capacitance at the DCO's frequencies, from an AC run of the same deck.
-# That capacitance (about 1.5 to 2 fF) is as large as a tracking unit's switch gate, so it is kept.
-# The lines load only gates, so the cell sits at its rail in linear operation, and the stand-in takes
-# about half of the deck's CPU off. A code change is then a step instead of the cell's edge, which
-# has settled long before the next window opens. dco_en keeps the real cell, because the start is
-# timed from its edge.
-# DCO_DRIVE=cell puts the cell back on every line, to compare the two.
-DRIVEN = CODES + ["bias_en"]
+# The PVT and acquisition lines and bias_en are driven by a switch to dvdd or ground with the
+# on-resistance that the kit's sky130_fd_sc_hd__buf_2 has at that rail, read from a DC run of the
+# cell at the corner, and loaded by the cell's output capacitance at the DCO's frequencies, from an
+# AC run of the same deck. That capacitance (about 1.5 to 2 fF) is as large as a tracking unit's
+# switch gate, so it is kept. The lines load only gates, so the cell sits at its rail in linear
+# operation, and a code change is a step instead of the cell's edge, which has settled long before
+# the next window opens. The tracking lines keep the real cell: with the stand-in on them too the
+# smallest tracking step at ff and 125 C read 14.90 ppm against 15.53 with the cells, a move of
+# 0.04 LSB on a row with 0.5 ppm of margin. dco_en keeps the real cell, because the start is timed
+# from its edge. DCO_DRIVE=cell puts the cell back on every line, to compare the two.
+DRIVEN = [name for name in CODES if not name.startswith("trk")] + ["bias_en"]
 DRIVE_SWEEP = 0.02  # each side of the rail
 DRIVE_POINTS = 9
 DRIVE_OFF = 1e9
@@ -244,7 +245,7 @@ def circuit(rows=None, vdd=None, fixed=None, kick=KICK, drive=None):
         enable = pwl([(0.0, 0.0), (ENABLE, 0.0), (ENABLE + EDGE, vdd)])
         sources = code_sources(rows, vdd) + [f"vset_dco_en set_dco_en 0 {enable}"]
     sources.append("vset_bias_en set_bias_en 0 {vdd}")
-    buffers = drivers(["dco_en"], None, vdd)
+    buffers = drivers([name for name in CODES + ["dco_en", "bias_en"] if name not in DRIVEN], None, vdd)
     buffers.update(drivers(DRIVEN, drive, vdd))
     for name, source in zip(CODES + ["dco_en", "bias_en"], sources):
         lines.append(source)

@@ -114,15 +114,19 @@ def test_kicked_circuit_keeps_the_fit_sources():
     assert dco.kick_source(0.4) in kicked
 
 
-def test_stand_in_drives_every_code_line_and_keeps_the_enable_cell():
+def test_stand_in_drives_the_pvt_and_acquisition_lines_and_keeps_the_tracking_and_enable_cells():
     rows = dco.schedule([(0, 0, 0), (0, 0, 1)])
     text = dco.circuit(rows, VDD, drive={"high": 2100.0, "low": 570.0, "farad": 1.6e-15})
-    for name in dco.CODES + ["bias_en"]:
+    tracking = [f"trk{bit}" for bit in range(6)]
+    assert sorted(dco.DRIVEN) == sorted([name for name in dco.CODES if name not in tracking] + ["bias_en"])
+    for name in tracking + ["dco_en"]:
+        assert re.search(rf"^xbuf_{name} set_{name} 0 0 dvdd dvdd {name} sky130_fd_sc_hd__buf_2$", text, re.M)
+        assert f"sdrive_high_{name} " not in text
+    for name in dco.DRIVEN:
         assert re.search(rf"^sdrive_high_{name} dvdd {name} set_{name} 0 drive_high$", text, re.M)
         assert re.search(rf"^sdrive_low_{name} {name} 0 0 set_{name} drive_low$", text, re.M)
         assert re.search(rf"^cdrive_{name} {name} 0 1.6000e-15$", text, re.M)
         assert f"xbuf_{name} " not in text
-    assert re.search(r"^xbuf_dco_en set_dco_en 0 0 dvdd dvdd dco_en sky130_fd_sc_hd__buf_2$", text, re.M)
     high = re.search(r"^\.model drive_high sw vt=(\S+) vh=0 ron=(\S+) roff=(\S+)$", text, re.M)
     low = re.search(r"^\.model drive_low sw vt=(\S+) vh=0 ron=(\S+) roff=(\S+)$", text, re.M)
     assert float(high.group(1)) == pytest.approx(VDD / 2) and float(low.group(1)) == pytest.approx(-VDD / 2)
