@@ -861,6 +861,11 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   by 3.0 ppm, so the row's margin at ff and 125 °C (0.53 ppm in the CI run) is within the bench's
   own resolution, with the cells as with the stand-in.
 
+  The tracking lines therefore keep the cell, and only the PVT and acquisition lines and bias_en
+  are stood in for. With that bench the smallest tracking step at ff read 15.69 ppm at −40 °C and
+  15.35 ppm at 125 °C, and every dco row at ff was met, in 8.9 and 7.9 CPU minutes (`signoff sim
+  signoff/kauri.toml dco --corner ff`, schematic, beside two loop runs).
+
   The step-rule runs keep the cells, because with the stand-in their operating point, found with
   the DCO enabled, had not converged at ff and −40 °C after 5.5 CPU minutes of its transient
   operating point, and that run was stopped.
