@@ -210,14 +210,18 @@ gear.
 ## The dco bench
 
 `benches/dco.py` runs the DCO with its coil, loaded by div2_cml with cml2cmos and by outbuf into
-100 fF and a kit inv_4, with the codes and enables through kit buffers. The DCO starts from
+100 fF and a kit inv_4. The tracking lines and dco_en are driven through kit buffers. The PVT and
+acquisition lines and bias_en, which only hold their levels through each window, are driven by a
+stand-in of the buffer: a switch to either rail with the cell's on-resistance there and its output
+capacitance, both read from a small run of the cell at the corner, which halves the cost of those
+lines. The DCO starts from
 dco_en, seeded by a train of 50 µV differential kicks (about the tank's kT/C at 125 °C) that stops
 well before the first window. Two transients walk chains of code sets without a PVT change inside
 either chain: the slow chain starts at the slowest codes (15, 31, 63), which times the start,
 then walks the tracking bits alone and the carries 15/16, 31/32 and 47/48 at the highest band and
 then the acquisition bits. The fast chain does the same at the lowest band, and separate starts
 give the PVT bits, from which the band edges follow by superposition. The worst overlap pair is
-then run directly.
+then run directly. Up to three decks run at once, longest first.
 
 Each code set is held for its settling time and measured over a 6 ns window. A frequency counts
 only when the swing has grown at least a hundredfold from the seed and holds its envelope over the
