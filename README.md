@@ -213,8 +213,8 @@ gear.
 100 fF and a kit inv_4. The tracking lines and dco_en are driven through kit buffers. The PVT and
 acquisition lines and bias_en, which only hold their levels through each window, are driven by a
 stand-in of the buffer: a switch to either rail with the cell's on-resistance there and its output
-capacitance, both read from a small run of the cell at the corner, which halves the cost of those
-lines. The DCO starts from
+capacitance, both read from a small run of the cell at the corner, which takes most of their
+simulation cost off. The DCO starts from
 dco_en, seeded by a train of 50 µV differential kicks (about the tank's kT/C at 125 °C) that stops
 well before the first window. Two transients walk chains of code sets without a PVT change inside
 either chain: the slow chain starts at the slowest codes (15, 31, 63), which times the start,
