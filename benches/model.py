@@ -24,7 +24,7 @@ PHASES = (0.0, 0.25, 0.5, 0.75)  # restart phase in the 1.6 GHz period, at every
 SLEEP_AT = 3000  # 30 us, so that a cold lock past the specification's 20 us is still timed
 SLEEP_CYCLES = 50
 RELOCK_CYCLES = 400  # 4 us, twice the specification's relock limit
-BLOCK_PROCESSES = 3  # ngspice runs at once over every block fit
+BLOCK_PROCESSES = 4  # ngspice runs at once over every block fit
 # Serial CPU minutes of the block fits and of the RTL cases, for the run's priority
 FIT_MINUTES = 5.0
 CASE_MINUTES = 0.5

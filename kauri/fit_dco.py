@@ -21,7 +21,7 @@ PARENT = ROOT / "analog" / "dco.spice"
 COARSE_STEP = 10e-12  # settling only, the slow bank bias nodes don't see the step
 LAW_STEP = 2.6e-12  # about T/100 at the highest frequency, corrected by the trap law
 SETTLE_TIME = 80e-9  # five times the 16 ns of the PVT bank's mid node
-LAW_SETTLE = 70e-9  # at the coarse step, before the bits chain
+LAW_SETTLE = 70e-9  # at the coarse step, before the tracking and acquisition chains
 HANDOVER_TIME = 20e-9  # at the law's step, while the 30 ppm left by the change of step decays
 PVT_SETTLE = 26e-9  # from the operating point, where the PVT top settles within 20 ns at ss
 WINDOW_TIME = 4e-9
@@ -40,10 +40,11 @@ CODES = [f"pvt{i}" for i in range(4)] + [f"acq{i}" for i in range(5)] + [f"trk{i
 BANK_WIDTHS = {"pvt": 4, "acq": 5, "trk": 6}
 ZERO = (0, 0, 0)
 
-# Windows of the law, one run at the law's step a chain. The bits chain settles at the coarse step from
-# the operating point and hands its last point over to the law's step, and then steps the tracking code
-# through its carries and the acquisition code through its own, one hold a code set. Every bit takes its
-# own weight from a least-squares fit over all of them. The bits of a bank are not quite additive
+# Windows of the law, one run at the law's step a chain. The tracking and acquisition chains each
+# settle at the coarse step from the operating point and hand their last point over to the law's
+# step, and then step their bank's code through its carries, one hold a code set. They run side by
+# side, because one chain through both banks was the longest deck of the model bench. Every bit takes
+# its own weight from a least-squares fit over all of them. The bits of a bank are not quite additive
 # (DR-21's bias resistors load every switch node), so the fit is judged by its step at each measured
 # tracking carry. The PVT bank takes one unit weight from its top, because a PVT code change resettles
 # with 16 ns against about 7 ns in the other banks and the loop never moves it.
@@ -54,11 +55,12 @@ TRK_CHAIN = [(0, 0, code) for code in TRK_CODES]
 ACQ_CHAIN = [(0, code, 32) for code in ACQ_CODES]
 PVT_TOP = (15, 0, 0)
 LAW_RUNS = {
-    "bits": [(ZERO, HANDOVER_TIME + WINDOW_TIME, True)] + [(codes, TRK_HOLD, True) for codes in TRK_CHAIN]
-            + [(codes, hold, True) for codes, hold in zip(ACQ_CHAIN, ACQ_HOLDS)],
+    "trk": [(ZERO, HANDOVER_TIME + WINDOW_TIME, True)] + [(codes, TRK_HOLD, True) for codes in TRK_CHAIN],
+    "acq": [((0, 0, 32), HANDOVER_TIME + WINDOW_TIME, False)]
+           + [(codes, hold, True) for codes, hold in zip(ACQ_CHAIN, ACQ_HOLDS)],
     "pvt": [(PVT_TOP, PVT_SETTLE + WINDOW_TIME, True)],
 }
-COARSE_SETTLES = {"bits": LAW_SETTLE, "pvt": 0.0}
+COARSE_SETTLES = {"trk": LAW_SETTLE, "acq": LAW_SETTLE, "pvt": 0.0}
 LAW_SETS = [codes for run in LAW_RUNS.values() for codes, _, measured in run if measured]
 TRK_CARRIES = [((0, 0, code), (0, 0, code + 1)) for code in (1, 3, 7, 15, 31)]
 ACQ_CARRIES = [((0, 15, 32), (0, 16, 32))]
