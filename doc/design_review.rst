@@ -314,10 +314,13 @@ Review of the corners
      - CI took 78 minutes. Fixed nice levels by bench starved the long serial runs, and preset
        rounds extrapolated past pairs that did not bracket the target.
      - Blocks every later landing
-     - Every command bench sets its nice level from the serial CPU minutes it has left and prints
-       its CPU and wall minutes. A preset round counts only when its pair brackets the target. The
-       DCO law is fitted at 2.6 ps less the trap law, from a coarse settle, and the divider bench
-       bisects its windows. The CI run of 6372de2 took 80 minutes, about 480 CPU minutes in the
-       spec check.
+     - Every command bench sets its nice level from the serial CPU minutes it has left, with the
+       weight growing as the square of that work and no run below nice 0, and prints its CPU and
+       wall minutes. A preset round counts only when its pair brackets the target, and the tank
+       search places the tracking code from a settled run with kauri's decoupling, so the first
+       round brackets at every corner. The settle bench's divider is behavioural, the model and
+       settle benches share one DCO law a corner, the dco bench stands in for the PVT and
+       acquisition lines' buffers, and the threshold walk is 13 cycles. The CI run of 69721fb took
+       50.5 minutes, about 310 CPU minutes in the spec check.
      - The run-time table in the README, from the CI log. ``ci_time`` stays on the pending list
        while CI takes over 50 minutes. Not fixed yet.

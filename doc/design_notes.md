@@ -952,3 +952,25 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   That is still about twice the plan's 4 CPU minutes a run. The holds were left as they were,
   because the drift at ss and 125 °C (0.11 LSB at the pair's start against the 0.2 LSB gate) leaves
   little room, and a step's error follows the drift left between code sets more than the halves.
+- **The CI run of commit 69721fb.** `.ci/run` on a clean clone (empty HOME, nothing else running)
+  ended green after 3029 s, the spec check 2602 s and the faults check 408 s, half a minute over the
+  50-minute budget. The spec check's work came to about 310 CPU minutes against 480 in the CI run of
+  6372de2. The tt loop's preset decks ran at nice −15 with about 96 % of a core each, and the three
+  loops ended together at 42 to 43 minutes. About 50 ngspice processes ran at once in the first
+  half (18 of them dco decks, three a run), and the dco bench took 11.5 to 13.8 CPU minutes a run
+  against 7.9 and 8.9 at ff in a signoff sim run beside two loops, so a full machine costs each deck
+  about half as much again. Near the end the ff loop's closed run, 17 cycles, had dropped its
+  priority with its cycles to nice 0 and took 16 minutes at about half a core. The faults check's
+  longest run was the model fault's DCO law, whose one chain of code sets took 6.1 minutes.
+- **The law's chain in two.** The law's tracking and acquisition code sets now run as two decks side
+  by side, each from its own coarse settle and hand-over, and the model bench runs four block decks
+  at once. In signoff sim runs of the model bench at tt and ss (schematic, beside one another) the
+  two chains took 4.2 and 4.9 minutes of wall time at tt, against 6.1 for the one chain in the
+  faults check of CI 69721fb. bw_mhz moved from 2.20085 to 2.20075 at tt and from 2.17413 to
+  2.17423 at ss, the cold lock at ss from 10.86 to 9.90 us and the relock from 0.78 to 0.75 us; the
+  RTL cases move by tens of cycles with such small changes of the plant.
+- **The tank search's start.** The tank search started at codes 8/15/32 and took a short run and two
+  settled runs at tt, because the first settled run moved the acquisition code. It now starts at
+  the tt codes 5/12/32 and took one short and one settled run there, and it still found 1/12/21 at
+  ss and 9/22/35 at ff (tank search alone through the loop bench's functions on the corner
+  netlists of CI 69721fb), so the longest chain of the check loses one settled run.
