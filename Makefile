@@ -27,10 +27,10 @@ logic: deps
 # Every command bench sets its own nice level from the serial CPU minutes it has left (set_priority
 # in kauri/runs.py). The CFS weight grows with the square of that work, 4 minutes left is nice 0,
 # the level of the detector decks, and no run drops below it. The loops, the longest chains, keep a
-# core each from the start (the tt loop at nice -15, ss and ff near -12), the short runs fill in
-# around them, and the loop and settle runs lower their priority as their cycles pass. A short run
-# can then stretch towards the end of the check, so the wall-clock limits in the configuration allow
-# for the whole check. Weights in plain proportion to the work left gave the tt loop's preset pair
+# core each from the start (the tt loop at nice -15, ss and ff near -12) and keep the level of their
+# preset rounds to the end, the short runs fill in around them, and the settle runs lower their
+# priority as their cycles pass. A short run can then stretch towards the end of the check, so the
+# wall-clock limits in the configuration allow for the whole check. Weights in plain proportion to the work left gave the tt loop's preset pair
 # about a third of a core each at the start of the CI run of 6372de2.
 signoff:
 	signoff run -j 32 $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -207,10 +207,10 @@ cload clk_out 0 100f
 class Run:
     """One ngspice run in a folder of its own, started in the background."""
 
-    def __init__(self, folder, name, text, saved, parameters=None, progress=0, minutes=0.0):
+    def __init__(self, folder, name, text, saved, parameters=None, progress=0):
         self.folder = folder / name
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.name, self.saved, self.progress, self.minutes = name, saved, progress, minutes
+        self.name, self.saved, self.progress = name, saved, progress
         text = text.replace("{vvp}", compile_logic(self.folder, parameters) if parameters else "")
         (self.folder / "deck.sp").write_text(text)
         self.log = open(self.folder / "deck.log", "w")
@@ -245,18 +245,13 @@ class Run:
 
 
 def run_all(runs):
-    """Wait for runs started together, printing the closed run's progress.
-
-    A run with a CPU estimate lowers its priority as its cycles pass, so the work it has left sets it.
-    """
+    """Wait for runs started together, printing the closed run's progress."""
     shown = 0
     while not all(run.poll() for run in runs):
         for run in runs:
             if run.progress and run.cycles() >= shown + 5:
                 shown = run.cycles()
                 print(f"{run.name}: reference cycle {shown} of {run.progress}", file=sys.stderr, flush=True)
-                if run.minutes:
-                    set_priority(max(run.minutes * (1 - shown / run.progress), 0.1))
         time.sleep(2)
     return [run.result() for run in runs]
 
@@ -544,11 +539,12 @@ def closed_run(folder, found, cycles, beyond, kp_wake):
     start = first - threshold - beyond
     stop = start + cycles * REF_PERIOD + 1e-9
     release = start + 2e-9 - RESET_SYNC * REF_PERIOD
-    minutes = closed_minutes(cycles)
-    set_priority(minutes)
+    # The closed run keeps the level of the preset rounds. The loops are the check's longest serial
+    # chains, and the ff loop's closed run, lowered to nice 0 as its cycles passed, took 16 minutes at
+    # about half a core beside the dco decks and ended the check with the tt loop (CI run of 69721fb).
     closed = Run(folder, "closed", loop_deck("{vvp}", delay, REF_PERIOD, stop, codes, found["kick"], release),
                  SAVED, logic_parameters(codes, frozen=False, fraction=preset - codes[2], kp_wake=kp_wake),
-                 progress=int(stop / REF_PERIOD), minutes=minutes)
+                 progress=int(stop / REF_PERIOD))
     return run_all([closed])[0], start
 
 

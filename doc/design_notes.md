@@ -974,3 +974,9 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   the tt codes 5/12/32 and took one short and one settled run there, and it still found 1/12/21 at
   ss and 9/22/35 at ff (tank search alone through the loop bench's functions on the corner
   netlists of CI 69721fb), so the longest chain of the check loses one settled run.
+- **A loop's closed run starved at the end.** In the same CI run the loops lowered their priority as
+  their closed runs' cycles passed, so the ff loop's 17-cycle closed run reached nice 0 beside
+  about 16 dco decks and the detector decks, took 16 minutes at about half a core and ended the
+  check with the tt loop. The loops now keep the level of their preset rounds until they end,
+  because they are the check's longest serial chains and the dco and detector decks can fill the
+  cores around them. This change comes after the CI run and has not been measured in a whole run.
