@@ -315,8 +315,8 @@ Review of the corners
        rounds extrapolated past pairs that did not bracket the target.
      - Blocks every later landing
      - Every command bench sets its nice level from the serial CPU minutes it has left, with the
-       weight growing as the square of that work and no run below nice 0, and prints its CPU and
-       wall minutes. A preset round counts only when its pair brackets the target, and the tank
+       weight growing as the square of that work and no run below nice 0, the loops holding the
+       level of their preset rounds to the end, and prints its CPU and wall minutes. A preset round counts only when its pair brackets the target, and the tank
        search places the tracking code from a settled run with kauri's decoupling, so the first
        round brackets at every corner. The settle bench's divider is behavioural, the model and
        settle benches share one DCO law a corner, the dco bench stands in for the PVT and

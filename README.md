@@ -290,8 +290,11 @@ spec check's work came to about 310 CPU minutes (the loops 125, the dco bench 74
 three loops ended together at 42 to 43 minutes, when the tt loop's closed run ended the check, and
 the faults check's longest run was the model fault's DCO law, one chain of code sets of 6.1 minutes.
 That chain is now two decks run side by side, which took 5.0 minutes at tt beside another model run
-(sim model), and the tt tank search now starts at the tt codes, which saves one settled tank run on
-the check's longest chain. CI is still over its 50 minutes by half a minute (`ci_time` on the
+(sim model), the tt tank search now starts at the tt codes, which saves one settled tank run on
+the check's longest chain, and the loops now keep the level of their preset rounds through their
+closed runs, because the ff loop's closed run, lowered to nice 0 as its cycles passed, took 16
+minutes at about half a core and ended the check with the tt loop. None of these is measured in a
+whole CI run yet. CI is still over its 50 minutes by half a minute (`ci_time` on the
 pending list). The same decks cost about 1.5 times the CPU when the machine is full as beside a few
 other runs (the dco bench at ff took 8.9 and 7.9 CPU minutes in a signoff sim run beside two loop
 runs, against 13.8 and 12.2 in CI 69721fb), so the CPU budget is read from loaded runs.
