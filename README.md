@@ -38,8 +38,8 @@ senses the mirror current. The runs named below:
   running, with an empty HOME: exit 0 after 3029 s, SIGNOFF OPEN with every failing item on the
   pending list. It ran every bench at every point. Later commits split the DCO law's one chain of
   code sets into two decks run side by side, start the loops' tank search at the tt codes and
-  change documents. "sim model" is `signoff sim signoff/kauri.toml model` of the split law at tt
-  and ss, which moved bw_mhz by less than 0.01 % against CI 69721fb.
+  change documents. "sim model" is `signoff sim signoff/kauri.toml model` of the split law at tt,
+  ss and ff, which moved bw_mhz by 0.03 % at most against CI 69721fb.
 
 The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (tt loop) and
 `plots/phase_noise.png` (tt model) are made from the records of CI 69721fb.
@@ -55,8 +55,8 @@ The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (t
 | track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.20 (tt), 2.17 (ss), 2.23 MHz (ff), sigma 0.51, 0.68, 0.39 ps | yes | CI 69721fb, model bench, model |
 | track_peaking (model.peaking_db) | ≤ 2 dB | 0.95, 0.96, 0.94 dB | yes | CI 69721fb, model bench, model |
 | random_jitter (model.rj_ps) | ≤ 2 ps | 0.60, 0.30, 0.40 ps, an estimate from simulated sensitivities and device noise, whose DCO share is not converged in the fit's time step (pending list) | yes | CI 69721fb, model bench, model |
-| relock (model.relock_us) | ≤ 2 us | 0.81, 0.78, 0.80 us with div_preset = 11 (stretch 1 us met); 0.81 and 0.75 us at tt and ss with the split law | yes | CI 69721fb and sim model, model bench, model |
-| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.89, 10.86, 10.94 us; 9.89 and 9.90 us at tt and ss with the split law | yes | CI 69721fb and sim model, model bench, model |
+| relock (model.relock_us) | ≤ 2 us | 0.81, 0.78, 0.80 us with div_preset = 11 (stretch 1 us met); 0.81, 0.75 and 0.75 us with the split law | yes | CI 69721fb and sim model, model bench, model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.89, 10.86, 10.94 us; 9.89, 9.90 and 10.68 us with the split law | yes | CI 69721fb and sim model, model bench, model |
 | lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.10 ps of their mean of 2.39 ps, threshold 2.03 ps | yes | CI 69721fb, loop bench, schematic |
 | lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, whose ten-cycle runs start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | CI 69721fb, loop bench, schematic |
 | lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt, ss and ff | yes | CI 69721fb, loop bench, schematic |

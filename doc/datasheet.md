@@ -41,8 +41,8 @@ plant is fitted to block runs made by the model bench at the same corner. The lo
 bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
 column names the bench and the run. "CI 69721fb" is the CI run of this version, which ran every
 bench at every point. Later commits split the DCO law's chain of code sets into two decks run side
-by side, which moved the model's bandwidth by less than 0.01 % and its cold lock and relock cases
-by up to 1 us and 0.03 us ("sim model", `signoff sim` of the model bench at tt and ss).
+by side, which moved the model's bandwidth by 0.03 % at most and its cold lock and relock cases
+by up to 1 us and 0.05 us ("sim model", `signoff sim` of the model bench at tt, ss and ff).
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|

@@ -966,9 +966,10 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   by side, each from its own coarse settle and hand-over, and the model bench runs four block decks
   at once. In signoff sim runs of the model bench at tt and ss (schematic, beside one another) the
   two chains took 4.2 and 4.9 minutes of wall time at tt, against 6.1 for the one chain in the
-  faults check of CI 69721fb. bw_mhz moved from 2.20085 to 2.20075 at tt and from 2.17413 to
-  2.17423 at ss, the cold lock at ss from 10.86 to 9.90 us and the relock from 0.78 to 0.75 us; the
-  RTL cases move by tens of cycles with such small changes of the plant.
+  faults check of CI 69721fb. bw_mhz moved from 2.20085 to 2.20075 at tt, from 2.17413 to 2.17423
+  at ss and from 2.23383 to 2.23321 at ff (a run alone), the cold lock at ss and ff from 10.86 and
+  10.94 to 9.90 and 10.68 us and the relock from 0.78 and 0.80 to 0.75 us; the RTL cases move by
+  tens of cycles with such small changes of the plant.
 - **The tank search's start.** The tank search started at codes 8/15/32 and took a short run and two
   settled runs at tt, because the first settled run moved the acquisition code. It now starts at
   the tt codes 5/12/32 and took one short and one settled run there, and it still found 1/12/21 at
