@@ -973,8 +973,10 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
 - **The tank search's start.** The tank search started at codes 8/15/32 and took a short run and two
   settled runs at tt, because the first settled run moved the acquisition code. It now starts at
   the tt codes 5/12/32 and took one short and one settled run there, and it still found 1/12/21 at
-  ss and 9/22/35 at ff (tank search alone through the loop bench's functions on the corner
-  netlists of CI 69721fb), so the longest chain of the check loses one settled run.
+  ss in two runs instead of four and 9/22/35 at ff in four instead of three (tank search alone
+  through the loop bench's functions on the corner netlists of CI 69721fb), so the longest chain of
+  the check loses one settled run. A loop run at ff from the new start (signoff sim, schematic)
+  gave every figure of CI 69721fb again.
 - **A loop's closed run starved at the end.** In the same CI run the loops lowered their priority as
   their closed runs' cycles passed, so the ff loop's 17-cycle closed run reached nice 0 beside
   about 16 dco decks and the detector decks, took 16 minutes at about half a core and ended the
