@@ -500,7 +500,6 @@ def dco_law(folder):
     return {**law_figures(figures), "minutes": (time.time() - started) / 60}
 
 
-
 def shared_law(folder, cache=None):
     """dco_law, fitted once for a netlist at a corner and read by every bench run that needs it.
 

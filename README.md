@@ -289,8 +289,8 @@ spec check's work came to about 310 CPU minutes (the loops 125, the dco bench 74
 26, the detector decks about 30, div32 19 and the rest 4), against about 480 in CI 6372de2. The
 three loops ended together at 42 to 43 minutes, when the tt loop's closed run ended the check, and
 the faults check's longest run was the model fault's DCO law, one chain of code sets of 6.1 minutes.
-That chain is now two decks run side by side, which took 5.0 minutes at tt beside another model run
-(sim model), the tt tank search now starts at the tt codes, which saves one settled tank run on
+That chain is now two decks run side by side, the longer of which took 4.9 minutes at tt beside
+another model run (sim model), the tt tank search now starts at the tt codes, which saves one settled tank run on
 the check's longest chain, and the loops now keep the level of their preset rounds through their
 closed runs, because the ff loop's closed run, lowered to nice 0 as its cycles passed, took 16
 minutes at about half a core and ended the check with the tt loop. None of these is measured in a

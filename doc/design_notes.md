@@ -838,6 +838,11 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   law from the same netlist at the same corner, about five CPU minutes a fit. The law is now fitted
   once for a netlist at a corner and kept in build/shared_law, and the other bench waits for it on a
   file lock. A planted fault changes the netlist, so a fault's run fits its own law.
+- **Two keys for one law.** The first shared law was keyed on the netlist file as sign-off writes
+  it, and sign-off heads each bench's netlist with the bench's name, so the model and settle runs
+  at tt (signoff sim, side by side) took two locks and each fitted the law. The key now leaves out
+  comment lines, and the rerun fitted the law once in the settle run and read it in the model run,
+  whose figures equalled those of the CI run of 6372de2.
 - **A slow settle at ff.** In the same run the settle bench locked at tt and ss after 206 and 220
   cycles, but at ff only after 460. The proportional pass left the phase on one side of the
   threshold, and the tracking gear's decisions were all early for about 300 cycles while the
