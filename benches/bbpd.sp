@@ -147,5 +147,18 @@ let flip_ps = (skew_low + skew_high) / 2 * 1e12
 print flip_ps
 print offset_ps
 print resolve_ns
+
+* RUN TIME
+* The deck's own CPU and wall minutes, read from /proc by a short script; a missing value ends the
+* run with an error.
+set minutes = ( `python3 $ROOT/benches/deck_minutes.py` )
+if $#minutes <> 2
+  echo bbpd bench failed: the deck's run time could not be read
+  quit 1
+end
+let bbpd_cpu_minutes = $minutes[1]
+let bbpd_wall_minutes = $minutes[2]
+print bbpd_cpu_minutes
+print bbpd_wall_minutes
 .endc
 .end

@@ -61,6 +61,49 @@ def run_minutes(bench, began):
     return {f"{bench}_cpu_minutes": cpu_minutes(), f"{bench}_wall_minutes": (time.time() - began) / 60}
 
 
+def _stat(pid, proc):
+    """The fields of /proc/PID/stat after the command name, and that name."""
+    text = (Path(proc) / str(pid) / "stat").read_text()
+    head, tail = text.rsplit(")", 1)
+    return tail.split(), head.split("(", 1)[1]
+
+
+def ancestor(name, pid, proc="/proc", depth=4):
+    """The nearest process named `name` among `pid` and its parents, at most `depth` steps up.
+
+    A plain ngspice deck starts its timing script through a shell, so the simulator is the
+    script's parent or grandparent.
+    """
+    for _ in range(depth + 1):
+        fields, command = _stat(pid, proc)
+        if command == name:
+            return pid
+        pid = int(fields[1])
+        if pid <= 1:
+            break
+    raise BenchError(f"no process named {name} above this one")
+
+
+def process_minutes(pid, proc="/proc", tick=None):
+    """CPU minutes (user and system) and wall minutes since its start of a running process `pid`.
+
+    From /proc/PID/stat: utime and stime are its 14th and 15th fields and starttime its 22nd, all in
+    clock ticks; the wall time runs from that start to the uptime in /proc/uptime.
+    """
+    tick = tick or os.sysconf("SC_CLK_TCK")
+    try:
+        fields, _ = _stat(pid, proc)
+        cpu = (int(fields[11]) + int(fields[12])) / tick
+        started = int(fields[19]) / tick
+        uptime = float((Path(proc) / "uptime").read_text().split()[0])
+    except (OSError, IndexError, ValueError) as error:
+        raise BenchError(f"can't read the run time of process {pid}: {error}") from error
+    wall = uptime - started
+    if cpu < 0 or wall < 0 or cpu > wall * os.cpu_count():
+        raise BenchError(f"process {pid}: {cpu} CPU seconds in {wall} s of wall time can't be")
+    return cpu / 60, wall / 60
+
+
 # PRIORITY
 
 def niceness(minutes_left):

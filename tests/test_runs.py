@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kauri.runs import cpu_seconds
+from kauri.runs import BenchError, ancestor, cpu_seconds, process_minutes
 
 
 def test_busy_process_counts_cpu_and_sleeping_one_does_not():
@@ -97,3 +97,60 @@ child.kill(); child.wait(); stop.set(); worker.join()
     assert level == "-12"
     assert (levels, child) == (expected, expected)
     assert int(threads) >= 2
+
+
+# RUN TIME OF A PLAIN DECK
+
+def _fake_process(proc, pid, name, parent, utime=0, stime=0, start=0):
+    folder = proc / str(pid)
+    folder.mkdir(parents=True)
+    # Fields 3 to 22 of /proc/PID/stat: state, ppid, 9 others, utime, stime, 6 others, starttime.
+    rest = ["S", str(parent)] + ["0"] * 9 + [str(utime), str(stime)] + ["0"] * 6 + [str(start), "0", "0"]
+    (folder / "stat").write_text(f"{pid} ({name}) " + " ".join(rest) + "\n")
+
+
+def test_process_minutes_known_answer(tmp_path):
+    # 60 s of user and 12 s of system time at 100 ticks a second is 1.2 CPU minutes; started 400 s
+    # after boot with an uptime of 1000 s is 10 wall minutes.
+    _fake_process(tmp_path, 7, "ngspice", 1, utime=6000, stime=1200, start=40000)
+    (tmp_path / "uptime").write_text("1000.00 5000.00\n")
+    cpu, wall = process_minutes(7, proc=tmp_path, tick=100)
+    assert cpu == pytest.approx(1.2)
+    assert wall == pytest.approx(10.0)
+
+
+def test_process_minutes_of_a_live_process():
+    cpu, wall = process_minutes(os.getpid())
+    assert 0 < cpu <= wall * os.cpu_count()
+
+
+def test_process_minutes_missing_or_garbled_fail(tmp_path):
+    (tmp_path / "uptime").write_text("1000.00 5000.00\n")
+    with pytest.raises(BenchError):
+        process_minutes(9, proc=tmp_path, tick=100)
+    (tmp_path / "9").mkdir()
+    (tmp_path / "9" / "stat").write_text("9 (ngspice) S 1 x y\n")
+    with pytest.raises(BenchError):
+        process_minutes(9, proc=tmp_path, tick=100)
+    # A start after the present uptime can't be.
+    _fake_process(tmp_path, 8, "ngspice", 1, utime=10, stime=0, start=200000)
+    with pytest.raises(BenchError):
+        process_minutes(8, proc=tmp_path, tick=100)
+
+
+def test_ancestor_finds_the_simulator_above_its_shell(tmp_path):
+    _fake_process(tmp_path, 30, "python3", 20)
+    _fake_process(tmp_path, 20, "sh", 10)
+    _fake_process(tmp_path, 10, "ngspice", 5)
+    _fake_process(tmp_path, 5, "python3", 1)
+    assert ancestor("ngspice", 30, proc=tmp_path) == 10
+    assert ancestor("python3", 30, proc=tmp_path) == 30
+    with pytest.raises(BenchError):
+        ancestor("xyce", 30, proc=tmp_path)
+
+
+def test_deck_minutes_script_fails_without_a_simulator_above_it():
+    script = Path(__file__).resolve().parents[1] / "benches" / "deck_minutes.py"
+    done = subprocess.run([sys.executable, str(script)], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
