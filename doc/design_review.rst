@@ -217,7 +217,8 @@ Review of the first whole-loop landing
        ``loop_step``) is recorded in the design notes: 5 ps holds the LSB and threshold bounds
        and misses the divider-delay bound by 0.09 ps, which stands on the pending list. With every
        bench of the specification built, CI 387cd26 took 4688 s, with the tt loop at 46.9
-       minutes, so CI is over its 60 minutes (``ci_time`` on the pending list).
+       minutes, over CI's 60 minutes; CI f7942d3 took 1101 s, with the tt loop at 11.3 minutes of
+       wall time (DR-29).
    * - DR-16 to DR-19
      - Logic faults in pull-in exit, auto-recalibration state, the short-window tracking pass, Kp
        doubling, k_wake = 0, sleep in FAIL and OPEN, and the reset synchroniser.
@@ -316,11 +317,15 @@ Review of the corners
      - Blocks every later landing
      - Every command bench sets its nice level from the serial CPU minutes it has left, with the
        weight growing as the square of that work and no run below nice 0, the loops holding the
-       level of their preset rounds to the end, and prints its CPU and wall minutes. A preset round counts only when its pair brackets the target, and the tank
-       search places the tracking code from a settled run with kauri's decoupling, so the first
-       round brackets at every corner. The settle bench's divider is behavioural, the model and
-       settle benches share one DCO law a corner, the dco bench stands in for the PVT and
+       level of their preset rounds to the end. Every bench prints its CPU and wall minutes, the
+       detector's plain deck through a script that reads them from ``/proc``. A preset round
+       counts only when its pair brackets the target, and the tank search places the tracking code
+       from a settled run with kauri's decoupling, so the first round brackets at every corner.
+       The settle bench's divider is behavioural, the model and settle benches share one DCO law a
+       corner, fitted in two chains of code sets, the dco bench stands in for the PVT and
        acquisition lines' buffers, and the threshold walk is 13 cycles. The CI run of 69721fb took
-       50.5 minutes, about 310 CPU minutes in the spec check.
-     - The run-time table in the README, from the CI log. ``ci_time`` stays on the pending list
-       while CI takes over 50 minutes. Not fixed yet.
+       50.5 minutes (about 310 CPU minutes in the spec check), the CI run of f30c9bb at its
+       landing 47.9 minutes, and the CI run of f7942d3 18.4 minutes (about 120 CPU minutes in the
+       spec check).
+     - The run-time table in the README, from the records of CI f7942d3. The dco bench stays over
+       the plan's 4 CPU minutes a run (``dco_run_time`` on the pending list).

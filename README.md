@@ -34,42 +34,42 @@ This version's circuits: binary tracking and acquisition banks with a 1.15 µm t
 DCO core of 90 µm pair and 98 tail units switched in the tail's drain, and a bias whose start-up
 senses the mirror current. The runs named below:
 
-- "CI 69721fb" is `.ci/run` on a clean clone of commit 69721fb, on 8 cores with nothing else
-  running, with an empty HOME: exit 0 after 3029 s, SIGNOFF OPEN with every failing item on the
-  pending list. It ran every bench at every point. Later commits split the DCO law's one chain of
-  code sets into two decks run side by side, start the loops' tank search at the tt codes and
-  change documents. "sim model" is `signoff sim signoff/kauri.toml model` of the split law at tt,
-  ss and ff, which moved bw_mhz by 0.03 % at most against CI 69721fb.
+- "CI f7942d3" is `.ci/run` on a clean clone of commit f7942d3, on 8 cores with nothing else
+  running, with an empty HOME: exit 0 after 1101 s, SIGNOFF OPEN with every failing item on the
+  pending list. It ran every bench at every point. Later commits change documents only. Its
+  figures are those of the CI run of 69721fb, except the ones that follow the DCO law, now fitted
+  in two chains of code sets (the model's bandwidth moved by 0.03 % at most, its cold lock and
+  relock by up to 0.96 and 0.05 us, and the settle runs' lock by up to 104 cycles).
 
 The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (tt loop) and
-`plots/phase_noise.png` (tt model) are made from the records of CI 69721fb.
+`plots/phase_noise.png` (tt model) are made from the records of CI f7942d3.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.654 to 3.000 GHz over six points (worst ff 125 °C) | yes | CI 69721fb, dco bench, schematic |
-| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.294 GHz at worst (ss 125 °C), up to 3.642 GHz | yes | CI 69721fb, dco bench, schematic |
-| band_overlap (dco.overlap_pct) | ≥ 25 % | 107.4 % at worst (ff 125 °C) | yes | CI 69721fb, dco bench, schematic |
-| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.41 ppm at worst (ff 125 °C) | yes | CI 69721fb, dco bench, schematic |
-| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.37 ppm at worst (ss −40 °C) | yes | CI 69721fb, dco bench, schematic |
-| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.924 V at worst (ff −40 °C) | yes | CI 69721fb, dco bench, schematic |
-| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.20 (tt), 2.17 (ss), 2.23 MHz (ff), sigma 0.51, 0.68, 0.39 ps | yes | CI 69721fb, model bench, model |
-| track_peaking (model.peaking_db) | ≤ 2 dB | 0.95, 0.96, 0.94 dB | yes | CI 69721fb, model bench, model |
-| random_jitter (model.rj_ps) | ≤ 2 ps | 0.60, 0.30, 0.40 ps, an estimate from simulated sensitivities and device noise, whose DCO share is not converged in the fit's time step (pending list) | yes | CI 69721fb, model bench, model |
-| relock (model.relock_us) | ≤ 2 us | 0.81, 0.78, 0.80 us with div_preset = 11 (stretch 1 us met); 0.81, 0.75 and 0.75 us with the split law | yes | CI 69721fb and sim model, model bench, model |
-| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.89, 10.86, 10.94 us; 9.89, 9.90 and 10.68 us with the split law | yes | CI 69721fb and sim model, model bench, model |
-| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.10 ps of their mean of 2.39 ps, threshold 2.03 ps | yes | CI 69721fb, loop bench, schematic |
-| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, whose ten-cycle runs start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | CI 69721fb, loop bench, schematic |
-| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt, ss and ff | yes | CI 69721fb, loop bench, schematic |
-| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 190, 286 and 398 cycles | yes | CI 69721fb, settle bench, behavioural DCO and divider up to the retiming flop's output stage, other blocks schematic |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 8.4 % (tt), 8.1 % (ss), 0.7 % (ff); the ss and ff records never cross the threshold (DR-28) | yes | CI 69721fb, loop bench, model against schematic |
-| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −87.3 (tt), −97.2 (ss), −87.7 dBc (ff) | yes | CI 69721fb, loop bench, schematic |
-| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.25 (tt), 0.31 (ss), 0.07 ps (ff); ss and ff from unlocked windows | yes | CI 69721fb, loop bench, schematic |
-| power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI 69721fb, loop bench, schematic |
-| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 5.05 ps (tt), 6.15 ps (ss), 5.10 ps (ff), worst of 20 seeds | yes | CI 69721fb, bbpd bench, schematic |
-| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI 69721fb, logic bench, RTL |
+| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.654 to 3.000 GHz over six points (worst ff 125 °C) | yes | CI f7942d3, dco bench, schematic |
+| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.294 GHz at worst (ss 125 °C), up to 3.642 GHz | yes | CI f7942d3, dco bench, schematic |
+| band_overlap (dco.overlap_pct) | ≥ 25 % | 107.4 % at worst (ff 125 °C) | yes | CI f7942d3, dco bench, schematic |
+| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.41 ppm at worst (ff 125 °C) | yes | CI f7942d3, dco bench, schematic |
+| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.37 ppm at worst (ss −40 °C) | yes | CI f7942d3, dco bench, schematic |
+| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.924 V at worst (ff −40 °C) | yes | CI f7942d3, dco bench, schematic |
+| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.20 (tt), 2.17 (ss), 2.23 MHz (ff), sigma 0.51, 0.68, 0.39 ps | yes | CI f7942d3, model bench, model |
+| track_peaking (model.peaking_db) | ≤ 2 dB | 0.95, 0.96, 0.94 dB | yes | CI f7942d3, model bench, model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.60, 0.30, 0.40 ps, an estimate from simulated sensitivities and device noise, whose DCO share is not converged in the fit's time step (pending list) | yes | CI f7942d3, model bench, model |
+| relock (model.relock_us) | ≤ 2 us | 0.81, 0.75, 0.75 us with div_preset = 11 (stretch 1 us met) | yes | CI f7942d3, model bench, model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.89, 9.90, 10.68 us | yes | CI f7942d3, model bench, model |
+| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.10 ps of their mean of 2.39 ps, threshold 2.03 ps | yes | CI f7942d3, loop bench, schematic |
+| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, whose ten-cycle runs start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | CI f7942d3, loop bench, schematic |
+| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt, ss and ff | yes | CI f7942d3, loop bench, schematic |
+| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 201, 182 and 314 cycles | yes | CI f7942d3, settle bench, behavioural DCO and divider up to the retiming flop's output stage, other blocks schematic |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 8.4 % (tt), 8.1 % (ss), 0.7 % (ff); the ss and ff records never cross the threshold (DR-28) | yes | CI f7942d3, loop bench, model against schematic |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −87.3 (tt), −97.2 (ss), −87.7 dBc (ff) | yes | CI f7942d3, loop bench, schematic |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.25 (tt), 0.31 (ss), 0.07 ps (ff); ss and ff from unlocked windows | yes | CI f7942d3, loop bench, schematic |
+| power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI f7942d3, loop bench, schematic |
+| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 5.05 ps (tt), 6.15 ps (ss), 5.10 ps (ff), worst of 20 seeds | yes | CI f7942d3, bbpd bench, schematic |
+| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI f7942d3, logic bench, RTL |
 | logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
 
-The project's own rows on the oscillator (CI 69721fb, dco bench, schematic, six points):
+The project's own rows on the oscillator (CI f7942d3, dco bench, schematic, six points):
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -79,12 +79,12 @@ The project's own rows on the oscillator (CI 69721fb, dco bench, schematic, six 
 | dco_swing (dco.swing_min_v) | ≥ 0.35 V | 0.368 V at worst (ss 125 °C), 0.75 V at ff −40 °C |
 | dco_start (dco.start_ns) | ≤ 60 ns | 18.4 ns at worst (ss 125 °C), 5.1 ns at ff −40 °C |
 
-The project's own rows on the bias (CI 69721fb, bias bench, schematic, six points): bias_started 1
+The project's own rows on the bias (CI f7942d3, bias bench, schematic, six points): bias_started 1
 everywhere, bias_settle_time 0.053 to 0.163 us (limit 2 us), bias_dco_current 86.1 to 130.2 uA and
 bias_operating_point 86.2 to 130.3 uA (75 to 155 uA), one DC state everywhere, and the bias's own
 current 51.8 to 79.8 uA (limit 300 uA).
 
-The project's own rows on the divider (CI 69721fb, div32 bench, schematic, six points, driven at
+The project's own rows on the divider (CI f7942d3, div32 bench, schematic, six points, driven at
 0.35 V per side):
 
 | Row | Limit | Figure |
@@ -95,7 +95,7 @@ The project's own rows on the divider (CI 69721fb, div32 bench, schematic, six p
 | divider_release, divider_toggle | 1 | 1 at every point |
 | divider_speed (div32.fmax_in_ghz) | ≥ 4.65 GHz | 5.4 GHz at worst (ss −40 °C), 5.6 GHz, the search's top, elsewhere |
 
-Other figures (CI 69721fb, schematic): the tt loop's walked threshold lies at +2.03 ps, beside the
+Other figures (CI f7942d3, schematic): the tt loop's walked threshold lies at +2.03 ps, beside the
 model's detector fit at +2.52 ps and the locked mean of +2.39 ps; the 2 ps walk places it only within
 about 1 ps (DR-25), and at ss and ff the two walks disagree by 1.56 and 1.22 ps. The tt preset came
 out within 0.005 LSB of the target, and the frequency drifted by 0.08 LSB over the run. The dco
@@ -267,42 +267,43 @@ any output after reset, `reset_x_outputs`. `make logic` runs it.
 
 ## Run times
 
-These records come from CI 69721fb on 8 cores with nothing else running. Sign-off ran with 32
+These records come from CI f7942d3 on 8 cores with nothing else running. Sign-off ran with 32
 slots, so every command bench run started at once beside 17 of the detector bench's decks, and
 each bench set its nice level from the serial CPU minutes it had left, with the CFS weight growing
 as the square of that work and no run below nice 0. CPU minutes count the bench and all its ngspice
-runs; wall minutes run from the bench's own start.
+runs; wall minutes run from the bench's own start. Each detector deck reads its own minutes from
+`/proc` (`benches/deck_minutes.py`).
 
 | Bench | CPU minutes a run | Wall minutes a run | Limit (minutes) |
 |---|---|---|---|
-| loop, tt / ss / ff | 45.7 / 35.9 / 42.9 | 43.2 / 42.1 / 43.3 | 110 |
-| dco, one corner and temperature | 11.5 to 13.8 | 37.6 to 39.0 | 100 |
-| settle, tt / ss / ff (each fitted the corner's DCO law) | 9.3 / 9.6 / 11.1 | 38.2 / 38.6 / 39.4 | 110 |
-| model, one corner (each read the shared law) | 8.1 to 9.7 | 31.3 to 33.0 | 100 |
-| div32, one corner and temperature | 2.8 to 3.4 | 8.9 to 9.5 | 100 |
-| bias, one corner and temperature | 0.14 to 0.29 | 0.9 to 1.7 | 100 |
-| logic | 2.5 | 5.2 | 100 |
-| detector decks | not printed by the plain deck | 5.4 to 13.6 | 100 |
+| loop, tt / ss / ff | 14.9 / 11.0 / 14.6 | 11.3 / 11.2 / 13.4 | 110 |
+| dco, one corner and temperature | 4.4 to 5.3 | 14.8 to 15.2 | 100 |
+| settle, tt / ss / ff (each fitted the corner's DCO law) | 4.1 / 4.0 / 4.8 | 14.7 / 13.8 / 15.0 | 110 |
+| model, tt / ss / ff (each read the shared law) | 3.4 / 3.6 / 4.0 | 11.6 / 10.8 / 11.3 | 100 |
+| div32, one corner and temperature | 0.94 to 1.14 | 2.2 to 2.5 | 100 |
+| bias, one corner and temperature | 0.06 to 0.12 | 0.38 to 0.65 | 100 |
+| logic | 1.0 | 1.6 | 100 |
+| detector, one deck (60: 20 seeds at each corner) | 0.31 to 0.35 | 1.8 to 6.4 | 100 |
 
-The whole run took 3029 s (50.5 minutes): the spec check 2602 s and the faults check 408 s. The
-spec check's work came to about 310 CPU minutes (the loops 125, the dco bench 74, settle 30, model
-26, the detector decks about 30, div32 19 and the rest 4), against about 480 in CI 6372de2. The
-three loops ended together at 42 to 43 minutes, when the tt loop's closed run ended the check, and
-the faults check's longest run was the model fault's DCO law, one chain of code sets of 6.1 minutes.
-That chain is now two decks run side by side, the longer of which took 4.9 minutes at tt beside
-another model run (sim model), the tt tank search now starts at the tt codes, which saves one settled tank run on
-the check's longest chain, and the loops now keep the level of their preset rounds through their
-closed runs, because the ff loop's closed run, lowered to nice 0 as its cycles passed, took 16
-minutes at about half a core and ended the check with the tt loop. None of these is measured in a
-whole CI run yet. CI is still over its 50 minutes by half a minute (`ci_time` on the
-pending list). The same decks cost about 1.5 times the CPU when the machine is full as beside a few
-other runs (the dco bench at ff took 8.9 and 7.9 CPU minutes in a signoff sim run beside two loop
-runs, against 13.8 and 12.2 in CI 69721fb), so the CPU budget is read from loaded runs.
+The whole run took 1101 s (18.4 minutes): the spec check 916 s and the faults check 174 s. The
+spec check's work came to about 120 CPU minutes: the loops 40.5, the dco bench 28.5, the detector
+decks 19.5, settle 12.8, model 11.0, div32 6.2 and the rest 1.4. The loops, at the highest
+priority, ended at 11 to 13 minutes, and the dco and settle runs ended the check at about 15. In
+the faults check the model fault's three runs each fitted a DCO law for the planted netlist, in
+two chains of code sets, and took 2.6 to 2.9 minutes of wall time and 5.5 to 6.3 CPU minutes.
+
+Run for run this took 2.3 to 3.1 times less CPU than the CI run of 69721fb (3029 s on 8 cores,
+about 310 CPU minutes in its spec check, where the loops took 35.9 to 45.7 CPU minutes and ended
+the check at 42 to 43 minutes), whose figures these runs gave again except where the DCO law,
+now fitted in two chains, moved them. The figures of that run and this one came from machines of
+the same kind with 8 cores each, so the whole difference can't be put down to the changes between
+them. The CI run of f30c9bb at its landing, with these circuits and benches but for the detector
+deck's timing lines, took 2872 s (47.9 minutes); only its total is on record.
 
 The faults check plants three faults, each a patch in `tests/faults/` applied to a copy: the bias's
 reference resistor with its width and length swapped (bias_dco_current), the logic's pull-in sign
 (logic_bench), and the tracking bank's pad capacitors at a quarter of their area
-(track_bandwidth_max, a row of the model). CI 69721fb caught all three. The layout fault comes
+(track_bandwidth_max, a row of the model). CI f7942d3 caught all three. The layout fault comes
 with the drawn core.
 
 ## Sign-off

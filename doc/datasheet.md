@@ -39,50 +39,48 @@ The controller's own ports and registers are listed in `doc/registers.md`.
 Transistor figures are schematic figures. Model figures come from the behavioural model, whose
 plant is fitted to block runs made by the model bench at the same corner. The loops and the dco
 bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
-column names the bench and the run. "CI 69721fb" is the CI run of this version, which ran every
-bench at every point. Later commits split the DCO law's chain of code sets into two decks run side
-by side, which moved the model's bandwidth by 0.03 % at most and its cold lock and relock cases
-by up to 1 us and 0.05 us ("sim model", `signoff sim` of the model bench at tt, ss and ff).
+column names the bench and the run. "CI f7942d3" is the CI run of this version, `.ci/run` on a
+clean clone of commit f7942d3, which ran every bench at every point.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.654 to 3.000 GHz | ≤ 3.14 GHz | dco bench, CI 69721fb |
-| Highest frequency, every bank empty | same | 3.294 to 3.642 GHz | ≥ 3.26 GHz | dco bench, CI 69721fb |
-| Overlap of adjacent PVT bands | same | 107.4 to 133.4 % of a PVT step | ≥ 25 % | dco bench, CI 69721fb |
-| Tracking LSB, mean over the code | lowest and highest band, same points | 16.4 to 36.4 ppm | 15 to 40 ppm | dco bench, CI 69721fb |
-| Tracking step, each bit alone and the carries 15/16, 31/32, 47/48 | same | 15.3 to 38.8 ppm | 15 to 40 ppm | dco bench, CI 69721fb |
-| Acquisition step, largest over mean | highest band, same points | 1.044 at most | ≤ 1.2 | dco bench, CI 69721fb |
-| Settled swing per side, every code set | same | 0.368 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI 69721fb |
-| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 18.4 ns | ≤ 60 ns | dco bench, CI 69721fb |
-| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI 69721fb |
-| Largest voltage on a 1.8 V device in the DCO bench | same | 1.924 V | ≤ 1.95 V | dco bench, CI 69721fb |
-| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI 69721fb |
-| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 5.05, 6.15 and 5.10 ps at worst | ≤ 15 ps | bbpd bench, CI 69721fb |
-| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI 69721fb |
-| Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, CI 69721fb |
-| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.65 GHz | div32 bench, CI 69721fb |
-| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI 69721fb |
-| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 2.20, 2.17 and 2.23 MHz | 1 to 5 MHz | model bench, CI 69721fb |
-| Peaking | tt, ss, ff | 0.95, 0.96 and 0.94 dB | ≤ 2 dB | model bench, CI 69721fb |
-| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.51, 0.68 and 0.39 ps | | model bench, CI 69721fb |
-| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.60, 0.30 and 0.40 ps rms | ≤ 2 ps | model bench, CI 69721fb |
-| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.89, 10.86 and 10.94 us | ≤ 20 us | model bench, CI 69721fb |
-| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.81, 0.78 and 0.80 us | ≤ 2 us (stretch 1 us) | model bench, CI 69721fb |
-| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.10 ps of their mean | locked | loop bench, CI 69721fb |
-| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI 69721fb |
-| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 190, 286 and 398 cycles | locked | settle bench, CI 69721fb |
-| Count and correction sign | tt, ss, ff | right | right | loop bench, CI 69721fb |
-| Model against transistors, phase step | tt, ss, ff | 8.4, 8.1 and 0.7 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI 69721fb |
-| Reference spur | tt, ss, ff | −87.3, −97.2 and −87.7 dBc | ≤ −42 dBc | loop bench, CI 69721fb |
-| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.25, 0.31 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI 69721fb |
-| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI 69721fb |
+| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.654 to 3.000 GHz | ≤ 3.14 GHz | dco bench, CI f7942d3 |
+| Highest frequency, every bank empty | same | 3.294 to 3.642 GHz | ≥ 3.26 GHz | dco bench, CI f7942d3 |
+| Overlap of adjacent PVT bands | same | 107.4 to 133.4 % of a PVT step | ≥ 25 % | dco bench, CI f7942d3 |
+| Tracking LSB, mean over the code | lowest and highest band, same points | 16.4 to 36.4 ppm | 15 to 40 ppm | dco bench, CI f7942d3 |
+| Tracking step, each bit alone and the carries 15/16, 31/32, 47/48 | same | 15.3 to 38.8 ppm | 15 to 40 ppm | dco bench, CI f7942d3 |
+| Acquisition step, largest over mean | highest band, same points | 1.044 at most | ≤ 1.2 | dco bench, CI f7942d3 |
+| Settled swing per side, every code set | same | 0.368 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI f7942d3 |
+| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 18.4 ns | ≤ 60 ns | dco bench, CI f7942d3 |
+| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI f7942d3 |
+| Largest voltage on a 1.8 V device in the DCO bench | same | 1.924 V | ≤ 1.95 V | dco bench, CI f7942d3 |
+| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI f7942d3 |
+| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 5.05, 6.15 and 5.10 ps at worst | ≤ 15 ps | bbpd bench, CI f7942d3 |
+| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI f7942d3 |
+| Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, CI f7942d3 |
+| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.65 GHz | div32 bench, CI f7942d3 |
+| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI f7942d3 |
+| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 2.20, 2.17 and 2.23 MHz | 1 to 5 MHz | model bench, CI f7942d3 |
+| Peaking | tt, ss, ff | 0.95, 0.96 and 0.94 dB | ≤ 2 dB | model bench, CI f7942d3 |
+| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.51, 0.68 and 0.39 ps | | model bench, CI f7942d3 |
+| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.60, 0.30 and 0.40 ps rms | ≤ 2 ps | model bench, CI f7942d3 |
+| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.89, 9.90 and 10.68 us | ≤ 20 us | model bench, CI f7942d3 |
+| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.81, 0.75 and 0.75 us | ≤ 2 us (stretch 1 us) | model bench, CI f7942d3 |
+| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.10 ps of their mean | locked | loop bench, CI f7942d3 |
+| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI f7942d3 |
+| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 201, 182 and 314 cycles | locked | settle bench, CI f7942d3 |
+| Count and correction sign | tt, ss, ff | right | right | loop bench, CI f7942d3 |
+| Model against transistors, phase step | tt, ss, ff | 8.4, 8.1 and 0.7 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI f7942d3 |
+| Reference spur | tt, ss, ff | −87.3, −97.2 and −87.7 dBc | ≤ −42 dBc | loop bench, CI f7942d3 |
+| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.25, 0.31 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI f7942d3 |
+| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI f7942d3 |
 
 ## Noise budget
 
 The model integrates each source's phase noise at the output from 10 kHz to 50 MHz, shaped by the
 loop (reference, detector and divider low-passed, DCO and quantisation high-passed, output buffer
 outside the loop). These are estimates from simulated sensitivities and device noise, with the
-reference assumed. The figures are the model bench's runs in CI 69721fb at each corner, and
+reference assumed. The figures are the model bench's runs in CI f7942d3 at each corner, and
 `plots/phase_noise.png` shows the spectrum by source from the tt run.
 
 | Source, rms time error | tt | ss | ff |
@@ -119,7 +117,7 @@ cycles (10), releases the divider on a reference edge, pulls the phase in on the
 and re-enters the tracking gear through the Kp halving schedule.
 
 The DCO starts from dco_en in 5.1 to 18.4 ns to 90 % of its swing at the slowest codes (dco bench,
-50 µV differential seed, CI 69721fb), because the tail's enable switch sits in its drain and the
+50 µV differential seed, CI f7942d3), because the tail's enable switch sits in its drain and the
 mirror gate stays biased in standby. The relock time from the wake request to the lock flag is
 given above. The standby supply current is not measured yet: the transistor standby check is on
 the pending list.

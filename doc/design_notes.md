@@ -988,3 +988,24 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   check with the tt loop. The loops now keep the level of their preset rounds until they end,
   because they are the check's longest serial chains and the dco and detector decks can fill the
   cores around them. This change comes after the CI run and has not been measured in a whole run.
+- **A plain deck's run time.** The detector bench is a plain deck, and ngspice's own `rusage time`
+  is no CPU figure: on a core shared with a busy loop (both bound to one core by taskset) a deck
+  printed a total analysis time of 5.12 s against 1.51 s of user and 1.05 s of system time from
+  `/usr/bin/time`, so it counts wall time. The deck now reads its own CPU and wall minutes from
+  `/proc` through a short script started by a backquote in its control block, which finds the
+  ngspice process above its shell; a failure leaves fewer than two numbers and the deck quits with
+  an error. In a signoff sim run of the bench at tt (20 decks on 8 cores) each deck printed 0.27 to
+  0.29 CPU minutes, and the 20 summed to 5.6 minutes against 5.6 minutes of user time for the
+  whole command.
+- **The CI run of commit f7942d3.** `.ci/run` on a clean clone (empty HOME, nothing else running)
+  ended green after 1101 s: the spec check 916 s for about 120 CPU minutes and the faults check
+  174 s. It is the first whole run of the law in two chains, the tank search from the tt codes and
+  the loops holding their level. The loops ended at 11 to 13 minutes and the dco and settle runs
+  ended the check at about 15, and the model fault's laws took 2.6 to 2.9 minutes. Every figure of
+  the CI run of 69721fb came out again, except those that follow the DCO law: the model's
+  bandwidth by 0.03 % at most, the cold lock at ss and ff (9.90 and 10.68 us against 10.86 and
+  10.94), the relock at ss and ff (0.75 us against 0.78 and 0.80), and the settle runs' lock after
+  201, 182 and 314 cycles against 190, 286 and 398. Each run took 2.3 to 3.1 times less CPU than
+  the same run in CI 69721fb on another machine of the same kind; the CI run of f30c9bb at its
+  landing, with the same benches but for the detector deck's timing lines, took 2872 s, so the
+  fall from 2872 to 1101 s lies in the machine, not in the changes.
