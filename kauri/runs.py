@@ -30,13 +30,20 @@ FULL_WEIGHT_MINUTES = 4.0
 NICE_RANGE = (-15, 0)
 
 
+def _stat(pid, proc):
+    """The fields of /proc/PID/stat after the command name, and that name."""
+    text = (Path(proc) / str(pid) / "stat").read_text()
+    head, tail = text.rsplit(")", 1)
+    return tail.split(), head.split("(", 1)[1]
+
+
 def cpu_seconds(pid):
     """CPU time used so far by a running process, from /proc; 0 once it has gone.
 
     Watchdogs count CPU rather than wall time, so a loaded machine stops no healthy run.
     """
     try:
-        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        fields, _ = _stat(pid, "/proc")
     except OSError:
         return 0.0
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
@@ -59,13 +66,6 @@ def run_minutes(bench, began):
     if not bench or not isinstance(began, (int, float)) or not began > 0:
         raise ValueError("run_minutes needs a bench name and the run's start time")
     return {f"{bench}_cpu_minutes": cpu_minutes(), f"{bench}_wall_minutes": (time.time() - began) / 60}
-
-
-def _stat(pid, proc):
-    """The fields of /proc/PID/stat after the command name, and that name."""
-    text = (Path(proc) / str(pid) / "stat").read_text()
-    head, tail = text.rsplit(")", 1)
-    return tail.split(), head.split("(", 1)[1]
 
 
 def ancestor(name, pid, proc="/proc", depth=4):

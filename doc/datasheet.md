@@ -44,36 +44,36 @@ clean clone of commit f7942d3, which ran every bench at every point.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.654 to 3.000 GHz | ≤ 3.14 GHz | dco bench, CI f7942d3 |
-| Highest frequency, every bank empty | same | 3.294 to 3.642 GHz | ≥ 3.26 GHz | dco bench, CI f7942d3 |
-| Overlap of adjacent PVT bands | same | 107.4 to 133.4 % of a PVT step | ≥ 25 % | dco bench, CI f7942d3 |
-| Tracking LSB, mean over the code | lowest and highest band, same points | 16.4 to 36.4 ppm | 15 to 40 ppm | dco bench, CI f7942d3 |
-| Tracking step, each bit alone and the carries 15/16, 31/32, 47/48 | same | 15.3 to 38.8 ppm | 15 to 40 ppm | dco bench, CI f7942d3 |
-| Acquisition step, largest over mean | highest band, same points | 1.044 at most | ≤ 1.2 | dco bench, CI f7942d3 |
-| Settled swing per side, every code set | same | 0.368 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI f7942d3 |
-| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 18.4 ns | ≤ 60 ns | dco bench, CI f7942d3 |
-| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI f7942d3 |
-| Largest voltage on a 1.8 V device in the DCO bench | same | 1.924 V | ≤ 1.95 V | dco bench, CI f7942d3 |
-| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI f7942d3 |
-| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 5.05, 6.15 and 5.10 ps at worst | ≤ 15 ps | bbpd bench, CI f7942d3 |
-| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI f7942d3 |
-| Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, CI f7942d3 |
-| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.65 GHz | div32 bench, CI f7942d3 |
-| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI f7942d3 |
-| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 2.20, 2.17 and 2.23 MHz | 1 to 5 MHz | model bench, CI f7942d3 |
-| Peaking | tt, ss, ff | 0.95, 0.96 and 0.94 dB | ≤ 2 dB | model bench, CI f7942d3 |
-| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.51, 0.68 and 0.39 ps | | model bench, CI f7942d3 |
-| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.60, 0.30 and 0.40 ps rms | ≤ 2 ps | model bench, CI f7942d3 |
-| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.89, 9.90 and 10.68 us | ≤ 20 us | model bench, CI f7942d3 |
-| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.81, 0.75 and 0.75 us | ≤ 2 us (stretch 1 us) | model bench, CI f7942d3 |
-| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.10 ps of their mean | locked | loop bench, CI f7942d3 |
-| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI f7942d3 |
-| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 201, 182 and 314 cycles | locked | settle bench, CI f7942d3 |
-| Count and correction sign | tt, ss, ff | right | right | loop bench, CI f7942d3 |
-| Model against transistors, phase step | tt, ss, ff | 8.4, 8.1 and 0.7 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI f7942d3 |
-| Reference spur | tt, ss, ff | −87.3, −97.2 and −87.7 dBc | ≤ −42 dBc | loop bench, CI f7942d3 |
-| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.25, 0.31 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI f7942d3 |
-| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI f7942d3 |
+| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.654 to 3.000 GHz | ≤ 3.14 GHz | dco bench, CI f7942d3, schematic |
+| Highest frequency, every bank empty | same | 3.294 to 3.642 GHz | ≥ 3.26 GHz | dco bench, CI f7942d3, schematic |
+| Overlap of adjacent PVT bands | same | 107.4 to 133.4 % of a PVT step | ≥ 25 % | dco bench, CI f7942d3, schematic |
+| Tracking LSB, mean over the code | lowest and highest band, same points | 16.4 to 36.4 ppm | 15 to 40 ppm | dco bench, CI f7942d3, schematic |
+| Tracking step, each bit alone and the carries 15/16, 31/32, 47/48 | same | 15.3 to 38.8 ppm | 15 to 40 ppm | dco bench, CI f7942d3, schematic |
+| Acquisition step, largest over mean | highest band, same points | 1.044 at most | ≤ 1.2 | dco bench, CI f7942d3, schematic |
+| Settled swing per side, every code set | same | 0.368 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI f7942d3, schematic |
+| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 18.4 ns | ≤ 60 ns | dco bench, CI f7942d3, schematic |
+| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI f7942d3, schematic |
+| Largest voltage on a 1.8 V device in the DCO bench | same | 1.924 V | ≤ 1.95 V | dco bench, CI f7942d3, schematic |
+| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI f7942d3, schematic |
+| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 5.05, 6.15 and 5.10 ps at worst | ≤ 15 ps | bbpd bench, CI f7942d3, schematic |
+| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI f7942d3, schematic |
+| Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, CI f7942d3, schematic |
+| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.65 GHz | div32 bench, CI f7942d3, schematic |
+| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI f7942d3, schematic |
+| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 2.20, 2.17 and 2.23 MHz | 1 to 5 MHz | model bench, CI f7942d3, model |
+| Peaking | tt, ss, ff | 0.95, 0.96 and 0.94 dB | ≤ 2 dB | model bench, CI f7942d3, model |
+| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.51, 0.68 and 0.39 ps | | model bench, CI f7942d3, model |
+| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.60, 0.30 and 0.40 ps rms | ≤ 2 ps | model bench, CI f7942d3, model |
+| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.89, 9.90 and 10.68 us | ≤ 20 us | model bench, CI f7942d3, model |
+| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.81, 0.75 and 0.75 us | ≤ 2 us (stretch 1 us) | model bench, CI f7942d3, model |
+| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.10 ps of their mean | locked | loop bench, CI f7942d3, schematic |
+| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI f7942d3, schematic |
+| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 201, 182 and 314 cycles | locked | settle bench, CI f7942d3, behavioural DCO and divider up to the retiming flop, other blocks schematic |
+| Count and correction sign | tt, ss, ff | right | right | loop bench, CI f7942d3, schematic |
+| Model against transistors, phase step | tt, ss, ff | 8.4, 8.1 and 0.7 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI f7942d3, schematic |
+| Reference spur | tt, ss, ff | −87.3, −97.2 and −87.7 dBc | ≤ −42 dBc | loop bench, CI f7942d3, schematic |
+| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.25, 0.31 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI f7942d3, schematic |
+| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI f7942d3, schematic |
 
 ## Noise budget
 
@@ -117,7 +117,7 @@ cycles (10), releases the divider on a reference edge, pulls the phase in on the
 and re-enters the tracking gear through the Kp halving schedule.
 
 The DCO starts from dco_en in 5.1 to 18.4 ns to 90 % of its swing at the slowest codes (dco bench,
-50 µV differential seed, CI f7942d3), because the tail's enable switch sits in its drain and the
+50 µV differential seed, CI f7942d3, schematic), because the tail's enable switch sits in its drain and the
 mirror gate stays biased in standby. The relock time from the wake request to the lock flag is
 given above. The standby supply current is not measured yet: the transistor standby check is on
 the pending list.
