@@ -20,10 +20,15 @@ smoke:
 logic: deps
 	$(PYTHON) tb/logic_bench.py --out build/logic/bench
 
-# Sign-off starts its runs in the order of the rows, one a slot. With 32 slots every dco, model, loop
-# and settle run starts at once beside 17 of the detector bench's 60 short decks, and the logic,
-# div32 and bias runs start once those decks have all begun. The faults check then plants its three
-# faults side by side, with 8 slots each.
+# Sign-off starts its runs in the order of the rows, one a slot, with four slots for each core that
+# this process may run on. More runs than cores let the nice levels below, rather than the start order,
+# decide what runs, but each extra run shares a core: on 2 cores with 32 slots the loops took about 1.5
+# times the CPU minutes they took on 8. Four a core gives 32 on 8 cores, as before, and 8 on 2.
+# The cores are counted from the CPU affinity because nproc follows OMP_NUM_THREADS.
+SLOTS ?= $(shell $(PYTHON) -c 'import os; print(4 * len(os.sched_getaffinity(0)))')
+# With 32 slots every dco, model, loop and settle run starts at once beside 17 of the detector bench's
+# 60 short decks, and the logic, div32 and bias runs start once those decks have all begun. The faults
+# check then plants its three faults side by side, with 8 slots each.
 # Every command bench sets its own nice level from the serial CPU minutes it has left (set_priority
 # in kauri/runs.py). The CFS weight grows with the square of that work, 4 minutes left is nice 0,
 # the level of the detector decks, and no run drops below it. The loops, the longest chains, keep a
@@ -33,7 +38,7 @@ logic: deps
 # wall-clock limits in the configuration allow for the whole check. Weights in plain proportion to the work left gave the tt loop's preset pair
 # about a third of a core each at the start of the CI run of 6372de2.
 signoff:
-	signoff run -j 32 $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
+	signoff run -j $(SLOTS) $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # BENCHES, ONE CORNER
 # The loop bench prints its progress from the logic's trace into command.log, which is followed here.
