@@ -123,7 +123,14 @@ Icarus Verilog and `signoff` on the path). Each installs the Python packages tha
 `make loop` takes about an hour (64 minutes in sim loop, beside other runs), and prints the reference cycles done from the logic's trace
 every 30 s. `.ci/run` installs the apt and pip packages that the checks use and then runs the test
 command, `make check`. That runs the measurement tests (`pytest`), the logic's Icarus smoke test
-and `signoff run signoff/kauri.toml`, and prints `signoff/pending`.
+and `signoff run signoff/kauri.toml`, and prints `signoff/pending`. Sign-off is given four slots for
+each core in the CPU affinity of the run, so 32 on 8 cores and 8 on 2 (`make signoff SLOTS=N` sets
+another number).
+
+Once `make check` has passed, `.ci/run` prints the CPU minutes of every process it started (from
+bash `times`), the CPU minutes of one detector deck at tt (the row `detector_deck_minutes`, the mean
+of the 20 tt decks in sign-off's report), and the whole run in detector decks beside the ceiling of
+450. A missing report or an unreadable figure fails CI with the reason.
 
 Other targets run one bench at one corner (`make dco CORNER=ss`, `make bbpd`, `make div32`,
 `make model`, which writes `plots/phase_noise.png`, and `make settle`), the logic bench (`make
@@ -268,7 +275,7 @@ any output after reset, `reset_x_outputs`. `make logic` runs it.
 ## Run times
 
 These records come from CI f7942d3 on 8 cores with nothing else running. Sign-off ran with 32
-slots, so every command bench run started at once beside 17 of the detector bench's decks, and
+slots (four a core), so every command bench run started at once beside 17 of the detector bench's decks, and
 each bench set its nice level from the serial CPU minutes it had left, with the CFS weight growing
 as the square of that work and no run below nice 0. CPU minutes count the bench and all its ngspice
 runs; wall minutes run from the bench's own start. Each detector deck reads its own minutes from
@@ -284,6 +291,11 @@ runs; wall minutes run from the bench's own start. Each detector deck reads its 
 | bias, one corner and temperature | 0.06 to 0.12 | 0.38 to 0.65 | 100 |
 | logic | 1.0 | 1.6 | 100 |
 | detector, one deck (60: 20 seeds at each corner) | 0.31 to 0.35 | 1.8 to 6.4 | 100 |
+
+Hosts of one kind differ in speed by up to three times, so the CI budget is kept in detector decks
+rather than minutes (DR-33): the whole run, with the drawn core and the flow, must stay under 450
+decks. The slots follow the cores because sharing costs CPU. On 2 cores with 32 slots the three
+loops took 23 to 30 CPU minutes against 15 to 21 on 8 cores of the same host.
 
 The whole run took 1101 s (18.4 minutes): the spec check 916 s and the faults check 174 s. The
 spec check's work came to about 120 CPU minutes: the loops 40.5, the dco bench 28.5, the detector
