@@ -23,9 +23,11 @@ logic: deps
 # Sign-off starts its runs in the order of the rows, one a slot, with four slots for each core that
 # this process may run on. More runs than cores let the nice levels below, rather than the start order,
 # decide what runs, but each extra run shares a core: on 2 cores with 32 slots the loops took about 1.5
-# times the CPU minutes they took on 8. Four a core gives 32 on 8 cores, as before, and 8 on 2.
+# times the CPU minutes they took on 8. Four a core gives 32 on 8 cores, as before. The fifteen dco,
+# model, loop and settle runs come first in the rows, so fewer slots than that would hold the loops
+# back behind the dco runs; 2 cores therefore get 16 slots, not 8.
 # The cores are counted from the CPU affinity because nproc follows OMP_NUM_THREADS.
-SLOTS ?= $(shell $(PYTHON) -c 'import os; print(4 * len(os.sched_getaffinity(0)))')
+SLOTS ?= $(shell $(PYTHON) -c 'import os; print(max(16, 4 * len(os.sched_getaffinity(0))))')
 # With 32 slots every dco, model, loop and settle run starts at once beside 17 of the detector bench's
 # 60 short decks, and the logic, div32 and bias runs start once those decks have all begun. The faults
 # check then plants its three faults side by side, with 8 slots each.

@@ -124,8 +124,8 @@ Icarus Verilog and `signoff` on the path). Each installs the Python packages tha
 every 30 s. `.ci/run` installs the apt and pip packages that the checks use and then runs the test
 command, `make check`. That runs the measurement tests (`pytest`), the logic's Icarus smoke test
 and `signoff run signoff/kauri.toml`, and prints `signoff/pending`. Sign-off is given four slots for
-each core in the CPU affinity of the run, so 32 on 8 cores and 8 on 2 (`make signoff SLOTS=N` sets
-another number).
+each core in the CPU affinity of the run and never fewer than 16, so that the loops start with the
+dco and model runs: 32 on 8 cores and 16 on 2 (`make signoff SLOTS=N` sets another number).
 
 Once `make check` has passed, `.ci/run` prints the CPU minutes of every process it started (from
 bash `times`), the CPU minutes of one detector deck at tt (the row `detector_deck_minutes`, the mean
