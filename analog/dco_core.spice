@@ -24,13 +24,16 @@ xinv2_p en_gate en_b avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 a
 xinv2_n en_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * FIXED TANK CAPACITANCE
-xcfix p n sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75 $ centres the bank range on 3.2 GHz
+xcfix p n sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ centres the range for equal margins at both ends after the drawn wiring's estimated shift
 
 * TRACKING BANK COUPLING
 xcser_p p sp sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ series coupling, sets the LSB to 0.13 fF
 xcser_n n sn sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
-xcpad_p sp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF pad keeps the coupling linear over the code
-xcpad_n sn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* The pad is built from the tracking unit's own cell, so its edge share matches the unit's. At cap
+* high the pad grows as much as the unit and the coupling falls, which cancels most of the unit's
+* spread over the MIM corners, where a large square pad left the step at ss 1.8 times that at ff.
+xcpad_p sp vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=593 $ 2 pF keeps the coupling linear over the code
+xcpad_n sn vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=593
 xrs_p ct sp vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kohm settles the padded series node in 5 ns
 xrs_n ct sn vss sky130_fd_pr__res_high_po w=1.41 l=5.3
 
@@ -43,7 +46,7 @@ xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * own capacitance and the junctions scale with the bit and the weights stay binary.
 
 * BIT 0
-xct0p sp t0p sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=1 $ 3.3 fF unit puts the largest tracking step near 38 ppm at ss and the smallest near 15.7 ppm at ff and 125 C
+xct0p sp t0p sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=1 $ 3.3 fF unit, also the pad's cell, puts the tracking steps between about 19 ppm (ff, 125 C) and 34 ppm (ss and ff, -40 C)
 xct0n sn t0n sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=1
 xst0 t0p trk0 t0n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xrt0p mid t0p vss sky130_fd_pr__res_high_po w=0.35 l=45 m=1 $ 46 kohm with its head, near the length that gives the unit its largest on-off step, and settles the node in 0.3 ns

@@ -45,7 +45,7 @@ IN_LOCK = (11, 3e-12, 0, 10)
 
 STEP_GUESS = {"pvt": 1.3e-2, "acq": 7.5e-4, "trk": 2.6e-5}
 CODE_MAX = {"pvt": 15, "acq": 31}
-START_CODES = (5, 12, 32)  # the codes at tt, so the search at tt takes one short and one settled run
+START_CODES = (7, 14, 32)  # the codes at tt, so the search at tt takes one short and one settled run
 
 CODE_NODES = [f"pvt{b}" for b in range(4)] + [f"acq{b}" for b in range(5)] + [f"trk{b}" for b in range(6)]
 CONTROL_NODES = ["dco_en", "bias_en", "div_rst_n"] + [f"preset{b}" for b in range(4)]
