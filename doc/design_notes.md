@@ -130,6 +130,25 @@ the first cut of the blocks and the whole loop at typical.
   (model bench, signoff sim at ff). That is the loads' period scatter that the dco bench met too.
   The windows are now 6 ns and every hold 3 ns longer, and the same fit at ff held its halves
   within 0.14 LSB (scratch run of the fit alone).
+- **No room for the drawn wiring at the top of the range (DR-31).** The binary banks left fmax at
+  3.294 GHz at ss and 125 °C, 1.0 % over 3.26 GHz, and fmin at 3.000 GHz at ff and 125 °C, 4.5 % under
+  3.14 GHz. We estimated the wiring that the draw will add from its floorplan (`kauri/floorplan.py`,
+  the kit's Magic extraction rules): 43 fF on each tank node against the 8 fF in the schematic, and
+  3 fF from p to n inside the pair, so 21 fF across the tank. That lowers the frequency by 0.37 % at
+  3.0 GHz and 0.53 % at 3.6 GHz. The fixed MIM went from 22.75 to 21.5 µm, which centres both ends:
+  fmax is 3.372 GHz at ss and 125 °C and fmin 3.062 GHz at ff and 125 °C, 2.97 % and 2.85 % inside
+  the range once the estimated shift is taken off (dco bench, `signoff sim` at ss and ff, schematic,
+  the tank of commit fb4ba61). The margins are printed by the dco bench at every point. The largest device
+  voltage stayed at 1.925 V (ff, −40 °C).
+- **Tracking step spread with the MIM corner (DR-30).** The step at ss was about 1.8 times that at
+  ff for the same band, because the 1.15 µm unit MIM grows with its edge term (+28 % at cap high,
+  −24 % at cap low) while the square 31.5 µm pad and the series MIM move by only ±12 %. The pad is
+  now 593 copies of the unit's own cell, so at cap high the series node grows as much as the unit
+  and the coupling falls. In an AC study of the tank at six points (small-signal resonance, kit
+  models) the largest over the smallest single step fell from 2.46 to 1.72, and the dco bench's
+  steps moved from 15.35 to 38.81 ppm to 18.8 to 34.4 ppm (same runs as above, each bit alone and
+  three carries). The mean of the step stayed where it was, so the unit and the series MIM were
+  not changed when the range moved up.
 
 ## Bias and CML blocks
 
