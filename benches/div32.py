@@ -19,8 +19,8 @@ DIVIDE = 32
 RELEASE = 20e-9  # reference edge whose release the bench times
 STEADY_PERIODS = 8  # divided periods after the first two, for the period differences; div_tog repeats every two
 STEADY_STEP = 12e-12
-FMAX_START = 4.8e9  # the first grid point above the row's 4.65 GHz bound
-# The search starts at 5.6 GHz, 1.5 times the DCO's highest frequency, so a faster divider reads 5.6.
+FMAX_START = 4.8e9  # the first grid point above the row's 4.7 GHz bound
+# The search starts at 5.6 GHz, 1.5 times the DCO's highest frequency (3.76 GHz), so a faster divider reads 5.6.
 FMAX_RESOLUTION, FMAX_LIMIT = 0.2e9, 5.6e9
 GROWTH = 1.1  # clk-to-q growth that marks the edge of the setup and hold windows
 BUDGET_SHARE = 0.8  # ripple of stages 2 to 4 plus setup, as a share of the q0 period
