@@ -728,11 +728,11 @@ def dco_wake(folder):
 # oscillators" (cyclostationary noise sources and the 1/f^3 corner).
 
 NOISE_CODES = WAKE_CODES
-KICKS = 32  # alternately into p and into the centre tap
-KICK_SPACING = 3  # cycles from one kick to the next
+KICKS = 24  # alternately into p and into the centre tap
+KICK_SPACING = 4  # cycles from one kick to the next
 KICK_LEAD = 4  # quiet cycles before the first kick
-KICK_SKIP = 1  # edges after a kick left out while the swing recovers
-KICK_CHARGE = 10e-15  # about 0.4 % of q_max at p, well inside the linear range
+KICK_SKIP = 1  # edges after a kick left out, inside the kick's own disturbance
+KICK_CHARGE = 10e-15  # about 0.3 % of q_max at p, well inside the linear range
 KICK_WIDTH = 8e-12
 STEPS_PER_CYCLE = 200
 HARMONICS = 4
@@ -742,7 +742,7 @@ FLICKER_TOP = 1e7  # the flicker fit uses the spectrum up to here
 COIL_HALF = 0.5e-9  # half of the 1 nH coil, used only to express q_max
 REFERENCE_PERIOD = 10e-9
 KICK_NODES = ("p", "xdco.ct")
-SLOW_TAUS = np.geomspace(0.5e-9, 30e-9, 30)  # bias node relaxation after a kick
+RECOVERY_CYCLES = np.geomspace(0.5, KICK_SPACING, 24)  # search range of the swing's recovery time
 
 
 def kick_plan(first, period, count=KICKS, spacing=KICK_SPACING):
@@ -753,7 +753,7 @@ def kick_plan(first, period, count=KICKS, spacing=KICK_SPACING):
 
 
 def kick_sources(plan, charge, width=KICK_WIDTH):
-    """Triangular current pulses of the given charge into each kicked node. Zero charge keeps the breakpoints."""
+    """Triangular current pulses of the given charge into each kicked node."""
     lines = []
     for index, node in enumerate(KICK_NODES):
         points = ["0 0"]
@@ -765,25 +765,28 @@ def kick_sources(plan, charge, width=KICK_WIDTH):
     return lines
 
 
-def phase_steps(reference, kicked, kick_times, groups=None, skip=KICK_SKIP, taus=SLOW_TAUS):
-    """Phase of each kick in the reference cycle (rad) and the eventual phase step it caused (rad).
+def phase_steps(plus, minus, kick_times, skip=KICK_SKIP, recovery=RECOVERY_CYCLES):
+    """Phase of each kick in the cycle (rad), the phase step it leaves (rad) and the recovery time (s).
 
-    Edges are rising crossings of the two runs, which share their start, and a later edge of the kicked
-    run is a negative step. Each kick shifts the edge delay at once, and a kick into a bias node also
-    starts a slow drift as the node relaxes. The delays, less the first edges after each kick, are
-    fitted with a step per kick and, for each group of kicks, a slow term b (1 - exp(-t / tau)) per
-    kick, so the eventual step is the step plus b.
+    plus and minus are the rising edges of two runs kicked with opposite charges at the same times.
+    Half their difference is the linear response, with the reference run's own drift and every even
+    order of the kick (the swing's and the bias nodes' response to its square) taken out. After each
+    kick the swing recovers, and the edge delay settles with it. The delays, less the first `skip`
+    edges after each kick, are fitted with a step and a decaying term a exp(-t / tau) per kick, with
+    one tau searched over `recovery` periods. The step is the delay once the swing has recovered.
     """
-    reference, kicked = np.asarray(reference, float), np.asarray(kicked, float)
+    plus, minus = np.asarray(plus, float), np.asarray(minus, float)
     kick_times = np.asarray(kick_times, float)
-    groups = np.zeros(kick_times.size, int) if groups is None else np.asarray(groups)
-    if abs(reference.size - kicked.size) > 1 or reference.size < 4 or groups.size != kick_times.size:
-        raise MeasureError(f"the runs have {reference.size} and {kicked.size} edges")
-    count = min(reference.size, kicked.size)
-    reference, kicked = reference[:count], kicked[:count]
-    delay = kicked - reference
-    if np.any(np.diff(kick_times) <= 0):
+    if abs(plus.size - minus.size) > 1 or min(plus.size, minus.size) < 4:
+        raise MeasureError(f"the runs have {plus.size} and {minus.size} edges")
+    if kick_times.size < 1 or np.any(np.diff(kick_times) <= 0):
         raise MeasureError("kick times must rise")
+    count = min(plus.size, minus.size)
+    reference = (plus[:count] + minus[:count]) / 2
+    delay = (plus[:count] - minus[:count]) / 2
+    period = float(np.median(np.diff(reference)))
+    if np.any(np.abs(delay) > period / 4):
+        raise MeasureError("the two runs' edges are not paired")
     bounds = np.concatenate((kick_times, [reference[-1] + 1e-15]))
     if np.count_nonzero(reference < bounds[0]) < 2:
         raise MeasureError("fewer than two edges before the first kick")
@@ -794,28 +797,31 @@ def phase_steps(reference, kicked, kick_times, groups=None, skip=KICK_SKIP, taus
             raise MeasureError(f"only {since.size} edges between kick {index} and the next")
         used += list(since[skip:])
     times, values = reference[used], delay[used]
-    after = times[:, None] > kick_times[None, :]
-    labels = sorted(set(groups.tolist()))
-    best = None
+    elapsed = times[:, None] - kick_times[None, :]
+    after = elapsed > 0
+    taus = np.asarray(recovery, float) * period
+    fits = []
     for tau in taus:
-        tails = np.where(after, 1 - np.exp(-(times[:, None] - kick_times[None, :]) / tau), 0.0)
-        slow = [tails[:, groups == label].sum(axis=1) for label in labels]
-        basis = np.column_stack([np.ones_like(times), after.astype(float)] + slow)
+        decay = np.where(after, np.exp(-np.where(after, elapsed, 0.0) / tau), 0.0)
+        basis = np.column_stack([np.ones_like(times), after.astype(float), decay])
         solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
-        error = float(np.sum((basis @ solution - values) ** 2))
-        if best is None or error < best[0]:
-            best = (error, solution)
-    solution = best[1]
-    eventual = solution[1:1 + kick_times.size] + np.array([solution[1 + kick_times.size + labels.index(g)] for g in groups])
+        fits.append((float(np.sum((basis @ solution - values) ** 2)), tau, solution))
+    best = int(np.argmin([error for error, _, _ in fits]))
+    if best == taus.size - 1:
+        raise MeasureError(f"the swing takes {recovery[-1]:.1f} cycles or more to recover, "
+                           "so a kick's step can't be read before the next")
+    _, tau, solution = fits[best]
+    eventual = solution[1:1 + kick_times.size]
     phases, steps = [], []
     for index, time in enumerate(kick_times):
-        previous = np.nonzero(reference <= time)[0][-1]
-        if previous + 1 >= reference.size:
-            raise MeasureError("a kick after the last edge")
-        period = reference[previous + 1] - reference[previous]
-        phases.append(2 * np.pi * (time - reference[previous]) / period)
-        steps.append(-2 * np.pi * eventual[index] / period)
-    return np.array(phases), np.array(steps)
+        previous = np.nonzero(reference <= time)[0]
+        if previous.size == 0 or previous[-1] + 1 >= reference.size:
+            raise MeasureError("a kick outside the record's edges")
+        edge = reference[previous[-1]]
+        local = reference[previous[-1] + 1] - edge
+        phases.append(2 * np.pi * (time - edge) / local)
+        steps.append(-2 * np.pi * eventual[index] / local)
+    return np.array(phases), np.array(steps), float(tau)
 
 
 def fourier_fit(phases, values, harmonics=HARMONICS):
@@ -844,10 +850,13 @@ def isf_figures(coefficients):
 
 
 def spectrum_terms(frequencies, density, carrier, flicker_top=FLICKER_TOP):
-    """White level at the carrier and flicker coefficient K of S(f) = W + K/f, from a current noise density (A/rtHz)."""
+    """White level at the carrier, and white level W and flicker coefficient K of S(f) = W + K/f at low
+    frequencies, from a current noise density (A/rtHz)."""
     frequencies, density = np.asarray(frequencies, float), np.asarray(density, float)
     if frequencies.shape != density.shape or frequencies.size < 4:
         raise MeasureError("need four or more points of noise spectrum")
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("the noise frequencies must rise")
     if not np.all(np.isfinite(density)) or np.any(density <= 0):
         raise MeasureError("a noise density that is not a positive number")
     if not frequencies[0] < carrier <= frequencies[-1]:
@@ -858,25 +867,41 @@ def spectrum_terms(frequencies, density, carrier, flicker_top=FLICKER_TOP):
     if np.count_nonzero(low) < 3:
         raise MeasureError("fewer than three points below the flicker limit")
     basis = np.column_stack((np.ones(np.count_nonzero(low)), 1 / frequencies[low])) / psd[low, None]
-    (_, flicker), *_ = np.linalg.lstsq(basis, np.ones(np.count_nonzero(low)), rcond=None)
-    return white, max(float(flicker), 0.0)
+    (floor, flicker), *_ = np.linalg.lstsq(basis, np.ones(np.count_nonzero(low)), rcond=None)
+    return white, max(float(floor), 0.0), max(float(flicker), 0.0)
+
+
+def diffusion_parts(sensitivity, carrier_white, low_white, flicker):
+    """Phase diffusion (rad^2/s) of one source from noise near the harmonics and from white noise near
+    DC, and its flicker coefficient (rad^2), as hajimiri_lee combines them."""
+    sensitivity, carrier_white, low_white, flicker = (
+        np.asarray(x, float) for x in (sensitivity, carrier_white, low_white, flicker))
+    if not sensitivity.shape == carrier_white.shape == low_white.shape == flicker.shape or sensitivity.size < 2:
+        raise MeasureError("sensitivity and noise must be sampled at the same phases")
+    if not all(np.all(np.isfinite(x)) for x in (sensitivity, carrier_white, low_white, flicker)):
+        raise MeasureError("a sensitivity or noise density that is not a number")
+    if np.any(carrier_white < 0) or np.any(low_white < 0) or np.any(flicker < 0):
+        raise MeasureError("negative noise density")
+    harmonics = (np.mean(sensitivity ** 2 * carrier_white) - np.mean(sensitivity * np.sqrt(carrier_white)) ** 2) / 2
+    return np.array([max(float(harmonics), 0.0), np.mean(sensitivity * np.sqrt(low_white)) ** 2 / 2,
+                     np.mean(sensitivity * np.sqrt(flicker)) ** 2 / 2])
 
 
 def hajimiri_lee(sources, carrier, reference_period=REFERENCE_PERIOD):
-    """Phase noise figures from (sensitivity rad/C, white A^2/Hz, flicker A^2) sampled at equal phases per node.
+    """Phase noise figures from sources sampled at equal phases of the cycle, each a tuple of its
+    sensitivity (rad/C), white density at the carrier (A^2/Hz), and white density (A^2/Hz) and
+    flicker coefficient (A^2) at low frequencies.
 
-    The white part diffuses the phase at mean(s^2 W)/2 rad^2/s, which is Gamma_rms^2 S / (2 q_max^2) for
-    stationary noise, so L(df) = rate / (2 pi df)^2. Flicker enters through the cycle mean of s sqrt(K).
+    A source i(t) with sensitivity s(t) moves the phase at s i. Noise near each harmonic of the carrier
+    reaches low offsets through that harmonic of s sqrt(S), and noise near DC through its mean, so the
+    phase diffuses at
+        (mean(s^2 Sc) - mean(s sqrt(Sc))^2 + mean(s sqrt(Sw))^2) / 2 rad^2/s,
+    with Sc the density at the carrier, which stands for every harmonic, and Sw the white density near
+    DC. For stationary white noise this is Gamma_rms^2 S / (2 q_max^2), and L(df) = rate / (2 pi df)^2.
+    Flicker enters through mean(s sqrt(K)).
     """
-    white_rate = flicker_rate = 0.0
-    for sensitivity, white, flicker in sources:
-        sensitivity, white, flicker = (np.asarray(x, float) for x in (sensitivity, white, flicker))
-        if not sensitivity.shape == white.shape == flicker.shape or sensitivity.size < 2:
-            raise MeasureError("sensitivity and noise must be sampled at the same phases")
-        if np.any(white < 0) or np.any(flicker < 0):
-            raise MeasureError("negative noise density")
-        white_rate += np.mean(sensitivity ** 2 * white) / 2
-        flicker_rate += np.mean(sensitivity * np.sqrt(flicker)) ** 2 / 2
+    parts = np.sum([diffusion_parts(*source) for source in sources], axis=0)
+    white_rate, flicker_rate = float(parts[0] + parts[1]), float(parts[2])
     if white_rate <= 0:
         raise MeasureError("no white phase noise")
     omega = 2 * np.pi * carrier
@@ -979,74 +1004,101 @@ def noise_spectra(folder, levels, points):
     return spectra, read_columns(folder / "noise_coil.txt", names)
 
 
-def dco_noise(folder):
+def noise_start(folder):
+    """The settled oscillator at the noise codes: its snapshot and its period at the fine step.
+
+    The runs at any number of steps a cycle can start from one such snapshot, because the coarse
+    step only settles the bias and bank nodes.
+    """
     folder = Path(folder)
     _, _, vdd = environment()
-    levels = code_sources(NOISE_CODES, vdd)
-
-    # SETTLED START
-    state = settle(folder / "settle", "settle", levels, SETTLE_TIME)
-    vectors = read_raw(folder / "settle" / "settle.raw")
+    state = settle(folder, "settle", code_sources(NOISE_CODES, vdd), SETTLE_TIME)
+    vectors = read_raw(folder / "settle.raw")
     edges = crossings(vectors["time"], vectors["v(p)"] - vectors["v(n)"], edge="both")
     if edges.size < 3:
         raise MeasureError("the settling run ends without a swing")
     coarse = 2 * np.mean(np.diff(edges))
-    period = coarse * (1 - (2 * np.pi * COARSE_STEP / coarse) ** 2 / 12)  # trap runs slow at the coarse step
-    step = period / STEPS_PER_CYCLE
-    plan = kick_plan(KICK_LEAD * period, period)
-    stop = plan[-1][0] + (KICK_SPACING + 1) * period
+    return {"state": state, "period_s": coarse * (1 - (2 * np.pi * COARSE_STEP / coarse) ** 2 / 12)}
 
-    # KICKED AND REFERENCE RUNS
+
+def kick_runs(folder, start, levels, plan, step, stop):
+    """Records of the two runs kicked with opposite charges at the plan's times, from the settled start."""
     jobs = Jobs()
-    for name, charge in (("reference", 0.0), ("kicked", KICK_CHARGE)):
+    for name, charge in (("plus", KICK_CHARGE), ("minus", -KICK_CHARGE)):
         def run(_, name=name, charge=charge):
-            control = state[1] + [
+            control = start["state"][1] + [
                 "save p n xdco.ct",
                 f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
                 f"wrdata {name}.txt v(p) v(n) v(xdco.ct)",
             ]
-            text = testbench(levels, state[0]) + "\n".join(kick_sources(plan, charge)) + "\n"
+            text = testbench(levels, start["state"][0]) + "\n".join(kick_sources(plan, charge)) + "\n"
             simulate(folder / name, name, deck(f"dco isf {name}", text, control))
             return read_wrdata(folder / name / f"{name}.txt", ["time", "v(p)", "v(n)", "v(xdco.ct)"])
         jobs.add(name, run)
-    waves = jobs.run()
-    reference, kicked = (crossings(waves[name]["time"], waves[name]["v(p)"] - waves[name]["v(n)"])
-                         for name in ("reference", "kicked"))
-    carrier = (reference.size - 1) / (reference[-1] - reference[0])
-    phases, steps = phase_steps(reference, kicked, [time for time, _ in plan], [KICK_NODES.index(node) for _, node in plan])
+    return jobs.run()
+
+
+def dco_noise(folder, steps_per_cycle=STEPS_PER_CYCLE, start=None):
+    folder = Path(folder)
+    _, _, vdd = environment()
+    levels = code_sources(NOISE_CODES, vdd)
+    start = start or noise_start(folder / "settle")
+    period = start["period_s"]
+    step = period / steps_per_cycle
+    plan = kick_plan(KICK_LEAD * period, period)
+    stop = plan[-1][0] + (KICK_SPACING + 1) * period
+
+    # KICKED RUNS
+    waves = kick_runs(folder, start, levels, plan, step, stop)
+    plus, minus = (fine_crossings(waves[name]["time"], waves[name]["v(p)"] - waves[name]["v(n)"])
+                   for name in ("plus", "minus"))
+    shared = waves["plus"]["time"].size == waves["minus"]["time"].size and bool(
+        np.all(waves["plus"]["time"] == waves["minus"]["time"]))
+    if not shared:
+        print("dco noise: the kicked runs took different time points", file=sys.stderr)
+    carrier = (plus.size - 1) / (plus[-1] - plus[0])
+    phases, steps, recovery = phase_steps(plus, minus, [time for time, _ in plan])
 
     # BIAS POINTS
-    t = waves["reference"]["time"]
-    last, first = reference[-1], reference[-2]
+    # The last cycle of the plus run, where the kicks' own disturbance is 0.3 % of the swing.
+    t = waves["plus"]["time"]
+    last, first = plus[-1], plus[-2]
     cycle = np.arange(BIAS_POINTS) / BIAS_POINTS
     times = first + cycle * (last - first)
-    points = [tuple(float(np.interp(time, t, waves["reference"][key])) for key in ("v(p)", "v(n)", "v(xdco.ct)"))
+    points = [tuple(float(np.interp(time, t, waves["plus"][key])) for key in ("v(p)", "v(n)", "v(xdco.ct)"))
               for time in times]
     bias_phases = 2 * np.pi * cycle
     spectra, coil = noise_spectra(folder / "sources", levels, points)
-    coil_white, _ = spectrum_terms(coil["frequency"], coil["onoise_spectrum"], carrier)
+    coil_white, _, _ = spectrum_terms(coil["frequency"], coil["onoise_spectrum"], carrier)
 
     # COMBINATION
-    swing = float(np.max(np.abs(waves["reference"]["v(p)"][t >= first] - waves["reference"]["v(xdco.ct)"][t >= first])))
+    # The coil's series loss is counted at the carrier only: near DC its noise current flows in the
+    # held short and does not reach the tank.
+    inside = t >= first
+    swing = float(np.max(np.abs(waves["plus"]["v(p)"][inside] - waves["plus"]["v(xdco.ct)"][inside])))
     q_max = swing / ((2 * np.pi * carrier) ** 2 * COIL_HALF)
     sources, figures = [], {}
     for label, node in (("p", "p"), ("ct", "xdco.ct")):
         chosen = np.array([target == node for _, target in plan])
         coefficients = fourier_fit(phases[chosen], steps[chosen] / KICK_CHARGE)
         sensitivity = fourier_value(coefficients, bias_phases)
-        terms = [spectrum_terms(s["frequency"], s["onoise_spectrum"], carrier) for s in spectra[label]]
-        white = np.array([w for w, _ in terms]) + (coil_white if label == "p" else 0.0)
-        flicker = np.array([k for _, k in terms])
+        terms = np.array([spectrum_terms(s["frequency"], s["onoise_spectrum"], carrier) for s in spectra[label]])
+        carrier_white = terms[:, 0] + (coil_white if label == "p" else 0.0)
+        source = (sensitivity, carrier_white, terms[:, 1], terms[:, 2])
         copies = 2 if label == "p" else 1  # n mirrors p half a cycle later
-        sources += [(sensitivity, white, flicker)] * copies
+        sources += [source] * copies
+        harmonics, low, flicker = diffusion_parts(*source) * copies
         dc, rms = isf_figures(coefficients * q_max)
-        figures[label] = {"isf_dc": dc, "isf_rms": rms, "white_a2_per_hz": float(np.mean(white)),
-                          "flicker_a2": float(np.mean(flicker))}
+        figures[label] = {"isf_dc": dc, "isf_rms": rms, "white_a2_per_hz": float(np.mean(carrier_white)),
+                          "low_white_a2_per_hz": float(np.mean(terms[:, 1])), "flicker_a2": float(np.mean(terms[:, 2])),
+                          "rate_harmonics_rad2_per_s": float(harmonics), "rate_low_rad2_per_s": float(low),
+                          "rate_flicker_rad2": float(flicker)}
     result = hajimiri_lee(sources, carrier)
     result.update({
         "isf_rms": figures["p"]["isf_rms"], "isf_dc": figures["p"]["isf_dc"], "q_max_c": q_max,
         "isf_ct_rms": figures["ct"]["isf_rms"], "isf_ct_dc": figures["ct"]["isf_dc"],
         "nodes": figures, "carrier_hz": carrier, "kicks": len(plan), "noise_codes": list(NOISE_CODES),
+        "steps_per_cycle": steps_per_cycle, "recovery_cycles": recovery / period, "shared_time_points": shared,
         "basis": "estimate from simulated sensitivities and device noise",
     })
     return result

@@ -475,85 +475,118 @@ def test_swing_times_follow_the_envelope():
 
 # IMPULSE SENSITIVITY
 
-def synthetic_record(isf, charge=1e-14, q_max=1e-12, period=312.5e-12, slow=0.0, tau=6e-9):
-    """Edges of a reference run and of a kicked run whose kicks shift the phase by isf(phase) dq / q_max.
+PERIOD = 312.5e-12
+TAU_CYCLES = fit_dco.RECOVERY_CYCLES[10]  # on the search grid, so the fit is exact
 
-    Kicks into the centre tap only start a slow delay of slow (1 - exp(-t / tau)) seconds.
+
+def synthetic_pair(isf, charge=1e-14, q_max=1e-12, recovery=0.4, even=0.0, drift=0.0, tau_cycles=TAU_CYCLES):
+    """Edges of two runs kicked with +charge and -charge, whose kicks into p shift the phase by isf(phase) dq / q_max.
+
+    Each kick's phase also moves by `recovery` of its step while the swing recovers, decaying with
+    tau_cycles. `even` (s) is a delay that grows with the time since each kick in both runs alike,
+    the way a kick's square drifts the bias nodes, and `drift` (s) a slow drift of both runs.
+    Kicks into the centre tap shift the phase by a quarter of isf(0) at every phase.
     """
-    plan = fit_dco.kick_plan(4 * period, period)
-    count = int(plan[-1][0] / period) + fit_dco.KICK_SPACING + 2
-    reference = np.arange(count) * period + 0.1 * period
-    kicked = reference.copy()
+    plan = fit_dco.kick_plan(fit_dco.KICK_LEAD * PERIOD, PERIOD)
+    count = int(plan[-1][0] / PERIOD) + fit_dco.KICK_SPACING + 2
+    reference = np.arange(count) * PERIOD + 0.1 * PERIOD
+    reference = reference + drift * (reference / reference[-1]) ** 2
+    delay = np.zeros(count)
+    common = np.zeros(count)
     for time, node in plan:
         after = reference > time
-        if node != "p":
-            kicked[after] += slow * (1 - np.exp(-(reference[after] - time) / tau))
-            continue
-        phase = 2 * np.pi * ((time - reference[0]) % period) / period
-        shift = isf(phase) * charge / q_max  # rad, a phase advance moves later edges earlier
-        kicked[after] -= shift / (2 * np.pi) * period
-        kicked[np.nonzero(after)[0][:fit_dco.KICK_SKIP]] += 0.3e-15  # swing recovery right after the kick
-    return plan, reference, kicked
+        elapsed = reference[after] - time
+        phase = 2 * np.pi * ((time - reference[0]) % PERIOD) / PERIOD
+        shift = (isf(phase) if node == "p" else isf(0.0) / 4) * charge / q_max  # rad
+        step = -shift / (2 * np.pi) * PERIOD  # s, a phase advance moves later edges earlier
+        delay[after] += step * (1 + recovery * np.exp(-elapsed / (tau_cycles * PERIOD)))
+        common[after] += even * elapsed / (30 * PERIOD)
+    return plan, reference + common + delay, reference + common - delay
 
 
 def test_phase_steps_recover_a_sine_isf():
     isf = lambda phase: 0.2 + np.cos(phase)
-    plan, reference, kicked = synthetic_record(isf)
-    phases, steps = fit_dco.phase_steps(reference, kicked, [time for time, _ in plan])
+    plan, plus, minus = synthetic_pair(isf)
+    phases, steps, tau = fit_dco.phase_steps(plus, minus, [time for time, _ in plan])
     kicked_p = np.array([node == "p" for _, node in plan])
-    assert steps[kicked_p] == pytest.approx(isf(phases[kicked_p]) * 1e-2, abs=1e-7)
-    assert np.all(np.abs(steps[~kicked_p]) < 1e-9)
+    assert steps[kicked_p] == pytest.approx(isf(phases[kicked_p]) * 1e-2, abs=1e-8)
+    assert steps[~kicked_p] == pytest.approx(np.full((~kicked_p).sum(), 0.3e-2), abs=1e-8)
+    assert tau == pytest.approx(TAU_CYCLES * PERIOD, rel=1e-3)
     coefficients = fit_dco.fourier_fit(phases[kicked_p], steps[kicked_p] / 1e-14)
     dc, rms = fit_dco.isf_figures(coefficients * 1e-12)
-    assert dc == pytest.approx(0.2, rel=1e-3)
-    assert rms == pytest.approx(np.sqrt(0.2 ** 2 + 0.5), rel=1e-3)
+    assert dc == pytest.approx(0.2, rel=1e-4)
+    assert rms == pytest.approx(np.sqrt(0.2 ** 2 + 0.5), rel=1e-4)
 
 
-def test_phase_steps_count_the_slow_drift():
-    plan, reference, kicked = synthetic_record(lambda phase: 0.2 + np.cos(phase), slow=40e-15)
-    groups = [fit_dco.KICK_NODES.index(node) for _, node in plan]
-    phases, steps = fit_dco.phase_steps(reference, kicked, [time for time, _ in plan], groups)
-    centre = np.array(groups) == 1
-    assert steps[centre] == pytest.approx(np.full(centre.sum(), -2 * np.pi * 40e-15 / 312.5e-12), rel=0.05)
-    assert steps[~centre] == pytest.approx((0.2 + np.cos(phases[~centre])) * 1e-2, abs=2e-5)
+def test_phase_steps_are_read_after_the_recovery():
+    isf = lambda phase: 0.2 + np.cos(phase)
+    plan, plus, minus = synthetic_pair(isf, recovery=-0.6)
+    phases, steps, _ = fit_dco.phase_steps(plus, minus, [time for time, _ in plan])
+    kicked_p = np.array([node == "p" for _, node in plan])
+    assert steps[kicked_p] == pytest.approx(isf(phases[kicked_p]) * 1e-2, abs=1e-8)
+
+
+def test_phase_steps_take_out_the_even_order_and_the_drift():
+    isf = lambda phase: 0.2 + np.cos(phase)
+    plan, plus, minus = synthetic_pair(isf, even=20e-15, drift=3e-15)
+    _, steps, _ = fit_dco.phase_steps(plus, minus, [time for time, _ in plan])
+    kicked_p = np.array([node == "p" for _, node in plan])
+    phases = np.array([2 * np.pi * ((time - 0.1 * PERIOD) % PERIOD) / PERIOD for time, _ in plan])
+    assert steps[kicked_p] == pytest.approx(isf(phases[kicked_p]) * 1e-2, rel=1e-3, abs=1e-6)
+    assert steps[~kicked_p] == pytest.approx(np.full((~kicked_p).sum(), 0.3e-2), rel=1e-3)
 
 
 def test_phase_steps_sign():
-    plan, reference, kicked = synthetic_record(lambda phase: np.ones_like(phase))
-    _, steps = fit_dco.phase_steps(reference, kicked, [time for time, _ in plan])
-    assert np.all(steps[::2] > 0)
-    _, steps = fit_dco.phase_steps(reference, 2 * reference - kicked, [time for time, _ in plan])
-    assert np.all(steps[::2] < 0)
+    plan, plus, minus = synthetic_pair(lambda phase: np.ones_like(phase))
+    times = [time for time, _ in plan]
+    _, steps, _ = fit_dco.phase_steps(plus, minus, times)
+    assert np.all(steps > 0)
+    _, steps, _ = fit_dco.phase_steps(minus, plus, times)
+    assert np.all(steps < 0)
+
+
+def test_phase_steps_fail_when_the_swing_does_not_recover():
+    plan, plus, minus = synthetic_pair(np.cos, recovery=-0.8, tau_cycles=3 * fit_dco.KICK_SPACING)
+    with pytest.raises(MeasureError):
+        fit_dco.phase_steps(plus, minus, [time for time, _ in plan])
 
 
 def test_phase_steps_need_edges_between_kicks():
-    plan, reference, kicked = synthetic_record(np.cos)
+    plan, plus, minus = synthetic_pair(np.cos)
     times = [time for time, _ in plan]
-    times[3] = times[2] + 1e-12
+    close = list(times)
+    close[3] = close[2] + 1e-12
     with pytest.raises(MeasureError):
-        fit_dco.phase_steps(reference, kicked, times)
+        fit_dco.phase_steps(plus, minus, close)
     with pytest.raises(MeasureError):
-        fit_dco.phase_steps(reference, kicked[:-5], [time for time, _ in plan])
+        fit_dco.phase_steps(plus, minus[:-5], times)
+    with pytest.raises(MeasureError):
+        fit_dco.phase_steps(plus, minus[1:], times)
+    with pytest.raises(MeasureError):
+        fit_dco.phase_steps(plus, minus, times[::-1])
 
 
 def test_kick_pulses_carry_the_charge():
-    plan = fit_dco.kick_plan(1e-9, 312.5e-12)
+    plan = fit_dco.kick_plan(1e-9, PERIOD)
     assert len(plan) == fit_dco.KICKS and {node for _, node in plan} == set(fit_dco.KICK_NODES)
-    for line in fit_dco.kick_sources(plan, 1e-14):
-        values = np.array(line[line.index("(") + 1:-1].split(), float).reshape(-1, 2)
-        pulses = sum(node in line.split()[2] for _, node in plan if node == line.split()[2])
-        assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(pulses * 1e-14, rel=1e-6)
-    quiet = fit_dco.kick_sources(plan, 0.0)
-    assert all(len(a.split()) == len(b.split()) for a, b in zip(quiet, fit_dco.kick_sources(plan, 1e-14)))
+    assert 20 <= fit_dco.KICKS <= 50
+    for charge in (1e-14, -1e-14):
+        for line in fit_dco.kick_sources(plan, charge):
+            values = np.array(line[line.index("(") + 1:-1].split(), float).reshape(-1, 2)
+            pulses = sum(node in line.split()[2] for _, node in plan if node == line.split()[2])
+            assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(pulses * charge, rel=1e-6)
+    plus, minus = fit_dco.kick_sources(plan, 1e-14), fit_dco.kick_sources(plan, -1e-14)
+    assert all(a.split()[:3] == b.split()[:3] and len(a.split()) == len(b.split()) for a, b in zip(plus, minus))
 
 
 # NOISE SOURCES AND COMBINATION
 
 def test_spectrum_terms_known_answer():
     f = np.logspace(3, 10, 15)
-    density = np.sqrt(4e-23 + 4e-17 / f)
-    white, flicker = fit_dco.spectrum_terms(f, density, 3.2e9)
-    assert white == pytest.approx(4e-23 + 4e-17 / 3.2e9, rel=1e-3)
+    density = np.sqrt(4e-23 + 3e-18 * (f <= 1e7) + 4e-17 / f)
+    carrier, floor, flicker = fit_dco.spectrum_terms(f, density, 3.2e9)
+    assert carrier == pytest.approx(4e-23 + 4e-17 / 3.2e9, rel=1e-3)
+    assert floor == pytest.approx(3e-18 + 4e-23, rel=1e-3)
     assert flicker == pytest.approx(4e-17, rel=0.02)
 
 
@@ -566,6 +599,14 @@ def test_spectrum_terms_reject_bad_density(bad):
         fit_dco.spectrum_terms(f, density, 3.2e9)
 
 
+def test_spectrum_terms_reject_a_garbled_sweep():
+    f = np.logspace(3, 10, 15)
+    with pytest.raises(MeasureError):
+        fit_dco.spectrum_terms(f[::-1], np.full(15, 1e-11), 3.2e9)
+    with pytest.raises(MeasureError):
+        fit_dco.spectrum_terms(f[:8], np.full(8, 1e-11), 3.2e9)
+
+
 def test_hajimiri_lee_matches_leeson_for_a_noisy_tank():
     # LC tank with its parallel loss as the only source: L = kT R / V0^2 (f0 / (Q df))^2
     kt, resistance, capacitance, f0, v0 = 1.380649e-23 * 300, 500.0, 1e-12, 3.2e9, 0.5
@@ -573,18 +614,32 @@ def test_hajimiri_lee_matches_leeson_for_a_noisy_tank():
     phases = 2 * np.pi * np.arange(64) / 64
     sensitivity = -np.sin(phases) / q_max
     white = np.full(64, 4 * kt / resistance)
-    result = fit_dco.hajimiri_lee([(sensitivity, white, np.zeros(64))], f0)
+    result = fit_dco.hajimiri_lee([(sensitivity, white, white, np.zeros(64))], f0)
     quality = 2 * np.pi * f0 * resistance * capacitance
     expected = 10 * np.log10(kt * resistance / v0 ** 2 * (f0 / (quality * 1e6)) ** 2)
     assert result["l_1mhz_dbc"] == pytest.approx(expected, abs=0.01)
     assert result["flicker_corner_hz"] == 0.0
 
 
+def test_hajimiri_lee_takes_the_dc_term_from_the_low_frequencies():
+    # Frequency pushing: a constant sensitivity s0 turns white noise near DC into L = s0^2 Sw / (2 (2 pi df)^2)
+    s0, near_dc, at_carrier = 2e10, 4e-18, 1e-21
+    result = fit_dco.hajimiri_lee([(np.full(12, s0), np.full(12, at_carrier), np.full(12, near_dc), np.zeros(12))], 3.2e9)
+    assert result["l_1mhz_dbc"] == pytest.approx(10 * np.log10(s0 ** 2 * near_dc / (2 * (2 * np.pi * 1e6) ** 2)), abs=1e-9)
+    # An ISF of 0.3 + cos: the cosine sees the carrier's density and the 0.3 the density near DC
+    phases = 2 * np.pi * np.arange(64) / 64
+    q_max = 1e-12
+    mixed = fit_dco.hajimiri_lee([((0.3 + np.cos(phases)) / q_max, np.full(64, at_carrier), np.full(64, near_dc),
+                                   np.zeros(64))], 3.2e9)
+    rate = (0.5 * at_carrier + 0.09 * near_dc) / (2 * q_max ** 2)
+    assert mixed["phase_diffusion_rad2_per_s"] == pytest.approx(rate, rel=1e-9)
+
+
 def test_hajimiri_lee_corner_and_walk():
     phases = 2 * np.pi * np.arange(64) / 64
     isf = 0.3 + np.cos(phases)
     q_max, white, flicker = 1e-12, 1e-22, 1e-16
-    result = fit_dco.hajimiri_lee([(isf / q_max, np.full(64, white), np.full(64, flicker))], 3.2e9)
+    result = fit_dco.hajimiri_lee([(isf / q_max, np.full(64, white), np.full(64, white), np.full(64, flicker))], 3.2e9)
     rms2 = 0.3 ** 2 + 0.5
     assert result["flicker_corner_hz"] == pytest.approx(flicker / white * 0.3 ** 2 / rms2, rel=1e-9)
     rate = rms2 * white / (2 * q_max ** 2)
@@ -592,11 +647,25 @@ def test_hajimiri_lee_corner_and_walk():
     assert result["l_white_1mhz_dbc"] == pytest.approx(10 * np.log10(rate / (2 * np.pi * 1e6) ** 2), abs=1e-9)
 
 
+def test_hajimiri_lee_adds_its_sources():
+    phases = 2 * np.pi * np.arange(16) / 16
+    one = (np.cos(phases) * 1e12, np.full(16, 1e-22), np.full(16, 1e-22), np.zeros(16))
+    two = (np.full(16, 3e10), np.full(16, 1e-21), np.full(16, 2e-18), np.full(16, 1e-14))
+    both = fit_dco.hajimiri_lee([one, two], 3.2e9)["phase_diffusion_rad2_per_s"]
+    alone = [fit_dco.hajimiri_lee([source], 3.2e9)["phase_diffusion_rad2_per_s"] for source in (one, two)]
+    assert both == pytest.approx(sum(alone), rel=1e-12)
+    assert fit_dco.hajimiri_lee([two, one], 3.2e9)["phase_diffusion_rad2_per_s"] == pytest.approx(both, rel=1e-12)
+
+
 def test_hajimiri_lee_rejects_mismatched_samples():
     with pytest.raises(MeasureError):
-        fit_dco.hajimiri_lee([(np.ones(8), np.ones(6), np.zeros(8))], 3.2e9)
+        fit_dco.hajimiri_lee([(np.ones(8), np.ones(6), np.ones(8), np.zeros(8))], 3.2e9)
     with pytest.raises(MeasureError):
-        fit_dco.hajimiri_lee([(np.ones(8), -np.ones(8), np.zeros(8))], 3.2e9)
+        fit_dco.hajimiri_lee([(np.ones(8), -np.ones(8), np.ones(8), np.zeros(8))], 3.2e9)
+    with pytest.raises(MeasureError):
+        fit_dco.hajimiri_lee([(np.ones(8), np.ones(8), np.full(8, np.nan), np.zeros(8))], 3.2e9)
+    with pytest.raises(MeasureError):
+        fit_dco.hajimiri_lee([(np.zeros(8), np.ones(8), np.ones(8), np.zeros(8))], 3.2e9)
 
 
 def test_read_columns(tmp_path):
