@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kauri.toml
 CORNER ?= tt
 
-.PHONY: check deps test smoke logic signoff loop loop-step dco bbpd div32 model settle model-sweep crossings behave plots clean
+.PHONY: check deps test smoke logic signoff loop loop-step dco bbpd div32 model settle model-sweep dco-noise crossings behave plots clean
 
 # TESTS AND SIGN-OFF
 check: test smoke signoff
@@ -69,6 +69,12 @@ settle: deps
 # (about 20 minutes a corner). Cases, summary and traces go to build/model_sweep/CORNER.
 model-sweep: deps
 	signoff sim $(CONFIG) model_sweep --corner $(CORNER) --out build/model_sweep/sim-$(CORNER)
+
+# The DCO noise fit at 200 and 400 steps a cycle from one settled start, with the model's rj_ps at
+# each, outside sign-off (about 10 minutes a corner). Fits and figures go to build/dco_noise/CORNER.
+dco-noise: deps
+	signoff sim $(CONFIG) dco_noise --corner $(CORNER) -j 2 --out build/dco_noise/$(CORNER)
+	grep -h "_200 =\|_400 =\|_difference =" build/dco_noise/$(CORNER)/spec/dco_noise/$(CORNER)/command.log
 
 # CROSSINGS, OUTSIDE CI
 # The dco rows sweep both temperatures, so the dco bench runs once for the cold crossings and once

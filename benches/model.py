@@ -43,13 +43,16 @@ def setting(name):
 
 # BLOCK RUNS
 
-def fitted_plant(folder, processes=BLOCK_PROCESSES):
-    """The plant at the corner, from the blocks' own runs, with `processes` ngspice runs at once."""
+def fitted_plant(folder, processes=BLOCK_PROCESSES, noise=None):
+    """The plant at the corner, from the blocks' own runs, with `processes` ngspice runs at once.
+
+    `noise` stands in for the DCO noise fit, called with its folder.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     slots = threading.Semaphore(processes)
     fit_dco.SLOTS = fit_path.SLOTS = slots
     with ThreadPoolExecutor(4) as pool:
-        oscillator = pool.submit(dco_part, folder / "dco")
+        oscillator = pool.submit(dco_part, folder / "dco", noise or fit_dco.dco_noise)
         parts = [pool.submit(fit, folder / "path" / name)
                  for name, fit in (("detector", fit_path.detector), ("divider", fit_path.divider),
                                    ("outbuf", fit_path.outbuf))]
@@ -71,9 +74,9 @@ def fitted_plant(folder, processes=BLOCK_PROCESSES):
     return plant
 
 
-def dco_part(folder):
+def dco_part(folder, noise=fit_dco.dco_noise):
     jobs = fit_dco.Jobs()
-    for name, fit in (("law", fit_dco.shared_law), ("noise", fit_dco.dco_noise), ("wake", fit_dco.dco_wake)):
+    for name, fit in (("law", fit_dco.shared_law), ("noise", noise), ("wake", fit_dco.dco_wake)):
         jobs.add(name, lambda _, fit=fit, name=name: fit(folder / name))
     done = jobs.run()
     return {**done["law"], **done["noise"]}, done["wake"]

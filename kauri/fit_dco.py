@@ -1104,6 +1104,48 @@ def dco_noise(folder, steps_per_cycle=STEPS_PER_CYCLE, start=None):
     return result
 
 
+# FREQUENCY PUSHING
+# A check of the DC sensitivity at the centre tap: a steady current into ct moves the frequency by
+# s_dc I / 2 pi, where s_dc is the cycle mean of the sensitivity the kicks give.
+
+PUSH_CURRENT = 100e-6  # about 1 % of the tail
+PUSH_TIME = 40e-9
+PUSH_WINDOW = 20e-9  # the last part of the run, after the bias and bank nodes have settled
+
+
+def pushing_sensitivity(f_plus, f_minus, current):
+    """Sensitivity (rad/C) from the frequencies with +current and -current into a node."""
+    if not current > 0 or not all(np.isfinite([f_plus, f_minus])) or min(f_plus, f_minus) <= 0:
+        raise MeasureError("pushing needs a positive current and two positive frequencies")
+    return float(2 * np.pi * (f_plus - f_minus) / (2 * current))
+
+
+def dco_pushing(folder, start, current=PUSH_CURRENT):
+    """The centre tap's DC sensitivity from two runs at the coarse step with +current and -current into ct."""
+    folder = Path(folder)
+    _, _, vdd = environment()
+    levels = code_sources(NOISE_CODES, vdd)
+    jobs = Jobs()
+    for name, sign in (("plus", 1), ("minus", -1)):
+        def run(_, name=name, sign=sign):
+            control = start["state"][1] + [
+                "save p n",
+                f"tran {COARSE_STEP:.4e} {PUSH_TIME:.4e} {PUSH_TIME - PUSH_WINDOW:.4e} {COARSE_STEP:.4e} uic",
+                f"wrdata {name}.txt v(p) v(n)",
+            ]
+            text = testbench(levels, start["state"][0]) + f"ipush 0 xdco.ct dc {sign * current:.6e}\n"
+            simulate(folder / name, name, deck(f"dco pushing {name}", text, control))
+            waves = read_wrdata(folder / name / f"{name}.txt", ["time", "v(p)", "v(n)"])
+            edges = fine_crossings(waves["time"], waves["v(p)"] - waves["v(n)"])
+            if edges.size < 10:
+                raise MeasureError(f"only {edges.size} rising crossings in the pushing run {name}")
+            return (edges.size - 1) / (edges[-1] - edges[0])
+        jobs.add(name, run)
+    done = jobs.run()
+    return {"push_plus_hz": done["plus"], "push_minus_hz": done["minus"], "push_current_a": current,
+            "push_sensitivity_rad_per_c": pushing_sensitivity(done["plus"], done["minus"], current)}
+
+
 # ENTRY
 
 FITS = {"dco": dco_law, "noise": dco_noise, "wake": dco_wake}

@@ -823,3 +823,17 @@ def test_shared_law_needs_its_environment(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(fit_dco.FitError):
         fit_dco.shared_law(tmp_path / "a", cache=tmp_path / "cache")
+
+
+# FREQUENCY PUSHING
+
+def test_pushing_sensitivity_known_answer():
+    # 2.5 MHz/mA, a higher frequency with current into the node
+    assert fit_dco.pushing_sensitivity(3.2e9 + 250e3, 3.2e9 - 250e3, 100e-6) == pytest.approx(2 * np.pi * 2.5e9, rel=1e-9)
+    assert fit_dco.pushing_sensitivity(3.2e9 - 250e3, 3.2e9 + 250e3, 100e-6) == pytest.approx(-2 * np.pi * 2.5e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("f_plus, current", [(np.nan, 1e-4), (-1.0, 1e-4), (3.2e9, 0.0)])
+def test_pushing_sensitivity_rejects_bad_input(f_plus, current):
+    with pytest.raises(MeasureError):
+        fit_dco.pushing_sensitivity(f_plus, 3.2e9, current)
