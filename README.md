@@ -54,7 +54,7 @@ The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (t
 | device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.924 V at worst (ff −40 °C) | yes | CI f7942d3, dco bench, schematic |
 | track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.20 (tt), 2.17 (ss), 2.23 MHz (ff), sigma 0.51, 0.68, 0.39 ps | yes | CI f7942d3, model bench, model |
 | track_peaking (model.peaking_db) | ≤ 2 dB | 0.95, 0.96, 0.94 dB | yes | CI f7942d3, model bench, model |
-| random_jitter (model.rj_ps) | ≤ 2 ps | 0.60, 0.30, 0.40 ps, an estimate from simulated sensitivities and device noise, whose DCO share is not converged in the fit's time step (pending list) | yes | CI f7942d3, model bench, model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.60, 0.30, 0.40 ps, an estimate from simulated sensitivities and device noise, from the earlier DCO noise fit, which did not converge in its time step; the repaired fit gives 0.44, 0.31 and 1.16 ps (`make dco-noise` at commit 4630991, not yet in CI) | yes | CI f7942d3, model bench, model |
 | relock (model.relock_us) | ≤ 2 us | 0.81, 0.75, 0.75 us with div_preset = 11 (stretch 1 us met) | yes | CI f7942d3, model bench, model |
 | cold_lock (model.cold_lock_us) | ≤ 20 us | 9.89, 9.90, 10.68 us | yes | CI f7942d3, model bench, model |
 | lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.10 ps of their mean of 2.39 ps, threshold 2.03 ps | yes | CI f7942d3, loop bench, schematic |
@@ -102,7 +102,10 @@ out within 0.005 LSB of the target, and the frequency drifted by 0.08 LSB over t
 bench's window halves agree within 0.18 tracking LSB at every point (ff 125 °C is the closest to the
 0.2 LSB gate), and the DCO draws 8.3 mA (ss 125 °C) to 12.5 mA (ff −40 °C). In the model the reference (assumed)
 gives about 0.22 ps of the random jitter at every corner, and the DCO's share reads 0.54 ps at tt,
-0.05 ps at ss and 0.31 ps at ff, a spread that comes from the DCO noise fit (pending list).
+0.05 ps at ss and 0.31 ps at ff, a spread that came from the DCO noise fit. The repaired fit agrees
+within 0.15 dB at 200 and 400 steps a cycle and gives DCO shares of 0.36, 0.08 and 1.14 ps
+(`make dco-noise` at commit 4630991, model), mostly from the tail's low-frequency noise through
+frequency pushing (design notes, Model and defaults).
 
 The crossings (`make crossings`, outside CI, recorded in the design notes) ran each block's shortest
 bench at ss and −40 °C, ff at 1.71 V and 125 °C, and the two passives-against-transistors corners,
@@ -127,7 +130,9 @@ and `signoff run signoff/kauri.toml`, and prints `signoff/pending`.
 
 Other targets run one bench at one corner (`make dco CORNER=ss`, `make bbpd`, `make div32`,
 `make model`, which writes `plots/phase_noise.png`, and `make settle`), the logic bench (`make
-logic`), the model's long sweeps of cold lock and relock (`make model-sweep CORNER=ss`), each block's
+logic`), the model's long sweeps of cold lock and relock (`make model-sweep CORNER=ss`), the DCO
+noise fit at 200 and 400 steps a cycle with the model's rj_ps at each (`make dco-noise CORNER=ss`,
+about 5 minutes), each block's
 shortest bench at the crossings of the supply, temperature and process ranges (`make crossings`,
 about 20 minutes), the behavioural loop (`make behave`, which writes `plots/behavioural_lock.png`)
 and the comparison of the loops' step with 1.3 ps (`make loop-step`, about two hours).
@@ -167,8 +172,10 @@ from block runs of its own (`kauri/fit_dco.py`, `kauri/fit_path.py`):
 
 - the DCO law f = f0 / sqrt(1 + sum of w × bit), with a weight for every tracking and acquisition bit
   and one unit for the PVT bank, from 19 settled code sets at the 2.6 ps step less the trap law,
-- the DCO's impulse sensitivity from 32 charge kicks in one transient, and its noise sources from
-  `.noise` at twelve bias points of the cycle, combined into L(f) and a random walk a cycle,
+- the DCO's impulse sensitivity from 24 charge kicks into p and the centre tap, given with each sign
+  in two transients on the settled oscillator, each kick's step read after the swing has recovered,
+  and its noise sources from `.noise` at twelve bias points of the cycle, combined into L(f) and a
+  random walk a cycle (noise near DC enters through the cycle mean of the sensitivity),
 - the DCO's frequency against time when enabled from its settled standby state,
 - the detector's threshold (div driven by the divider's own last stages and wire, ref through the
   loop's reference path) and its input-referred noise, `.noise` at the decision instant over the

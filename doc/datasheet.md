@@ -93,10 +93,13 @@ reference assumed. The figures are the model bench's runs in CI f7942d3 at each 
 | Output buffer | 0.053 ps | 0.073 ps | 0.038 ps |
 | Total | 0.604 ps | 0.304 ps | 0.398 ps |
 
-The DCO's share is not a converged figure. Its noise fit splits each kick's phase step from its
-slow drift, and at tt that split moves with the fit's time step (L at 1 MHz of −126.0, −102.2 and
-−110.5 dBc at 100, 200 and 400 steps a cycle), so the DCO share read 0.140 ps at tt on the 1.195 µm
-tracking unit and 0.542 ps now. It stands on the pending list.
+The DCO row above comes from the earlier noise fit, whose split of each kick into its phase step
+and its drift moved with the fit's time step. The repaired fit reads each step from a pair of
+opposite kicks after the swing has recovered and counts the tail's low-frequency noise through
+frequency pushing. It agrees within 0.15 dB between 200 and 400 steps a cycle and gives the DCO
+0.357, 0.083 and 1.138 ps and a total of 0.440, 0.310 and 1.157 ps at tt, ss and ff (`make
+dco-noise` at commit 4630991, model on schematic block runs), with L(1 MHz) of −107.1, −119.2 and
+−100.7 dBc/Hz.
 
 ## Loop settings
 

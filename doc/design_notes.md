@@ -499,6 +499,80 @@ causes found since, with their fixes.
   0.1 tracking LSB at most and each carry miss by 0.06 LSB at most (fit runs alone, schematic). The
   aim of about 3 CPU minutes is not met. The bits chain still simulates 193 ns at 2.6 ps, and 79 ns
   of it wait out the acquisition tails.
+- **The DCO noise fit moved with its step.** The old fit, run again at tt at 200 and 400 steps a
+  cycle (signoff sim, schematic), gave −102.2 and −110.5 dBc/Hz as before. Its reference and kicked
+  runs took exactly the same time points, and their edge delays agreed between the two steps within
+  5 fs out of 350 fs, so the simulation had converged and the fit had not. The fit explained the
+  delays with a step per kick and one slow term b (1 − exp(−t/τ)) shared by every kick into a node,
+  with τ searched up to 30 ns, and added b to every kick's step. It chose τ = 17 ns at 200 and 13 ns
+  at 400 steps, from residuals 0.02 % apart, with b = 44 and 27 fs at p against steps of about
+  60 fs. Runs kicked with +10 and −10 fC, 60 cycles apart (tt, 200 steps), showed what the slow term
+  had fitted. Both charges leave a delay that grows by about 0.1 fs a cycle after each kick, with the
+  same sign, so it is second order in the kick and builds up along the record. After a kick the step
+  also settles with the swing, in about 2.5 cycles with a tail of about 12 cycles. At the second
+  edge after a kick, one step at p read 19 % high and one at the centre tap 37 % of its settled
+  value.
+- **Opposite kicks, read after the recovery.** The fit now runs two transients from one settled
+  start, with the same 24 kicks (12 into p, 12 into the centre tap, 4 cycles apart) at +10 and
+  −10 fC. Half their difference is the linear response, with the settled oscillator's own drift and
+  every even order gone, and the two runs share their time points. Each kick gets a step and a term that decays
+  with one recovery time, searched from 0.5 to 4 cycles, and the fit fails when the search ends at 4
+  cycles, since the swing has then not recovered before the next kick. The search found 2.5, 1.0
+  and 1.9 cycles at tt, ss and ff. On the measured responses of the ±10 fC runs laid 4 cycles apart
+  (offline), this read the settled steps within 0.4 fs rms. The two runs simulate the same 105
+  cycles as the old reference and kicked runs, with the same number of time points, so CI's cost is
+  unchanged.
+- **Tail noise through frequency pushing.** The old combination took each source's white level at
+  the carrier, and from the spectrum below 10 MHz it kept only the flicker term. The centre tap's
+  short-circuit noise is about 2.1 nA/√Hz at every corner, flat to about 10 MHz and falling above
+  30 MHz, and 36 dB above its level at the carrier. It comes from the tail source, whose mirror copies
+  the bias current 98 times, though the devices were not split. That noise moves the phase through the
+  cycle mean of the centre tap's sensitivity, which is frequency pushing. The combination now
+  counts noise near DC through the sensitivity's mean and noise near the harmonics through the rest
+  of it, and `l_white_1mhz_dbc` holds both. As a check, the study also runs the settled oscillator
+  with ±100 µA of DC into the centre tap (coarse step). That gave −2.50, −0.54 and −4.82 MHz/mA at
+  tt, ss and ff, against −2.54, −0.55 and −4.85 MHz/mA from the kicks at 200 steps. The plateau
+  rolls off above about 30 MHz, and the model takes it as white up to 50 MHz, which adds little
+  because L falls 20 dB a decade there.
+- **The fit's step.** `make dco-noise CORNER=...` runs the fit at 200 and 400 steps a cycle from one
+  settled start and the model at each (signoff sim at commit 4630991, schematic, model, noise codes
+  7/16/32). Random jitter is an estimate from simulated sensitivities and device noise.
+
+  | Corner | Steps a cycle | L(1 MHz) | White part | Flicker corner | DCO share of rj_ps | rj_ps |
+  |---|---|---|---|---|---|---|
+  | tt | 200 | −107.06 dBc/Hz | −108.30 dBc/Hz | 329 kHz | 0.357 ps | 0.440 ps |
+  | tt | 400 | −107.21 dBc/Hz | −108.45 dBc/Hz | 329 kHz | 0.350 ps | 0.434 ps |
+  | ss | 200 | −119.21 dBc/Hz | −119.70 dBc/Hz | 121 kHz | 0.083 ps | 0.310 ps |
+  | ss | 400 | −119.34 dBc/Hz | −119.83 dBc/Hz | 119 kHz | 0.081 ps | 0.309 ps |
+  | ff | 200 | −100.73 dBc/Hz | −102.58 dBc/Hz | 530 kHz | 1.138 ps | 1.157 ps |
+  | ff | 400 | −100.65 dBc/Hz | −102.49 dBc/Hz | 531 kHz | 1.163 ps | 1.181 ps |
+
+  From 200 to 400 steps L(1 MHz) moved by −0.15, −0.14 and +0.09 dB (tt, ss, ff), the flicker
+  corner by −0.1, −2.4 and +0.05 kHz, and the DCO's share by −0.007, −0.001 and +0.025 ps. CI keeps
+  200 steps a cycle.
+- **Against Leeson.** We worked Leeson's estimate from each corner's own tank: the fit's carrier and
+  swing, and the corner's coil_q taken at the carrier for the parallel loss, with a noise factor of 2.
+
+  | Corner | Carrier | Swing per side | Parallel loss | Leeson | Fit, near the harmonics | Fit, near DC | Fit, total |
+  |---|---|---|---|---|---|---|---|
+  | tt | 3.115 GHz | 0.653 V | 215 Ω (Q 11) | −130.8 dBc/Hz | −126.5 dBc/Hz | −108.4 dBc/Hz | −107.1 dBc/Hz |
+  | ss | 2.943 GHz | 0.469 V | 185 Ω (Q 10) | −127.0 dBc/Hz | −123.9 dBc/Hz | −121.8 dBc/Hz | −119.2 dBc/Hz |
+  | ff | 3.288 GHz | 0.809 V | 248 Ω (Q 12) | −133.4 dBc/Hz | −126.6 dBc/Hz | −102.6 dBc/Hz | −100.7 dBc/Hz |
+
+  The part near the harmonics sits 4.3, 3.1 and 6.8 dB above Leeson. The short-circuit noise at p at
+  the carrier is 5.3, 3.8 and 8.0 times the tank's own loss, against the noise factor of 2 assumed
+  (+4.3, +2.8 and +6.0 dB), and it holds the pair, the bank switches and the loads' inputs, which
+  were not split. The ISF's rms at p is 0.37, 0.37 and 0.42 against 0.354 for a sinusoidal tank
+  kicked on one side (+0.4, +0.4 and +1.4 dB). Together these account for the difference within
+  0.6 dB. The part near DC, which Leeson's formula has no term for, is the tail noise through the
+  pushing above. It dominates at tt and ff, and it follows the pushing, which is nine times larger
+  at ff than at ss.
+- **The DCO above its budget line.** With the repaired fit the DCO's share of rj_ps is 0.36, 0.08
+  and 1.14 ps (tt, ss, ff), against the 0.3 ps of the loop budget, and L(1 MHz) at tt and ff is
+  above the −110 dBc/Hz assumed there. rj_ps stays within its 2 ps row (1.16 ps at ff). The share
+  comes from the tail's low-frequency noise and the pushing, so it belongs with the tank's changes.
+  The fit runs at the wake codes 7/16/32, not at the lock codes, and the pushing at the lock codes
+  was not measured.
 
 ## Rows out of reach
 
@@ -727,7 +801,7 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   split between each kick's prompt step and its slow term amplifies small differences. Between the
   CI run of commit e0c9896 and this run, with the kicked start and the new tracking unit in
   between, rj_dco_ps at tt moved from 0.14 to 0.54. The fit's step stays at 200 a cycle until the
-  measurement is redefined. The wake at 20 ps moved its offset from −771 to −844 ppm and its time
+  measurement is redefined. The cause and the repair are under Model and defaults. The wake at 20 ps moved its offset from −771 to −844 ppm and its time
   constant from 9.2 to 7.5 ns, so it stays at 10 ps.
 - **The wake run repeated its first 80 ns at ss.** At ss and 125 °C the frequency settles with
   about 42 ns, so the 80 ns wake run always failed its fit and the run to 240 ns started again from
