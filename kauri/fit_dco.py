@@ -769,8 +769,8 @@ def phase_steps(plus, minus, kick_times, skip=KICK_SKIP, recovery=RECOVERY_CYCLE
     """Phase of each kick in the cycle (rad), the phase step it leaves (rad) and the recovery time (s).
 
     plus and minus are the rising edges of two runs kicked with opposite charges at the same times.
-    Half their difference is the linear response, with the reference run's own drift and every even
-    order of the kick (the swing's and the bias nodes' response to its square) taken out. After each
+    Half their difference is the linear response, with the settled oscillator's own drift and every
+    even order of the kick (the swing's and the bias nodes' response to its square) taken out. After each
     kick the swing recovers, and the edge delay settles with it. The delays, less the first `skip`
     edges after each kick, are fitted with a step and a decaying term a exp(-t / tau) per kick, with
     one tau searched over `recovery` periods. The step is the delay once the swing has recovered.
