@@ -74,7 +74,7 @@ model-sweep: deps
 # each, outside sign-off (about 10 minutes a corner). Fits and figures go to build/dco_noise/CORNER.
 dco-noise: deps
 	signoff sim $(CONFIG) dco_noise --corner $(CORNER) -j 2 --out build/dco_noise/$(CORNER)
-	grep -h "_200 =\|_400 =\|_difference =" build/dco_noise/$(CORNER)/spec/dco_noise/$(CORNER)/command.log
+	grep -h "_200 =\|_400 =\|_difference =\|push_" build/dco_noise/$(CORNER)/spec/dco_noise/$(CORNER)/command.log
 
 # CROSSINGS, OUTSIDE CI
 # The dco rows sweep both temperatures, so the dco bench runs once for the cold crossings and once

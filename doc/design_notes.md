@@ -519,9 +519,9 @@ causes found since, with their fixes.
   with one recovery time, searched from 0.5 to 4 cycles, and the fit fails when the search ends at 4
   cycles, since the swing has then not recovered before the next kick. The search found 2.5, 1.0
   and 1.9 cycles at tt, ss and ff. On the measured responses of the ±10 fC runs laid 4 cycles apart
-  (offline), this read the settled steps within 0.4 fs rms. The two runs simulate the same 105
-  cycles as the old reference and kicked runs, with the same number of time points, so CI's cost is
-  unchanged. The old kicked deck and the new plus deck at tt, run side by side, took 26.1 and 26.1
+  (offline), this read the settled steps within 0.5 fs rms, about 2 % of them. The two runs
+  simulate the same 105 cycles as the old reference and kicked runs, with the same number of time
+  points, so CI's cost is unchanged. The old kicked deck and the new plus deck at tt, run side by side, took 26.1 and 26.1
   CPU s.
 - **Tail noise through frequency pushing.** The old combination took each source's white level at
   the carrier, and from the spectrum below 10 MHz it kept only the flicker term. The centre tap's
