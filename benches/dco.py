@@ -6,6 +6,7 @@ import subprocess
 import sys
 import threading
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +16,10 @@ PARENT = ROOT / "analog" / "dco.spice"
 sys.path.insert(0, str(ROOT))
 
 from kauri.devices import DeviceError, flatten, input_devices, logical_lines, max_terminal_voltage, needed_nodes, parse_subckts  # noqa: E402
+from kauri.floorplan import wiring_shift  # noqa: E402
 from kauri.runs import run_minutes, set_priority  # noqa: E402
 from kauri.measure import (MeasureError, band_overlap_pct, binary_steps_ppm, cycle_envelope,  # noqa: E402
-                           fine_crossings, rail_resistance, read_raw_binary, read_wrdata, start_time,
+                           fine_crossings, rail_resistance, read_raw_binary, read_wrdata, repeated_step_ppm, start_time,
                            sustained_envelope, swing_per_side, trap_law_error_ppm, tracking_lsb_ppm,
                            window_frequency)
 
@@ -39,7 +41,7 @@ LAW_KICK = 0.1  # a third of the smallest settled swing, so the swing grows to i
 LAW_SETTLE = 8e-9
 LAW_STOP = 12e-9
 LAW_HOLD = 0.05  # a ring the core can't sustain loses most of its swing over the window
-SERIAL_MINUTES = 4.3  # drive deck, fast chain, then the pair or the step-rule runs
+SERIAL_MINUTES = 3.9  # drive deck, fast chain, then the pair
 SLOTS = min(3, len(os.sched_getaffinity(0)))  # decks at once
 
 # CODE LINE DRIVE
@@ -77,11 +79,16 @@ SEED_MAX = 1e-3
 # 125 C), so a start holds longer the more PVT units are off, and no chain changes its PVT code. A
 # chain that walks codes after such a start holds longest, because the drift left adds to the steps
 # between its code sets. An acquisition change moves the swing and settles with about 10 ns, from an
-# offset that follows the units switched. Every window's halves are gated, so a window too short for
-# the loads' period scatter fails loudly.
+# offset that follows the units switched. A tracking change holds TRACK_HOLD and TRACK_HOLD_BIT more
+# for every bit of the units it switches (1 unit for 62 to 63, 63 units for 31 to 32). Every window's
+# halves are gated, so a window too short for the loads' period scatter fails loudly. The tracking
+# windows at the lowest band are 8 ns, because the fast codes' period scatter put up to 3.6 ppm between
+# the halves of 6 ns windows at ff and 125 C, against a gate of about 3.3 ppm there.
 START_HOLDS = {"clamped": 50e-9, "open": 110e-9, "walk": 150e-9}
-HOLDS = {"acq_small": 14e-9, "acq": 28e-9, "acq_large": 60e-9, "trk": 6e-9}
+HOLDS = {"acq_small": 14e-9, "acq": 28e-9, "acq_large": 60e-9}
 ACQ_SMALL, ACQ_LARGE = 4, 16  # units switched
+TRACK_HOLD = 1.5e-9
+TRACK_HOLD_BIT = 0.25e-9
 WINDOW = 6e-9
 DRIFT_LSB = 0.2
 ENVELOPE_HOLD = 0.01
@@ -89,22 +96,40 @@ GROWTH = 100.0
 START_SHARE = 0.9
 
 # CODE SETS
-# The slow chain starts at the slowest codes for the timed start, walks the tracking bits alone and
-# the carries 15/16, 31/32 and 47/48 at the highest band, and then the acquisition bits alone. The
-# fast chain starts at the bottom of the lowest band, whose figures need the least precision, so its
-# tracking walk begins after one more acquisition hold. The PVT bits come from single code sets
-# that clear one more low bit each, so the sets with fewer units off start sooner, and every band
-# edge follows by superposition.
+# The slow chain starts at the slowest codes for the timed start, walks the tracking steps at the
+# highest band and then the acquisition bits alone. The fast chain starts at the bottom of the lowest
+# band, whose figures need the least precision, and walks the tracking steps there after one more
+# acquisition hold. The PVT bits come from single code sets that clear one more low bit each, so the
+# sets with fewer units off start sooner, and every band edge follows by superposition.
+#
+# Each tracking step k to k+1 is a record of windows that alternate between the two codes, REPEATS at
+# each, from which repeated_step_ppm takes the step and its scatter. The walk runs down from code 63:
+# every record starts at k+1 and ends at k, so the change into the next record switches at most 15
+# units. The steps are the carries into every bit with the bits above it clear and set, and bit 0 at
+# both ends of the code.
 LOW_BAND, HIGH_BAND = (0, 0), (PVT_CODES - 1, ACQ_TOP)
-TRACK_WALK = [0, 1, 2, 4, 8, 16, 15, 31, 32, 48, 47, 63]
-CARRIES = {15: (15, 16), 31: (31, 32), 47: (47, 48)}
+TRACK_WINDOWS = {LOW_BAND: 8e-9, HIGH_BAND: 4e-9}
+TRACK_STEPS = [62, 61, 59, 55, 47, 31, 15, 7, 3, 1, 0]
+REPEATS = 3
 PVT_SUMS = [0b1000, 0b1100, 0b1110, 0b1111]
+
+
+def track_walk():
+    """Tracking codes of the walk from 63 down to 0, and the indexes of each step's record in it."""
+    codes, records = [], {}
+    for step in TRACK_STEPS:
+        records[step] = list(range(len(codes), len(codes) + 2 * REPEATS))
+        codes += [step + 1, step] * REPEATS
+    return codes, records
+
+
+WALK, RECORDS = track_walk()
 CHAINS = {
-    "slow": [(*HIGH_BAND, TRK_TOP)] + [(*HIGH_BAND, code) for code in TRACK_WALK[:-1]]
-            + [(PVT_CODES - 1, code, 0) for code in (16, 0, 1, 2, 4, 8)],
-    "fast": [(0, ACQ_TOP, TRK_TOP)] + [(*LOW_BAND, code) for code in TRACK_WALK],
+    "slow": [(*HIGH_BAND, code) for code in WALK] + [(PVT_CODES - 1, code, 0) for code in (16, 0, 1, 2, 4, 8)],
+    "fast": [(0, ACQ_TOP, TRK_TOP)] + [(*LOW_BAND, code) for code in WALK],
     **{f"pvt{code}": [(code, 0, 0)] for code in PVT_SUMS[:-1]},
 }
+WALKS = {"slow": (HIGH_BAND, 0), "fast": (LOW_BAND, 1)}  # band and the walk's first row
 STRESSED = {(0, 0, 0), (PVT_CODES - 1, ACQ_TOP, TRK_TOP)}
 
 
@@ -147,7 +172,7 @@ def hold(previous, codes):
         return HOLDS["acq_large"]
     if units:
         return HOLDS["acq" if units > ACQ_SMALL else "acq_small"]
-    return HOLDS["trk"]
+    return TRACK_HOLD + TRACK_HOLD_BIT * (codes[2] ^ previous[2]).bit_length()
 
 
 def schedule(chain):
@@ -155,8 +180,11 @@ def schedule(chain):
     rows, now, previous = [], ENABLE, None
     for codes in chain:
         settle = start_hold(codes, len(chain) > 1) if previous is None else hold(previous, codes)
-        rows.append((codes, now if previous is not None else 0.0, now + settle, now + settle + WINDOW))
-        now += settle + WINDOW
+        window = WINDOW
+        if previous is not None and previous[:2] == codes[:2]:
+            window = TRACK_WINDOWS.get(codes[:2], WINDOW)
+        rows.append((codes, now if previous is not None else 0.0, now + settle, now + settle + window))
+        now += settle + window
         previous = codes
     return rows
 
@@ -410,13 +438,14 @@ def parallel(run_dir, jobs):
 # MEASUREMENT
 
 def measure_chain(run_dir, name, rows, stressed_groups):
-    """Frequency, drift, swing, envelope and current of each code set, the start, and device stress."""
+    """Frequency, drift, swing, envelope and current of each window in order, the start, and device
+    stress."""
     waves = read_raw_binary(run_dir / f"{name}.raw", ["time", "p", "n", "i(vmeter_dco)"])
     t, p, n, current = waves["time"], waves["p"], waves["n"], waves["i(vmeter_dco)"]
     difference = p - n
     edges = fine_crossings(t, difference)
     middles, envelope = cycle_envelope(t, difference, edges)
-    sets, stress = {}, {}
+    windows, stress = [], {}
     for index, (codes, change, opens, closes) in enumerate(rows):
         label = "{}/{}/{}".format(*codes)
         inside = (t >= opens) & (t <= closes)
@@ -430,24 +459,25 @@ def measure_chain(run_dir, name, rows, stressed_groups):
             swing = swing_per_side(t, p, n, edges, (opens, closes))
         except MeasureError as problem:
             raise BenchError(f"{name} {label}: {problem}") from None
-        sets[codes] = {"f": f, "drift": drift, "swing": swing, "envelope": settled, "current": drawn}
+        values = {"codes": codes, "f": f, "drift": drift, "swing": swing, "envelope": settled, "current": drawn}
+        windows.append(values)
         print(f"dco {name} {label}: {f / 1e9:.9f} GHz, drift {drift * 1e6:+.2f} ppm, swing {swing:.4f} V a side, "
               f"{drawn * 1e3:.2f} mA", file=sys.stderr)
         if index == 0:
-            sets[codes]["start"] = start_time(middles, envelope, ENABLE + EDGE / 2, settled, START_SHARE)
+            values["start"] = start_time(middles, envelope, ENABLE + EDGE / 2, settled, START_SHARE)
             # The seed is read over its first kick only, because at ff and -40 C the core has taken
             # it up to 0.9 V within 6 ns.
             early = envelope[(middles >= ENABLE + EDGE) & (middles <= ENABLE + SEED_EVERY)]
             if early.size == 0:
                 raise BenchError(f"{name}: no cycles of the seed after dco_en")
-            sets[codes]["seed"] = float(np.median(early))
+            values["seed"] = float(np.median(early))
         if codes in STRESSED:
             window = {key: values[inside] for key, values in waves.items()}
             for group, members in stressed_groups.items():
                 worst = max_terminal_voltage(members, window)
                 if worst[0] > stress.get(group, (-1.0,))[0]:
                     stress[group] = worst
-    return sets, stress
+    return windows, stress
 
 
 # FIGURES
@@ -480,15 +510,68 @@ def band_edges(results):
 
 
 def bank_steps(results, band, width, bank):
-    """Single steps of one bank's code at a band, from its bits alone and the measured carries."""
+    """Single steps of one bank's code at a band, from each bit alone against code 0."""
     def codes(code):
         return (*band, code) if bank == "trk" else (band[0], code, band[1])
 
-    frequencies = {code: results[codes(code)] for code in [0] + [1 << bit for bit in range(width)]}
-    direct = {}
-    if bank == "trk":
-        direct = {start: (results[codes(a)], results[codes(b)]) for start, (a, b) in CARRIES.items()}
-    return binary_steps_ppm(frequencies, width, direct)
+    return binary_steps_ppm({code: results[codes(code)] for code in [0] + [1 << bit for bit in range(width)]}, width)
+
+
+def mean_frequencies(windows):
+    """Mean frequency of each code set over its windows."""
+    found = {}
+    for values in windows:
+        found.setdefault(values["codes"], []).append(values["f"])
+    return {codes: float(np.mean(frequencies)) for codes, frequencies in found.items()}
+
+
+def track_steps(windows, first):
+    """(step ppm, scatter ppm, error ppm) of each tracking step, from one chain's windows in order, whose
+    walk begins at row first."""
+    steps = {}
+    for step, indexes in RECORDS.items():
+        rows = [first + index for index in indexes]
+        if rows[-1] >= len(windows):
+            raise BenchError(f"the chain holds {len(windows)} windows, so the record of step {step} is cut short")
+        record = [(windows[row]["codes"][2], windows[row]["f"]) for row in rows]
+        if {code for code, _ in record} != {step, step + 1}:
+            raise BenchError(f"the record of step {step} holds codes {sorted({code for code, _ in record})}")
+        try:
+            steps[step] = repeated_step_ppm(record)
+        except MeasureError as problem:
+            raise BenchError(f"step {step} to {step + 1}: {problem}") from None
+    return steps
+
+
+def limits(spec=ROOT / "signoff" / "kauri.limits.toml", own=ROOT / "signoff" / "kauri.toml"):
+    """The range rows' bounds (Hz) from the specification and the tracking step rows' (ppm) from the
+    project's own configuration."""
+    wanted = {"range_high": ("min", spec, "high"), "range_low": ("max", spec, "low"),
+              "dco_track_step_min": ("min", own, "step_min"), "dco_track_step_max": ("max", own, "step_max")}
+    bounds = {}
+    for path in {spec, own}:
+        try:
+            rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as problem:
+            raise BenchError(f"can't read {path}: {problem}") from None
+        for row in rows:
+            if row.get("name") in wanted and wanted[row["name"]][1] == path:
+                key, _, name = wanted[row["name"]]
+                if not isinstance(row.get(key), (int, float)) or not row[key] > 0:
+                    raise BenchError(f"{path}: row {row['name']} has no positive {key}")
+                bounds[name] = row[key] * (1e9 if name in ("high", "low") else 1.0)
+    missing = sorted(set(name for _, _, name in wanted.values()) - set(bounds))
+    if missing:
+        raise BenchError(f"no bound for {', '.join(missing)} in {spec} or {own}")
+    return bounds
+
+
+def range_margins(fmax, fmin, shift, bounds):
+    """Per cent left at each end of the range once the wiring's estimated shift is taken off."""
+    if not (fmax > fmin > 0) or not all(0 <= shift[end] < 0.5 for end in ("high", "low")):
+        raise BenchError(f"no range margins from fmax {fmax:g} Hz, fmin {fmin:g} Hz and shifts {shift}")
+    return {"high": (fmax * (1 - shift["high"]) / bounds["high"] - 1) * 100,
+            "low": (1 - fmin * (1 - shift["low"]) / bounds["low"]) * 100}
 
 
 def main():
@@ -509,26 +592,28 @@ def main():
 
     # CHAINS
     # Longest first, SLOTS at a time. With three the PVT sums run one after another beside the slow
-    # and fast chains, and a run's serial work is the drive deck, the fast chain and the pair or the
-    # step-rule runs.
+    # and fast chains, and a run's serial work is the drive deck, the fast chain and the pair.
     plans = {name: schedule(chain) for name, chain in sorted(CHAINS.items(), key=lambda item: -schedule(item[1])[-1][3])}
     parallel(run_dir, [(name, chain_deck(header, netlist, rows, watch, name, vdd, drive)) for name, rows in plans.items()])
-    sets, vmax, problems = {}, {}, []
+    windows, vmax, problems = [], {}, []
     for name, rows in plans.items():
         measured, stress = measure_chain(run_dir, name, rows, groups)
-        sets.update({codes: dict(values, chain=name) for codes, values in measured.items()})
+        windows += [dict(values, chain=name, index=index) for index, values in enumerate(measured)]
         for group, worst in stress.items():
             if worst[0] > vmax.get(group, (-1.0,))[0]:
                 vmax[group] = worst
         (run_dir / f"{name}.raw").unlink()
-    results = {codes: values["f"] for codes, values in sets.items()}
+    results = mean_frequencies(windows)
 
     # WORST PAIR AND STEP RULE
-    # The pair with the least overlap is run directly, each code set from its own start, beside the
-    # step-rule runs. Those compare one oscillation at three steps and feed no row, so they start kicked
-    # from the operating point and each window must hold its envelope within LAW_HOLD. The kick's
-    # overshoot still decays by 1.5 % over the window at ss and -40 C, and the frequency drifts with
-    # the PVT bank's mid node equally at every step, so the halves are not gated.
+    # The pair with the least overlap is run directly, each code set from its own start. With DCO_LAW=1
+    # the step-rule runs go beside it: they compare one oscillation at three steps and feed no row, so
+    # they start kicked from the operating point and each window must hold its envelope within
+    # LAW_HOLD. The kick's overshoot still decays by 1.5 % over the window at ss and -40 C, and the
+    # frequency drifts with the PVT bank's mid node equally at every step, so the halves are not gated.
+    law_run = os.environ.get("DCO_LAW", "0")
+    if law_run not in ("0", "1"):
+        raise BenchError(f"DCO_LAW must be 0 or 1, not {law_run}")
     tops, bottoms, placed = band_edges(results)
     _, overlaps = band_overlap_pct(tops, bottoms)
     worst = int(np.argmin(overlaps))
@@ -540,18 +625,19 @@ def main():
     jobs = [(name, chain_deck(header, netlist, rows, [], name, vdd, drive)) for name, rows in pair_plans.items()]
     # The step-rule runs keep the cells, because with the stand-in their operating point, found with
     # the DCO enabled, did not converge at ff and -40 C.
-    jobs.append(("law", law_deck(header, netlist, law_steps, code_levels(middle, 0, 0, vdd), vdd, None)))
+    if law_run == "1":
+        jobs.append(("law", law_deck(header, netlist, law_steps, code_levels(middle, 0, 0, vdd), vdd, None)))
     parallel(run_dir, jobs)
     for name, rows in pair_plans.items():
         measured, _ = measure_chain(run_dir, name, rows, {})
-        sets.update({codes: dict(values, chain=name) for codes, values in measured.items()})
-        results.update({codes: values["f"] for codes, values in measured.items()})
+        windows += [dict(values, chain=name, index=index) for index, values in enumerate(measured)]
         (run_dir / f"{name}.raw").unlink()
+    results = mean_frequencies(windows)
     superposition = {codes: (placed[codes] / results[codes] - 1) * 1e6 for codes in placed if codes in results}
     tops, bottoms, _ = band_edges(results)
     overlap, _ = band_overlap_pct(tops, bottoms)
     law = []
-    for index in range(3):
+    for index in range(3 if law_run == "1" else 0):
         waves = read_wrdata(run_dir / f"step{index}.txt", ["time", "v(p)", "v(n)"])
         difference = waves["v(p)"] - waves["v(n)"]
         edges = fine_crossings(waves["time"], difference)
@@ -564,32 +650,40 @@ def main():
 
     # TRACKING AND ACQUISITION STEPS
     lsb = [tracking_lsb_ppm(results[(*band, 0)], results[(*band, TRK_TOP)], TRK_TOP) for band in (LOW_BAND, HIGH_BAND)]
-    track_steps, carry_errors = [], []
-    for band in (LOW_BAND, HIGH_BAND):
-        steps, errors = bank_steps(results, band, 6, "trk")
-        track_steps.append(steps)
-        carry_errors += list(errors.values())
-    acq_steps, _ = bank_steps(results, (PVT_CODES - 1, 0), 5, "acq")
+    steps = {}
+    for chain, (band, first) in WALKS.items():
+        for step, (value, scatter, error) in track_steps([values for values in windows if values["chain"] == chain], first).items():
+            steps[(band, step)] = (value, scatter, error)
+            print(f"dco step {band[0]}/{band[1]}/{step}->{step + 1}: {value:.3f} ppm, scatter {scatter:.3f} ppm, "
+                  f"error {error:.3f} ppm", file=sys.stderr)
+    step_values = [value for value, _, _ in steps.values()]
+    acq_steps = bank_steps(results, (PVT_CODES - 1, 0), 5, "acq")
     acq_placed = results[(PVT_CODES - 1, 0, 0)] / np.sqrt(1 + sum(
         load(results[(PVT_CODES - 1, 0, 0)], results[(PVT_CODES - 1, 1 << bit, 0)]) for bit in range(5)))
 
+    # RANGE AND STEP MARGINS
+    bounds = limits()
+    shift = {end: wiring_shift(results[codes]) for end, codes in (("high", (0, 0, 0)), ("low", (PVT_CODES - 1, ACQ_TOP, TRK_TOP)))}
+    margins = range_margins(results[(0, 0, 0)], results[(PVT_CODES - 1, ACQ_TOP, TRK_TOP)], shift, bounds)
+
     # SETTLING CHECK
     unsettled = []
-    for codes, values in sorted(sets.items()):
+    for values in windows:
+        codes = values["codes"]
+        label = f"{values['chain']} {values['index']} ({codes[0]}/{codes[1]}/{codes[2]})"
         values["drift_ppm"] = abs(values["drift"]) * 1e6
         values["drift_lsb"] = values["drift_ppm"] / min(lsb)
-        print(f"dco drift {codes[0]}/{codes[1]}/{codes[2]}: {values['drift_ppm']:.2f} ppm ({values['drift_lsb']:.3f} LSB)",
-              file=sys.stderr)
+        print(f"dco drift {label}: {values['drift'] * 1e6:+.2f} ppm ({values['drift_lsb']:.3f} LSB)", file=sys.stderr)
         if values["drift_lsb"] > DRIFT_LSB:
-            unsettled.append(f"{codes[0]}/{codes[1]}/{codes[2]} ({values['drift_lsb']:.3f} LSB)")
+            unsettled.append(f"{label} {values['drift_lsb']:.3f} LSB")
     for codes, error in sorted(superposition.items()):
         print(f"dco superposition at {codes[0]}/{codes[1]}/{codes[2]}: measured {error:+.1f} ppm from the placed value",
               file=sys.stderr)
-    seeds = [values["seed"] for values in sets.values() if "seed" in values]
+    seeds = [values["seed"] for values in windows if "seed" in values]
     if max(seeds) > SEED_MAX:
         problems.append(f"the seed reached {max(seeds) * 1e3:.3f} mV, above {SEED_MAX * 1e3:g} mV")
     if unsettled:
-        problems.append(f"code sets not settled, window halves more than {DRIFT_LSB} tracking LSB apart: " + ", ".join(unsettled))
+        problems.append(f"windows not settled, halves more than {DRIFT_LSB} tracking LSB apart: " + ", ".join(unsettled))
 
     with (run_dir / "tuning.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
@@ -598,7 +692,7 @@ def main():
             source = "run" if codes in results else "superposed"
             writer.writerow([*codes, f"{results.get(codes, placed.get(codes)) / 1e9:.6f}", source])
 
-    slow = sets[CHAINS["slow"][0]]
+    slow = next(values for values in windows if values["chain"] == "slow" and values["index"] == 0)
     figures = {
         "fmin_ghz": results[(PVT_CODES - 1, ACQ_TOP, TRK_TOP)] / 1e9,
         "fmax_ghz": results[(0, 0, 0)] / 1e9,
@@ -606,29 +700,39 @@ def main():
         "overlap_pair_pvt": worst,
         "trk_lsb_min_ppm": min(lsb),
         "trk_lsb_max_ppm": max(lsb),
-        "trk_step_min_ppm": float(min(steps.min() for steps in track_steps)),
-        "trk_step_max_ppm": float(max(steps.max() for steps in track_steps)),
-        "trk_carry_err_max_ppm": float(max(np.abs(carry_errors))),
+        "trk_step_min_ppm": min(step_values),
+        "trk_step_max_ppm": max(step_values),
+        "trk_step_margin_low_pct": (min(step_values) / bounds["step_min"] - 1) * 100,
+        "trk_step_margin_high_pct": (1 - max(step_values) / bounds["step_max"]) * 100,
+        "trk_step_scatter_max_ppm": max(scatter for _, scatter, _ in steps.values()),
+        "trk_step_error_max_ppm": max(error for _, _, error in steps.values()),
         "acq_step_max_ratio": float(acq_steps.max() / acq_steps.mean()),
         "acq_step_min_ratio": float(acq_steps.min() / acq_steps.mean()),
         "acq_superposition_ppm": float((acq_placed / results[(PVT_CODES - 1, ACQ_TOP, 0)] - 1) * 1e6),
         "superposition_max_ppm": float(max(abs(error) for error in superposition.values())),
-        "swing_min_v": min(values["swing"] for values in sets.values()),
+        "wiring_shift_high_pct": shift["high"] * 100,
+        "wiring_shift_low_pct": shift["low"] * 100,
+        "range_margin_high_pct": margins["high"],
+        "range_margin_low_pct": margins["low"],
+        "swing_min_v": min(values["swing"] for values in windows),
         "start_ns": slow["start"] * 1e9,
         "seed_uv": max(seeds) * 1e6,
         "vmax_v": max(vmax["dco"][0], vmax["loads"][0]),
         "vmax_dco_v": vmax["dco"][0],
         "vmax_loads_v": vmax["loads"][0],
-        "idco_ma": float(np.mean([values["current"] for values in sets.values()])) * 1e3,
-        "drift_max_ppm": max(values["drift_ppm"] for values in sets.values()),
-        "drift_max_lsb": max(values["drift_lsb"] for values in sets.values()),
-        "step_code_pvt": middle,
-        "f50_ghz": law[0] / 1e9,
-        "f100_ghz": law[1] / 1e9,
-        "f200_ghz": law[2] / 1e9,
-        "trap_law_err_ppm": trap_law_error_ppm(*law),
-        **run_minutes("dco", started),
+        "idco_ma": float(np.mean([values["current"] for values in windows])) * 1e3,
+        "drift_max_ppm": max(values["drift_ppm"] for values in windows),
+        "drift_max_lsb": max(values["drift_lsb"] for values in windows),
     }
+    if law:
+        figures.update({
+            "step_code_pvt": middle,
+            "f50_ghz": law[0] / 1e9,
+            "f100_ghz": law[1] / 1e9,
+            "f200_ghz": law[2] / 1e9,
+            "trap_law_err_ppm": trap_law_error_ppm(*law),
+        })
+    figures.update(run_minutes("dco", started))
     for group, worst in vmax.items():
         print(f"{group}: worst device voltage on {worst[1]} between {worst[2]} and {worst[3]} at {worst[4] * 1e9:.3f} ns", file=sys.stderr)
     stream = sys.stderr if problems else sys.stdout

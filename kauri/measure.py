@@ -472,13 +472,11 @@ def start_time(middles, envelope, start, settled, share=0.9):
     return float(middles[reached[0]] - start)
 
 
-def binary_steps_ppm(frequencies, width, direct=None):
+def binary_steps_ppm(frequencies, width):
     """Every single step k to k+1 of a binary bank's code, in ppm of frequency (positive when it falls).
 
     frequencies holds code 0 and each bit alone. Capacitance adds, so the loads (f(0)/f)^2 - 1 of the
-    bits are summed to place every code. direct maps a code k to the measured frequencies at k and k+1
-    (a carry), whose step replaces the superposed one. Returns the steps and, for each direct pair,
-    its measured step less the superposed one.
+    bits are summed to place every code.
     """
     needed = [0] + [1 << bit for bit in range(width)]
     missing = [code for code in needed if code not in frequencies]
@@ -491,18 +489,41 @@ def binary_steps_ppm(frequencies, width, direct=None):
     codes = np.arange(1 << width)
     bits = (codes[:, None] >> np.arange(width)) & 1
     placed = values[0] / np.sqrt(1 + bits @ loads)
+    return (placed[:-1] - placed[1:]) / ((placed[:-1] + placed[1:]) / 2) * 1e6
 
-    def step(high, low):
-        return (high - low) / ((high + low) / 2) * 1e6
 
-    steps = step(placed[:-1], placed[1:])
-    errors = {}
-    for code, (high, low) in (direct or {}).items():
-        if not 0 <= code < codes.size - 1:
-            raise MeasureError(f"no step from code {code} in a {width}-bit bank")
-        if not (high > 0 and low > 0):
-            raise MeasureError("frequencies must be positive")
-        measured = step(high, low)
-        errors[code] = float(measured - steps[code])
-        steps[code] = measured
-    return steps, errors
+def repeated_step_ppm(windows, least=4):
+    """Step from code k to k+1, in ppm of frequency (positive when it falls), from a record of windows
+    that alternate between the two codes, and the scatter of its repeats.
+
+    windows holds (code, frequency) in time order, an even number of them so that each code has as
+    many windows as the other. Every window but the two ends is set against the mean of its two
+    neighbours, which removes a constant, a linear and, over the whole record, a quadratic drift.
+    The step is the mean of those differences and the scatter their standard deviation. The error
+    is the step's standard error for windows with independent errors, whose size is read from the
+    scatter (a difference against two neighbours has 1.5 times the window's variance).
+    """
+    try:
+        codes = [int(code) for code, _ in windows]
+        values = np.array([frequency for _, frequency in windows], float)
+    except (TypeError, ValueError):
+        raise MeasureError("windows must be (code, frequency) pairs") from None
+    if len(codes) < least or len(codes) % 2:
+        raise MeasureError(f"{len(codes)} windows: an even number of {least} or more is needed")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("frequencies must be positive")
+    low = min(codes)
+    if set(codes) != {low, low + 1}:
+        raise MeasureError(f"the record must hold two adjacent codes, not {sorted(set(codes))}")
+    if any(a == b for a, b in zip(codes, codes[1:])):
+        raise MeasureError("the codes do not alternate, so a window is missing")
+    ppm = (values / values.mean() - 1) * 1e6
+    sign = np.where(np.array(codes) == low, 1.0, -1.0)
+    differences = sign[1:-1] * (ppm[1:-1] - (ppm[:-2] + ppm[2:]) / 2)
+    count = differences.size
+    weights = np.zeros(ppm.size)
+    for index in range(1, ppm.size - 1):
+        weights[index - 1:index + 2] += np.array([-0.5, 1.0, -0.5]) * sign[index] / count
+    scatter = float(np.std(differences, ddof=1))
+    error = scatter / np.sqrt(1.5) * float(np.sqrt(np.sum(weights ** 2)))
+    return float(differences.mean()), scatter, error

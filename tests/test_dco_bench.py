@@ -27,13 +27,124 @@ def all_sets():
 def test_chains_hold_every_set_the_figures_need():
     results = all_sets()
     for band in (dco.LOW_BAND, dco.HIGH_BAND):
-        for code in [0, 1, 2, 4, 8, 16, 32, 15, 31, 47, 48, 63]:
+        for code in (0, 63):
             assert (*band, code) in results
     for code in (0, 1, 2, 4, 8, 16):
         assert (15, code, 0) in results
     for code in (8, 12, 14, 15):
         assert (code, 0, 0) in results
     assert (0, 31, 63) in results
+
+
+def test_walk_records_every_step_with_alternating_repeats():
+    assert sorted(dco.RECORDS) == [0, 1, 3, 7, 15, 31, 47, 55, 59, 61, 62]
+    for step, rows in dco.RECORDS.items():
+        codes = [dco.WALK[row] for row in rows]
+        assert codes == [step + 1, step] * dco.REPEATS and rows == list(range(rows[0], rows[0] + len(rows)))
+    assert dco.WALK[0] == 63 and dco.WALK[-1] == 0
+    jumps = [a ^ b for a, b in zip(dco.WALK, dco.WALK[1:])]
+    assert max(jump for jump in jumps if jump not in (63, 31)) <= 15
+    for chain, (band, first) in dco.WALKS.items():
+        walk = dco.CHAINS[chain][first:first + len(dco.WALK)]
+        assert walk == [(*band, code) for code in dco.WALK]
+
+
+def test_holds_follow_the_units_switched():
+    track = [dco.hold((0, 0, a), (0, 0, b)) for a, b in ((63, 62), (62, 61), (60, 59), (56, 55), (48, 47), (32, 31))]
+    assert np.all(np.diff(track) > 0)
+    assert track[0] == pytest.approx(dco.TRACK_HOLD + dco.TRACK_HOLD_BIT)
+    assert track[-1] == pytest.approx(dco.TRACK_HOLD + 6 * dco.TRACK_HOLD_BIT)
+    assert dco.hold((0, 0, 31), (0, 0, 32)) == dco.hold((0, 0, 32), (0, 0, 31)) == track[-1]
+    assert dco.hold((0, 0, 1), (0, 0, 0)) == dco.hold((0, 0, 62), (0, 0, 63))
+
+
+def chain_windows(chain, law_of=law, error=None):
+    windows = [{"codes": codes, "f": law_of(codes)} for codes in dco.CHAINS[chain]]
+    for index, values in enumerate(windows):
+        values["f"] *= 1 + (error(index) if error else 0.0)
+    return windows
+
+
+def exact_step(band, step, law_of=law):
+    high, low = law_of((*band, step)), law_of((*band, step + 1))
+    return (high - low) / ((high + low) / 2) * 1e6
+
+
+def test_track_steps_of_a_walked_bank():
+    for chain, (band, first) in dco.WALKS.items():
+        steps = dco.track_steps(chain_windows(chain), first)
+        assert sorted(steps) == sorted(dco.RECORDS)
+        for step, (value, scatter, error) in steps.items():
+            assert value == pytest.approx(exact_step(band, step), abs=1e-6) and scatter < 1e-6 and error < 1e-6
+
+
+def test_track_steps_find_a_light_carry_under_drift():
+    # 55 to 56 a fifth light, and the chain drifting by 3 ppm a window
+    def light(codes):
+        pvt, acq, trk = codes
+        units = trk - 0.2 * (trk >= 56)
+        return 3.7e9 / np.sqrt(1 + 0.02 * pvt + 2.5e-3 * acq + 5e-5 * units)
+
+    band, first = dco.WALKS["slow"]
+    steps = dco.track_steps(chain_windows("slow", light, lambda index: 3e-6 * index), first)
+    assert steps[55][0] == pytest.approx(0.8 * exact_step(band, 55), abs=0.05)
+    assert min(steps.values())[0] == steps[55][0]
+    assert steps[47][0] == pytest.approx(exact_step(band, 47, law), abs=0.05)
+
+
+def test_track_steps_of_a_short_or_garbled_chain_fail():
+    band, first = dco.WALKS["fast"]
+    windows = chain_windows("fast")
+    with pytest.raises(dco.BenchError):
+        dco.track_steps(windows[:-1], first)
+    with pytest.raises(dco.BenchError):
+        dco.track_steps(windows, first + 1)
+    windows[first + 3]["f"] = float("nan")
+    with pytest.raises(dco.BenchError):
+        dco.track_steps(windows, first)
+
+
+def write_limits(folder, high=3.26, low=3.14, step_min=15, step_max=40):
+    spec = folder / "limits.toml"
+    own = folder / "own.toml"
+    spec.write_text(f'[[spec]]\nname = "range_low"\nmax = {low}\n\n[[spec]]\nname = "range_high"\nmin = {high}\n')
+    own.write_text(f'[[spec]]\nname = "dco_track_step_min"\nmin = {step_min}\n\n'
+                   f'[[spec]]\nname = "dco_track_step_max"\nmax = {step_max}\n')
+    return spec, own
+
+
+def test_limits_read_both_files(tmp_path):
+    bounds = dco.limits(*write_limits(tmp_path))
+    assert bounds == {"high": pytest.approx(3.26e9), "low": pytest.approx(3.14e9), "step_min": 15, "step_max": 40}
+    assert dco.limits() == bounds
+
+
+def test_limits_missing_or_garbled_fail(tmp_path):
+    spec, own = write_limits(tmp_path)
+    own.write_text('[[spec]]\nname = "dco_track_step_min"\nmin = 15\n')
+    with pytest.raises(dco.BenchError):
+        dco.limits(spec, own)
+    spec, own = write_limits(tmp_path, high='"x"')
+    with pytest.raises(dco.BenchError):
+        dco.limits(spec, own)
+    spec.write_text("[[spec]\n")
+    with pytest.raises(dco.BenchError):
+        dco.limits(spec, own)
+
+
+def test_range_margins_after_the_wiring_shift():
+    bounds = {"high": 3.26e9, "low": 3.14e9}
+    margins = dco.range_margins(3.40e9, 3.00e9, {"high": 0.02, "low": 0.01}, bounds)
+    assert margins["high"] == pytest.approx((3.40 * 0.98 / 3.26 - 1) * 100)
+    assert margins["low"] == pytest.approx((1 - 3.00 * 0.99 / 3.14) * 100)
+    assert margins["high"] == pytest.approx(2.209, abs=1e-3) and margins["low"] == pytest.approx(5.414, abs=1e-3)
+    # a larger shift leaves less at the top and more at the bottom
+    wider = dco.range_margins(3.40e9, 3.00e9, {"high": 0.03, "low": 0.02}, bounds)
+    assert wider["high"] < margins["high"] and wider["low"] > margins["low"]
+    with pytest.raises(dco.BenchError):
+        dco.range_margins(3.0e9, 3.4e9, {"high": 0.02, "low": 0.01}, bounds)
+    with pytest.raises(dco.BenchError):
+        dco.range_margins(3.4e9, 3.0e9, {"high": -0.02, "low": 0.01}, bounds)
 
 
 def test_no_chain_changes_its_pvt_code():
@@ -60,9 +171,7 @@ def test_band_bottoms_follow_an_acquisition_load_that_falls_with_the_band():
 
 def test_bank_steps_read_the_right_codes():
     results = all_sets()
-    steps, errors = dco.bank_steps(results, dco.HIGH_BAND, 6, "trk")
-    assert steps.mean() == pytest.approx(25 / (1 + 0.02 * 15 + 2.5e-3 * 31), rel=0.01) and max(abs(e) for e in errors.values()) < 1e-6
-    acq, _ = dco.bank_steps(results, (15, 0), 5, "acq")
+    acq = dco.bank_steps(results, (15, 0), 5, "acq")
     assert acq.mean() == pytest.approx(2.5e-3 / 2 * 1e6 / (1 + 0.02 * 15), rel=0.05)
 
 
@@ -73,9 +182,12 @@ def test_schedule_holds_and_windows():
     starts = [dco.schedule([(pvt, 0, 0)])[0][2] for pvt in (15, 14, 12, 8, 1)]
     assert starts[0] == pytest.approx(dco.ENABLE + dco.START_HOLDS["clamped"]) and np.all(np.diff(starts) > 0)
     gaps = [rows[i][2] - rows[i][1] for i in range(1, 5)]
-    assert gaps == pytest.approx([dco.HOLDS["trk"], dco.HOLDS["acq_small"], dco.HOLDS["acq_small"], dco.HOLDS["acq_large"]])
+    assert gaps == pytest.approx([dco.TRACK_HOLD + dco.TRACK_HOLD_BIT, dco.HOLDS["acq_small"], dco.HOLDS["acq_small"], dco.HOLDS["acq_large"]])
     assert dco.hold((0, 0, 0), (0, 16, 0)) == dco.HOLDS["acq"] > dco.HOLDS["acq_small"]
-    assert all(row[3] - row[2] == pytest.approx(dco.WINDOW) for row in rows)
+    windows = [row[3] - row[2] for row in rows]
+    assert windows == pytest.approx([dco.WINDOW, dco.TRACK_WINDOWS[dco.LOW_BAND]] + [dco.WINDOW] * 3)
+    high = dco.schedule([(15, 31, 63), (15, 31, 62), (15, 16, 62)])
+    assert [row[3] - row[2] for row in high] == pytest.approx([dco.WINDOW, dco.TRACK_WINDOWS[dco.HIGH_BAND], dco.WINDOW])
     assert all(later[1] == pytest.approx(earlier[3]) for earlier, later in zip(rows, rows[1:]))
     clamped = dco.schedule([(15, 31, 63)])
     assert clamped[0][2] == pytest.approx(dco.ENABLE + dco.START_HOLDS["clamped"])

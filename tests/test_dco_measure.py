@@ -190,7 +190,7 @@ def bank(weights, f0=3.2e9):
 def test_binary_steps_of_an_exact_bank():
     weights = [5e-5 * 2 ** b for b in range(6)]
     frequencies, exact = bank(weights)
-    steps, _ = measure.binary_steps_ppm(frequencies, 6)
+    steps = measure.binary_steps_ppm(frequencies, 6)
     assert steps == pytest.approx((exact[:-1] - exact[1:]) / ((exact[:-1] + exact[1:]) / 2) * 1e6, rel=1e-9)
     assert steps.min() == pytest.approx(25, rel=0.01) and steps.max() == pytest.approx(25, rel=0.01)
 
@@ -200,7 +200,7 @@ def test_binary_steps_light_bit_0_and_heavy_bit_5():
     weights = [5e-5 * 2 ** b for b in range(6)]
     weights[0] *= 0.75
     weights[5] *= 1.5
-    steps, _ = measure.binary_steps_ppm(bank(weights)[0], 6)
+    steps = measure.binary_steps_ppm(bank(weights)[0], 6)
     assert np.argmin(steps) % 2 == 0 and steps.min() == pytest.approx(0.75 * 25, rel=0.01)
     assert np.argmax(steps) == 31 and steps.max() == pytest.approx(25 * 17.25, rel=0.01)
 
@@ -209,19 +209,9 @@ def test_binary_steps_heavy_bit_0():
     # bit 0 at 1.4 units: the even steps are largest, every carry is 0.6 units
     weights = [5e-5 * 2 ** b for b in range(6)]
     weights[0] *= 1.4
-    steps, _ = measure.binary_steps_ppm(bank(weights)[0], 6)
+    steps = measure.binary_steps_ppm(bank(weights)[0], 6)
     assert np.argmax(steps) % 2 == 0 and steps.max() == pytest.approx(1.4 * 25, rel=0.01)
     assert np.argmin(steps) % 2 == 1 and steps.min() == pytest.approx(0.6 * 25, rel=0.01)
-
-
-def test_binary_steps_take_a_measured_carry():
-    weights = [5e-5 * 2 ** b for b in range(6)]
-    frequencies, exact = bank(weights)
-    measured = (exact[31], exact[31] * (1 - 60e-6))
-    steps, errors = measure.binary_steps_ppm(frequencies, 6, {31: measured})
-    assert steps[31] == pytest.approx(60, rel=1e-3)
-    assert errors[31] == pytest.approx(60 - 25, rel=0.02)
-    assert steps.max() == pytest.approx(60, rel=1e-3)
 
 
 def test_binary_steps_missing_bit_or_bad_input_fails():
@@ -230,8 +220,100 @@ def test_binary_steps_missing_bit_or_bad_input_fails():
         measure.binary_steps_ppm({k: v for k, v in frequencies.items() if k != 2}, 3)
     with pytest.raises(MeasureError):
         measure.binary_steps_ppm({**frequencies, 4: -1.0}, 3)
+
+
+# REPEATED STEPS
+
+STEP_PPM = 15.3
+
+
+def alternating(count, error=lambda index: 0.0, low=31, f0=3.0e9, step=STEP_PPM, first_high=True):
+    """Windows alternating between low + 1 and low, each off by error(index) ppm."""
+    windows = []
+    for index in range(count):
+        code = low + 1 if (index % 2 == 0) == first_high else low
+        frequency = f0 * (1 - step * 1e-6 * (code - low)) * (1 + error(index) * 1e-6)
+        windows.append((code, frequency))
+    return windows
+
+
+def exact(step=STEP_PPM):
+    return step / (1 - step * 1e-6 / 2)
+
+
+@pytest.mark.parametrize("count", [4, 6, 12])
+def test_repeated_step_of_a_clean_record(count):
+    step, scatter, error = measure.repeated_step_ppm(alternating(count))
+    assert step == pytest.approx(exact(), abs=1e-6) and scatter < 1e-6 and error < 1e-6
+
+
+@pytest.mark.parametrize("first_high", [True, False])
+def test_repeated_step_under_a_linear_drift(first_high):
+    step, _, _ = measure.repeated_step_ppm(alternating(6, lambda index: 3.0 * index, first_high=first_high))
+    assert step == pytest.approx(exact(), abs=0.05)
+
+
+def test_repeated_step_under_a_settling_tail():
+    # the change into the record leaves 5 ppm that decays with a time constant of two windows
+    step, _, _ = measure.repeated_step_ppm(alternating(6, lambda index: 5.0 * np.exp(-(index + 0.5) / 2)))
+    assert step == pytest.approx(exact(), abs=0.05)
+
+
+def test_repeated_step_averages_a_window_error():
+    # +-0.8 ppm a window (fixed seed): 200 windows at each code average it to within 0.05 ppm
+    errors = np.random.default_rng(7).uniform(-0.8, 0.8, 400)
+    step, scatter, error = measure.repeated_step_ppm(alternating(400, lambda index: errors[index]))
+    assert step == pytest.approx(exact(), abs=0.05)
+    # uniform errors have sigma 0.8 / sqrt(3); a window against its neighbours has 1.5 times the variance
+    assert scatter == pytest.approx(0.8 / np.sqrt(3) * np.sqrt(1.5), rel=0.1)
+    assert error == pytest.approx(0.8 / np.sqrt(3) * np.sqrt((8 * 200 - 11) / (4 * 199 ** 2)), rel=0.1)
+
+
+def test_repeated_step_error_covers_a_short_noisy_record():
+    errors = np.random.default_rng(11).uniform(-0.8, 0.8, 6)
+    step, scatter, error = measure.repeated_step_ppm(alternating(6, lambda index: errors[index]))
+    assert 0.1 < scatter < 2 and 0.05 < error < scatter
+    assert abs(step - exact()) < 3 * error
+
+
+def test_repeated_step_swapped_windows_give_the_opposite_sign():
+    windows = alternating(6, lambda index: 3.0 * index + 0.4 * (-1) ** (index // 2))
+    step, scatter, error = measure.repeated_step_ppm(windows)
+    swapped = [(63 - code, frequency) for code, frequency in windows]  # 32 and 31 exchanged
+    back = measure.repeated_step_ppm([(code - 31, frequency) for code, frequency in swapped])
+    assert back == pytest.approx((-step, scatter, error))
+    assert step > 0 and back[0] < 0
+
+
+def test_repeated_step_reads_a_larger_step_in_both_orders():
+    high, _, _ = measure.repeated_step_ppm(alternating(6, step=38.0))
+    low, _, _ = measure.repeated_step_ppm(alternating(6, step=15.0, first_high=False))
+    assert high == pytest.approx(exact(38.0), abs=1e-6) and low == pytest.approx(exact(15.0), abs=1e-6)
+
+
+@pytest.mark.parametrize("spoil", ["missing", "odd", "few", "nan", "negative", "codes", "three", "shape", "text"])
+def test_repeated_step_of_a_garbled_record_fails(spoil):
+    windows = alternating(6)
+    if spoil == "missing":
+        windows = windows[:2] + windows[3:] + [windows[1]]
+    elif spoil == "odd":
+        windows = windows[:5]
+    elif spoil == "few":
+        windows = windows[:2]
+    elif spoil == "nan":
+        windows[2] = (windows[2][0], float("nan"))
+    elif spoil == "negative":
+        windows[3] = (windows[3][0], -windows[3][1])
+    elif spoil == "codes":
+        windows = [(code * 2, frequency) for code, frequency in windows]
+    elif spoil == "three":
+        windows[4] = (33, windows[4][1])
+    elif spoil == "shape":
+        windows = [frequency for _, frequency in windows]
+    else:
+        windows[0] = ("high", windows[0][1])
     with pytest.raises(MeasureError):
-        measure.binary_steps_ppm(frequencies, 3, {7: (1.0, 2.0)})
+        measure.repeated_step_ppm(windows)
 
 
 # DRIVERS
