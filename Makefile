@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kauri.toml
 CORNER ?= tt
 
-.PHONY: check deps test smoke logic signoff loop loop-step dco bbpd div32 model settle model-sweep crossings behave plots clean
+.PHONY: check deps test smoke logic signoff loop loop-step dco dco-law bbpd div32 model settle model-sweep crossings behave plots clean
 
 # TESTS AND SIGN-OFF
 check: test smoke signoff
@@ -51,6 +51,11 @@ loop-step: deps
 
 dco:
 	signoff sim $(CONFIG) dco --corner $(CORNER) --out build/sim-dco
+
+# The dco bench with its step-rule runs at 50, 100 and 200 steps a cycle (trap_law_err_ppm), outside
+# CI. The result is recorded in the design notes.
+dco-law:
+	DCO_LAW=1 signoff sim $(CONFIG) dco --corner $(CORNER) --out build/sim-dco-law
 
 bbpd:
 	signoff sim $(CONFIG) bbpd --corner $(CORNER) --out build/sim-bbpd

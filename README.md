@@ -79,6 +79,14 @@ The project's own rows on the oscillator (CI f7942d3, dco bench, schematic, six 
 | dco_swing (dco.swing_min_v) | ≥ 0.35 V | 0.368 V at worst (ss 125 °C), 0.75 V at ff −40 °C |
 | dco_start (dco.start_ns) | ≤ 60 ns | 18.4 ns at worst (ss 125 °C), 5.1 ns at ff −40 °C |
 
+The tracking steps above were placed by superposition. The bench now measures every step directly,
+and in its `signoff sim` runs at ff 125 °C and ss −40 °C (schematic) the smallest step read
+15.97 ppm (ff 125 °C, highest band, 59→60) and the largest 38.18 ppm (ss −40 °C, lowest band, 0→1).
+The same runs read the new rows dco_range_margin_high and dco_range_margin_low, the range's margins
+after the estimated wiring shift, at 11.1 % and 4.8 % (ff 125 °C) and 0.97 % and 15.5 % (ss −40 °C),
+so the top is 1 % short of its 2 % row at ss −40 °C (pending list). The other four points have not
+been run with this bench.
+
 The project's own rows on the bias (CI f7942d3, bias bench, schematic, six points): bias_started 1
 everywhere, bias_settle_time 0.053 to 0.163 us (limit 2 us), bias_dco_current 86.1 to 130.2 uA and
 bias_operating_point 86.2 to 130.3 uA (75 to 155 uA), one DC state everywhere, and the bias's own
@@ -130,7 +138,8 @@ Other targets run one bench at one corner (`make dco CORNER=ss`, `make bbpd`, `m
 logic`), the model's long sweeps of cold lock and relock (`make model-sweep CORNER=ss`), each block's
 shortest bench at the crossings of the supply, temperature and process ranges (`make crossings`,
 about 20 minutes), the behavioural loop (`make behave`, which writes `plots/behavioural_lock.png`)
-and the comparison of the loops' step with 1.3 ps (`make loop-step`, about two hours).
+the comparison of the loops' step with 1.3 ps (`make loop-step`, about two hours) and the dco
+bench with its step-rule runs (`make dco-law CORNER=tt`).
 
 ## The loop bench
 
@@ -214,21 +223,48 @@ capacitance, both read from a small run of the cell at the corner, which takes m
 simulation cost off. The DCO starts from
 dco_en, seeded by a train of 50 µV differential kicks (about the tank's kT/C at 125 °C) that stops
 well before the first window. Two transients walk chains of code sets without a PVT change inside
-either chain: the slow chain starts at the slowest codes (15, 31, 63), which times the start,
-then walks the tracking bits alone and the carries 15/16, 31/32 and 47/48 at the highest band and
-then the acquisition bits. The fast chain does the same at the lowest band, and separate starts
-give the PVT bits, from which the band edges follow by superposition. The worst overlap pair is
-then run directly. Up to three decks run at once, longest first.
+either chain. The slow chain starts at the slowest codes (15, 31, 63), which times the start, walks
+the tracking steps at the highest band and then the acquisition bits. The fast chain starts at
+(0, 31, 63) and walks the tracking steps at the lowest band. Separate starts give the PVT bits,
+from which the band edges follow by superposition. The worst overlap pair is then run directly. Up
+to three decks run at once, longest first.
 
-Each code set is held for its settling time and measured over a 6 ns window. A frequency counts
-only when the swing has grown at least a hundredfold from the seed and holds its envelope over the
-window, and when the two halves of the window agree within 0.2 tracking LSB, so a core that can't
-sustain its own oscillation, or a window that has not settled, fails the bench with its reason.
-Besides the specification's figures the bench prints `trk_step_min_ppm` and `trk_step_max_ppm`
-(the smallest and largest single step of the tracking code), `acq_step_max_ratio`, `swing_min_v`
-(the smallest settled swing per side over every code set), `start_ns` (dco_en to 90 % of the
-settled swing at the slowest codes) and the drift of every window, and these are rows of the
-project's own configuration.
+Every tracking step that the rows need is measured directly at both bands: the carries into each bit
+with the bits above it clear and set, and bit 0 at both ends of the code (0→1, 1→2, 3→4, 7→8,
+15→16, 31→32, 47→48, 55→56, 59→60, 61→62 and 62→63). The walk runs down from code 63, and each step
+is a record of six windows alternating between k+1 and k, so the change into the next record
+switches at most 15 units. Each window but the two ends is set against the mean of its neighbours,
+which removes a constant, a linear and, over the record, a quadratic drift, and the step is the
+mean of these differences (`repeated_step_ppm`). Their standard deviation is the step's scatter,
+and the step's error is its standard error for independent window errors. Every step is printed
+with both.
+
+A tracking change is held for 1.5 ns and 0.25 ns more for every bit of the units it switches, from
+1.75 ns (one unit) to 3 ns (the 63 units of 31→32). Tracking windows are 4 ns at the highest band
+and 8 ns at the lowest, whose fast codes carry more period scatter, and every other code set is
+held for its settling time and measured over 6 ns. A frequency counts only when the swing has grown
+at least a hundredfold from the seed and holds its envelope over the window, and when the two
+halves of the window agree within 0.2 tracking LSB, so a core that can't sustain its own
+oscillation, or a window that has not settled, fails the bench with its reason.
+
+Besides the specification's figures the bench prints these. The first five lines of the table are
+rows of the project's own configuration:
+
+| Figure | Meaning |
+|---|---|
+| trk_step_min_ppm, trk_step_max_ppm | Smallest and largest directly measured tracking step at either band |
+| range_margin_high_pct, range_margin_low_pct | Margin to range_high and range_low after the shift that the drawn wiring is estimated to add (`kauri/floorplan.py`), at least 2 % |
+| acq_step_max_ratio | Largest acquisition step over the mean step at the highest band |
+| swing_min_v | Smallest settled swing per side over every window |
+| start_ns | dco_en to 90 % of the settled swing at the slowest codes |
+| trk_step_margin_low_pct, trk_step_margin_high_pct | (min / 15 ppm − 1) and (1 − max / 40 ppm), in per cent; the design aims for 2 % at each end |
+| trk_step_scatter_max_ppm, trk_step_error_max_ppm | Largest scatter and largest error of any step |
+| trk_lsb_min_ppm, trk_lsb_max_ppm | Mean step between codes 0 and 63 at each band (specification rows) |
+| wiring_shift_high_pct, wiring_shift_low_pct | The estimated wiring shift at fmax and fmin |
+| drift_max_lsb | Largest difference of window halves, against the 0.2 LSB gate |
+
+The step-rule runs at 50, 100 and 200 steps a cycle (`trap_law_err_ppm`) feed no row and run only
+with `DCO_LAW=1`, which `make dco-law CORNER=tt` sets.
 
 ## The bias bench
 
@@ -284,6 +320,10 @@ runs; wall minutes run from the bench's own start. Each detector deck reads its 
 | bias, one corner and temperature | 0.06 to 0.12 | 0.38 to 0.65 | 100 |
 | logic | 1.0 | 1.6 | 100 |
 | detector, one deck (60: 20 seeds at each corner) | 0.31 to 0.35 | 1.8 to 6.4 | 100 |
+
+The dco bench's direct walk of the tracking steps has not been through CI yet. It took 7.19 and
+7.26 CPU minutes (4.0 minutes of wall time) in `signoff sim` runs at ff 125 °C and ss −40 °C alone on
+the machine, against 4.54 for the earlier bench at ff 125 °C.
 
 The whole run took 1101 s (18.4 minutes): the spec check 916 s and the faults check 174 s. The
 spec check's work came to about 120 CPU minutes: the loops 40.5, the dco bench 28.5, the detector

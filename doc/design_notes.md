@@ -131,6 +131,69 @@ the first cut of the blocks and the whole loop at typical.
   The windows are now 6 ns and every hold 3 ns longer, and the same fit at ff held its halves
   within 0.14 LSB (scratch run of the fit alone).
 
+- **Tracking steps measured in repeated pairs (DR-30, R4-3).** The bench placed every tracking
+  step by superposing bits measured alone from code 0 and measured only the carries at 15, 31 and
+  47, so a carry with the upper bits set was never seen, and a window error of about 1 ppm entered
+  each step. We first looked at the frequency through long visits alternating k and k+1 (scratch
+  transients of the dco bench's circuit at ff and 125 °C under sign-off's ngspice setup, 20 to 30 ns
+  a visit, schematic). The first cycle after a tracking change reads 23 to 68 ppm off, because the
+  change and its breakpoint fall inside it, and the next cycles lie within about 1 ppm (highest
+  band) to 4 ppm (lowest band, the loads' period scatter) of the settled value, for one unit and for
+  the 63 units of 31→32 alike. At the highest band the frequency also wanders by about ±1.5 ppm over
+  50 to 100 ns, smoothly through the code changes, so it is not a settling tail. At the lowest band
+  the 47↔48 change (31 units) was followed by a bump of about 2 ppm 8 to 14 ns later, every time.
+
+  The bench now walks each step as six windows alternating k+1 and k, each window against the mean
+  of its neighbours, with holds of 1.75 to 3 ns by the units switched. The wander sets the floor:
+  records of 36 to 60 ns a step, synthesised from the long visits, left 0.23 to 0.44 ppm rms on a
+  step at the highest band and 0.42 to 0.88 ppm at the lowest. A first walk with 6 ns windows and
+  holds of 2.5 to 5 ns at both bands took 7.8 CPU minutes and failed the halves gate at the lowest
+  band on two windows (0.203 and 0.208 LSB, about 3.4 ppm). Over 6 ns the lowest band's halves
+  reached 3.6 ppm in the scratch records and over 8 ns 2.9 ppm, against a gate of 3.3 ppm there, so
+  those windows are now 8 ns, and the highest band's are 4 ns, whose halves held within 2.5 ppm.
+
+  Two runs of the bench as committed (`signoff sim signoff/kauri.toml dco --corner ff --at
+  temp=125` and `--corner ss --at temp=-40`, schematic) gave these steps, each with its error
+  (standard error from the scatter of the repeated pairs):
+
+  | Step | ff 125 °C, highest band | ff 125 °C, lowest band | ss −40 °C, highest band | ss −40 °C, lowest band |
+  |---|---|---|---|---|
+  | 0→1 | 17.01 ± 0.09 | 25.46 ± 0.12 | 24.45 ± 0.01 | 38.18 ± 0.04 |
+  | 1→2 | 16.95 ± 0.08 | 25.34 ± 0.13 | 24.41 ± 0.01 | 38.14 ± 0.01 |
+  | 3→4 | 16.88 ± 0.09 | 25.35 ± 0.26 | 24.37 ± 0.02 | 38.07 ± 0.02 |
+  | 7→8 | 16.78 ± 0.17 | 25.38 ± 0.21 | 24.23 ± 0.04 | 37.82 ± 0.03 |
+  | 15→16 | 16.53 ± 0.21 | 24.42 ± 0.25 | 23.82 ± 0.10 | 37.25 ± 0.05 |
+  | 31→32 | 16.51 ± 0.14 | 24.63 ± 0.10 | 23.03 ± 0.11 | 36.20 ± 0.03 |
+  | 47→48 | 16.11 ± 0.07 | 24.30 ± 0.26 | 22.62 ± 0.05 | 35.32 ± 0.02 |
+  | 55→56 | 16.07 ± 0.16 | 23.56 ± 0.33 | 22.45 ± 0.04 | 34.94 ± 0.03 |
+  | 59→60 | 15.97 ± 0.08 | 23.80 ± 0.31 | 22.33 ± 0.02 | 34.70 ± 0.02 |
+  | 61→62 | 15.99 ± 0.16 | 23.92 ± 0.18 | 22.25 ± 0.01 | 34.55 ± 0.04 |
+  | 62→63 | 16.03 ± 0.09 | 23.64 ± 0.23 | 22.21 ± 0.02 | 34.54 ± 0.03 |
+
+  All figures are in ppm. At ss and −40 °C every step is resolved well within 0.2 ppm and the
+  steps fall smoothly with the code, by 9.2 % at the highest band and 9.5 % at the lowest, which is
+  the coupling's compression. At ff and 125 °C the steps are resolved to 0.2 ppm at the highest band
+  except 15→16 (0.21 ppm), and to 0.33 ppm at the lowest band, where the margin is wide. The
+  smallest step there is 15.97 ppm (59→60) and the largest step at ss −40 °C is 38.18 ppm (0→1),
+  margins of 6.5 % and 4.5 %. The superposed bench had read 15.35 ppm (47→48) and 38.81 ppm at
+  those points, and the first walk read 47→48 at ff as 15.74 ± 0.69 ppm. The carries with the upper
+  bits set (55→56, 59→60, 61→62) step like their neighbours, and none reads under the row. The
+  wander at ff is not explained yet.
+
+  The walk costs CPU: the bench took 7.19 and 7.26 CPU minutes in these two runs (4.0 minutes of
+  wall time each, alone on the machine), against 4.54 for the superposed bench at ff and 125 °C
+  (`signoff sim` on commit 49bfadd), although the step-rule runs (0.32 CPU minutes there) have
+  moved to `make dco-law`. That run's step-rule runs read trap_law_err_ppm = 32.4 at ff and 125 °C
+  (3.18637, 3.18943 and 3.19020 GHz at 50, 100 and 200 steps a cycle, PVT code 11). Two windows a
+  code instead of three would bring the bench to about 5.8 CPU minutes and raise the error of a
+  step by about a quarter.
+- **Range margins printed after the wiring estimate (DR-31).** The bench prints the fall of fmax and
+  fmin that the drawn wiring is estimated to add (`kauri/floorplan.py`) and the margins to 3.26 and
+  3.14 GHz after it, as own rows of at least 2 %. The shift is 0.54 % at fmax and 0.37 % at fmin at
+  ff and 125 °C, where the margins are 11.1 % and 4.8 %, and 0.44 % and 0.29 % at ss and −40 °C,
+  where the top's margin is 0.97 % (fmax 3.306 GHz). With this tank the top row is not met, and the
+  range is being centred higher.
+
 ## Bias and CML blocks
 
 - **Bias stuck at −40 °C.** A strong start-up transistor shorted the two reference diodes, and the
