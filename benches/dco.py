@@ -98,9 +98,9 @@ START_SHARE = 0.9
 # CODE SETS
 # The slow chain starts at the slowest codes for the timed start, walks the tracking steps at the
 # highest band and then the acquisition bits alone. The fast chain starts at the bottom of the lowest
-# band, whose figures need the least precision, and walks the tracking steps there after one more
-# acquisition hold. The PVT bits come from single code sets that clear one more low bit each, so the
-# sets with fewer units off start sooner, and every band edge follows by superposition.
+# band and walks the tracking steps there after one more acquisition hold. The PVT bits come from
+# single code sets that clear one more low bit each, so the sets with fewer units off start sooner,
+# and every band edge follows by superposition.
 #
 # Each tracking step k to k+1 is a record of windows that alternate between the two codes, REPEATS at
 # each, from which repeated_step_ppm takes the step and its scatter. The walk runs down from code 63:

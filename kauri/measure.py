@@ -493,8 +493,8 @@ def binary_steps_ppm(frequencies, width):
 
 
 def repeated_step_ppm(windows, least=4):
-    """Step from code k to k+1, in ppm of frequency (positive when it falls), from a record of windows
-    that alternate between the two codes, and the scatter of its repeats.
+    """Step from code k to k+1, in ppm of frequency (positive when it falls), its scatter and its
+    error, from a record of windows that alternate between the two codes.
 
     windows holds (code, frequency) in time order, an even number of them so that each code has as
     many windows as the other. Every window but the two ends is set against the mean of its two
