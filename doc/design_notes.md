@@ -184,7 +184,11 @@ the first cut of the blocks and the whole loop at typical.
   wall time each, alone on the machine), against 4.54 for the superposed bench at ff and 125 °C
   (`signoff sim` on commit 49bfadd), although the step-rule runs (0.32 CPU minutes there) have
   moved to `make dco-law`. That run's step-rule runs read trap_law_err_ppm = 32.4 at ff and 125 °C
-  (3.18637, 3.18943 and 3.19020 GHz at 50, 100 and 200 steps a cycle, PVT code 11). Two windows a
+  (3.18637, 3.18943 and 3.19020 GHz at 50, 100 and 200 steps a cycle, PVT code 11). The bench with
+  `DCO_LAW=1` at tt and −40 °C (`signoff sim`, schematic) read trap_law_err_ppm = 4.67 (3.19655,
+  3.19971 and 3.20051 GHz, PVT code 6) and took 8.0 CPU minutes, the step-rule runs 0.33 of them.
+  Its steps lay within 19.26 to 20.93 ppm at the highest band and 29.35 to 32.16 ppm at the lowest,
+  with errors of 0.25 ppm at most, and every dco row was met there. Two windows a
   code instead of three would bring the bench to about 5.8 CPU minutes and raise the error of a
   step by about a quarter.
 - **Range margins printed after the wiring estimate (DR-31).** The bench prints the fall of fmax and
