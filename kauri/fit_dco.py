@@ -729,7 +729,9 @@ def dco_wake(folder):
 
 NOISE_CODES = WAKE_CODES
 KICKS = 24  # alternately into p and into the centre tap
-KICK_SPACING = 4  # cycles from one kick to the next
+# At ff the centred tank's recovery fit ran to the top of its search with kicks 4 cycles apart, and
+# found 2.0 cycles at both time steps with 6.
+KICK_SPACING = 6  # cycles from one kick to the next
 KICK_LEAD = 4  # quiet cycles before the first kick
 KICK_SKIP = 1  # edges after a kick left out, inside the kick's own disturbance
 KICK_CHARGE = 10e-15  # about 0.3 % of q_max at p, well inside the linear range

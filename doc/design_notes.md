@@ -660,6 +660,26 @@ causes found since, with their fixes.
   comes from the tail's low-frequency noise and the pushing, so it belongs with the tank's changes.
   The fit runs at the wake codes 7/16/32, not at the lock codes, and the pushing at the lock codes
   was not measured.
+- **Kicks too close for the centred tank at ff.** On the centred tank (commit ea3369a) the fit at ff
+  failed: with kicks 4 cycles apart the recovery search ended at its top, 4 cycles. With 6 cycles
+  between kicks the same study found a recovery of 2.04 cycles at both 200 and 400 steps, L(1 MHz)
+  of −100.53 and −100.49 dBc/Hz (0.04 dB apart), a DCO share of 0.978 and 0.986 ps and rj_ps of 1.00
+  and 1.01 ps, with pushing of −4.89 MHz/mA (`make dco-noise CORNER=ff`, signoff sim, schematic,
+  model). The kicked runs are 1.5 times longer, about 13 CPU s more a fit. The study at tt and ss was
+  not repeated on this tank; the model bench at tt and ss on the centred tank with 4-cycle spacing
+  gave a DCO share of 0.37 and 0.10 ps (signoff sim, schematic, model).
+- **A filtered tail gate was tried and dropped.** To keep the bias current's noise off the tail,
+  150 kΩ of xhigh poly went between the mirror diode and the 98 tail gates (corner about 0.4 MHz
+  with the 2.9 pF gate). The DCO law's fit at ff then missed the 31→32 carry by 1.92 tracking LSB,
+  against 0.50 without the resistor, because a code change moves the centre tap, which couples
+  through the tail's gate-drain capacitance onto the now slow gate, and the current then settles
+  over microseconds and moves the frequency through the pushing. The tail noise stays as it is, and
+  the DCO's share of rj_ps at ff stays near 1 ps, within the 2 ps row but over the budget's 0.3 ps.
+- **The law's carry at ff is near its bound.** On the centred tank the law's fit at ff misses the
+  0→31→32 carry by +0.498 tracking LSB against its 0.5 bound, where tt and ss read +0.17 and −0.08
+  (model bench and dco-noise study, signoff sim, schematic). The misses of the other carries are 0.2
+  at most, and the direct steps of the dco bench agree to their neighbours, so this is the slow
+  wander of the highest band at ff that the dco bench also sees, not a step of the bank.
 
 ## Rows out of reach
 
