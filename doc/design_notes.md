@@ -678,8 +678,9 @@ causes found since, with their fixes.
 - **The law's carry at ff is near its bound.** On the centred tank the law's fit at ff misses the
   0→31→32 carry by +0.498 tracking LSB against its 0.5 bound, where tt and ss read +0.17 and −0.08
   (model bench and dco-noise study, signoff sim, schematic). The misses of the other carries are 0.2
-  at most, and the direct steps of the dco bench agree to their neighbours, so this is the slow
-  wander of the highest band at ff that the dco bench also sees, not a step of the bank.
+  at most, and the dco bench's direct steps show no such carry, so we take it for the slow wander
+  of the highest band at ff that the dco bench also meets; that cause was not proven. The fit still
+  passes, deterministically, but with no room.
 
 ## Rows out of reach
 
