@@ -678,9 +678,10 @@ causes found since, with their fixes.
 - **The law's carry at ff is near its bound.** On the centred tank the law's fit at ff misses the
   0→31→32 carry by +0.498 tracking LSB against its 0.5 bound, where tt and ss read +0.17 and −0.08
   (model bench and dco-noise study, signoff sim, schematic). The misses of the other carries are 0.2
-  at most, and the dco bench's direct steps show no such carry, so we take it for the slow wander
-  of the highest band at ff that the dco bench also meets; that cause was not proven. The fit still
-  passes, deterministically, but with no room.
+  at most, and the dco bench's direct steps show no such carry, so we take it for the window errors
+  of the fastest band (the law's tracking chain runs at codes 0/0), where the dco bench's steps also
+  scatter most at ff; that cause was not proven. The fit still passes, deterministically, but with
+  no room.
 
 ## Rows out of reach
 
