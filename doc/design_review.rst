@@ -329,3 +329,116 @@ Review of the corners
        spec check).
      - The run-time table in the README, from the records of CI f7942d3. The dco bench stays over
        the plan's 4 CPU minutes a run (``dco_run_time`` on the pending list).
+
+Review of the binary banks
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-30
+     - The dco bench could not tell a tracking step to better than about 1 ppm, placed every step by
+       superposing bits measured alone, and measured only the carries at 15, 31 and 47, while a
+       scratch run read 55→56 at 14.86 ppm at ff and 125 °C. The effective unit spread from 0.094 fF
+       at ff to 0.168 fF at ss, because the 1.15 µm unit's edge growth was matched neither by the
+       coupling nor by the tank.
+     - Blocks the step rows after the draw
+     - The tracking pad is 593 copies of the unit's own cell, so the coupling falls where the unit
+       grows. Every carry (1→2, 3→4, 7→8, 15→16, 31→32, 47→48, 55→56, 59→60, 61→62) and bit 0 at
+       both ends of the code is measured directly at the lowest and highest band, in repeated k,
+       k+1 pairs with holds sized to the units switched, and the scatter and standard error of
+       each step are printed.
+     - dco bench own rows ``dco_track_step_min`` and ``dco_track_step_max`` at six points, with the
+       steps' margin printed. Tests of ``repeated_step_ppm`` (drift, settling tail, per-window
+       error, swapped windows, missing windows). The 0.2 ppm resolution is not reached at every
+       point (``dco_step_resolution`` on the pending list).
+   * - DR-31
+     - fmax was 1.0 % over 3.26 GHz at ss and 125 °C and fmin 4.5 % under 3.14 GHz at ff and
+       125 °C, with no room for the wiring that the draw adds.
+     - Blocks range_high after the draw
+     - The wiring on p and n is estimated from the draw's floorplan (``kauri/floorplan.py``, 21 fF
+       across the tank, 0.37 to 0.57 % of frequency), and the fixed MIM went from 22.75 to 21.5 µm
+       so that both ends keep about 2.9 % once that shift is taken off.
+     - dco bench prints the shift and both margins at every point, own rows
+       ``dco_range_margin_high`` and ``dco_range_margin_low`` (at least 2 %). The drawn core's own
+       bench is not built yet.
+   * - DR-32
+     - The fault with the series capacitors at twice their side was not caught and was replaced
+       instead of staying as a listed miss.
+     - A failing test case removed
+     - ``tests/faults/trk_series_double.patch`` is back beside ``trk_pad_quarter``. The model bench
+       gives 9.5 and 10.6 MHz at tt and ff but stops at ss, where the faulted DCO holds 0.340 V per
+       side, under the 0.35 V floor for a fit.
+     - Faults check; ``kauri:faults:trk_series_double`` on the pending list with its figures.
+   * - DR-33
+     - The detector deck's CPU time differs by up to three times between hosts, and on 2 cores CI
+       with 32 slots took 108 minutes.
+     - Blocks landings on a slower or smaller host
+     - Sign-off gets four slots a core and never fewer than 16. ``.ci/run`` prints the whole run's
+       CPU minutes, the detector deck's mean CPU minutes at tt (own stretch row
+       ``detector_deck_minutes``) and their ratio against the 450-deck ceiling. The noise fit's
+       study and the step-rule runs are make targets (``make dco-noise``, ``make dco-law``).
+     - ``.ci/run``'s closing lines and the README's run-time table. Tests of ``kauri/budget.py``.
+   * - DR-34
+     - The DCO noise fit's phase step moved with the time step: L(1 MHz) of −126.0, −102.2 and
+       −110.5 dBc/Hz at 100, 200 and 400 steps a cycle.
+     - Blocks trust in random_jitter
+     - Two runs kicked with opposite charges share their time points, half their difference is
+       the linear response, and each step is read after a fitted recovery. Kicks are 6 cycles
+       apart. Noise near DC reaches the phase through the pushing, which is now counted.
+     - ``make dco-noise`` (recorded in the design notes: within 0.15 dB between 200 and 400 steps at
+       tt, ss and ff, and 0.04 dB at ff on the centred tank), model bench ``rj_ps``, and tests of
+       the step reading, the pushing and the closed-form L.
+   * - DR-35
+     - The crossings had not been run on the binary banks, the new core or the retimed divider.
+     - Blocks closing the corners
+     - ``make crossings`` run on the centred tank.
+     - Design notes, section "Crossings".
+
+The revision was reviewed once more by reading and hand calculation:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - Centring would widen the ratio of the largest to the smallest step from 2.528 to 2.555,
+       with 2.513 allowed at 3 % margin.
+     - Blocks the steps' margin
+     - The unit-cell pad removed most of the unit's corner spread, so the steps now lie between
+       19.3 and 33.7 ppm (ratio 1.75) after centring.
+     - dco bench own step rows and their printed margins.
+   * - R4-2
+     - Compression of 2 % would need series and pad capacitors three times larger, which would drop
+       fmax at ss to about 2.6 GHz.
+     - The first target can't be built
+     - No compression target. The compression stays in the steps' ratio; the pad was kept at 2 pF.
+     - The direct walk shows it: 33.7 to 30.7 ppm over the code at ss −40 °C on the lowest band.
+   * - R4-3
+     - Window drift that changes sign from window to window is not cancelled by a k, k+1, k order.
+     - The steps can't be resolved as planned
+     - Repeated pairs, each window against the mean of its neighbours, holds by the units
+       switched, and tests with a per-window error and a settling tail.
+     - Tests of ``repeated_step_ppm``; the printed scatter and error.
+   * - R4-4
+     - 500 decks take about 225 minutes on 2 cores of the slowest host.
+     - Blocks every later landing
+     - The ceiling is 450 decks with slots that follow the cores.
+     - ``.ci/run``'s closing lines.
+   * - R4-5
+     - 2.5 % on the schematic and 2 % after the draw leave only 25 fF for wiring.
+     - Blocks the drawn core's margin
+     - The margin is set after the estimated wiring shift, from the floorplan, not on the bare
+       schematic.
+     - dco bench margins; the drawn core's bench when it is built.
