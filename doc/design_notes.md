@@ -699,15 +699,30 @@ causes found since, with their fixes.
 `make crossings` ran each block's shortest bench once (the six unit decks, div32, bbpd without
 mismatch, and dco at the crossing's own temperature) at ss with 1.71 V and −40 °C, ff with 1.71 V
 and 125 °C, ss transistors with low passives at 125 °C, and ff transistors with high passives at
-−40 °C. Every block worked and every DCO row was met, so no crossing became a row. The record:
+−40 °C. The last run was on the centred tank with the unit-cell pad, the binary banks, the core
+with the enable in the tail's drain and the retimed divider (signoff sim at commit 6120129 and its
+parent's circuits, schematic). Every block worked and every row of the dco, bias, divider and
+detector benches was met, so no crossing became a row. The record:
 
-- The thinnest DCO margins are at the passives crossings: a tracking LSB of 15.4 ppm (ss, low
-  passives, limit 15), 38.2 ppm and 1.905 V on a device (ff, high passives, limits 40 and 1.95 V).
-- The divider's fastest input falls to 5.6 GHz at ss and −40 °C (7.8 GHz at ss and 125 °C), still
-  21 % above 1.25 times the DCO's highest frequency. cml2cmos is weakest there: 1.54 V high and
-  40.5 % duty at 1.6 GHz, and the chain after it still counts.
-- Standby leakage at ff, 1.71 V and 125 °C reaches 4.45 uA in outbuf, 634 nA in cml2cmos and 374 nA
-  in the bias, with the outputs held low. No row limits it, and the standby check is still open.
+| Crossing | fmin / fmax | Range margins after the wiring shift | Tracking steps | Swing | Largest device voltage |
+|---|---|---|---|---|---|
+| ss, −40 °C | 2.707 / 3.386 GHz | 3.37 % / 14.1 % | 19.6 to 33.8 ppm | 0.531 V | 1.729 V |
+| ff, high passives, −40 °C | 2.704 / 3.413 GHz | 4.18 % / 14.1 % | 20.6 to 37.0 ppm | 0.556 V | 1.914 V |
+| ff, 1.71 V, 125 °C | 3.065 / 3.762 GHz | 14.7 % / 2.77 % | 19.5 to 32.1 ppm | 0.612 V | 1.721 V |
+| ss, low passives, 125 °C | 3.069 / 3.732 GHz | 13.8 % / 2.64 % | 18.4 to 29.6 ppm | 0.613 V | 1.723 V |
+
+- The thinnest margins are the range's bottom at the hot crossings (2.64 % with low passives) and
+  the largest step with high passives (37.0 ppm, 7.5 % under 40). The step error reached 0.79 ppm
+  with high passives, the same window scatter that the fastest band shows at ff.
+- The divider counts 32 up to 5.4 GHz at ss and −40 °C and to the search's top, 5.6 GHz, at the
+  other three, against 4.7 GHz (1.25 times the DCO's highest frequency). Its setup margin is at
+  least 273 ps and its hold margin at least 278 ps, and successive periods differ by 0.094 ps at
+  most. cml2cmos is weakest at ss and −40 °C: 1.54 V high and 40.5 % duty at 1.6 GHz, and the chain
+  after it still counts.
+- The bias starts everywhere, within 0.16 us, and sinks 90.3 to 117.8 uA for the DCO. The
+  detector's offset without mismatch is 2.4 to 6.8 ps, and it resolves within 0.65 ns.
+- Standby leakage at ff, 1.71 V and 125 °C reaches 4.45 uA in outbuf, with its output held low. No
+  row limits it, and the standby check is still open.
 - The div32 deck's speed search loses its third edge above the divider's limit at ss and −40 °C,
   and sign-off then voids the run on that failed measure, although the deck's own figures are
   right. The crossings configuration runs a copy of the bench that allows those two measures to
