@@ -30,69 +30,67 @@ bits.
 
 Nothing is drawn or extracted yet. Transistor figures are schematic figures, and model figures
 come from the behavioural model fitted to the model bench's own block runs at the same corner.
-This version's circuits: binary tracking and acquisition banks with a 1.15 µm tracking unit MIM, a
-DCO core of 90 µm pair and 98 tail units switched in the tail's drain, and a bias whose start-up
-senses the mirror current. The runs named below:
+This version's circuits: binary tracking and acquisition banks with a 1.15 µm tracking unit MIM
+whose pad is built from the same unit cell, a fixed tank MIM of 21.5 µm that centres the range for
+the wiring the draw is estimated to add (`kauri/floorplan.py`), a DCO core of 90 µm pair and 98 tail
+units switched in the tail's drain, and a bias whose start-up senses the mirror current.
 
-- "CI f7942d3" is `.ci/run` on a clean clone of commit f7942d3, on 8 cores with nothing else
-  running, with an empty HOME: exit 0 after 1101 s, SIGNOFF OPEN with every failing item on the
-  pending list. It ran every bench at every point. Later commits change documents only. Its
-  figures are those of the CI run of 69721fb, except the ones that follow the DCO law, now fitted
-  in two chains of code sets (the model's bandwidth moved by 0.03 % at most, its cold lock and
-  relock by up to 0.96 and 0.05 us, and the settle runs' lock by up to 104 cycles).
+"CI a992561" is `.ci/run` on a clean clone of commit a992561, on 8 cores with nothing else running,
+with an empty HOME: exit 0 after 1696 s, SIGNOFF OPEN with every failing item on the pending list
+(spec 43 of 47 items, faults 3 of 4, the fourth a listed miss). It ran every bench at every point.
+Later commits change documents, plots and the pending list only.
 
 The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (tt loop) and
-`plots/phase_noise.png` (tt model) are made from the records of CI f7942d3.
+`plots/phase_noise.png` (tt model) are made from the records of CI a992561.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.654 to 3.000 GHz over six points (worst ff 125 °C) | yes | CI f7942d3, dco bench, schematic |
-| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.294 GHz at worst (ss 125 °C), up to 3.642 GHz | yes | CI f7942d3, dco bench, schematic |
-| band_overlap (dco.overlap_pct) | ≥ 25 % | 107.4 % at worst (ff 125 °C) | yes | CI f7942d3, dco bench, schematic |
-| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 16.41 ppm at worst (ff 125 °C) | yes | CI f7942d3, dco bench, schematic |
-| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 36.37 ppm at worst (ss −40 °C) | yes | CI f7942d3, dco bench, schematic |
-| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.924 V at worst (ff −40 °C) | yes | CI f7942d3, dco bench, schematic |
-| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 2.20 (tt), 2.17 (ss), 2.23 MHz (ff), sigma 0.51, 0.68, 0.39 ps | yes | CI f7942d3, model bench, model |
-| track_peaking (model.peaking_db) | ≤ 2 dB | 0.95, 0.96, 0.94 dB | yes | CI f7942d3, model bench, model |
-| random_jitter (model.rj_ps) | ≤ 2 ps | 0.60, 0.30, 0.40 ps, an estimate from simulated sensitivities and device noise, from the earlier DCO noise fit, which did not converge in its time step; the repaired fit gives 0.44, 0.31 and 1.16 ps (`make dco-noise` at commit 4630991, not yet in CI) | yes | CI f7942d3, model bench, model |
-| relock (model.relock_us) | ≤ 2 us | 0.81, 0.75, 0.75 us with div_preset = 11 (stretch 1 us met) | yes | CI f7942d3, model bench, model |
-| cold_lock (model.cold_lock_us) | ≤ 20 us | 9.89, 9.90, 10.68 us | yes | CI f7942d3, model bench, model |
-| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.10 ps of their mean of 2.39 ps, threshold 2.03 ps | yes | CI f7942d3, loop bench, schematic |
-| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, whose ten-cycle runs start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | CI f7942d3, loop bench, schematic |
-| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt, ss and ff | yes | CI f7942d3, loop bench, schematic |
-| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 201, 182 and 314 cycles | yes | CI f7942d3, settle bench, behavioural DCO and divider up to the retiming flop's output stage, other blocks schematic |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 8.4 % (tt), 8.1 % (ss), 0.7 % (ff); the ss and ff records never cross the threshold (DR-28) | yes | CI f7942d3, loop bench, model against schematic |
-| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −87.3 (tt), −97.2 (ss), −87.7 dBc (ff) | yes | CI f7942d3, loop bench, schematic |
-| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.25 (tt), 0.31 (ss), 0.07 ps (ff); ss and ff from unlocked windows | yes | CI f7942d3, loop bench, schematic |
-| power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI f7942d3, loop bench, schematic |
-| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 5.05 ps (tt), 6.15 ps (ss), 5.10 ps (ff), worst of 20 seeds | yes | CI f7942d3, bbpd bench, schematic |
-| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI f7942d3, logic bench, RTL |
+| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.696 to 3.062 GHz over six points (worst ff 125 °C) | yes | CI a992561, dco bench, schematic |
+| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.372 GHz at worst (ss 125 °C), up to 3.759 GHz | yes | CI a992561, dco bench, schematic |
+| band_overlap (dco.overlap_pct) | ≥ 25 % | 108.8 % at worst (ff −40 °C) | yes | CI a992561, dco bench, schematic |
+| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 20.33 ppm at worst (ss 125 °C) | yes | CI a992561, dco bench, schematic |
+| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 32.62 ppm at worst (ff −40 °C) | yes | CI a992561, dco bench, schematic |
+| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.925 V at worst (ff −40 °C) | yes | CI a992561, dco bench, schematic |
+| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 1.85 (tt), 1.82 (ss), 1.23 MHz (ff), sigma 0.61, 0.67, 0.84 ps | yes | CI a992561, model bench, model |
+| track_peaking (model.peaking_db) | ≤ 2 dB | 1.08, 1.09, 1.48 dB | yes | CI a992561, model bench, model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.45, 0.30, 1.00 ps, an estimate from simulated sensitivities and device noise; the DCO's share is 0.38, 0.10 and 0.98 ps | yes | CI a992561, model bench, model |
+| relock (model.relock_us) | ≤ 2 us | 0.75, 0.70, 1.39 us with div_preset = 11 (stretch 1 us missed at ff) | yes | CI a992561, model bench, model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 10.21, 9.83, 9.88 us | yes | CI a992561, model bench, model |
+| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.12 ps of their mean of 2.40 ps, threshold 2.26 ps | yes | CI a992561, loop bench, schematic |
+| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, whose ten-cycle runs start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | CI a992561, loop bench, schematic |
+| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt, ss and ff | yes | CI a992561, loop bench, schematic |
+| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 252, 174 and 178 cycles | yes | CI a992561, settle bench, behavioural DCO and divider up to the retiming flop's output stage, other blocks schematic |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 6.4 % (tt), 7.9 % (ss), 1.9 % (ff); the ss and ff records never cross the threshold (DR-28) | yes | CI a992561, loop bench, model against schematic |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −88.9 (tt), −93.6 (ss), −87.7 dBc (ff) | yes | CI a992561, loop bench, schematic |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.25 (tt), 0.33 (ss), 0.07 ps (ff); ss and ff from unlocked windows | yes | CI a992561, loop bench, schematic |
+| power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI a992561, loop bench, schematic |
+| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 6.15 ps at worst (ss), worst of 20 seeds at each corner | yes | CI a992561, bbpd bench, schematic |
+| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI a992561, logic bench, RTL |
 | logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
 
-The project's own rows on the oscillator (CI f7942d3, dco bench, schematic, six points):
+The project's own rows on the oscillator (CI a992561, dco bench, schematic, six points):
 
 | Row | Limit | Figure |
 |---|---|---|
-| dco_track_step_min (dco.trk_step_min_ppm) | ≥ 15 ppm | 15.35 ppm at worst (ff 125 °C) |
-| dco_track_step_max (dco.trk_step_max_ppm) | ≤ 40 ppm | 38.81 ppm at worst (ss −40 °C), 38.44 ppm at ss 125 °C |
-| dco_acq_step_ratio (dco.acq_step_max_ratio) | ≤ 1.2 | 1.044 at worst (ss 125 °C) |
-| dco_swing (dco.swing_min_v) | ≥ 0.35 V | 0.368 V at worst (ss 125 °C), 0.75 V at ff −40 °C |
-| dco_start (dco.start_ns) | ≤ 60 ns | 18.4 ns at worst (ss 125 °C), 5.1 ns at ff −40 °C |
+| dco_track_step_min (dco.trk_step_min_ppm) | ≥ 15 ppm | 19.34 ppm at worst (ss 125 °C), a margin of 28.9 % |
+| dco_track_step_max (dco.trk_step_max_ppm) | ≤ 40 ppm | 33.96 ppm at worst (tt −40 °C), a margin of 15.1 % |
+| dco_range_margin_high (dco.range_margin_high_pct) | ≥ 2 % | 2.96 % at worst (ss 125 °C), after a wiring shift of 0.46 % |
+| dco_range_margin_low (dco.range_margin_low_pct) | ≥ 2 % | 2.85 % at worst (ff 125 °C), after a wiring shift of 0.38 % |
+| dco_acq_step_ratio (dco.acq_step_max_ratio) | ≤ 1.2 | 1.047 at worst (ss 125 °C) |
+| dco_swing (dco.swing_min_v) | ≥ 0.35 V | 0.382 V at worst (ss 125 °C), 0.77 V at ff −40 °C |
+| dco_start (dco.start_ns) | ≤ 60 ns | 16.6 ns at worst (ss 125 °C), 5.1 ns at ff −40 °C |
 
-The tracking steps above were placed by superposition. The bench now measures every step directly,
-and in its `signoff sim` runs at ff 125 °C and ss −40 °C (schematic) the smallest step read
-15.97 ppm (ff 125 °C, highest band, 59→60) and the largest 38.18 ppm (ss −40 °C, lowest band, 0→1).
-The same runs read the new rows dco_range_margin_high and dco_range_margin_low, the range's margins
-after the estimated wiring shift, at 11.1 % and 4.8 % (ff 125 °C) and 0.97 % and 15.5 % (ss −40 °C),
-so the top is 1 % short of its 2 % row at ss −40 °C (pending list). The other four points have not
-been run with this bench.
+Every step of the tracking code is measured directly (the carries into each bit with the bits
+above it clear and set, and bit 0 at both ends), in repeated k, k+1 pairs. Their standard error is
+0.10 to 0.34 ppm at five points and 0.59 ppm at ff −40 °C, against the 0.2 ppm aimed for (pending
+list).
 
-The project's own rows on the bias (CI f7942d3, bias bench, schematic, six points): bias_started 1
-everywhere, bias_settle_time 0.053 to 0.163 us (limit 2 us), bias_dco_current 86.1 to 130.2 uA and
+The project's own rows on the bias (CI a992561, bias bench, schematic, six points): bias_started 1
+everywhere, bias_settle_time 0.054 to 0.163 us (limit 2 us), bias_dco_current 86.1 to 130.3 uA and
 bias_operating_point 86.2 to 130.3 uA (75 to 155 uA), one DC state everywhere, and the bias's own
 current 51.8 to 79.8 uA (limit 300 uA).
 
-The project's own rows on the divider (CI f7942d3, div32 bench, schematic, six points, driven at
+The project's own rows on the divider (CI a992561, div32 bench, schematic, six points, driven at
 0.35 V per side):
 
 | Row | Limit | Figure |
@@ -101,25 +99,21 @@ The project's own rows on the divider (CI f7942d3, div32 bench, schematic, six p
 | divider_hold_margin (div32.hold_margin_ps) | ≥ 50 ps | 278.3 ps at worst (ff −40 °C) |
 | divider_period_difference (div32.period_diff_ps) | ≤ 0.2 ps | 0.099 ps at worst (tt −40 °C) |
 | divider_release, divider_toggle | 1 | 1 at every point |
-| divider_speed (div32.fmax_in_ghz) | ≥ 4.65 GHz | 5.4 GHz at worst (ss −40 °C), 5.6 GHz, the search's top, elsewhere |
+| divider_speed (div32.fmax_in_ghz) | ≥ 4.7 GHz | 5.4 GHz at worst (ss −40 °C), 5.6 GHz, the search's top, elsewhere |
 
-Other figures (CI f7942d3, schematic): the tt loop's walked threshold lies at +2.03 ps, beside the
-model's detector fit at +2.52 ps and the locked mean of +2.39 ps; the 2 ps walk places it only within
-about 1 ps (DR-25), and at ss and ff the two walks disagree by 1.56 and 1.22 ps. The tt preset came
-out within 0.005 LSB of the target, and the frequency drifted by 0.08 LSB over the run. The dco
-bench's window halves agree within 0.18 tracking LSB at every point (ff 125 °C is the closest to the
-0.2 LSB gate), and the DCO draws 8.3 mA (ss 125 °C) to 12.5 mA (ff −40 °C). In the model the reference (assumed)
-gives about 0.22 ps of the random jitter at every corner, and the DCO's share reads 0.54 ps at tt,
-0.05 ps at ss and 0.31 ps at ff, a spread that came from the DCO noise fit. The repaired fit agrees
-within 0.15 dB at 200 and 400 steps a cycle and gives DCO shares of 0.36, 0.08 and 1.14 ps
-(`make dco-noise` at commit 4630991, model), mostly from the tail's low-frequency noise through
-frequency pushing (design notes, Model and defaults).
+Other figures (CI a992561, schematic): the tt loop's walked threshold lies at +2.26 ps, beside the
+model's detector fit at +2.52 ps and the locked mean of +2.40 ps; the 2 ps walk places it only within
+about 1 ps (DR-25). The tt preset came out within 0.019 LSB of the target, and the frequency drifted
+by 0.06 LSB over the run. The DCO draws 8.3 mA (ss 125 °C) to 12.5 mA (ff −40 °C). In the model the
+reference (assumed) gives about 0.2 ps of the random jitter at every corner. The DCO's share comes
+mostly from the tail's low-frequency noise through frequency pushing (−4.9 MHz/mA at ff), and at tt
+and ff it is above the 0.3 ps that the plan's jitter budget gives the DCO (design notes).
 
 The crossings (`make crossings`, outside CI, recorded in the design notes) ran each block's shortest
 bench at ss and −40 °C, ff at 1.71 V and 125 °C, and the two passives-against-transistors corners,
-with the earlier DCO and the divider before its retiming. Every block worked and every DCO row was
-met (schematic). They have not been run again on the binary banks and the new core, except the bias
-bench, which started at all four.
+on this version's circuits. Every block worked and every dco, bias, divider and detector row was met
+there (schematic); the thinnest margin is the range's bottom, 2.64 % after the wiring shift at ss
+transistors with low passives and 125 °C.
 
 ## Running it
 
@@ -317,53 +311,46 @@ any output after reset, `reset_x_outputs`. `make logic` runs it.
 
 ## Run times
 
-These records come from CI f7942d3 on 8 cores with nothing else running. Sign-off ran with 32
-slots (four a core), so every command bench run started at once beside 17 of the detector bench's decks, and
-each bench set its nice level from the serial CPU minutes it had left, with the CFS weight growing
-as the square of that work and no run below nice 0. CPU minutes count the bench and all its ngspice
-runs; wall minutes run from the bench's own start. Each detector deck reads its own minutes from
-`/proc` (`benches/deck_minutes.py`).
+These records come from CI a992561 on 8 cores with nothing else running. Sign-off ran with 32
+slots (four a core, never fewer than 16), so every command bench run started at once beside 17 of
+the detector bench's decks, and each bench set its nice level from the serial CPU minutes it had
+left, with the CFS weight growing as the square of that work and no run below nice 0. CPU minutes
+count the bench and all its ngspice runs; wall minutes run from the bench's own start. Each
+detector deck reads its own minutes from `/proc` (`benches/deck_minutes.py`), and the decks at tt
+took 0.371 CPU minutes on average, the unit of the last column.
 
-| Bench | CPU minutes a run | Wall minutes a run | Limit (minutes) |
-|---|---|---|---|
-| loop, tt / ss / ff | 14.9 / 11.0 / 14.6 | 11.3 / 11.2 / 13.4 | 110 |
-| dco, one corner and temperature | 4.4 to 5.3 | 14.8 to 15.2 | 100 |
-| settle, tt / ss / ff (each fitted the corner's DCO law) | 4.1 / 4.0 / 4.8 | 14.7 / 13.8 / 15.0 | 110 |
-| model, tt / ss / ff (each read the shared law) | 3.4 / 3.6 / 4.0 | 11.6 / 10.8 / 11.3 | 100 |
-| div32, one corner and temperature | 0.94 to 1.14 | 2.2 to 2.5 | 100 |
-| bias, one corner and temperature | 0.06 to 0.12 | 0.38 to 0.65 | 100 |
-| logic | 1.0 | 1.6 | 100 |
-| detector, one deck (60: 20 seeds at each corner) | 0.31 to 0.35 | 1.8 to 6.4 | 100 |
+| Bench | CPU minutes a run | Wall minutes a run | Detector decks a run | Limit (minutes) |
+|---|---|---|---|---|
+| loop, tt / ss / ff | 18.2 / 14.7 / 17.6 | 13.8 / 13.7 / 15.4 | 49 / 40 / 48 | 110 |
+| dco, one corner and temperature | 7.6 to 8.8 | 20.1 to 20.7 | 21 to 24 | 100 |
+| model, tt / ss / ff (each fitted the corner's DCO law) | 8.0 / 8.3 / 9.1 | 14.4 / 14.9 / 15.8 | 21 / 22 / 25 | 100 |
+| settle, tt / ss / ff (each read the model bench's law) | 1.4 / 1.1 / 1.3 | 17.6 / 17.4 / 17.8 | 4 / 3 / 3 | 110 |
+| div32, one corner and temperature | 1.09 to 1.32 | 2.9 to 3.3 | 3 to 4 | 100 |
+| bias, one corner and temperature | 0.07 to 0.14 | 0.41 to 0.86 | 0.2 to 0.4 | 100 |
+| logic | 1.1 | 2.2 | 3 | 100 |
+| detector, one deck (60: 20 seeds at each corner) | 0.34 to 0.40 | 2.2 to 6.3 | 0.9 to 1.1 | 100 |
+
+The whole run took 1696 s (28.3 minutes): the spec check 1246 s and the faults check 434 s.
+`.ci/run` printed 216.3 CPU minutes for the whole run, 583 detector decks against the ceiling of
+450, which is not met and stands on the pending list (`ci_decks`). The spec check's work came to
+about 160 CPU minutes: the loops 50.5, the dco bench 49.0, the model bench 25.3, the detector decks
+22.3, div32 7.2, settle 3.8 and the rest 1.6. The faults check took about 53: each of the two
+tracking-bank faults ran the model bench with its own DCO law at three corners, 8.4 to 9.4 CPU
+minutes and about 7 minutes of wall time a run. Against CI f7942d3 (120 CPU minutes in the spec
+check, on a host whose detector deck took 0.31 to 0.35 CPU minutes) the direct carry walk added
+about 20 CPU minutes to the dco bench and the restored fault about 25 to the faults check.
 
 Hosts of one kind differ in speed by up to three times, so the CI budget is kept in detector decks
 rather than minutes (DR-33): the whole run, with the drawn core and the flow, must stay under 450
 decks. The slots follow the cores because sharing costs CPU. On 2 cores with 32 slots the three
 loops took 23 to 30 CPU minutes against 15 to 21 on 8 cores of the same host.
 
-The dco bench's direct walk of the tracking steps has not been through CI yet. It took 7.19 and
-7.26 CPU minutes (4.0 minutes of wall time) in `signoff sim` runs at ff 125 °C and ss −40 °C alone on
-the machine, against 4.54 for the earlier bench at ff 125 °C.
-
-The whole run took 1101 s (18.4 minutes): the spec check 916 s and the faults check 174 s. The
-spec check's work came to about 120 CPU minutes: the loops 40.5, the dco bench 28.5, the detector
-decks 19.5, settle 12.8, model 11.0, div32 6.2 and the rest 1.4. The loops, at the highest
-priority, ended at 11 to 13 minutes, and the dco and settle runs ended the check at about 15. In
-the faults check the model fault's three runs each fitted a DCO law for the planted netlist, in
-two chains of code sets, and took 2.6 to 2.9 minutes of wall time and 5.5 to 6.3 CPU minutes.
-
-Run for run this took 2.3 to 3.1 times less CPU than the CI run of 69721fb (3029 s on 8 cores,
-about 310 CPU minutes in its spec check, where the loops took 35.9 to 45.7 CPU minutes and ended
-the check at 42 to 43 minutes), whose figures these runs gave again except where the DCO law,
-now fitted in two chains, moved them. The figures of that run and this one came from machines of
-the same kind with 8 cores each, so the whole difference can't be put down to the changes between
-them. The CI run of f30c9bb at its landing, with these circuits and benches but for the detector
-deck's timing lines, took 2872 s (47.9 minutes); only its total is on record.
-
-The faults check plants three faults, each a patch in `tests/faults/` applied to a copy: the bias's
+The faults check plants four faults, each a patch in `tests/faults/` applied to a copy: the bias's
 reference resistor with its width and length swapped (bias_dco_current), the logic's pull-in sign
-(logic_bench), and the tracking bank's pad capacitors at a quarter of their area
-(track_bandwidth_max, a row of the model). CI f7942d3 caught all three. The layout fault comes
-with the drawn core.
+(logic_bench), the tracking bank's pad arrays with a quarter of their unit cells and its series
+capacitors at twice their side (both track_bandwidth_max, a row of the model). CI a992561 caught the
+first three. The series fault is a listed miss: its model bench gave no figure at ss, where the
+faulted DCO holds only 0.340 V per side. The layout fault comes with the drawn core.
 
 ## Sign-off
 
