@@ -39,67 +39,66 @@ The controller's own ports and registers are listed in `doc/registers.md`.
 Transistor figures are schematic figures. Model figures come from the behavioural model, whose
 plant is fitted to block runs made by the model bench at the same corner. The loops and the dco
 bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
-column names the bench and the run. "CI f7942d3" is the CI run of this version, `.ci/run` on a
-clean clone of commit f7942d3, which ran every bench at every point.
+column names the bench and the run. "CI a992561" is the CI run of this version, `.ci/run` on a
+clean clone of commit a992561, which ran every bench at every point.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.654 to 3.000 GHz | ≤ 3.14 GHz | dco bench, CI f7942d3, schematic |
-| Highest frequency, every bank empty | same | 3.294 to 3.642 GHz | ≥ 3.26 GHz | dco bench, CI f7942d3, schematic |
-| Overlap of adjacent PVT bands | same | 107.4 to 133.4 % of a PVT step | ≥ 25 % | dco bench, CI f7942d3, schematic |
-| Tracking LSB, mean over the code | lowest and highest band, same points | 16.4 to 36.4 ppm | 15 to 40 ppm | dco bench, CI f7942d3, schematic |
-| Tracking step, each bit alone and the carries 15/16, 31/32, 47/48 | same | 15.3 to 38.8 ppm | 15 to 40 ppm | dco bench, CI f7942d3, schematic |
-| Acquisition step, largest over mean | highest band, same points | 1.044 at most | ≤ 1.2 | dco bench, CI f7942d3, schematic |
-| Settled swing per side, every code set | same | 0.368 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI f7942d3, schematic |
-| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 18.4 ns | ≤ 60 ns | dco bench, CI f7942d3, schematic |
-| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI f7942d3, schematic |
-| Largest voltage on a 1.8 V device in the DCO bench | same | 1.924 V | ≤ 1.95 V | dco bench, CI f7942d3, schematic |
-| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI f7942d3, schematic |
-| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 5.05, 6.15 and 5.10 ps at worst | ≤ 15 ps | bbpd bench, CI f7942d3, schematic |
-| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI f7942d3, schematic |
-| Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, CI f7942d3, schematic |
-| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.65 GHz | div32 bench, CI f7942d3, schematic |
-| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI f7942d3, schematic |
-| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 2.20, 2.17 and 2.23 MHz | 1 to 5 MHz | model bench, CI f7942d3, model |
-| Peaking | tt, ss, ff | 0.95, 0.96 and 0.94 dB | ≤ 2 dB | model bench, CI f7942d3, model |
-| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.51, 0.68 and 0.39 ps | | model bench, CI f7942d3, model |
-| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.60, 0.30 and 0.40 ps rms | ≤ 2 ps | model bench, CI f7942d3, model |
-| Cold lock from reset, worst of four restart phases | tt, ss, ff | 9.89, 9.90 and 10.68 us | ≤ 20 us | model bench, CI f7942d3, model |
-| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.81, 0.75 and 0.75 us | ≤ 2 us (stretch 1 us) | model bench, CI f7942d3, model |
-| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.10 ps of their mean | locked | loop bench, CI f7942d3, schematic |
-| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI f7942d3, schematic |
-| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 201, 182 and 314 cycles | locked | settle bench, CI f7942d3, behavioural DCO and divider up to the retiming flop, other blocks schematic |
-| Count and correction sign | tt, ss, ff | right | right | loop bench, CI f7942d3, schematic |
-| Model against transistors, phase step | tt, ss, ff | 8.4, 8.1 and 0.7 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI f7942d3, schematic |
-| Reference spur | tt, ss, ff | −87.3, −97.2 and −87.7 dBc | ≤ −42 dBc | loop bench, CI f7942d3, schematic |
-| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.25, 0.31 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI f7942d3, schematic |
-| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI f7942d3, schematic |
+| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.696 to 3.062 GHz | ≤ 3.14 GHz | dco bench, CI a992561, schematic |
+| Highest frequency, every bank empty | same | 3.372 to 3.759 GHz | ≥ 3.26 GHz | dco bench, CI a992561, schematic |
+| Overlap of adjacent PVT bands | same | 108.8 to 131.3 % of a PVT step | ≥ 25 % | dco bench, CI a992561, schematic |
+| Tracking LSB, mean over the code | lowest and highest band, same points | 20.3 to 32.6 ppm | 15 to 40 ppm | dco bench, CI a992561, schematic |
+| Tracking step, every carry and bit 0 at both ends measured directly | same | 19.3 to 34.0 ppm, resolved to 0.10 to 0.59 ppm | 15 to 40 ppm | dco bench, CI a992561, schematic |
+| Range margin after the estimated wiring shift (0.29 to 0.57 %) | same | 2.96 % at the top (ss 125 °C), 2.85 % at the bottom (ff 125 °C) | ≥ 2 % | dco bench, CI a992561, schematic |
+| Acquisition step, largest over mean | highest band, same points | 1.047 at most | ≤ 1.2 | dco bench, CI a992561, schematic |
+| Settled swing per side, every code set | same | 0.382 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI a992561, schematic |
+| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 16.6 ns | ≤ 60 ns | dco bench, CI a992561, schematic |
+| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI a992561, schematic |
+| Largest voltage on a 1.8 V device in the DCO bench | same | 1.925 V | ≤ 1.95 V | dco bench, CI a992561, schematic |
+| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI a992561, schematic |
+| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 6.15 ps at worst (ss) | ≤ 15 ps | bbpd bench, CI a992561, schematic |
+| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI a992561, schematic |
+| Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, CI a992561, schematic |
+| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.7 GHz | div32 bench, CI a992561, schematic |
+| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI a992561, schematic |
+| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 1.85, 1.82 and 1.23 MHz | 1 to 5 MHz | model bench, CI a992561, model |
+| Peaking | tt, ss, ff | 1.08, 1.09 and 1.48 dB | ≤ 2 dB | model bench, CI a992561, model |
+| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.61, 0.67 and 0.84 ps | | model bench, CI a992561, model |
+| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.45, 0.30 and 1.00 ps rms | ≤ 2 ps | model bench, CI a992561, model |
+| Cold lock from reset, worst of four restart phases | tt, ss, ff | 10.21, 9.83 and 9.88 us | ≤ 20 us | model bench, CI a992561, model |
+| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.75, 0.70 and 1.39 us | ≤ 2 us (stretch 1 us, missed at ff) | model bench, CI a992561, model |
+| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.12 ps of their mean | locked | loop bench, CI a992561, schematic |
+| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI a992561, schematic |
+| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 252, 174 and 178 cycles | locked | settle bench, CI a992561, behavioural DCO and divider up to the retiming flop, other blocks schematic |
+| Count and correction sign | tt, ss, ff | right | right | loop bench, CI a992561, schematic |
+| Model against transistors, phase step | tt, ss, ff | 6.4, 7.9 and 1.9 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI a992561, schematic |
+| Reference spur | tt, ss, ff | −88.9, −93.6 and −87.7 dBc | ≤ −42 dBc | loop bench, CI a992561, schematic |
+| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.25, 0.33 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI a992561, schematic |
+| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI a992561, schematic |
 
 ## Noise budget
 
 The model integrates each source's phase noise at the output from 10 kHz to 50 MHz, shaped by the
 loop (reference, detector and divider low-passed, DCO and quantisation high-passed, output buffer
 outside the loop). These are estimates from simulated sensitivities and device noise, with the
-reference assumed. The figures are the model bench's runs in CI f7942d3 at each corner, and
+reference assumed. The figures are the model bench's runs in CI a992561 at each corner, and
 `plots/phase_noise.png` shows the spectrum by source from the tt run.
 
 | Source, rms time error | tt | ss | ff |
 |---|---|---|---|
-| Reference (assumed: −130 dBc/Hz at 10 kHz, −150 dBc/Hz floor) | 0.217 ps | 0.217 ps | 0.218 ps |
-| Detector | 0.037 ps | 0.059 ps | 0.026 ps |
-| Divider | 0.119 ps | 0.153 ps | 0.091 ps |
-| DCO | 0.542 ps | 0.054 ps | 0.312 ps |
-| Sigma-delta and bank quantisation | 0.078 ps | 0.101 ps | 0.060 ps |
+| Reference (assumed: −130 dBc/Hz at 10 kHz, −150 dBc/Hz floor) | 0.209 ps | 0.209 ps | 0.194 ps |
+| Detector | 0.034 ps | 0.055 ps | 0.019 ps |
+| Divider | 0.110 ps | 0.141 ps | 0.069 ps |
+| DCO | 0.375 ps | 0.100 ps | 0.978 ps |
+| Sigma-delta and bank quantisation | 0.078 ps | 0.085 ps | 0.069 ps |
 | Output buffer | 0.053 ps | 0.073 ps | 0.038 ps |
-| Total | 0.604 ps | 0.304 ps | 0.398 ps |
+| Total | 0.455 ps | 0.298 ps | 1.003 ps |
 
-The DCO row above comes from the earlier noise fit, whose split of each kick into its phase step
-and its drift moved with the fit's time step. The repaired fit reads each step from a pair of
-opposite kicks after the swing has recovered and counts the tail's low-frequency noise through
-frequency pushing. It agrees within 0.15 dB between 200 and 400 steps a cycle and gives the DCO
-0.357, 0.083 and 1.138 ps and a total of 0.440, 0.310 and 1.157 ps at tt, ss and ff (`make
-dco-noise` at commit 4630991, model on schematic block runs), with L(1 MHz) of −107.1, −119.2 and
-−100.7 dBc/Hz.
+The DCO's noise fit reads each kick's phase step from a pair of opposite kicks after the swing has
+recovered, and it agrees within 0.15 dB between 200 and 400 steps a cycle at every corner (`make
+dco-noise`, recorded in the design notes). Most of the DCO's share comes from the tail current's
+low-frequency noise through frequency pushing (−4.9 MHz/mA at ff), so at tt and ff it is above the
+0.3 ps that the plan's budget gives the DCO, while the total stays within its 2 ps row.
 
 ## Loop settings
 
@@ -119,8 +118,8 @@ low. The bias reference stays on. On wake the controller raises dco_en, waits t_
 cycles (10), releases the divider on a reference edge, pulls the phase in on the acquisition bank
 and re-enters the tracking gear through the Kp halving schedule.
 
-The DCO starts from dco_en in 5.1 to 18.4 ns to 90 % of its swing at the slowest codes (dco bench,
-50 µV differential seed, CI f7942d3, schematic), because the tail's enable switch sits in its drain and the
+The DCO starts from dco_en in 5.1 to 16.6 ns to 90 % of its swing at the slowest codes (dco bench,
+50 µV differential seed, CI a992561, schematic), because the tail's enable switch sits in its drain and the
 mirror gate stays biased in standby. The relock time from the wake request to the lock flag is
 given above. The standby supply current is not measured yet: the transistor standby check is on
 the pending list.

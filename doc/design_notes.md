@@ -1206,4 +1206,14 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   201, 182 and 314 cycles against 190, 286 and 398. Each run took 2.3 to 3.1 times less CPU than
   the same run in CI 69721fb on another machine of the same kind; the CI run of f30c9bb at its
   landing, with the same benches but for the detector deck's timing lines, took 2872 s, so the
-  fall from 2872 to 1101 s lies in the machine, not in the changes.
+  fall from 2872 to 1101 s lies in the machine, not in the changes.- **Over the detector-deck ceiling.** The CI run of commit a992561 (`.ci/run` on a clean clone,
+  empty HOME, nothing else running) ended green after 1696 s, but its 216.3 CPU minutes are 583
+  detector decks of 0.371 minutes against the ceiling of 450. The dco bench's direct carry walk
+  took 7.6 to 8.8 CPU minutes a run against 4.4 to 5.3 for the superposed walk, and the restored
+  series-capacitor fault runs the model bench, with a DCO law of its own, at three corners (8.4 to
+  9.3 CPU minutes a run). The model bench now fits the DCO law that the settle bench reads, so its
+  share grew while the settle bench's fell. Nothing has yet taken those minutes back, and
+  `ci_decks` stays on the pending list. The levers seen so far are the dco bench's fastest band,
+  where the 5 ps step grid beats with the period and forces 8 ns windows (3.5 to 4.7 CPU minutes
+  of its fast chain), and the two tracking-bank faults, which share their target row and their
+  bench.
