@@ -599,7 +599,7 @@ causes found since, with their fixes.
   edge after a kick, one step at p read 19 % high and one at the centre tap 37 % of its settled
   value.
 - **Opposite kicks, read after the recovery.** The fit now runs two transients from one settled
-  start, with the same 24 kicks (12 into p, 12 into the centre tap, 4 cycles apart) at +10 and
+  start, with the same 24 kicks (12 into p, 12 into the centre tap, 4 cycles apart at first, 6 since, see below) at +10 and
   −10 fC. Half their difference is the linear response, with the settled oscillator's own drift and
   every even order gone, and the two runs share their time points. Each kick gets a step and a term that decays
   with one recovery time, searched from 0.5 to 4 cycles, and the fit fails when the search ends at 4
