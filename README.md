@@ -368,8 +368,8 @@ specification that is not met yet, and every part not built yet, stands there wi
 |---|---|
 | `analog/` | One SPICE subcircuit a block: the leaves and the parents `dco`, `div32` and `kauri` |
 | `rtl/` | The controller in SystemVerilog, one module a file, and `kauri_cosim` for ngspice |
-| `benches/` | The sign-off benches (`dco.py`, `bbpd.sp`, `model.py`, `settle.py`, `loop.py`), the step comparison (`loop_step.py`), the model's sweeps (`model_sweep.py`), the crossings configuration, the divider bench, unit decks and the behavioural loop |
-| `kauri/` | Measurement code, the block fits, the behavioural model and its plant, and the RTL-in-the-loop harness |
+| `benches/` | The sign-off benches (`dco.py`, `bbpd.sp`, `model.py`, `settle.py`, `loop.py`), the step comparison (`loop_step.py`), the model's sweeps (`model_sweep.py`), the DCO noise fit's step study (`dco_noise.py`), the crossings configuration, the divider bench, unit decks and the behavioural loop |
+| `kauri/` | Measurement code, the block fits, the behavioural model and its plant, the RTL-in-the-loop harness, the drawn core's wiring estimate (`floorplan.py`) and CI's run-time count (`budget.py`) |
 | `tests/` | Tests of the measurement code, test cases and planted faults |
 | `tb/` | The logic's cocotb bench with its reset test, and its Icarus smoke test |
 | `doc/` | Datasheet, register map, design review table and design notes |
