@@ -509,12 +509,10 @@ def band_edges(results):
     return tops, bottoms, placed
 
 
-def bank_steps(results, band, width, bank):
-    """Single steps of one bank's code at a band, from each bit alone against code 0."""
-    def codes(code):
-        return (*band, code) if bank == "trk" else (band[0], code, band[1])
-
-    return binary_steps_ppm({code: results[codes(code)] for code in [0] + [1 << bit for bit in range(width)]}, width)
+def acquisition_steps(results, band):
+    """Single steps of the acquisition code at a band (pvt, trk), from each bit alone against code 0."""
+    codes = [0] + [1 << bit for bit in range(5)]
+    return binary_steps_ppm({code: results[(band[0], code, band[1])] for code in codes}, 5)
 
 
 def mean_frequencies(windows):
@@ -657,7 +655,7 @@ def main():
             print(f"dco step {band[0]}/{band[1]}/{step}->{step + 1}: {value:.3f} ppm, scatter {scatter:.3f} ppm, "
                   f"error {error:.3f} ppm", file=sys.stderr)
     step_values = [value for value, _, _ in steps.values()]
-    acq_steps = bank_steps(results, (PVT_CODES - 1, 0), 5, "acq")
+    acq_steps = acquisition_steps(results, (PVT_CODES - 1, 0))
     acq_placed = results[(PVT_CODES - 1, 0, 0)] / np.sqrt(1 + sum(
         load(results[(PVT_CODES - 1, 0, 0)], results[(PVT_CODES - 1, 1 << bit, 0)]) for bit in range(5)))
 

@@ -169,9 +169,9 @@ def test_band_bottoms_follow_an_acquisition_load_that_falls_with_the_band():
     assert bottoms[7] == pytest.approx(law((7, 31, 63), cross=0.02), rel=1e-6)
 
 
-def test_bank_steps_read_the_right_codes():
+def test_acquisition_steps_read_the_right_codes():
     results = all_sets()
-    acq = dco.bank_steps(results, (15, 0), 5, "acq")
+    acq = dco.acquisition_steps(results, (15, 0))
     assert acq.mean() == pytest.approx(2.5e-3 / 2 * 1e6 / (1 + 0.02 * 15), rel=0.05)
 
 
