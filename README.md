@@ -38,7 +38,9 @@ units switched in the tail's drain, and a bias whose start-up senses the mirror 
 "CI a992561" is `.ci/run` on a clean clone of commit a992561, on 8 cores with nothing else running,
 with an empty HOME: exit 0 after 1696 s, SIGNOFF OPEN with every failing item on the pending list
 (spec 43 of 47 items, faults 3 of 4, the fourth a listed miss). It ran every bench at every point.
-Later commits change documents, plots and the pending list only.
+Later commits change documents, plots and the pending list, except one that folds the dco bench's
+unused tracking branch of its bit-placing into an acquisition-only function; a `signoff sim` run of
+the dco bench at ss and 125 °C after it gave every figure of CI a992561 there again.
 
 The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (tt loop) and
 `plots/phase_noise.png` (tt model) are made from the records of CI a992561.
