@@ -53,9 +53,8 @@ def fitted_plant(folder, processes=BLOCK_PROCESSES, noise=None):
     fit_dco.SLOTS = fit_path.SLOTS = slots
     with ThreadPoolExecutor(4) as pool:
         oscillator = pool.submit(dco_part, folder / "dco", noise or fit_dco.dco_noise)
-        parts = [pool.submit(fit, folder / "path" / name)
-                 for name, fit in (("detector", fit_path.detector), ("divider", fit_path.divider),
-                                   ("outbuf", fit_path.outbuf))]
+        parts = [pool.submit(fit_path.shared_fit, name, folder / "path" / name)
+                 for name in ("detector", "divider", "outbuf")]
         dco, wake = oscillator.result()
         detector, divider, outbuf = (part.result() for part in parts)
     plant = {

@@ -1,3 +1,5 @@
+import fcntl
+import hashlib
 import json
 import re
 import subprocess
@@ -8,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kauri import measure, runs
-from kauri.devices import parse_subckts
+from kauri.devices import DeviceError, logical_lines, parse_subckts
 from kauri.decks import supply_feed
 from kauri.runs import cpu_seconds
 
@@ -1060,6 +1062,175 @@ def outbuf(folder):
         "delay_s": traced[0][1] - traced[-1][1],
         "noise_note": "estimate from simulated sensitivities and device noise",
     }
+
+
+# SHARED FITS
+# Cells that each fit's decks instantiate, and the project files that they include or read besides
+# the header and the netlist. A stored fit is keyed on the subcircuits reachable from these cells
+# alone, so a patch to the DCO's cells leaves the path fits of the spec run standing.
+FIT_CELLS = {
+    "detector": ["bbpd", "tspc_div2", "tspc_dff", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"],
+    "divider": ["div32", "bias", "bbpd", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"],
+    "outbuf": ["outbuf", "bias", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_4"],
+}
+FIT_FILES = {"detector": ["div32.spice"], "divider": ["div32.spice"], "outbuf": []}  # the detector reads div32's wire loads
+FIT_SOURCES = ["fit_path.py", "measure.py", "devices.py", "decks.py", "runs.py"]
+KIT_DEVICES = "sky130_fd_pr__"
+STORE = ROOT / "build" / "path_fits"
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise FitError(f"can't read {path}: {error.strerror}") from None
+
+
+def spice_lines(text, where):
+    """Logical lines of SPICE text, with comments and the control block left out."""
+    try:
+        lines = logical_lines(text)
+    except DeviceError as error:
+        raise FitError(f"{where}: {error}") from None
+    kept, control = [], False
+    for line in lines:
+        word = line.split()[0]
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif not control:
+            kept.append(line)
+    return kept
+
+
+def split_netlist(lines, where):
+    """Subcircuits (name -> (ports, body)) and the lines outside them."""
+    try:
+        subckts = parse_subckts("\n".join(lines))
+    except DeviceError as error:
+        raise FitError(f"{where}: {error}") from None
+    outside, depth = [], 0
+    for line in lines:
+        word = line.split()[0]
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif depth == 0:
+            outside.append(line)
+    return subckts, outside
+
+
+def instance_model(line):
+    words = line.replace(" = ", "=").split()
+    first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if first < 2:
+        raise FitError(f"instance without a subcircuit: {line[:60]!r}")
+    return words[first - 1]
+
+
+def reachable(subckts, cells):
+    """The given cells and every subcircuit they instantiate, down to the kit's devices."""
+    found, waiting = set(), list(cells)
+    while waiting:
+        name = waiting.pop()
+        if name in found:
+            continue
+        if name not in subckts:
+            raise FitError(f"no subcircuit {name}")
+        found.add(name)
+        waiting += [model for model in (instance_model(line) for line in subckts[name][1] if line.startswith("x"))
+                    if not model.startswith(KIT_DEVICES)]
+    return found
+
+
+def fit_cells(name):
+    """Subcircuits of the netlist and of the fit's project files, the netlist's lines outside them,
+    and the fit's files by path."""
+    netlist = setting("NETLIST")
+    subckts, outside = split_netlist(spice_lines(read_text(netlist), netlist), netlist)
+    files = {ROOT / "analog" / file: spice_lines(read_text(ROOT / "analog" / file), file) for file in FIT_FILES[name]}
+    for path, lines in files.items():
+        own, _ = split_netlist(lines, path.name)
+        twice = set(own) & set(subckts)
+        if twice:
+            raise FitError(f"{path.name} defines {', '.join(sorted(twice))} again")
+        subckts |= own
+    return subckts, outside, files
+
+
+def source_text(path):
+    return "\n".join(line for line in read_text(path).splitlines() if not line.lstrip().startswith("#"))
+
+
+def fit_key(name):
+    """Hash of all that a path fit can depend on: the corner's header, the supply, the text of the
+    subcircuits reachable from the fit's cells, its other files and the fit's code, comments left out."""
+    if name not in FIT_CELLS:
+        raise FitError(f"no path fit {name}")
+    header = setting("HEADER")
+    subckts, outside, files = fit_cells(name)
+    parts = [f"fit {name}", *spice_lines(read_text(header), header), f"vdd {supply_volts():.6f}", *outside]
+    for cell in sorted(reachable(subckts, FIT_CELLS[name])):
+        ports, body = subckts[cell]
+        parts += [f".subckt {cell} {' '.join(ports)}", *body, ".ends"]
+    for path, lines in files.items():
+        parts += [f"file {path.name}", *lines]
+    for source in FIT_SOURCES:
+        parts += [f"source {source}", source_text(ROOT / "kauri" / source)]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
+def check_decks(name, folder):
+    """Fail when a deck of the fit instantiates a cell or includes a file that its key leaves out."""
+    subckts, _, files = fit_cells(name)
+    cells = reachable(subckts, FIT_CELLS[name])
+    allowed = {Path(setting("HEADER")).resolve(), Path(setting("NETLIST")).resolve(), *(path.resolve() for path in files)}
+    decks = sorted(Path(folder).glob("*/deck.sp"))
+    if not decks:
+        raise FitError(f"the {name} fit left no deck in {folder}")
+    for deck in decks:
+        text = read_text(deck)
+        for match in re.finditer(r"(?im)^[ \t]*\.(?:include|inc|lib)[ \t]+(\S+)", text):
+            if Path(match[1].strip("'\"")).resolve() not in allowed:
+                raise FitError(f"{deck} includes {match[1]}, which the {name} fit's key leaves out")
+        local, outside = split_netlist(spice_lines(text, deck), deck)
+        lines = outside + [line for _, body in local.values() for line in body]
+        for model in {instance_model(line) for line in lines if line.startswith("x")}:
+            if not (model in cells or model in local or model.startswith(KIT_DEVICES)):
+                raise FitError(f"{deck} instantiates {model}, which the {name} fit's key leaves out")
+
+
+def shared_fit(name, folder, store=None):
+    """A path fit, read from the store when one with the same key is there, else fitted and stored.
+
+    Two runs at one key take turns on a lock, and the second reads what the first stored. A failed
+    fit stores nothing, so the next run fits again.
+    """
+    key = fit_key(name)
+    store = Path(store or STORE)
+    store.mkdir(parents=True, exist_ok=True)
+    stored = store / f"{name}_{key[:20]}.json"
+    with open(stored.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            try:
+                record = json.loads(stored.read_text())
+            except ValueError:
+                record = {}
+            if not isinstance(record, dict) or record.get("key") != key or "result" not in record:
+                raise FitError(f"{stored} holds no {name} fit at its key: delete it")
+            print(f"path fit {name} read from {stored}", file=sys.stderr)
+            return record["result"]
+        result = globals()[name](folder)
+        check_decks(name, folder)
+        # Written whole and then renamed, so an interrupted run leaves no partial record.
+        text = json.dumps({"fit": name, "key": key, "result": result}, default=float)
+        partial = stored.with_suffix(".part")
+        partial.write_text(text)
+        partial.replace(stored)
+        return json.loads(text)["result"]
 
 
 # REFERENCE

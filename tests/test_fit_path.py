@@ -433,3 +433,224 @@ def test_shared_slots_cap_runs_over_threads(monkeypatch, tmp_path):
         thread.join()
     assert len(results) == 8 and peak[0] == 3
     assert [fit_path.SLOTS.acquire(blocking=False) for _ in range(4)] == [True, True, True, False]
+
+
+# SHARED FITS
+
+def kit_cell(name, output):
+    return (f".subckt {name} A VGND VNB VPB VPWR {output}\n"
+            f"xm1 {output} A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            f"xm2 {output} A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
+
+
+CELLS = {
+    "dco_core": ".subckt dco_core p n vss\nxm1 p n vss vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15\n"
+                "xcser_p p sp sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4\n.ends\n",
+    "bbpd": ".subckt bbpd ref div late clk_ref vdd vss\nxref ref vss vss vdd vdd refb sky130_fd_sc_hd__inv_2\n"
+            "xm1 late div vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n",
+    "tspc_div2": ".subckt tspc_div2 clk rst_n set q vdd vss\nxm1 q clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n",
+    "tspc_dff": ".subckt tspc_dff clk rst_n d q vdd vss\nxm1 q d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n",
+    "div2_cml": ".subckt div2_cml in_p in_n ib out_p out_n avdd vss\nxm1 out_p in_p ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends\n",
+    "cml2cmos": ".subckt cml2cmos in_p in_n en out vdd vss\nxm1 out in_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n",
+    "div_sync": ".subckt div_sync rst_n_ref clk rst_n_div vdd vss\nxff clk rst_n_ref rst_n_ref rst_n_div vdd vss tspc_dff\n.ends\n",
+    "bias": ".subckt bias en en_clk ib_dco ib_div ib_buf avdd vss\nrref avdd ib_div 10k\n.ends\n",
+    "outbuf": ".subckt outbuf in_p in_n en ib out avdd vss\nxinv in_p vss vss avdd avdd out sky130_fd_sc_hd__inv_4\n.ends\n",
+    "sky130_fd_sc_hd__buf_2": kit_cell("sky130_fd_sc_hd__buf_2", "X"),
+    "sky130_fd_sc_hd__inv_2": kit_cell("sky130_fd_sc_hd__inv_2", "Y"),
+    "sky130_fd_sc_hd__inv_4": kit_cell("sky130_fd_sc_hd__inv_4", "Y"),
+}
+DIV32 = """.subckt div32 in_p in_n ib en rst_n_ref div avdd dvdd vss
+* FIRST DIVIDE BY TWO
+xprescaler in_p in_n ib half_p half_n avdd vss div2_cml
+xconvert half_p half_n en clk dvdd vss cml2cmos
+xsync rst_n_ref clk rst_n_div dvdd vss div_sync
+xstage0 clk rst_n_div vss q0 dvdd vss tspc_div2
+xretime q0 rst_n_div q0 div dvdd vss tspc_dff
+cwire_div div vss 2f
+.ends
+"""
+
+
+class Project:
+    """A corner's header and netlist, and a project root with div32 and the fit's sources."""
+
+    def __init__(self, folder, monkeypatch):
+        self.folder = folder
+        self.header, self.netlist = folder / "header.spice", folder / "cells.spice"
+        self.header.write_text("* tt\n.include /pdk/corners/tt.spice\n.temp 27\n.param vdd=1.8\n")
+        self.write_netlist()
+        (folder / "analog").mkdir()
+        (folder / "analog" / "div32.spice").write_text(DIV32)
+        (folder / "kauri").mkdir()
+        for source in fit_path.FIT_SOURCES:
+            (folder / "kauri" / source).write_text(f"# {source}\nSTEP = 1\n")
+        monkeypatch.setattr(fit_path, "ROOT", folder)
+        monkeypatch.setenv("SIGNOFF_HEADER", str(self.header))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(self.netlist))
+        monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+    def write_netlist(self, cells=None, head="* The cells of bench model\n"):
+        self.netlist.write_text(head + "\n".join((cells or CELLS).values()))
+
+    def edit_cell(self, name, old, new):
+        cells = dict(CELLS)
+        assert old in cells[name]
+        cells[name] = cells[name].replace(old, new)
+        self.write_netlist(cells)
+
+    @staticmethod
+    def keys():
+        return {name: fit_path.fit_key(name) for name in fit_path.FIT_CELLS}
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    return Project(tmp_path, monkeypatch)
+
+
+def changed(before, after):
+    return {name for name in before if before[name] != after[name]}
+
+
+def test_key_ignores_comment_lines(project):
+    before = project.keys()
+    cells = dict(CELLS)
+    cells["bbpd"] = cells["bbpd"].replace("w=1 l=0.15\n", "w=1 l=0.15 $ latch input\n* the latch\n")
+    project.write_netlist(cells, head="* The cells of bench settle\n")
+    project.header.write_text("* tt corner\n" + project.header.read_text())
+    assert project.keys() == before
+
+
+def test_key_ignores_an_unreachable_cell(project):
+    before = project.keys()
+    project.edit_cell("dco_core", "w=23.4 l=23.4", "w=46.8 l=46.8")
+    assert project.keys() == before
+
+
+@pytest.mark.parametrize("cell, old, new, fits", [
+    ("bbpd", "w=1 l=0.15", "w=2 l=0.15", {"detector", "divider"}),
+    ("tspc_dff", "w=1 l=0.15", "w=2 l=0.15", {"detector", "divider"}),
+    ("div2_cml", "w=2 l=0.15", "w=3 l=0.15", {"divider"}),
+    ("bias", "10k", "12k", {"divider", "outbuf"}),
+    ("sky130_fd_sc_hd__inv_4", "w=0.65", "w=0.75", {"outbuf"}),
+    ("sky130_fd_sc_hd__buf_2", "w=0.65", "w=0.75", {"detector", "divider", "outbuf"}),
+])
+def test_key_follows_each_reachable_cell(project, cell, old, new, fits):
+    before = project.keys()
+    project.edit_cell(cell, old, new)
+    assert changed(before, project.keys()) == fits
+
+
+def test_key_follows_the_divider_parent(project):
+    before = project.keys()
+    (project.folder / "analog" / "div32.spice").write_text(DIV32.replace("2f", "3f"))
+    assert changed(before, project.keys()) == {"detector", "divider"}
+
+
+def test_key_follows_the_header_and_the_supply(project, monkeypatch):
+    before = project.keys()
+    project.header.write_text(project.header.read_text().replace(".temp 27", ".temp 125"))
+    hot = project.keys()
+    assert changed(before, hot) == set(fit_path.FIT_CELLS)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert changed(hot, project.keys()) == set(fit_path.FIT_CELLS)
+
+
+def test_key_follows_the_fit_code_but_not_its_comments(project):
+    before = project.keys()
+    source = project.folder / "kauri" / "measure.py"
+    source.write_text("# another comment\n" + source.read_text())
+    assert project.keys() == before
+    source.write_text(source.read_text().replace("STEP = 1", "STEP = 2"))
+    assert changed(before, project.keys()) == set(fit_path.FIT_CELLS)
+
+
+def test_key_of_a_missing_subcircuit_fails(project):
+    cells = dict(CELLS)
+    del cells["tspc_dff"]
+    project.write_netlist(cells)
+    for name in ("detector", "divider"):
+        with pytest.raises(fit_path.FitError, match="no subcircuit tspc_dff"):
+            fit_path.fit_key(name)
+    fit_path.fit_key("outbuf")
+
+
+@pytest.mark.parametrize("text", [".subckt bbpd a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+                                  ".ends\n", "+ w=1\n"])
+def test_key_of_a_garbled_netlist_fails(project, text):
+    project.netlist.write_text(text + "\n".join(CELLS.values()))
+    with pytest.raises(fit_path.FitError):
+        fit_path.fit_key("detector")
+
+
+def test_key_of_a_missing_file_fails(project):
+    (project.folder / "analog" / "div32.spice").unlink()
+    with pytest.raises(fit_path.FitError, match="div32.spice"):
+        fit_path.fit_key("divider")
+
+
+def fake_fit(project, monkeypatch, name="outbuf", model="outbuf"):
+    calls = []
+
+    def fit(folder):
+        calls.append(folder)
+        run = folder / "preamp"
+        run.mkdir(parents=True)
+        (run / "deck.sp").write_text(f"{name} noise\n.include {project.header}\n.include {project.netlist}\n"
+                                     f".subckt {model}_probe a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+                                     f"xout p n en ib out avdd 0 {model}\nxp a b {model}_probe\n"
+                                     ".control\nnoise v(out) vtank_p dec 20 1e4 1e11\n.endc\n.end\n")
+        return {"noise_rms_s": np.float64(1e-15) * len(calls), "noise_terms_s": {"preamp": 1e-15}}
+
+    monkeypatch.setattr(fit_path, name, fit)
+    return calls
+
+
+def test_shared_fit_is_fitted_once_and_read_after(project, monkeypatch):
+    calls = fake_fit(project, monkeypatch)
+    first = fit_path.shared_fit("outbuf", project.folder / "spec", project.folder / "store")
+    project.edit_cell("dco_core", "w=23.4 l=23.4", "w=46.8 l=46.8")
+    second = fit_path.shared_fit("outbuf", project.folder / "fault", project.folder / "store")
+    assert len(calls) == 1
+    assert first == second == {"noise_rms_s": 1e-15, "noise_terms_s": {"preamp": 1e-15}}
+
+
+def test_shared_fit_of_a_patched_cell_is_fitted_again(project, monkeypatch):
+    calls = fake_fit(project, monkeypatch)
+    fit_path.shared_fit("outbuf", project.folder / "spec", project.folder / "store")
+    project.edit_cell("outbuf", "avdd out", "avdd mid")
+    second = fit_path.shared_fit("outbuf", project.folder / "fault", project.folder / "store")
+    assert len(calls) == 2
+    assert second["noise_rms_s"] == 2e-15
+
+
+def test_shared_fit_failure_stores_nothing(project, monkeypatch):
+    def broken(folder):
+        raise fit_path.FitError("clk_out has 0 rising edges in the window")
+
+    monkeypatch.setattr(fit_path, "outbuf", broken)
+    with pytest.raises(fit_path.FitError):
+        fit_path.shared_fit("outbuf", project.folder / "spec", project.folder / "store")
+    assert not list((project.folder / "store").glob("*.json"))
+
+
+def test_shared_fit_with_a_cell_outside_its_key_fails(project, monkeypatch):
+    fake_fit(project, monkeypatch, model="dco_core")
+    with pytest.raises(fit_path.FitError, match="instantiates dco_core"):
+        fit_path.shared_fit("outbuf", project.folder / "spec", project.folder / "store")
+    assert not list((project.folder / "store").glob("*.json"))
+
+
+def test_shared_fit_with_a_garbled_record_fails(project, monkeypatch):
+    calls = fake_fit(project, monkeypatch)
+    fit_path.shared_fit("outbuf", project.folder / "spec", project.folder / "store")
+    [stored] = (project.folder / "store").glob("*.json")
+    stored.write_text(stored.read_text()[:-5])
+    with pytest.raises(fit_path.FitError, match="holds no outbuf fit"):
+        fit_path.shared_fit("outbuf", project.folder / "again", project.folder / "store")
+    assert len(calls) == 1
+
+
+def test_shared_fit_of_an_unknown_name_fails(project):
+    with pytest.raises(fit_path.FitError):
+        fit_path.shared_fit("reference", project.folder / "spec", project.folder / "store")
