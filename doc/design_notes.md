@@ -1206,7 +1206,8 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   201, 182 and 314 cycles against 190, 286 and 398. Each run took 2.3 to 3.1 times less CPU than
   the same run in CI 69721fb on another machine of the same kind; the CI run of f30c9bb at its
   landing, with the same benches but for the detector deck's timing lines, took 2872 s, so the
-  fall from 2872 to 1101 s lies in the machine, not in the changes.- **Over the detector-deck ceiling.** The CI run of commit a992561 (`.ci/run` on a clean clone,
+  fall from 2872 to 1101 s lies in the machine, not in the changes.
+- **Over the detector-deck ceiling.** The CI run of commit a992561 (`.ci/run` on a clean clone,
   empty HOME, nothing else running) ended green after 1696 s, but its 216.3 CPU minutes are 583
   detector decks of 0.371 minutes against the ceiling of 450. The dco bench's direct carry walk
   took 7.6 to 8.8 CPU minutes a run against 4.4 to 5.3 for the superposed walk, and the restored
@@ -1217,3 +1218,82 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   where the 5 ps step grid beats with the period and forces 8 ns windows (3.5 to 4.7 CPU minutes
   of its fast chain), and the two tracking-bank faults, which share their target row and their
   bench.
+- **Path fits stored by content.** The detector, divider and outbuf fits take about 1.5 CPU minutes
+  of each model run, and the six fault runs of the two tracking-bank faults repeated them, although
+  neither patch touches a cell they simulate. Each fit is now stored in build/path_fits, which
+  sign-off copies into the faults check, under a key of all that it can depend on: the corner's
+  header, the supply, the text of the subcircuits reachable from the cells its decks instantiate,
+  the parent files they include or read (div32.spice, whose wire loads the detector's output stage
+  copies) and the source of `kauri/fit_path.py` and the modules it uses, with comments left out.
+  The cells are listed in `fit_path.FIT_CELLS`. A fresh fit checks each of its decks against that
+  list and fails, storing nothing, on a cell or an included file outside its key, so a deck that
+  grows a new cell can't read a stale fit. A patch to dco_core or the banks keeps every key, and a
+  patch to any cell on the detector's, divider's or buffer's path refits that fit.
+- **The law at the loops' 5 ps step.** The law's chains now run at 5 ps with the trapezoidal
+  correction instead of 2.6 ps. We compared the two steps in signoff sim runs of the model bench at
+  tt, ss and ff (schematic, commit 1432107 at 2.6 ps and d07b34e at 5 ps).
+
+  | Figure | tt 2.6 ps | tt 5 ps | ss 2.6 ps | ss 5 ps | ff 2.6 ps | ff 5 ps |
+  |---|---|---|---|---|---|---|
+  | f0 (GHz) | 3.565105 | 3.565216 | 3.375348 | 3.375330 | 3.760645 | 3.761158 |
+  | PVT unit (1e-3) | 30.979 | 30.985 | 32.458 | 32.458 | 29.867 | 29.892 |
+  | acq0 (1e-3) | 2.1632 | 2.1640 | 2.3761 | 2.3750 | 1.9720 | 1.9730 |
+  | acq1 (1e-3) | 4.3033 | 4.3073 | 4.7154 | 4.7149 | 3.9690 | 3.9772 |
+  | acq2 (1e-3) | 8.6167 | 8.6172 | 9.4512 | 9.4549 | 7.9417 | 7.9494 |
+  | acq3 (1e-3) | 17.199 | 17.207 | 18.909 | 18.909 | 15.806 | 15.822 |
+  | acq4 (1e-3) | 34.433 | 34.446 | 37.832 | 37.836 | 31.668 | 31.710 |
+  | trk0 (1e-3) | 0.058776 | 0.058043 | 0.059679 | 0.059294 | 0.060323 | 0.061190 |
+  | trk1 (1e-3) | 0.12483 | 0.12608 | 0.12282 | 0.12290 | 0.12570 | 0.12506 |
+  | trk2 (1e-3) | 0.26003 | 0.25961 | 0.25509 | 0.25525 | 0.26017 | 0.25962 |
+  | trk3 (1e-3) | 0.51949 | 0.51938 | 0.51252 | 0.51199 | 0.52389 | 0.52500 |
+  | trk4 (1e-3) | 1.0342 | 1.0353 | 1.0210 | 1.0213 | 1.0464 | 1.0437 |
+  | trk5 (1e-3) | 2.0743 | 2.0746 | 2.0327 | 2.0337 | 2.1170 | 2.1154 |
+  | Tracking LSB at the carries (ppm) | 32.249 to 32.311 | 32.259 to 32.322 | 31.713 to 31.773 | 31.717 to 31.778 | 32.738 to 32.802 | 32.710 to 32.774 |
+  | Tracking carry misses from 1, 3, 7, 15 and 31 (LSB) | 0.00, 0.13, 0.17, 0.08, 0.17 | 0.00, 0.14, 0.15, 0.08, 0.17 | 0.00, 0.11, 0.15, 0.09, −0.08 | 0.00, 0.13, 0.17, 0.09, −0.09 | 0.00, 0.10, 0.20, 0.11, 0.498 | 0.00, 0.13, 0.17, 0.12, 0.490 |
+  | Acquisition carry miss (LSB) | −0.001 | −0.001 | 0.000 | 0.000 | −0.001 | −0.001 |
+  | Largest window drift (LSB) | 0.080 | 0.068 | 0.115 | 0.129 | 0.081 | 0.074 |
+  | Lock codes | 6/25/23.82 | 6/25/24.03 | 2/19/43.40 | 2/19/43.17 | 12/10/44.38 | 12/10/45.09 |
+  | trk_step_ps | 0.26131 | 0.26159 | 0.28660 | 0.28678 | 0.23548 | 0.23492 |
+  | bw_mhz | 1.8512 | 1.8485 | 1.8228 | 1.8257 | 1.2277 | 1.2165 |
+  | peaking_db | 1.0763 | 1.0774 | 1.0885 | 1.0873 | 1.4779 | 1.4889 |
+  | rj_ps | 0.4545 | 0.4547 | 0.2981 | 0.2982 | 1.003 | 1.009 |
+  | relock_us | 0.75 | 0.81 | 0.70 | 0.69 | 1.39 | 1.40 |
+  | cold_lock_us | 10.21 | 9.62 | 9.83 | 9.88 | 9.88 | 9.60 |
+
+  The tracking LSB moved by 0.085 % at most, and every window and carry gate passed at both steps,
+  so the law now runs at 5 ps. The 2.6 ps figures agree with the datasheet's from the CI run of
+  a992561. The single bits moved by up to 1.4 % (trk0 at ff), which is 0.015 tracking LSB and well
+  inside the carry misses that the fit leaves at either step. The level of the law followed the trap
+  law less closely than the slopes did: f0 moved by +31, −5 and +137 ppm and the PVT unit by up to
+  0.09 % (ff), as in the earlier trial at 5 ps, so the lock codes moved by 0.2 to 0.7 tracking LSB.
+  The model takes the loop's gain from the slope at those codes, and bw_mhz moved by 0.9 % at most
+  (ff). The cold lock and relock move by tens of cycles with any such change of the plant. The
+  settle bench, which reads the same law, locked at ff after 178 cycles at both steps (signoff sim,
+  reading each step's stored law). The worst tracking carry at ff misses by 0.498 LSB at 2.6 ps and
+  0.490 at 5 ps, against its gate of 0.5, so that gate has almost no margin at either step.
+
+  Records of the whole hand-over at 5 ps showed the chains starting 34 ppm (tracking) and 53 ppm
+  (acquisition) low after the coarse run and decaying with about 7 ns, still 2 to 4 ppm low 16 ns
+  in, so the hand-over keeps its 20 ns. The law's decks took 117, 116 and 136 CPU seconds at tt, ss
+  and ff against 161, 161 and 195 at 2.6 ps, of which the two 10 ps settles took 26 to 45.
+- **The model bench's run time with both.** We ran the model bench at each corner before and after
+  these two changes, and then with the tracking bank's pad fault (tests/faults/trk_pad_quarter.patch)
+  in a copy of the project that kept build/, as the faults check sees it. The fault runs read all
+  three path fits, fitted the law and the noise again and failed track_bandwidth_max with 8.16, 7.01
+  and 6.65 MHz. The figures are the bench's model_cpu_minutes (signoff sim, schematic, one corner at
+  a time, commit 1432107 before and d07b34e after).
+
+  | Run | tt | ss | ff |
+  |---|---|---|---|
+  | Spec run, before | 5.99 | 6.51 | 7.30 |
+  | Spec run, after | 5.53 | 6.54 | 6.19 |
+  | Fault run, before | 5.78 | not run | not run |
+  | Fault run, after | 4.17 | 4.96 | 4.49 |
+
+  A dco bench ran beside these runs, and the same decks took up to 40 % more CPU from one run to
+  the next, so a difference of less than about 10 % is noise. The spec run at ss shows no gain
+  because its noise and wake decks took 26 s more than before. Each fault run saves the path fits
+  (82 to 118 CPU seconds here) and about 40 s of law, and each spec run the 40 s of law alone. Over
+  the six fault runs and three spec runs of CI that is about 16 CPU minutes at this machine's speed
+  and about 55 to 60 detector decks at CI's (a model run took 8.0 to 9.4 CPU minutes there against
+  6.0 to 7.3 here), which is not enough alone to bring CI under its ceiling.
