@@ -1280,14 +1280,14 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   these two changes, and then with the tracking bank's pad fault (tests/faults/trk_pad_quarter.patch)
   in a copy of the project that kept build/, as the faults check sees it. The fault runs read all
   three path fits, fitted the law and the noise again and failed track_bandwidth_max with 8.16, 7.01
-  and 6.65 MHz. The figures are the bench's model_cpu_minutes (signoff sim, schematic, one corner at
+  and 6.65 MHz (8.17, 7.01 and 6.56 before). The figures are the bench's model_cpu_minutes (signoff sim, schematic, one corner at
   a time, commit 1432107 before and d07b34e after).
 
   | Run | tt | ss | ff |
   |---|---|---|---|
   | Spec run, before | 5.99 | 6.51 | 7.30 |
   | Spec run, after | 5.53 | 6.54 | 6.19 |
-  | Fault run, before | 5.78 | not run | not run |
+  | Fault run, before | 5.78 | 6.26 | 7.69 |
   | Fault run, after | 4.17 | 4.96 | 4.49 |
 
   A dco bench ran beside these runs, and the same decks took up to 40 % more CPU from one run to
