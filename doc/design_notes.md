@@ -1277,11 +1277,12 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   in, so the hand-over keeps its 20 ns. The law's decks took 117, 116 and 136 CPU seconds at tt, ss
   and ff against 161, 161 and 195 at 2.6 ps, of which the two 10 ps settles took 26 to 45.
 - **The model bench's run time with both.** We ran the model bench at each corner before and after
-  these two changes, and then with the tracking bank's pad fault (tests/faults/trk_pad_quarter.patch)
-  in a copy of the project that kept build/, as the faults check sees it. The fault runs read all
-  three path fits, fitted the law and the noise again and failed track_bandwidth_max with 8.16, 7.01
-  and 6.65 MHz (8.17, 7.01 and 6.56 before). The figures are the bench's model_cpu_minutes (signoff sim, schematic, one corner at
-  a time, commit 1432107 before and d07b34e after).
+  these two changes, and then with the tracking bank's pad fault
+  (tests/faults/trk_pad_quarter.patch) in a copy of the project that kept build/, as the faults
+  check sees it. The fault runs read all three path fits, fitted the law and the noise again and
+  failed track_bandwidth_max with 8.16, 7.01 and 6.65 MHz (8.17, 7.01 and 6.56 before). The figures
+  are the bench's model_cpu_minutes (signoff sim, schematic, one corner at a time, commit 1432107
+  before and d07b34e after).
 
   | Run | tt | ss | ff |
   |---|---|---|---|
