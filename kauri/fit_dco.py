@@ -19,10 +19,10 @@ ROOT = Path(__file__).resolve().parents[1]
 PARENT = ROOT / "analog" / "dco.spice"
 
 COARSE_STEP = 10e-12  # settling only, the slow bank bias nodes don't see the step
-LAW_STEP = 5e-12  # the loops' step, corrected by the trap law
+LAW_STEP = 2.6e-12  # about T/100 at the highest frequency, corrected by the trap law
 SETTLE_TIME = 80e-9  # five times the 16 ns of the PVT bank's mid node
 LAW_SETTLE = 70e-9  # at the coarse step, before the tracking and acquisition chains
-HANDOVER_TIME = 20e-9  # at the law's step, while the 30 to 50 ppm left by the coarse run decays
+HANDOVER_TIME = 20e-9  # at the law's step, while the 30 ppm left by the change of step decays
 PVT_SETTLE = 26e-9  # from the operating point, where the PVT top settles within 20 ns at ss
 WINDOW_TIME = 4e-9
 EDGE_TIME = 50e-12  # on either side of a code edge, which takes 25 ps from 10 to 90 %
