@@ -1229,8 +1229,8 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   list and fails, storing nothing, on a cell or an included file outside its key, so a deck that
   grows a new cell can't read a stale fit. A patch to dco_core or the banks keeps every key, and a
   patch to any cell on the detector's, divider's or buffer's path refits that fit.
-- **The law at the loops' 5 ps step.** The law's chains now run at 5 ps with the trapezoidal
-  correction instead of 2.6 ps. We compared the two steps in signoff sim runs of the model bench at
+- **The law at the loops' 5 ps step, tried again and undone.** We ran the law's chains at 5 ps with
+  the trapezoidal correction and compared them with 2.6 ps in signoff sim runs of the model bench at
   tt, ss and ff (schematic, commit 1432107 at 2.6 ps and d07b34e at 5 ps).
 
   | Figure | tt 2.6 ps | tt 5 ps | ss 2.6 ps | ss 5 ps | ff 2.6 ps | ff 5 ps |
@@ -1260,24 +1260,16 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   | relock_us | 0.75 | 0.81 | 0.70 | 0.69 | 1.39 | 1.40 |
   | cold_lock_us | 10.21 | 9.62 | 9.83 | 9.88 | 9.88 | 9.60 |
 
-  The tracking LSB moved by 0.085 % at most, and every window and carry gate passed at both steps,
-  so the law now runs at 5 ps. The 2.6 ps figures agree with the datasheet's from the CI run of
-  a992561. The single bits moved by up to 1.4 % (trk0 at ff), which is 0.015 tracking LSB and well
-  inside the carry misses that the fit leaves at either step. The level of the law followed the trap
-  law less closely than the slopes did: f0 moved by +31, −5 and +137 ppm and the PVT unit by up to
-  0.09 % (ff), as in the earlier trial at 5 ps, so the lock codes moved by 0.2 to 0.7 tracking LSB.
-  The model takes the loop's gain from the slope at those codes, and bw_mhz moved by 0.9 % at most
-  (ff). The cold lock and relock move by tens of cycles with any such change of the plant. The
-  settle bench, which reads the same law, locked at ff after 178 cycles at both steps (signoff sim,
-  reading each step's stored law). The worst tracking carry at ff misses by 0.498 LSB at 2.6 ps and
-  0.490 at 5 ps, against its gate of 0.5, so that gate has almost no margin at either step.
+  The slopes held: the tracking LSB moved by 0.085 % at most, every window and carry gate passed at
+  both steps, and bw_mhz moved by 0.9 % at most (ff). The level did not. f0 moved by +31, −5 and
+  +137 ppm and the PVT unit by up to 0.09 % (ff), as in the first trial, so the lock codes moved by
+  0.2 to 0.7 tracking LSB. At 5 ps the loaded DCO departs from (ωh)²/12 by up to 137 ppm, which is
+  outside the plan's rule for a corrected frequency (2.6 ps, checked by the dco bench), so the law
+  stays at 2.6 ps and gives up about 40 CPU seconds a model run. The worst tracking carry at ff
+  misses by 0.498 LSB at 2.6 ps against its gate of 0.5, so that gate has almost no margin.
 
-  Records of the whole hand-over at 5 ps showed the chains starting 34 ppm (tracking) and 53 ppm
-  (acquisition) low after the coarse run and decaying with about 7 ns, still 2 to 4 ppm low 16 ns
-  in, so the hand-over keeps its 20 ns. The law's decks took 117, 116 and 136 CPU seconds at tt, ss
-  and ff against 161, 161 and 195 at 2.6 ps, of which the two 10 ps settles took 26 to 45.
-- **The model bench's run time with both.** We ran the model bench at each corner before and after
-  these two changes, and then with the tracking bank's pad fault
+- **The model bench's run time.** We ran the model bench at each corner before and after the
+  stored path fits and the law at 5 ps, and then with the tracking bank's pad fault
   (tests/faults/trk_pad_quarter.patch) in a copy of the project that kept build/, as the faults
   check sees it. The fault runs read all three path fits, fitted the law and the noise again and
   failed track_bandwidth_max with 8.16, 7.01 and 6.65 MHz (8.17, 7.01 and 6.56 before). The figures
@@ -1293,8 +1285,8 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
 
   A dco bench ran beside these runs, and the same decks took up to 40 % more CPU from one run to
   the next, so a difference of less than about 10 % is noise. The spec run at ss shows no gain
-  because its noise and wake decks took 26 s more than before. Each fault run saves the path fits
-  (82 to 118 CPU seconds here) and about 40 s of law, and each spec run the 40 s of law alone. Over
-  the six fault runs and three spec runs of CI that is about 16 CPU minutes at this machine's speed
-  and about 55 to 60 detector decks at CI's (a model run took 8.0 to 9.4 CPU minutes there against
-  6.0 to 7.3 here), which is not enough alone to bring CI under its ceiling.
+  because its noise and wake decks took 26 s more than before. With the law back at 2.6 ps, each
+  fault run keeps the saving of the path fits (82 to 118 CPU seconds here) and the spec runs save
+  nothing. Over the six fault runs of CI that is about 10 CPU minutes at this machine's speed and
+  about 35 detector decks at CI's (a model run took 8.0 to 9.4 CPU minutes there against 6.0 to 7.3
+  here).
