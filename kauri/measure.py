@@ -399,6 +399,75 @@ def window_frequency(edges, start, stop, least=8):
     return float(fitted(edges)), float(second / first - 1)
 
 
+def grid_window_frequencies(edges, samples, spans, harmonics=3, least=8, distinct=0.3):
+    """Frequency of each window in spans, from one least-squares fit of the rising edges in all of them.
+
+    Each window has its own phase and period. The edges also share an error that is periodic in their
+    position within the simulator's time step, the fixed step beating with the period, and that error
+    is fitted as sine and cosine terms of the position. A term that varies too little within the
+    windows (less than distinct of its spread) can't be told from a window's phase or period, because
+    the period is then close to a simple fraction of the step, and it is left out.
+    """
+    edges, samples = np.asarray(edges, float), np.asarray(samples, float)
+    if edges.ndim != 1 or samples.ndim != 1 or samples.size < 2:
+        raise MeasureError("edges and samples must be arrays, with two or more samples")
+    if not np.all(np.isfinite(edges)) or not np.all(np.isfinite(samples)):
+        raise MeasureError("an edge or a sample time that is not finite")
+    if np.any(np.diff(samples) <= 0) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges and sample times must rise")
+    try:
+        spans = [(float(start), float(stop)) for start, stop in spans]
+    except (TypeError, ValueError):
+        raise MeasureError("spans must be (start, stop) pairs") from None
+    if not spans or any(stop <= start for start, stop in spans) \
+            or any(later[0] < earlier[1] for earlier, later in zip(spans, spans[1:])):
+        raise MeasureError("spans must be one or more windows in time order that do not overlap")
+    if edges.size and (edges[0] < samples[0] or edges[-1] >= samples[-1]):
+        raise MeasureError("an edge lies outside the sample times")
+
+    # WINDOW LINES
+    parts = []
+    for start, stop in spans:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < least:
+            raise MeasureError(f"only {inside.size} rising edges between {start:g} s and {stop:g} s, {least} needed")
+        before = np.searchsorted(samples, inside, side="right") - 1
+        position = (inside - samples[before]) / (samples[before + 1] - samples[before])
+        parts.append((inside, position))
+    period = float(np.median(np.concatenate([np.diff(inside) for inside, _ in parts])))
+    lines = np.zeros((sum(inside.size for inside, _ in parts), 2 * len(parts)))
+    times, positions, counts, row = [], [], [], 0
+    for index, (inside, position) in enumerate(parts):
+        count = np.arange(inside.size) - (inside.size - 1) / 2
+        lines[row:row + inside.size, 2 * index] = 1.0
+        lines[row:row + inside.size, 2 * index + 1] = count
+        times.append((inside - inside.mean()) / period)
+        positions.append(position)
+        counts.append(count)
+        row += inside.size
+    times, positions = np.concatenate(times), np.concatenate(positions)
+    bounds = np.cumsum([0] + [count.size for count in counts])
+
+    # GRID TERMS
+    terms = []
+    for order in range(1, harmonics + 1):
+        for wave in (np.sin, np.cos):
+            column = wave(2 * np.pi * order * positions)
+            left = []
+            for count, start, stop in zip(counts, bounds[:-1], bounds[1:]):
+                part = column[start:stop] - column[start:stop].mean()
+                left.append(part - count * (part @ count) / (count @ count))
+            spread = np.std(column)
+            if spread > 0 and np.std(np.concatenate(left)) >= distinct * spread:
+                terms.append(column)
+    design = np.column_stack([lines] + terms) if terms else lines
+    coefficients = np.linalg.lstsq(design, times, rcond=None)[0]
+    periods = coefficients[1:2 * len(parts):2] * period
+    if not np.all(periods > 0):
+        raise MeasureError("a window's fitted period is not positive")
+    return 1 / periods
+
+
 def cycle_envelope(t, v, edges):
     """Half the peak-to-peak of v over each whole cycle between successive edges, and the cycles' mid times."""
     t, (v,) = _record(t, v)

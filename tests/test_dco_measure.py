@@ -316,6 +316,103 @@ def test_repeated_step_of_a_garbled_record_fails(spoil):
         measure.repeated_step_ppm(windows)
 
 
+# GRID-CORRECTED RECORDS
+
+GRID = 5e-12
+GRID_ERROR = 2e-15  # edge error at the low band at 125 C, before the fit
+
+
+def grid_record(count, error=lambda index: 0.0, f0=3.7557e9, step=30.0, first_high=True, hold=1.5e-9, window=4e-9):
+    """Edges of windows alternating between codes 32 and 31, each off by error(index) ppm, on a time grid
+    that restarts at every change, with an edge error periodic in the edge's place within its step."""
+    samples, edges, spans, codes, phase = [], [], [], [], 0.0
+    for index in range(count):
+        code = 32 if (index % 2 == 0) == first_high else 31
+        frequency = f0 * (1 - step * 1e-6 * (code - 31)) * (1 + error(index) * 1e-6)
+        change = index * (hold + window)
+        grid = change + GRID * np.arange(int(round((hold + window) / GRID)))
+        cycles = np.arange(np.ceil(phase), phase + (hold + window) * frequency)
+        true = change + (cycles - phase) / frequency
+        place = (true - change) / GRID % 1
+        samples.append(grid)
+        edges.append(true + GRID_ERROR * (np.sin(2 * np.pi * place) + 0.5 * np.cos(4 * np.pi * place + 0.3)))
+        spans.append((change + hold, change + hold + window))
+        codes.append(code)
+        phase += (hold + window) * frequency
+    samples.append([count * (hold + window)])
+    return np.concatenate(edges), np.concatenate(samples), spans, codes
+
+
+def grid_step(count, **options):
+    edges, samples, spans, codes = grid_record(count, **options)
+    frequencies = measure.grid_window_frequencies(edges, samples, spans)
+    return measure.repeated_step_ppm(list(zip(codes, frequencies)))
+
+
+def test_grid_fit_removes_the_beat_that_a_window_line_keeps():
+    edges, samples, spans, _ = grid_record(6, first_high=False)
+    true = 3.7557e9 * (1 - 30e-6 * (np.arange(6) % 2 == 1))
+    plain = np.array([measure.window_frequency(edges, *span)[0] for span in spans])
+    fitted = measure.grid_window_frequencies(edges, samples, spans)
+    assert np.max(np.abs(plain / true - 1)) * 1e6 > 0.2
+    assert np.max(np.abs(fitted / true - 1)) * 1e6 < 1e-3
+
+
+def test_grid_step_of_a_clean_record():
+    step, scatter, error = grid_step(10)
+    assert step == pytest.approx(exact(30.0), abs=0.01) and error < 0.01
+
+
+def test_grid_step_under_a_linear_drift():
+    step, _, _ = grid_step(10, error=lambda index: 3.0 * index)
+    assert step == pytest.approx(exact(30.0), abs=0.05)
+
+
+def test_grid_step_under_a_settling_tail():
+    step, _, _ = grid_step(10, error=lambda index: 5.0 * np.exp(-(index + 0.5) / 2))
+    assert step == pytest.approx(exact(30.0), abs=0.05)
+
+
+def test_grid_step_averages_a_window_error():
+    # +-0.4 ppm a window, the largest scatter seen on the walks, and a period close to 53 1/3 steps
+    errors = np.random.default_rng(5).uniform(-0.4, 0.4, 200)
+    step, scatter, error = grid_step(200, error=lambda index: errors[index], f0=3.75e9, hold=1e-9, window=2.8e-9)
+    assert step == pytest.approx(exact(30.0), abs=0.05)
+    assert scatter == pytest.approx(0.4 / np.sqrt(3) * np.sqrt(1.5), rel=0.15) and error < 0.05
+
+
+def test_grid_step_swapped_windows_give_the_opposite_sign():
+    forward = grid_step(10, error=lambda index: 0.3 * (-1) ** (index // 2))
+    edges, samples, spans, codes = grid_record(10, error=lambda index: 0.3 * (-1) ** (index // 2))
+    frequencies = measure.grid_window_frequencies(edges, samples, spans)
+    back = measure.repeated_step_ppm([(63 - code, frequency) for code, frequency in zip(codes, frequencies)])
+    assert back == pytest.approx((-forward[0], forward[1], forward[2]))
+    assert forward[0] > 0 > back[0]
+
+
+@pytest.mark.parametrize("spoil", ["empty", "short", "overlap", "order", "nan", "samples", "outside", "pairs"])
+def test_grid_fit_of_a_garbled_record_fails(spoil):
+    edges, samples, spans, _ = grid_record(4)
+    if spoil == "empty":
+        spans[2] = (spans[2][0], spans[2][0] + 0.2e-9)
+    elif spoil == "short":
+        edges = edges[edges < spans[3][0] + 1e-9]
+    elif spoil == "overlap":
+        spans[1] = (spans[0][0] + 1e-9, spans[1][1])
+    elif spoil == "order":
+        spans = spans[::-1]
+    elif spoil == "nan":
+        edges[5] = np.nan
+    elif spoil == "samples":
+        samples = samples[::-1]
+    elif spoil == "outside":
+        samples = samples[samples > 1e-9]
+    else:
+        spans = [start for start, _ in spans]
+    with pytest.raises(MeasureError):
+        measure.grid_window_frequencies(edges, samples, spans)
+
+
 # DRIVERS
 
 def driver_sweep(rail, ohm, level=None, points=9, span=0.02):
