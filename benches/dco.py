@@ -19,9 +19,9 @@ from kauri.devices import DeviceError, flatten, input_devices, logical_lines, ma
 from kauri.floorplan import wiring_shift  # noqa: E402
 from kauri.runs import run_minutes, set_priority  # noqa: E402
 from kauri.measure import (MeasureError, band_overlap_pct, binary_steps_ppm, cycle_envelope,  # noqa: E402
-                           fine_crossings, rail_resistance, read_raw_binary, read_wrdata, repeated_step_ppm, start_time,
-                           sustained_envelope, swing_per_side, trap_law_error_ppm, tracking_lsb_ppm,
-                           window_frequency)
+                           fine_crossings, grid_window_frequencies, rail_resistance, read_raw_binary, read_wrdata,
+                           repeated_step_ppm, start_time, sustained_envelope, swing_per_side, trap_law_error_ppm,
+                           tracking_lsb_ppm, window_frequency)
 
 
 def _loop_bench():
@@ -87,8 +87,8 @@ SEED_MAX = 1e-3
 START_HOLDS = {"clamped": 50e-9, "open": 110e-9, "walk": 150e-9}
 HOLDS = {"acq_small": 14e-9, "acq": 28e-9, "acq_large": 60e-9}
 ACQ_SMALL, ACQ_LARGE = 4, 16  # units switched
-TRACK_HOLD = 1.5e-9
-TRACK_HOLD_BIT = 0.25e-9
+TRACK_HOLD = 0.5e-9
+TRACK_HOLD_BIT = 0.35e-9
 WINDOW = 6e-9
 DRIFT_LSB = 0.2
 ENVELOPE_HOLD = 0.01
@@ -108,25 +108,26 @@ START_SHARE = 0.9
 # units. The steps are the carries into every bit with the bits above it clear and set, and bit 0 at
 # both ends of the code.
 LOW_BAND, HIGH_BAND = (0, 0), (PVT_CODES - 1, ACQ_TOP)
-TRACK_WINDOWS = {LOW_BAND: 8e-9, HIGH_BAND: 4e-9}
+TRACK_WINDOWS = {LOW_BAND: 4e-9, HIGH_BAND: 3.2e-9}
 TRACK_STEPS = [62, 61, 59, 55, 47, 31, 15, 7, 3, 1, 0]
-REPEATS = 3
+REPEATS = {LOW_BAND: 4, HIGH_BAND: 5}  # k+1, k pairs in each record
 PVT_SUMS = [0b1000, 0b1100, 0b1110, 0b1111]
 
 
-def track_walk():
+def track_walk(repeats):
     """Tracking codes of the walk from 63 down to 0, and the indexes of each step's record in it."""
     codes, records = [], {}
     for step in TRACK_STEPS:
-        records[step] = list(range(len(codes), len(codes) + 2 * REPEATS))
-        codes += [step + 1, step] * REPEATS
+        records[step] = list(range(len(codes), len(codes) + 2 * repeats))
+        codes += [step + 1, step] * repeats
     return codes, records
 
 
-WALK, RECORDS = track_walk()
+WALK = {band: track_walk(repeats)[0] for band, repeats in REPEATS.items()}
+RECORDS = {band: track_walk(repeats)[1] for band, repeats in REPEATS.items()}
 CHAINS = {
-    "slow": [(*HIGH_BAND, code) for code in WALK] + [(PVT_CODES - 1, code, 0) for code in (16, 0, 1, 2, 4, 8)],
-    "fast": [(0, ACQ_TOP, TRK_TOP)] + [(*LOW_BAND, code) for code in WALK],
+    "slow": [(*HIGH_BAND, code) for code in WALK[HIGH_BAND]] + [(PVT_CODES - 1, code, 0) for code in (16, 0, 1, 2, 4, 8)],
+    "fast": [(0, ACQ_TOP, TRK_TOP)] + [(*LOW_BAND, code) for code in WALK[LOW_BAND]],
     **{f"pvt{code}": [(code, 0, 0)] for code in PVT_SUMS[:-1]},
 }
 WALKS = {"slow": (HIGH_BAND, 0), "fast": (LOW_BAND, 1)}  # band and the walk's first row
@@ -438,8 +439,8 @@ def parallel(run_dir, jobs):
 # MEASUREMENT
 
 def measure_chain(run_dir, name, rows, stressed_groups):
-    """Frequency, drift, swing, envelope and current of each window in order, the start, and device
-    stress."""
+    """Frequency, drift, swing, envelope and current of each window in order, the start, device stress,
+    and the chain's sample times and rising edges."""
     waves = read_raw_binary(run_dir / f"{name}.raw", ["time", "p", "n", "i(vmeter_dco)"])
     t, p, n, current = waves["time"], waves["p"], waves["n"], waves["i(vmeter_dco)"]
     difference = p - n
@@ -459,7 +460,8 @@ def measure_chain(run_dir, name, rows, stressed_groups):
             swing = swing_per_side(t, p, n, edges, (opens, closes))
         except MeasureError as problem:
             raise BenchError(f"{name} {label}: {problem}") from None
-        values = {"codes": codes, "f": f, "drift": drift, "swing": swing, "envelope": settled, "current": drawn}
+        values = {"codes": codes, "span": (opens, closes), "f": f, "drift": drift, "swing": swing, "envelope": settled,
+                  "current": drawn}
         windows.append(values)
         print(f"dco {name} {label}: {f / 1e9:.9f} GHz, drift {drift * 1e6:+.2f} ppm, swing {swing:.4f} V a side, "
               f"{drawn * 1e3:.2f} mA", file=sys.stderr)
@@ -477,7 +479,7 @@ def measure_chain(run_dir, name, rows, stressed_groups):
                 worst = max_terminal_voltage(members, window)
                 if worst[0] > stress.get(group, (-1.0,))[0]:
                     stress[group] = worst
-    return windows, stress
+    return windows, stress, (t, edges)
 
 
 # FIGURES
@@ -523,19 +525,28 @@ def mean_frequencies(windows):
     return {codes: float(np.mean(frequencies)) for codes, frequencies in found.items()}
 
 
-def track_steps(windows, first):
+def track_steps(windows, band, first, trace=None):
     """(step ppm, scatter ppm, error ppm) of each tracking step, from one chain's windows in order, whose
-    walk begins at row first."""
+    walk at band begins at row first.
+
+    With trace, the chain's (sample times, rising edges), each record's frequencies come from one fit
+    of its windows' edges that takes out the time step's beat with the period
+    (grid_window_frequencies); without, from the windows' own frequencies.
+    """
     steps = {}
-    for step, indexes in RECORDS.items():
+    for step, indexes in RECORDS[band].items():
         rows = [first + index for index in indexes]
         if rows[-1] >= len(windows):
             raise BenchError(f"the chain holds {len(windows)} windows, so the record of step {step} is cut short")
-        record = [(windows[row]["codes"][2], windows[row]["f"]) for row in rows]
-        if {code for code, _ in record} != {step, step + 1}:
-            raise BenchError(f"the record of step {step} holds codes {sorted({code for code, _ in record})}")
+        codes = [windows[row]["codes"][2] for row in rows]
+        if set(codes) != {step, step + 1}:
+            raise BenchError(f"the record of step {step} holds codes {sorted(set(codes))}")
         try:
-            steps[step] = repeated_step_ppm(record)
+            if trace is None:
+                frequencies = [windows[row]["f"] for row in rows]
+            else:
+                frequencies = grid_window_frequencies(trace[1], trace[0], [windows[row]["span"] for row in rows])
+            steps[step] = repeated_step_ppm(list(zip(codes, frequencies)))
         except MeasureError as problem:
             raise BenchError(f"step {step} to {step + 1}: {problem}") from None
     return steps
@@ -593,9 +604,11 @@ def main():
     # and fast chains, and a run's serial work is the drive deck, the fast chain and the pair.
     plans = {name: schedule(chain) for name, chain in sorted(CHAINS.items(), key=lambda item: -schedule(item[1])[-1][3])}
     parallel(run_dir, [(name, chain_deck(header, netlist, rows, watch, name, vdd, drive)) for name, rows in plans.items()])
-    windows, vmax, problems = [], {}, []
+    windows, vmax, problems, traces = [], {}, [], {}
     for name, rows in plans.items():
-        measured, stress = measure_chain(run_dir, name, rows, groups)
+        measured, stress, trace = measure_chain(run_dir, name, rows, groups)
+        if name in WALKS:
+            traces[name] = trace
         windows += [dict(values, chain=name, index=index) for index, values in enumerate(measured)]
         for group, worst in stress.items():
             if worst[0] > vmax.get(group, (-1.0,))[0]:
@@ -627,7 +640,7 @@ def main():
         jobs.append(("law", law_deck(header, netlist, law_steps, code_levels(middle, 0, 0, vdd), vdd, None)))
     parallel(run_dir, jobs)
     for name, rows in pair_plans.items():
-        measured, _ = measure_chain(run_dir, name, rows, {})
+        measured, _, _ = measure_chain(run_dir, name, rows, {})
         windows += [dict(values, chain=name, index=index) for index, values in enumerate(measured)]
         (run_dir / f"{name}.raw").unlink()
     results = mean_frequencies(windows)
@@ -650,7 +663,8 @@ def main():
     lsb = [tracking_lsb_ppm(results[(*band, 0)], results[(*band, TRK_TOP)], TRK_TOP) for band in (LOW_BAND, HIGH_BAND)]
     steps = {}
     for chain, (band, first) in WALKS.items():
-        for step, (value, scatter, error) in track_steps([values for values in windows if values["chain"] == chain], first).items():
+        for step, (value, scatter, error) in track_steps([values for values in windows if values["chain"] == chain], band, first,
+                                                          traces[chain]).items():
             steps[(band, step)] = (value, scatter, error)
             print(f"dco step {band[0]}/{band[1]}/{step}->{step + 1}: {value:.3f} ppm, scatter {scatter:.3f} ppm, "
                   f"error {error:.3f} ppm", file=sys.stderr)

@@ -37,16 +37,17 @@ def test_chains_hold_every_set_the_figures_need():
 
 
 def test_walk_records_every_step_with_alternating_repeats():
-    assert sorted(dco.RECORDS) == [0, 1, 3, 7, 15, 31, 47, 55, 59, 61, 62]
-    for step, rows in dco.RECORDS.items():
-        codes = [dco.WALK[row] for row in rows]
-        assert codes == [step + 1, step] * dco.REPEATS and rows == list(range(rows[0], rows[0] + len(rows)))
-    assert dco.WALK[0] == 63 and dco.WALK[-1] == 0
-    jumps = [a ^ b for a, b in zip(dco.WALK, dco.WALK[1:])]
-    assert max(jump for jump in jumps if jump not in (63, 31)) <= 15
     for chain, (band, first) in dco.WALKS.items():
-        walk = dco.CHAINS[chain][first:first + len(dco.WALK)]
-        assert walk == [(*band, code) for code in dco.WALK]
+        records, codes = dco.RECORDS[band], dco.WALK[band]
+        assert sorted(records) == [0, 1, 3, 7, 15, 31, 47, 55, 59, 61, 62]
+        assert dco.REPEATS[band] >= 4
+        for step, rows in records.items():
+            assert [codes[row] for row in rows] == [step + 1, step] * dco.REPEATS[band]
+            assert rows == list(range(rows[0], rows[0] + len(rows)))
+        assert codes[0] == 63 and codes[-1] == 0
+        jumps = [a ^ b for a, b in zip(codes, codes[1:])]
+        assert max(jump for jump in jumps if jump not in (63, 31)) <= 15
+        assert dco.CHAINS[chain][first:first + len(codes)] == [(*band, code) for code in codes]
 
 
 def test_holds_follow_the_units_switched():
@@ -72,8 +73,8 @@ def exact_step(band, step, law_of=law):
 
 def test_track_steps_of_a_walked_bank():
     for chain, (band, first) in dco.WALKS.items():
-        steps = dco.track_steps(chain_windows(chain), first)
-        assert sorted(steps) == sorted(dco.RECORDS)
+        steps = dco.track_steps(chain_windows(chain), band, first)
+        assert sorted(steps) == sorted(dco.RECORDS[band])
         for step, (value, scatter, error) in steps.items():
             assert value == pytest.approx(exact_step(band, step), abs=1e-6) and scatter < 1e-6 and error < 1e-6
 
@@ -86,7 +87,7 @@ def test_track_steps_find_a_light_carry_under_drift():
         return 3.7e9 / np.sqrt(1 + 0.02 * pvt + 2.5e-3 * acq + 5e-5 * units)
 
     band, first = dco.WALKS["slow"]
-    steps = dco.track_steps(chain_windows("slow", light, lambda index: 3e-6 * index), first)
+    steps = dco.track_steps(chain_windows("slow", light, lambda index: 3e-6 * index), band, first)
     assert steps[55][0] == pytest.approx(0.8 * exact_step(band, 55), abs=0.05)
     assert min(steps.values())[0] == steps[55][0]
     assert steps[47][0] == pytest.approx(exact_step(band, 47, law), abs=0.05)
@@ -96,12 +97,14 @@ def test_track_steps_of_a_short_or_garbled_chain_fail():
     band, first = dco.WALKS["fast"]
     windows = chain_windows("fast")
     with pytest.raises(dco.BenchError):
-        dco.track_steps(windows[:-1], first)
+        dco.track_steps(windows[:-1], band, first)
     with pytest.raises(dco.BenchError):
-        dco.track_steps(windows, first + 1)
+        dco.track_steps(windows, band, first + 1)
+    with pytest.raises(dco.BenchError):
+        dco.track_steps(windows, dco.HIGH_BAND, first)
     windows[first + 3]["f"] = float("nan")
     with pytest.raises(dco.BenchError):
-        dco.track_steps(windows, first)
+        dco.track_steps(windows, band, first)
 
 
 def write_limits(folder, high=3.26, low=3.14, step_min=15, step_max=40):
