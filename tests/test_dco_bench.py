@@ -93,6 +93,36 @@ def test_track_steps_find_a_light_carry_under_drift():
     assert steps[47][0] == pytest.approx(exact_step(band, 47, law), abs=0.05)
 
 
+def chain_trace(chain, law_of=law, grid=5e-12, beat=2e-15):
+    """Windows, sample times and rising edges of a chain run on a time grid that restarts at every change,
+    with an edge error periodic in the edge's place within its step."""
+    rows = dco.schedule(dco.CHAINS[chain])
+    samples, edges, phase = [], [], 0.0
+    for index, (codes, change, opens, closes) in enumerate(rows):
+        start = change if index else 0.0
+        stop = rows[index + 1][1] if index + 1 < len(rows) else closes
+        frequency = law_of(codes)
+        cycles = np.arange(np.ceil(phase), phase + (stop - start) * frequency)
+        true = start + (cycles - phase) / frequency
+        place = (true - start) / grid % 1
+        samples.append(np.arange(start, stop - grid / 2, grid))
+        edges.append(true + beat * np.sin(2 * np.pi * place + 0.7))
+        phase += (stop - start) * frequency
+    samples.append([rows[-1][3] + grid])
+    edges = np.concatenate(edges)
+    windows = [{"codes": codes, "span": (opens, closes), "f": dco.window_frequency(edges, opens, closes)[0]}
+               for codes, _, opens, closes in rows]
+    return windows, (np.concatenate(samples), edges)
+
+
+def test_track_steps_from_the_grid_fit_of_each_record():
+    for chain, (band, first) in dco.WALKS.items():
+        windows, trace = chain_trace(chain)
+        steps = dco.track_steps(windows, band, first, trace)
+        for step, (value, scatter, error) in steps.items():
+            assert value == pytest.approx(exact_step(band, step), abs=0.01) and error < 0.01
+
+
 def test_track_steps_of_a_short_or_garbled_chain_fail():
     band, first = dco.WALKS["fast"]
     windows = chain_windows("fast")
