@@ -41,7 +41,7 @@ LAW_KICK = 0.1  # a third of the smallest settled swing, so the swing grows to i
 LAW_SETTLE = 8e-9
 LAW_STOP = 12e-9
 LAW_HOLD = 0.05  # a ring the core can't sustain loses most of its swing over the window
-SERIAL_MINUTES = 3.9  # drive deck, fast chain, then the pair
+SERIAL_MINUTES = 3.4  # drive deck, slow chain, then the pair
 SLOTS = min(3, len(os.sched_getaffinity(0)))  # decks at once
 
 # CODE LINE DRIVE
@@ -80,10 +80,12 @@ SEED_MAX = 1e-3
 # chain that walks codes after such a start holds longest, because the drift left adds to the steps
 # between its code sets. An acquisition change moves the swing and settles with about 10 ns, from an
 # offset that follows the units switched. A tracking change holds TRACK_HOLD and TRACK_HOLD_BIT more
-# for every bit of the units it switches (1 unit for 62 to 63, 63 units for 31 to 32). Every window's
-# halves are gated, so a window too short for the loads' period scatter fails loudly. The tracking
-# windows at the lowest band are 8 ns, because the fast codes' period scatter put up to 3.6 ppm between
-# the halves of 6 ns windows at ff and 125 C, against a gate of about 3.3 ppm there.
+# for every bit of the units it switches (1 unit for 62 to 63, 63 units for 31 to 32): one or two bits
+# settle within 0.5 ns, while 31 and 63 units still move the step by over 1 ppm at 1.5 ns. Every
+# window's halves are gated, so a window too short for the loads' period scatter fails loudly. The
+# tracking windows are 3.2 ns at the highest band, the least that holds 8 edges at 2.70 GHz (ss), and
+# 4 ns at the lowest, where the halves of 2.8 ns windows read up to 3.3 ppm apart at ff and 125 C
+# against a gate of about 3.9 ppm.
 START_HOLDS = {"clamped": 50e-9, "open": 110e-9, "walk": 150e-9}
 HOLDS = {"acq_small": 14e-9, "acq": 28e-9, "acq_large": 60e-9}
 ACQ_SMALL, ACQ_LARGE = 4, 16  # units switched
@@ -106,7 +108,11 @@ START_SHARE = 0.9
 # each, from which repeated_step_ppm takes the step and its scatter. The walk runs down from code 63:
 # every record starts at k+1 and ends at k, so the change into the next record switches at most 15
 # units. The steps are the carries into every bit with the bits above it clear and set, and bit 0 at
-# both ends of the code.
+# both ends of the code. A window's error is mostly a wander of 0.1 to 0.3 ppm that does not shrink
+# with its length, so the records hold many short windows rather than a few long ones. The fixed time
+# step beats with the period and moves each edge by up to 2 fs with its place within the step (lowest
+# band, 125 C), which biased a 4 ns window by tenths of a ppm, so the record's windows are fitted
+# together with that beat taken out (grid_window_frequencies).
 LOW_BAND, HIGH_BAND = (0, 0), (PVT_CODES - 1, ACQ_TOP)
 TRACK_WINDOWS = {LOW_BAND: 4e-9, HIGH_BAND: 3.2e-9}
 TRACK_STEPS = [62, 61, 59, 55, 47, 31, 15, 7, 3, 1, 0]
@@ -601,7 +607,7 @@ def main():
 
     # CHAINS
     # Longest first, SLOTS at a time. With three the PVT sums run one after another beside the slow
-    # and fast chains, and a run's serial work is the drive deck, the fast chain and the pair.
+    # and fast chains, and a run's serial work is the drive deck, the slow chain and the pair.
     plans = {name: schedule(chain) for name, chain in sorted(CHAINS.items(), key=lambda item: -schedule(item[1])[-1][3])}
     parallel(run_dir, [(name, chain_deck(header, netlist, rows, watch, name, vdd, drive)) for name, rows in plans.items()])
     windows, vmax, problems, traces = [], {}, [], {}
