@@ -210,6 +210,91 @@ the first cut of the blocks and the whole loop at typical.
   with errors of 0.25 ppm at most, and every dco row was met there. Two windows a
   code instead of three would bring the bench to about 5.8 CPU minutes and raise the error of a
   step by about a quarter.
+- **What limits the walked steps (DR-30, R4-3).** The CI run of commit a992561 read the walked
+  steps to 0.10 to 0.34 ppm, and to 0.59 ppm at ff and −40 °C on the lowest band (0/0/62→63, the
+  first record after the acquisition change), and the bench took about 7.5 CPU minutes a run. We
+  kept the raw records of the bench of commit 1432107 at ff −40 °C and ff 125 °C (`signoff sim`,
+  schematic) and of the scratch and trial walks below, and looked at each window's edges.
+
+  - The edges lie on each window's line within 0.11 to 0.54 fs rms, and within 1.7 fs at the
+    lowest band at 125 °C. As white jitter that would leave 0.03 to 0.14 ppm on a window, while the
+    windows of a record scatter by 0.2 to 0.35 ppm about their neighbours. Opening the windows 1 ns
+    after the change instead of 1.75 to 3 ns left the errors as they were, and opening them up to
+    5 ns later or closing them 2 ns early moved the mean error by −5 to +22 %. The window error is a
+    wander of the frequency at the windows' own scale, so more windows help and longer ones don't.
+    At the lowest band and −40 °C the windows' frequency followed ib_dco (correlation 0.68 over the
+    walk).
+  - The 5 ps step beats with the period. An edge's residual follows its place within its time
+    step, and three harmonics of that place take the 1.7 fs at the lowest band and 125 °C down to
+    0.17 fs. A crossing placed through six or eight samples instead of four removed a tenth of it,
+    so it lies in the simulated wave, not in the interpolation. Over 8 ns windows it averages out,
+    but over 4 ns windows it read 3→4 at ff and 125 °C 0.45 ppm low (31.86 against 32.31 ppm).
+    When the period is close to a simple fraction of the step (53⅓ steps at the lowest band,
+    ff −40 °C), the beat hardly moves within a window and can't be told from its period.
+  - After a tracking change, one to three bits settle within 0.5 ns. With 31 units switched (47→48,
+    ff −40 °C) the step read 2 ppm low 1 to 1.5 ns after the change, with 63 units (31→32, ss
+    125 °C) 1.4 ppm high, and both were within 0.3 ppm after 2 ns. The first window of a record
+    read 0.5 to 1.7 ppm high in five of the eleven records at the highest band at −40 °C.
+  - The acquisition change into the fast walk settles over about 20 ns and overshoots by 5 ppm near
+    26 ns at 125 °C, so its 60 ns hold stays.
+  - The phase step across a tracking change scatters by 5 to 20 fs from one change to the next,
+    and by up to 120 fs for 31 and 63 units, where 10 fs is 2.5 ppm over a 4 ns window, so a fit
+    that carries the phase through the changes was not tried.
+  - A scratch deck run outside sign-off, without its `.spiceinit` (`ngbehavior=hsa`), read every
+    frequency 745 ppm low. Scratch runs take `SPICE_USERINIT_DIR` from the sign-off run.
+
+  | Attempt | Points | Worst error, highest / lowest band (ppm) | Walking chains (ns) |
+  |---|---|---|---|
+  | 1. Bench of commit 1432107: 6 windows of 4 and 8 ns, holds 1.75 to 3 ns | ff −40, ff 125 | 0.29 / 0.59, 0.34 / 0.24 | 1,505 |
+  | 2. Cubic drift over the record in place of neighbour differences (records of 1) | ff −40, ff 125 | 0.36 / 0.98, 0.57 / 0.36 | 1,505 |
+  | 3. Scratch walk at the highest band: 8 windows of 2 ns, 0.5 ns holds | ff −40 | 0.98 (31→32), 0.10 to 0.20 for one to three bits | 276 (one chain) |
+  | 4. 8 windows of 2.8 ns (highest band), 10 of 4 ns (lowest), holds 1.0 ns and 0.25 ns a bit | ff −40, ff 125 | 0.24 / 0.21, 0.18 / 0.20 | 1,460 |
+  | 5. Records of 4 with the grid fit | ff −40, ff 125, ss −40, ss 125 | 0.27 / 0.20, 0.17 / 0.09, 0.10 / 0.04, 0.18 / 0.15 | 1,460 |
+  | 6. Records of 4 and 5, their first pair dropped | ff −40 | 0.33 / 0.25 | 1,460 |
+  | 7. 10 windows of 3.2 ns, 8 of 4 ns, holds 0.5 ns and 0.35 ns a bit, grid fit | all six | table below | 1,440 |
+
+  Attempt 2 had one or two degrees of freedom a record and read no better than the neighbour
+  differences, which also follow a wander that bends within the record. Attempt 3 showed that the
+  count of windows, not their length, sets the error, and that the big carries need their holds.
+  Attempt 4 failed at ss, because 2.8 ns held only 7 edges at 2.70 GHz, and the ss figures of
+  attempt 5 read its records with 7 edges a window. Attempt 4 ran beside other decks on the
+  machine, which slowed the same PVT decks by a quarter, so its CPU minutes (8.4 and 8.0 at ff) are
+  not compared. Dropping a lead pair (6) cost more in windows than it took off the entry tail.
+
+  The bench now walks attempt 7. Each record's windows are fitted together, with a line for each
+  window and the beat shared by all of them (`grid_window_frequencies`), and its step comes from
+  the neighbour differences as before. The halves gate still reads each window alone, which is why
+  the lowest band keeps 4 ns. Runs of commits 4560865 to 6700755, whose bench differs only in
+  comments and its nice level (`signoff sim` at each point, two at a time on two cores each,
+  schematic):
+
+  | Point | Worst error (ppm) | Smallest / largest step (ppm) | Step margins, low / high (%) | Largest scatter (ppm) | Largest halves drift (LSB) | CPU / wall minutes |
+  |---|---|---|---|---|---|---|
+  | ff −40 °C | 0.196 (0/0/15→16) | 20.66 / 33.88 | 37.8 / 15.3 | 0.32 | 0.067 | 7.48 / 4.14 |
+  | ff 125 °C | 0.165 (15/31/55→56) | 19.84 / 32.44 | 32.3 / 18.9 | 0.30 | 0.116 | 6.99 / 3.84 |
+  | tt −40 °C | 0.133 (0/0/62→63) | 20.12 / 33.92 | 34.2 / 15.2 | 0.22 | 0.065 | 7.84 / 4.39 |
+  | tt 125 °C | 0.117 (15/31/47→48) | 19.73 / 32.94 | 31.5 / 17.7 | 0.21 | 0.111 | 7.15 / 3.94 |
+  | ss −40 °C | 0.047 (15/31/15→16) | 19.44 / 33.75 | 29.6 / 15.6 | 0.09 | 0.077 | 7.97 / 4.33 |
+  | ss 125 °C | 0.184 (0/0/7→8) | 19.39 / 33.05 | 29.2 / 17.4 | 0.29 | 0.134 | 7.40 / 4.45 |
+
+  Every step is resolved to 0.2 ppm at every point, and every dco row is met. At ff and −40 °C
+  the lowest band sits at the limit, because its windows wander most and the printed error, read
+  from six differences a record, is itself uncertain by about a quarter. The first record of the
+  fast walk now reads 0.19 ppm there, where the bench of commit 1432107 read 0.59.
+
+  The bench costs about what it did. Its chains simulate 1,704 ns against 1,769 before, at 0.22 to
+  0.23 CPU seconds a nanosecond, and the more frequent changes take back part of that. Run beside
+  the bench of commit 1432107 at ff 125 °C, two cores each, it took 6.84 CPU minutes against 7.01
+  (and read its steps to 0.165 ppm against 0.344). The six runs above shared the machine with other
+  decks, which changed the same PVT deck's time by up to a quarter between runs.
+
+  The aim of 5 CPU minutes is not reached. The starts, the acquisition holds, the PVT sets and the
+  pair take about 3 CPU minutes before any step is walked, and their holds are not long: at ss and
+  125 °C the PVT set 8 still drifted by 1.4 ppm over the last 4 ns before its window and the fast
+  chain's start by about 1 ppm, while set 14 had settled some 15 ns before its window (records of
+  attempt 4). The 2 minutes left would give each step about 24 ns of walk, against 45 to 48 ns now,
+  and at ff and −40 °C the windows' wander needs the records as they are to reach 0.2 ppm.
+
 - **Range margins printed after the wiring estimate (DR-31).** The bench prints the fall of fmax and
   fmin that the drawn wiring is estimated to add (`kauri/floorplan.py`) and the margins to 3.26 and
   3.14 GHz after it, as own rows of at least 2 %. The shift is 0.54 % at fmax and 0.37 % at fmin at
@@ -1206,7 +1291,8 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   201, 182 and 314 cycles against 190, 286 and 398. Each run took 2.3 to 3.1 times less CPU than
   the same run in CI 69721fb on another machine of the same kind; the CI run of f30c9bb at its
   landing, with the same benches but for the detector deck's timing lines, took 2872 s, so the
-  fall from 2872 to 1101 s lies in the machine, not in the changes.- **Over the detector-deck ceiling.** The CI run of commit a992561 (`.ci/run` on a clean clone,
+  fall from 2872 to 1101 s lies in the machine, not in the changes.
+- **Over the detector-deck ceiling.** The CI run of commit a992561 (`.ci/run` on a clean clone,
   empty HOME, nothing else running) ended green after 1696 s, but its 216.3 CPU minutes are 583
   detector decks of 0.371 minutes against the ceiling of 450. The dco bench's direct carry walk
   took 7.6 to 8.8 CPU minutes a run against 4.4 to 5.3 for the superposed walk, and the restored
