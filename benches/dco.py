@@ -80,8 +80,8 @@ SEED_MAX = 1e-3
 # chain that walks codes after such a start holds longest, because the drift left adds to the steps
 # between its code sets. An acquisition change moves the swing and settles with about 10 ns, from an
 # offset that follows the units switched. A tracking change holds TRACK_HOLD and TRACK_HOLD_BIT more
-# for every bit of the units it switches (1 unit for 62 to 63, 63 units for 31 to 32): one or two bits
-# settle within 0.5 ns, while 31 and 63 units still move the step by over 1 ppm at 1.5 ns. Every
+# for every bit of the units it switches (1 unit for 62 to 63, 63 units for 31 to 32): one to three bits
+# settle within 0.5 ns, while 31 and 63 units still move the step by over 1 ppm 1.5 ns after. Every
 # window's halves are gated, so a window too short for the loads' period scatter fails loudly. The
 # tracking windows are 3.2 ns at the highest band, the least that holds 8 edges at 2.70 GHz (ss), and
 # 4 ns at the lowest, where the halves of 2.8 ns windows read up to 3.3 ppm apart at ff and 125 C
