@@ -353,11 +353,12 @@ Review of the binary banks
        grows. Every carry (1→2, 3→4, 7→8, 15→16, 31→32, 47→48, 55→56, 59→60, 61→62) and bit 0 at
        both ends of the code is measured directly at the lowest and highest band, in repeated k,
        k+1 pairs with holds sized to the units switched, and the scatter and standard error of
-       each step are printed.
+       each step are printed. A record holds ten 3.2 ns windows at the highest band and eight 4 ns
+       windows at the lowest, fitted together with the 5 ps step's beat taken out.
      - dco bench own rows ``dco_track_step_min`` and ``dco_track_step_max`` at six points, with the
-       steps' margin printed. Tests of ``repeated_step_ppm`` (drift, settling tail, per-window
-       error, swapped windows, missing windows). The 0.2 ppm resolution is not reached at every
-       point (``dco_step_resolution`` on the pending list).
+       steps' margin printed. Tests of ``repeated_step_ppm`` and ``grid_window_frequencies`` (drift,
+       settling tail, per-window error, grid beat, swapped windows, missing windows). CI 0f09f53
+       resolved every step to 0.2 ppm at every point (0.196 ppm at worst, ff −40 °C).
    * - DR-31
      - fmax was 1.0 % over 3.26 GHz at ss and 125 °C and fmin 4.5 % under 3.14 GHz at ff and
        125 °C, with no room for the wiring that the draw adds.
@@ -385,6 +386,8 @@ Review of the binary banks
        ``detector_deck_minutes``) and their ratio against the 450-deck ceiling. The noise fit's
        study and the step-rule runs are make targets (``make dco-noise``, ``make dco-law``).
      - ``.ci/run``'s closing lines and the README's run-time table. Tests of ``kauri/budget.py``.
+       CI 0f09f53 printed 548 decks, over the ceiling (``ci_decks`` on the pending list). No
+       2-core run was made.
    * - DR-34
      - The DCO noise fit's phase step moved with the time step: L(1 MHz) of −126.0, −102.2 and
        −110.5 dBc/Hz at 100, 200 and 400 steps a cycle.
@@ -417,7 +420,7 @@ The revision was reviewed once more by reading and hand calculation:
        with 2.513 allowed at 3 % margin.
      - Blocks the steps' margin
      - The unit-cell pad removed most of the unit's corner spread, so the steps now lie between
-       19.3 and 33.7 ppm (ratio 1.75) after centring.
+       19.4 and 33.9 ppm (ratio 1.75) after centring.
      - dco bench own step rows and their printed margins.
    * - R4-2
      - Compression of 2 % would need series and pad capacitors three times larger, which would drop
@@ -429,13 +432,15 @@ The revision was reviewed once more by reading and hand calculation:
      - Window drift that changes sign from window to window is not cancelled by a k, k+1, k order.
      - The steps can't be resolved as planned
      - Repeated pairs, each window against the mean of its neighbours, holds by the units
-       switched, and tests with a per-window error and a settling tail.
-     - Tests of ``repeated_step_ppm``; the printed scatter and error.
+       switched, and tests with a per-window error and a settling tail. The window error turned out
+       to be a wander that does not shrink with the window, so a record holds many short windows.
+     - Tests of ``repeated_step_ppm``; the printed scatter and error, 0.2 ppm or less at every point
+       in CI 0f09f53.
    * - R4-4
      - 500 decks take about 225 minutes on 2 cores of the slowest host.
      - Blocks every later landing
      - The ceiling is 450 decks with slots that follow the cores.
-     - ``.ci/run``'s closing lines.
+     - ``.ci/run``'s closing lines. Not met yet: 548 decks in CI 0f09f53 (pending list).
    * - R4-5
      - 2.5 % on the schematic and 2 % after the draw leave only 25 fF for wiring.
      - Blocks the drawn core's margin

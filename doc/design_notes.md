@@ -281,6 +281,8 @@ the first cut of the blocks and the whole loop at typical.
   the lowest band sits at the limit, because its windows wander most and the printed error, read
   from six differences a record, is itself uncertain by about a quarter. The first record of the
   fast walk now reads 0.19 ppm there, where the bench of commit 1432107 read 0.59.
+  The CI run of commit 0f09f53 (`.ci/run` on a clean clone) gave the same steps and errors at all
+  six points, and took 8.3 to 9.7 CPU minutes a run beside the rest of the spec check.
 
   The bench costs about what it did. Its chains simulate 1,704 ns against 1,769 before, at 0.22 to
   0.23 CPU seconds a nanosecond, and the more frequent changes take back part of that. Run beside
@@ -1375,3 +1377,16 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   nothing. Over the six fault runs of CI that is about 10 CPU minutes at this machine's speed and
   about 35 detector decks at CI's (a model run took 8.0 to 9.4 CPU minutes there against 6.0 to 7.3
   here).
+- **The deck ceiling, second attempt.** The CI run of commit 0f09f53 (`.ci/run` on a clean clone,
+  empty HOME, nothing else running) ended green after 1702 s with 217.9 CPU minutes, 548 detector
+  decks of 0.398 minutes against the ceiling of 450. The tracking-bank faults read the stored path
+  fits and took 6.8 to 7.4 CPU minutes a model run against 8.4 to 9.4, and the faults check fell
+  from about 53 to about 43 CPU minutes. The dco bench's new walk, which resolves every step to
+  0.2 ppm, took 53 CPU minutes over its six runs against 49, and the loops 53 against 50.5, so the
+  whole run's CPU minutes barely moved, and most of the fall in decks comes from the slower deck.
+  The law at 5 ps, which would have saved about 40 CPU seconds a model run, was undone (above).
+  The remaining work is spread over benches that each need what they run: the three loops (53),
+  the dco bench (53, its walk set by the 0.2 ppm resolution), the model and settle benches with
+  their shared law (31), the sixty detector decks (23) and the two tracking-bank faults (about 42,
+  each fitting the law and the noise of its own DCO at three corners). `ci_decks` stays on the
+  pending list with this figure.
