@@ -40,14 +40,14 @@ CODES = [f"pvt{i}" for i in range(4)] + [f"acq{i}" for i in range(5)] + [f"trk{i
 BANK_WIDTHS = {"pvt": 4, "acq": 5, "trk": 6}
 ZERO = (0, 0, 0)
 
-# Windows of the law, one run at the law's step a chain. The tracking and acquisition chains each
-# settle at the coarse step from the operating point and hand their last point over to the law's
-# step, and then step their bank's code through its carries, one hold a code set. They run side by
-# side, because one chain through both banks was the longest deck of the model bench. Every bit takes
-# its own weight from a least-squares fit over all of them. The bits of a bank are not quite additive
-# (DR-21's bias resistors load every switch node), so the fit is judged by its step at each measured
-# tracking carry. The PVT bank takes one unit weight from its top, because a PVT code change resettles
-# with 16 ns against about 7 ns in the other banks and the loop never moves it.
+# Windows of the law, one run at the law's step a chain. The bits chain settles at the coarse step
+# from the operating point, hands its last point over to the law's step, and then steps the tracking
+# code through its carries and the acquisition code through its own, one hold a code set. The tracking
+# walk ends at 0/0/32, where the acquisition walk starts, so one settling run and one hand-over serve
+# both banks. Every bit takes its own weight from a least-squares fit over all of them. The bits of a
+# bank are not quite additive (DR-21's bias resistors load every switch node), so the fit is judged by
+# its step at each measured tracking carry. The PVT bank takes one unit weight from its top, because a
+# PVT code change resettles with 16 ns against about 7 ns in the other banks and the loop never moves it.
 TRK_CODES = (1, 2, 3, 4, 7, 8, 15, 16, 31, 63, 32)
 ACQ_CODES = (1, 3, 7, 15, 31, 16)
 ACQ_HOLDS = (8e-9, 12e-9, 16e-9, 21e-9, 19e-9, 27e-9)  # bias tails of about 6 ns at ss, up to 8 tracking LSB at 16
@@ -55,12 +55,11 @@ TRK_CHAIN = [(0, 0, code) for code in TRK_CODES]
 ACQ_CHAIN = [(0, code, 32) for code in ACQ_CODES]
 PVT_TOP = (15, 0, 0)
 LAW_RUNS = {
-    "trk": [(ZERO, HANDOVER_TIME + WINDOW_TIME, True)] + [(codes, TRK_HOLD, True) for codes in TRK_CHAIN],
-    "acq": [((0, 0, 32), HANDOVER_TIME + WINDOW_TIME, False)]
-           + [(codes, hold, True) for codes, hold in zip(ACQ_CHAIN, ACQ_HOLDS)],
+    "bits": [(ZERO, HANDOVER_TIME + WINDOW_TIME, True)] + [(codes, TRK_HOLD, True) for codes in TRK_CHAIN]
+            + [(codes, hold, True) for codes, hold in zip(ACQ_CHAIN, ACQ_HOLDS)],
     "pvt": [(PVT_TOP, PVT_SETTLE + WINDOW_TIME, True)],
 }
-COARSE_SETTLES = {"trk": LAW_SETTLE, "acq": LAW_SETTLE, "pvt": 0.0}
+COARSE_SETTLES = {"bits": LAW_SETTLE, "pvt": 0.0}
 LAW_SETS = [codes for run in LAW_RUNS.values() for codes, _, measured in run if measured]
 TRK_CARRIES = [((0, 0, code), (0, 0, code + 1)) for code in (1, 3, 7, 15, 31)]
 ACQ_CARRIES = [((0, 15, 32), (0, 16, 32))]

@@ -246,9 +246,11 @@ def test_law_plan_measures_every_carry_and_settles_every_hold():
     for low, high in fit_dco.TRK_CARRIES + fit_dco.ACQ_CARRIES:
         assert low in fit_dco.LAW_SETS and high in fit_dco.LAW_SETS
     assert len(set(fit_dco.LAW_SETS)) == len(fit_dco.LAW_SETS)
-    for chain in ("trk", "acq"):
-        assert fit_dco.LAW_RUNS[chain][0][1] >= fit_dco.HANDOVER_TIME + fit_dco.WINDOW_TIME
-        assert fit_dco.COARSE_SETTLES[chain] >= fit_dco.LAW_SETTLE > 0
+    assert fit_dco.LAW_RUNS["bits"][0][1] >= fit_dco.HANDOVER_TIME + fit_dco.WINDOW_TIME
+    assert fit_dco.COARSE_SETTLES["bits"] >= fit_dco.LAW_SETTLE > 0
+    walk = [codes for codes, _, _ in fit_dco.LAW_RUNS["bits"]]
+    assert walk.index(fit_dco.TRK_CHAIN[-1]) + 1 == walk.index(fit_dco.ACQ_CHAIN[0])
+    assert fit_dco.TRK_CHAIN[-1][1:] == (0, fit_dco.ACQ_CHAIN[0][2])
     assert fit_dco.LAW_RUNS["pvt"][0][1] >= fit_dco.PVT_SETTLE + fit_dco.WINDOW_TIME
     for run in fit_dco.LAW_RUNS.values():
         assert all(hold - fit_dco.WINDOW_TIME > 1.9e-9 for _, hold, _ in run)

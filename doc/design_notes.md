@@ -1390,3 +1390,16 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   their shared law (31), the sixty detector decks (23) and the two tracking-bank faults (about 42,
   each fitting the law and the noise of its own DCO at three corners). `ci_decks` stays on the
   pending list with this figure.
+- **One chain for the law's tracking and acquisition bits (third attempt at the ceiling).** The
+  law ran its tracking and acquisition walks as two chains, each with its own 70 ns settling run at
+  10 ps and its own 24 ns hand-over at 2.6 ps. The tracking walk ends at 0/0/32, where the
+  acquisition walk starts, so they now run as one chain after one settling run and one hand-over,
+  which takes about 70 ns at 10 ps and 24 ns at 2.6 ps off every law fit (nine a CI run: three in
+  the spec check and six in the tracking-bank faults). The chain at the law's step is now the model
+  bench's longest deck, about 100 s alone. Against the law of the CI run of 0f09f53 (model bench at
+  tt, ss and ff run side by side, signoff sim, schematic, model) f0 moved by 0.07 ppm at most, the
+  tracking weights by 0.10 % at most (trk0 at ff), the acquisition weights by 0.56 % at most (acq0 at
+  tt, about 0.2 tracking LSB), the worst carry miss at ff from 0.498 to 0.482 LSB and the largest
+  window drift by 0.016 LSB. bw_mhz moved by 0.4 % at most (1.8508, 1.8235 and 1.2329 MHz) and rj_ps
+  by 0.3 % (0.455, 0.298 and 1.000 ps). The cold lock and relock, which move by tens of cycles with
+  any change of the plant, read 11.28, 9.83 and 10.38 us and 0.81, 0.75 and 1.39 us.
