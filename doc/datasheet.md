@@ -39,49 +39,49 @@ The controller's own ports and registers are listed in `doc/registers.md`.
 Transistor figures are schematic figures. Model figures come from the behavioural model, whose
 plant is fitted to block runs made by the model bench at the same corner. The loops and the dco
 bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
-column names the bench and the run. "CI 0f09f53" is the CI run of this version, `.ci/run` on a
-clean clone of commit 0f09f53, which ran every bench at every point.
+column names the bench and the run. "CI 018cc4d" is the CI run of this version, `.ci/run` on a
+clean clone of commit 018cc4d, which ran every bench at every point.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.696 to 3.062 GHz | ≤ 3.14 GHz | dco bench, CI 0f09f53, schematic |
-| Highest frequency, every bank empty | same | 3.372 to 3.759 GHz | ≥ 3.26 GHz | dco bench, CI 0f09f53, schematic |
-| Overlap of adjacent PVT bands | same | 108.8 to 131.3 % of a PVT step | ≥ 25 % | dco bench, CI 0f09f53, schematic |
-| Tracking LSB, mean over the code | lowest and highest band, same points | 20.3 to 32.6 ppm | 15 to 40 ppm | dco bench, CI 0f09f53, schematic |
-| Tracking step, every carry and bit 0 at both ends measured directly | same | 19.4 to 33.9 ppm, each resolved to 0.2 ppm or better (0.05 to 0.20 ppm) | 15 to 40 ppm | dco bench, CI 0f09f53, schematic |
-| Range margin after the estimated wiring shift (0.29 to 0.57 %) | same | 2.96 % at the top (ss 125 °C), 2.85 % at the bottom (ff 125 °C) | ≥ 2 % | dco bench, CI 0f09f53, schematic |
-| Acquisition step, largest over mean | highest band, same points | 1.047 at most | ≤ 1.2 | dco bench, CI 0f09f53, schematic |
-| Settled swing per side, every code set | same | 0.382 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI 0f09f53, schematic |
-| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 16.6 ns | ≤ 60 ns | dco bench, CI 0f09f53, schematic |
-| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI 0f09f53, schematic |
-| Largest voltage on a 1.8 V device in the DCO bench | same | 1.925 V | ≤ 1.95 V | dco bench, CI 0f09f53, schematic |
-| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI 0f09f53, schematic |
-| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 6.15 ps at worst (ss) | ≤ 15 ps | bbpd bench, CI 0f09f53, schematic |
-| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI 0f09f53, schematic |
-| Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, CI 0f09f53, schematic |
-| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.7 GHz | div32 bench, CI 0f09f53, schematic |
-| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI 0f09f53, schematic |
-| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 1.85, 1.82 and 1.23 MHz | 1 to 5 MHz | model bench, CI 0f09f53, model |
-| Peaking | tt, ss, ff | 1.08, 1.09 and 1.48 dB | ≤ 2 dB | model bench, CI 0f09f53, model |
-| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.61, 0.67 and 0.84 ps | | model bench, CI 0f09f53, model |
-| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.45, 0.30 and 1.00 ps rms | ≤ 2 ps | model bench, CI 0f09f53, model |
-| Cold lock from reset, worst of four restart phases | tt, ss, ff | 10.21, 9.83 and 9.88 us | ≤ 20 us | model bench, CI 0f09f53, model |
-| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.75, 0.70 and 1.39 us | ≤ 2 us (stretch 1 us, missed at ff) | model bench, CI 0f09f53, model |
-| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.12 ps of their mean | locked | loop bench, CI 0f09f53, schematic |
-| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI 0f09f53, schematic |
-| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 252, 174 and 178 cycles | locked | settle bench, CI 0f09f53, behavioural DCO and divider up to the retiming flop, other blocks schematic |
-| Count and correction sign | tt, ss, ff | right | right | loop bench, CI 0f09f53, schematic |
-| Model against transistors, phase step | tt, ss, ff | 6.4, 7.9 and 1.9 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI 0f09f53, schematic |
-| Reference spur | tt, ss, ff | −88.9, −93.6 and −87.7 dBc | ≤ −42 dBc | loop bench, CI 0f09f53, schematic |
-| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.25, 0.33 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI 0f09f53, schematic |
-| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI 0f09f53, schematic |
+| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.696 to 3.062 GHz | ≤ 3.14 GHz | dco bench, CI 018cc4d, schematic |
+| Highest frequency, every bank empty | same | 3.372 to 3.759 GHz | ≥ 3.26 GHz | dco bench, CI 018cc4d, schematic |
+| Overlap of adjacent PVT bands | same | 108.8 to 131.3 % of a PVT step | ≥ 25 % | dco bench, CI 018cc4d, schematic |
+| Tracking LSB, mean over the code | lowest and highest band, same points | 20.3 to 32.6 ppm | 15 to 40 ppm | dco bench, CI 018cc4d, schematic |
+| Tracking step, every carry and bit 0 at both ends measured directly | same | 19.4 to 33.9 ppm, each resolved to 0.2 ppm or better (0.05 to 0.20 ppm) | 15 to 40 ppm | dco bench, CI 018cc4d, schematic |
+| Range margin after the estimated wiring shift (0.29 to 0.57 %) | same | 2.96 % at the top (ss 125 °C), 2.85 % at the bottom (ff 125 °C) | ≥ 2 % | dco bench, CI 018cc4d, schematic |
+| Acquisition step, largest over mean | highest band, same points | 1.047 at most | ≤ 1.2 | dco bench, CI 018cc4d, schematic |
+| Settled swing per side, every code set | same | 0.382 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI 018cc4d, schematic |
+| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 16.6 ns | ≤ 60 ns | dco bench, CI 018cc4d, schematic |
+| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI 018cc4d, schematic |
+| Largest voltage on a 1.8 V device in the DCO bench | same | 1.925 V | ≤ 1.95 V | dco bench, CI 018cc4d, schematic |
+| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI 018cc4d, schematic |
+| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 6.15 ps at worst (ss) | ≤ 15 ps | bbpd bench, CI 018cc4d, schematic |
+| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI 018cc4d, schematic |
+| Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, CI 018cc4d, schematic |
+| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.7 GHz | div32 bench, CI 018cc4d, schematic |
+| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI 018cc4d, schematic |
+| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 1.85, 1.82 and 1.23 MHz | 1 to 5 MHz | model bench, CI 018cc4d, model |
+| Peaking | tt, ss, ff | 1.08, 1.09 and 1.47 dB | ≤ 2 dB | model bench, CI 018cc4d, model |
+| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.61, 0.67 and 0.83 ps | | model bench, CI 018cc4d, model |
+| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.45, 0.30 and 1.00 ps rms | ≤ 2 ps | model bench, CI 018cc4d, model |
+| Cold lock from reset, worst of four restart phases | tt, ss, ff | 11.28, 9.83 and 10.38 us | ≤ 20 us | model bench, CI 018cc4d, model |
+| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.81, 0.75 and 1.39 us | ≤ 2 us (stretch 1 us, missed at ff) | model bench, CI 018cc4d, model |
+| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.12 ps of their mean | locked | loop bench, CI 018cc4d, schematic |
+| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI 018cc4d, schematic |
+| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 236, 189 and 342 cycles | locked | settle bench, CI 018cc4d, behavioural DCO and divider up to the retiming flop, other blocks schematic |
+| Count and correction sign | tt, ss, ff | right | right | loop bench, CI 018cc4d, schematic |
+| Model against transistors, phase step | tt, ss, ff | 6.4, 7.9 and 1.9 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI 018cc4d, schematic |
+| Reference spur | tt, ss, ff | −88.9, −93.6 and −87.7 dBc | ≤ −42 dBc | loop bench, CI 018cc4d, schematic |
+| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.25, 0.33 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI 018cc4d, schematic |
+| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI 018cc4d, schematic |
 
 ## Noise budget
 
 The model integrates each source's phase noise at the output from 10 kHz to 50 MHz, shaped by the
 loop (reference, detector and divider low-passed, DCO and quantisation high-passed, output buffer
 outside the loop). These are estimates from simulated sensitivities and device noise, with the
-reference assumed. The figures are the model bench's runs in CI 0f09f53 at each corner, and
+reference assumed. The figures are the model bench's runs in CI 018cc4d at each corner, and
 `plots/phase_noise.png` shows the spectrum by source from the tt run.
 
 | Source, rms time error | tt | ss | ff |
@@ -89,10 +89,10 @@ reference assumed. The figures are the model bench's runs in CI 0f09f53 at each 
 | Reference (assumed: −130 dBc/Hz at 10 kHz, −150 dBc/Hz floor) | 0.209 ps | 0.209 ps | 0.194 ps |
 | Detector | 0.034 ps | 0.055 ps | 0.019 ps |
 | Divider | 0.110 ps | 0.141 ps | 0.069 ps |
-| DCO | 0.375 ps | 0.100 ps | 0.978 ps |
+| DCO | 0.375 ps | 0.100 ps | 0.975 ps |
 | Sigma-delta and bank quantisation | 0.078 ps | 0.085 ps | 0.069 ps |
 | Output buffer | 0.053 ps | 0.073 ps | 0.038 ps |
-| Total | 0.455 ps | 0.298 ps | 1.003 ps |
+| Total | 0.455 ps | 0.298 ps | 1.000 ps |
 
 The DCO's noise fit reads each kick's phase step from a pair of opposite kicks after the swing has
 recovered, and it agrees within 0.15 dB between 200 and 400 steps a cycle at every corner (`make
@@ -119,7 +119,7 @@ cycles (10), releases the divider on a reference edge, pulls the phase in on the
 and re-enters the tracking gear through the Kp halving schedule.
 
 The DCO starts from dco_en in 5.1 to 16.6 ns to 90 % of its swing at the slowest codes (dco bench,
-50 µV differential seed, CI 0f09f53, schematic), because the tail's enable switch sits in its drain and the
+50 µV differential seed, CI 018cc4d, schematic), because the tail's enable switch sits in its drain and the
 mirror gate stays biased in standby. The relock time from the wake request to the lock flag is
 given above. The standby supply current is not measured yet: the transistor standby check is on
 the pending list.

@@ -1403,3 +1403,12 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   window drift by 0.016 LSB. bw_mhz moved by 0.4 % at most (1.8508, 1.8235 and 1.2329 MHz) and rj_ps
   by 0.3 % (0.455, 0.298 and 1.000 ps). The cold lock and relock, which move by tens of cycles with
   any change of the plant, read 11.28, 9.83 and 10.38 us and 0.81, 0.75 and 1.39 us.
+  The CI run of commit 018cc4d (`.ci/run` on a clean clone, empty HOME, nothing else running)
+  gave the same model figures and ended green after 1597 s with 204.5 CPU minutes, 515 detector
+  decks of 0.397 minutes, against 548 for 0f09f53 and 583 for a992561. The tracking-bank faults'
+  model runs took 5.3 to 5.8 CPU minutes against 6.8 to 7.4, and the faults check about 35 CPU
+  minutes against 43. The settle bench, which reads the same law, locked after 236, 189 and 342
+  cycles at tt, ss and ff, against 252, 174 and 178. After these three attempts the ceiling is still
+  missed by 65 decks before the drawn core and the flow, and no bench holds a share that a change of
+  step or schedule alone could take back: the loops, the dco bench's walk and the faults' law and
+  noise fits are each set by a resolution or a row they must show.
