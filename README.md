@@ -39,9 +39,8 @@ units switched in the tail's drain, and a bias whose start-up senses the mirror 
 with an empty HOME: exit 0 after 1597 s, SIGNOFF OPEN with every failing item on the pending list
 (spec 43 of 47 items, faults 3 of 4, the fourth a listed miss). It ran every bench at every point.
 Later commits change only documents, plots, the pending list and comments in the configuration.
-The circuits are those of the CI run of
-a992561, and every dco, bias, divider, detector, loop and logic figure but the tracking steps
-equals that run's. The tracking steps come from the walk that resolves them to 0.2 ppm, and the
+The circuits are those of the CI run of a992561, and every dco, bias, divider, detector, loop and
+logic figure but the tracking steps equals that run's. The tracking steps come from the walk that resolves them to 0.2 ppm, and the
 model and settle figures moved a little with the DCO law's single chain (design notes).
 
 The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (tt loop) and
