@@ -65,7 +65,7 @@ def parse_subckts(text):
     return subckts
 
 
-def _instance(line):
+def instance(line):
     words = line.replace(" = ", "=").split()
     first_parameter = next((i for i, w in enumerate(words) if "=" in w), len(words))
     if first_parameter < 3:
@@ -99,7 +99,7 @@ def flatten(top_lines, subckts, prefix="", ports=None, depth=0):
                 raise DeviceError(f"capacitor with too few nodes: {line[:60]!r}")
             devices.append(Device(prefix + words[0], "c", "c", (net(words[1]), net(words[2]))))
         elif letter == "x":
-            name, nodes, model = _instance(line)
+            name, nodes, model = instance(line)
             nodes = tuple(net(node) for node in nodes)
             full = prefix + name
             if MOSFET.match(model):

@@ -1,4 +1,3 @@
-import fcntl
 import hashlib
 import json
 import os
@@ -14,6 +13,7 @@ import numpy as np
 
 from kauri.devices import DeviceError, flatten, logical_lines, parse_subckts
 from kauri.measure import MeasureError, crossings, fine_crossings, read_wrdata
+from kauri.runs import stored
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENT = ROOT / "analog" / "dco.spice"
@@ -513,17 +513,15 @@ def shared_law(folder, cache=None):
         key.update("\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*")).encode())
     key.update(f"{vdd:.6f}".encode())
     cache = Path(cache or ROOT / "build" / "shared_law")
-    cache.mkdir(parents=True, exist_ok=True)
-    stored = cache / f"{key.hexdigest()[:20]}.json"
-    with open(stored.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_file():
-            law = json.loads(stored.read_text())
-            print(f"dco law read from {stored}", file=sys.stderr)
-            return law | {"minutes": 0.0}
-        law = dco_law(folder)
-        stored.write_text(json.dumps(law, default=float))
-        return law
+    digest, fitted = key.hexdigest(), []
+
+    def fit():
+        fitted.append(True)
+        return dco_law(folder)
+
+    law = stored(cache / f"{digest[:20]}.json", digest, fit, "dco law", FitError)
+    # A law read from the store took no fitting time in this run.
+    return law if fitted else law | {"minutes": 0.0}
 
 
 # WAKE

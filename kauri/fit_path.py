@@ -1,4 +1,3 @@
-import fcntl
 import hashlib
 import json
 import re
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from kauri import measure, runs
-from kauri.devices import DeviceError, logical_lines, parse_subckts
+from kauri.devices import DeviceError, instance, logical_lines, parse_subckts
 from kauri.decks import supply_feed
 from kauri.runs import cpu_seconds
 
@@ -1123,11 +1122,10 @@ def split_netlist(lines, where):
 
 
 def instance_model(line):
-    words = line.replace(" = ", "=").split()
-    first = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    if first < 2:
-        raise FitError(f"instance without a subcircuit: {line[:60]!r}")
-    return words[first - 1]
+    try:
+        return instance(line)[2]
+    except DeviceError as error:
+        raise FitError(str(error)) from None
 
 
 def reachable(subckts, cells):
@@ -1209,28 +1207,13 @@ def shared_fit(name, folder, store=None):
     fit stores nothing, so the next run fits again.
     """
     key = fit_key(name)
-    store = Path(store or STORE)
-    store.mkdir(parents=True, exist_ok=True)
-    stored = store / f"{name}_{key[:20]}.json"
-    with open(stored.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_file():
-            try:
-                record = json.loads(stored.read_text())
-            except ValueError:
-                record = {}
-            if not isinstance(record, dict) or record.get("key") != key or "result" not in record:
-                raise FitError(f"{stored} holds no {name} fit at its key: delete it")
-            print(f"path fit {name} read from {stored}", file=sys.stderr)
-            return record["result"]
+
+    def fit():
         result = globals()[name](folder)
         check_decks(name, folder)
-        # Written whole and then renamed, so an interrupted run leaves no partial record.
-        text = json.dumps({"fit": name, "key": key, "result": result}, default=float)
-        partial = stored.with_suffix(".part")
-        partial.write_text(text)
-        partial.replace(stored)
-        return json.loads(text)["result"]
+        return result
+
+    return runs.stored(Path(store or STORE) / f"{name}_{key[:20]}.json", key, fit, f"path fit {name}", FitError)
 
 
 # REFERENCE

@@ -1,5 +1,8 @@
+import fcntl
+import json
 import math
 import os
+import sys
 import resource
 import time
 from pathlib import Path
@@ -14,6 +17,36 @@ def setting(name, error=BenchError):
     if not value:
         raise error(f"SIGNOFF_{name} is not set: run this bench through signoff")
     return value
+
+
+
+# STORED RESULTS
+
+def stored(path, key, compute, label, error=BenchError):
+    """compute(), fitted once for a key and read from path by every later run.
+
+    Runs at one key take turns on a lock, and a later one reads what the first stored. A result is
+    written whole and then renamed, so a failed or interrupted run leaves nothing and the next one
+    computes it again.
+    """
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            try:
+                record = json.loads(path.read_text())
+            except ValueError:
+                record = {}
+            if not isinstance(record, dict) or record.get("key") != key or "result" not in record:
+                raise error(f"{path} holds no {label} at its key: delete it")
+            print(f"{label} read from {path}", file=sys.stderr)
+            return record["result"]
+        text = json.dumps({"key": key, "result": compute()}, default=float)
+        partial = path.with_suffix(".part")
+        partial.write_text(text)
+        partial.replace(path)
+        return json.loads(text)["result"]
 
 
 # PRIORITY RULE

@@ -646,7 +646,7 @@ def test_shared_fit_with_a_garbled_record_fails(project, monkeypatch):
     fit_path.shared_fit("outbuf", project.folder / "spec", project.folder / "store")
     [stored] = (project.folder / "store").glob("*.json")
     stored.write_text(stored.read_text()[:-5])
-    with pytest.raises(fit_path.FitError, match="holds no outbuf fit"):
+    with pytest.raises(fit_path.FitError, match="holds no path fit outbuf"):
         fit_path.shared_fit("outbuf", project.folder / "again", project.folder / "store")
     assert len(calls) == 1
 
