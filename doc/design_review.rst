@@ -357,7 +357,7 @@ Review of the binary banks
        windows at the lowest, fitted together with the 5 ps step's beat taken out.
      - dco bench own rows ``dco_track_step_min`` and ``dco_track_step_max`` at six points, with the
        steps' margin printed. Tests of ``repeated_step_ppm`` and ``grid_window_frequencies`` (drift,
-       settling tail, per-window error, grid beat, swapped windows, missing windows). CI 018cc4d
+       settling tail, per-window error, grid beat, swapped windows, missing windows). CI ea11bbe
        resolved every step to 0.2 ppm at every point (0.196 ppm at worst, ff −40 °C).
    * - DR-31
      - fmax was 1.0 % over 3.26 GHz at ss and 125 °C and fmin 4.5 % under 3.14 GHz at ff and
@@ -374,7 +374,7 @@ Review of the binary banks
        instead of staying as a listed miss.
      - A failing test case removed
      - ``tests/faults/trk_series_double.patch`` is back beside ``trk_pad_quarter``. The model bench
-       gives 9.2 and 7.6 MHz at tt and ff (CI 018cc4d) but stops at ss, where the faulted DCO holds 0.340 V per
+       gives 9.2 and 7.6 MHz at tt and ff (CI ea11bbe) but stops at ss, where the faulted DCO holds 0.340 V per
        side, under the 0.35 V floor for a fit.
      - Faults check; ``kauri:faults:trk_series_double`` on the pending list with its figures.
    * - DR-33
@@ -386,7 +386,7 @@ Review of the binary banks
        ``detector_deck_minutes``) and their ratio against the 450-deck ceiling. The noise fit's
        study and the step-rule runs are make targets (``make dco-noise``, ``make dco-law``).
      - ``.ci/run``'s closing lines and the README's run-time table. Tests of ``kauri/budget.py``.
-       CI 018cc4d printed 515 decks, over the ceiling (``ci_decks`` on the pending list). No
+       CI ea11bbe printed 503 decks, over the ceiling (``ci_decks`` on the pending list). No
        2-core run was made.
    * - DR-34
      - The DCO noise fit's phase step moved with the time step: L(1 MHz) of −126.0, −102.2 and
@@ -435,12 +435,12 @@ The revision was reviewed once more by reading and hand calculation:
        switched, and tests with a per-window error and a settling tail. The window error turned out
        to be a wander that does not shrink with the window, so a record holds many short windows.
      - Tests of ``repeated_step_ppm``; the printed scatter and error, 0.2 ppm or less at every point
-       in CI 018cc4d.
+       in CI ea11bbe.
    * - R4-4
      - 500 decks take about 225 minutes on 2 cores of the slowest host.
      - Blocks every later landing
      - The ceiling is 450 decks with slots that follow the cores.
-     - ``.ci/run``'s closing lines. Not met yet: 515 decks in CI 018cc4d (pending list).
+     - ``.ci/run``'s closing lines. Not met yet: 503 decks in CI ea11bbe (pending list).
    * - R4-5
      - 2.5 % on the schematic and 2 % after the draw leave only 25 fF for wiring.
      - Blocks the drawn core's margin

@@ -35,43 +35,44 @@ whose pad is built from the same unit cell, a fixed tank MIM of 21.5 µm that ce
 the wiring the draw is estimated to add (`kauri/floorplan.py`), a DCO core of 90 µm pair and 98 tail
 units switched in the tail's drain, and a bias whose start-up senses the mirror current.
 
-"CI 018cc4d" is `.ci/run` on a clean clone of commit 018cc4d, on 8 cores with nothing else running,
-with an empty HOME: exit 0 after 1597 s, SIGNOFF OPEN with every failing item on the pending list
+"CI ea11bbe" is `.ci/run` on a clean clone of commit ea11bbe, on 8 cores with nothing else running,
+with an empty HOME: exit 0 after 1536 s, SIGNOFF OPEN with every failing item on the pending list
 (spec 43 of 47 items, faults 3 of 4, the fourth a listed miss). It ran every bench at every point.
 Later commits change only documents, plots, the pending list and comments in the configuration.
 The circuits are those of the CI run of a992561, and every dco, bias, divider, detector, loop and
-logic figure but the tracking steps equals that run's. The tracking steps come from the walk that resolves them to 0.2 ppm, and the
-model and settle figures moved a little with the DCO law's single chain (design notes).
+logic figure but the tracking steps equals that run's. The tracking steps come from the walk that
+resolves them to 0.2 ppm, and the model and settle figures moved a little with the DCO law's
+single chain (design notes).
 
 The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (tt loop) and
-`plots/phase_noise.png` (tt model) are made from the records of CI 018cc4d.
+`plots/phase_noise.png` (tt model) are made from the records of CI ea11bbe.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.696 to 3.062 GHz over six points (worst ff 125 °C) | yes | CI 018cc4d, dco bench, schematic |
-| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.372 GHz at worst (ss 125 °C), up to 3.759 GHz | yes | CI 018cc4d, dco bench, schematic |
-| band_overlap (dco.overlap_pct) | ≥ 25 % | 108.8 % at worst (ff −40 °C) | yes | CI 018cc4d, dco bench, schematic |
-| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 20.33 ppm at worst (ss 125 °C) | yes | CI 018cc4d, dco bench, schematic |
-| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 32.62 ppm at worst (ff −40 °C) | yes | CI 018cc4d, dco bench, schematic |
-| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.925 V at worst (ff −40 °C) | yes | CI 018cc4d, dco bench, schematic |
-| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 1.85 (tt), 1.82 (ss), 1.23 MHz (ff), sigma 0.61, 0.67, 0.83 ps | yes | CI 018cc4d, model bench, model |
-| track_peaking (model.peaking_db) | ≤ 2 dB | 1.08, 1.09, 1.47 dB | yes | CI 018cc4d, model bench, model |
-| random_jitter (model.rj_ps) | ≤ 2 ps | 0.45, 0.30, 1.00 ps, an estimate from simulated sensitivities and device noise; the DCO's share is 0.38, 0.10 and 0.98 ps | yes | CI 018cc4d, model bench, model |
-| relock (model.relock_us) | ≤ 2 us | 0.81, 0.75, 1.39 us with div_preset = 11 (stretch 1 us missed at ff) | yes | CI 018cc4d, model bench, model |
-| cold_lock (model.cold_lock_us) | ≤ 20 us | 11.28, 9.83, 10.38 us | yes | CI 018cc4d, model bench, model |
-| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.12 ps of their mean of 2.40 ps, threshold 2.26 ps | yes | CI 018cc4d, loop bench, schematic |
-| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, whose ten-cycle runs start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | CI 018cc4d, loop bench, schematic |
-| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt, ss and ff | yes | CI 018cc4d, loop bench, schematic |
-| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 236, 189 and 342 cycles | yes | CI 018cc4d, settle bench, behavioural DCO and divider up to the retiming flop's output stage, other blocks schematic |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 6.4 % (tt), 7.9 % (ss), 1.9 % (ff); the ss and ff records never cross the threshold (DR-28) | yes | CI 018cc4d, loop bench, model against schematic |
-| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −88.9 (tt), −93.6 (ss), −87.7 dBc (ff) | yes | CI 018cc4d, loop bench, schematic |
-| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.25 (tt), 0.33 (ss), 0.07 ps (ff); ss and ff from unlocked windows | yes | CI 018cc4d, loop bench, schematic |
-| power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI 018cc4d, loop bench, schematic |
-| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 6.15 ps at worst (ss), worst of 20 seeds at each corner | yes | CI 018cc4d, bbpd bench, schematic |
-| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI 018cc4d, logic bench, RTL |
+| range_low (dco.fmin_ghz) | ≤ 3.14 GHz | 2.696 to 3.062 GHz over six points (worst ff 125 °C) | yes | CI ea11bbe, dco bench, schematic |
+| range_high (dco.fmax_ghz) | ≥ 3.26 GHz | 3.372 GHz at worst (ss 125 °C), up to 3.759 GHz | yes | CI ea11bbe, dco bench, schematic |
+| band_overlap (dco.overlap_pct) | ≥ 25 % | 108.8 % at worst (ff −40 °C) | yes | CI ea11bbe, dco bench, schematic |
+| track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 20.33 ppm at worst (ss 125 °C) | yes | CI ea11bbe, dco bench, schematic |
+| track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 32.62 ppm at worst (ff −40 °C) | yes | CI ea11bbe, dco bench, schematic |
+| device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.925 V at worst (ff −40 °C) | yes | CI ea11bbe, dco bench, schematic |
+| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 1.85 (tt), 1.82 (ss), 1.23 MHz (ff), sigma 0.61, 0.67, 0.83 ps | yes | CI ea11bbe, model bench, model |
+| track_peaking (model.peaking_db) | ≤ 2 dB | 1.08, 1.09, 1.47 dB | yes | CI ea11bbe, model bench, model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.45, 0.30, 1.00 ps, an estimate from simulated sensitivities and device noise; the DCO's share is 0.38, 0.10 and 0.98 ps | yes | CI ea11bbe, model bench, model |
+| relock (model.relock_us) | ≤ 2 us | 0.81, 0.75, 1.39 us with div_preset = 11 (stretch 1 us missed at ff) | yes | CI ea11bbe, model bench, model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 11.28, 9.83, 10.38 us | yes | CI ea11bbe, model bench, model |
+| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.12 ps of their mean of 2.40 ps, threshold 2.26 ps | yes | CI ea11bbe, loop bench, schematic |
+| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, whose ten-cycle runs start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | CI ea11bbe, loop bench, schematic |
+| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt, ss and ff | yes | CI ea11bbe, loop bench, schematic |
+| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 236, 189 and 342 cycles | yes | CI ea11bbe, settle bench, behavioural DCO and divider up to the retiming flop's output stage, other blocks schematic |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 6.4 % (tt), 7.9 % (ss), 1.9 % (ff); the ss and ff records never cross the threshold (DR-28) | yes | CI ea11bbe, loop bench, model against schematic |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −88.9 (tt), −93.6 (ss), −87.7 dBc (ff) | yes | CI ea11bbe, loop bench, schematic |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.25 (tt), 0.33 (ss), 0.07 ps (ff); ss and ff from unlocked windows | yes | CI ea11bbe, loop bench, schematic |
+| power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI ea11bbe, loop bench, schematic |
+| detector_offset (bbpd.offset_ps) | ≤ 15 ps | 6.15 ps at worst (ss), worst of 20 seeds at each corner | yes | CI ea11bbe, bbpd bench, schematic |
+| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI ea11bbe, logic bench, RTL |
 | logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
 
-The project's own rows on the oscillator (CI 018cc4d, dco bench, schematic, six points):
+The project's own rows on the oscillator (CI ea11bbe, dco bench, schematic, six points):
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -88,12 +89,12 @@ above it clear and set, and bit 0 at both ends), in repeated k, k+1 pairs. Their
 0.196 ppm at worst (ff −40 °C, lowest band, 15→16) and 0.05 to 0.18 ppm at the other five points,
 so every step is resolved to 0.2 ppm.
 
-The project's own rows on the bias (CI 018cc4d, bias bench, schematic, six points): bias_started 1
+The project's own rows on the bias (CI ea11bbe, bias bench, schematic, six points): bias_started 1
 everywhere, bias_settle_time 0.054 to 0.163 us (limit 2 us), bias_dco_current 86.1 to 130.3 uA and
 bias_operating_point 86.2 to 130.3 uA (75 to 155 uA), one DC state everywhere, and the bias's own
 current 51.8 to 79.8 uA (limit 300 uA).
 
-The project's own rows on the divider (CI 018cc4d, div32 bench, schematic, six points, driven at
+The project's own rows on the divider (CI ea11bbe, div32 bench, schematic, six points, driven at
 0.35 V per side):
 
 | Row | Limit | Figure |
@@ -104,7 +105,7 @@ The project's own rows on the divider (CI 018cc4d, div32 bench, schematic, six p
 | divider_release, divider_toggle | 1 | 1 at every point |
 | divider_speed (div32.fmax_in_ghz) | ≥ 4.7 GHz | 5.4 GHz at worst (ss −40 °C), 5.6 GHz, the search's top, elsewhere |
 
-Other figures (CI 018cc4d, schematic): the tt loop's walked threshold lies at +2.26 ps, beside the
+Other figures (CI ea11bbe, schematic): the tt loop's walked threshold lies at +2.26 ps, beside the
 model's detector fit at +2.52 ps and the locked mean of +2.40 ps; the 2 ps walk places it only within
 about 1 ps (DR-25). The tt preset came out within 0.019 LSB of the target, and the frequency drifted
 by 0.06 LSB over the run. The DCO draws 8.3 mA (ss 125 °C) to 12.5 mA (ff −40 °C). In the model the
@@ -323,33 +324,33 @@ any output after reset, `reset_x_outputs`. `make logic` runs it.
 
 ## Run times
 
-These records come from CI 018cc4d on 8 cores with nothing else running. Sign-off ran with 32
+These records come from CI ea11bbe on 8 cores with nothing else running. Sign-off ran with 32
 slots (four a core, never fewer than 16), so every command bench run started at once beside 17 of
 the detector bench's decks, and each bench set its nice level from the serial CPU minutes it had
 left, with the CFS weight growing as the square of that work and no run below nice 0. CPU minutes
 count the bench and all its ngspice runs; wall minutes run from the bench's own start. Each
 detector deck reads its own minutes from `/proc` (`benches/deck_minutes.py`), and the decks at tt
-took 0.397 CPU minutes on average, the unit of the last column. At each corner the model or the
+took 0.393 CPU minutes on average, the unit of the last column. At each corner the model or the
 settle bench, whichever takes the lock first, fits the DCO law, and the other reads it.
 
 | Bench | CPU minutes a run | Wall minutes a run | Detector decks a run | Limit (minutes) |
 |---|---|---|---|---|
-| loop, tt / ss / ff | 19.3 / 15.6 / 18.9 | 14.7 / 14.4 / 16.5 | 49 / 39 / 48 | 110 |
-| dco, one corner and temperature | 7.8 to 8.9 | 20.9 to 21.4 | 20 to 22 | 100 |
-| model, tt / ss / ff (law read at tt, fitted at ss and ff) | 4.9 / 8.3 / 9.1 | 14.9 / 17.3 / 17.3 | 12 / 21 / 23 | 100 |
-| settle, tt / ss / ff (law fitted at tt, read at ss and ff) | 4.7 / 1.2 / 1.8 | 18.7 / 19.0 / 19.8 | 12 / 3 / 5 | 110 |
-| div32, one corner and temperature | 1.21 to 1.52 | 3.4 to 3.9 | 3 to 4 | 100 |
-| bias, one corner and temperature | 0.07 to 0.14 | 0.46 to 0.89 | 0.2 to 0.4 | 100 |
+| loop, tt / ss / ff | 18.9 / 15.3 / 18.7 | 14.4 / 14.5 / 16.1 | 48 / 39 / 48 | 110 |
+| dco, one corner and temperature | 7.6 to 8.7 | 20.4 to 20.7 | 19 to 22 | 100 |
+| model, tt / ss / ff (law fitted at ss, read at tt and ff) | 4.8 / 8.1 / 5.5 | 15.0 / 16.8 / 15.0 | 12 / 21 / 14 | 100 |
+| settle, tt / ss / ff (law fitted at tt and ff, read at ss) | 4.5 / 1.2 / 5.1 | 18.4 / 18.4 / 18.9 | 11 / 3 / 13 | 110 |
+| div32, one corner and temperature | 1.19 to 1.52 | 3.3 to 3.8 | 3 to 4 | 100 |
+| bias, one corner and temperature | 0.07 to 0.14 | 0.43 to 0.92 | 0.2 to 0.4 | 100 |
 | logic | 1.2 | 2.3 | 3 | 100 |
-| detector, one deck (60: 20 seeds at each corner) | 0.35 to 0.44 | 2.5 to 7.1 | 0.9 to 1.1 | 100 |
+| detector, one deck (60: 20 seeds at each corner) | 0.32 to 0.40 | 2.4 to 7.0 | 0.8 to 1.0 | 100 |
 
-The whole run took 1597 s (26.6 minutes): the spec check 1283 s and the faults check 296 s.
-`.ci/run` printed 204.5 CPU minutes for the whole run, 515 detector decks against the ceiling of
+The whole run took 1536 s (25.6 minutes): the spec check 1244 s and the faults check 276 s.
+`.ci/run` printed 197.4 CPU minutes for the whole run, 503 detector decks against the ceiling of
 450, which is not met and stands on the pending list (`ci_decks`). The spec check's work came to
-about 167 CPU minutes: the loops 53.8, the dco bench 49.6, the model and settle benches 30.1
-together, the detector decks 23.6, div32 8.2 and the rest 1.8. The faults check took about 35:
+about 163 CPU minutes: the loops 52.9, the dco bench 48.3, the model and settle benches 29.2
+together, the detector decks 22.5, div32 8.1 and the rest 1.7. The faults check took about 32:
 each of the two tracking-bank faults ran the model bench with its own DCO law at three corners,
-5.3 to 5.8 CPU minutes a run, reading the detector, divider and output buffer fits that the spec
+4.9 to 5.4 CPU minutes a run, reading the detector, divider and output buffer fits that the spec
 check stored (8.4 to 9.4 CPU minutes a run in the CI run of a992561, which fitted them again and
 ran the law in two chains). That run took 216.3 CPU minutes, 583 decks of 0.371 minutes.
 
@@ -361,7 +362,7 @@ loops took 23 to 30 CPU minutes against 15 to 21 on 8 cores of the same host.
 The faults check plants four faults, each a patch in `tests/faults/` applied to a copy: the bias's
 reference resistor with its width and length swapped (bias_dco_current), the logic's pull-in sign
 (logic_bench), the tracking bank's pad arrays with a quarter of their unit cells and its series
-capacitors at twice their side (both track_bandwidth_max, a row of the model). CI 018cc4d caught the
+capacitors at twice their side (both track_bandwidth_max, a row of the model). CI ea11bbe caught the
 first three. The series fault is a listed miss: its model bench gave no figure at ss, where the
 faulted DCO holds only 0.340 V per side. The layout fault comes with the drawn core.
 

@@ -39,49 +39,49 @@ The controller's own ports and registers are listed in `doc/registers.md`.
 Transistor figures are schematic figures. Model figures come from the behavioural model, whose
 plant is fitted to block runs made by the model bench at the same corner. The loops and the dco
 bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
-column names the bench and the run. "CI 018cc4d" is the CI run of this version, `.ci/run` on a
-clean clone of commit 018cc4d, which ran every bench at every point.
+column names the bench and the run. "CI ea11bbe" is the CI run of this version, `.ci/run` on a
+clean clone of commit ea11bbe, which ran every bench at every point.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.696 to 3.062 GHz | ≤ 3.14 GHz | dco bench, CI 018cc4d, schematic |
-| Highest frequency, every bank empty | same | 3.372 to 3.759 GHz | ≥ 3.26 GHz | dco bench, CI 018cc4d, schematic |
-| Overlap of adjacent PVT bands | same | 108.8 to 131.3 % of a PVT step | ≥ 25 % | dco bench, CI 018cc4d, schematic |
-| Tracking LSB, mean over the code | lowest and highest band, same points | 20.3 to 32.6 ppm | 15 to 40 ppm | dco bench, CI 018cc4d, schematic |
-| Tracking step, every carry and bit 0 at both ends measured directly | same | 19.4 to 33.9 ppm, each resolved to 0.2 ppm or better (0.05 to 0.20 ppm) | 15 to 40 ppm | dco bench, CI 018cc4d, schematic |
-| Range margin after the estimated wiring shift (0.29 to 0.57 %) | same | 2.96 % at the top (ss 125 °C), 2.85 % at the bottom (ff 125 °C) | ≥ 2 % | dco bench, CI 018cc4d, schematic |
-| Acquisition step, largest over mean | highest band, same points | 1.047 at most | ≤ 1.2 | dco bench, CI 018cc4d, schematic |
-| Settled swing per side, every code set | same | 0.382 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI 018cc4d, schematic |
-| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 16.6 ns | ≤ 60 ns | dco bench, CI 018cc4d, schematic |
-| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI 018cc4d, schematic |
-| Largest voltage on a 1.8 V device in the DCO bench | same | 1.925 V | ≤ 1.95 V | dco bench, CI 018cc4d, schematic |
-| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI 018cc4d, schematic |
-| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 6.15 ps at worst (ss) | ≤ 15 ps | bbpd bench, CI 018cc4d, schematic |
-| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI 018cc4d, schematic |
-| Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, CI 018cc4d, schematic |
-| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.7 GHz | div32 bench, CI 018cc4d, schematic |
-| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI 018cc4d, schematic |
-| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 1.85, 1.82 and 1.23 MHz | 1 to 5 MHz | model bench, CI 018cc4d, model |
-| Peaking | tt, ss, ff | 1.08, 1.09 and 1.47 dB | ≤ 2 dB | model bench, CI 018cc4d, model |
-| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.61, 0.67 and 0.83 ps | | model bench, CI 018cc4d, model |
-| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.45, 0.30 and 1.00 ps rms | ≤ 2 ps | model bench, CI 018cc4d, model |
-| Cold lock from reset, worst of four restart phases | tt, ss, ff | 11.28, 9.83 and 10.38 us | ≤ 20 us | model bench, CI 018cc4d, model |
-| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.81, 0.75 and 1.39 us | ≤ 2 us (stretch 1 us, missed at ff) | model bench, CI 018cc4d, model |
-| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.12 ps of their mean | locked | loop bench, CI 018cc4d, schematic |
-| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI 018cc4d, schematic |
-| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 236, 189 and 342 cycles | locked | settle bench, CI 018cc4d, behavioural DCO and divider up to the retiming flop, other blocks schematic |
-| Count and correction sign | tt, ss, ff | right | right | loop bench, CI 018cc4d, schematic |
-| Model against transistors, phase step | tt, ss, ff | 6.4, 7.9 and 1.9 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI 018cc4d, schematic |
-| Reference spur | tt, ss, ff | −88.9, −93.6 and −87.7 dBc | ≤ −42 dBc | loop bench, CI 018cc4d, schematic |
-| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.25, 0.33 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI 018cc4d, schematic |
-| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI 018cc4d, schematic |
+| Lowest frequency, every bank full | tt, ss, ff at −40 and 125 °C | 2.696 to 3.062 GHz | ≤ 3.14 GHz | dco bench, CI ea11bbe, schematic |
+| Highest frequency, every bank empty | same | 3.372 to 3.759 GHz | ≥ 3.26 GHz | dco bench, CI ea11bbe, schematic |
+| Overlap of adjacent PVT bands | same | 108.8 to 131.3 % of a PVT step | ≥ 25 % | dco bench, CI ea11bbe, schematic |
+| Tracking LSB, mean over the code | lowest and highest band, same points | 20.3 to 32.6 ppm | 15 to 40 ppm | dco bench, CI ea11bbe, schematic |
+| Tracking step, every carry and bit 0 at both ends measured directly | same | 19.4 to 33.9 ppm, each resolved to 0.2 ppm or better (0.05 to 0.20 ppm) | 15 to 40 ppm | dco bench, CI ea11bbe, schematic |
+| Range margin after the estimated wiring shift (0.29 to 0.57 %) | same | 2.96 % at the top (ss 125 °C), 2.85 % at the bottom (ff 125 °C) | ≥ 2 % | dco bench, CI ea11bbe, schematic |
+| Acquisition step, largest over mean | highest band, same points | 1.047 at most | ≤ 1.2 | dco bench, CI ea11bbe, schematic |
+| Settled swing per side, every code set | same | 0.382 V at least (ss 125 °C) | ≥ 0.35 V | dco bench, CI ea11bbe, schematic |
+| Start, dco_en to 90 % of the swing, slowest codes, 50 µV seed | same | 5.1 to 16.6 ns | ≤ 60 ns | dco bench, CI ea11bbe, schematic |
+| DCO current | same | 8.3 to 12.5 mA | | dco bench, CI ea11bbe, schematic |
+| Largest voltage on a 1.8 V device in the DCO bench | same | 1.925 V | ≤ 1.95 V | dco bench, CI ea11bbe, schematic |
+| Bias start from a supply ramp, no nodeset | same | started, settled within 0.16 us, ib_dco 86 to 130 µA | started, ≤ 2 us | bias bench, CI ea11bbe, schematic |
+| Detector offset, 20 mismatch seeds, div from the divider's own output stage | tt, ss, ff | 6.15 ps at worst (ss) | ≤ 15 ps | bbpd bench, CI ea11bbe, schematic |
+| Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI ea11bbe, schematic |
+| Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, CI ea11bbe, schematic |
+| Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.7 GHz | div32 bench, CI ea11bbe, schematic |
+| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI ea11bbe, schematic |
+| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 1.85, 1.82 and 1.23 MHz | 1 to 5 MHz | model bench, CI ea11bbe, model |
+| Peaking | tt, ss, ff | 1.08, 1.09 and 1.47 dB | ≤ 2 dB | model bench, CI ea11bbe, model |
+| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.61, 0.67 and 0.83 ps | | model bench, CI ea11bbe, model |
+| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.45, 0.30 and 1.00 ps rms | ≤ 2 ps | model bench, CI ea11bbe, model |
+| Cold lock from reset, worst of four restart phases | tt, ss, ff | 11.28, 9.83 and 10.38 us | ≤ 20 us | model bench, CI ea11bbe, model |
+| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.81, 0.75 and 1.39 us | ≤ 2 us (stretch 1 us, missed at ff) | model bench, CI ea11bbe, model |
+| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.12 ps of their mean | locked | loop bench, CI ea11bbe, schematic |
+| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI ea11bbe, schematic |
+| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 236, 189 and 342 cycles | locked | settle bench, CI ea11bbe, behavioural DCO and divider up to the retiming flop, other blocks schematic |
+| Count and correction sign | tt, ss, ff | right | right | loop bench, CI ea11bbe, schematic |
+| Model against transistors, phase step | tt, ss, ff | 6.4, 7.9 and 1.9 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI ea11bbe, schematic |
+| Reference spur | tt, ss, ff | −88.9, −93.6 and −87.7 dBc | ≤ −42 dBc | loop bench, CI ea11bbe, schematic |
+| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.25, 0.33 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI ea11bbe, schematic |
+| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI ea11bbe, schematic |
 
 ## Noise budget
 
 The model integrates each source's phase noise at the output from 10 kHz to 50 MHz, shaped by the
 loop (reference, detector and divider low-passed, DCO and quantisation high-passed, output buffer
 outside the loop). These are estimates from simulated sensitivities and device noise, with the
-reference assumed. The figures are the model bench's runs in CI 018cc4d at each corner, and
+reference assumed. The figures are the model bench's runs in CI ea11bbe at each corner, and
 `plots/phase_noise.png` shows the spectrum by source from the tt run.
 
 | Source, rms time error | tt | ss | ff |
@@ -119,7 +119,7 @@ cycles (10), releases the divider on a reference edge, pulls the phase in on the
 and re-enters the tracking gear through the Kp halving schedule.
 
 The DCO starts from dco_en in 5.1 to 16.6 ns to 90 % of its swing at the slowest codes (dco bench,
-50 µV differential seed, CI 018cc4d, schematic), because the tail's enable switch sits in its drain and the
+50 µV differential seed, CI ea11bbe, schematic), because the tail's enable switch sits in its drain and the
 mirror gate stays biased in standby. The relock time from the wake request to the lock flag is
 given above. The standby supply current is not measured yet: the transistor standby check is on
 the pending list.

@@ -1412,3 +1412,6 @@ phases over the realign window at div_preset 13 and 0. These are model figures.
   missed by 65 decks before the drawn core and the flow, and no bench holds a share that a change of
   step or schedule alone could take back: the loops, the dco bench's walk and the faults' law and
   noise fits are each set by a resolution or a row they must show.
+  The CI run of commit ea11bbe, in which the law and the path fits share one store
+  (`kauri/runs.py`, `stored`) and no figure moved, ended green after 1536 s with 197.4 CPU minutes,
+  503 decks of 0.393 minutes, with the fault runs at 4.9 to 5.4 CPU minutes.
