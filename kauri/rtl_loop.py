@@ -21,7 +21,7 @@ CASE_KEYS = {"name", "parameters", "cycles", "seed", "restart_phase", "theta0_s"
 STOPS = ("lock", "lock+16", "fail", None)
 CHUNK = 12
 COLUMNS = ["cycle", "time_s", "theta_s", "late", "sleep", "state", "pvt", "acq", "trk", "lock", "lost", "cal_fail",
-           "irq", "slip", "track_normal", "dco_en", "div_rst_n"]
+           "irq", "slip", "track_normal", "dco_en", "bias_en", "div_rst_n", "integ"]
 ERROR_LINE = re.compile(r"^(?:ERROR|Error): (.*)$")
 TIME_LINE = re.compile(r"^\s*Time: (\d+)")
 

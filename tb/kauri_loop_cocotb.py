@@ -107,7 +107,9 @@ async def run_case(dut, plant, case):
         record = {"cycle": cycle, "time_s": cycle * PERIOD_PS * 1e-12,
                   "theta_s": None if math.isnan(theta) else theta, "late": late, "sleep": asleep}
         record.update({name: outputs[name] for name in ("state", "pvt", "acq", "trk", "lock", "lost", "cal_fail",
-                                                        "irq", "slip", "track_normal", "dco_en", "div_rst_n")})
+                                                        "irq", "slip", "track_normal", "dco_en", "bias_en",
+                                                        "div_rst_n")})
+        record["integ"] = int(dut.u_ctrl.u_pi.integ.value)
         records.append(record)
 
         # STOP RULE

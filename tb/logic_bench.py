@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from kauri import logic_records  # noqa: E402
 from kauri import plant as kp  # noqa: E402
 from kauri.rtl_loop import RtlLoopError, reset_test, run_cases  # noqa: E402
 from kauri.runs import run_minutes, set_priority  # noqa: E402
@@ -24,6 +25,7 @@ RELOCK_LIMIT = 300           # cycles from the wake request, catches a stalled w
 DRIFT_RELOCK_LIMIT = 1000
 RECAL_LIMIT = 2000           # cycles from lost to the next lock
 PULL_EXIT_WINDOW = 60e-12    # a pull-in must end this close to the threshold
+RECORDS = ROOT / "tests" / "cases" / "logic_records.txt.gz"
 SERIAL_MINUTES = 5.0         # CPU minutes of the longest of the two case streams, for the run's priority
 
 OFF, BIAS, START, RESTART, PVT_GEAR, ACQ_GEAR, PULL_IN, P_PASS, HALVING, TRACK, SLEEP, WAKE, OPEN, FAIL = range(14)
@@ -465,6 +467,30 @@ def check_wrap_probe(result, case):
 
 # BENCH
 
+def simulate(folder):
+    """The probes, then every case placed from them: probe results, case groups with their checkers,
+    results in the order of the groups, and the reason for every case that could not be placed."""
+    codes = calibrated_codes()
+    probe_results = run_cases(folder / "probes", PLANT, [strip(c) for c in probe_cases() + [warm_probe(codes)]])
+    probes = {result["name"]: result for result in probe_results}
+    sleep_states, gaps = sleep_state_cases(probes)
+    pull_ins, more_gaps = pull_in_sweep(probes, codes)
+    gaps.update(more_gaps)
+    groups = [
+        (cold_cases(), check_cold, False),
+        (fail_cases(), check_fail, False),
+        (sleep_states, check_sleep_state, False),
+        (pull_ins, check_sleep_state, False),
+        (drift_cases(codes), check_drift, False),
+        (lost_cases(), check_lost, False),
+        (register_cases(codes), check_register, False),
+        ([wrap_probe_case()], check_wrap_probe, True),
+    ]
+    everything = [case for cases, _, _ in groups for case in cases]
+    results = run_cases(folder / "cases", PLANT, [strip(case) for case in everything])
+    return probe_results, groups, results, gaps
+
+
 def run(folder):
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
@@ -481,38 +507,29 @@ def run(folder):
             detail = "; ".join(found) if found else lock_detail(result)
             print(f"{status} {case['name']}: {detail}", flush=True)
 
-    # PROBES
-    # The sweeps place their standby requests from these runs, which share seeds with them.
-    codes = calibrated_codes()
-    probe_results = run_cases(folder / "probes", PLANT, [strip(c) for c in probe_cases() + [warm_probe(codes)]])
-    probes = {result["name"]: result for result in probe_results}
+    probe_results, groups, results, gaps = simulate(folder)
     for result in probe_results:
         if result["failures"]:
             misses[result["name"]] = result["failures"]
             print(f"MISS {result['name']}: {'; '.join(result['failures'])}")
-    sleep_states, gaps = sleep_state_cases(probes)
-    pull_ins, more_gaps = pull_in_sweep(probes, codes)
-    gaps.update(more_gaps)
     for name, reason in gaps.items():
         misses[name] = [reason]
         print(f"MISS {name}: {reason}")
-
-    # EVERY CASE
-    groups = [
-        (cold_cases(), check_cold, False),
-        (fail_cases(), check_fail, False),
-        (sleep_states, check_sleep_state, False),
-        (pull_ins, check_sleep_state, False),
-        (drift_cases(codes), check_drift, False),
-        (lost_cases(), check_lost, False),
-        (register_cases(codes), check_register, False),
-        ([wrap_probe_case()], check_wrap_probe, True),
-    ]
-    everything = [case for cases, _, _ in groups for case in cases]
-    results = run_cases(folder / "cases", PLANT, [strip(case) for case in everything])
     by_name = {result["name"]: result for result in results}
     for cases, checker, expected in groups:
         judge([by_name[case["name"]] for case in cases], cases, checker, expected)
+
+    # RECORDS
+    # Every case must give the codes, I and status of the recorded RTL, cycle for cycle.
+    try:
+        changed = logic_records.differences(logic_records.read(RECORDS), probe_results + results)
+    except logic_records.RecordsError as error:
+        changed = [str(error)]
+    misses["records_unchanged"] = changed
+    compared = sum(len(result["records"]) for result in probe_results + results)
+    print(f"{'PASS' if not changed else 'MISS'} records_unchanged: {len(probe_results + results)} cases, "
+          f"{compared} cycles against {RECORDS.relative_to(ROOT)}"
+          + (f"; {len(changed)} differ: {'; '.join(changed[:5])}" if changed else ""))
 
     fail_names = [case["name"] for case in fail_cases()]
     flagged = int(all(not misses[name] for name in fail_names))
