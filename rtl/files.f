@@ -1,5 +1,6 @@
 rtl/kauri_cosim.sv
 rtl/kauri_sync.sv
+rtl/kauri_pick.sv
 rtl/kauri_sampler.sv
 rtl/kauri_regs.sv
 rtl/kauri_gear.sv

@@ -65,7 +65,9 @@ module kauri_ctrl #(
   logic [12:0] gear_mean;
   logic        pi_run, pi_load, saturated;
   logic [17:0] pi_load_value;
-  logic [6:0]  kp_now;
+  logic [6:0]  kp_now, kp_cur, kp_top;
+  logic [2:0]  kp_op;
+  logic [3:0]  kp_next;
   logic [5:0]  pi_trk;
   logic        track_active, track_normal;
   logic        rst_sync_n;
@@ -135,6 +137,7 @@ module kauri_ctrl #(
     .sd_en       (sd_en),
     .autorecal   (autorecal),
     .kp          (kp),
+    .kp_next     (kp_next),
     .ki_shift    (ki_shift),
     .kp_wake     (kp_wake),
     .k_wake      (k_wake),
@@ -214,6 +217,9 @@ module kauri_ctrl #(
     .pi_load         (pi_load),
     .pi_load_value   (pi_load_value),
     .kp_now          (kp_now),
+    .kp_cur          (kp_cur),
+    .kp_top          (kp_top),
+    .kp_op           (kp_op),
     .pi_trk          (pi_trk),
     .track_active    (track_active),
     .track_normal    (track_normal),
@@ -255,8 +261,10 @@ module kauri_ctrl #(
 
   // TRACKING FILTER
   kauri_pi #(
-    .TRK_INIT (TRK_INIT),
-    .TRK_FRAC (TRK_FRAC)
+    .TRK_INIT     (TRK_INIT),
+    .TRK_FRAC     (TRK_FRAC),
+    .KP_INIT      (KP_INIT),
+    .KP_WAKE_INIT (KP_WAKE_INIT)
   ) u_pi (
     .clk        (clk_ref),
     .rst_n      (rst_sync_n),
@@ -267,7 +275,11 @@ module kauri_ctrl #(
     .sd_en      (sd_en),
     .late       (late_q),
     .kp_now     (kp_now),
+    .kp_cur     (kp_cur),
+    .kp_top     (kp_top),
+    .kp_op      (kp_op),
     .kp         (kp),
+    .kp_next    (kp_next),
     .ki_shift   (ki_shift),
     .trk        (pi_trk),
     .saturated  (saturated)

@@ -26,15 +26,13 @@ module kauri_gear (
 
   phase_t      phase;
   logic [9:0]  count;
-  logic [12:0] sum, sum_next;
-  logic [5:0]  low, high, toggle;
-  logic [5:0]  centre, pull_down, pull_up;
+  logic [12:0] sum;
+  logic [5:0]  low, high;
   logic [2:0]  fine_log;
   logic [7:0]  coarse_skip, fine_skip, coarse_window, fine_window;
-  logic [6:0]  rounded;
-  logic [12:0] coarse_mean;
   logic        first_late, mixed, pull_late, late_before;
-  logic [4:0]  tail_run, tail_next;
+  logic [4:0]  tail_run;
+  logic [69:0] next [2], picked;
 
   // PASS LENGTHS
   assign fine_log      = (window_log == 3'd0) ? 3'd0 : window_log - 3'd1;
@@ -43,29 +41,177 @@ module kauri_gear (
   assign coarse_window = 8'd1 << window_log;
   assign fine_window   = 8'd1 << fine_log;
 
-  // TOGGLE TOWARD THE CORRECTING END
-  // late means the DCO is slow, and a lower code raises its frequency.
-  assign toggle   = late ? low : high;
-  assign sum_next = sum + 13'(toggle);
+  assign busy = phase != IDLE;
 
-  // COARSE RESULT AND FINE LIMITS
-  assign coarse_mean = sum_next << (3'd7 - window_log);
-  assign rounded     = 7'((coarse_mean + 13'd64) >> 7);
+  // NEXT STATES FOR EITHER DECISION
+  // late arrives half a cycle after the rising edge, so both outcomes are
+  // prepared from registers and the sample only selects.
+  for (genvar side = 0; side < 2; side++) begin : g_side
+    localparam bit late_side = side[0];
 
-  always_comb begin
-    centre = (rounded > 7'(code_max)) ? code_max : rounded[5:0];
-    pull_down = (centre > 6'(pull_offset)) ? centre - 6'(pull_offset) : 6'd0;
-    pull_up   = (7'(centre) + 7'(pull_offset) > 7'(code_max)) ? code_max
-                                                              : centre + 6'(pull_offset);
+    logic [5:0]  toggle, centre, pull_down, pull_up;
+    logic [12:0] sum_next, coarse_mean;
+    logic [6:0]  rounded;
+    logic [4:0]  tail_next;
+    phase_t phase_n;
+    logic [9:0] count_n;
+    logic [12:0] sum_n;
+    logic [5:0] low_n;
+    logic [5:0] high_n;
+    logic [5:0] code_n;
+    logic done_n;
+    logic one_sided_n;
+    logic side_high_n;
+    logic tail_one_sided_n;
+    logic [4:0] tail_run_n;
+    logic late_before_n;
+    logic [12:0] mean_n;
+    logic first_late_n;
+    logic mixed_n;
+    logic pull_late_n;
+
+    // TOGGLE TOWARD THE CORRECTING END
+    // late means the DCO is slow, and a lower code raises its frequency.
+    assign toggle   = late_side ? low : high;
+    assign sum_next = sum + 13'(toggle);
+
+    // COARSE RESULT AND FINE LIMITS
+    assign coarse_mean = sum_next << (3'd7 - window_log);
+    assign rounded     = 7'((coarse_mean + 13'd64) >> 7);
+
+    always_comb begin
+      centre = (rounded > 7'(code_max)) ? code_max : rounded[5:0];
+      pull_down = (centre > 6'(pull_offset)) ? centre - 6'(pull_offset) : 6'd0;
+      pull_up   = (7'(centre) + 7'(pull_offset) > 7'(code_max)) ? code_max
+                                                                : centre + 6'(pull_offset);
+    end
+
+    // RUN OF EQUAL DECISIONS IN THE WINDOW
+    always_comb
+      if (count == '0 || late_side != late_before) tail_next = 5'd1;
+      else if (tail_run != 5'(TAIL_RUN))      tail_next = tail_run + 5'd1;
+      else                                    tail_next = tail_run;
+
+    always_comb begin
+      phase_n = phase;
+      count_n = count;
+      sum_n = sum;
+      low_n = low;
+      high_n = high;
+      code_n = code;
+      done_n = done;
+      one_sided_n = one_sided;
+      side_high_n = side_high;
+      tail_one_sided_n = tail_one_sided;
+      tail_run_n = tail_run;
+      late_before_n = late_before;
+      mean_n = mean;
+      first_late_n = first_late;
+      mixed_n = mixed;
+      pull_late_n = pull_late;
+          done_n         = 1'b0;
+          late_before_n  = late_side;
+          if (abort) begin
+            phase_n  = IDLE;
+          end else if (start) begin
+            phase_n      = COARSE_SKIP;
+            count_n      = '0;
+            sum_n        = '0;
+            low_n        = '0;
+            high_n       = code_max;
+            code_n       = late_side ? 6'd0 : code_max;
+            one_sided_n  = 1'b0;
+            tail_one_sided_n  = 1'b0;
+          end else
+            case (phase)
+              COARSE_SKIP: begin
+                code_n   = toggle;
+                count_n  = count + 10'd1;
+                if (count == 10'(coarse_skip - 8'd2) || coarse_skip == 8'd1) begin
+                  phase_n  = COARSE_AVG;
+                  count_n  = '0;
+                end
+              end
+
+              COARSE_AVG: begin
+                code_n      = toggle;
+                sum_n       = sum_next;
+                count_n     = count + 10'd1;
+                tail_run_n  = tail_next;
+                if (count == '0) begin
+                  first_late_n  = late_side;
+                  mixed_n       = 1'b0;
+                end else if (late_side != first_late)
+                  mixed_n  = 1'b1;
+                if (count == 10'(coarse_window - 8'd1)) begin
+                  count_n           = '0;
+                  mean_n            = coarse_mean;
+                  tail_one_sided_n  = tail_next == 5'(TAIL_RUN);
+                  if (!(mixed || (count != '0 && late_side != first_late))) begin
+                    phase_n      = IDLE;
+                    done_n       = 1'b1;
+                    one_sided_n  = 1'b1;
+                    side_high_n  = !late_side;
+                  end else if (!fine_en) begin
+                    phase_n  = IDLE;
+                    done_n   = 1'b1;
+                  end else begin
+                    // Pull the phase in around the rounded mean before the fine pass.
+                    phase_n      = PULL;
+                    low_n        = (centre == 6'd0) ? 6'd0 : centre - 6'd1;
+                    high_n       = (centre == code_max) ? code_max : centre + 6'd1;
+                    pull_late_n  = late_side;
+                    code_n       = late_side ? pull_down : pull_up;
+                  end
+                end
+              end
+
+              PULL: begin
+                count_n  = count + 10'd1;
+                if (late_side != pull_late || count == 10'(PULL_LIMIT)) begin
+                  if (fine_skip == 8'd0) phase_n  = FINE_AVG;
+                  else                   phase_n  = FINE_SKIP;
+                  count_n  = '0;
+                  sum_n    = '0;
+                  code_n   = toggle;
+                end
+              end
+
+              FINE_SKIP: begin
+                code_n   = toggle;
+                count_n  = count + 10'd1;
+                if (count == 10'(fine_skip - 8'd1)) begin
+                  phase_n  = FINE_AVG;
+                  count_n  = '0;
+                end
+              end
+
+              FINE_AVG: begin
+                code_n      = toggle;
+                sum_n       = sum_next;
+                count_n     = count + 10'd1;
+                tail_run_n  = tail_next;
+                if (count == 10'(fine_window - 8'd1)) begin
+                  phase_n  = IDLE;
+                  done_n   = 1'b1;
+                  mean_n   = sum_next << (3'd7 - fine_log);
+                  tail_one_sided_n  = tail_next == 5'(TAIL_RUN);
+                end
+              end
+
+              default: phase_n = IDLE;
+            endcase
+    end
+
+    assign next[side] = {phase_n, count_n, sum_n, low_n, high_n, code_n, done_n, one_sided_n, side_high_n, tail_one_sided_n, tail_run_n, late_before_n, mean_n, first_late_n, mixed_n, pull_late_n};
   end
 
-  // RUN OF EQUAL DECISIONS IN THE WINDOW
-  always_comb
-    if (count == '0 || late != late_before) tail_next = 5'd1;
-    else if (tail_run != 5'(TAIL_RUN))      tail_next = tail_run + 5'd1;
-    else                                    tail_next = tail_run;
-
-  assign busy = phase != IDLE;
+  kauri_pick #(.WIDTH(70)) u_pick (
+    .select (late),
+    .zero   (next[0]),
+    .one    (next[1]),
+    .q      (picked)
+  );
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -85,100 +231,8 @@ module kauri_gear (
       first_late     <= 1'b0;
       mixed          <= 1'b0;
       pull_late      <= 1'b0;
-    end else begin
-      done        <= 1'b0;
-      late_before <= late;
-      if (abort) begin
-        phase <= IDLE;
-      end else if (start) begin
-        phase     <= COARSE_SKIP;
-        count     <= '0;
-        sum       <= '0;
-        low       <= '0;
-        high      <= code_max;
-        code      <= late ? 6'd0 : code_max;
-        one_sided <= 1'b0;
-        tail_one_sided <= 1'b0;
-      end else
-        case (phase)
-          COARSE_SKIP: begin
-            code  <= toggle;
-            count <= count + 10'd1;
-            if (count == 10'(coarse_skip - 8'd2) || coarse_skip == 8'd1) begin
-              phase <= COARSE_AVG;
-              count <= '0;
-            end
-          end
-
-          COARSE_AVG: begin
-            code     <= toggle;
-            sum      <= sum_next;
-            count    <= count + 10'd1;
-            tail_run <= tail_next;
-            if (count == '0) begin
-              first_late <= late;
-              mixed      <= 1'b0;
-            end else if (late != first_late)
-              mixed <= 1'b1;
-            if (count == 10'(coarse_window - 8'd1)) begin
-              count          <= '0;
-              mean           <= coarse_mean;
-              tail_one_sided <= tail_next == 5'(TAIL_RUN);
-              if (!(mixed || (count != '0 && late != first_late))) begin
-                phase     <= IDLE;
-                done      <= 1'b1;
-                one_sided <= 1'b1;
-                side_high <= !late;
-              end else if (!fine_en) begin
-                phase <= IDLE;
-                done  <= 1'b1;
-              end else begin
-                // Pull the phase in around the rounded mean before the fine pass.
-                phase     <= PULL;
-                low       <= (centre == 6'd0) ? 6'd0 : centre - 6'd1;
-                high      <= (centre == code_max) ? code_max : centre + 6'd1;
-                pull_late <= late;
-                code      <= late ? pull_down : pull_up;
-              end
-            end
-          end
-
-          PULL: begin
-            count <= count + 10'd1;
-            if (late != pull_late || count == 10'(PULL_LIMIT)) begin
-              if (fine_skip == 8'd0) phase <= FINE_AVG;
-              else                   phase <= FINE_SKIP;
-              count <= '0;
-              sum   <= '0;
-              code  <= toggle;
-            end
-          end
-
-          FINE_SKIP: begin
-            code  <= toggle;
-            count <= count + 10'd1;
-            if (count == 10'(fine_skip - 8'd1)) begin
-              phase <= FINE_AVG;
-              count <= '0;
-            end
-          end
-
-          FINE_AVG: begin
-            code     <= toggle;
-            sum      <= sum_next;
-            count    <= count + 10'd1;
-            tail_run <= tail_next;
-            if (count == 10'(fine_window - 8'd1)) begin
-              phase <= IDLE;
-              done  <= 1'b1;
-              mean  <= sum_next << (3'd7 - fine_log);
-              tail_one_sided <= tail_next == 5'(TAIL_RUN);
-            end
-          end
-
-          default: phase <= IDLE;
-        endcase
-    end
+    end else
+      {phase, count, sum, low, high, code, done, one_sided, side_high, tail_one_sided, tail_run, late_before, mean, first_late, mixed, pull_late} <= picked;
 
 `ifndef SYNTHESIS
   always @(posedge clk)

@@ -1,7 +1,9 @@
 // Proportional-integral tracking filter with a sigma-delta on the tracking bank.
 module kauri_pi #(
-  parameter int TRK_INIT = 32,
-  parameter int TRK_FRAC = 0           // reset fraction of I, 1/4096 LSB
+  parameter int TRK_INIT     = 32,
+  parameter int TRK_FRAC     = 0,       // reset fraction of I, 1/4096 LSB
+  parameter int KP_INIT      = 2,
+  parameter int KP_WAKE_INIT = 4
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -12,7 +14,11 @@ module kauri_pi #(
   input  logic        sd_en,
   input  logic        late,
   input  logic [6:0]  kp_now,          // 1/8 LSB
+  input  logic [6:0]  kp_cur,          // the schedule's Kp, as kp_now outside tracking
+  input  logic [6:0]  kp_top,
+  input  logic [2:0]  kp_op,           // how kp_cur moves at this edge
   input  logic [3:0]  kp,              // 1/8 LSB, normal gain
+  input  logic [3:0]  kp_next,         // and its value after this edge
   input  logic [3:0]  ki_shift,
   output logic [5:0]  trk,
   output logic        saturated
@@ -21,86 +27,161 @@ module kauri_pi #(
   localparam logic [17:0] INTEG_MAX = 18'(63) << 12;
   localparam logic [9:0]  Y_MAX     = 10'(63) << 3;
 
-  logic [2:0]         residue;
-  logic [3:0]         shift;
-  logic [8:0]         reciprocal;
-  logic [15:0]        ratio;
-  logic [19:0]        step;
-  logic signed [20:0] integ_sum;
-  logic [17:0]        integ_next;
-  logic signed [11:0] y_sum;
-  logic [9:0]         y_clipped, sd_sum;
-  logic [5:0]         trk_next;
-  logic [17:0]        integ;           // 6.12 fixed point
-  logic               y_saturated, integ_saturated;
+  // kp_op values, shared with kauri_seq
+  localparam logic [2:0] KP_HOLD   = 3'd0;
+  localparam logic [2:0] KP_TOP    = 3'd1;
+  localparam logic [2:0] KP_HALF   = 3'd2;
+  localparam logic [2:0] KP_FLOOR  = 3'd3;
+  localparam logic [2:0] KP_DOUBLE = 3'd4;
+
+  logic [2:0]  residue;
+  logic [3:0]  shift;
+  logic [15:0] ratio;
+  logic [19:0] step;
+  logic [17:0] integ;                  // 6.12 fixed point
+  logic [15:0] product [16], top [16], floor [16];   // kp_cur, kp_top and kp times each kp's reciprocal
+  logic [15:0] ratio_held, ratio_half;
+  logic [27:0] next [2], picked;      // {integ, trk, residue, saturated}
+
+  function automatic int reciprocal(int gain);
+    case (gain)
+      0, 1:    return 256;
+      2:       return 128;
+      3:       return 85;
+      4:       return 64;
+      5:       return 51;
+      6:       return 43;
+      7:       return 37;
+      8:       return 32;
+      9:       return 28;
+      10:      return 26;
+      11:      return 23;
+      12:      return 21;
+      13:      return 20;
+      14:      return 18;
+      default: return 17;
+    endcase
+  endfunction
 
   // INTEGRATOR STEP
   // Ki is scaled with the current Kp during the halving schedule, so the step
-  // is 2^(12-k) * kp_now / kp. The division uses a reciprocal table, and the
-  // exact step is used once kp_now is back at kp.
+  // is 2^(12-k) * kp_now / kp through a reciprocal table, and the exact step is
+  // used once kp_now is back at kp. A multiplier there does not settle in a
+  // cycle at the slow corner, so ratio holds kp_cur times the reciprocal of kp
+  // and moves with kp_cur by a shift or one subtraction. kp_cur times the other
+  // reciprocals is held as well, so that a write to kp only selects.
   // The schedule integrates with k at most 8, because I must take up the tracking pass's
   // error of up to half an LSB before the normal gains, and a smaller Ki leaves that error
   // to runs that set lost after lock.
+  for (genvar gain = 0; gain < 16; gain++) begin : g_product
+    localparam int R = reciprocal(gain);
+
+    assign top[gain]   = 16'(kp_top) * 16'(R);
+    assign floor[gain] = 16'(kp) * 16'(R);
+
+    if ((R & (R - 1)) == 0) begin : g_shift
+      assign product[gain] = 16'(kp_cur) * 16'(R);
+    end else begin : g_held
+      logic [15:0] held;
+
+      always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) held <= 16'(((KP_WAKE_INIT << 3) % 128) * R);
+        else
+          case (kp_op)
+            KP_TOP:    held <= top[gain];
+            KP_HALF:   held <= (held - (kp_cur[0] ? 16'(R) : 16'd0)) >> 1;
+            KP_FLOOR:  held <= floor[gain];
+            KP_DOUBLE: held <= held << 1;
+            default:   held <= held;
+          endcase
+
+      assign product[gain] = held;
+    end
+  end
+
+  // kp_cur >> 1 drops its low bit, so the product loses R times that bit before halving.
+  assign ratio_held = product[kp_next];
+  assign ratio_half = (ratio_held - (kp_cur[0] ? 16'(reciprocal(32'(kp_next))) : 16'd0)) >> 1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ratio <= 16'(((KP_WAKE_INIT << 3) % 128) * reciprocal(KP_INIT));
+    else
+      case (kp_op)
+        KP_TOP:    ratio <= top[kp_next];
+        KP_HALF:   ratio <= ratio_half;
+        KP_FLOOR:  ratio <= floor[kp_next];
+        KP_DOUBLE: ratio <= ratio_held << 1;
+        default:   ratio <= ratio_held;
+      endcase
+
   always_comb
     if (kp_now != 7'(kp) && ki_shift > 4'd8) shift = 4'd4;
     else if (ki_shift > 4'd12)               shift = 4'd0;
     else                                     shift = 4'd12 - ki_shift;
 
-  always_comb
-    case (kp)
-      4'd0, 4'd1: reciprocal = 9'd256;
-      4'd2:       reciprocal = 9'd128;
-      4'd3:       reciprocal = 9'd85;
-      4'd4:       reciprocal = 9'd64;
-      4'd5:       reciprocal = 9'd51;
-      4'd6:       reciprocal = 9'd43;
-      4'd7:       reciprocal = 9'd37;
-      4'd8:       reciprocal = 9'd32;
-      4'd9:       reciprocal = 9'd28;
-      4'd10:      reciprocal = 9'd26;
-      4'd11:      reciprocal = 9'd23;
-      4'd12:      reciprocal = 9'd21;
-      4'd13:      reciprocal = 9'd20;
-      4'd14:      reciprocal = 9'd18;
-      default:    reciprocal = 9'd17;
-    endcase
+  assign step  = (kp_now == 7'(kp)) ? 20'd1 << shift : 20'((28'(ratio) << shift) >> 8);
 
-  assign ratio  = kp_now * reciprocal;
-  assign step   = (kp_now == 7'(kp)) ? 20'd1 << shift : 20'((28'(ratio) << shift) >> 8);
+  // NEXT STATES FOR EITHER DECISION
+  // late arrives half a cycle after the rising edge, so both outcomes are
+  // prepared from registers and the sample only selects.
+  for (genvar side = 0; side < 2; side++) begin : g_side
+    logic signed [20:0] integ_sum;
+    logic [17:0]        integ_sum_limited;
+    logic               integ_saturated, y_saturated;
+    logic signed [11:0] y_sum;
+    logic [9:0]         y_clipped, sd_sum;
 
-  always_comb begin
-    integ_sum  = late ? $signed({3'b0, integ}) - $signed({1'b0, step})
-                      : $signed({3'b0, integ}) + $signed({1'b0, step});
-    integ_saturated = 1'b0;
-    if (integ_sum < 0) begin
-      integ_next      = '0;
-      integ_saturated = 1'b1;
-    end else if (integ_sum > $signed({3'b0, INTEG_MAX})) begin
-      integ_next      = INTEG_MAX;
-      integ_saturated = 1'b1;
-    end else
-      integ_next = integ_sum[17:0];
-  end
-
-  // PROPORTIONAL PATH, 6.3 FIXED POINT
-  always_comb begin
-    y_sum = late ? $signed({3'b0, integ[17:9]}) - $signed({5'b0, kp_now})
-                 : $signed({3'b0, integ[17:9]}) + $signed({5'b0, kp_now});
-    y_saturated = 1'b1;
-    if (y_sum < 0)                           y_clipped = '0;
-    else if (y_sum > $signed({2'b0, Y_MAX})) y_clipped = Y_MAX;
-    else begin
-      y_clipped   = y_sum[9:0];
-      y_saturated = 1'b0;
+    always_comb begin
+      integ_sum  = side ? $signed({3'b0, integ}) - $signed({1'b0, step})
+                        : $signed({3'b0, integ}) + $signed({1'b0, step});
+      integ_saturated = 1'b0;
+      if (integ_sum < 0) begin
+        integ_sum_limited = '0;
+        integ_saturated  = 1'b1;
+      end else if (integ_sum > $signed({3'b0, INTEG_MAX})) begin
+        integ_sum_limited = INTEG_MAX;
+        integ_saturated  = 1'b1;
+      end else
+        integ_sum_limited = integ_sum[17:0];
     end
+
+    // PROPORTIONAL PATH, 6.3 FIXED POINT
+    always_comb begin
+      y_sum = side ? $signed({3'b0, integ[17:9]}) - $signed({5'b0, kp_now})
+                   : $signed({3'b0, integ[17:9]}) + $signed({5'b0, kp_now});
+      y_saturated = 1'b1;
+      if (y_sum < 0)                           y_clipped = '0;
+      else if (y_sum > $signed({2'b0, Y_MAX})) y_clipped = Y_MAX;
+      else begin
+        y_clipped   = y_sum[9:0];
+        y_saturated = 1'b0;
+      end
+    end
+
+    // SIGMA-DELTA ON THE FRACTIONAL BITS
+    // y_clipped is at most 504, so y_clipped + residue never passes 63.875.
+    // Without the sigma-delta, y is rounded toward the correction. Rounding to nearest
+    // drops a Kp under half an LSB whenever I sits near a whole code.
+    assign sd_sum = sd_en ? y_clipped + 10'(residue) : y_clipped + (side ? 10'd0 : 10'd7);
+
+    always_comb
+      if (load)
+        next[side] = {load_value, load_value[17:12], 3'd0, 1'b0};
+      else if (run)
+        next[side] = {integrate ? integ_sum_limited : integ,
+                      (sd_sum[9:3] > 7'd63) ? 6'd63 : sd_sum[8:3],
+                      (sd_en && !y_saturated) ? sd_sum[2:0] : residue,
+                      y_saturated || (integrate && integ_saturated)};
+      else
+        next[side] = {integ, trk, residue, saturated};
   end
 
-  // SIGMA-DELTA ON THE FRACTIONAL BITS
-  // y_clipped is at most 504, so y_clipped + residue never passes 63.875.
-  // Without the sigma-delta, y is rounded toward the correction. Rounding to nearest
-  // drops a Kp under half an LSB whenever I sits near a whole code.
-  assign sd_sum   = sd_en ? y_clipped + 10'(residue) : y_clipped + (late ? 10'd0 : 10'd7);
-  assign trk_next = (sd_sum[9:3] > 7'd63) ? 6'd63 : sd_sum[8:3];
+  kauri_pick #(.WIDTH(28)) u_pick (
+    .select (late),
+    .zero   (next[0]),
+    .one    (next[1]),
+    .q      (picked)
+  );
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -108,19 +189,8 @@ module kauri_pi #(
       trk       <= 6'(TRK_INIT);
       residue   <= '0;
       saturated <= 1'b0;
-    end else if (load) begin
-      integ     <= load_value;
-      trk       <= load_value[17:12];
-      residue   <= '0;
-      saturated <= 1'b0;
-    end else if (run) begin
-      trk       <= trk_next;
-      saturated <= y_saturated || (integrate && integ_saturated);
-      if (sd_en && !y_saturated)
-        residue <= sd_sum[2:0];
-      if (integrate)
-        integ <= integ_next;
-    end
+    end else
+      {integ, trk, residue, saturated} <= picked;
 
 `ifndef SYNTHESIS
   logic [5:0] trk_before;
@@ -141,6 +211,8 @@ module kauri_pi #(
       kp_used_before <= kp_used;
       ran            <= run && !load;
       assert (integ <= INTEG_MAX) else $error("I above 63: %h", integ);
+      assert (ratio == 16'(kp_cur) * 16'(reciprocal(32'(kp))))
+        else $error("Ki scale %0d for kp_cur %0d and kp %0d", ratio, kp_cur, kp);
       if (ran) begin
         assert (!(trk_before == 6'd63 && trk == 6'd0) && !(trk_before == 6'd0 && trk == 6'd63))
           else $error("trk wrapped from %0d to %0d", trk_before, trk);

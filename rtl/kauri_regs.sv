@@ -41,6 +41,7 @@ module kauri_regs #(
 
   // TRK_GAIN
   output logic [3:0]  kp,             // 1/8 LSB
+  output logic [3:0]  kp_next,        // kp after this edge
   output logic [3:0]  ki_shift,
   output logic [3:0]  kp_wake,        // LSB
   output logic [2:0]  k_wake,
@@ -82,10 +83,11 @@ module kauri_regs #(
   localparam logic [5:0] ADDR_CODES    = 6'h14;
   localparam logic [5:0] ADDR_STATUS   = 6'h18;
 
-  logic write, slip_seen;
+  logic write, slip_seen, slip_next;
 
-  assign pready = 1'b1;
-  assign write  = psel && penable && pwrite;
+  assign pready  = 1'b1;
+  assign write   = psel && penable && pwrite;
+  assign kp_next = (write && paddr == ADDR_TRK_GAIN) ? pwdata[3:0] : kp;
 
   // WRITABLE FIELDS
   always_ff @(posedge clk or negedge rst_n)
@@ -145,10 +147,17 @@ module kauri_regs #(
     end
 
   // STICKY SLIP FLAG
+  // slip comes from a falling-edge sample, so it only selects.
+  kauri_pick u_slip_pick (
+    .select (slip),
+    .zero   (slip_seen && !(write && paddr == ADDR_STATUS && pwdata[7])),
+    .one    (1'b1),
+    .q      (slip_next)
+  );
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                                          slip_seen <= 1'b0;
-    else if (slip)                                       slip_seen <= 1'b1;
-    else if (write && paddr == ADDR_STATUS && pwdata[7]) slip_seen <= 1'b0;
+    if (!rst_n) slip_seen <= 1'b0;
+    else        slip_seen <= slip_next;
 
   assign lost_clear = write && paddr == ADDR_STATUS && pwdata[5];
 

@@ -59,6 +59,9 @@ module kauri_seq #(
   output logic        track_normal,
   input  logic        lock,
   input  logic        lost_event,
+  output logic [6:0]  kp_cur,
+  output logic [6:0]  kp_top,
+  output logic [2:0]  kp_op,           // how kp_cur moves at this edge
 
   // OUTPUTS
   output logic [3:0]  state_code,
@@ -103,6 +106,13 @@ module kauri_seq #(
   localparam int          PULL_LIMIT   = 1023;
   localparam int          EQUAL_DOUBLE = 8;
 
+  // kp_op values, shared with kauri_pi
+  localparam logic [2:0]  KP_HOLD      = 3'd0;
+  localparam logic [2:0]  KP_TOP       = 3'd1;
+  localparam logic [2:0]  KP_HALF      = 3'd2;
+  localparam logic [2:0]  KP_FLOOR     = 3'd3;
+  localparam logic [2:0]  KP_DOUBLE    = 3'd4;
+
   state_t      state, target;
   logic        entry, cold, late_before;
   logic        crossed;
@@ -114,14 +124,15 @@ module kauri_seq #(
   logic [3:0]  pvt_q;
   logic [4:0]  acq_base, acq_q;
   logic        pull_late, pull_back;
-  logic [6:0]  kp_cur, kp_floor, kp_top;
+  logic [6:0]  kp_floor;
+  logic [104:0] next [4], next_late [2], picked;   // the registers and kp_op
+  logic        doubles [4];
   logic [15:0] timer;
   logic        timer_on;
   logic [12:0] mean_rounded;
   logic [3:0]  pvt_rounded;
   logic [4:0]  acq_rounded, pull_down, pull_up;
   logic        near_end, toward_high, can_step, gear_at_end;
-  logic        halve, double;
   logic        pass_one_sided;
   logic [7:0]  kp_doubled;
 
@@ -192,12 +203,467 @@ module kauri_seq #(
   assign slip = tog_equal && released == 2'd3 && div_rst_n && dco_en;
 
   // KP SCHEDULE
-  assign halve  = state == HALVING && !entry && late != late_before;
-  assign double = state == HALVING && !entry && late == late_before &&
-                  equal_count == 3'(EQUAL_DOUBLE - 1);
+  assign kp_op = picked[2:0];
+
 
   // Doubled in eight bits so that a kp_wake of 8 or more saturates at kp_top.
   assign kp_doubled = {kp_cur, 1'b0};
+
+  // NEXT STATES FOR EVERY DECISION
+  // late and slip arrive half a cycle after the rising edge, so the next state is
+  // prepared from registers for each of their four values and the samples only select.
+  for (genvar pick = 0; pick < 4; pick++) begin : g_pick
+    localparam bit late_side = pick[0];
+    localparam bit slip_side = pick[1];
+
+    logic halve, double;
+    state_t state_n;
+    state_t target_n;
+    logic entry_n;
+    logic crossed_n;
+    logic [4:0] top_run_n;
+    logic cold_n;
+    logic late_before_n;
+    logic [9:0] count_n;
+    logic [1:0] step_overs_n;
+    logic [2:0] confirms_n;
+    logic pass_retried_n;
+    logic [2:0] equal_count_n;
+    logic [3:0] pvt_q_n;
+    logic [4:0] acq_base_n;
+    logic [4:0] acq_q_n;
+    logic pull_late_n;
+    logic pull_back_n;
+    logic dco_en_n;
+    logic bias_en_n;
+    logic div_rst_n_n;
+    logic cal_fail_n;
+    logic cal_valid_n;
+    logic timer_on_n;
+    logic [15:0] timer_n;
+    logic timeout_n;
+    logic gear_abort_n;
+    logic pi_load_n;
+    logic [17:0] pi_load_value_n;
+    logic [2:0] kp_op_n;
+    logic [6:0] kp_cur_n;
+
+    assign halve  = state == HALVING && !entry && late_side != late_before;
+    assign double = state == HALVING && !entry && late_side == late_before &&
+                    equal_count == 3'(EQUAL_DOUBLE - 1);
+    assign doubles[pick] = double;
+
+    always_comb begin
+      state_n = state;
+      target_n = target;
+      entry_n = entry;
+      crossed_n = crossed;
+      top_run_n = top_run;
+      cold_n = cold;
+      late_before_n = late_before;
+      count_n = count;
+      step_overs_n = step_overs;
+      confirms_n = confirms;
+      pass_retried_n = pass_retried;
+      equal_count_n = equal_count;
+      pvt_q_n = pvt_q;
+      acq_base_n = acq_base;
+      acq_q_n = acq_q;
+      pull_late_n = pull_late;
+      pull_back_n = pull_back;
+      dco_en_n = dco_en;
+      bias_en_n = bias_en;
+      div_rst_n_n = div_rst_n;
+      cal_fail_n = cal_fail;
+      cal_valid_n = cal_valid;
+      timer_on_n = timer_on;
+      timer_n = timer;
+      timeout_n = timeout;
+      gear_abort_n = gear_abort;
+      pi_load_n = pi_load;
+      pi_load_value_n = pi_load_value;
+      kp_op_n = KP_HOLD;
+          entry_n        = 1'b0;
+          late_before_n  = late_side;
+          gear_abort_n   = 1'b0;
+          pi_load_n      = 1'b0;
+
+          // LOCK TIMEOUT
+          if (timer_on) begin
+            if (lock)
+              timer_on_n  = 1'b0;
+            else if (timer == 16'(1) << (5'(timeout_log) + 5'd8)) begin
+              timer_on_n  = 1'b0;
+              timeout_n   = 1'b1;
+            end else
+              timer_n  = timer + 16'd1;
+          end
+
+          if (!enable) begin
+            state_n       = OFF;
+            bias_en_n     = 1'b0;
+            dco_en_n      = 1'b0;
+            div_rst_n_n   = 1'b0;
+            cal_valid_n   = 1'b0;
+            timer_on_n    = 1'b0;
+            gear_abort_n  = 1'b1;
+            acq_q_n       = acq_base;
+          end else if (sleep && state != OFF && state != BIAS && state != START && state != SLEEP) begin
+            // Every code and I are held. The acquisition code goes back to its base
+            // because a pull-in offset must never be stored.
+            state_n       = SLEEP;
+            dco_en_n      = 1'b0;
+            div_rst_n_n   = 1'b0;
+            gear_abort_n  = 1'b1;
+            acq_q_n       = acq_base;
+            timer_on_n    = 1'b0;
+            if (recal) begin
+              cal_valid_n  = 1'b0;
+              cal_fail_n   = 1'b0;
+            end
+          end else if (recal && state != OFF && state != BIAS && state != START) begin
+            if (state == SLEEP || state == WAKE) begin
+              cal_valid_n  = 1'b0;
+              cal_fail_n   = 1'b0;
+            end else begin
+              state_n       = RESTART;
+              target_n      = PVT_GEAR;
+              count_n       = '0;
+              div_rst_n_n   = 1'b0;
+              cold_n        = 1'b1;
+              cal_valid_n   = 1'b0;
+              cal_fail_n    = 1'b0;
+              gear_abort_n  = 1'b1;
+              acq_q_n       = acq_base;
+              timer_on_n    = 1'b1;
+              timer_n       = '0;
+              timeout_n     = 1'b0;
+            end
+          end else
+            case (state)
+              OFF: begin
+                count_n  = '0;
+                state_n  = BIAS;
+                bias_en_n  = 1'b1;
+              end
+
+              // A standby request holds the DCO off once the bias has settled.
+              BIAS: begin
+                if (count <= 10'({bias_wait, 5'd0}))
+                  count_n  = count + 10'd1;
+                if (count >= 10'({bias_wait, 5'd0}) && !sleep) begin
+                  state_n     = START;
+                  count_n     = '0;
+                  cal_fail_n  = 1'b0;
+                  dco_en_n    = 1'b1;
+                  timer_on_n  = 1'b1;
+                  timer_n     = '0;
+                  timeout_n   = 1'b0;
+                end
+              end
+
+              // A standby request here turns the DCO off and restarts the wait for it.
+              START: begin
+                count_n   = count + 10'd1;
+                dco_en_n  = !sleep;
+                if (sleep)
+                  count_n  = '0;
+                else if (count >= 10'(t_start)) begin
+                  state_n      = RESTART;
+                  count_n      = 10'd1;
+                  if (open_loop)
+                    target_n  = OPEN;
+                  else if (skip_cal) begin
+                    target_n         = PULL_IN;
+                    cold_n           = 1'b0;
+                    cal_valid_n      = 1'b1;
+                    pvt_q_n          = pvt_set;
+                    acq_base_n       = acq_set;
+                    acq_q_n          = acq_set;
+                    pi_load_n        = 1'b1;
+                    pi_load_value_n  = 18'(trk_set) << 12;
+                  end else begin
+                    target_n     = PVT_GEAR;
+                    cold_n       = 1'b1;
+                    cal_valid_n  = 1'b0;
+                  end
+                end
+              end
+
+              // Hold the divider in reset for two cycles, release it on a
+              // reference edge and give it two cycles to produce its first edge.
+              RESTART: begin
+                count_n      = count + 10'd1;
+                div_rst_n_n  = count != 10'd0;
+                if (count == 10'd3) begin
+                  state_n  = target;
+                  entry_n  = 1'b1;
+                  count_n  = '0;
+                  if (target == PVT_GEAR) begin
+                    step_overs_n     = '0;
+                    pass_retried_n   = 1'b0;
+                    acq_base_n       = ACQ_MID;
+                    acq_q_n          = ACQ_MID;
+                    pi_load_n        = 1'b1;
+                    pi_load_value_n  = TRK_MID;
+                  end
+                  if (target == ACQ_GEAR) begin
+                    cold_n           = 1'b1;
+                    confirms_n       = '0;
+                    pi_load_n        = 1'b1;
+                    pi_load_value_n  = TRK_MID;
+                  end
+                end
+              end
+
+              PVT_GEAR: begin
+                if (slip_side && gear_at_end) begin
+                  pvt_q_n       = gear_code[3:0];
+                  gear_abort_n  = 1'b1;
+                  state_n       = RESTART;
+                  target_n      = ACQ_GEAR;
+                  count_n       = '0;
+                  div_rst_n_n   = 1'b0;
+                end else if (gear_done) begin
+                  if (gear_one_sided)
+                    pvt_q_n  = gear_side_high ? 4'(PVT_MAX) : 4'd0;
+                  else
+                    pvt_q_n  = pvt_rounded;
+                  state_n      = RESTART;
+                  target_n     = ACQ_GEAR;
+                  count_n      = '0;
+                  div_rst_n_n  = 1'b0;
+                end
+              end
+
+              ACQ_GEAR: begin
+                if (slip_side && gear_at_end) begin
+                  gear_abort_n  = 1'b1;
+                  if (step_overs != 2'(STEP_LIMIT) &&
+                      (gear_code != 6'd0 ? pvt_q != 4'(PVT_MAX) : pvt_q != 4'd0)) begin
+                    pvt_q_n       = gear_code != 6'd0 ? pvt_q + 4'd1 : pvt_q - 4'd1;
+                    step_overs_n  = step_overs + 2'd1;
+                    state_n       = RESTART;
+                    target_n      = ACQ_GEAR;
+                    count_n       = '0;
+                    div_rst_n_n   = 1'b0;
+                  end else begin
+                    state_n     = FAIL;
+                    cal_fail_n  = 1'b1;
+                  end
+                end else if (gear_done) begin
+                  if (near_end && can_step) begin
+                    pvt_q_n       = toward_high ? pvt_q + 4'd1 : pvt_q - 4'd1;
+                    step_overs_n  = step_overs + 2'd1;
+                    state_n       = RESTART;
+                    target_n      = ACQ_GEAR;
+                    count_n       = '0;
+                    div_rst_n_n   = 1'b0;
+                  end else if (gear_one_sided) begin
+                    // Keep the code at the end and look again before failing, so
+                    // that a slow pull-in of the restart phase is not taken for a
+                    // target out of reach.
+                    if (confirms != 3'(CONFIRM_MAX)) begin
+                      confirms_n  = confirms + 3'd1;
+                      entry_n     = 1'b1;
+                    end else begin
+                      state_n     = FAIL;
+                      cal_fail_n  = 1'b1;
+                    end
+                  end else begin
+                    acq_base_n   = acq_rounded;
+                    acq_q_n      = acq_rounded;
+                    state_n      = RESTART;
+                    target_n     = PULL_IN;
+                    count_n      = '0;
+                    div_rst_n_n  = 1'b0;
+                  end
+                end
+              end
+
+              PULL_IN: begin
+                count_n  = count + 10'd1;
+                if (entry) begin
+                  pull_back_n  = 1'b0;
+                  pull_late_n  = late_side;
+                  acq_q_n      = late_side ? pull_down : pull_up;
+                end else if (pull_back) begin
+                  acq_q_n      = acq_base;
+                  pull_back_n  = 1'b0;
+                  count_n      = '0;
+                  entry_n      = 1'b1;
+                  if (cold) state_n  = P_PASS;
+                  else      state_n  = HALVING;
+                  kp_op_n      = KP_TOP;
+                end else if (late_side != pull_late || count == 10'(PULL_LIMIT)) begin
+                  // The sign change is seen one cycle after the crossing, so the
+                  // offset is reversed for one cycle to take back the overshoot.
+                  acq_q_n      = pull_late ? pull_up : pull_down;
+                  pull_back_n  = 1'b1;
+                end
+              end
+
+              P_PASS: begin
+                if (slip_side && gear_busy) begin
+                  gear_abort_n  = 1'b1;
+                  state_n       = FAIL;
+                  cal_fail_n    = 1'b1;
+                end else if (gear_done && pass_one_sided) begin
+                  // Run the acquisition gear once more, and fail if the second pass is one-sided too.
+                  if (pass_retried) begin
+                    state_n     = FAIL;
+                    cal_fail_n  = 1'b1;
+                  end else begin
+                    pass_retried_n  = 1'b1;
+                    state_n         = RESTART;
+                    target_n        = ACQ_GEAR;
+                    count_n         = '0;
+                    div_rst_n_n     = 1'b0;
+                  end
+                end else if (gear_done) begin
+                  pi_load_n        = 1'b1;
+                  pi_load_value_n  = {gear_mean, 5'b0};
+                  cal_valid_n      = 1'b1;
+                  pass_retried_n   = 1'b0;
+                  state_n          = HALVING;
+                  entry_n          = 1'b1;
+                  kp_op_n          = KP_TOP;
+                end
+              end
+
+              // equal_count holds the length of the current run of equal
+              // decisions, restarted after each doubling.
+              HALVING: begin
+                if (entry || late_side != late_before || kp_cur < kp_top)
+                  top_run_n  = '0;
+                else if (top_run != 5'd31)
+                  top_run_n  = top_run + 5'd1;
+                if (entry)
+                  crossed_n  = 1'b0;
+                else if (halve || top_run == 5'd15)
+                  crossed_n  = 1'b1;
+                // A half within 1.5 times the normal gain goes straight to it, because such a stage
+                // costs as many cycles as any other and gains little.
+                if (halve) begin
+                  kp_op_n        = (kp_cur >> 1 > kp_floor + (kp_floor >> 1)) ? KP_HALF : KP_FLOOR;
+                  equal_count_n  = 3'd1;
+                end else if (double) begin
+                  kp_op_n        = (kp_doubled < 8'(kp_top)) ? KP_DOUBLE : KP_TOP;
+                  equal_count_n  = '0;
+                end else
+                  equal_count_n  = equal_count + 3'd1;
+                if (entry)
+                  equal_count_n  = 3'd1;
+                if (kp_cur <= kp_floor)
+                  state_n  = TRACK;
+              end
+
+              // The recalibration starts as a fresh acquisition gear does, with no
+              // step-overs spent and the tracking pass to follow.
+              TRACK: begin
+                if (lost_event && autorecal) begin
+                  state_n         = RESTART;
+                  target_n        = ACQ_GEAR;
+                  step_overs_n    = '0;
+                  pass_retried_n  = 1'b0;
+                  count_n         = '0;
+                  div_rst_n_n     = 1'b0;
+                  cal_valid_n     = 1'b0;
+                  timer_on_n      = 1'b1;
+                  timer_n         = '0;
+                  timeout_n       = 1'b0;
+                end
+              end
+
+              SLEEP: begin
+                if (!sleep) begin
+                  state_n     = WAKE;
+                  count_n     = '0;
+                  dco_en_n    = 1'b1;
+                  timer_on_n  = 1'b1;
+                  timer_n     = '0;
+                  timeout_n   = 1'b0;
+                end
+              end
+
+              WAKE: begin
+                count_n  = count + 10'd1;
+                if (count >= 10'(t_start)) begin
+                  state_n  = RESTART;
+                  count_n  = 10'd1;
+                  if (cal_fail)
+                    target_n  = FAIL;
+                  else if (open_loop)
+                    target_n  = OPEN;
+                  else if (cal_valid) begin
+                    target_n  = PULL_IN;
+                    cold_n    = 1'b0;
+                  end else begin
+                    target_n  = PVT_GEAR;
+                    cold_n    = 1'b1;
+                  end
+                end
+              end
+
+              OPEN: begin
+                pvt_q_n          = pvt_set;
+                acq_base_n       = acq_set;
+                acq_q_n          = acq_set;
+                pi_load_n        = 1'b1;
+                pi_load_value_n  = 18'(trk_set) << 12;
+                if (!open_loop) begin
+                  state_n      = RESTART;
+                  if (skip_cal) target_n  = PULL_IN;
+                  else          target_n  = PVT_GEAR;
+                  cold_n       = !skip_cal;
+                  cal_valid_n  = skip_cal;
+                  count_n      = '0;
+                  div_rst_n_n  = 1'b0;
+                end
+              end
+
+              FAIL: ;
+
+              default: state_n = OFF;
+            endcase
+
+          if (state != PULL_IN)
+            pull_back_n  = 1'b0;
+
+          // A gear start invalidates the stored calibration.
+          if (enable && state == RESTART && count == 10'd3 &&
+              (target == PVT_GEAR || target == ACQ_GEAR))
+            cal_valid_n  = 1'b0;
+    end
+
+
+    always_comb
+      case (kp_op_n)
+        KP_TOP:    kp_cur_n = kp_top;
+        KP_HALF:   kp_cur_n = kp_cur >> 1;
+        KP_FLOOR:  kp_cur_n = kp_floor;
+        KP_DOUBLE: kp_cur_n = kp_doubled[6:0];
+        default:   kp_cur_n = kp_cur;
+      endcase
+
+    assign next[pick] = {state_n, target_n, entry_n, crossed_n, top_run_n, cold_n, late_before_n, count_n, step_overs_n, confirms_n, pass_retried_n, equal_count_n, pvt_q_n, acq_base_n, acq_q_n, pull_late_n, pull_back_n, dco_en_n, bias_en_n, div_rst_n_n, cal_fail_n, cal_valid_n, timer_on_n, timer_n, timeout_n, gear_abort_n, pi_load_n, pi_load_value_n, kp_cur_n, kp_op_n};
+  end
+
+  for (genvar side = 0; side < 2; side++) begin : g_late
+    kauri_pick #(.WIDTH(105)) u_pick (
+      .select (late),
+      .zero   (next[2 * side]),
+      .one    (next[2 * side + 1]),
+      .q      (next_late[side])
+    );
+  end
+
+  kauri_pick #(.WIDTH(105)) u_slip_pick (
+    .select (slip),
+    .zero   (next_late[0]),
+    .one    (next_late[1]),
+    .q      (picked)
+  );
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n)
@@ -219,7 +685,6 @@ module kauri_seq #(
       acq_q       <= 5'(ACQ_INIT);
       pull_late   <= 1'b0;
       pull_back   <= 1'b0;
-      kp_cur      <= 7'(KP_WAKE_INIT) << 3;
       dco_en      <= START_TRACK;
       bias_en     <= START_TRACK;
       div_rst_n   <= START_TRACK;
@@ -231,359 +696,10 @@ module kauri_seq #(
       gear_abort  <= 1'b0;
       pi_load     <= 1'b0;
       pi_load_value <= '0;
-    end else begin
-      entry       <= 1'b0;
-      late_before <= late;
-      gear_abort  <= 1'b0;
-      pi_load     <= 1'b0;
+      kp_cur      <= 7'(KP_WAKE_INIT) << 3;
+    end else
+      {state, target, entry, crossed, top_run, cold, late_before, count, step_overs, confirms, pass_retried, equal_count, pvt_q, acq_base, acq_q, pull_late, pull_back, dco_en, bias_en, div_rst_n, cal_fail, cal_valid, timer_on, timer, timeout, gear_abort, pi_load, pi_load_value, kp_cur} <= picked[104:3];
 
-      // LOCK TIMEOUT
-      if (timer_on) begin
-        if (lock)
-          timer_on <= 1'b0;
-        else if (timer == 16'(1) << (5'(timeout_log) + 5'd8)) begin
-          timer_on <= 1'b0;
-          timeout  <= 1'b1;
-        end else
-          timer <= timer + 16'd1;
-      end
-
-      if (!enable) begin
-        state      <= OFF;
-        bias_en    <= 1'b0;
-        dco_en     <= 1'b0;
-        div_rst_n  <= 1'b0;
-        cal_valid  <= 1'b0;
-        timer_on   <= 1'b0;
-        gear_abort <= 1'b1;
-        acq_q      <= acq_base;
-      end else if (sleep && state != OFF && state != BIAS && state != START && state != SLEEP) begin
-        // Every code and I are held. The acquisition code goes back to its base
-        // because a pull-in offset must never be stored.
-        state      <= SLEEP;
-        dco_en     <= 1'b0;
-        div_rst_n  <= 1'b0;
-        gear_abort <= 1'b1;
-        acq_q      <= acq_base;
-        timer_on   <= 1'b0;
-        if (recal) begin
-          cal_valid <= 1'b0;
-          cal_fail  <= 1'b0;
-        end
-      end else if (recal && state != OFF && state != BIAS && state != START) begin
-        if (state == SLEEP || state == WAKE) begin
-          cal_valid <= 1'b0;
-          cal_fail  <= 1'b0;
-        end else begin
-          state      <= RESTART;
-          target     <= PVT_GEAR;
-          count      <= '0;
-          div_rst_n  <= 1'b0;
-          cold       <= 1'b1;
-          cal_valid  <= 1'b0;
-          cal_fail   <= 1'b0;
-          gear_abort <= 1'b1;
-          acq_q      <= acq_base;
-          timer_on   <= 1'b1;
-          timer      <= '0;
-          timeout    <= 1'b0;
-        end
-      end else
-        case (state)
-          OFF: begin
-            count <= '0;
-            state <= BIAS;
-            bias_en <= 1'b1;
-          end
-
-          // A standby request holds the DCO off once the bias has settled.
-          BIAS: begin
-            if (count <= 10'({bias_wait, 5'd0}))
-              count <= count + 10'd1;
-            if (count >= 10'({bias_wait, 5'd0}) && !sleep) begin
-              state    <= START;
-              count    <= '0;
-              cal_fail <= 1'b0;
-              dco_en   <= 1'b1;
-              timer_on <= 1'b1;
-              timer    <= '0;
-              timeout  <= 1'b0;
-            end
-          end
-
-          // A standby request here turns the DCO off and restarts the wait for it.
-          START: begin
-            count  <= count + 10'd1;
-            dco_en <= !sleep;
-            if (sleep)
-              count <= '0;
-            else if (count >= 10'(t_start)) begin
-              state     <= RESTART;
-              count     <= 10'd1;
-              if (open_loop)
-                target <= OPEN;
-              else if (skip_cal) begin
-                target        <= PULL_IN;
-                cold          <= 1'b0;
-                cal_valid     <= 1'b1;
-                pvt_q         <= pvt_set;
-                acq_base      <= acq_set;
-                acq_q         <= acq_set;
-                pi_load       <= 1'b1;
-                pi_load_value <= 18'(trk_set) << 12;
-              end else begin
-                target    <= PVT_GEAR;
-                cold      <= 1'b1;
-                cal_valid <= 1'b0;
-              end
-            end
-          end
-
-          // Hold the divider in reset for two cycles, release it on a
-          // reference edge and give it two cycles to produce its first edge.
-          RESTART: begin
-            count     <= count + 10'd1;
-            div_rst_n <= count != 10'd0;
-            if (count == 10'd3) begin
-              state <= target;
-              entry <= 1'b1;
-              count <= '0;
-              if (target == PVT_GEAR) begin
-                step_overs    <= '0;
-                pass_retried  <= 1'b0;
-                acq_base      <= ACQ_MID;
-                acq_q         <= ACQ_MID;
-                pi_load       <= 1'b1;
-                pi_load_value <= TRK_MID;
-              end
-              if (target == ACQ_GEAR) begin
-                cold          <= 1'b1;
-                confirms      <= '0;
-                pi_load       <= 1'b1;
-                pi_load_value <= TRK_MID;
-              end
-            end
-          end
-
-          PVT_GEAR: begin
-            if (slip && gear_at_end) begin
-              pvt_q      <= gear_code[3:0];
-              gear_abort <= 1'b1;
-              state      <= RESTART;
-              target     <= ACQ_GEAR;
-              count      <= '0;
-              div_rst_n  <= 1'b0;
-            end else if (gear_done) begin
-              if (gear_one_sided)
-                pvt_q <= gear_side_high ? 4'(PVT_MAX) : 4'd0;
-              else
-                pvt_q <= pvt_rounded;
-              state     <= RESTART;
-              target    <= ACQ_GEAR;
-              count     <= '0;
-              div_rst_n <= 1'b0;
-            end
-          end
-
-          ACQ_GEAR: begin
-            if (slip && gear_at_end) begin
-              gear_abort <= 1'b1;
-              if (step_overs != 2'(STEP_LIMIT) &&
-                  (gear_code != 6'd0 ? pvt_q != 4'(PVT_MAX) : pvt_q != 4'd0)) begin
-                pvt_q      <= gear_code != 6'd0 ? pvt_q + 4'd1 : pvt_q - 4'd1;
-                step_overs <= step_overs + 2'd1;
-                state      <= RESTART;
-                target     <= ACQ_GEAR;
-                count      <= '0;
-                div_rst_n  <= 1'b0;
-              end else begin
-                state    <= FAIL;
-                cal_fail <= 1'b1;
-              end
-            end else if (gear_done) begin
-              if (near_end && can_step) begin
-                pvt_q      <= toward_high ? pvt_q + 4'd1 : pvt_q - 4'd1;
-                step_overs <= step_overs + 2'd1;
-                state      <= RESTART;
-                target     <= ACQ_GEAR;
-                count      <= '0;
-                div_rst_n  <= 1'b0;
-              end else if (gear_one_sided) begin
-                // Keep the code at the end and look again before failing, so
-                // that a slow pull-in of the restart phase is not taken for a
-                // target out of reach.
-                if (confirms != 3'(CONFIRM_MAX)) begin
-                  confirms <= confirms + 3'd1;
-                  entry    <= 1'b1;
-                end else begin
-                  state    <= FAIL;
-                  cal_fail <= 1'b1;
-                end
-              end else begin
-                acq_base  <= acq_rounded;
-                acq_q     <= acq_rounded;
-                state     <= RESTART;
-                target    <= PULL_IN;
-                count     <= '0;
-                div_rst_n <= 1'b0;
-              end
-            end
-          end
-
-          PULL_IN: begin
-            count <= count + 10'd1;
-            if (entry) begin
-              pull_back <= 1'b0;
-              pull_late <= late;
-              acq_q     <= late ? pull_down : pull_up;
-            end else if (pull_back) begin
-              acq_q     <= acq_base;
-              pull_back <= 1'b0;
-              count     <= '0;
-              entry     <= 1'b1;
-              if (cold) state <= P_PASS;
-              else      state <= HALVING;
-              kp_cur    <= kp_top;
-            end else if (late != pull_late || count == 10'(PULL_LIMIT)) begin
-              // The sign change is seen one cycle after the crossing, so the
-              // offset is reversed for one cycle to take back the overshoot.
-              acq_q     <= pull_late ? pull_up : pull_down;
-              pull_back <= 1'b1;
-            end
-          end
-
-          P_PASS: begin
-            if (slip && gear_busy) begin
-              gear_abort <= 1'b1;
-              state      <= FAIL;
-              cal_fail   <= 1'b1;
-            end else if (gear_done && pass_one_sided) begin
-              // Run the acquisition gear once more, and fail if the second pass is one-sided too.
-              if (pass_retried) begin
-                state    <= FAIL;
-                cal_fail <= 1'b1;
-              end else begin
-                pass_retried <= 1'b1;
-                state        <= RESTART;
-                target       <= ACQ_GEAR;
-                count        <= '0;
-                div_rst_n    <= 1'b0;
-              end
-            end else if (gear_done) begin
-              pi_load       <= 1'b1;
-              pi_load_value <= {gear_mean, 5'b0};
-              cal_valid     <= 1'b1;
-              pass_retried  <= 1'b0;
-              state         <= HALVING;
-              entry         <= 1'b1;
-              kp_cur        <= kp_top;
-            end
-          end
-
-          // equal_count holds the length of the current run of equal
-          // decisions, restarted after each doubling.
-          HALVING: begin
-            if (entry || late != late_before || kp_cur < kp_top)
-              top_run <= '0;
-            else if (top_run != 5'd31)
-              top_run <= top_run + 5'd1;
-            if (entry)
-              crossed <= 1'b0;
-            else if (halve || top_run == 5'd15)
-              crossed <= 1'b1;
-            // A half within 1.5 times the normal gain goes straight to it, because such a stage
-            // costs as many cycles as any other and gains little.
-            if (halve) begin
-              kp_cur      <= (kp_cur >> 1 > kp_floor + (kp_floor >> 1)) ? kp_cur >> 1 : kp_floor;
-              equal_count <= 3'd1;
-            end else if (double) begin
-              kp_cur      <= (kp_doubled < 8'(kp_top)) ? kp_doubled[6:0] : kp_top;
-              equal_count <= '0;
-            end else
-              equal_count <= equal_count + 3'd1;
-            if (entry)
-              equal_count <= 3'd1;
-            if (kp_cur <= kp_floor)
-              state <= TRACK;
-          end
-
-          // The recalibration starts as a fresh acquisition gear does, with no
-          // step-overs spent and the tracking pass to follow.
-          TRACK: begin
-            if (lost_event && autorecal) begin
-              state        <= RESTART;
-              target       <= ACQ_GEAR;
-              step_overs   <= '0;
-              pass_retried <= 1'b0;
-              count        <= '0;
-              div_rst_n    <= 1'b0;
-              cal_valid    <= 1'b0;
-              timer_on     <= 1'b1;
-              timer        <= '0;
-              timeout      <= 1'b0;
-            end
-          end
-
-          SLEEP: begin
-            if (!sleep) begin
-              state    <= WAKE;
-              count    <= '0;
-              dco_en   <= 1'b1;
-              timer_on <= 1'b1;
-              timer    <= '0;
-              timeout  <= 1'b0;
-            end
-          end
-
-          WAKE: begin
-            count <= count + 10'd1;
-            if (count >= 10'(t_start)) begin
-              state <= RESTART;
-              count <= 10'd1;
-              if (cal_fail)
-                target <= FAIL;
-              else if (open_loop)
-                target <= OPEN;
-              else if (cal_valid) begin
-                target <= PULL_IN;
-                cold   <= 1'b0;
-              end else begin
-                target <= PVT_GEAR;
-                cold   <= 1'b1;
-              end
-            end
-          end
-
-          OPEN: begin
-            pvt_q         <= pvt_set;
-            acq_base      <= acq_set;
-            acq_q         <= acq_set;
-            pi_load       <= 1'b1;
-            pi_load_value <= 18'(trk_set) << 12;
-            if (!open_loop) begin
-              state     <= RESTART;
-              if (skip_cal) target <= PULL_IN;
-              else          target <= PVT_GEAR;
-              cold      <= !skip_cal;
-              cal_valid <= skip_cal;
-              count     <= '0;
-              div_rst_n <= 1'b0;
-            end
-          end
-
-          FAIL: ;
-
-          default: state <= OFF;
-        endcase
-
-      if (state != PULL_IN)
-        pull_back <= 1'b0;
-
-      // A gear start invalidates the stored calibration.
-      if (enable && state == RESTART && count == 10'd3 &&
-          (target == PVT_GEAR || target == ACQ_GEAR))
-        cal_valid <= 1'b0;
-    end
 
 `ifndef SYNTHESIS
   logic [3:0] pvt_held;
@@ -612,7 +728,7 @@ module kauri_seq #(
       trk_held     <= trk;
       was_sleeping   <= state == SLEEP;
       sleep_before   <= sleep;
-      doubled        <= double;
+      doubled        <= doubles[{slip, late}];
       kp_before      <= kp_cur;
       state_before   <= state;
       one_sided_done <= state == P_PASS && gear_done && pass_one_sided;
