@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kauri.toml
 CORNER ?= tt
 
-.PHONY: check deps test smoke logic signoff loop loop-step dco dco-law bbpd div32 model settle model-sweep dco-noise crossings behave plots clean
+.PHONY: check deps test smoke logic flow signoff loop loop-step dco dco-law bbpd div32 model settle model-sweep dco-noise crossings behave plots clean
 
 # TESTS AND SIGN-OFF
 check: test smoke signoff
@@ -19,6 +19,10 @@ smoke:
 
 logic: deps
 	$(PYTHON) tb/logic_bench.py --out build/logic/bench
+
+# NUM_CORES=N sets the flow's cores (2 by default).
+flow:
+	$(PYTHON) flow/run_flow.py --out build/flow
 
 # Sign-off starts its runs in the order of the rows, one a slot, with four slots for each core that
 # this process may run on. More runs than cores let the nice levels below, rather than the start order,

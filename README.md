@@ -143,7 +143,7 @@ of the 20 tt decks in sign-off's report), and the whole run in detector decks be
 
 Other targets run one bench at one corner (`make dco CORNER=ss`, `make bbpd`, `make div32`,
 `make model`, which writes `plots/phase_noise.png`, and `make settle`), the logic bench (`make
-logic`), the model's long sweeps of cold lock and relock (`make model-sweep CORNER=ss`), the DCO
+logic`), the logic's flow (`make flow`, about 14 minutes on 2 cores), the model's long sweeps of cold lock and relock (`make model-sweep CORNER=ss`), the DCO
 noise fit at 200 and 400 steps a cycle with the model's rj_ps at each (`make dco-noise CORNER=ss`,
 about 5 minutes), each block's
 shortest bench at the crossings of the supply, temperature and process ranges (`make crossings`,
@@ -322,6 +322,34 @@ auto-recalibration, register extremes and a forced trk wrap that the assertion m
 prints `failures`, `cal_fail_flagged` and, from a reset test in Icarus that fails on any X or Z on
 any output after reset, `reset_x_outputs`. `make logic` runs it.
 
+## The logic flow
+
+`flow/run_flow.py` takes `kauri_ctrl` through the stock OpenROAD-flow-scripts flow on sky130hd
+(`flow/config.mk`) and then times the routed design itself. The sources are those of
+`rtl/files.f` without the co-simulation wrapper, read through slang. The flow repairs at the slow
+(ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners together, against the 5 %
+early and late derates of `flow/kauri_ctrl.sdc`. The script then extracts the routed wires again
+and times each corner in a session of its own: slow with the kit's maximum RC rules, fast with the
+minimum and typical with the nominal ones.
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_ns, hold_slack_ns | Worst slack over the slow and fast corners |
+| setup_slack_CORNER_ns, hold_slack_CORNER_ns | Each corner's own slack, typical included |
+| route_violations | DRC violations left by the detailed router and nets that break the antenna rules, also given apart |
+| cells, area_um2 | Cells and their area, without tap and fill cells |
+| power_CORNER_mw | Total power at the flow's default switching activity |
+| flow_cpu_minutes, flow_wall_minutes | The run's own time |
+
+A failed step, a missing report or a figure that can't be read stops the run with the reason and
+no figures. `make flow` runs it into `build/flow` on 2 cores (`NUM_CORES=4 make flow` gives it
+four), and it writes the worst paths of each corner to `paths_CORNER.rpt` there.
+
+The detector and divider inputs and the code outputs count from the clk_ref port, because the
+analog top drives clk_ref from the detector's own clock. The APB and status ports count from the
+registers' mean clock arrival, which is known only once the tree is built, so the flow repairs
+timing after the tree in `flow/post_cts.tcl` with the SDC read again.
+
 ## Run times
 
 These records come from CI ea11bbe on 8 cores with nothing else running. Sign-off ran with 32
@@ -382,6 +410,7 @@ specification that is not met yet, and every part not built yet, stands there wi
 |---|---|
 | `analog/` | One SPICE subcircuit a block: the leaves and the parents `dco`, `div32` and `kauri` |
 | `rtl/` | The controller in SystemVerilog, one module a file, and `kauri_cosim` for ngspice |
+| `flow/` | The logic's OpenROAD flow: configuration, SDC and the script that runs and times it |
 | `benches/` | The sign-off benches (`dco.py`, `bbpd.sp`, `model.py`, `settle.py`, `loop.py`), the step comparison (`loop_step.py`), the model's sweeps (`model_sweep.py`), the DCO noise fit's step study (`dco_noise.py`), the crossings configuration, the divider bench, unit decks and the behavioural loop |
 | `kauri/` | Measurement code, the block fits, the behavioural model and its plant, the RTL-in-the-loop harness, the drawn core's wiring estimate (`floorplan.py`) and CI's run-time count (`budget.py`) |
 | `tests/` | Tests of the measurement code, test cases and planted faults |
