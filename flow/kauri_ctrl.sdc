@@ -61,10 +61,11 @@ set_false_path -hold -from $async_inputs
 
 # APB AND STATUS
 # The SoC clocks its APB bridge from a tree balanced to our registers, so these budgets count from
-# their mean clock arrival. The bridge's flops and the bus route take up to 4 ns of the cycle each
-# way, and the 0.3 ns hold is about one clock-to-q at the fast corner.
+# their mean clock arrival. The bridge's flops and the bus route take up to 3 ns of the cycle each
+# way, which leaves 4 ns for the read multiplexer from paddr to prdata, and the 0.3 ns hold is
+# about one clock-to-q at the fast corner.
 set soc_clock [at_mean_arrival clk_ref]
-set_input_delay {*}$soc_clock -max 4.0 $apb_inputs
+set_input_delay {*}$soc_clock -max 3.0 $apb_inputs
 set_input_delay {*}$soc_clock -min 0.3 $apb_inputs
-set_output_delay {*}$soc_clock -max 4.0 $soc_outputs
+set_output_delay {*}$soc_clock -max 3.0 $soc_outputs
 set_output_delay {*}$soc_clock -min 0.0 $soc_outputs

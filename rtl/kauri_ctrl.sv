@@ -67,7 +67,7 @@ module kauri_ctrl #(
   logic [17:0] pi_load_value;
   logic [6:0]  kp_now, kp_cur, kp_top;
   logic [2:0]  kp_op;
-  logic [3:0]  kp_next;
+  logic [3:0]  kp_next, ki_shift_next;
   logic [5:0]  pi_trk;
   logic        track_active, track_normal;
   logic        rst_sync_n;
@@ -138,6 +138,7 @@ module kauri_ctrl #(
     .autorecal   (autorecal),
     .kp          (kp),
     .kp_next     (kp_next),
+    .ki_shift_next (ki_shift_next),
     .ki_shift    (ki_shift),
     .kp_wake     (kp_wake),
     .k_wake      (k_wake),
@@ -264,6 +265,7 @@ module kauri_ctrl #(
     .TRK_INIT     (TRK_INIT),
     .TRK_FRAC     (TRK_FRAC),
     .KP_INIT      (KP_INIT),
+    .KI_SHIFT_INIT (KI_SHIFT_INIT),
     .KP_WAKE_INIT (KP_WAKE_INIT)
   ) u_pi (
     .clk        (clk_ref),
@@ -281,6 +283,7 @@ module kauri_ctrl #(
     .kp         (kp),
     .kp_next    (kp_next),
     .ki_shift   (ki_shift),
+    .ki_shift_next (ki_shift_next),
     .trk        (pi_trk),
     .saturated  (saturated)
   );

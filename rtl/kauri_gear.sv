@@ -29,17 +29,28 @@ module kauri_gear (
   logic [12:0] sum;
   logic [5:0]  low, high;
   logic [2:0]  fine_log;
-  logic [7:0]  coarse_skip, fine_skip, coarse_window, fine_window;
+  logic [9:0]  coarse_skip_last, fine_skip_last, coarse_window_last, fine_window_last;
+  logic [12:0] sum_low, sum_high;   // sum plus low and plus high, held in both averaging phases
   logic        first_late, mixed, pull_late, late_before;
   logic [4:0]  tail_run;
-  logic [69:0] next [2], picked;
+  logic [95:0] next [2], picked;
 
   // PASS LENGTHS
   assign fine_log      = (window_log == 3'd0) ? 3'd0 : window_log - 3'd1;
-  assign coarse_skip   = 8'd1 << skip_log;
-  assign fine_skip     = coarse_skip >> 1;
-  assign coarse_window = 8'd1 << window_log;
-  assign fine_window   = 8'd1 << fine_log;
+
+  // The last count of each stage, as a table of the 3-bit fields, so that no subtraction
+  // sits in front of the comparisons.
+  function automatic logic [9:0] stage_last(logic [2:0] log_length, logic half, logic [7:0] less);
+    logic [7:0] length = 8'd1 << log_length;
+    return 10'((half ? length >> 1 : length) - less);
+  endfunction
+
+  always_comb begin
+    coarse_skip_last   = stage_last(skip_log, 1'b0, 8'd2);
+    fine_skip_last     = stage_last(skip_log, 1'b1, 8'd1);
+    coarse_window_last = stage_last(window_log, 1'b0, 8'd1);
+    fine_window_last   = stage_last(fine_log, 1'b0, 8'd1);
+  end
 
   assign busy = phase != IDLE;
 
@@ -69,11 +80,12 @@ module kauri_gear (
     logic first_late_n;
     logic mixed_n;
     logic pull_late_n;
+    logic [12:0] sum_low_n, sum_high_n;
 
     // TOGGLE TOWARD THE CORRECTING END
     // late means the DCO is slow, and a lower code raises its frequency.
     assign toggle   = late_side ? low : high;
-    assign sum_next = sum + 13'(toggle);
+    assign sum_next = late_side ? sum_low : sum_high;
 
     // COARSE RESULT AND FINE LIMITS
     assign coarse_mean = sum_next << (3'd7 - window_log);
@@ -127,7 +139,7 @@ module kauri_gear (
               COARSE_SKIP: begin
                 code_n   = toggle;
                 count_n  = count + 10'd1;
-                if (count == 10'(coarse_skip - 8'd2) || coarse_skip == 8'd1) begin
+                if (count == coarse_skip_last || skip_log == 3'd0) begin
                   phase_n  = COARSE_AVG;
                   count_n  = '0;
                 end
@@ -143,7 +155,7 @@ module kauri_gear (
                   mixed_n       = 1'b0;
                 end else if (late_side != first_late)
                   mixed_n  = 1'b1;
-                if (count == 10'(coarse_window - 8'd1)) begin
+                if (count == coarse_window_last) begin
                   count_n           = '0;
                   mean_n            = coarse_mean;
                   tail_one_sided_n  = tail_next == 5'(TAIL_RUN);
@@ -169,7 +181,7 @@ module kauri_gear (
               PULL: begin
                 count_n  = count + 10'd1;
                 if (late_side != pull_late || count == 10'(PULL_LIMIT)) begin
-                  if (fine_skip == 8'd0) phase_n  = FINE_AVG;
+                  if (skip_log == 3'd0) phase_n  = FINE_AVG;
                   else                   phase_n  = FINE_SKIP;
                   count_n  = '0;
                   sum_n    = '0;
@@ -180,7 +192,7 @@ module kauri_gear (
               FINE_SKIP: begin
                 code_n   = toggle;
                 count_n  = count + 10'd1;
-                if (count == 10'(fine_skip - 8'd1)) begin
+                if (count == fine_skip_last) begin
                   phase_n  = FINE_AVG;
                   count_n  = '0;
                 end
@@ -191,7 +203,7 @@ module kauri_gear (
                 sum_n       = sum_next;
                 count_n     = count + 10'd1;
                 tail_run_n  = tail_next;
-                if (count == 10'(fine_window - 8'd1)) begin
+                if (count == fine_window_last) begin
                   phase_n  = IDLE;
                   done_n   = 1'b1;
                   mean_n   = sum_next << (3'd7 - fine_log);
@@ -203,10 +215,14 @@ module kauri_gear (
             endcase
     end
 
-    assign next[side] = {phase_n, count_n, sum_n, low_n, high_n, code_n, done_n, one_sided_n, side_high_n, tail_one_sided_n, tail_run_n, late_before_n, mean_n, first_late_n, mixed_n, pull_late_n};
+    // low and high change outside the averaging phases only, where sum is cleared or unused.
+    assign sum_low_n  = sum_n + 13'(start ? 6'd0 : low);
+    assign sum_high_n = sum_n + 13'(start ? code_max : high);
+
+    assign next[side] = {sum_low_n, sum_high_n, phase_n, count_n, sum_n, low_n, high_n, code_n, done_n, one_sided_n, side_high_n, tail_one_sided_n, tail_run_n, late_before_n, mean_n, first_late_n, mixed_n, pull_late_n};
   end
 
-  kauri_pick #(.WIDTH(70)) u_pick (
+  kauri_pick #(.WIDTH(96)) u_pick (
     .select (late),
     .zero   (next[0]),
     .one    (next[1]),
@@ -231,14 +247,19 @@ module kauri_gear (
       first_late     <= 1'b0;
       mixed          <= 1'b0;
       pull_late      <= 1'b0;
+      sum_low        <= '0;
+      sum_high       <= '0;
     end else
-      {phase, count, sum, low, high, code, done, one_sided, side_high, tail_one_sided, tail_run, late_before, mean, first_late, mixed, pull_late} <= picked;
+      {sum_low, sum_high, phase, count, sum, low, high, code, done, one_sided, side_high, tail_one_sided, tail_run, late_before, mean, first_late, mixed, pull_late} <= picked;
 
 `ifndef SYNTHESIS
   always @(posedge clk)
     if (rst_n && busy) begin
       assert (code <= code_max) else $error("gear code %0d above %0d", code, code_max);
       assert (low <= high) else $error("gear limits crossed (%0d, %0d)", low, high);
+      if (phase == COARSE_AVG || phase == FINE_AVG)
+        assert (sum_low == sum + 13'(low) && sum_high == sum + 13'(high))
+          else $error("held sums %0d and %0d for sum %0d", sum_low, sum_high, sum);
     end
 `endif
 

@@ -3,6 +3,7 @@ module kauri_pi #(
   parameter int TRK_INIT     = 32,
   parameter int TRK_FRAC     = 0,       // reset fraction of I, 1/4096 LSB
   parameter int KP_INIT      = 2,
+  parameter int KI_SHIFT_INIT = 8,
   parameter int KP_WAKE_INIT = 4
 ) (
   input  logic        clk,
@@ -20,6 +21,7 @@ module kauri_pi #(
   input  logic [3:0]  kp,              // 1/8 LSB, normal gain
   input  logic [3:0]  kp_next,         // and its value after this edge
   input  logic [3:0]  ki_shift,
+  input  logic [3:0]  ki_shift_next,
   output logic [5:0]  trk,
   output logic        saturated
 );
@@ -39,8 +41,9 @@ module kauri_pi #(
   logic [15:0] ratio;
   logic [19:0] step;
   logic [17:0] integ;                  // 6.12 fixed point
-  logic [15:0] product [16], top [16], floor [16];   // kp_cur, kp_top and kp times each kp's reciprocal
-  logic [15:0] ratio_held, ratio_half;
+  logic [15:0] product [16], halved [16], top [16], floor [16];  // kp_cur, kp_cur / 2, kp_top and kp times each kp's reciprocal
+  logic [15:0] ratio_next;
+  logic [19:0] scaled;                 // the step while kp_now is not kp
   logic [27:0] next [2], picked;      // {integ, trk, residue, saturated}
 
   function automatic int reciprocal(int gain);
@@ -81,45 +84,57 @@ module kauri_pi #(
 
     if ((R & (R - 1)) == 0) begin : g_shift
       assign product[gain] = 16'(kp_cur) * 16'(R);
+      assign halved[gain]  = 16'(kp_cur >> 1) * 16'(R);
     end else begin : g_held
       logic [15:0] held;
+
+      // kp_cur >> 1 drops its low bit, so the product loses R times that bit before halving.
+      assign product[gain] = held;
+      assign halved[gain]  = (held - (kp_cur[0] ? 16'(R) : 16'd0)) >> 1;
 
       always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) held <= 16'(((KP_WAKE_INIT << 3) % 128) * R);
         else
           case (kp_op)
             KP_TOP:    held <= top[gain];
-            KP_HALF:   held <= (held - (kp_cur[0] ? 16'(R) : 16'd0)) >> 1;
+            KP_HALF:   held <= halved[gain];
             KP_FLOOR:  held <= floor[gain];
             KP_DOUBLE: held <= held << 1;
             default:   held <= held;
           endcase
-
-      assign product[gain] = held;
     end
   end
 
-  // kp_cur >> 1 drops its low bit, so the product loses R times that bit before halving.
-  assign ratio_held = product[kp_next];
-  assign ratio_half = (ratio_held - (kp_cur[0] ? 16'(reciprocal(32'(kp_next))) : 16'd0)) >> 1;
+  always_comb
+    case (kp_op)
+      KP_TOP:    ratio_next = top[kp_next];
+      KP_HALF:   ratio_next = halved[kp_next];
+      KP_FLOOR:  ratio_next = floor[kp_next];
+      KP_DOUBLE: ratio_next = product[kp_next] << 1;
+      default:   ratio_next = product[kp_next];
+    endcase
+
+  // The scaled step is shifted on its way into its register, so the integrator's add
+  // only selects between it and the exact step.
+  function automatic logic [3:0] scaled_shift(logic [3:0] shift_log);
+    return (shift_log > 4'd8) ? 4'd4 : 4'd12 - shift_log;
+  endfunction
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) ratio <= 16'(((KP_WAKE_INIT << 3) % 128) * reciprocal(KP_INIT));
-    else
-      case (kp_op)
-        KP_TOP:    ratio <= top[kp_next];
-        KP_HALF:   ratio <= ratio_half;
-        KP_FLOOR:  ratio <= floor[kp_next];
-        KP_DOUBLE: ratio <= ratio_held << 1;
-        default:   ratio <= ratio_held;
-      endcase
+    if (!rst_n) begin
+      ratio  <= 16'(((KP_WAKE_INIT << 3) % 128) * reciprocal(KP_INIT));
+      scaled <= 20'((28'(((KP_WAKE_INIT << 3) % 128) * reciprocal(KP_INIT)) << scaled_shift(4'(KI_SHIFT_INIT))) >> 8);
+    end else begin
+      ratio  <= ratio_next;
+      scaled <= 20'((28'(ratio_next) << scaled_shift(ki_shift_next)) >> 8);
+    end
 
   always_comb
     if (kp_now != 7'(kp) && ki_shift > 4'd8) shift = 4'd4;
     else if (ki_shift > 4'd12)               shift = 4'd0;
     else                                     shift = 4'd12 - ki_shift;
 
-  assign step  = (kp_now == 7'(kp)) ? 20'd1 << shift : 20'((28'(ratio) << shift) >> 8);
+  assign step = (kp_now == 7'(kp)) ? 20'd1 << shift : scaled;
 
   // NEXT STATES FOR EITHER DECISION
   // late arrives half a cycle after the rising edge, so both outcomes are
@@ -128,8 +143,9 @@ module kauri_pi #(
     logic signed [20:0] integ_sum;
     logic [17:0]        integ_sum_limited;
     logic               integ_saturated, y_saturated;
-    logic signed [11:0] y_sum;
-    logic [9:0]         y_clipped, sd_sum;
+    logic signed [11:0] y_sum, y_plus;
+    logic [9:0]         sd_sum;
+    logic [2:0]         addend;
 
     always_comb begin
       integ_sum  = side ? $signed({3'b0, integ}) - $signed({1'b0, step})
@@ -145,24 +161,27 @@ module kauri_pi #(
         integ_sum_limited = integ_sum[17:0];
     end
 
-    // PROPORTIONAL PATH, 6.3 FIXED POINT
+    // PROPORTIONAL PATH AND SIGMA-DELTA, 6.3 FIXED POINT
+    // The clipped sum is at most 504, so adding the residue never passes 63.875.
+    // Without the sigma-delta, y is rounded toward the correction. Rounding to nearest
+    // drops a Kp under half an LSB whenever I sits near a whole code.
+    // The residue is added beside the proportional sum rather than after its clip,
+    // which keeps one adder off the path to trk.
+    assign addend = sd_en ? residue : (side ? 3'd0 : 3'd7);
+
     always_comb begin
-      y_sum = side ? $signed({3'b0, integ[17:9]}) - $signed({5'b0, kp_now})
-                   : $signed({3'b0, integ[17:9]}) + $signed({5'b0, kp_now});
+      y_sum  = side ? $signed({3'b0, integ[17:9]}) - $signed({5'b0, kp_now})
+                    : $signed({3'b0, integ[17:9]}) + $signed({5'b0, kp_now});
+      y_plus = side ? $signed({3'b0, integ[17:9]}) - $signed({5'b0, kp_now}) + $signed({9'b0, addend})
+                    : $signed({3'b0, integ[17:9]}) + $signed({5'b0, kp_now}) + $signed({9'b0, addend});
       y_saturated = 1'b1;
-      if (y_sum < 0)                           y_clipped = '0;
-      else if (y_sum > $signed({2'b0, Y_MAX})) y_clipped = Y_MAX;
+      if (y_sum < 0)                           sd_sum = 10'(addend);
+      else if (y_sum > $signed({2'b0, Y_MAX})) sd_sum = Y_MAX + 10'(addend);
       else begin
-        y_clipped   = y_sum[9:0];
+        sd_sum      = y_plus[9:0];
         y_saturated = 1'b0;
       end
     end
-
-    // SIGMA-DELTA ON THE FRACTIONAL BITS
-    // y_clipped is at most 504, so y_clipped + residue never passes 63.875.
-    // Without the sigma-delta, y is rounded toward the correction. Rounding to nearest
-    // drops a Kp under half an LSB whenever I sits near a whole code.
-    assign sd_sum = sd_en ? y_clipped + 10'(residue) : y_clipped + (side ? 10'd0 : 10'd7);
 
     always_comb
       if (load)
@@ -211,8 +230,9 @@ module kauri_pi #(
       kp_used_before <= kp_used;
       ran            <= run && !load;
       assert (integ <= INTEG_MAX) else $error("I above 63: %h", integ);
-      assert (ratio == 16'(kp_cur) * 16'(reciprocal(32'(kp))))
-        else $error("Ki scale %0d for kp_cur %0d and kp %0d", ratio, kp_cur, kp);
+      assert (ratio == 16'(kp_cur) * 16'(reciprocal(32'(kp))) &&
+              scaled == 20'((28'(ratio) << scaled_shift(ki_shift)) >> 8))
+        else $error("Ki scale %0d and step %0d for kp_cur %0d and kp %0d", ratio, scaled, kp_cur, kp);
       if (ran) begin
         assert (!(trk_before == 6'd63 && trk == 6'd0) && !(trk_before == 6'd0 && trk == 6'd63))
           else $error("trk wrapped from %0d to %0d", trk_before, trk);

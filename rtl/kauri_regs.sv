@@ -43,6 +43,7 @@ module kauri_regs #(
   output logic [3:0]  kp,             // 1/8 LSB
   output logic [3:0]  kp_next,        // kp after this edge
   output logic [3:0]  ki_shift,
+  output logic [3:0]  ki_shift_next,
   output logic [3:0]  kp_wake,        // LSB
   output logic [2:0]  k_wake,
 
@@ -87,7 +88,8 @@ module kauri_regs #(
 
   assign pready  = 1'b1;
   assign write   = psel && penable && pwrite;
-  assign kp_next = (write && paddr == ADDR_TRK_GAIN) ? pwdata[3:0] : kp;
+  assign kp_next       = (write && paddr == ADDR_TRK_GAIN) ? pwdata[3:0] : kp;
+  assign ki_shift_next = (write && paddr == ADDR_TRK_GAIN) ? pwdata[7:4] : ki_shift;
 
   // WRITABLE FIELDS
   always_ff @(posedge clk or negedge rst_n)
