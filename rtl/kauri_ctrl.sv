@@ -278,7 +278,7 @@ module kauri_ctrl #(
     .late       (late_q),
     .kp_now     (kp_now),
     .kp_cur     (kp_cur),
-    .kp_top     (kp_top),
+    .kp_wake    (kp_wake),
     .kp_op      (kp_op),
     .kp         (kp),
     .kp_next    (kp_next),

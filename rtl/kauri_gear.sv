@@ -61,7 +61,7 @@ module kauri_gear (
     localparam bit late_side = side[0];
 
     logic [5:0]  toggle, centre, pull_down, pull_up;
-    logic [12:0] sum_next, coarse_mean;
+    logic [12:0] sum_next, coarse_mean, fine_mean;
     logic [6:0]  rounded;
     logic [4:0]  tail_next;
     phase_t phase_n;
@@ -89,6 +89,7 @@ module kauri_gear (
 
     // COARSE RESULT AND FINE LIMITS
     assign coarse_mean = sum_next << (3'd7 - window_log);
+    assign fine_mean   = sum_next << (3'd7 - fine_log);
     assign rounded     = 7'((coarse_mean + 13'd64) >> 7);
 
     always_comb begin
@@ -206,7 +207,7 @@ module kauri_gear (
                 if (count == fine_window_last) begin
                   phase_n  = IDLE;
                   done_n   = 1'b1;
-                  mean_n   = sum_next << (3'd7 - fine_log);
+                  mean_n   = fine_mean;
                   tail_one_sided_n  = tail_next == 5'(TAIL_RUN);
                 end
               end

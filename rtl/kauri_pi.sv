@@ -16,7 +16,7 @@ module kauri_pi #(
   input  logic        late,
   input  logic [6:0]  kp_now,          // 1/8 LSB
   input  logic [6:0]  kp_cur,          // the schedule's Kp, as kp_now outside tracking
-  input  logic [6:0]  kp_top,
+  input  logic [3:0]  kp_wake,         // LSB
   input  logic [2:0]  kp_op,           // how kp_cur moves at this edge
   input  logic [3:0]  kp,              // 1/8 LSB, normal gain
   input  logic [3:0]  kp_next,         // and its value after this edge
@@ -79,8 +79,10 @@ module kauri_pi #(
   for (genvar gain = 0; gain < 16; gain++) begin : g_product
     localparam int R = reciprocal(gain);
 
-    assign top[gain]   = 16'(kp_top) * 16'(R);
+    // kp_top is the larger of kp_wake and kp, so its product is the larger of theirs, which keeps
+    // the comparison beside the multiplication instead of in front of it.
     assign floor[gain] = 16'(kp) * 16'(R);
+    assign top[gain]   = (7'(kp_wake) << 3 > 7'(kp)) ? 16'(kp_wake) * 16'(R * 8) : floor[gain];
 
     if ((R & (R - 1)) == 0) begin : g_shift
       assign product[gain] = 16'(kp_cur) * 16'(R);
