@@ -403,6 +403,21 @@ Review of the binary banks
      - Blocks closing the corners
      - ``make crossings`` run on the centred tank.
      - Design notes, section "Crossings".
+   * - DR-36
+     - The routed logic missed setup at the slow corner with its 5 % derate by 12.1 ns at
+       u_pi.integ: paths from the falling-edge sample of ``late`` had half a cycle for the
+       integrator's add, the proportional sum, the clip and the sigma-delta, and full-cycle paths
+       ran from the Kp registers through the reciprocal table and a multiplier.
+     - Blocks logic_setup_slack
+     - Every register that ``late`` or ``div_tog`` steers gets its next value for each sample
+       value from registers, and the samples drive ``kauri_pick`` selects, a module that synthesis
+       keeps whole. kp_cur times the reciprocal of every kp is held and moved with kp_cur by a shift
+       or one subtraction, so neither the halving nor a write to kp needs a multiplier. The scaled
+       step is shifted into its own register, the gear's stage ends are tables and its sums are
+       held, and resource sharing is off in synthesis.
+     - The logic bench's records check (every case's codes, I and status against the records of
+       ee4c2ae). The flow rows: hold and routing are met, setup is still missed at the slow corner
+       (pending list, ``logic_setup_slack``), CI FILLHASH.
 
 The revision was reviewed once more by reading and hand calculation:
 

@@ -68,7 +68,8 @@ module kauri_ctrl #(
   logic [6:0]  kp_now, kp_cur, kp_top;
   logic [2:0]  kp_op;
   logic [3:0]  kp_next, ki_shift_next;
-  logic [5:0]  pi_trk;
+  logic [5:0]  pi_trk, pi_trk_next, gear_code_next;
+  logic        gear_busy_next;
   logic        track_active, track_normal;
   logic        rst_sync_n;
   logic [2:0]  k_wake_used;
@@ -177,7 +178,8 @@ module kauri_ctrl #(
     .START_COLD   (START_COLD),
     .PVT_INIT     (PVT_INIT),
     .ACQ_INIT     (ACQ_INIT),
-    .KP_WAKE_INIT (KP_WAKE_INIT)
+    .KP_WAKE_INIT (KP_WAKE_INIT),
+    .TRK_INIT     (TRK_INIT)
   ) u_seq (
     .pi_integrate    (pi_integrate),
     .clk             (clk_ref),
@@ -208,6 +210,8 @@ module kauri_ctrl #(
     .gear_skip_log   (gear_skip_log),
     .gear_window_log (gear_window_log),
     .gear_code       (gear_code),
+    .gear_code_next  (gear_code_next),
+    .gear_busy_next  (gear_busy_next),
     .gear_busy       (gear_busy),
     .gear_done       (gear_done),
     .gear_one_sided  (gear_one_sided),
@@ -222,6 +226,7 @@ module kauri_ctrl #(
     .kp_top          (kp_top),
     .kp_op           (kp_op),
     .pi_trk          (pi_trk),
+    .pi_trk_next     (pi_trk_next),
     .track_active    (track_active),
     .track_normal    (track_normal),
     .lock            (lock),
@@ -252,6 +257,8 @@ module kauri_ctrl #(
     .pull_offset (k_wake_used),
     .late        (late_q),
     .code        (gear_code),
+    .code_next   (gear_code_next),
+    .busy_next   (gear_busy_next),
     .busy        (gear_busy),
     .done        (gear_done),
     .one_sided   (gear_one_sided),
@@ -285,6 +292,7 @@ module kauri_ctrl #(
     .ki_shift   (ki_shift),
     .ki_shift_next (ki_shift_next),
     .trk        (pi_trk),
+    .trk_next   (pi_trk_next),
     .saturated  (saturated)
   );
 

@@ -11,6 +11,8 @@ module kauri_gear (
   input  logic [2:0]  pull_offset,
   input  logic        late,
   output logic [5:0]  code,
+  output logic [5:0]  code_next,       // code and busy after this edge
+  output logic        busy_next,
   output logic        busy,
   output logic        done,            // one-cycle pulse
   output logic        one_sided,       // the coarse window saw a single decision
@@ -229,6 +231,10 @@ module kauri_gear (
     .one    (next[1]),
     .q      (picked)
   );
+
+  // Fields of the picked next state that the code flops use
+  assign busy_next = phase_t'(picked[69:67]) != IDLE;
+  assign code_next = picked[31:26];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

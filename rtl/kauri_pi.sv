@@ -23,6 +23,7 @@ module kauri_pi #(
   input  logic [3:0]  ki_shift,
   input  logic [3:0]  ki_shift_next,
   output logic [5:0]  trk,
+  output logic [5:0]  trk_next,        // trk after this edge
   output logic        saturated
 );
 
@@ -37,7 +38,6 @@ module kauri_pi #(
   localparam logic [2:0] KP_DOUBLE = 3'd4;
 
   logic [2:0]  residue;
-  logic [3:0]  shift;
   logic [15:0] ratio;
   logic [19:0] step;
   logic [17:0] integ;                  // 6.12 fixed point
@@ -66,6 +66,22 @@ module kauri_pi #(
     endcase
   endfunction
 
+  // A 4-bit value times a constant, as a table rather than an adder tree
+  function automatic logic [15:0] times_table(logic [3:0] value, int factor);
+    logic [15:0] entry [16];
+    for (int candidate = 0; candidate < 16; candidate++)
+      entry[candidate] = 16'(candidate * factor);
+    return entry[value];
+  endfunction
+
+  // The exact step for each k, 2^(12-k) and 1 beyond k = 12
+  function automatic logic [19:0] exact_table(logic [3:0] shift_log);
+    logic [19:0] entry [16];
+    for (int candidate = 0; candidate < 16; candidate++)
+      entry[candidate] = (candidate > 12) ? 20'd1 : 20'd1 << (12 - candidate);
+    return entry[shift_log];
+  endfunction
+
   // INTEGRATOR STEP
   // Ki is scaled with the current Kp during the halving schedule, so the step
   // is 2^(12-k) * kp_now / kp through a reciprocal table, and the exact step is
@@ -80,9 +96,9 @@ module kauri_pi #(
     localparam int R = reciprocal(gain);
 
     // kp_top is the larger of kp_wake and kp, so its product is the larger of theirs, which keeps
-    // the comparison beside the multiplication instead of in front of it.
-    assign floor[gain] = 16'(kp) * 16'(R);
-    assign top[gain]   = (7'(kp_wake) << 3 > 7'(kp)) ? 16'(kp_wake) * 16'(R * 8) : floor[gain];
+    // the comparison beside the products instead of in front of them.
+    assign floor[gain] = times_table(kp, R);
+    assign top[gain]   = (7'(kp_wake) << 3 > 7'(kp)) ? times_table(kp_wake, R * 8) : floor[gain];
 
     if ((R & (R - 1)) == 0) begin : g_shift
       assign product[gain] = 16'(kp_cur) * 16'(R);
@@ -131,12 +147,7 @@ module kauri_pi #(
       scaled <= 20'((28'(ratio_next) << scaled_shift(ki_shift_next)) >> 8);
     end
 
-  always_comb
-    if (kp_now != 7'(kp) && ki_shift > 4'd8) shift = 4'd4;
-    else if (ki_shift > 4'd12)               shift = 4'd0;
-    else                                     shift = 4'd12 - ki_shift;
-
-  assign step = (kp_now == 7'(kp)) ? 20'd1 << shift : scaled;
+  assign step = (kp_now == 7'(kp)) ? exact_table(ki_shift) : scaled;
 
   // NEXT STATES FOR EITHER DECISION
   // late arrives half a cycle after the rising edge, so both outcomes are
@@ -203,6 +214,8 @@ module kauri_pi #(
     .one    (next[1]),
     .q      (picked)
   );
+
+  assign trk_next = picked[9:4];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

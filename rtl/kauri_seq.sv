@@ -5,7 +5,8 @@ module kauri_seq #(
   parameter bit START_COLD   = 1'b0,   // with START_TRACK, leave reset at the pull-in of a cold tracking entry
   parameter int PVT_INIT     = 8,
   parameter int ACQ_INIT     = 15,
-  parameter int KP_WAKE_INIT = 4
+  parameter int KP_WAKE_INIT = 4,
+  parameter int TRK_INIT     = 32
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -41,6 +42,8 @@ module kauri_seq #(
   output logic [2:0]  gear_skip_log,
   output logic [2:0]  gear_window_log,
   input  logic [5:0]  gear_code,
+  input  logic [5:0]  gear_code_next,  // gear_code and gear_busy after this edge
+  input  logic        gear_busy_next,
   input  logic        gear_busy,
   input  logic        gear_done,
   input  logic        gear_one_sided,
@@ -55,6 +58,7 @@ module kauri_seq #(
   output logic [6:0]  kp_now,
   output logic        pi_integrate,
   input  logic [5:0]  pi_trk,
+  input  logic [5:0]  pi_trk_next,
   output logic        track_active,
   output logic        track_normal,
   input  logic        lock,
@@ -126,6 +130,9 @@ module kauri_seq #(
   logic        pull_late, pull_back;
   logic [6:0]  kp_floor;
   logic [104:0] next [4], next_late [2], picked;   // the registers and kp_op
+  state_t      state_next;
+  logic [3:0]  pvt_q_next;
+  logic [4:0]  acq_q_next;
   logic        doubles [4];
   logic [15:0] timer;
   logic        timer_on;
@@ -179,9 +186,18 @@ module kauri_seq #(
   end
 
   // OUTPUT CODES
-  assign pvt = (state == PVT_GEAR && gear_busy) ? gear_code[3:0] : pvt_q;
-  assign acq = (state == ACQ_GEAR && gear_busy) ? gear_code[4:0] : acq_q;
-  assign trk = (state == P_PASS && gear_busy) ? gear_code : pi_trk;
+  // The codes leave flops, so a bank switch never sees a glitch of the selects in front of them.
+  // Each flop takes the value that the code's select gives from the next state.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pvt <= 4'(PVT_INIT);
+      acq <= 5'(ACQ_INIT);
+      trk <= 6'(TRK_INIT);
+    end else begin
+      pvt <= (state_next == PVT_GEAR && gear_busy_next) ? gear_code_next[3:0] : pvt_q_next;
+      acq <= (state_next == ACQ_GEAR && gear_busy_next) ? gear_code_next[4:0] : acq_q_next;
+      trk <= (state_next == P_PASS && gear_busy_next) ? gear_code_next : pi_trk_next;
+    end
 
   assign pi_run       = state == HALVING || state == TRACK;
   assign track_active = pi_run;
@@ -203,7 +219,6 @@ module kauri_seq #(
   assign slip = tog_equal && released == 2'd3 && div_rst_n && dco_en;
 
   // KP SCHEDULE
-  assign kp_op = picked[2:0];
 
 
   // Doubled in eight bits so that a kp_wake of 8 or more saturates at kp_top.
@@ -664,6 +679,12 @@ module kauri_seq #(
     .one    (next_late[1]),
     .q      (picked)
   );
+
+  // Fields of the picked next state that the code flops and kauri_pi use
+  assign state_next = state_t'(picked[104:101]);
+  assign pvt_q_next = picked[68:65];
+  assign acq_q_next = picked[59:55];
+  assign kp_op      = picked[2:0];
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n)

@@ -449,7 +449,7 @@ def wrap_probe_case():
     """trk pushed to 63 by a target past the tracking bank, then forced to 0: the no-wrap check must fire."""
     return {"name": "trk_wrap_assertion_fires", "parameters": {"SKIP_CAL": 1, "START_TRACK": 1, "TRK_INIT": 60},
             "plant": at_load(kp.capacitance(PLANT, 8, 15, 63) + 8 * TRK_WEIGHT), "theta0_s": 20e-12,
-            "seed": 600, "cycles": 120, "deposits": [[100, "u_ctrl.u_pi.trk", 0]]}
+            "seed": 600, "cycles": 120, "deposits": [[100, "u_ctrl.u_pi.trk", 0], [100, "u_ctrl.u_seq.trk", 0]]}
 
 
 FORCED_WRAP_FAILURES = ("trk wrapped", "trk jumped", "co-simulation wrapper differed")

@@ -316,11 +316,17 @@ the project's own configuration.
 ## The logic bench
 
 `tb/logic_bench.py` closes the RTL around the Python plant with a nominal, unfitted parameter set
-and runs 216 checks: cold locks across both banks and near each end, calibrations that can't
+and runs 217 checks: cold locks across both banks and near each end, calibrations that can't
 succeed, sleep in every state and in every cycle of a pull-in, wakes with drift, loss of lock with
-auto-recalibration, register extremes and a forced trk wrap that the assertion must catch. It
-prints `failures`, `cal_fail_flagged` and, from a reset test in Icarus that fails on any X or Z on
-any output after reset, `reset_x_outputs`. `make logic` runs it.
+auto-recalibration, register extremes, a forced trk wrap that the assertion must catch, and the
+records of every case. It prints `failures`, `cal_fail_flagged` and, from a reset test in Icarus
+that fails on any X or Z on any output after reset, `reset_x_outputs`. `make logic` runs it.
+
+The records check compares the codes, I and status of each of the 219 cases, cycle by cycle, with
+`tests/cases/logic_records.txt.gz`. `tb/record_logic.py` wrote that file from the RTL of commit
+ee4c2ae, before the logic was restructured so that its falling-edge samples only select (DR-36),
+and the restructured RTL gives every one of its 212,001 cycles again. A change that is meant to
+alter the logic's behaviour makes new records with the same script, and the commit says so.
 
 ## The logic flow
 

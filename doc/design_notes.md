@@ -497,6 +497,60 @@ causes found since, with their fixes.
   pass's error of up to half an LSB before the normal gains. The schedule now integrates with Ki of
   at least 2^-8.
 
+## Logic timing
+
+The detector's decision and the divider's toggle are sampled on the falling edge of clk_ref, and
+the codes change on the next rising edge. Every register that these samples steer now has its next
+value prepared from registers for each value of the samples, and the samples only drive
+`kauri_pick` selects in front of the registers. The next-state logic of the sequencer, the gear,
+the filter and the lock detector is the same code as before, evaluated once for each sample value.
+
+- **Arithmetic after the sample (DR-36).** The integrator's add and saturation, the proportional
+  sum, the clip and the sigma-delta sat between the falling-edge flop and the registers, with half
+  a cycle for all of it. They now run from registers for both decisions.
+- **Multiplier in the Ki scale.** The step that the halving scales was kp_now times the
+  reciprocal of kp, through a multiplier that alone took longer than a cycle at the slow corner. A
+  register holds kp_cur times the reciprocal of kp, and moves with kp_cur by a shift or by one
+  subtraction and a shift at a halving (kp_cur / 2 drops its low bit, so the product loses the
+  reciprocal times that bit first). kp_cur times every other kp's reciprocal is held too, so that a
+  write to kp while the schedule halves only selects and the next-state function stays exactly the
+  same. These held products cost about a third of the logic's area. An assertion checks the held
+  scale against the product in every simulation.
+- **Selects merged back.** In a trial synthesis of the first restructure, ABC folded the two
+  prepared outcomes back into one cone with the sample nine gates deep. The selects are therefore
+  a module of their own (`kauri_pick`, kept by its keep_hierarchy attribute under slang's
+  --keep-hierarchy as the flow reads it).
+- **Resource sharing.** Yosys's share pass merged the coarse and fine mean shifters of the gear
+  and the operators of its stages behind multiplexers selected by the stage, which put the
+  count comparisons, and so skip_log, in front of the mean: −7.64 ns at u_gear.code at global
+  route. Resource sharing is off in the flow (`SYNTH_ARGS = -noabc -noshare`), the stage ends are
+  tables of the 3-bit fields, and the gear holds sum plus low and sum plus high. The same stage of
+  the flow then gave −1.51 ns at u_gear.code.
+- **Setup at the slow corner, three attempts.** The flow times the routed design at ss, 100 °C and
+  1.60 V with a 5 % derate.
+  1. The RTL before the restructure: −8.62 ns (the flow script's own run on 2 cores), from
+     u_sampler.late_q to u_gear.code and from u_regs.kp to u_pi.integ.
+  2. The samples only select and the Ki scale is held: −7.64 ns at global route (development run
+     on 4 cores), at u_gear.code through the shared operators.
+  3. Resource sharing off, the scaled step shifted into its register, the residue added beside the
+     proportional sum and the gear's stage ends as tables: −2.67 ns after the clock tree
+     (development run), at u_pi.scaled from kp through the reciprocal products and their select
+     by the next kp. CI FILLHASH gives FILLSETUP ns after routing.
+  The remaining paths start at the gain registers, which change only on a write, and end in the
+  scaled step, the held products and the integrator. Closing them needs the reciprocal products
+  taken off the path from kp (tables of kp and the next kp, or products held for each kp value),
+  which is not built yet, so logic_setup_slack stays on the pending list with that figure.
+- **Same behaviour, shown.** `tb/record_logic.py` recorded the codes, I and status of all 219
+  cases of the logic bench from the RTL of ee4c2ae (212,001 cycles), and the bench compares every
+  run with them (`records_unchanged`). As a one-off development check, the old and the new RTL were
+  also run side by side in Icarus on random decisions, divider toggles, sleep requests and APB
+  writes (writes to TRK_GAIN in the halving among them), from reset and from the tracking entry,
+  for 20,000 to 80,000 cycles under each of 13 seeds. Outputs, I, the state and the gear's code
+  agreed in every cycle. That testbench needs the old RTL and is not kept.
+- **An assertion under random writes.** In those random runs the assertion "halving entered with
+  no tracking pass after a gear" fired one to three times a run in the old and the new RTL alike.
+  It is not analysed yet and stands on the pending list (`logic_random_writes`).
+
 ## Model and defaults
 
 - **Kp against the bandwidth limit.** The model, fed by the block runs at each corner, gave 4.89,
