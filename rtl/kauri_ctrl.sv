@@ -66,6 +66,7 @@ module kauri_ctrl #(
   logic        pi_run, pi_load, saturated;
   logic [17:0] pi_load_value;
   logic [6:0]  kp_now, kp_cur, kp_top;
+  logic        kp_exact;
   logic [2:0]  kp_op;
   logic [3:0]  kp_next, ki_shift_next;
   logic [5:0]  pi_trk, pi_trk_next, gear_code_next;
@@ -178,6 +179,7 @@ module kauri_ctrl #(
     .START_COLD   (START_COLD),
     .PVT_INIT     (PVT_INIT),
     .ACQ_INIT     (ACQ_INIT),
+    .KP_INIT      (KP_INIT),
     .KP_WAKE_INIT (KP_WAKE_INIT),
     .TRK_INIT     (TRK_INIT)
   ) u_seq (
@@ -222,6 +224,8 @@ module kauri_ctrl #(
     .pi_load         (pi_load),
     .pi_load_value   (pi_load_value),
     .kp_now          (kp_now),
+    .kp_exact        (kp_exact),
+    .kp_next         (kp_next),
     .kp_cur          (kp_cur),
     .kp_top          (kp_top),
     .kp_op           (kp_op),
@@ -284,6 +288,7 @@ module kauri_ctrl #(
     .sd_en      (sd_en),
     .late       (late_q),
     .kp_now     (kp_now),
+    .kp_exact   (kp_exact),
     .kp_cur     (kp_cur),
     .kp_wake    (kp_wake),
     .kp_op      (kp_op),

@@ -15,6 +15,7 @@ module kauri_pi #(
   input  logic        sd_en,
   input  logic        late,
   input  logic [6:0]  kp_now,          // 1/8 LSB
+  input  logic        kp_exact,        // kp_now equals kp
   input  logic [6:0]  kp_cur,          // the schedule's Kp, as kp_now outside tracking
   input  logic [3:0]  kp_wake,         // LSB
   input  logic [2:0]  kp_op,           // how kp_cur moves at this edge
@@ -38,12 +39,11 @@ module kauri_pi #(
   localparam logic [2:0] KP_DOUBLE = 3'd4;
 
   logic [2:0]  residue;
-  logic [15:0] ratio;
   logic [19:0] step;
   logic [17:0] integ;                  // 6.12 fixed point
   logic [15:0] product [16], halved [16], top [16], floor [16];  // kp_cur, kp_cur / 2, kp_top and kp times each kp's reciprocal
-  logic [15:0] ratio_next;
-  logic [19:0] scaled;                 // the step while kp_now is not kp
+  logic [19:0] scaled, scaled_next;    // the step while kp_now is not kp
+  logic [19:0] exact;                  // and while it is
   logic [27:0] next [2], picked;      // {integ, trk, residue, saturated}
 
   function automatic int reciprocal(int gain);
@@ -86,9 +86,9 @@ module kauri_pi #(
   // Ki is scaled with the current Kp during the halving schedule, so the step
   // is 2^(12-k) * kp_now / kp through a reciprocal table, and the exact step is
   // used once kp_now is back at kp. A multiplier there does not settle in a
-  // cycle at the slow corner, so ratio holds kp_cur times the reciprocal of kp
-  // and moves with kp_cur by a shift or one subtraction. kp_cur times the other
-  // reciprocals is held as well, so that a write to kp only selects.
+  // cycle at the slow corner, so kp_cur times the reciprocal of every kp is held
+  // and moves with kp_cur by a shift or one subtraction, and the scaled step is
+  // held for the kp after this edge. A write to kp then only selects.
   // The schedule integrates with k at most 8, because I must take up the tracking pass's
   // error of up to half an LSB before the normal gains, and a smaller Ki leaves that error
   // to runs that set lost after lock.
@@ -123,31 +123,35 @@ module kauri_pi #(
     end
   end
 
-  always_comb
-    case (kp_op)
-      KP_TOP:    ratio_next = top[kp_next];
-      KP_HALF:   ratio_next = halved[kp_next];
-      KP_FLOOR:  ratio_next = floor[kp_next];
-      KP_DOUBLE: ratio_next = product[kp_next] << 1;
-      default:   ratio_next = product[kp_next];
-    endcase
-
   // The scaled step is shifted on its way into its register, so the integrator's add
-  // only selects between it and the exact step.
+  // only selects between it and the exact step. kp_op comes late from the sequencer's
+  // schedule, so each candidate is shifted first and kp_op only selects.
   function automatic logic [3:0] scaled_shift(logic [3:0] shift_log);
     return (shift_log > 4'd8) ? 4'd4 : 4'd12 - shift_log;
   endfunction
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      ratio  <= 16'(((KP_WAKE_INIT << 3) % 128) * reciprocal(KP_INIT));
-      scaled <= 20'((28'(((KP_WAKE_INIT << 3) % 128) * reciprocal(KP_INIT)) << scaled_shift(4'(KI_SHIFT_INIT))) >> 8);
-    end else begin
-      ratio  <= ratio_next;
-      scaled <= 20'((28'(ratio_next) << scaled_shift(ki_shift_next)) >> 8);
-    end
+  function automatic logic [19:0] scale(logic [15:0] value, logic [3:0] shift_log);
+    return 20'((28'(value) << scaled_shift(shift_log)) >> 8);
+  endfunction
 
-  assign step = (kp_now == 7'(kp)) ? exact_table(ki_shift) : scaled;
+  always_comb
+    case (kp_op)
+      KP_TOP:    scaled_next = scale(top[kp_next], ki_shift_next);
+      KP_HALF:   scaled_next = scale(halved[kp_next], ki_shift_next);
+      KP_FLOOR:  scaled_next = scale(floor[kp_next], ki_shift_next);
+      KP_DOUBLE: scaled_next = scale(product[kp_next] << 1, ki_shift_next);
+      default:   scaled_next = scale(product[kp_next], ki_shift_next);
+    endcase
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) scaled <= scale(16'(((KP_WAKE_INIT << 3) % 128) * reciprocal(KP_INIT)), 4'(KI_SHIFT_INIT));
+    else        scaled <= scaled_next;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) exact <= exact_table(4'(KI_SHIFT_INIT));
+    else        exact <= exact_table(ki_shift_next);
+
+  assign step = kp_exact ? exact : scaled;
 
   // NEXT STATES FOR EITHER DECISION
   // late arrives half a cycle after the rising edge, so both outcomes are
@@ -245,9 +249,9 @@ module kauri_pi #(
       kp_used_before <= kp_used;
       ran            <= run && !load;
       assert (integ <= INTEG_MAX) else $error("I above 63: %h", integ);
-      assert (ratio == 16'(kp_cur) * 16'(reciprocal(32'(kp))) &&
-              scaled == 20'((28'(ratio) << scaled_shift(ki_shift)) >> 8))
-        else $error("Ki scale %0d and step %0d for kp_cur %0d and kp %0d", ratio, scaled, kp_cur, kp);
+      assert (product[kp] == 16'(kp_cur) * 16'(reciprocal(32'(kp))) &&
+              scaled == scale(16'(kp_cur) * 16'(reciprocal(32'(kp))), ki_shift))
+        else $error("Ki scale %0d and step %0d for kp_cur %0d and kp %0d", product[kp], scaled, kp_cur, kp);
       if (ran) begin
         assert (!(trk_before == 6'd63 && trk == 6'd0) && !(trk_before == 6'd0 && trk == 6'd63))
           else $error("trk wrapped from %0d to %0d", trk_before, trk);

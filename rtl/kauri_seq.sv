@@ -5,6 +5,7 @@ module kauri_seq #(
   parameter bit START_COLD   = 1'b0,   // with START_TRACK, leave reset at the pull-in of a cold tracking entry
   parameter int PVT_INIT     = 8,
   parameter int ACQ_INIT     = 15,
+  parameter int KP_INIT      = 2,
   parameter int KP_WAKE_INIT = 4,
   parameter int TRK_INIT     = 32
 ) (
@@ -18,6 +19,7 @@ module kauri_seq #(
   input  logic        open_loop,
   input  logic        autorecal,
   input  logic [3:0]  kp,
+  input  logic [3:0]  kp_next,         // kp after this edge
   input  logic [3:0]  kp_wake,
   input  logic [2:0]  k_wake,
   input  logic [2:0]  skip_log,
@@ -56,6 +58,7 @@ module kauri_seq #(
   output logic        pi_load,
   output logic [17:0] pi_load_value,
   output logic [6:0]  kp_now,
+  output logic        kp_exact,        // kp_now equals kp, held
   output logic        pi_integrate,
   input  logic [5:0]  pi_trk,
   input  logic [5:0]  pi_trk_next,
@@ -129,7 +132,7 @@ module kauri_seq #(
   logic [4:0]  acq_base, acq_q;
   logic        pull_late, pull_back;
   logic [6:0]  kp_floor;
-  logic [104:0] next [4], next_late [2], picked;   // the registers and kp_op
+  logic [105:0] next [4], next_late [2], picked;   // the registers and kp_op
   state_t      state_next;
   logic [3:0]  pvt_q_next;
   logic [4:0]  acq_q_next;
@@ -262,6 +265,7 @@ module kauri_seq #(
     logic [17:0] pi_load_value_n;
     logic [2:0] kp_op_n;
     logic [6:0] kp_cur_n;
+    logic       kp_exact_n;
 
     assign halve  = state == HALVING && !entry && late_side != late_before;
     assign double = state == HALVING && !entry && late_side == late_before &&
@@ -661,11 +665,13 @@ module kauri_seq #(
         default:   kp_cur_n = kp_cur;
       endcase
 
-    assign next[pick] = {state_n, target_n, entry_n, crossed_n, top_run_n, cold_n, late_before_n, count_n, step_overs_n, confirms_n, pass_retried_n, equal_count_n, pvt_q_n, acq_base_n, acq_q_n, pull_late_n, pull_back_n, dco_en_n, bias_en_n, div_rst_n_n, cal_fail_n, cal_valid_n, timer_on_n, timer_n, timeout_n, gear_abort_n, pi_load_n, pi_load_value_n, kp_cur_n, kp_op_n};
+    assign kp_exact_n = ((state_n == TRACK) ? 7'(kp_next) : kp_cur_n) == 7'(kp_next);
+
+    assign next[pick] = {state_n, target_n, entry_n, crossed_n, top_run_n, cold_n, late_before_n, count_n, step_overs_n, confirms_n, pass_retried_n, equal_count_n, pvt_q_n, acq_base_n, acq_q_n, pull_late_n, pull_back_n, dco_en_n, bias_en_n, div_rst_n_n, cal_fail_n, cal_valid_n, timer_on_n, timer_n, timeout_n, gear_abort_n, pi_load_n, pi_load_value_n, kp_cur_n, kp_exact_n, kp_op_n};
   end
 
   for (genvar side = 0; side < 2; side++) begin : g_late
-    kauri_pick #(.WIDTH(105)) u_pick (
+    kauri_pick #(.WIDTH(106)) u_pick (
       .select (late),
       .zero   (next[2 * side]),
       .one    (next[2 * side + 1]),
@@ -673,7 +679,7 @@ module kauri_seq #(
     );
   end
 
-  kauri_pick #(.WIDTH(105)) u_slip_pick (
+  kauri_pick #(.WIDTH(106)) u_slip_pick (
     .select (slip),
     .zero   (next_late[0]),
     .one    (next_late[1]),
@@ -681,9 +687,9 @@ module kauri_seq #(
   );
 
   // Fields of the picked next state that the code flops and kauri_pi use
-  assign state_next = state_t'(picked[104:101]);
-  assign pvt_q_next = picked[68:65];
-  assign acq_q_next = picked[59:55];
+  assign state_next = state_t'(picked[105:102]);
+  assign pvt_q_next = picked[69:66];
+  assign acq_q_next = picked[60:56];
   assign kp_op      = picked[2:0];
 
   // SEQUENCER
@@ -718,8 +724,9 @@ module kauri_seq #(
       pi_load     <= 1'b0;
       pi_load_value <= '0;
       kp_cur      <= 7'(KP_WAKE_INIT) << 3;
+      kp_exact    <= ((KP_WAKE_INIT << 3) % 128) == KP_INIT;
     end else
-      {state, target, entry, crossed, top_run, cold, late_before, count, step_overs, confirms, pass_retried, equal_count, pvt_q, acq_base, acq_q, pull_late, pull_back, dco_en, bias_en, div_rst_n, cal_fail, cal_valid, timer_on, timer, timeout, gear_abort, pi_load, pi_load_value, kp_cur} <= picked[104:3];
+      {state, target, entry, crossed, top_run, cold, late_before, count, step_overs, confirms, pass_retried, equal_count, pvt_q, acq_base, acq_q, pull_late, pull_back, dco_en, bias_en, div_rst_n, cal_fail, cal_valid, timer_on, timer, timeout, gear_abort, pi_load, pi_load_value, kp_cur, kp_exact} <= picked[105:3];
 
 
 `ifndef SYNTHESIS
@@ -780,6 +787,7 @@ module kauri_seq #(
               state == WAKE || (state == RESTART && target == FAIL))
         else $error("cal_fail outside the fail state");
       assert (kp_cur <= kp_top || state != HALVING) else $error("kp above kp_wake");
+      assert (kp_exact == (kp_now == 7'(kp))) else $error("kp_exact %0d for kp_now %0d and kp %0d", kp_exact, kp_now, kp);
       if (was_sleeping && state == SLEEP)
         assert (pvt == pvt_held && acq == acq_held && trk == trk_held)
           else $error("codes moved in standby");
