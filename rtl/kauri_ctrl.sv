@@ -67,8 +67,9 @@ module kauri_ctrl #(
   logic [17:0] pi_load_value;
   logic [6:0]  kp_now, kp_cur, kp_top;
   logic        kp_exact;
-  logic [2:0]  kp_op;
+  logic [5:0]  kp_ops;
   logic [3:0]  kp_next, ki_shift_next;
+  logic [2:0]  window_log_next;
   logic [5:0]  pi_trk, pi_trk_next, gear_code_next;
   logic        gear_busy_next;
   logic        track_active, track_normal;
@@ -146,6 +147,7 @@ module kauri_ctrl #(
     .k_wake      (k_wake),
     .skip_log    (skip_log),
     .window_log  (window_log),
+    .window_log_next (window_log_next),
     .t_start     (t_start),
     .bias_wait   (bias_wait),
     .timeout_log (timeout_log),
@@ -228,7 +230,7 @@ module kauri_ctrl #(
     .kp_next         (kp_next),
     .kp_cur          (kp_cur),
     .kp_top          (kp_top),
-    .kp_op           (kp_op),
+    .kp_ops          (kp_ops),
     .pi_trk          (pi_trk),
     .pi_trk_next     (pi_trk_next),
     .track_active    (track_active),
@@ -249,7 +251,9 @@ module kauri_ctrl #(
   );
 
   // GEAR ENGINE
-  kauri_gear u_gear (
+  kauri_gear #(
+    .WINDOW_LOG_INIT (WINDOW_LOG_INIT)
+  ) u_gear (
     .clk         (clk_ref),
     .rst_n       (rst_sync_n),
     .start       (gear_start),
@@ -258,6 +262,7 @@ module kauri_ctrl #(
     .code_max    (gear_code_max),
     .skip_log    (gear_skip_log),
     .window_log  (gear_window_log),
+    .window_log_next (window_log_next),
     .pull_offset (k_wake_used),
     .late        (late_q),
     .code        (gear_code),
@@ -291,7 +296,7 @@ module kauri_ctrl #(
     .kp_exact   (kp_exact),
     .kp_cur     (kp_cur),
     .kp_wake    (kp_wake),
-    .kp_op      (kp_op),
+    .kp_ops     (kp_ops),
     .kp         (kp),
     .kp_next    (kp_next),
     .ki_shift   (ki_shift),

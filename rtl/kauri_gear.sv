@@ -1,5 +1,7 @@
 // Toggling band-search pass over one bank, coarse and then fine.
-module kauri_gear (
+module kauri_gear #(
+  parameter int WINDOW_LOG_INIT = 7
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
@@ -8,6 +10,7 @@ module kauri_gear (
   input  logic [5:0]  code_max,
   input  logic [2:0]  skip_log,        // coarse skip is 2^skip_log, fine skip half of it
   input  logic [2:0]  window_log,      // coarse window is 2^window_log, fine window half of it
+  input  logic [2:0]  window_log_next, // and its value after this edge
   input  logic [2:0]  pull_offset,
   input  logic        late,
   output logic [5:0]  code,
@@ -33,9 +36,16 @@ module kauri_gear (
   logic [2:0]  fine_log;
   logic [9:0]  coarse_skip_last, fine_skip_last, coarse_window_last, fine_window_last;
   logic [12:0] sum_low, sum_high;   // sum plus low and plus high, held in both averaging phases
+  logic [12:0] round_low, round_high;   // their coarse means plus a half, for the rounding
   logic        first_late, mixed, pull_late, late_before;
   logic [4:0]  tail_run;
-  logic [95:0] next [2], picked;
+  logic [121:0] next [2], picked;
+
+  // The coarse mean of a sum plus half its last unit, as the rounding adds it
+  function automatic logic [12:0] half_added(logic [12:0] total, logic [2:0] log_length);
+    logic [12:0] mean = total << (3'd7 - log_length);
+    return mean + 13'd64;
+  endfunction
 
   // PASS LENGTHS
   assign fine_log      = (window_log == 3'd0) ? 3'd0 : window_log - 3'd1;
@@ -82,7 +92,7 @@ module kauri_gear (
     logic first_late_n;
     logic mixed_n;
     logic pull_late_n;
-    logic [12:0] sum_low_n, sum_high_n;
+    logic [12:0] sum_low_n, sum_high_n, round_low_n, round_high_n;
 
     // TOGGLE TOWARD THE CORRECTING END
     // late means the DCO is slow, and a lower code raises its frequency.
@@ -92,7 +102,7 @@ module kauri_gear (
     // COARSE RESULT AND FINE LIMITS
     assign coarse_mean = sum_next << (3'd7 - window_log);
     assign fine_mean   = sum_next << (3'd7 - fine_log);
-    assign rounded     = 7'((coarse_mean + 13'd64) >> 7);
+    assign rounded     = 7'((late_side ? round_low : round_high) >> 7);
 
     always_comb begin
       centre = (rounded > 7'(code_max)) ? code_max : rounded[5:0];
@@ -221,11 +231,13 @@ module kauri_gear (
     // low and high change outside the averaging phases only, where sum is cleared or unused.
     assign sum_low_n  = sum_n + 13'(start ? 6'd0 : low);
     assign sum_high_n = sum_n + 13'(start ? code_max : high);
+    assign round_low_n  = half_added(sum_low_n, window_log_next);
+    assign round_high_n = half_added(sum_high_n, window_log_next);
 
-    assign next[side] = {sum_low_n, sum_high_n, phase_n, count_n, sum_n, low_n, high_n, code_n, done_n, one_sided_n, side_high_n, tail_one_sided_n, tail_run_n, late_before_n, mean_n, first_late_n, mixed_n, pull_late_n};
+    assign next[side] = {round_low_n, round_high_n, sum_low_n, sum_high_n, phase_n, count_n, sum_n, low_n, high_n, code_n, done_n, one_sided_n, side_high_n, tail_one_sided_n, tail_run_n, late_before_n, mean_n, first_late_n, mixed_n, pull_late_n};
   end
 
-  kauri_pick #(.WIDTH(96)) u_pick (
+  kauri_pick #(.WIDTH(122)) u_pick (
     .select (late),
     .zero   (next[0]),
     .one    (next[1]),
@@ -256,8 +268,10 @@ module kauri_gear (
       pull_late      <= 1'b0;
       sum_low        <= '0;
       sum_high       <= '0;
+      round_low      <= half_added('0, 3'(WINDOW_LOG_INIT));
+      round_high     <= half_added('0, 3'(WINDOW_LOG_INIT));
     end else
-      {sum_low, sum_high, phase, count, sum, low, high, code, done, one_sided, side_high, tail_one_sided, tail_run, late_before, mean, first_late, mixed, pull_late} <= picked;
+      {round_low, round_high, sum_low, sum_high, phase, count, sum, low, high, code, done, one_sided, side_high, tail_one_sided, tail_run, late_before, mean, first_late, mixed, pull_late} <= picked;
 
 `ifndef SYNTHESIS
   always @(posedge clk)
@@ -267,6 +281,8 @@ module kauri_gear (
       if (phase == COARSE_AVG || phase == FINE_AVG)
         assert (sum_low == sum + 13'(low) && sum_high == sum + 13'(high))
           else $error("held sums %0d and %0d for sum %0d", sum_low, sum_high, sum);
+      assert (round_low == half_added(sum_low, window_log) && round_high == half_added(sum_high, window_log))
+        else $error("held rounding sums %0d and %0d", round_low, round_high);
     end
 `endif
 

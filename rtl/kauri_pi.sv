@@ -18,7 +18,7 @@ module kauri_pi #(
   input  logic        kp_exact,        // kp_now equals kp
   input  logic [6:0]  kp_cur,          // the schedule's Kp, as kp_now outside tracking
   input  logic [3:0]  kp_wake,         // LSB
-  input  logic [2:0]  kp_op,           // how kp_cur moves at this edge
+  input  logic [5:0]  kp_ops,          // how kp_cur moves at this edge, for late 0 and 1
   input  logic [3:0]  kp,              // 1/8 LSB, normal gain
   input  logic [3:0]  kp_next,         // and its value after this edge
   input  logic [3:0]  ki_shift,
@@ -31,7 +31,7 @@ module kauri_pi #(
   localparam logic [17:0] INTEG_MAX = 18'(63) << 12;
   localparam logic [9:0]  Y_MAX     = 10'(63) << 3;
 
-  // kp_op values, shared with kauri_seq
+  // kp_ops values, shared with kauri_seq
   localparam logic [2:0] KP_HOLD   = 3'd0;
   localparam logic [2:0] KP_TOP    = 3'd1;
   localparam logic [2:0] KP_HALF   = 3'd2;
@@ -42,7 +42,9 @@ module kauri_pi #(
   logic [19:0] step;
   logic [17:0] integ;                  // 6.12 fixed point
   logic [15:0] product [16], halved [16], top [16], floor [16];  // kp_cur, kp_cur / 2, kp_top and kp times each kp's reciprocal
-  logic [19:0] scaled, scaled_next;    // the step while kp_now is not kp
+  logic [19:0] scaled, scaled_next [2];  // the step while kp_now is not kp
+  logic [175:0] held, held_next [2];   // kp_cur times the reciprocals that are no power of two
+  logic [195:0] product_picked;
   logic [19:0] exact;                  // and while it is
   logic [27:0] next [2], picked;      // {integ, trk, residue, saturated}
 
@@ -82,6 +84,24 @@ module kauri_pi #(
     return entry[shift_log];
   endfunction
 
+  // Slots of the held products, for the gains whose reciprocal is no power of two
+  function automatic int held_slot(int gain);
+    int slot = 0;
+    for (int other = 0; other < gain; other++)
+      if ((reciprocal(other) & (reciprocal(other) - 1)) != 0) slot++;
+    return slot;
+  endfunction
+
+  function automatic logic [175:0] held_reset();
+    logic [175:0] value = '0;
+    for (int gain = 0; gain < 16; gain++)
+      if ((reciprocal(gain) & (reciprocal(gain) - 1)) != 0)
+        value[16 * held_slot(gain) +: 16] = 16'(((KP_WAKE_INIT << 3) % 128) * reciprocal(gain));
+    return value;
+  endfunction
+
+  localparam logic [175:0] HELD_RESET = held_reset();
+
   // INTEGRATOR STEP
   // Ki is scaled with the current Kp during the halving schedule, so the step
   // is 2^(12-k) * kp_now / kp through a reciprocal table, and the exact step is
@@ -92,8 +112,30 @@ module kauri_pi #(
   // The schedule integrates with k at most 8, because I must take up the tracking pass's
   // error of up to half an LSB before the normal gains, and a smaller Ki leaves that error
   // to runs that set lost after lock.
+  // The scaled step is shifted on its way into its register, so the integrator's add
+  // only selects between it and the exact step.
+  function automatic logic [3:0] scaled_shift(logic [3:0] shift_log);
+    return (shift_log > 4'd8) ? 4'd4 : 4'd12 - shift_log;
+  endfunction
+
+  function automatic logic [19:0] scale(logic [15:0] value, logic [3:0] shift_log);
+    return 20'((28'(value) << scaled_shift(shift_log)) >> 8);
+  endfunction
+
+  function automatic logic [15:0] moved(logic [2:0] op, logic [15:0] held, logic [15:0] halved, logic [15:0] top,
+                                        logic [15:0] floor);
+    case (op)
+      KP_TOP:    return top;
+      KP_HALF:   return halved;
+      KP_FLOOR:  return floor;
+      KP_DOUBLE: return held << 1;
+      default:   return held;
+    endcase
+  endfunction
+
   for (genvar gain = 0; gain < 16; gain++) begin : g_product
-    localparam int R = reciprocal(gain);
+    localparam int R    = reciprocal(gain);
+    localparam int SLOT = held_slot(gain);
 
     // kp_top is the larger of kp_wake and kp, so its product is the larger of theirs, which keeps
     // the comparison beside the products instead of in front of them.
@@ -104,48 +146,38 @@ module kauri_pi #(
       assign product[gain] = 16'(kp_cur) * 16'(R);
       assign halved[gain]  = 16'(kp_cur >> 1) * 16'(R);
     end else begin : g_held
-      logic [15:0] held;
-
       // kp_cur >> 1 drops its low bit, so the product loses R times that bit before halving.
-      assign product[gain] = held;
-      assign halved[gain]  = (held - (kp_cur[0] ? 16'(R) : 16'd0)) >> 1;
+      assign product[gain] = held[16 * SLOT +: 16];
+      assign halved[gain]  = (product[gain] - (kp_cur[0] ? 16'(R) : 16'd0)) >> 1;
 
-      always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) held <= 16'(((KP_WAKE_INIT << 3) % 128) * R);
-        else
-          case (kp_op)
-            KP_TOP:    held <= top[gain];
-            KP_HALF:   held <= halved[gain];
-            KP_FLOOR:  held <= floor[gain];
-            KP_DOUBLE: held <= held << 1;
-            default:   held <= held;
-          endcase
+      for (genvar side = 0; side < 2; side++) begin : g_side
+        assign held_next[side][16 * SLOT +: 16] =
+          moved(kp_ops[3 * side +: 3], product[gain], halved[gain], top[gain], floor[gain]);
+      end
     end
   end
 
-  // The scaled step is shifted on its way into its register, so the integrator's add
-  // only selects between it and the exact step. kp_op comes late from the sequencer's
-  // schedule, so each candidate is shifted first and kp_op only selects.
-  function automatic logic [3:0] scaled_shift(logic [3:0] shift_log);
-    return (shift_log > 4'd8) ? 4'd4 : 4'd12 - shift_log;
-  endfunction
+  // NEXT PRODUCTS FOR EITHER DECISION
+  // kp_ops gives the schedule's move for each decision, so every candidate is prepared, shifted
+  // where it feeds the step, and late only selects.
+  for (genvar side = 0; side < 2; side++) begin : g_scaled
+    assign scaled_next[side] = scale(moved(kp_ops[3 * side +: 3], product[kp_next], halved[kp_next], top[kp_next],
+                                           floor[kp_next]), ki_shift_next);
+  end
 
-  function automatic logic [19:0] scale(logic [15:0] value, logic [3:0] shift_log);
-    return 20'((28'(value) << scaled_shift(shift_log)) >> 8);
-  endfunction
-
-  always_comb
-    case (kp_op)
-      KP_TOP:    scaled_next = scale(top[kp_next], ki_shift_next);
-      KP_HALF:   scaled_next = scale(halved[kp_next], ki_shift_next);
-      KP_FLOOR:  scaled_next = scale(floor[kp_next], ki_shift_next);
-      KP_DOUBLE: scaled_next = scale(product[kp_next] << 1, ki_shift_next);
-      default:   scaled_next = scale(product[kp_next], ki_shift_next);
-    endcase
+  kauri_pick #(.WIDTH(196)) u_product_pick (
+    .select (late),
+    .zero   ({held_next[0], scaled_next[0]}),
+    .one    ({held_next[1], scaled_next[1]}),
+    .q      (product_picked)
+  );
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) scaled <= scale(16'(((KP_WAKE_INIT << 3) % 128) * reciprocal(KP_INIT)), 4'(KI_SHIFT_INIT));
-    else        scaled <= scaled_next;
+    if (!rst_n) begin
+      held   <= HELD_RESET;
+      scaled <= scale(16'(((KP_WAKE_INIT << 3) % 128) * reciprocal(KP_INIT)), 4'(KI_SHIFT_INIT));
+    end else
+      {held, scaled} <= product_picked;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) exact <= exact_table(4'(KI_SHIFT_INIT));

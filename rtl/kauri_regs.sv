@@ -50,6 +50,7 @@ module kauri_regs #(
   // GEAR
   output logic [2:0]  skip_log,
   output logic [2:0]  window_log,
+  output logic [2:0]  window_log_next,
   output logic [3:0]  t_start,
   output logic [2:0]  bias_wait,      // 32 cycles a unit
   output logic [2:0]  timeout_log,
@@ -90,6 +91,7 @@ module kauri_regs #(
   assign write   = psel && penable && pwrite;
   assign kp_next       = (write && paddr == ADDR_TRK_GAIN) ? pwdata[3:0] : kp;
   assign ki_shift_next = (write && paddr == ADDR_TRK_GAIN) ? pwdata[7:4] : ki_shift;
+  assign window_log_next = (write && paddr == ADDR_GEAR) ? pwdata[5:3] : window_log;
 
   // WRITABLE FIELDS
   always_ff @(posedge clk or negedge rst_n)

@@ -68,7 +68,7 @@ module kauri_seq #(
   input  logic        lost_event,
   output logic [6:0]  kp_cur,
   output logic [6:0]  kp_top,
-  output logic [2:0]  kp_op,           // how kp_cur moves at this edge
+  output logic [5:0]  kp_ops,          // how kp_cur moves at this edge, for late 0 and 1
 
   // OUTPUTS
   output logic [3:0]  state_code,
@@ -690,7 +690,10 @@ module kauri_seq #(
   assign state_next = state_t'(picked[105:102]);
   assign pvt_q_next = picked[69:66];
   assign acq_q_next = picked[60:56];
-  assign kp_op      = picked[2:0];
+  // kp_cur moves only in the pull-in, the tracking pass's end and the halving, where a slip
+  // changes nothing because a pass is no longer busy once it is done. kauri_pi therefore takes
+  // the moves of the no-slip outcomes and selects them with late alone.
+  assign kp_ops = {next[1][2:0], next[0][2:0]};
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n)
@@ -787,6 +790,8 @@ module kauri_seq #(
               state == WAKE || (state == RESTART && target == FAIL))
         else $error("cal_fail outside the fail state");
       assert (kp_cur <= kp_top || state != HALVING) else $error("kp above kp_wake");
+      assert (next[2][2:0] == next[0][2:0] && next[3][2:0] == next[1][2:0])
+        else $error("a slip moved the schedule's Kp");
       assert (kp_exact == (kp_now == 7'(kp))) else $error("kp_exact %0d for kp_now %0d and kp %0d", kp_exact, kp_now, kp);
       if (was_sleeping && state == SLEEP)
         assert (pvt == pvt_held && acq == acq_held && trk == trk_held)
