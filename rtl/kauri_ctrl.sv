@@ -126,6 +126,7 @@ module kauri_ctrl #(
   ) u_regs (
     .clk         (clk_ref),
     .rst_n       (rst_sync_n),
+    .bus_rst_n   (rst_n),
     .psel        (psel),
     .penable     (penable),
     .pwrite      (pwrite),

@@ -21,6 +21,7 @@ module kauri_regs #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        bus_rst_n,      // rst_n before the synchroniser
 
   // APB3
   input  logic        psel,
@@ -85,13 +86,36 @@ module kauri_regs #(
   localparam logic [5:0] ADDR_CODES    = 6'h14;
   localparam logic [5:0] ADDR_STATUS   = 6'h18;
 
-  logic write, slip_seen, slip_next;
+  logic        write, slip_seen, slip_next, setup_seen;
+  logic [5:0]  write_addr;
+  logic [15:0] write_data;
 
-  assign pready  = 1'b1;
-  assign write   = psel && penable && pwrite;
-  assign kp_next       = (write && paddr == ADDR_TRK_GAIN) ? pwdata[3:0] : kp;
-  assign ki_shift_next = (write && paddr == ADDR_TRK_GAIN) ? pwdata[7:4] : ki_shift;
-  assign window_log_next = (write && paddr == ADDR_GEAR) ? pwdata[5:3] : window_log;
+  // WRITE DECODE
+  // APB3 holds paddr, pwrite and pwdata from the setup phase through the access phase, so a
+  // write is taken in its setup phase and committed at the end of its access phase from the
+  // held copy. The filter's Ki scale and the gear's rounding then see the written fields from
+  // a register, a cycle before they change. The decode leaves reset with the bus rather than
+  // through the synchroniser, so a write whose setup phase falls in the registers' last reset
+  // cycle still commits, as it does from the access phase alone.
+  always_ff @(posedge clk or negedge bus_rst_n)
+    if (!bus_rst_n) begin
+      setup_seen <= 1'b0;
+      write      <= 1'b0;
+      write_addr <= '0;
+      write_data <= '0;
+    end else begin
+      setup_seen <= psel && !penable;
+      write      <= psel && !penable && pwrite;
+      if (psel && !penable) begin
+        write_addr <= paddr;
+        write_data <= pwdata;
+      end
+    end
+
+  assign pready          = 1'b1;
+  assign kp_next         = (write && write_addr == ADDR_TRK_GAIN) ? write_data[3:0] : kp;
+  assign ki_shift_next   = (write && write_addr == ADDR_TRK_GAIN) ? write_data[7:4] : ki_shift;
+  assign window_log_next = (write && write_addr == ADDR_GEAR) ? write_data[5:3] : window_log;
 
   // WRITABLE FIELDS
   always_ff @(posedge clk or negedge rst_n)
@@ -118,34 +142,34 @@ module kauri_regs #(
     end else begin
       recal <= 1'b0;
       if (write)
-        case (paddr)
+        case (write_addr)
           ADDR_CTRL: begin
-            enable    <= pwdata[0];
-            recal     <= pwdata[1];
-            skip_cal  <= pwdata[2];
-            open_loop <= pwdata[3];
-            sd_en     <= pwdata[4];
-            autorecal <= pwdata[5];
+            enable    <= write_data[0];
+            recal     <= write_data[1];
+            skip_cal  <= write_data[2];
+            open_loop <= write_data[3];
+            sd_en     <= write_data[4];
+            autorecal <= write_data[5];
           end
           ADDR_TRK_GAIN: begin
-            kp       <= pwdata[3:0];
-            ki_shift <= pwdata[7:4];
-            kp_wake  <= pwdata[11:8];
-            k_wake   <= pwdata[14:12];
+            kp       <= write_data[3:0];
+            ki_shift <= write_data[7:4];
+            kp_wake  <= write_data[11:8];
+            k_wake   <= write_data[14:12];
           end
           ADDR_GEAR: begin
-            skip_log    <= pwdata[2:0];
-            window_log  <= pwdata[5:3];
-            t_start     <= pwdata[9:6];
-            bias_wait   <= pwdata[12:10];
-            timeout_log <= pwdata[15:13];
+            skip_log    <= write_data[2:0];
+            window_log  <= write_data[5:3];
+            t_start     <= write_data[9:6];
+            bias_wait   <= write_data[12:10];
+            timeout_log <= write_data[15:13];
           end
           ADDR_CODE_SET: begin
-            pvt_set <= pwdata[3:0];
-            acq_set <= pwdata[8:4];
-            trk_set <= pwdata[14:9];
+            pvt_set <= write_data[3:0];
+            acq_set <= write_data[8:4];
+            trk_set <= write_data[14:9];
           end
-          ADDR_DIV: div_preset <= pwdata[3:0];
+          ADDR_DIV: div_preset <= write_data[3:0];
           default: ;
         endcase
     end
@@ -154,7 +178,7 @@ module kauri_regs #(
   // slip comes from a falling-edge sample, so it only selects.
   kauri_pick u_slip_pick (
     .select (slip),
-    .zero   (slip_seen && !(write && paddr == ADDR_STATUS && pwdata[7])),
+    .zero   (slip_seen && !(write && write_addr == ADDR_STATUS && write_data[7])),
     .one    (1'b1),
     .q      (slip_next)
   );
@@ -163,7 +187,7 @@ module kauri_regs #(
     if (!rst_n) slip_seen <= 1'b0;
     else        slip_seen <= slip_next;
 
-  assign lost_clear = write && paddr == ADDR_STATUS && pwdata[5];
+  assign lost_clear = write && write_addr == ADDR_STATUS && write_data[5];
 
   // READ MUX
   always_comb begin
@@ -181,5 +205,13 @@ module kauri_regs #(
         default:       prdata = '0;
       endcase
   end
+
+`ifndef SYNTHESIS
+  // The checks wait for a known reset, which the synchroniser only gives at the first clock edge.
+  always @(posedge clk)
+    if (rst_n === 1'b1 && setup_seen)
+      assert (psel && penable && paddr == write_addr && pwrite == write && (!pwrite || pwdata == write_data))
+        else $error("APB access phase differs from its setup phase");
+`endif
 
 endmodule
