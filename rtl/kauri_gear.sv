@@ -134,97 +134,98 @@ module kauri_gear #(
       first_late_n = first_late;
       mixed_n = mixed;
       pull_late_n = pull_late;
-          done_n         = 1'b0;
-          late_before_n  = late_side;
-          if (abort) begin
-            phase_n  = IDLE;
-          end else if (start) begin
-            phase_n      = COARSE_SKIP;
-            count_n      = '0;
-            sum_n        = '0;
-            low_n        = '0;
-            high_n       = code_max;
-            code_n       = late_side ? 6'd0 : code_max;
-            one_sided_n  = 1'b0;
-            tail_one_sided_n  = 1'b0;
-          end else
-            case (phase)
-              COARSE_SKIP: begin
-                code_n   = toggle;
-                count_n  = count + 10'd1;
-                if (count == coarse_skip_last || skip_log == 3'd0) begin
-                  phase_n  = COARSE_AVG;
-                  count_n  = '0;
-                end
-              end
 
-              COARSE_AVG: begin
-                code_n      = toggle;
-                sum_n       = sum_next;
-                count_n     = count + 10'd1;
-                tail_run_n  = tail_next;
-                if (count == '0) begin
-                  first_late_n  = late_side;
-                  mixed_n       = 1'b0;
-                end else if (late_side != first_late)
-                  mixed_n  = 1'b1;
-                if (count == coarse_window_last) begin
-                  count_n           = '0;
-                  mean_n            = coarse_mean;
-                  tail_one_sided_n  = tail_next == 5'(TAIL_RUN);
-                  if (!(mixed || (count != '0 && late_side != first_late))) begin
-                    phase_n      = IDLE;
-                    done_n       = 1'b1;
-                    one_sided_n  = 1'b1;
-                    side_high_n  = !late_side;
-                  end else if (!fine_en) begin
-                    phase_n  = IDLE;
-                    done_n   = 1'b1;
-                  end else begin
-                    // Pull the phase in around the rounded mean before the fine pass.
-                    phase_n      = PULL;
-                    low_n        = (centre == 6'd0) ? 6'd0 : centre - 6'd1;
-                    high_n       = (centre == code_max) ? code_max : centre + 6'd1;
-                    pull_late_n  = late_side;
-                    code_n       = late_side ? pull_down : pull_up;
-                  end
-                end
-              end
+      done_n         = 1'b0;
+      late_before_n  = late_side;
+      if (abort) begin
+        phase_n  = IDLE;
+      end else if (start) begin
+        phase_n      = COARSE_SKIP;
+        count_n      = '0;
+        sum_n        = '0;
+        low_n        = '0;
+        high_n       = code_max;
+        code_n       = late_side ? 6'd0 : code_max;
+        one_sided_n  = 1'b0;
+        tail_one_sided_n  = 1'b0;
+      end else
+        case (phase)
+          COARSE_SKIP: begin
+            code_n   = toggle;
+            count_n  = count + 10'd1;
+            if (count == coarse_skip_last || skip_log == 3'd0) begin
+              phase_n  = COARSE_AVG;
+              count_n  = '0;
+            end
+          end
 
-              PULL: begin
-                count_n  = count + 10'd1;
-                if (late_side != pull_late || count == 10'(PULL_LIMIT)) begin
-                  if (skip_log == 3'd0) phase_n  = FINE_AVG;
-                  else                   phase_n  = FINE_SKIP;
-                  count_n  = '0;
-                  sum_n    = '0;
-                  code_n   = toggle;
-                end
+          COARSE_AVG: begin
+            code_n      = toggle;
+            sum_n       = sum_next;
+            count_n     = count + 10'd1;
+            tail_run_n  = tail_next;
+            if (count == '0) begin
+              first_late_n  = late_side;
+              mixed_n       = 1'b0;
+            end else if (late_side != first_late)
+              mixed_n  = 1'b1;
+            if (count == coarse_window_last) begin
+              count_n           = '0;
+              mean_n            = coarse_mean;
+              tail_one_sided_n  = tail_next == 5'(TAIL_RUN);
+              if (!(mixed || (count != '0 && late_side != first_late))) begin
+                phase_n      = IDLE;
+                done_n       = 1'b1;
+                one_sided_n  = 1'b1;
+                side_high_n  = !late_side;
+              end else if (!fine_en) begin
+                phase_n  = IDLE;
+                done_n   = 1'b1;
+              end else begin
+                // Pull the phase in around the rounded mean before the fine pass.
+                phase_n      = PULL;
+                low_n        = (centre == 6'd0) ? 6'd0 : centre - 6'd1;
+                high_n       = (centre == code_max) ? code_max : centre + 6'd1;
+                pull_late_n  = late_side;
+                code_n       = late_side ? pull_down : pull_up;
               end
+            end
+          end
 
-              FINE_SKIP: begin
-                code_n   = toggle;
-                count_n  = count + 10'd1;
-                if (count == fine_skip_last) begin
-                  phase_n  = FINE_AVG;
-                  count_n  = '0;
-                end
-              end
+          PULL: begin
+            count_n  = count + 10'd1;
+            if (late_side != pull_late || count == 10'(PULL_LIMIT)) begin
+              if (skip_log == 3'd0) phase_n  = FINE_AVG;
+              else                   phase_n  = FINE_SKIP;
+              count_n  = '0;
+              sum_n    = '0;
+              code_n   = toggle;
+            end
+          end
 
-              FINE_AVG: begin
-                code_n      = toggle;
-                sum_n       = sum_next;
-                count_n     = count + 10'd1;
-                tail_run_n  = tail_next;
-                if (count == fine_window_last) begin
-                  phase_n  = IDLE;
-                  done_n   = 1'b1;
-                  mean_n   = fine_mean;
-                  tail_one_sided_n  = tail_next == 5'(TAIL_RUN);
-                end
-              end
+          FINE_SKIP: begin
+            code_n   = toggle;
+            count_n  = count + 10'd1;
+            if (count == fine_skip_last) begin
+              phase_n  = FINE_AVG;
+              count_n  = '0;
+            end
+          end
 
-              default: phase_n = IDLE;
+          FINE_AVG: begin
+            code_n      = toggle;
+            sum_n       = sum_next;
+            count_n     = count + 10'd1;
+            tail_run_n  = tail_next;
+            if (count == fine_window_last) begin
+              phase_n  = IDLE;
+              done_n   = 1'b1;
+              mean_n   = fine_mean;
+              tail_one_sided_n  = tail_next == 5'(TAIL_RUN);
+            end
+          end
+
+          default: phase_n = IDLE;
             endcase
     end
 

@@ -302,359 +302,359 @@ module kauri_seq #(
       pi_load_n = pi_load;
       pi_load_value_n = pi_load_value;
       kp_op_n = KP_HOLD;
-          entry_n        = 1'b0;
-          late_before_n  = late_side;
-          gear_abort_n   = 1'b0;
-          pi_load_n      = 1'b0;
 
-          // LOCK TIMEOUT
-          if (timer_on) begin
-            if (lock)
-              timer_on_n  = 1'b0;
-            else if (timer == 16'(1) << (5'(timeout_log) + 5'd8)) begin
-              timer_on_n  = 1'b0;
-              timeout_n   = 1'b1;
-            end else
-              timer_n  = timer + 16'd1;
+      entry_n        = 1'b0;
+      late_before_n  = late_side;
+      gear_abort_n   = 1'b0;
+      pi_load_n      = 1'b0;
+
+      // LOCK TIMEOUT
+      if (timer_on) begin
+        if (lock)
+          timer_on_n  = 1'b0;
+        else if (timer == 16'(1) << (5'(timeout_log) + 5'd8)) begin
+          timer_on_n  = 1'b0;
+          timeout_n   = 1'b1;
+        end else
+          timer_n  = timer + 16'd1;
+      end
+
+      if (!enable) begin
+        state_n       = OFF;
+        bias_en_n     = 1'b0;
+        dco_en_n      = 1'b0;
+        div_rst_n_n   = 1'b0;
+        cal_valid_n   = 1'b0;
+        timer_on_n    = 1'b0;
+        gear_abort_n  = 1'b1;
+        acq_q_n       = acq_base;
+      end else if (sleep && state != OFF && state != BIAS && state != START && state != SLEEP) begin
+        // Every code and I are held. The acquisition code goes back to its base
+        // because a pull-in offset must never be stored.
+        state_n       = SLEEP;
+        dco_en_n      = 1'b0;
+        div_rst_n_n   = 1'b0;
+        gear_abort_n  = 1'b1;
+        acq_q_n       = acq_base;
+        timer_on_n    = 1'b0;
+        if (recal) begin
+          cal_valid_n  = 1'b0;
+          cal_fail_n   = 1'b0;
+        end
+      end else if (recal && state != OFF && state != BIAS && state != START) begin
+        if (state == SLEEP || state == WAKE) begin
+          cal_valid_n  = 1'b0;
+          cal_fail_n   = 1'b0;
+        end else begin
+          state_n       = RESTART;
+          target_n      = PVT_GEAR;
+          count_n       = '0;
+          div_rst_n_n   = 1'b0;
+          cold_n        = 1'b1;
+          cal_valid_n   = 1'b0;
+          cal_fail_n    = 1'b0;
+          gear_abort_n  = 1'b1;
+          acq_q_n       = acq_base;
+          timer_on_n    = 1'b1;
+          timer_n       = '0;
+          timeout_n     = 1'b0;
+        end
+      end else
+        case (state)
+          OFF: begin
+            count_n  = '0;
+            state_n  = BIAS;
+            bias_en_n  = 1'b1;
           end
 
-          if (!enable) begin
-            state_n       = OFF;
-            bias_en_n     = 1'b0;
-            dco_en_n      = 1'b0;
-            div_rst_n_n   = 1'b0;
-            cal_valid_n   = 1'b0;
-            timer_on_n    = 1'b0;
-            gear_abort_n  = 1'b1;
-            acq_q_n       = acq_base;
-          end else if (sleep && state != OFF && state != BIAS && state != START && state != SLEEP) begin
-            // Every code and I are held. The acquisition code goes back to its base
-            // because a pull-in offset must never be stored.
-            state_n       = SLEEP;
-            dco_en_n      = 1'b0;
-            div_rst_n_n   = 1'b0;
-            gear_abort_n  = 1'b1;
-            acq_q_n       = acq_base;
-            timer_on_n    = 1'b0;
-            if (recal) begin
-              cal_valid_n  = 1'b0;
-              cal_fail_n   = 1'b0;
+          // A standby request holds the DCO off once the bias has settled.
+          BIAS: begin
+            if (count <= 10'({bias_wait, 5'd0}))
+              count_n  = count + 10'd1;
+            if (count >= 10'({bias_wait, 5'd0}) && !sleep) begin
+              state_n     = START;
+              count_n     = '0;
+              cal_fail_n  = 1'b0;
+              dco_en_n    = 1'b1;
+              timer_on_n  = 1'b1;
+              timer_n     = '0;
+              timeout_n   = 1'b0;
             end
-          end else if (recal && state != OFF && state != BIAS && state != START) begin
-            if (state == SLEEP || state == WAKE) begin
-              cal_valid_n  = 1'b0;
-              cal_fail_n   = 1'b0;
-            end else begin
-              state_n       = RESTART;
-              target_n      = PVT_GEAR;
-              count_n       = '0;
-              div_rst_n_n   = 1'b0;
-              cold_n        = 1'b1;
-              cal_valid_n   = 1'b0;
-              cal_fail_n    = 1'b0;
-              gear_abort_n  = 1'b1;
-              acq_q_n       = acq_base;
-              timer_on_n    = 1'b1;
-              timer_n       = '0;
-              timeout_n     = 1'b0;
-            end
-          end else
-            case (state)
-              OFF: begin
-                count_n  = '0;
-                state_n  = BIAS;
-                bias_en_n  = 1'b1;
-              end
+          end
 
-              // A standby request holds the DCO off once the bias has settled.
-              BIAS: begin
-                if (count <= 10'({bias_wait, 5'd0}))
-                  count_n  = count + 10'd1;
-                if (count >= 10'({bias_wait, 5'd0}) && !sleep) begin
-                  state_n     = START;
-                  count_n     = '0;
-                  cal_fail_n  = 1'b0;
-                  dco_en_n    = 1'b1;
-                  timer_on_n  = 1'b1;
-                  timer_n     = '0;
-                  timeout_n   = 1'b0;
-                end
-              end
-
-              // A standby request here turns the DCO off and restarts the wait for it.
-              START: begin
-                count_n   = count + 10'd1;
-                dco_en_n  = !sleep;
-                if (sleep)
-                  count_n  = '0;
-                else if (count >= 10'(t_start)) begin
-                  state_n      = RESTART;
-                  count_n      = 10'd1;
-                  if (open_loop)
-                    target_n  = OPEN;
-                  else if (skip_cal) begin
-                    target_n         = PULL_IN;
-                    cold_n           = 1'b0;
-                    cal_valid_n      = 1'b1;
-                    pvt_q_n          = pvt_set;
-                    acq_base_n       = acq_set;
-                    acq_q_n          = acq_set;
-                    pi_load_n        = 1'b1;
-                    pi_load_value_n  = 18'(trk_set) << 12;
-                  end else begin
-                    target_n     = PVT_GEAR;
-                    cold_n       = 1'b1;
-                    cal_valid_n  = 1'b0;
-                  end
-                end
-              end
-
-              // Hold the divider in reset for two cycles, release it on a
-              // reference edge and give it two cycles to produce its first edge.
-              RESTART: begin
-                count_n      = count + 10'd1;
-                div_rst_n_n  = count != 10'd0;
-                if (count == 10'd3) begin
-                  state_n  = target;
-                  entry_n  = 1'b1;
-                  count_n  = '0;
-                  if (target == PVT_GEAR) begin
-                    step_overs_n     = '0;
-                    pass_retried_n   = 1'b0;
-                    acq_base_n       = ACQ_MID;
-                    acq_q_n          = ACQ_MID;
-                    pi_load_n        = 1'b1;
-                    pi_load_value_n  = TRK_MID;
-                  end
-                  if (target == ACQ_GEAR) begin
-                    cold_n           = 1'b1;
-                    confirms_n       = '0;
-                    pi_load_n        = 1'b1;
-                    pi_load_value_n  = TRK_MID;
-                  end
-                end
-              end
-
-              PVT_GEAR: begin
-                if (slip_side && gear_at_end) begin
-                  pvt_q_n       = gear_code[3:0];
-                  gear_abort_n  = 1'b1;
-                  state_n       = RESTART;
-                  target_n      = ACQ_GEAR;
-                  count_n       = '0;
-                  div_rst_n_n   = 1'b0;
-                end else if (gear_done) begin
-                  if (gear_one_sided)
-                    pvt_q_n  = gear_side_high ? 4'(PVT_MAX) : 4'd0;
-                  else
-                    pvt_q_n  = pvt_rounded;
-                  state_n      = RESTART;
-                  target_n     = ACQ_GEAR;
-                  count_n      = '0;
-                  div_rst_n_n  = 1'b0;
-                end
-              end
-
-              ACQ_GEAR: begin
-                if (slip_side && gear_at_end) begin
-                  gear_abort_n  = 1'b1;
-                  if (step_overs != 2'(STEP_LIMIT) &&
-                      (gear_code != 6'd0 ? pvt_q != 4'(PVT_MAX) : pvt_q != 4'd0)) begin
-                    pvt_q_n       = gear_code != 6'd0 ? pvt_q + 4'd1 : pvt_q - 4'd1;
-                    step_overs_n  = step_overs + 2'd1;
-                    state_n       = RESTART;
-                    target_n      = ACQ_GEAR;
-                    count_n       = '0;
-                    div_rst_n_n   = 1'b0;
-                  end else begin
-                    state_n     = FAIL;
-                    cal_fail_n  = 1'b1;
-                  end
-                end else if (gear_done) begin
-                  if (near_end && can_step) begin
-                    pvt_q_n       = toward_high ? pvt_q + 4'd1 : pvt_q - 4'd1;
-                    step_overs_n  = step_overs + 2'd1;
-                    state_n       = RESTART;
-                    target_n      = ACQ_GEAR;
-                    count_n       = '0;
-                    div_rst_n_n   = 1'b0;
-                  end else if (gear_one_sided) begin
-                    // Keep the code at the end and look again before failing, so
-                    // that a slow pull-in of the restart phase is not taken for a
-                    // target out of reach.
-                    if (confirms != 3'(CONFIRM_MAX)) begin
-                      confirms_n  = confirms + 3'd1;
-                      entry_n     = 1'b1;
-                    end else begin
-                      state_n     = FAIL;
-                      cal_fail_n  = 1'b1;
-                    end
-                  end else begin
-                    acq_base_n   = acq_rounded;
-                    acq_q_n      = acq_rounded;
-                    state_n      = RESTART;
-                    target_n     = PULL_IN;
-                    count_n      = '0;
-                    div_rst_n_n  = 1'b0;
-                  end
-                end
-              end
-
-              PULL_IN: begin
-                count_n  = count + 10'd1;
-                if (entry) begin
-                  pull_back_n  = 1'b0;
-                  pull_late_n  = late_side;
-                  acq_q_n      = late_side ? pull_down : pull_up;
-                end else if (pull_back) begin
-                  acq_q_n      = acq_base;
-                  pull_back_n  = 1'b0;
-                  count_n      = '0;
-                  entry_n      = 1'b1;
-                  if (cold) state_n  = P_PASS;
-                  else      state_n  = HALVING;
-                  kp_op_n      = KP_TOP;
-                end else if (late_side != pull_late || count == 10'(PULL_LIMIT)) begin
-                  // The sign change is seen one cycle after the crossing, so the
-                  // offset is reversed for one cycle to take back the overshoot.
-                  acq_q_n      = pull_late ? pull_up : pull_down;
-                  pull_back_n  = 1'b1;
-                end
-              end
-
-              P_PASS: begin
-                if (slip_side && gear_busy) begin
-                  gear_abort_n  = 1'b1;
-                  state_n       = FAIL;
-                  cal_fail_n    = 1'b1;
-                end else if (gear_done && pass_one_sided) begin
-                  // Run the acquisition gear once more, and fail if the second pass is one-sided too.
-                  if (pass_retried) begin
-                    state_n     = FAIL;
-                    cal_fail_n  = 1'b1;
-                  end else begin
-                    pass_retried_n  = 1'b1;
-                    state_n         = RESTART;
-                    target_n        = ACQ_GEAR;
-                    count_n         = '0;
-                    div_rst_n_n     = 1'b0;
-                  end
-                end else if (gear_done) begin
-                  pi_load_n        = 1'b1;
-                  pi_load_value_n  = {gear_mean, 5'b0};
-                  cal_valid_n      = 1'b1;
-                  pass_retried_n   = 1'b0;
-                  state_n          = HALVING;
-                  entry_n          = 1'b1;
-                  kp_op_n          = KP_TOP;
-                end
-              end
-
-              // equal_count holds the length of the current run of equal
-              // decisions, restarted after each doubling.
-              HALVING: begin
-                if (entry || late_side != late_before || kp_cur < kp_top)
-                  top_run_n  = '0;
-                else if (top_run != 5'd31)
-                  top_run_n  = top_run + 5'd1;
-                if (entry)
-                  crossed_n  = 1'b0;
-                else if (halve || top_run == 5'd15)
-                  crossed_n  = 1'b1;
-                // A half within 1.5 times the normal gain goes straight to it, because such a stage
-                // costs as many cycles as any other and gains little.
-                if (halve) begin
-                  kp_op_n        = (kp_cur >> 1 > kp_floor + (kp_floor >> 1)) ? KP_HALF : KP_FLOOR;
-                  equal_count_n  = 3'd1;
-                end else if (double) begin
-                  kp_op_n        = (kp_doubled < 8'(kp_top)) ? KP_DOUBLE : KP_TOP;
-                  equal_count_n  = '0;
-                end else
-                  equal_count_n  = equal_count + 3'd1;
-                if (entry)
-                  equal_count_n  = 3'd1;
-                if (kp_cur <= kp_floor)
-                  state_n  = TRACK;
-              end
-
-              // The recalibration starts as a fresh acquisition gear does, with no
-              // step-overs spent and the tracking pass to follow.
-              TRACK: begin
-                if (lost_event && autorecal) begin
-                  state_n         = RESTART;
-                  target_n        = ACQ_GEAR;
-                  step_overs_n    = '0;
-                  pass_retried_n  = 1'b0;
-                  count_n         = '0;
-                  div_rst_n_n     = 1'b0;
-                  cal_valid_n     = 1'b0;
-                  timer_on_n      = 1'b1;
-                  timer_n         = '0;
-                  timeout_n       = 1'b0;
-                end
-              end
-
-              SLEEP: begin
-                if (!sleep) begin
-                  state_n     = WAKE;
-                  count_n     = '0;
-                  dco_en_n    = 1'b1;
-                  timer_on_n  = 1'b1;
-                  timer_n     = '0;
-                  timeout_n   = 1'b0;
-                end
-              end
-
-              WAKE: begin
-                count_n  = count + 10'd1;
-                if (count >= 10'(t_start)) begin
-                  state_n  = RESTART;
-                  count_n  = 10'd1;
-                  if (cal_fail)
-                    target_n  = FAIL;
-                  else if (open_loop)
-                    target_n  = OPEN;
-                  else if (cal_valid) begin
-                    target_n  = PULL_IN;
-                    cold_n    = 1'b0;
-                  end else begin
-                    target_n  = PVT_GEAR;
-                    cold_n    = 1'b1;
-                  end
-                end
-              end
-
-              OPEN: begin
+          // A standby request here turns the DCO off and restarts the wait for it.
+          START: begin
+            count_n   = count + 10'd1;
+            dco_en_n  = !sleep;
+            if (sleep)
+              count_n  = '0;
+            else if (count >= 10'(t_start)) begin
+              state_n      = RESTART;
+              count_n      = 10'd1;
+              if (open_loop)
+                target_n  = OPEN;
+              else if (skip_cal) begin
+                target_n         = PULL_IN;
+                cold_n           = 1'b0;
+                cal_valid_n      = 1'b1;
                 pvt_q_n          = pvt_set;
                 acq_base_n       = acq_set;
                 acq_q_n          = acq_set;
                 pi_load_n        = 1'b1;
                 pi_load_value_n  = 18'(trk_set) << 12;
-                if (!open_loop) begin
-                  state_n      = RESTART;
-                  if (skip_cal) target_n  = PULL_IN;
-                  else          target_n  = PVT_GEAR;
-                  cold_n       = !skip_cal;
-                  cal_valid_n  = skip_cal;
-                  count_n      = '0;
-                  div_rst_n_n  = 1'b0;
-                end
+              end else begin
+                target_n     = PVT_GEAR;
+                cold_n       = 1'b1;
+                cal_valid_n  = 1'b0;
               end
+            end
+          end
 
-              FAIL: ;
+          // Hold the divider in reset for two cycles, release it on a
+          // reference edge and give it two cycles to produce its first edge.
+          RESTART: begin
+            count_n      = count + 10'd1;
+            div_rst_n_n  = count != 10'd0;
+            if (count == 10'd3) begin
+              state_n  = target;
+              entry_n  = 1'b1;
+              count_n  = '0;
+              if (target == PVT_GEAR) begin
+                step_overs_n     = '0;
+                pass_retried_n   = 1'b0;
+                acq_base_n       = ACQ_MID;
+                acq_q_n          = ACQ_MID;
+                pi_load_n        = 1'b1;
+                pi_load_value_n  = TRK_MID;
+              end
+              if (target == ACQ_GEAR) begin
+                cold_n           = 1'b1;
+                confirms_n       = '0;
+                pi_load_n        = 1'b1;
+                pi_load_value_n  = TRK_MID;
+              end
+            end
+          end
 
-              default: state_n = OFF;
-            endcase
+          PVT_GEAR: begin
+            if (slip_side && gear_at_end) begin
+              pvt_q_n       = gear_code[3:0];
+              gear_abort_n  = 1'b1;
+              state_n       = RESTART;
+              target_n      = ACQ_GEAR;
+              count_n       = '0;
+              div_rst_n_n   = 1'b0;
+            end else if (gear_done) begin
+              if (gear_one_sided)
+                pvt_q_n  = gear_side_high ? 4'(PVT_MAX) : 4'd0;
+              else
+                pvt_q_n  = pvt_rounded;
+              state_n      = RESTART;
+              target_n     = ACQ_GEAR;
+              count_n      = '0;
+              div_rst_n_n  = 1'b0;
+            end
+          end
 
-          if (state != PULL_IN)
-            pull_back_n  = 1'b0;
+          ACQ_GEAR: begin
+            if (slip_side && gear_at_end) begin
+              gear_abort_n  = 1'b1;
+              if (step_overs != 2'(STEP_LIMIT) &&
+                  (gear_code != 6'd0 ? pvt_q != 4'(PVT_MAX) : pvt_q != 4'd0)) begin
+                pvt_q_n       = gear_code != 6'd0 ? pvt_q + 4'd1 : pvt_q - 4'd1;
+                step_overs_n  = step_overs + 2'd1;
+                state_n       = RESTART;
+                target_n      = ACQ_GEAR;
+                count_n       = '0;
+                div_rst_n_n   = 1'b0;
+              end else begin
+                state_n     = FAIL;
+                cal_fail_n  = 1'b1;
+              end
+            end else if (gear_done) begin
+              if (near_end && can_step) begin
+                pvt_q_n       = toward_high ? pvt_q + 4'd1 : pvt_q - 4'd1;
+                step_overs_n  = step_overs + 2'd1;
+                state_n       = RESTART;
+                target_n      = ACQ_GEAR;
+                count_n       = '0;
+                div_rst_n_n   = 1'b0;
+              end else if (gear_one_sided) begin
+                // Keep the code at the end and look again before failing, so
+                // that a slow pull-in of the restart phase is not taken for a
+                // target out of reach.
+                if (confirms != 3'(CONFIRM_MAX)) begin
+                  confirms_n  = confirms + 3'd1;
+                  entry_n     = 1'b1;
+                end else begin
+                  state_n     = FAIL;
+                  cal_fail_n  = 1'b1;
+                end
+              end else begin
+                acq_base_n   = acq_rounded;
+                acq_q_n      = acq_rounded;
+                state_n      = RESTART;
+                target_n     = PULL_IN;
+                count_n      = '0;
+                div_rst_n_n  = 1'b0;
+              end
+            end
+          end
 
-          // A gear start invalidates the stored calibration.
-          if (enable && state == RESTART && count == 10'd3 &&
-              (target == PVT_GEAR || target == ACQ_GEAR))
-            cal_valid_n  = 1'b0;
+          PULL_IN: begin
+            count_n  = count + 10'd1;
+            if (entry) begin
+              pull_back_n  = 1'b0;
+              pull_late_n  = late_side;
+              acq_q_n      = late_side ? pull_down : pull_up;
+            end else if (pull_back) begin
+              acq_q_n      = acq_base;
+              pull_back_n  = 1'b0;
+              count_n      = '0;
+              entry_n      = 1'b1;
+              if (cold) state_n  = P_PASS;
+              else      state_n  = HALVING;
+              kp_op_n      = KP_TOP;
+            end else if (late_side != pull_late || count == 10'(PULL_LIMIT)) begin
+              // The sign change is seen one cycle after the crossing, so the
+              // offset is reversed for one cycle to take back the overshoot.
+              acq_q_n      = pull_late ? pull_up : pull_down;
+              pull_back_n  = 1'b1;
+            end
+          end
+
+          P_PASS: begin
+            if (slip_side && gear_busy) begin
+              gear_abort_n  = 1'b1;
+              state_n       = FAIL;
+              cal_fail_n    = 1'b1;
+            end else if (gear_done && pass_one_sided) begin
+              // Run the acquisition gear once more, and fail if the second pass is one-sided too.
+              if (pass_retried) begin
+                state_n     = FAIL;
+                cal_fail_n  = 1'b1;
+              end else begin
+                pass_retried_n  = 1'b1;
+                state_n         = RESTART;
+                target_n        = ACQ_GEAR;
+                count_n         = '0;
+                div_rst_n_n     = 1'b0;
+              end
+            end else if (gear_done) begin
+              pi_load_n        = 1'b1;
+              pi_load_value_n  = {gear_mean, 5'b0};
+              cal_valid_n      = 1'b1;
+              pass_retried_n   = 1'b0;
+              state_n          = HALVING;
+              entry_n          = 1'b1;
+              kp_op_n          = KP_TOP;
+            end
+          end
+
+          // equal_count holds the length of the current run of equal
+          // decisions, restarted after each doubling.
+          HALVING: begin
+            if (entry || late_side != late_before || kp_cur < kp_top)
+              top_run_n  = '0;
+            else if (top_run != 5'd31)
+              top_run_n  = top_run + 5'd1;
+            if (entry)
+              crossed_n  = 1'b0;
+            else if (halve || top_run == 5'd15)
+              crossed_n  = 1'b1;
+            // A half within 1.5 times the normal gain goes straight to it, because such a stage
+            // costs as many cycles as any other and gains little.
+            if (halve) begin
+              kp_op_n        = (kp_cur >> 1 > kp_floor + (kp_floor >> 1)) ? KP_HALF : KP_FLOOR;
+              equal_count_n  = 3'd1;
+            end else if (double) begin
+              kp_op_n        = (kp_doubled < 8'(kp_top)) ? KP_DOUBLE : KP_TOP;
+              equal_count_n  = '0;
+            end else
+              equal_count_n  = equal_count + 3'd1;
+            if (entry)
+              equal_count_n  = 3'd1;
+            if (kp_cur <= kp_floor)
+              state_n  = TRACK;
+          end
+
+          // The recalibration starts as a fresh acquisition gear does, with no
+          // step-overs spent and the tracking pass to follow.
+          TRACK: begin
+            if (lost_event && autorecal) begin
+              state_n         = RESTART;
+              target_n        = ACQ_GEAR;
+              step_overs_n    = '0;
+              pass_retried_n  = 1'b0;
+              count_n         = '0;
+              div_rst_n_n     = 1'b0;
+              cal_valid_n     = 1'b0;
+              timer_on_n      = 1'b1;
+              timer_n         = '0;
+              timeout_n       = 1'b0;
+            end
+          end
+
+          SLEEP: begin
+            if (!sleep) begin
+              state_n     = WAKE;
+              count_n     = '0;
+              dco_en_n    = 1'b1;
+              timer_on_n  = 1'b1;
+              timer_n     = '0;
+              timeout_n   = 1'b0;
+            end
+          end
+
+          WAKE: begin
+            count_n  = count + 10'd1;
+            if (count >= 10'(t_start)) begin
+              state_n  = RESTART;
+              count_n  = 10'd1;
+              if (cal_fail)
+                target_n  = FAIL;
+              else if (open_loop)
+                target_n  = OPEN;
+              else if (cal_valid) begin
+                target_n  = PULL_IN;
+                cold_n    = 1'b0;
+              end else begin
+                target_n  = PVT_GEAR;
+                cold_n    = 1'b1;
+              end
+            end
+          end
+
+          OPEN: begin
+            pvt_q_n          = pvt_set;
+            acq_base_n       = acq_set;
+            acq_q_n          = acq_set;
+            pi_load_n        = 1'b1;
+            pi_load_value_n  = 18'(trk_set) << 12;
+            if (!open_loop) begin
+              state_n      = RESTART;
+              if (skip_cal) target_n  = PULL_IN;
+              else          target_n  = PVT_GEAR;
+              cold_n       = !skip_cal;
+              cal_valid_n  = skip_cal;
+              count_n      = '0;
+              div_rst_n_n  = 1'b0;
+            end
+          end
+
+          FAIL: ;
+
+          default: state_n = OFF;
+        endcase
+
+      if (state != PULL_IN)
+        pull_back_n  = 1'b0;
+
+      // A gear start invalidates the stored calibration.
+      if (enable && state == RESTART && count == 10'd3 &&
+          (target == PVT_GEAR || target == ACQ_GEAR))
+        cal_valid_n  = 1'b0;
     end
-
 
     always_comb
       case (kp_op_n)
