@@ -70,6 +70,7 @@ module kauri_ctrl #(
   logic [5:0]  kp_ops;
   logic [3:0]  kp_next, ki_shift_next;
   logic [2:0]  window_log_next;
+  logic [3:0]  kp_wake_next;
   logic [5:0]  pi_trk, pi_trk_next, gear_code_next;
   logic        gear_busy_next;
   logic        track_active, track_normal;
@@ -145,6 +146,7 @@ module kauri_ctrl #(
     .ki_shift_next (ki_shift_next),
     .ki_shift    (ki_shift),
     .kp_wake     (kp_wake),
+    .kp_wake_next (kp_wake_next),
     .k_wake      (k_wake),
     .skip_log    (skip_log),
     .window_log  (window_log),
@@ -229,6 +231,7 @@ module kauri_ctrl #(
     .kp_now          (kp_now),
     .kp_exact        (kp_exact),
     .kp_next         (kp_next),
+    .kp_wake_next    (kp_wake_next),
     .kp_cur          (kp_cur),
     .kp_top          (kp_top),
     .kp_ops          (kp_ops),

@@ -46,6 +46,7 @@ module kauri_regs #(
   output logic [3:0]  ki_shift,
   output logic [3:0]  ki_shift_next,
   output logic [3:0]  kp_wake,        // LSB
+  output logic [3:0]  kp_wake_next,
   output logic [2:0]  k_wake,
 
   // GEAR
@@ -116,6 +117,7 @@ module kauri_regs #(
   assign kp_next         = (write && write_addr == ADDR_TRK_GAIN) ? write_data[3:0] : kp;
   assign ki_shift_next   = (write && write_addr == ADDR_TRK_GAIN) ? write_data[7:4] : ki_shift;
   assign window_log_next = (write && write_addr == ADDR_GEAR) ? write_data[5:3] : window_log;
+  assign kp_wake_next    = (write && write_addr == ADDR_TRK_GAIN) ? write_data[11:8] : kp_wake;
 
   // WRITABLE FIELDS
   always_ff @(posedge clk or negedge rst_n)

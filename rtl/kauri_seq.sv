@@ -20,6 +20,7 @@ module kauri_seq #(
   input  logic        autorecal,
   input  logic [3:0]  kp,
   input  logic [3:0]  kp_next,         // kp after this edge
+  input  logic [3:0]  kp_wake_next,
   input  logic [3:0]  kp_wake,
   input  logic [2:0]  k_wake,
   input  logic [2:0]  skip_log,
@@ -132,7 +133,7 @@ module kauri_seq #(
   logic [4:0]  acq_base, acq_q;
   logic        pull_late, pull_back;
   logic [6:0]  kp_floor;
-  logic [105:0] next [4], next_late [2], picked;   // the registers and kp_op
+  logic [110:0] next [4], next_late [2], picked;   // the registers and kp_op
   state_t      state_next;
   logic [3:0]  pvt_q_next;
   logic [4:0]  acq_q_next;
@@ -145,10 +146,34 @@ module kauri_seq #(
   logic        near_end, toward_high, can_step, gear_at_end;
   logic        pass_one_sided;
   logic [7:0]  kp_doubled;
+  logic [4:0]  kp_flags, flags_hold, flags_half, flags_floor, flags_double, flags_top;
 
   assign state_code = state;
 
   // GAINS
+  // COMPARISONS OF THE SCHEDULE'S KP
+  // The halving and doubling limits and the end of the schedule compare kp_cur with the gains.
+  // They are held for the kp_cur of this cycle, from the value that each move gives and the
+  // gains after this edge, so the schedule's move starts from flops.
+  localparam int HALF_ABOVE   = 0;   // kp_cur / 2 is above 1.5 kp
+  localparam int DOUBLE_BELOW = 1;   // 2 kp_cur is below kp_top
+  localparam int BELOW_TOP    = 2;
+  localparam int AT_FLOOR     = 3;   // kp_cur is at kp or below
+  localparam int EXACT        = 4;   // kp_cur is kp
+
+  function automatic logic [4:0] flags_of(logic [6:0] value, logic [3:0] gain, logic [3:0] wake_gain);
+    logic [6:0] floor = 7'(gain);
+    logic [6:0] top   = (7'(wake_gain) << 3 > floor) ? 7'(wake_gain) << 3 : floor;
+    logic [7:0] twice = {value, 1'b0};
+    return {value == floor, value <= floor, value < top, twice < 8'(top), value >> 1 > floor + (floor >> 1)};
+  endfunction
+
+  assign flags_hold   = flags_of(kp_cur, kp_next, kp_wake_next);
+  assign flags_half   = flags_of(kp_cur >> 1, kp_next, kp_wake_next);
+  assign flags_floor  = flags_of(kp_floor, kp_next, kp_wake_next);
+  assign flags_double = flags_of(kp_doubled[6:0], kp_next, kp_wake_next);
+  assign flags_top    = flags_of(kp_top, kp_next, kp_wake_next);
+
   assign kp_floor = 7'(kp);
   assign kp_top   = (7'(kp_wake) << 3 > kp_floor) ? 7'(kp_wake) << 3 : kp_floor;
   assign kp_now   = (state == TRACK) ? kp_floor : kp_cur;
@@ -266,6 +291,7 @@ module kauri_seq #(
     logic [2:0] kp_op_n;
     logic [6:0] kp_cur_n;
     logic       kp_exact_n;
+    logic [4:0] kp_flags_n;
 
     assign halve  = state == HALVING && !entry && late_side != late_before;
     assign double = state == HALVING && !entry && late_side == late_before &&
@@ -554,7 +580,7 @@ module kauri_seq #(
           // equal_count holds the length of the current run of equal
           // decisions, restarted after each doubling.
           HALVING: begin
-            if (entry || late_side != late_before || kp_cur < kp_top)
+            if (entry || late_side != late_before || kp_flags[BELOW_TOP])
               top_run_n  = '0;
             else if (top_run != 5'd31)
               top_run_n  = top_run + 5'd1;
@@ -565,16 +591,16 @@ module kauri_seq #(
             // A half within 1.5 times the normal gain goes straight to it, because such a stage
             // costs as many cycles as any other and gains little.
             if (halve) begin
-              kp_op_n        = (kp_cur >> 1 > kp_floor + (kp_floor >> 1)) ? KP_HALF : KP_FLOOR;
+              kp_op_n        = kp_flags[HALF_ABOVE] ? KP_HALF : KP_FLOOR;
               equal_count_n  = 3'd1;
             end else if (double) begin
-              kp_op_n        = (kp_doubled < 8'(kp_top)) ? KP_DOUBLE : KP_TOP;
+              kp_op_n        = kp_flags[DOUBLE_BELOW] ? KP_DOUBLE : KP_TOP;
               equal_count_n  = '0;
             end else
               equal_count_n  = equal_count + 3'd1;
             if (entry)
               equal_count_n  = 3'd1;
-            if (kp_cur <= kp_floor)
+            if (kp_flags[AT_FLOOR])
               state_n  = TRACK;
           end
 
@@ -665,13 +691,22 @@ module kauri_seq #(
         default:   kp_cur_n = kp_cur;
       endcase
 
-    assign kp_exact_n = ((state_n == TRACK) ? 7'(kp_next) : kp_cur_n) == 7'(kp_next);
+    always_comb
+      case (kp_op_n)
+        KP_TOP:    kp_flags_n = flags_top;
+        KP_HALF:   kp_flags_n = flags_half;
+        KP_FLOOR:  kp_flags_n = flags_floor;
+        KP_DOUBLE: kp_flags_n = flags_double;
+        default:   kp_flags_n = flags_hold;
+      endcase
 
-    assign next[pick] = {state_n, target_n, entry_n, crossed_n, top_run_n, cold_n, late_before_n, count_n, step_overs_n, confirms_n, pass_retried_n, equal_count_n, pvt_q_n, acq_base_n, acq_q_n, pull_late_n, pull_back_n, dco_en_n, bias_en_n, div_rst_n_n, cal_fail_n, cal_valid_n, timer_on_n, timer_n, timeout_n, gear_abort_n, pi_load_n, pi_load_value_n, kp_cur_n, kp_exact_n, kp_op_n};
+    assign kp_exact_n = (state_n == TRACK) || kp_flags_n[EXACT];
+
+    assign next[pick] = {state_n, target_n, entry_n, crossed_n, top_run_n, cold_n, late_before_n, count_n, step_overs_n, confirms_n, pass_retried_n, equal_count_n, pvt_q_n, acq_base_n, acq_q_n, pull_late_n, pull_back_n, dco_en_n, bias_en_n, div_rst_n_n, cal_fail_n, cal_valid_n, timer_on_n, timer_n, timeout_n, gear_abort_n, pi_load_n, pi_load_value_n, kp_cur_n, kp_flags_n, kp_exact_n, kp_op_n};
   end
 
   for (genvar side = 0; side < 2; side++) begin : g_late
-    kauri_pick #(.WIDTH(106)) u_pick (
+    kauri_pick #(.WIDTH(111)) u_pick (
       .select (late),
       .zero   (next[2 * side]),
       .one    (next[2 * side + 1]),
@@ -679,7 +714,7 @@ module kauri_seq #(
     );
   end
 
-  kauri_pick #(.WIDTH(106)) u_slip_pick (
+  kauri_pick #(.WIDTH(111)) u_slip_pick (
     .select (slip),
     .zero   (next_late[0]),
     .one    (next_late[1]),
@@ -687,9 +722,9 @@ module kauri_seq #(
   );
 
   // Fields of the picked next state that the code flops and kauri_pi use
-  assign state_next = state_t'(picked[105:102]);
-  assign pvt_q_next = picked[69:66];
-  assign acq_q_next = picked[60:56];
+  assign state_next = state_t'(picked[110:107]);
+  assign pvt_q_next = picked[74:71];
+  assign acq_q_next = picked[65:61];
   // kp_cur moves only in the pull-in, the tracking pass's end and the halving, where a slip
   // changes nothing because a pass is no longer busy once it is done. kauri_pi therefore takes
   // the moves of the no-slip outcomes and selects them with late alone.
@@ -728,8 +763,9 @@ module kauri_seq #(
       pi_load_value <= '0;
       kp_cur      <= 7'(KP_WAKE_INIT) << 3;
       kp_exact    <= ((KP_WAKE_INIT << 3) % 128) == KP_INIT;
+      kp_flags    <= flags_of(7'((KP_WAKE_INIT << 3) % 128), 4'(KP_INIT), 4'(KP_WAKE_INIT));
     end else
-      {state, target, entry, crossed, top_run, cold, late_before, count, step_overs, confirms, pass_retried, equal_count, pvt_q, acq_base, acq_q, pull_late, pull_back, dco_en, bias_en, div_rst_n, cal_fail, cal_valid, timer_on, timer, timeout, gear_abort, pi_load, pi_load_value, kp_cur, kp_exact} <= picked[105:3];
+      {state, target, entry, crossed, top_run, cold, late_before, count, step_overs, confirms, pass_retried, equal_count, pvt_q, acq_base, acq_q, pull_late, pull_back, dco_en, bias_en, div_rst_n, cal_fail, cal_valid, timer_on, timer, timeout, gear_abort, pi_load, pi_load_value, kp_cur, kp_flags, kp_exact} <= picked[110:3];
 
 
 `ifndef SYNTHESIS
@@ -792,6 +828,7 @@ module kauri_seq #(
       assert (kp_cur <= kp_top || state != HALVING) else $error("kp above kp_wake");
       assert (next[2][2:0] == next[0][2:0] && next[3][2:0] == next[1][2:0])
         else $error("a slip moved the schedule's Kp");
+      assert (kp_flags == flags_of(kp_cur, kp, kp_wake)) else $error("held Kp comparisons %b for kp_cur %0d", kp_flags, kp_cur);
       assert (kp_exact == (kp_now == 7'(kp))) else $error("kp_exact %0d for kp_now %0d and kp %0d", kp_exact, kp_now, kp);
       if (was_sleeping && state == SLEEP)
         assert (pvt == pvt_held && acq == acq_held && trk == trk_held)
