@@ -28,8 +28,10 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+# At 40 % the global route filled met1 and met2 to about 65 %, and the detailed router still
+# held over 6,000 violations after four iterations.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
 # Left to itself, buffer_ports puts a delay cell (clkdlybuf4s15_1) on every port.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 

@@ -204,11 +204,6 @@ module kauri_seq #(
     gear_fine_en    = state != P_PASS;
     gear_skip_log   = skip_log;
     gear_window_log = window_log;
-    case (state)
-      PVT_GEAR: gear_code_max = PVT_MAX;
-      ACQ_GEAR: gear_code_max = ACQ_MAX;
-      default:  gear_code_max = TRK_MAX;
-    endcase
     if (state == P_PASS)
       gear_skip_log = (skip_log == 3'd0) ? 3'd0 : skip_log - 3'd1;
   end
@@ -730,6 +725,20 @@ module kauri_seq #(
   // the moves of the no-slip outcomes and selects them with late alone.
   assign kp_ops = {next[1][2:0], next[0][2:0]};
 
+  // The bank's top code is held for the state of this cycle, because the gear's rounding and
+  // limits compare with it at the end of their longest paths.
+  function automatic logic [5:0] code_max_of(state_t gear_state);
+    case (gear_state)
+      PVT_GEAR: return PVT_MAX;
+      ACQ_GEAR: return ACQ_MAX;
+      default:  return TRK_MAX;
+    endcase
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) gear_code_max <= code_max_of(!START_TRACK ? OFF : START_OPEN ? OPEN : START_COLD ? PULL_IN : HALVING);
+    else        gear_code_max <= code_max_of(state_next);
+
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -828,6 +837,7 @@ module kauri_seq #(
       assert (kp_cur <= kp_top || state != HALVING) else $error("kp above kp_wake");
       assert (next[2][2:0] == next[0][2:0] && next[3][2:0] == next[1][2:0])
         else $error("a slip moved the schedule's Kp");
+      assert (gear_code_max == code_max_of(state)) else $error("held top code %0d in state %0d", gear_code_max, state);
       assert (kp_flags == flags_of(kp_cur, kp, kp_wake)) else $error("held Kp comparisons %b for kp_cur %0d", kp_flags, kp_cur);
       assert (kp_exact == (kp_now == 7'(kp))) else $error("kp_exact %0d for kp_now %0d and kp %0d", kp_exact, kp_now, kp);
       if (was_sleeping && state == SLEEP)

@@ -509,47 +509,67 @@ the filter and the lock detector is the same code as before, evaluated once for 
   sum, the clip and the sigma-delta sat between the falling-edge flop and the registers, with half
   a cycle for all of it. They now run from registers for both decisions.
 - **Multiplier in the Ki scale.** The step that the halving scales was kp_now times the
-  reciprocal of kp, through a multiplier that alone took longer than a cycle at the slow corner. A
-  register holds kp_cur times the reciprocal of kp, and moves with kp_cur by a shift or by one
-  subtraction and a shift at a halving (kp_cur / 2 drops its low bit, so the product loses the
-  reciprocal times that bit first). kp_cur times every other kp's reciprocal is held too, so that a
+  reciprocal of kp, through a multiplier that alone took longer than a cycle at the slow corner.
+  kp_cur times the reciprocal of every kp is now held, and moves with kp_cur by a shift, or at a
+  halving by one subtraction and a shift (kp_cur / 2 drops its low bit, so the product loses the
+  reciprocal times that bit first). The scaled step is held for the kp of the next cycle, so a
   write to kp while the schedule halves only selects and the next-state function stays exactly the
-  same. These held products cost about a third of the logic's area. An assertion checks the held
-  scale against the product in every simulation.
+  same. An assertion checks the held products and the scaled step in every simulation. The held
+  products cost about a fifth of the logic's cells.
 - **Selects merged back.** In a trial synthesis of the first restructure, ABC folded the two
   prepared outcomes back into one cone with the sample nine gates deep. The selects are therefore
   a module of their own (`kauri_pick`, kept by its keep_hierarchy attribute under slang's
   --keep-hierarchy as the flow reads it).
 - **Resource sharing.** Yosys's share pass merged the coarse and fine mean shifters of the gear
-  and the operators of its stages behind multiplexers selected by the stage, which put the
-  count comparisons, and so skip_log, in front of the mean: −7.64 ns at u_gear.code at global
-  route. Resource sharing is off in the flow (`SYNTH_ARGS = -noabc -noshare`), the stage ends are
-  tables of the 3-bit fields, and the gear holds sum plus low and sum plus high. The same stage of
-  the flow then gave −1.51 ns at u_gear.code.
-- **Setup at the slow corner, three attempts.** The flow times the routed design at ss, 100 °C and
-  1.60 V with a 5 % derate.
+  and the operators of its stages behind multiplexers selected by the stage, which put the count
+  comparisons, and so skip_log, in front of the mean: −7.64 ns at u_gear.code at global route.
+  Resource sharing is off in the flow (`SYNTH_ARGS = -noabc -noshare`), and the gear's stage ends
+  are tables of the 3-bit fields.
+- **Long full-cycle paths.** After the clock tree the remaining misses ran from the gain and gear
+  registers. The gear now holds sum plus low, sum plus high and their coarse means plus the
+  rounding half, the filter adds the residue beside the proportional sum, the products of the
+  4-bit gain fields are tables, kp_top's product is taken as the larger of two products, and the
+  scaled step's candidates are shifted before the schedule's move selects them. The move of kp_cur
+  does not depend on a slip, because a pass is no longer busy once it is done, so the filter
+  selects its products with late alone (an assertion checks it). Whether kp_now equals kp and the
+  exact step are held as well.
+- **Codes from flops.** pvt, acq and trk were selects behind the state and the gear's busy flag, so
+  they could glitch at a bank switch and missed their 5 ns output budget at the slow corner. They
+  now leave flops that take the select of the next state. The forced trk wrap of the logic bench
+  forces that flop as well as the filter's own trk.
+- **Writes in the setup phase.** After these changes the worst path ran from paddr and pwdata,
+  which arrive 3 ns into the cycle, through the decode of the next kp into the scaled step. APB3
+  holds paddr, pwrite and pwdata from the setup phase through the access phase, so the register
+  block now takes a write in its setup phase and commits it at the end of its access phase from
+  the held copy, as before. An assertion checks that every access phase repeats its setup phase.
+  The decode leaves reset with rst_n rather than through the synchroniser, so that a write whose
+  setup phase falls in the registers' last reset cycle commits as it did.
+- **Setup at the slow corner, attempts.** The flow times the routed design at ss, 100 °C and
+  1.60 V with a 5 % derate. Each attempt's figure is the worst setup slack.
   1. The RTL before the restructure: −8.62 ns (the flow script's own run on 2 cores), from
      u_sampler.late_q to u_gear.code and from u_regs.kp to u_pi.integ.
   2. The samples only select and the Ki scale is held: −7.64 ns at global route (development run
      on 4 cores), at u_gear.code through the shared operators.
-  3. Resource sharing off, the scaled step shifted into its register, the residue added beside the
-     proportional sum and the gear's stage ends as tables: −2.67 ns after the clock tree
-     (development run), at u_pi.scaled from kp through the reciprocal products and their select
-     by the next kp. CI FILLHASH gives FILLSETUP ns after routing.
-  The remaining paths start at the gain registers, which change only on a write, and end in the
-  scaled step, the held products and the integrator. Closing them needs the reciprocal products
-  taken off the path from kp (tables of kp and the next kp, or products held for each kp value),
-  which is not built yet, so logic_setup_slack stays on the pending list with that figure.
+  3. Resource sharing off, the scaled step shifted into its register, the residue beside the
+     proportional sum and the gear's stage ends as tables: −2.67 ns after the clock tree, at
+     u_pi.scaled (development run). The CI run of 1cff576 routed this version: FILLCI1.
+  4. The codes from flops, the tables of the gain fields, the held rounding sums and kp_exact, and
+     the products selected by late alone: −1.70 ns after the clock tree, from paddr (development
+     run).
+  5. Writes taken in the setup phase, at 30 % utilisation: FILL5.
+- **Routing.** At 40 % utilisation the restructured logic filled met1 and met2 to about 65 % in
+  global routing, and the detailed router still held over 6,000 violations after four iterations
+  (CI run of 1cff576). The flow now places at 30 %.
 - **Same behaviour, shown.** `tb/record_logic.py` recorded the codes, I and status of all 219
   cases of the logic bench from the RTL of ee4c2ae (212,001 cycles), and the bench compares every
-  run with them (`records_unchanged`). As a one-off development check, the old and the new RTL were
-  also run side by side in Icarus on random decisions, divider toggles, sleep requests and APB
-  writes (writes to TRK_GAIN in the halving among them), from reset and from the tracking entry,
-  for 20,000 to 80,000 cycles under each of 13 seeds. Outputs, I, the state and the gear's code
-  agreed in every cycle. That testbench needs the old RTL and is not kept.
-- **An assertion under random writes.** In those random runs the assertion "halving entered with
-  no tracking pass after a gear" fired one to three times a run in the old and the new RTL alike.
-  It is not analysed yet and stands on the pending list (`logic_random_writes`).
+  run with them (`records_unchanged`). As a one-off development check after each change, the old
+  and the new RTL were also run side by side in Icarus on random decisions, divider toggles, sleep
+  requests and APB3 writes (writes to TRK_GAIN in the halving among them), from reset and from the
+  tracking entry, for 20,000 to 80,000 cycles under each of 40 seeds. Outputs, I, the state and the
+  gear's code agreed in every cycle. That testbench needs the old RTL and is not kept.
+- **Assertions under random writes.** In those random runs the assertions "halving entered with no
+  tracking pass after a gear" and "trk jumped" fired a few times a run, in the old and the new RTL
+  alike. They are not analysed yet and stand on the pending list (`logic_random_writes`).
 
 ## Model and defaults
 

@@ -1,6 +1,6 @@
 # Kauri register map
 
-The controller has seven 16-bit registers on an APB3 port clocked by clk_ref. pready is tied high, so every access completes in the two APB cycles. Addresses are byte addresses on paddr[5:0]. Unused bits and unused addresses read as zero, and writes to read-only registers are ignored.
+The controller has seven 16-bit registers on an APB3 port clocked by clk_ref. pready is tied high, so every access completes in the two APB cycles. A write is taken in its setup phase and written at the end of its access phase, so paddr, pwrite and pwdata must hold from the setup phase through the access phase, as APB3 requires. Addresses are byte addresses on paddr[5:0]. Unused bits and unused addresses read as zero, and writes to read-only registers are ignored.
 
 The reset values give a cold lock with no register write: the sequencer waits for the bias, starts the DCO, runs the PVT and acquisition gears and enters tracking.
 
