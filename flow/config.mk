@@ -45,3 +45,4 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # ROUTING
 export OR_SEED = 1
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -124,6 +124,24 @@ mirror gate stays biased in standby. The relock time from the wake request to th
 given above. The standby supply current is not measured yet: the transistor standby check is on
 the pending list.
 
+## Controller
+
+`kauri_ctrl` runs at the reference rate and goes through the stock OpenROAD flow on sky130hd,
+timed after routing at the slow corner (ss, 100 °C, 1.60 V) and the fast corner (ff, −40 °C,
+1.95 V) with a 5 % derate. The figures are from the flow script's run in CI FILLHASH.
+
+| Parameter | Value |
+|---|---|
+| Cells (without tap and fill cells) | FILLCELLS |
+| Cell area | FILLAREA µm² |
+| Setup slack, slow and fast | FILLSETUP ns |
+| Hold slack, slow and fast | FILLHOLD ns |
+| Violations after routing | FILLROUTE |
+| Power at the flow's default switching activity, typical, slow, fast | FILLPOWER mW |
+
+The power is OpenROAD's estimate at the flow's default switching activity, not a figure from the
+controller's own activity, and it is not part of the loop's power row above.
+
 ## Area
 
-No block is drawn yet, so no area is given.
+No analog block is drawn yet. The controller's cells take FILLAREA µm² (above).

@@ -568,8 +568,8 @@ the filter and the lock detector is the same code as before, evaluated once for 
   tracking entry, for 20,000 to 80,000 cycles under each of 40 seeds. Outputs, I, the state and the
   gear's code agreed in every cycle. That testbench needs the old RTL and is not kept.
 - **Assertions under random writes.** In those random runs the assertions "halving entered with no
-  tracking pass after a gear" and "trk jumped" fired a few times a run, in the old and the new RTL
-  alike. They are not analysed yet and stand on the pending list (`logic_random_writes`).
+  tracking pass after a gear", "trk jumped" and "kp above kp_wake" fired a few times a run, in the
+  old and the new RTL alike. They are not analysed yet and stand on the pending list (`logic_random_writes`).
 
 ## Model and defaults
 
