@@ -417,7 +417,7 @@ Review of the binary banks
        held, and resource sharing is off in synthesis.
      - The logic bench's records check (every case's codes, I and status against the records of
        ee4c2ae). The flow rows: hold and routing are met, setup is still missed at the slow corner
-       (pending list, ``logic_setup_slack``), CI FILLHASH.
+       (pending list, ``logic_setup_slack``), CI 7d6e59f.
 
 The revision was reviewed once more by reading and hand calculation:
 

@@ -16,9 +16,9 @@ export KAURI_SDC = $(SDC_FILE)
 
 # SYNTHESIS
 # Without -noabc, Yosys's own ABC pass leaves the adders on sky130hd as slow ripple chains.
-# Resource sharing merges operators of exclusive branches behind a multiplexer whose select comes
-# from the pass's state, which put the gear's count comparisons in front of its mean and added about
-# 5 ns at the slow corner, so it is turned off.
+# Resource sharing merges operators of exclusive branches behind multiplexers that the branch
+# conditions select. With it, the gear's worst path ran from its stage comparisons into the mean,
+# about 6 ns longer at the slow corner than without it, so it is turned off.
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc -noshare
 

@@ -44,6 +44,14 @@ logic figure but the tracking steps equals that run's. The tracking steps come f
 resolves them to 0.2 ppm, and the model and settle figures moved a little with the DCO law's
 single chain (design notes).
 
+"CI 7d6e59f" is `.ci/run` on a clean clone of commit 7d6e59f with the restructured logic and the
+flow script (8 cores, empty HOME, nothing else running): exit 2 after 64.5 minutes. The spec check
+was OPEN with 45 of 47 items, the two open ones listed (lock_corners and logic_setup_slack). The
+faults check ended in ERROR, because the logic fault's patch no longer matched the sequencer after
+a whitespace-only change to it; the patch was corrected and the faults check run again alone on
+that build (see below).
+The logic rows and the flow rows come from it. Every loop, model, settle and block figure it printed equals CI ea11bbe's (the threshold, spur, jitter, step comparison and power of the loops and every model figure were compared), because the logic is cycle for cycle the same, so the rest of the table keeps the name of ea11bbe.
+
 The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (tt loop) and
 `plots/phase_noise.png` (tt model) are made from the records of CI ea11bbe.
 
@@ -69,8 +77,10 @@ The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (t
 | limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.25 (tt), 0.33 (ss), 0.07 ps (ff); ss and ff from unlocked windows | yes | CI ea11bbe, loop bench, schematic |
 | power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI ea11bbe, loop bench, schematic |
 | detector_offset (bbpd.offset_ps) | ≤ 15 ps | 6.15 ps at worst (ss), worst of 20 seeds at each corner | yes | CI ea11bbe, bbpd bench, schematic |
-| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures, cal_fail flagged, no unknown output | yes | CI ea11bbe, logic bench, RTL |
-| logic_setup_slack, logic_hold_slack, logic_route | | the flow script is not built yet | pending | |
+| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures of 217 checks (every case's records unchanged), cal_fail flagged, no unknown output | yes | CI 7d6e59f, logic bench, RTL |
+| logic_setup_slack (flow.setup_slack_ns) | ≥ 0 ns | −0.27 ns at slow (the worst), +2.75 ns at fast, +2.01 ns at typical; misses by tenths of a nanosecond on five attempts (pending list) | no | CI 7d6e59f, flow script, routed logic |
+| logic_hold_slack (flow.hold_slack_ns) | ≥ 0 ns | +0.12 ns at fast (the worst), +0.24 ns at slow | yes | CI 7d6e59f, flow script, routed logic |
+| logic_route (flow.route_violations) | 0 | 0 (no DRC and no antenna violation) | yes | CI 7d6e59f, flow script, routed logic |
 
 The project's own rows on the oscillator (CI ea11bbe, dco bench, schematic, six points):
 
@@ -351,6 +361,13 @@ A failed step, a missing report or a figure that can't be read stops the run wit
 no figures. `make flow` runs it into `build/flow` on 2 cores (`NUM_CORES=4 make flow` gives it
 four), and it writes the worst paths of each corner to `paths_CORNER.rpt` there.
 
+The flow synthesises without resource sharing, places at 30 % utilisation and keeps half of
+met1's and a third of met2's capacity out of global routing (`flow/fastroute.tcl`), because the
+restructured logic's select and product cells crowded those layers (design notes, Logic timing).
+In the RTL the falling-edge samples only select between next states prepared from registers
+(`kauri_pick`, which synthesis keeps whole), the Ki scale is held for every kp, and the codes
+leave flops.
+
 The detector and divider inputs and the code outputs count from the clk_ref port, because the
 analog top drives clk_ref from the detector's own clock. The APB and status ports count from the
 registers' mean clock arrival, which is known only once the tree is built, so the flow repairs
@@ -358,35 +375,32 @@ timing after the tree in `flow/post_cts.tcl` with the SDC read again.
 
 ## Run times
 
-These records come from CI ea11bbe on 8 cores with nothing else running. Sign-off ran with 32
+These records come from CI 7d6e59f on 8 cores with nothing else running. Sign-off ran with 32
 slots (four a core, never fewer than 16), so every command bench run started at once beside 17 of
 the detector bench's decks, and each bench set its nice level from the serial CPU minutes it had
 left, with the CFS weight growing as the square of that work and no run below nice 0. CPU minutes
-count the bench and all its ngspice runs; wall minutes run from the bench's own start. Each
+count the bench and all its child processes; wall minutes run from the bench's own start. Each
 detector deck reads its own minutes from `/proc` (`benches/deck_minutes.py`), and the decks at tt
-took 0.393 CPU minutes on average, the unit of the last column. At each corner the model or the
+took 0.414 CPU minutes on average, the unit of the last column. At each corner the model or the
 settle bench, whichever takes the lock first, fits the DCO law, and the other reads it.
 
 | Bench | CPU minutes a run | Wall minutes a run | Detector decks a run | Limit (minutes) |
 |---|---|---|---|---|
-| loop, tt / ss / ff | 18.9 / 15.3 / 18.7 | 14.4 / 14.5 / 16.1 | 48 / 39 / 48 | 110 |
-| dco, one corner and temperature | 7.6 to 8.7 | 20.4 to 20.7 | 19 to 22 | 100 |
-| model, tt / ss / ff (law fitted at ss, read at tt and ff) | 4.8 / 8.1 / 5.5 | 15.0 / 16.8 / 15.0 | 12 / 21 / 14 | 100 |
-| settle, tt / ss / ff (law fitted at tt and ff, read at ss) | 4.5 / 1.2 / 5.1 | 18.4 / 18.4 / 18.9 | 11 / 3 / 13 | 110 |
-| div32, one corner and temperature | 1.19 to 1.52 | 3.3 to 3.8 | 3 to 4 | 100 |
-| bias, one corner and temperature | 0.07 to 0.14 | 0.43 to 0.92 | 0.2 to 0.4 | 100 |
-| logic | 1.2 | 2.3 | 3 | 100 |
-| detector, one deck (60: 20 seeds at each corner) | 0.32 to 0.40 | 2.4 to 7.0 | 0.8 to 1.0 | 100 |
+| flow (2 cores) | 75.8 | 41.5 | 183 | 100 |
+| loop, tt / ss / ff | 20.2 / 17.3 / 20.2 | 15.3 / 16.0 / 17.7 | 49 / 42 / 49 | 110 |
+| dco, one corner and temperature | 8.2 to 9.4 | 23.4 to 23.9 | 20 to 23 | 100 |
+| model, tt / ss / ff | 5.1 / 5.3 / 9.6 | 16.4 / 16.1 / 19.3 | 12 / 13 / 23 | 100 |
+| settle, tt / ss / ff | 4.7 / 4.5 / 1.8 | 20.2 / 19.4 / 22.0 | 11 / 11 / 4 | 110 |
+| div32, one corner and temperature | 1.20 to 1.45 | 4.1 to 4.5 | 3 to 4 | 100 |
+| bias, one corner and temperature | 0.07 to 0.14 | 0.52 to 1.04 | 0.2 to 0.4 | 100 |
+| logic | 2.0 | 4.0 | 5 | 100 |
 
-The whole run took 1536 s (25.6 minutes): the spec check 1244 s and the faults check 276 s.
-`.ci/run` printed 197.4 CPU minutes for the whole run, 503 detector decks against the ceiling of
-450, which is not met and stands on the pending list (`ci_decks`). The spec check's work came to
-about 163 CPU minutes: the loops 52.9, the dco bench 48.3, the model and settle benches 29.2
-together, the detector decks 22.5, div32 8.1 and the rest 1.7. The faults check took about 32:
-each of the two tracking-bank faults ran the model bench with its own DCO law at three corners,
-4.9 to 5.4 CPU minutes a run, reading the detector, divider and output buffer fits that the spec
-check stored (8.4 to 9.4 CPU minutes a run in the CI run of a992561, which fitted them again and
-ran the law in two chains). That run took 216.3 CPU minutes, 583 decks of 0.371 minutes.
+The run took 64.5 minutes, over the 60-minute limit (`ci_time` on the pending list): the spec check
+took 3442 s, because the logic flow ran 41.5 minutes on 2 cores beside the loops and ended last,
+and the faults check stopped after 409 s on the logic fault's stale patch. `time` gave 301.8 CPU
+minutes for the run, 729 detector decks against the ceiling of 450 (`ci_decks`). The flow's 75.8
+CPU minutes went mostly to the repair after global routing and to detailed routing, whose first
+pass began with 5,518 violations.
 
 Hosts of one kind differ in speed by up to three times, so the CI budget is kept in detector decks
 rather than minutes (DR-33): the whole run, with the drawn core and the flow, must stay under 450
@@ -397,7 +411,8 @@ The faults check plants four faults, each a patch in `tests/faults/` applied to 
 reference resistor with its width and length swapped (bias_dco_current), the logic's pull-in sign
 (logic_bench), the tracking bank's pad arrays with a quarter of their unit cells and its series
 capacitors at twice their side (both track_bandwidth_max, a row of the model). CI ea11bbe caught the
-first three. The series fault is a listed miss: its model bench gave no figure at ss, where the
+first three, and CI 7d6e59f caught the bias fault and missed the series fault as before, but
+stopped on the logic fault's patch (above). The series fault is a listed miss: its model bench gave no figure at ss, where the
 faulted DCO holds only 0.340 V per side. The layout fault comes with the drawn core.
 
 ## Sign-off

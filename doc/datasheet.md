@@ -128,20 +128,20 @@ the pending list.
 
 `kauri_ctrl` runs at the reference rate and goes through the stock OpenROAD flow on sky130hd,
 timed after routing at the slow corner (ss, 100 °C, 1.60 V) and the fast corner (ff, −40 °C,
-1.95 V) with a 5 % derate. The figures are from the flow script's run in CI FILLHASH.
+1.95 V) with a 5 % derate. The figures are from the flow script's run in CI 7d6e59f.
 
 | Parameter | Value |
 |---|---|
-| Cells (without tap and fill cells) | FILLCELLS |
-| Cell area | FILLAREA µm² |
-| Setup slack, slow and fast | FILLSETUP ns |
-| Hold slack, slow and fast | FILLHOLD ns |
-| Violations after routing | FILLROUTE |
-| Power at the flow's default switching activity, typical, slow, fast | FILLPOWER mW |
+| Cells (without tap and fill cells) | 11,762 |
+| Cell area | 96,167 µm² |
+| Setup slack, slow and fast | −0.27 (slow, a miss on the pending list) and +2.75 (fast) ns |
+| Hold slack, slow and fast | +0.24 (slow) and +0.12 (fast) ns |
+| Violations after routing | 0 (no DRC and no antenna violation) |
+| Power at the flow's default switching activity, typical, slow, fast | 14.0, 11.5 and 15.7 mW |
 
 The power is OpenROAD's estimate at the flow's default switching activity, not a figure from the
 controller's own activity, and it is not part of the loop's power row above.
 
 ## Area
 
-No analog block is drawn yet. The controller's cells take FILLAREA µm² (above).
+No analog block is drawn yet. The controller's cells take 96,167 µm² (above).

@@ -514,17 +514,17 @@ the filter and the lock detector is the same code as before, evaluated once for 
   halving by one subtraction and a shift (kp_cur / 2 drops its low bit, so the product loses the
   reciprocal times that bit first). The scaled step is held for the kp of the next cycle, so a
   write to kp while the schedule halves only selects and the next-state function stays exactly the
-  same. An assertion checks the held products and the scaled step in every simulation. The held
-  products cost about a fifth of the logic's cells.
+  same. An assertion checks the held products and the scaled step in every simulation.
 - **Selects merged back.** In a trial synthesis of the first restructure, ABC folded the two
-  prepared outcomes back into one cone with the sample nine gates deep. The selects are therefore
+  prepared outcomes back into one cone with the sample six gates from the register. The selects are therefore
   a module of their own (`kauri_pick`, kept by its keep_hierarchy attribute under slang's
   --keep-hierarchy as the flow reads it).
-- **Resource sharing.** Yosys's share pass merged the coarse and fine mean shifters of the gear
-  and the operators of its stages behind multiplexers selected by the stage, which put the count
-  comparisons, and so skip_log, in front of the mean: −7.64 ns at u_gear.code at global route.
-  Resource sharing is off in the flow (`SYNTH_ARGS = -noabc -noshare`), and the gear's stage ends
-  are tables of the 3-bit fields.
+- **Resource sharing.** With Yosys's resource sharing on, the gear's worst path ran from skip_log
+  through the stage comparisons into the mean and the code: −7.64 ns at u_gear.code at global
+  route. Sharing merges operators of exclusive branches behind multiplexers that the branch
+  conditions select, which would put those comparisons in front of the arithmetic. With sharing
+  off in the flow (`SYNTH_ARGS = -noabc -noshare`) the same stage gave −1.51 ns there. The gear's
+  stage ends are also tables of the 3-bit fields now.
 - **Long full-cycle paths.** After the clock tree the remaining misses ran from the gain and gear
   registers. The gear now holds sum plus low, sum plus high and their coarse means plus the
   rounding half, the filter adds the residue beside the proportional sum, the products of the
@@ -552,14 +552,27 @@ the filter and the lock detector is the same code as before, evaluated once for 
      on 4 cores), at u_gear.code through the shared operators.
   3. Resource sharing off, the scaled step shifted into its register, the residue beside the
      proportional sum and the gear's stage ends as tables: −2.67 ns after the clock tree, at
-     u_pi.scaled (development run). The CI run of 1cff576 routed this version: FILLCI1.
+     u_pi.scaled (development run). The CI run of 1cff576 routed this version at 40 % utilisation: −3.04 ns at the slow corner, with hold met by 0.18 ns and no violation left, after 54 minutes of the flow on 2 cores.
   4. The codes from flops, the tables of the gain fields, the held rounding sums and kp_exact, and
      the products selected by late alone: −1.70 ns after the clock tree, from paddr (development
      run).
-  5. Writes taken in the setup phase, at 30 % utilisation: FILL5.
+  5. Writes taken in the setup phase, the schedule's comparisons and the gear's top code held, at
+     30 % utilisation with less of met1 and met2 for global routes: −0.27 ns routed (development run
+     on 4 cores), from u_seq.entry through the schedule's move into the held Ki products, from kp
+     into the scaled step, and from the slip sample into the PVT code flops. CI 7d6e59f gave the
+     same figures: −0.27 ns at slow and +2.75 ns at fast, hold +0.12 ns, no violation.
+  The remaining misses are a few tenths of a nanosecond on paths that run through the sequencer's
+  next-state logic before the schedule's move selects. Preparing the move and the codes beside
+  that logic, as the held comparisons already do for the Kp limits, is the next step.
 - **Routing.** At 40 % utilisation the restructured logic filled met1 and met2 to about 65 % in
-  global routing, and the detailed router still held over 6,000 violations after four iterations
-  (CI run of 1cff576). The flow now places at 30 %.
+  global routing, and the detailed router began with 9,836 violations, most of them met1 shorts
+  (CI run of 1cff576). At 30 % it still began with 9,381. With met1 and met2 keeping 50 % and 35 %
+  of their capacity from global routes (`flow/fastroute.tcl`) it began with 5,518 and routed
+  clean after a few more iterations.
+- **Stale fault patch.** The sequencer's next-state body was reindented after the logic fault's
+  patch had been moved onto it, and CI 7d6e59f stopped its faults check on that patch. The patch
+  now matches the reindented file and plants the same slip, the pull-in offset in the wrong
+  direction.
 - **Same behaviour, shown.** `tb/record_logic.py` recorded the codes, I and status of all 219
   cases of the logic bench from the RTL of ee4c2ae (212,001 cycles), and the bench compares every
   run with them (`records_unchanged`). As a one-off development check after each change, the old
