@@ -411,7 +411,7 @@ The faults check plants four faults, each a patch in `tests/faults/` applied to 
 reference resistor with its width and length swapped (bias_dco_current), the logic's pull-in sign
 (logic_bench), the tracking bank's pad arrays with a quarter of their unit cells and its series
 capacitors at twice their side (both track_bandwidth_max, a row of the model). CI ea11bbe caught the
-first three, and CI 7d6e59f caught the bias fault and missed the series fault as before, but
+first three, and CI 7d6e59f caught the bias and pad faults and missed the series fault as before, but
 stopped on the logic fault's patch (above). The series fault is a listed miss: its model bench gave no figure at ss, where the
 faulted DCO holds only 0.340 V per side. The layout fault comes with the drawn core.
 
