@@ -48,8 +48,9 @@ single chain (design notes).
 flow script (8 cores, empty HOME, nothing else running): exit 2 after 64.5 minutes. The spec check
 was OPEN with 45 of 47 items, the two open ones listed (lock_corners and logic_setup_slack). The
 faults check ended in ERROR, because the logic fault's patch no longer matched the sequencer after
-a whitespace-only change to it; the patch was corrected and the faults check run again alone on
-that build (see below).
+a whitespace-only change to it; the patch was corrected and the faults check started again alone on
+that build. Its planted logic bench gave 320 failures of 352 checks, so the fault is caught; the
+rest of that rerun had not ended when these notes were written.
 The logic rows and the flow rows come from it. Every loop, model, settle and block figure it printed equals CI ea11bbe's (the threshold, spur, jitter, step comparison and power of the loops and every model figure were compared), because the logic is cycle for cycle the same, so the rest of the table keeps the name of ea11bbe.
 
 The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (tt loop) and
