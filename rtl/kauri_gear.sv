@@ -275,6 +275,20 @@ module kauri_gear #(
       {round_low, round_high, sum_low, sum_high, phase, count, sum, low, high, code, done, one_sided, side_high, tail_one_sided, tail_run, late_before, mean, first_late, mixed, pull_late} <= picked;
 
 `ifndef SYNTHESIS
+  // The code flops take busy and code from fixed slices of the picked vector.
+  logic [5:0] code_expected;
+  logic       busy_expected, expected_valid;
+
+  always @(posedge clk or negedge rst_n)
+    if (rst_n !== 1'b1) expected_valid <= 1'b0;
+    else begin
+      assert (!expected_valid || (code == code_expected && busy == busy_expected))
+        else $error("picked code or busy slice does not match the registers");
+      code_expected  <= code_next;
+      busy_expected  <= busy_next;
+      expected_valid <= 1'b1;
+    end
+
   always @(posedge clk)
     if (rst_n && busy) begin
       assert (code <= code_max) else $error("gear code %0d above %0d", code, code_max);

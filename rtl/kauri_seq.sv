@@ -778,6 +778,23 @@ module kauri_seq #(
 
 
 `ifndef SYNTHESIS
+  // The code flops take these fields from fixed slices of the picked vector.
+  state_t     state_expected;
+  logic [3:0] pvt_q_expected;
+  logic [4:0] acq_q_expected;
+  logic       fields_valid;
+
+  always @(posedge clk or negedge rst_n)
+    if (rst_n !== 1'b1) fields_valid <= 1'b0;
+    else begin
+      assert (!fields_valid || (state == state_expected && pvt_q == pvt_q_expected && acq_q == acq_q_expected))
+        else $error("picked state, pvt or acq slice does not match the registers");
+      state_expected <= state_next;
+      pvt_q_expected <= pvt_q_next;
+      acq_q_expected <= acq_q_next;
+      fields_valid   <= 1'b1;
+    end
+
   logic [3:0] pvt_held;
   logic [4:0] acq_held;
   logic [5:0] trk_held;
