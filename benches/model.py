@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from kauri import fit_dco, fit_path, model  # noqa: E402
+from kauri import constraints, fit_dco, fit_path, model  # noqa: E402
 from kauri.measure import MeasureError  # noqa: E402
 from kauri.rtl_loop import RtlLoopError, run_cases  # noqa: E402
 from kauri.runs import run_minutes, set_priority  # noqa: E402
@@ -25,6 +25,9 @@ SLEEP_AT = 3000  # 30 us, so that a cold lock past the specification's 20 us is 
 SLEEP_CYCLES = 50
 RELOCK_CYCLES = 400  # 4 us, twice the specification's relock limit
 BLOCK_PROCESSES = 4  # ngspice runs at once over every block fit
+# The controller's outputs that the plant sees, whose latest arrival the logic's SDC bounds
+ANALOG_OUTPUTS = ([f"pvt[{bit}]" for bit in range(4)] + [f"acq[{bit}]" for bit in range(5)]
+                  + [f"trk[{bit}]" for bit in range(6)] + ["dco_en", "div_rst_n"] + [f"div_preset[{bit}]" for bit in range(4)])
 # Serial CPU minutes of the block fits and of the RTL cases, for the run's priority
 FIT_MINUTES = 5.0
 CASE_MINUTES = 0.5
@@ -83,14 +86,15 @@ def dco_part(folder, noise=fit_dco.dco_noise):
 
 # TIME-DOMAIN LOOP
 
-def lock_cases():
+def lock_cases(output_delay_s=0.0, tag=""):
     """Cold locks from reset at each restart phase, then standby and a wake, with div_preset written.
 
     Nothing in the plant moves in standby at unchanged supply and temperature, so a short sleep
     stands for the specification's 1 ms. The wake starts the DCO by the fitted wake transient.
+    The controller's outputs reach the plant output_delay_s after their reference edge.
     """
-    return [{"name": f"phase_{phase:g}", "parameters": {"DIV_PRESET": DIV_PRESET},
-             "cycles": SLEEP_AT + SLEEP_CYCLES + RELOCK_CYCLES, "seed": 1,
+    return [{"name": f"{tag}phase_{phase:g}", "parameters": {"DIV_PRESET": DIV_PRESET},
+             "cycles": SLEEP_AT + SLEEP_CYCLES + RELOCK_CYCLES, "seed": 1, "output_delay_s": output_delay_s,
              "restart_phase": phase, "sleep": [[SLEEP_AT, SLEEP_AT + SLEEP_CYCLES]], "stop": "lock"}
             for phase in PHASES]
 
@@ -143,10 +147,16 @@ def main():
 
     linear = model.tracking_figures(plant, KP, KI_SHIFT)
     write_noise(folder, linear)
+    # The same locks with every controller output at the latest arrival that the logic's SDC allows
+    late = constraints.latest_arrival_s(ANALOG_OUTPUTS)
     if linear["reaches"]:
-        cold, relock, missing = lock_times(run_cases(folder / "loop", plant, lock_cases()))
+        cases = lock_cases() + lock_cases(late, "late_")
+        results = run_cases(folder / "loop", plant, cases)
+        cold, relock, missing = lock_times(results[:len(PHASES)])
+        cold_late, relock_late, missing_late = lock_times(results[len(PHASES):])
+        missing += [f"with the outputs {late * 1e9:.2f} ns late, {reason}" for reason in missing_late]
     else:
-        cold, relock = None, None
+        cold, relock, cold_late, relock_late = None, None, None, None
         missing = [f"cold lock and relock: 3.2 GHz is out of the DCO's range, so the tracking figures are "
                    f"taken at its nearest end, codes {linear['codes'][0]}/{linear['codes'][1]}/{linear['codes'][2]}"]
 
@@ -163,6 +173,9 @@ def main():
         "threshold_ps": plant["detector"]["threshold_s"] * 1e12,
         "cold_lock_us": None if cold is None else cold * 1e6,
         "relock_us": None if relock is None else relock * 1e6,
+        "output_delay_ns": late * 1e9,
+        "cold_lock_late_us": None if cold_late is None else cold_late * 1e6,
+        "relock_late_us": None if relock_late is None else relock_late * 1e6,
         **run_minutes("model", began),
     }
     for reason in missing:
@@ -175,6 +188,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, model.ModelError, fit_dco.FitError, fit_path.FitError, MeasureError, RtlLoopError) as error:
+    except (BenchError, model.ModelError, fit_dco.FitError, fit_path.FitError, MeasureError, RtlLoopError,
+            constraints.ConstraintError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -112,17 +112,23 @@ class Plant:
     theta0_s, when given, replaces the release model at every release, and start_theta_s at the first
     one only. A DCO that is enabled at the first edge counts as settled, with no start delay or offset,
     and a divider running from that edge starts at start_theta_s, theta0_s or else the threshold.
+    The logic's outputs reach the analog top output_delay_s after their edge: a new code then acts
+    over the rest of the cycle, and dco_en and div_rst_n act that much later.
     """
 
-    def __init__(self, parameters, seed, restart_phase=0.0, theta0_s=None, start_theta_s=None):
+    def __init__(self, parameters, seed, restart_phase=0.0, theta0_s=None, start_theta_s=None, output_delay_s=0.0):
         check(parameters)
         if not 0.0 <= restart_phase < 1.0:
             raise ValueError("restart_phase must lie in [0, 1)")
+        if not 0.0 <= output_delay_s < 1.0 / parameters["f_ref_hz"]:
+            raise ValueError("output_delay_s must lie within one reference period")
         self.p = parameters
         self.rng = np.random.default_rng(seed)
         self.restart_phase = restart_phase
         self.theta0_s = theta0_s
         self.start_theta_s = start_theta_s
+        self.output_delay_s = output_delay_s
+        self.codes_before = None
         self.releases = 0
         self.period = 1.0 / parameters["f_ref_hz"]
         self.n_div = parameters["n_div"]
@@ -170,13 +176,14 @@ class Plant:
         f = self.frequency(pvt, acq, trk, time_s)
         fast_period = 2.0 / f
         # div_preset delays the first edge by that many 1.6 GHz periods, so a delay past half a
-        # reference period pairs the first edge with the next reference edge.
-        theta = (self.p["divider"]["release_delay_s"] + (self.restart_phase + div_preset) * fast_period
-                 + self.n_div / f - self.period)
+        # reference period pairs the first edge with the next reference edge. The divider counts
+        # from div_rst_n's arrival at the analog top.
+        theta = (self.output_delay_s + self.p["divider"]["release_delay_s"]
+                 + (self.restart_phase + div_preset) * fast_period + self.n_div / f - self.period)
         if theta > self.period / 2:
             theta -= self.period
         # The divider counts nothing until the DCO has started.
-        late_start = self.dco_start_s + self.p["wake"]["start_s"] - time_s
+        late_start = self.dco_start_s + self.p["wake"]["start_s"] - time_s - self.output_delay_s
         return theta + max(0.0, late_start)
 
     def cycle(self, pvt, acq, trk, dco_en, div_rst_n, div_preset=0):
@@ -190,9 +197,12 @@ class Plant:
             if self.ran_before:
                 self.scale *= 1.0 + self.p["drift_ppm"] * 1e-6
             settled = self.p["wake"]["start_s"] + 20 * self.p["wake"]["tau_s"]
-            self.dco_start_s = time_s if self.edge > 1 else time_s - settled
+            self.dco_start_s = time_s + self.output_delay_s if self.edge > 1 else time_s - settled
             self.ran_before = True
         self.dco_on = bool(dco_en)
+
+        codes_before = self.codes_before or (pvt, acq, trk)
+        self.codes_before = (pvt, acq, trk)
 
         # NO DIVIDED EDGES
         if not (dco_en and div_rst_n):
@@ -220,6 +230,10 @@ class Plant:
         # A divided edge more than half a period from its reference edge belongs to the
         # neighbouring one, so div_tog misses or gains a toggle.
         f = self.frequency(pvt, acq, trk, time_s)
+        if self.output_delay_s:
+            # The codes of the edge before hold until the new ones arrive.
+            late_share = self.output_delay_s / self.period
+            f = late_share * self.frequency(*codes_before, time_s) + (1.0 - late_share) * f
         self.theta += self.n_div / f - self.period
         self.theta += self.p["dco"]["walk_rms_s"] * self.rng.standard_normal()
         if abs(self.theta) > self.period / 2:

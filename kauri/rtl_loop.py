@@ -17,7 +17,7 @@ PARAMETERS = {"SKIP_CAL": 0, "START_TRACK": 0, "OPEN_LOOP": 0, "START_COLD": 0, 
               "KP": 2, "KI_SHIFT": 8, "KP_WAKE": 4, "K_WAKE": 2, "DIV_PRESET": 0, "SKIP_LOG": 5,
               "WINDOW_LOG": 7, "T_START": 10, "BIAS_WAIT": 7, "AUTORECAL": 0, "SD_EN": 1}
 CASE_KEYS = {"name", "parameters", "cycles", "seed", "restart_phase", "theta0_s", "sleep", "apb", "plant", "stop",
-             "shifts", "deposits", "start_theta_s"}
+             "shifts", "deposits", "start_theta_s", "output_delay_s"}
 STOPS = ("lock", "lock+16", "fail", None)
 CHUNK = 12
 COLUMNS = ["cycle", "time_s", "theta_s", "late", "sleep", "state", "pvt", "acq", "trk", "lock", "lost", "cal_fail",
@@ -94,7 +94,7 @@ def checked_case(case, index):
             raise ValueError(f"case {case['name']}: {key} is not a kauri_cosim parameter")
         parameters[key] = int(value)
     full = {"seed": 1, "restart_phase": 0.0, "theta0_s": None, "sleep": [], "apb": [], "plant": {},
-            "stop": None, "shifts": [], "deposits": [], "start_theta_s": None}
+            "stop": None, "shifts": [], "deposits": [], "start_theta_s": None, "output_delay_s": 0.0}
     full.update(case)
     full["parameters"] = parameters
     return full
@@ -138,7 +138,8 @@ def run_cases(folder, plant, cases, workers=2):
 
     Cases with equal parameters share one compiled simulator and run one after another in it, each
     from its own reset. Beyond the common keys a case may give "start_theta_s" (theta at the first
-    release only, for runs that leave reset near lock), "shifts" ([[cycle, ppm], ...], frequency
+    release only, for runs that leave reset near lock), "output_delay_s" (the logic's outputs reach
+    the plant that long after their edge), "shifts" ([[cycle, ppm], ...], frequency
     steps while running), "deposits" ([[cycle, hierarchical name under the top, value], ...], for
     checking that an assertion fires) and the stop rule "fail" (16 cycles after cal_fail rises).
     "lock" and "lock+16" stop after lock rises at or after the last scheduled event.

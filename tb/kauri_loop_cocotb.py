@@ -53,7 +53,7 @@ async def run_case(dut, plant, case):
     """One case from reset. The simulator sits 1 ps after a rising reference edge on entry and exit."""
     model = Plant(merged(plant, case.get("plant")), seed=int(case.get("seed", 1)),
                   restart_phase=float(case.get("restart_phase", 0.0)), theta0_s=case.get("theta0_s"),
-                  start_theta_s=case.get("start_theta_s"))
+                  start_theta_s=case.get("start_theta_s"), output_delay_s=float(case.get("output_delay_s", 0.0)))
     sleep, apb, shifts, deposits, last, wake = schedule(case)
     cycles = int(case["cycles"])
     stop_rule = case.get("stop")

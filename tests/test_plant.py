@@ -152,3 +152,28 @@ def test_div_preset_delays_the_first_edge(preset, expected):
     model.cycle(8, 15, 32, dco_en=1, div_rst_n=0)
     model.cycle(8, 15, 32, dco_en=1, div_rst_n=1, div_preset=preset)
     assert model.cycle(8, 15, 32, dco_en=1, div_rst_n=1, div_preset=preset)[2] == pytest.approx(expected, abs=3e-12)
+
+
+def test_output_delay_moves_the_release_and_shortens_a_new_code():
+    p = quiet()
+    p["dco"]["f0_hz"] = kp.f0_for_target(p, 8, 15, 32)
+    model = kp.Plant(p, seed=1, restart_phase=0.5, output_delay_s=3e-9)
+    for _ in range(20):
+        model.cycle(8, 15, 32, 1, 0)
+    model.cycle(8, 15, 32, 1, 1)
+    assert model.cycle(8, 15, 32, 1, 1)[2] == pytest.approx(3e-9 + 1.2e-9 + 0.5 * 625e-12, abs=1e-15)
+
+    held = kp.Plant(p, seed=1, theta0_s=0.0)
+    late = kp.Plant(p, seed=1, theta0_s=0.0, output_delay_s=2.5e-9)
+    for model in (held, late):
+        model.cycle(8, 15, 32, 1, 1)
+        model.cycle(8, 15, 32, 1, 1)
+        model.cycle(8, 15, 33, 1, 1)
+    step = held.cycle(8, 15, 33, 1, 1)[2]
+    assert step > 0.2e-12
+    assert late.cycle(8, 15, 33, 1, 1)[2] == pytest.approx(0.75 * step, rel=1e-3)
+
+
+def test_output_delay_past_a_period_fails():
+    with pytest.raises(ValueError):
+        kp.Plant(quiet(), seed=1, output_delay_s=10e-9)
