@@ -31,8 +31,17 @@ xbias bias_en_b dco_en_b ib_dco ib_div ib_buf avdd vss bias
 * OSCILLATOR
 xdco p n pvt0_b pvt1_b pvt2_b pvt3_b acq0_b acq1_b acq2_b acq3_b acq4_b trk0_b trk1_b trk2_b trk3_b trk4_b trk5_b dco_en_b ib_dco avdd vss dco
 
+* DIVIDER RELEASE
+* div_rst_n arrives whenever the controller's clock tree and routing let it. The flop takes it on the
+* next rising edge of clk_ref, so the divider starts one reference period after the edge that
+* launched the release, and div_preset places the first divided edge against the reference alone.
+* A low div_rst_n clears it at once, and with D on div_rst_n too a release that meets the flop's
+* removal window still reads low at that edge.
+xrelease clk_ref div_rst_n_b div_rst_n_b vss vss dvdd dvdd div_release sky130_fd_sc_hd__dfrtp_1
+cwire_release div_release vss 5f $ estimated route to div_sync
+
 * DIVIDER
-xdiv p n ib_div dco_en_b div_rst_n_b preset0_b preset1_b preset2_b preset3_b div div_tog_i avdd dvdd vss div32
+xdiv p n ib_div dco_en_b div_release preset0_b preset1_b preset2_b preset3_b div div_tog_i avdd dvdd vss div32
 cwire_div div vss 10f $ estimated route from the divider to the detector
 
 * DETECTOR

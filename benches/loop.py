@@ -30,6 +30,10 @@ WALK_CYCLES = 13
 SPAN = 12  # codes between the two runs of a first round
 ROUNDS = 4  # of each kind; each round that does not bracket the target adds one
 RESET_SYNC = 2  # reference edges from the release of rst_n to the logic's own
+# The release flop in the top level takes div_rst_n on a clk_ref edge, so every run has one reference
+# pulse at RELEASE_EDGE, after the divider's enable at 2 ns, and its periodic reference from TRAIN_START.
+RELEASE_EDGE = 3e-9
+TRAIN_START = 5e-9
 START_LIMIT = 120  # CPU seconds of a deck without a reference cycle
 CPU_PER_NS = 2.0 / 60 * 5e-12 / MAX_STEP  # CPU minutes a simulated ns of the whole loop, beside other runs
 # Tank decks: short ones step PVT and acquisition, and a settled one, whose window starts once the
@@ -166,7 +170,10 @@ def loop_deck(vvp, ref_delay, ref_period, stop, codes, kick, release):
 
 {supply_feed()}
 * REFERENCE
-vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 60p 60p {REF_PERIOD / 2 - 60e-12:.6e} {ref_period:.6e})
+* One pulse releases the divider at the same time in every run, whatever the delay of the periodic
+* reference after it.
+vrelease ref_release 0 pwl(0 0 {RELEASE_EDGE:.6e} 0 {RELEASE_EDGE + 60e-12:.6e} {{vdd}} {RELEASE_EDGE + 1e-9:.6e} {{vdd}} {RELEASE_EDGE + 1.06e-9:.6e} 0)
+vref ref_src ref_release pulse(0 {{vdd}} {ref_delay:.6e} 60p 60p {REF_PERIOD / 2 - 60e-12:.6e} {ref_period:.6e})
 xref_a ref_src 0 0 bench bench ref_mid sky130_fd_sc_hd__inv_2
 xref_b ref_mid 0 0 bench bench ref_in sky130_fd_sc_hd__inv_2
 cwire_ref ref_in 0 10f
@@ -184,8 +191,9 @@ actrl [d_clk d_rst d_late d_tog d_sleep] [{outputs}] ctrl
 vpower_on power_on 0 pwl(0 {vdd:.4f} 0.5n {vdd:.4f} 0.55n 0)
 apower_on [power_on] [d_power_on] logic_in
 .model hold_high d_or(rise_delay=1p fall_delay=1p input_load=1e-15)
-* The divider is held in reset at the operating point and released at 2 ns. With its clock at mid-rail
-* and the chain running, Newton found no operating point at ff.
+* The divider is held in reset at the operating point and enabled at 2 ns, and the release pulse of the
+* reference then releases it. With its clock at mid-rail and the chain running, Newton found no
+* operating point at ff.
 vdivider_on divider_on 0 pwl(0 0 2n 0 2.05n {vdd:.4f})
 adivider_on [divider_on] [d_divider_on] logic_in
 .model hold_low d_and(rise_delay=1p fall_delay=1p input_load=1e-15)
@@ -395,8 +403,9 @@ def predicted_edges(waves, codes, code):
 
 
 def reference_delay(target, period, buffer_delay):
-    """Pulse delay, under one period, that puts a reference edge at ref_in at time target."""
-    return (target - buffer_delay) % period
+    """Pulse delay, from TRAIN_START to one period after it, that puts a reference edge at ref_in at time target."""
+    delay = (target - buffer_delay) % period
+    return delay + period if delay < TRAIN_START else delay
 
 
 def walk_run(wave, start):
@@ -433,8 +442,8 @@ def presets(folder, walk_centre=0.0, after=0.0):
     for attempt in range(ROUNDS):
         low = int(np.clip(round(centre) - SPAN // 2, 0, 63 - SPAN))
         high = low + SPAN
-        waves = frozen_runs(folder, f"a{attempt}", [((pvt, acq, low), 2e-9, REF_PERIOD, stop),
-                                                     ((pvt, acq, high), 2e-9, REF_PERIOD, stop)], kick)
+        waves = frozen_runs(folder, f"a{attempt}", [((pvt, acq, low), TRAIN_START, REF_PERIOD, stop),
+                                                     ((pvt, acq, high), TRAIN_START, REF_PERIOD, stop)], kick)
         (f_low, drift_low), (f_high, drift_high) = (settled_frequency(w, SETTLE, stop) for w in waves)
         target, lsb = bracket(low, high, f_low, f_high)
         rounds.append(("a", low, high, f_low, f_high, target, max(abs(drift_low), abs(drift_high)) / lsb))
@@ -448,7 +457,8 @@ def presets(folder, walk_centre=0.0, after=0.0):
     else:
         raise BenchError(f"no pair of tracking codes bracketed the target in {ROUNDS} rounds: "
                          + ", ".join(f"{r[1]}/{r[2]} at acquisition {acq} gave {r[5]:.2f}" for r in rounds))
-    buffer_delay = edges(waves[0], "v(ref_in)")[0] - 2e-9
+    reference = edges(waves[0], "v(ref_in)")
+    buffer_delay = reference[reference > TRAIN_START][0] - TRAIN_START
     set_priority(round_minutes("b") + after)
 
     # NEIGHBOURING CODES, WALKING THE REFERENCE THROUGH THE THRESHOLD

@@ -18,7 +18,7 @@ from kauri.rtl_loop import RtlLoopError, run_cases  # noqa: E402
 from kauri.runs import run_minutes, set_priority  # noqa: E402
 
 KP, KI_SHIFT = 2, 8  # register defaults
-DIV_PRESET = 11  # the datasheet's setting, which centres the release at every corner with the retimed divider
+DIV_PRESET = 10  # the datasheet's setting, which centres the first divided edge at every corner behind the release flop
 PERIOD = 10e-9
 PHASES = (0.0, 0.25, 0.5, 0.75)  # restart phase in the 1.6 GHz period, at every divider release
 SLEEP_AT = 3000  # 30 us, so that a cold lock past the specification's 20 us is still timed

@@ -45,11 +45,15 @@ set_input_delay -clock clk_ref -min -1.25 [get_ports div_tog]
 # ANALOG CONTROLS
 # The codes must be settled at the code buffers by the falling edge, half a cycle before the next
 # decision, so a new code acts over at least half of the cycle in which the loop's one-cycle latency
-# counts it. div_rst_n is released on a reference edge and retimed in the divider, so it only needs
-# to settle with the codes. No flop in the analog top samples these on clk_ref, so the hold bound
-# is 0.
+# counts it. No flop in the analog top samples them on clk_ref, so their hold bound is 0.
 set_output_delay -clock clk_ref -max 5.0 $analog_outputs
 set_output_delay -clock clk_ref -min 0.0 $analog_outputs
+# div_rst_n: a dfrtp_1 in the analog top takes it on the next rising edge of clk_ref, so the divider
+# is released one reference period after the edge that launched it, whatever the arrival within that
+# period. The codes' half cycle is kept, which leaves the flop over 4 ns for its setup. Its hold time
+# is at most 0.021 ns in the kit's ff Liberty at -40 C, and the 0.2 ns bound also covers the clk_ref
+# wire from the detector to the flop.
+set_output_delay -clock clk_ref -min -0.2 [get_ports div_rst_n]
 
 # ASYNCHRONOUS INPUTS
 # rst_n and sleep each enter a two-flop synchroniser (kauri_sync), whose first flop ends the path.

@@ -36,6 +36,7 @@ DIV_ROUTE = 10e-15  # divider to detector, as in the IP's top level
 REF_WIRE = 10e-15
 RELEASES = 4
 RELEASE_AFTER_REF = 0.3e-9  # logic output after its reference edge
+RELEASE_LOW_AFTER = 1.7  # reference periods from a release's div_rst_n rise to its fall, past the first divided edge
 SAMPLE_AFTER_REF = 3e-9  # late is read this long after the reference edge
 NOISE_BAND = (1e4, 1e11)  # from the lower edge of the jitter band
 BISECTIONS = 14
@@ -491,7 +492,7 @@ PRESCALER_NODES = ["v(xdiv.xprescaler.a_p)", "v(xdiv.xprescaler.a_n)", "v(xdiv.x
                    "v(xdiv.xprescaler.clk_n)"]
 # Blocks along the divided edge, output first, as divider_trace walks them.
 DIVIDER_STAGES = ["retime", "stage0", "converter", "prescaler"]
-DIVIDER_SAVED = ["v(p)", "v(n)", "v(div_rst_n)", "v(xdiv.half_p)", "v(xdiv.half_n)", *DIVIDER_CHAIN,
+DIVIDER_SAVED = ["v(p)", "v(n)", "v(div_rst_n)", "v(ref_in)", "v(xdiv.half_p)", "v(xdiv.half_n)", *DIVIDER_CHAIN,
                  *PRESCALER_NODES]
 
 
@@ -503,10 +504,14 @@ def divider_controls(released=True):
 
 
 def release_plan():
-    """Release times of div_rst_n and the reference period that moves them across one 1.6 GHz period."""
-    period = REF_PERIOD + 2 / F_DCO / RELEASES
+    """Rise times of div_rst_n, two reference periods apart, and the reference period.
+
+    The period is longer than 10 ns by an eighth of the 1.6 GHz period, so each release meets the
+    divider clock a quarter of that period later than the one before.
+    """
+    period = REF_PERIOD + 2 / F_DCO / RELEASES / 2
     first = 4e-9
-    return [first + k * period for k in range(RELEASES)], period
+    return [first + 2 * k * period for k in range(RELEASES)], period
 
 
 def divider_release_deck():
@@ -517,8 +522,9 @@ def divider_release_deck():
     for k, release in enumerate(releases):
         points += [(release, 0), (release + ramp, vdd)]
         if k < len(releases) - 1:
-            points += [(release + period / 2, vdd), (release + period / 2 + ramp, 0)]
-    stop = releases[-1] + REF_PERIOD + 3.5e-9
+            low = release + RELEASE_LOW_AFTER * period
+            points += [(low, vdd), (low + ramp, 0)]
+    stop = releases[-1] + 2 * period + 5e-9
     delay = (releases[0] - RELEASE_AFTER_REF) % period
     return f"""divider delay and release
 {includes('div32.spice')}
@@ -527,16 +533,18 @@ def divider_release_deck():
 
 {divider_controls(released=False)}
 * RESET FROM THE LOGIC
-* The reference period is longer than 10 ns by a quarter of the 1.6 GHz period, so each release
-* meets the divider clock at a new phase.
+* div_rst_n rises just after a reference edge, and the release flop takes it on the next one, as
+* in the IP's top level.
 vrst div_rst_n 0 {pwl(points)}
 xbuf_div_rst_n div_rst_n 0 0 dvdd dvdd div_rst_n_b sky130_fd_sc_hd__buf_2
+xrelease clk_ref div_rst_n_b div_rst_n_b 0 0 dvdd dvdd div_release sky130_fd_sc_hd__dfrtp_1
+cwire_release div_release 0 5f
 
 {bias_block()}
 
 {tank_source()}
 
-{divider_instance('div_rst_n_b')}
+{divider_instance('div_release')}
 
 {reference_path(delay, period)}
 
@@ -566,18 +574,29 @@ def divider_delay(wave, when):
 
 
 def release_delays(wave, releases, period):
+    """First divided edge after each release, from the reference edge that the release flop took it on.
+
+    Returns the delays, the divided edges and those reference edges (ref_in crossings).
+    """
     vdd = supply_volts()
-    released = measure.crossings(wave["time"], wave["v(div_rst_n)"], vdd / 2)
+    raised = measure.crossings(wave["time"], wave["v(div_rst_n)"], vdd / 2)
+    reference = measure.crossings(wave["time"], wave["v(ref_in)"], vdd / 2)
     divided = measure.crossings(wave["time"], wave["v(div)"], vdd / 2)
-    if released.size != len(releases):
-        raise FitError(f"{released.size} releases of div_rst_n where the deck has {len(releases)}")
-    delays = []
-    for release in released:
-        after = divided[(divided > release) & (divided < release + period / 2)]
+    if raised.size != len(releases):
+        raise FitError(f"{raised.size} releases of div_rst_n where the deck has {len(releases)}")
+    delays, taken = [], []
+    for rise in raised:
+        edges = reference[reference > rise]
+        if edges.size == 0:
+            raise FitError(f"no reference edge after div_rst_n rose at {rise:.4e} s")
+        if divided[(divided > rise) & (divided < edges[0])].size:
+            raise FitError(f"a divided edge came before the reference edge at {edges[0]:.4e} s that releases it")
+        after = divided[(divided > edges[0]) & (divided < edges[0] + period / 2)]
         if after.size == 0:
-            raise FitError(f"no divided edge within {period / 2 * 1e9:.1f} ns of the release at {release:.4e} s")
-        delays.append(after[0] - release)
-    return np.array(delays), divided
+            raise FitError(f"no divided edge within {period / 2 * 1e9:.1f} ns of the reference edge at {edges[0]:.4e} s")
+        delays.append(after[0] - edges[0])
+        taken.append(edges[0])
+    return np.array(delays), divided, np.array(taken)
 
 
 def shortest_release(delays):
@@ -667,6 +686,8 @@ def divider_noise_decks(wave, traced):
 def divider(folder, noise=True):
     """Delay, release delay and edge noise (unless noise is False) of div32 at the corner.
 
+    The release delay counts from the reference edge (ref_in) at which the release flop takes div_rst_n.
+
     The divider's highest input frequency is a row of the div32 bench, so the fit does not measure it.
     """
     folder = Path(folder)
@@ -675,8 +696,8 @@ def divider(folder, noise=True):
 
     # RELEASE AND DELAY
     wave = measure.read_wrdata(runs["divider_release"] / "wave.txt", DIVIDER_SAVED)
-    delays, divided = release_delays(wave, releases, period)
-    last = releases[-1] + delays[-1]
+    delays, divided, taken = release_delays(wave, releases, period)
+    last = taken[-1] + delays[-1]
     steady = divided[divided > last + REF_PERIOD / 2]
     if steady.size != 1:
         raise FitError(f"{steady.size} divided edges a cycle after the last release, where one is expected")
@@ -685,9 +706,7 @@ def divider(folder, noise=True):
     if np.any(counts != DIVIDE):
         raise FitError(f"the divider counts {counts.tolist()} tank cycles a divided cycle at {F_DCO:g} Hz")
     delay, traced = divider_delay(wave, steady[0])
-    first_delays = [divider_delay(wave, release + value)[0]
-                    for release, value in zip(measure.crossings(wave["time"], wave["v(div_rst_n)"],
-                                                                supply_volts() / 2), delays)]
+    first_delays = [divider_delay(wave, edge + value)[0] for edge, value in zip(taken, delays)]
 
     # EDGE NOISE
     terms = {}
@@ -1069,7 +1088,7 @@ def outbuf(folder):
 # alone, so a patch to the DCO's cells leaves the path fits of the spec run standing.
 FIT_CELLS = {
     "detector": ["bbpd", "tspc_div2", "tspc_dff", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"],
-    "divider": ["div32", "bias", "bbpd", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"],
+    "divider": ["div32", "bias", "bbpd", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfrtp_1"],
     "outbuf": ["outbuf", "bias", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_4"],
 }
 FIT_FILES = {"detector": ["div32.spice"], "divider": ["div32.spice"], "outbuf": []}  # the detector reads div32's wire loads

@@ -113,7 +113,9 @@ class Plant:
     one only. A DCO that is enabled at the first edge counts as settled, with no start delay or offset,
     and a divider running from that edge starts at start_theta_s, theta0_s or else the threshold.
     The logic's outputs reach the analog top output_delay_s after their edge: a new code then acts
-    over the rest of the cycle, and dco_en and div_rst_n act that much later.
+    over the rest of the cycle, and dco_en that much later. The analog top takes div_rst_n on the next
+    reference edge, so the divider starts one edge after the logic releases it, whatever the delay.
+    A divider released in the logic's reset state runs from the first edge.
     """
 
     def __init__(self, parameters, seed, restart_phase=0.0, theta0_s=None, start_theta_s=None, output_delay_s=0.0):
@@ -129,6 +131,7 @@ class Plant:
         self.start_theta_s = start_theta_s
         self.output_delay_s = output_delay_s
         self.codes_before = None
+        self.div_rst_n_before = None
         self.releases = 0
         self.period = 1.0 / parameters["f_ref_hz"]
         self.n_div = parameters["n_div"]
@@ -176,14 +179,14 @@ class Plant:
         f = self.frequency(pvt, acq, trk, time_s)
         fast_period = 2.0 / f
         # div_preset delays the first edge by that many 1.6 GHz periods, so a delay past half a
-        # reference period pairs the first edge with the next reference edge. The divider counts
-        # from div_rst_n's arrival at the analog top.
-        theta = (self.output_delay_s + self.p["divider"]["release_delay_s"]
-                 + (self.restart_phase + div_preset) * fast_period + self.n_div / f - self.period)
+        # reference period pairs the first edge with the next reference edge. The release delay counts
+        # from the reference edge at which the release flop takes div_rst_n.
+        theta = (self.p["divider"]["release_delay_s"] + (self.restart_phase + div_preset) * fast_period
+                 + self.n_div / f - self.period)
         if theta > self.period / 2:
             theta -= self.period
         # The divider counts nothing until the DCO has started.
-        late_start = self.dco_start_s + self.p["wake"]["start_s"] - time_s - self.output_delay_s
+        late_start = self.dco_start_s + self.p["wake"]["start_s"] - time_s
         return theta + max(0.0, late_start)
 
     def cycle(self, pvt, acq, trk, dco_en, div_rst_n, div_preset=0):
@@ -204,8 +207,13 @@ class Plant:
         codes_before = self.codes_before or (pvt, acq, trk)
         self.codes_before = (pvt, acq, trk)
 
+        # RELEASE FLOP
+        # It holds the level of div_rst_n from the edge before, and a low div_rst_n clears it at once.
+        taken = div_rst_n if self.div_rst_n_before is None else self.div_rst_n_before
+        self.div_rst_n_before = div_rst_n
+
         # NO DIVIDED EDGES
-        if not (dco_en and div_rst_n):
+        if not (dco_en and div_rst_n and taken):
             self.running = False
             self.div_tog = 0
             self.theta = math.nan

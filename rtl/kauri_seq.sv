@@ -126,7 +126,8 @@ module kauri_seq #(
   logic        crossed;
   logic [4:0]  top_run;
   logic [9:0]  count;             // wide enough for a pull-in at one code a cycle
-  logic [1:0]  released, step_overs;
+  logic [2:0]  released;
+  logic [1:0]  step_overs;
   logic        pass_retried;
   logic [2:0]  confirms, equal_count;
   logic [3:0]  pvt_q;
@@ -232,14 +233,16 @@ module kauri_seq #(
 
   // SLIP MASK
   // div_tog holds still while the divider is in reset and until its first
-  // edge, so two equal samples only count from the third cycle after release
-  // and never in the cycle that asserts the reset.
+  // edge, so two equal samples only count from the third cycle after the
+  // divider's release and never in the cycle that asserts the reset. The
+  // analog top releases the divider one edge after div_rst_n rises. Leaving
+  // reset with div_rst_n high counts as that edge.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                 released <= '0;
+    if (!rst_n)                 released <= 3'(START_TRACK);
     else if (!div_rst_n)        released <= '0;
-    else if (released != 2'd3)  released <= released + 2'd1;
+    else if (released != 3'd4)  released <= released + 3'd1;
 
-  assign slip = tog_equal && released == 2'd3 && div_rst_n && dco_en;
+  assign slip = tog_equal && released == 3'd4 && div_rst_n && dco_en;
 
   // KP SCHEDULE
 
@@ -412,6 +415,7 @@ module kauri_seq #(
             else if (count >= 10'(t_start)) begin
               state_n      = RESTART;
               count_n      = 10'd1;
+              div_rst_n_n  = 1'b1;
               if (open_loop)
                 target_n  = OPEN;
               else if (skip_cal) begin
@@ -433,9 +437,11 @@ module kauri_seq #(
 
           // Hold the divider in reset for two cycles, release it on a
           // reference edge and give it two cycles to produce its first edge.
+          // The analog top takes div_rst_n on the next reference edge, so
+          // div_rst_n rises one edge ahead of the release.
           RESTART: begin
             count_n      = count + 10'd1;
-            div_rst_n_n  = count != 10'd0;
+            div_rst_n_n  = 1'b1;
             if (count == 10'd3) begin
               state_n  = target;
               entry_n  = 1'b1;
@@ -630,8 +636,9 @@ module kauri_seq #(
           WAKE: begin
             count_n  = count + 10'd1;
             if (count >= 10'(t_start)) begin
-              state_n  = RESTART;
-              count_n  = 10'd1;
+              state_n      = RESTART;
+              count_n      = 10'd1;
+              div_rst_n_n  = 1'b1;
               if (cal_fail)
                 target_n  = FAIL;
               else if (open_loop)

@@ -27,6 +27,7 @@ module kauri_phase_model #(
   real theta     = 0.0;
   bit  running   = 1'b0;
   bit  skip_toggle = 1'b0;
+  bit  taken     = 1'b1;       // the analog top's release flop, high as if before a release from reset
 
   initial begin
     late    = 1'b1;
@@ -43,9 +44,13 @@ module kauri_phase_model #(
     return N_DIV / T_REF / ((1.0 - PVT_STEP) ** (pvt_target - 8.0));
   endfunction
 
+  // The release flop holds div_rst_n from the edge before, and a low
+  // div_rst_n clears it at once.
   always @(posedge clk) begin
     #1;
-    if (!(dco_en && div_rst_n)) begin
+    if (!div_rst_n)
+      taken = 1'b0;
+    if (!(dco_en && div_rst_n && taken)) begin
       running = 1'b0;
       late    = 1'b1;
       div_tog = 1'b0;
@@ -72,6 +77,7 @@ module kauri_phase_model #(
         skip_toggle = 1'b1;
       end
     end
+    taken = div_rst_n;
   end
 
 endmodule

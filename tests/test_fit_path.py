@@ -312,23 +312,33 @@ def test_coarse_walk_without_a_turn_fails(monkeypatch, tmp_path, flip):
 
 # DIVIDER RELEASE
 
-def test_release_delays_follow_each_release(corner):
-    t = np.arange(0, 50e-9, 2e-12)
-    releases = [4e-9, 14.15e-9, 24.3e-9, 34.45e-9]
-    delays = [1.1e-9, 1.4e-9, 0.9e-9, 1.2e-9]
-    rst = ramp_edges(t, np.sort(np.concatenate((releases, np.array(releases[:-1]) + 5e-9))), 50e-12)
-    div = ramp_edges(t, np.sort(np.concatenate(([r + d for r, d in zip(releases, delays)],
-                                                [r + d + 0.4e-9 for r, d in zip(releases, delays)]))), 50e-12)
-    found, _ = fit_path.release_delays({"time": t, "v(div_rst_n)": rst, "v(div)": div}, releases, 10.15e-9)
+def release_wave(rises, captures, divided, stop):
+    t = np.arange(0, stop, 2e-12)
+    falls = np.array(rises[:-1]) + 17e-9
+    reference = np.concatenate([np.array(captures) - 10.08e-9, captures])
+    return {"time": t, "v(div_rst_n)": ramp_edges(t, np.sort(np.concatenate((rises, falls))), 50e-12),
+            "v(ref_in)": ramp_edges(t, np.sort(np.concatenate((reference, reference + 5e-9))), 50e-12),
+            "v(div)": ramp_edges(t, np.sort(np.concatenate((divided, np.array(divided) + 0.4e-9))), 50e-12)}
+
+
+def test_release_delays_count_from_the_reference_edge_that_takes_the_release(corner):
+    rises = [4e-9, 24.15e-9, 44.3e-9, 64.45e-9]
+    captures = [rise + 9.78e-9 for rise in rises]
+    delays = [3.1e-9, 3.4e-9, 2.9e-9, 3.2e-9]
+    wave = release_wave(rises, captures, [c + d for c, d in zip(captures, delays)], 90e-9)
+    found, _, taken = fit_path.release_delays(wave, rises, 10.08e-9)
     assert found == pytest.approx(delays, abs=1e-13)
+    assert taken == pytest.approx(captures, abs=1e-13)
 
 
-def test_release_without_divided_edge_fails(corner):
-    t = np.arange(0, 30e-9, 2e-12)
-    rst = ramp_edges(t, [4e-9, 9e-9, 14e-9], 50e-12)
-    div = ramp_edges(t, [5e-9, 5.4e-9], 50e-12)
-    with pytest.raises(fit_path.FitError):
-        fit_path.release_delays({"time": t, "v(div_rst_n)": rst, "v(div)": div}, [4e-9, 14e-9], 10e-9)
+def test_release_without_divided_edge_or_before_the_flop_fails(corner):
+    rises = [4e-9, 24.15e-9]
+    captures = [rise + 9.78e-9 for rise in rises]
+    with pytest.raises(fit_path.FitError, match="no divided edge"):
+        fit_path.release_delays(release_wave(rises, captures, [captures[0] + 3e-9], 50e-9), rises, 10.08e-9)
+    early = [rises[0] + 3e-9, captures[0] + 3e-9, captures[1] + 3e-9]
+    with pytest.raises(fit_path.FitError, match="came before"):
+        fit_path.release_delays(release_wave(rises, captures, early, 50e-9), rises, 10.08e-9)
 
 
 def chain_wave(delays, stop=24e-9, step=1e-12, freq=3.2e9):
@@ -458,6 +468,8 @@ CELLS = {
     "sky130_fd_sc_hd__buf_2": kit_cell("sky130_fd_sc_hd__buf_2", "X"),
     "sky130_fd_sc_hd__inv_2": kit_cell("sky130_fd_sc_hd__inv_2", "Y"),
     "sky130_fd_sc_hd__inv_4": kit_cell("sky130_fd_sc_hd__inv_4", "Y"),
+    "sky130_fd_sc_hd__dfrtp_1": (".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n"
+                                 "xm1 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n"),
 }
 DIV32 = """.subckt div32 in_p in_n ib en rst_n_ref div avdd dvdd vss
 * FIRST DIVIDE BY TWO

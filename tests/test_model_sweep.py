@@ -70,12 +70,12 @@ def test_cold_lock_over_limit_and_past_the_run():
 def test_relock_time_and_lock_held_through_standby():
     trace = records(WAKE + 300, lock={1000: 1, WAKE + 150: 1})
     result = {"records": trace, "lock_time_s": 10e-6, "relock_time_s": 1.5e-6, "failures": []}
-    row = sweep.case_row(PLANT, info(group="relock_p11"), result, WAKE)
+    row = sweep.case_row(PLANT, info(group="relock_p10"), result, WAKE)
     assert row["relock_us"] == pytest.approx(1.5) and row["outcome"] == "locked"
-    slow = sweep.case_row(PLANT, info(group="relock_p11"), {**result, "relock_time_s": 2.5e-6}, WAKE)
+    slow = sweep.case_row(PLANT, info(group="relock_p10"), {**result, "relock_time_s": 2.5e-6}, WAKE)
     assert slow["outcome"] == "over_limit"
     trace[WAKE]["lock"] = 1
-    held = sweep.case_row(PLANT, info(group="relock_p11"), result, WAKE)
+    held = sweep.case_row(PLANT, info(group="relock_p10"), result, WAKE)
     assert held["relock_us"] is None and held["outcome"] == "no_relock"
 
 
@@ -125,5 +125,5 @@ def test_targets_put_the_lock_at_the_swept_codes():
     offsets = {round(described["target_acq"] - sweep.ACQ_BASE, 3) for described in entry_infos}
     assert min(offsets) == -1.0 and max(offsets) == 1.0
     assert all(case["parameters"]["START_COLD"] == 1 for case in entry_cases)
-    assert {case["parameters"]["DIV_PRESET"] for case in groups["relock_p11"][0]} == {11}
+    assert {case["parameters"]["DIV_PRESET"] for case in groups["relock_p10"][0]} == {10}
     assert {case["parameters"]["DIV_PRESET"] for case in groups["relock_p0"][0]} == {0}

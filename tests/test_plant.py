@@ -69,6 +69,8 @@ def test_release_delay_and_restart_phase():
     model = kp.Plant(p, seed=1, restart_phase=0.5)
     for _ in range(20):
         model.cycle(8, 15, 32, 1, 0)
+    # The release flop takes div_rst_n at the next edge, and the divider has no edge at that one.
+    assert model.cycle(8, 15, 32, 1, 1) == (1, 0, pytest.approx(math.nan, nan_ok=True))
     assert model.cycle(8, 15, 32, 1, 1)[0] == 1
     assert model.cycle(8, 15, 32, 1, 1)[2] == pytest.approx(1.2e-9 + 0.5 * 625e-12, abs=1e-15)
 
@@ -98,13 +100,14 @@ def test_wake_start_and_offset():
     model = kp.Plant(p, seed=1, restart_phase=0.0)
     model.cycle(8, 15, 32, 0, 0)
     model.cycle(8, 15, 32, 1, 1)
-    assert model.theta == pytest.approx(1.2e-9 + 30e-9, rel=1e-3)
+    model.cycle(8, 15, 32, 1, 1)
+    assert model.theta == pytest.approx(1.2e-9 + 30e-9 - 10e-9, rel=1e-3)
 
     model = kp.Plant(p, seed=1, restart_phase=0.0, theta0_s=0.0)
     model.cycle(8, 15, 32, 0, 0)
-    for _ in range(9):
+    for _ in range(8):
         model.cycle(8, 15, 32, 1, 0)
-    thetas = [model.cycle(8, 15, 32, 1, 1)[2] for _ in range(4)][1:]
+    thetas = [model.cycle(8, 15, 32, 1, 1)[2] for _ in range(5)][2:]
     steps = [after - before for before, after in zip(thetas, thetas[1:])]
     first = 200e-6 * math.exp(-(110e-9 - 30e-9) / 100e-9) * 10e-9
     assert -first * 1.1 < steps[0] < -first * 0.8
@@ -151,17 +154,20 @@ def test_div_preset_delays_the_first_edge(preset, expected):
     model = kp.Plant(p, seed=1)
     model.cycle(8, 15, 32, dco_en=1, div_rst_n=0)
     model.cycle(8, 15, 32, dco_en=1, div_rst_n=1, div_preset=preset)
+    model.cycle(8, 15, 32, dco_en=1, div_rst_n=1, div_preset=preset)
     assert model.cycle(8, 15, 32, dco_en=1, div_rst_n=1, div_preset=preset)[2] == pytest.approx(expected, abs=3e-12)
 
 
-def test_output_delay_moves_the_release_and_shortens_a_new_code():
+def test_output_delay_leaves_the_release_and_shortens_a_new_code():
     p = quiet()
     p["dco"]["f0_hz"] = kp.f0_for_target(p, 8, 15, 32)
-    model = kp.Plant(p, seed=1, restart_phase=0.5, output_delay_s=3e-9)
-    for _ in range(20):
-        model.cycle(8, 15, 32, 1, 0)
-    model.cycle(8, 15, 32, 1, 1)
-    assert model.cycle(8, 15, 32, 1, 1)[2] == pytest.approx(3e-9 + 1.2e-9 + 0.5 * 625e-12, abs=1e-15)
+    for delay in (0.0, 3e-9, 9e-9):
+        model = kp.Plant(p, seed=1, restart_phase=0.5, output_delay_s=delay)
+        for _ in range(20):
+            model.cycle(8, 15, 32, 1, 0)
+        model.cycle(8, 15, 32, 1, 1)
+        model.cycle(8, 15, 32, 1, 1)
+        assert model.cycle(8, 15, 32, 1, 1)[2] == pytest.approx(1.2e-9 + 0.5 * 625e-12, abs=1e-15)
 
     held = kp.Plant(p, seed=1, theta0_s=0.0)
     late = kp.Plant(p, seed=1, theta0_s=0.0, output_delay_s=2.5e-9)
@@ -177,3 +183,13 @@ def test_output_delay_moves_the_release_and_shortens_a_new_code():
 def test_output_delay_past_a_period_fails():
     with pytest.raises(ValueError):
         kp.Plant(quiet(), seed=1, output_delay_s=10e-9)
+
+
+def test_one_low_cycle_of_div_rst_n_holds_the_divider_for_two():
+    p = quiet()
+    p["dco"]["f0_hz"] = kp.f0_for_target(p, 8, 15, 32)
+    model = running(p, (8, 15, 32))
+    assert not math.isnan(model.cycle(8, 15, 32, 1, 1)[2])
+    levels = [0, 1, 1, 1]
+    thetas = [model.cycle(8, 15, 32, 1, level)[2] for level in levels]
+    assert [math.isnan(theta) for theta in thetas] == [True, True, True, False]

@@ -42,6 +42,13 @@ module kauri_behave_top #(
   // through the deck and its detector.
   logic [0:26] ctrl_out;                // the last bit, normal gains, is not used here
   logic [0:1]  dco_out;
+  logic        released = START_TRACK != 0;
+
+  // RELEASE FLOP
+  // The analog top takes div_rst_n (bit 17) on the next rising edge of clk_ref,
+  // and a low div_rst_n clears it at once.
+  always @(posedge in_vec[0] or negedge ctrl_out[17])
+    released <= ctrl_out[17];
 
   kauri_cosim #(
     .START_TRACK (START_TRACK),
@@ -82,7 +89,7 @@ module kauri_behave_top #(
     .SEED        (SEED),
     .LOG         (TRACE)
   ) u_dco (
-    .in_vec  (ctrl_out[0:21]),
+    .in_vec  ({ctrl_out[0:16], released, ctrl_out[18:21]}),
     .out_vec (dco_out)
   );
 

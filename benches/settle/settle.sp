@@ -33,7 +33,10 @@ xbuf_tog div_tog_i 0 0 dvdd dvdd div_tog sky130_fd_sc_hd__buf_2
 
 * LOGIC AND OSCILLATOR
 * The codes, the enables, div_rst_n and the presets reach the oscillator model inside the
-* co-simulation, because their buffers would drive nothing but it.
+* co-simulation, because their buffers would drive nothing but it. The top level's release flop is
+* left out: the logic leaves reset with div_rst_n high and never resets the divider in this run, and
+* the model releases the divider once at its start, so that the reference delay alone sets the start
+* phase.
 vrst rst_src 0 pwl(0 0 @release 0 @release_end {vdd})
 vsleep sleep_src 0 0
 ain [clk_ref rst_src late div_tog sleep_src] [d_clk d_rst d_late d_tog d_sleep] logic_in
