@@ -418,6 +418,11 @@ Review of the binary banks
      - The logic bench's records check (every case's codes, I and status against the records of
        ee4c2ae). The flow rows: hold and routing are met, setup is still missed at the slow corner
        (pending list, ``logic_setup_slack``), CI 7d6e59f.
+   * - DR-37
+     - The divider counted from div_rst_n's arrival, up to 5 ns late: relock 3.9 us at ss.
+     - Blocks relock
+     - A flop in the analog top retimes div_rst_n on clk_ref.
+     - Model rows ``relock_late_outputs`` (pending) and ``cold_lock_late_outputs``.
 
 The revision was reviewed once more by reading and hand calculation:
 

@@ -180,7 +180,9 @@ finds there:
    At tt it runs 40 reference cycles through the Kp halving schedule from kp_wake = 3. At ss and
    ff it runs ten cycles at normal gains after one entry cycle. The frozen runs hold their codes in
    the logic's open-loop state, and rst_n is released two reference edges early for the logic's
-   reset synchroniser.
+   reset synchroniser. Every run's reference begins with one pulse at 3 ns, which clocks the
+   divider's release through the top level's release flop, and its periodic part starts at 5 ns
+   or later, so the divider starts alike in every run whatever the reference delay.
 5. The model runs the RTL around a plant with this run's own preset, tracking LSB and threshold,
    from the same start, and `step_err_pct` compares the two phase-error records.
 
@@ -205,7 +207,8 @@ from block runs of its own (`kauri/fit_dco.py`, `kauri/fit_path.py`):
 - the detector's threshold (div driven by the divider's own last stages and wire, ref through the
   loop's reference path) and its input-referred noise, `.noise` at the decision instant over the
   input slope,
-- the divider's delay, release delay and edge noise, and the output buffer's added jitter,
+- the divider's delay, its release delay from the reference edge on which the release flop takes
+  div_rst_n, and its edge noise, and the output buffer's added jitter,
 - an assumed 100 MHz reference (−130 dBc/Hz at 10 kHz falling to a −150 dBc/Hz floor).
 
 The DCO law and the detector, divider and output buffer fits are stored under `build/` with a key
@@ -223,7 +226,9 @@ it is self-consistent. Random jitter is an estimate from simulated sensitivities
 each source is shaped by the loop and integrated from 10 kHz to 50 MHz. Cold lock and relock come
 from the RTL itself, run by Icarus under cocotb around the Python plant `kauri/plant.py`
 (`kauri/rtl_loop.py`), from reset over four restart phases, then after standby and a wake with
-div_preset written to 11.
+div_preset written to 10. The same cases run again with every controller output reaching the plant
+at the latest time after its reference edge that the logic's SDC allows (5 ns, read from
+`flow/kauri_ctrl.sdc` by `kauri/constraints.py`), for `cold_lock_late_us` and `relock_late_us`.
 
 The `loop` bench runs the same RTL and plant from its transistor run's own start, with that run's
 preset, tracking LSB and threshold, and prints `step_err_pct`, the larger of the difference in the

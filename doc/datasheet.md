@@ -29,7 +29,7 @@ figures are schematic figures.
 | clk_ref | out | dvdd | Buffered reference for the controller |
 | late, div_tog | out | dvdd | Detector decision and divider toggle, to the controller |
 | pvt[3:0], acq[4:0], trk[5:0] | in | dvdd | Bank codes from the controller; a higher code lowers the frequency |
-| dco_en, bias_en, div_rst_n, preset[3:0] | in | dvdd | Analog control from the controller |
+| dco_en, bias_en, div_rst_n, preset[3:0] | in | dvdd | Analog control from the controller. div_rst_n is taken by a flop on the next rising edge of clk_ref, so it may arrive 0.2 to 5 ns after its edge, and its fall resets the divider at once |
 | avdd, dvdd, vss | supply | | avdd feeds the DCO, bias, CML divider and output buffer, dvdd the rest |
 
 The controller's own ports and registers are listed in `doc/registers.md`.
@@ -103,19 +103,27 @@ low-frequency noise through frequency pushing (−4.9 MHz/mA at ff), so at tt an
 ## Loop settings
 
 The register defaults are Kp = 2/8 LSB and Ki = 2^-8, chosen with the model: Kp = 3/8 gave 4.6 to
-5.1 MHz of bandwidth (model runs before the divider was retimed). Write div_preset = 11 after reset.
-Each count delays the divider's first edge after a release by one 1.6 GHz period, and 11 puts that
-edge within about 0.8 ns of the next reference edge at every corner, which is what the relock time
-above assumes. At the reset value of 0 the model relocks in 2.68 us at tt (an offline model run on
-the plant fitted by a model-bench run of the retimed divider at tt). The `make model-sweep` relock
-sweep over 20 wake phases has not been run again since the divider was retimed.
+5.1 MHz of bandwidth (model runs before the divider was retimed). Write div_preset = 10 before the
+first start. Each count delays the divider's first edge after a release by one 1.6 GHz period, and
+10 puts that edge between −0.64 and +0.32 ns of its reference edge at every corner (model bench
+fits at commit 0a56e6d), which is what the cold lock and relock figures above assume. The analog
+top releases the divider on the reference edge after div_rst_n rises, so this holds for any arrival
+of div_rst_n from 0.2 to 5 ns after its edge, the window that the controller's constraints allow.
+The routed controller delivers it 2.83 to 3.20 ns after the edge at the slow Liberty corner (flow
+script, development run on the logic of commit 011a0a1, routed logic).
+
+At the reset value of 0 the first edge lands 3.1 to 4.1 ns after its reference edge. In model runs
+on the plants of the model bench at commit 0a56e6d (four restart phases, controller outputs 0 and
+5 ns after their edge) the loop still calibrated and locked from reset at every corner, in up to
+15.0 us at ff, but relocked after standby in 2.2 to 3.9 us, over the 2 us row. The `make
+model-sweep` relock sweep over 20 wake phases has not been run since the release flop was added.
 
 ## Standby and wake-up
 
 In standby the controller holds every code and the integrator, and drops dco_en and div_rst_n.
 dco_en also gates the bias currents of the CML divider and the output buffer, and clk_out is held
 low. The bias reference stays on. On wake the controller raises dco_en, waits t_start reference
-cycles (10), releases the divider on a reference edge, pulls the phase in on the acquisition bank
+cycles (10), releases the divider on a reference edge through the release flop, pulls the phase in on the acquisition bank
 and re-enters the tracking gear through the Kp halving schedule.
 
 The DCO starts from dco_en in 5.1 to 16.6 ns to 90 % of its swing at the slowest codes (dco bench,

@@ -369,6 +369,47 @@ the first cut of the blocks and the whole loop at typical.
   the reference edge it pairs with, and the model's relock at tt took 1.83 us against 0.81 us with
   11. The datasheet's setting is now 11, which puts the first edge between -0.2 and +0.5 ns of that
   reference edge at tt (model).
+- **Release counted from the controller's output.** div_sync retimed div_rst_n only into the
+  1.6 GHz domain, so the first divided edge after a release followed div_rst_n's arrival one for
+  one. The routed controller delivers div_rst_n 2.83 to 3.20 ns after the reference edge at the
+  slow Liberty corner and 0.99 to 1.11 ns at the fast one (flow script, development run on 4 cores
+  at commit 011a0a1), and its SDC allowed 5 ns, while the model and the loop bench took it at the
+  edge. The model bench now repeats its cold locks and relocks with every controller output at the
+  latest arrival that the SDC allows (rows `relock_late_outputs` and `cold_lock_late_outputs`). At
+  5 ns the model relocked in 3.9 us at ss, and at ff one of four cold starts did not lock within
+  30 us and no wake relocked within 4 us. Offline runs on the same plants gave 1.30, 1.75 and
+  2.29 us at ss for 1, 2 and 3.2 ns, and 3.28 us at ff for 3.2 ns, so the routed controller
+  itself would already miss 2 us. A tighter bound on div_rst_n could not serve, because the clock
+  tree and the flop alone take about 2.8 ns at the slow corner and the arrival spreads by 2 ns over
+  the corners, more than one div_preset setting can centre. A kit dfrtp_1 in the analog top now
+  takes div_rst_n on the next rising edge of clk_ref, with D and RESET_B both on div_rst_n, and the
+  sequencer raises div_rst_n one edge ahead, so the divider starts at the same edge as before and
+  its first edge no longer moves with the controller's delay. The logic bench's records, taken
+  again, differ from the old ones only in div_rst_n, one cycle earlier. The flop and the clk_ref
+  buffer move the release 0.15 to 0.53 ns later than the model took it before, so div_preset is
+  now 10 (first edge between −0.64
+  and +0.32 ns of its reference edge, model bench fits at commit 0a56e6d; 11 gave up to +0.95 ns
+  at ss). The loop bench releases every run's divider with one reference pulse at 3 ns.
+- **Late codes lengthen the pull-in.** With the release retimed, `relock_late_outputs` still
+  misses at ss. The pull-in reverses the acquisition offset for one cycle after the sign change
+  to take back one cycle of overshoot, but a code that acts D late overshoots by a further D/T of
+  a step (about 21 ps a cycle at ss). When the residual needs more than 16 equal decisions at
+  kp_wake, the halving schedule takes it for a frequency error, I moves by up to 0.7 LSB and
+  settles for about 150 cycles, and the lock qualification waits for it. Offline model runs on
+  the ss plant of the model bench at commit 0a56e6d, 20 restart phases each:
+
+  | Attempt | Code delay | Worst relock at ss | Wakes over 2 us |
+  |---|---|---|---|
+  | Release flop, div_preset 11, four phases | 5 ns | 2.76 us | 1 of 4 |
+  | div_preset 10 | 0 ns | 0.80 us | 0 of 20 |
+  | div_preset 10 | 3 ns | 1.92 us | 0 of 20 |
+  | div_preset 10, a bound that the routed codes meet (3.4 to 4.1 ns at slow) | 4.2 ns | 1.42 us | 0 of 20 |
+  | div_preset 10 | 5 ns | 2.22 us | 3 of 20 |
+
+  The slow wakes depend on where the crossing falls in the cycle rather than on the delay alone,
+  so no bound on the codes holds the row with margin. The repair belongs in the pull-in's
+  take-back and is not made here. tt and ff stayed within 1.61 us at 5 ns over 20 phases, and
+  every cold start locked, within 12.9 us. The row stays on the pending list.
 
 ## Whole loop
 

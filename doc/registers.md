@@ -2,7 +2,7 @@
 
 The controller has seven 16-bit registers on an APB3 port clocked by clk_ref. pready is tied high, so every access completes in the two APB cycles. A write is taken in its setup phase and written at the end of its access phase, so paddr, pwrite and pwdata must hold from the setup phase through the access phase, as APB3 requires. Addresses are byte addresses on paddr[5:0]. Unused bits and unused addresses read as zero, and writes to read-only registers are ignored.
 
-The reset values give a cold lock with no register write: the sequencer waits for the bias, starts the DCO, runs the PVT and acquisition gears and enters tracking.
+At the reset values the sequencer waits for the bias, starts the DCO, runs the PVT and acquisition gears and enters tracking. Write div_preset = 10 before the first start, because the datasheet's cold lock and relock figures assume it. At the reset value of 0 the first divided edge after every release lands 3.1 to 4.1 ns after its reference edge. In model runs at tt, ss and ff (four restart phases, the controller's outputs 0 and 5 ns after their edge, on the plants that the model bench fitted at commit 0a56e6d) the loop still calibrated and locked from reset at 0, in up to 15.0 us at ff, but relocked after standby in 2.2 to 3.9 us, over the datasheet's 2 us.
 
 ## Registers
 
@@ -26,7 +26,7 @@ The reset values give a cold lock with no register write: the sequencer waits fo
 | 0x0C | CODE_SET | 3:0 | pvt | 8 | RW | PVT code for a warm start or open loop |
 | | | 8:4 | acq | 15 | RW | Acquisition code |
 | | | 14:9 | trk | 32 | RW | Tracking code. A warm start also loads it into I with a zero fraction |
-| 0x10 | DIV | 3:0 | div_preset | 0 | RW | Reset state of the divider chain. Each count delays the first divided edge after a release by one 1.6 GHz period. Write 11, which brings the first edge within about 0.8 ns of the next reference edge at every corner, for the datasheet's relock time. With bit 3 set the last stage starts high, so div also rises on the first q0 edge after the release and falls with the last stage, half a divided period before the first divided edge; the detector reads div only at reference edges |
+| 0x10 | DIV | 3:0 | div_preset | 0 | RW | Reset state of the divider chain. Each count delays the first divided edge after a release by one 1.6 GHz period. Write 10, which brings the first edge within about 0.65 ns of its reference edge at every corner, for the datasheet's relock time. The analog top releases the divider on the reference edge after div_rst_n rises, so this holds for any arrival of div_rst_n from 0.2 to 5 ns after its edge, the window that the controller's constraints allow. With bit 3 set the last stage starts high, so div also rises on the first q0 edge after the release and falls with the last stage, half a divided period before the first divided edge; the detector reads div only at reference edges |
 | 0x14 | CODES | 3:0 | pvt | - | RO | PVT code as driven |
 | | | 8:4 | acq | - | RO | Acquisition code as driven |
 | | | 14:9 | trk | - | RO | Tracking code as driven |
@@ -63,6 +63,7 @@ The reset values give a cold lock with no register write: the sequencer waits fo
 - A warm start (skip_cal) loads CODE_SET, marks the calibration valid and goes through tracking entry without step 2. A wake without a valid calibration reruns the whole calibration.
 - lost can only be set after lock in the current tracking episode, so a wake or a pull-in never raises irq.
 - The timeout bit does not stop the sequencer. Software decides whether to write recal.
+- div_rst_n rises one reference edge before the divider starts, because the analog top takes it on the next rising edge of clk_ref. It falls, and resets the divider, at once.
 - rst_n is asserted asynchronously and released through two flops on clk_ref, so the logic acts from the second reference edge after the release, and APB writes in those two cycles are lost.
 - sleep is honoured in every state. In bias it holds, in start it turns the DCO off and restarts the t_start wait, and fail and open return to their own state on wake with the DCO and divider off in standby. Sleep takes priority over recal.
 - A tracking pass whose mean sits at an end with one-sided decisions is never loaded into I. The first such pass reruns the acquisition gear, and a second in a row sets cal_fail.
