@@ -38,23 +38,24 @@ units switched in the tail's drain, and a bias whose start-up senses the mirror 
 "CI ea11bbe" is `.ci/run` on a clean clone of commit ea11bbe, on 8 cores with nothing else running,
 with an empty HOME: exit 0 after 1536 s, SIGNOFF OPEN with every failing item on the pending list
 (spec 43 of 47 items, faults 3 of 4, the fourth a listed miss). It ran every bench at every point.
-Later commits change only documents, plots, the pending list and comments in the configuration.
 The circuits are those of the CI run of a992561, and every dco, bias, divider, detector, loop and
 logic figure but the tracking steps equals that run's. The tracking steps come from the walk that
 resolves them to 0.2 ppm, and the model and settle figures moved a little with the DCO law's
 single chain (design notes).
 
-"CI 7d6e59f" is `.ci/run` on a clean clone of commit 7d6e59f with the restructured logic and the
-flow script (8 cores, empty HOME, nothing else running): exit 2 after 64.5 minutes. The spec check
-was OPEN with 45 of 47 items, the two open ones listed (lock_corners and logic_setup_slack). The
-faults check ended in ERROR, because the logic fault's patch no longer matched the sequencer after
-a whitespace-only change to it; the patch was corrected and the faults check started again alone on
-that build. Its planted logic bench gave 320 failures of 352 checks, so the fault is caught; the
-rest of that rerun had not ended when these notes were written.
-The logic rows and the flow rows come from it. Every loop, model, settle and block figure it printed equals CI ea11bbe's (the threshold, spur, jitter, step comparison and power of the loops and every model figure were compared), because the logic is cycle for cycle the same, so the rest of the table keeps the name of ea11bbe.
+"CI 681bb3e" is `.ci/run` on a clean clone of commit 681bb3e, which adds the divider's release flop
+to the top level and raises div_rst_n one edge ahead in the logic (8 cores, empty HOME, nothing else
+running): exit 0 after 57.3 minutes, SIGNOFF OPEN with every failing item on the pending list. The
+spec check passed 46 of 49 items (open: lock_corners, logic_setup_slack and relock_late_outputs),
+and the faults check caught three of its four faults, the fourth the listed miss. It ran every bench
+at every point. The model, loop, settle, logic and flow rows come from it. Its dco, bias, divider
+and detector figures that were compared (the worst of every row) equal CI ea11bbe's, because those
+benches do not reach the top level, so those rows keep the name of ea11bbe. Later commits change
+only documents, plots and the pending list.
 
-The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (tt loop) and
-`plots/phase_noise.png` (tt model) are made from the records of CI ea11bbe.
+The plot `plots/lock_transient.png` (tt loop) is made from the records of CI 681bb3e, and
+`plots/tuning_curves.png` (ss, 125 °C) and `plots/phase_noise.png` (tt model) from those of CI
+ea11bbe, whose DCO and noise figures CI 681bb3e repeated.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
@@ -64,24 +65,26 @@ The plots `plots/tuning_curves.png` (ss, 125 °C), `plots/lock_transient.png` (t
 | track_lsb_low (dco.trk_lsb_min_ppm) | ≥ 15 ppm | 20.33 ppm at worst (ss 125 °C) | yes | CI ea11bbe, dco bench, schematic |
 | track_lsb_high (dco.trk_lsb_max_ppm) | ≤ 40 ppm | 32.62 ppm at worst (ff −40 °C) | yes | CI ea11bbe, dco bench, schematic |
 | device_voltage (dco.vmax_v) | ≤ 1.95 V | 1.925 V at worst (ff −40 °C) | yes | CI ea11bbe, dco bench, schematic |
-| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 1.85 (tt), 1.82 (ss), 1.23 MHz (ff), sigma 0.61, 0.67, 0.83 ps | yes | CI ea11bbe, model bench, model |
-| track_peaking (model.peaking_db) | ≤ 2 dB | 1.08, 1.09, 1.47 dB | yes | CI ea11bbe, model bench, model |
-| random_jitter (model.rj_ps) | ≤ 2 ps | 0.45, 0.30, 1.00 ps, an estimate from simulated sensitivities and device noise; the DCO's share is 0.38, 0.10 and 0.98 ps | yes | CI ea11bbe, model bench, model |
-| relock (model.relock_us) | ≤ 2 us | 0.81, 0.75, 1.39 us with div_preset = 11 (stretch 1 us missed at ff) | yes | CI ea11bbe, model bench, model |
-| cold_lock (model.cold_lock_us) | ≤ 20 us | 11.28, 9.83, 10.38 us | yes | CI ea11bbe, model bench, model |
-| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.12 ps of their mean of 2.40 ps, threshold 2.26 ps | yes | CI ea11bbe, loop bench, schematic |
-| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, whose ten-cycle runs start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | CI ea11bbe, loop bench, schematic |
-| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt, ss and ff | yes | CI ea11bbe, loop bench, schematic |
-| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 236, 189 and 342 cycles | yes | CI ea11bbe, settle bench, behavioural DCO and divider up to the retiming flop's output stage, other blocks schematic |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 6.4 % (tt), 7.9 % (ss), 1.9 % (ff); the ss and ff records never cross the threshold (DR-28) | yes | CI ea11bbe, loop bench, model against schematic |
-| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −88.9 (tt), −93.6 (ss), −87.7 dBc (ff) | yes | CI ea11bbe, loop bench, schematic |
-| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.25 (tt), 0.33 (ss), 0.07 ps (ff); ss and ff from unlocked windows | yes | CI ea11bbe, loop bench, schematic |
-| power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI ea11bbe, loop bench, schematic |
+| track_bandwidth_min, _max (model.bw_mhz) | 1 to 5 MHz | 1.85 (tt), 1.82 (ss), 1.23 MHz (ff), sigma 0.61, 0.67, 0.83 ps | yes | CI 681bb3e, model bench, model |
+| track_peaking (model.peaking_db) | ≤ 2 dB | 1.08, 1.09, 1.47 dB | yes | CI 681bb3e, model bench, model |
+| random_jitter (model.rj_ps) | ≤ 2 ps | 0.45, 0.30, 1.00 ps, an estimate from simulated sensitivities and device noise; the DCO's share is 0.38, 0.10 and 0.98 ps | yes | CI 681bb3e, model bench, model |
+| relock (model.relock_us) | ≤ 2 us | 1.19, 0.80, 1.28 us with div_preset = 10 and the controller's outputs at the reference edge (stretch 1 us missed at tt and ff) | yes | CI 681bb3e, model bench, model |
+| cold_lock (model.cold_lock_us) | ≤ 20 us | 12.22, 9.59, 10.38 us | yes | CI 681bb3e, model bench, model |
+| lock_tt (loop.locked, tt) | 1 | 1: last 16 cycles within 0.30 ps of their mean of 2.36 ps, threshold 2.09 ps | yes | CI 681bb3e, loop bench, schematic |
+| lock_corners (loop.locked) | 1 | 1 at tt; 0 at ss and ff, whose ten-cycle runs start 3 ps beyond the threshold at normal gains and can't lock (pending list) | no | CI 681bb3e, loop bench, schematic |
+| lock_count, lock_sign (loop.count_ok, sign_ok) | 1 | 1 and 1 at tt, ss and ff | yes | CI 681bb3e, loop bench, schematic |
+| lock_settle (settle.locked) | 1 | 1 at tt, ss and ff, after 190, 176 and 183 cycles | yes | CI 681bb3e, settle bench, behavioural DCO and divider up to the retiming flop's output stage, other blocks schematic |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 8.0 % (tt), 8.3 % (ss), 0.8 % (ff); the ss and ff records never cross the threshold (DR-28) | yes | CI 681bb3e, loop bench, model against schematic |
+| reference_spur (loop.ref_spur_dbc) | ≤ −42 dBc | −88.8 (tt), −94.1 (ss), −88.7 dBc (ff) | yes | CI 681bb3e, loop bench, schematic |
+| limit_cycle_jitter (loop.dj_pp_ps) | ≤ 3 ps | 0.45 (tt), 0.33 (ss), 0.07 ps (ff); ss and ff from unlocked windows | yes | CI 681bb3e, loop bench, schematic |
+| power (loop.power_mw, tt) | ≤ 50 mW | 27.3 mW at tt (analog and code buffers; the logic is not in it) | yes | CI 681bb3e, loop bench, schematic |
 | detector_offset (bbpd.offset_ps) | ≤ 15 ps | 6.15 ps at worst (ss), worst of 20 seeds at each corner | yes | CI ea11bbe, bbpd bench, schematic |
-| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures of 217 checks (every case's records unchanged), cal_fail flagged, no unknown output | yes | CI 7d6e59f, logic bench, RTL |
-| logic_setup_slack (flow.setup_slack_ns) | ≥ 0 ns | −0.27 ns at slow (the worst), +2.75 ns at fast, +2.01 ns at typical; misses by tenths of a nanosecond on five attempts (pending list) | no | CI 7d6e59f, flow script, routed logic |
-| logic_hold_slack (flow.hold_slack_ns) | ≥ 0 ns | +0.12 ns at fast (the worst), +0.24 ns at slow | yes | CI 7d6e59f, flow script, routed logic |
-| logic_route (flow.route_violations) | 0 | 0 (no DRC and no antenna violation) | yes | CI 7d6e59f, flow script, routed logic |
+| logic_bench, logic_calibration_fail, logic_reset | 0, 1, 0 | 0 failures (every case's records equal those of the RTL of 0a56e6d), cal_fail flagged, no unknown output | yes | CI 681bb3e, logic bench, RTL |
+| logic_setup_slack (flow.setup_slack_ns) | ≥ 0 ns | −0.25 ns at slow (the worst), +2.80 ns at fast, +2.10 ns at typical; misses by tenths of a nanosecond on five attempts (pending list) | no | CI 681bb3e, flow script, routed logic |
+| logic_hold_slack (flow.hold_slack_ns) | ≥ 0 ns | +0.11 ns at fast (the worst), +0.26 ns at slow | yes | CI 681bb3e, flow script, routed logic |
+| logic_route (flow.route_violations) | 0 | 0 (no DRC and no antenna violation) | yes | CI 681bb3e, flow script, routed logic |
+| relock_late_outputs (model.relock_late_us, own row) | ≤ 2 us | 1.19, 2.18, 1.49 us with every controller output 5 ns after its edge (pending list) | no | CI 681bb3e, model bench, model |
+| cold_lock_late_outputs (model.cold_lock_late_us, own row) | ≤ 20 us | 10.07, 10.01, 12.71 us with every controller output 5 ns after its edge | yes | CI 681bb3e, model bench, model |
 
 The project's own rows on the oscillator (CI ea11bbe, dco bench, schematic, six points):
 
@@ -116,10 +119,12 @@ The project's own rows on the divider (CI ea11bbe, div32 bench, schematic, six p
 | divider_release, divider_toggle | 1 | 1 at every point |
 | divider_speed (div32.fmax_in_ghz) | ≥ 4.7 GHz | 5.4 GHz at worst (ss −40 °C), 5.6 GHz, the search's top, elsewhere |
 
-Other figures (CI ea11bbe, schematic): the tt loop's walked threshold lies at +2.26 ps, beside the
-model's detector fit at +2.52 ps and the locked mean of +2.40 ps; the 2 ps walk places it only within
-about 1 ps (DR-25). The tt preset came out within 0.019 LSB of the target, and the frequency drifted
-by 0.06 LSB over the run. The DCO draws 8.3 mA (ss 125 °C) to 12.5 mA (ff −40 °C). In the model the
+Other figures (CI 681bb3e, schematic): the tt loop's walked threshold lies at +2.09 ps, beside the
+model's detector fit at +2.52 ps and the locked mean of +2.36 ps; the 2 ps walk places it only within
+about 1 ps (DR-25). The tt preset came out within 0.009 LSB of the target, and the frequency drifted
+by 0.05 LSB over the run. The model bench's divider fit puts the release 3.20, 3.45 and 3.11 ns
+(tt, ss, ff) after the reference edge on which the release flop takes div_rst_n, at div_preset 0.
+From CI ea11bbe, schematic: the DCO draws 8.3 mA (ss 125 °C) to 12.5 mA (ff −40 °C). In the model the
 reference (assumed) gives about 0.2 ps of the random jitter at every corner. The DCO's share comes
 mostly from the tail's low-frequency noise through frequency pushing (−4.9 MHz/mA at ff), and at tt
 and ff it is above the 0.3 ps that the plan's jitter budget gives the DCO (design notes).
@@ -339,10 +344,12 @@ records of every case. It prints `failures`, `cal_fail_flagged` and, from a rese
 that fails on any X or Z on any output after reset, `reset_x_outputs`. `make logic` runs it.
 
 The records check compares the codes, I and status of each of the 219 cases, cycle by cycle, with
-`tests/cases/logic_records.txt.gz`. `tb/record_logic.py` wrote that file from the RTL of commit
-ee4c2ae, before the logic was restructured so that its falling-edge samples only select (DR-36),
-and the restructured RTL gives every one of its 212,001 cycles again. A change that is meant to
-alter the logic's behaviour makes new records with the same script, and the commit says so.
+`tests/cases/logic_records.txt.gz`. `tb/record_logic.py` first wrote that file from the RTL of
+commit ee4c2ae, before the logic was restructured so that its falling-edge samples only select
+(DR-36), and the restructured RTL gave every one of its 212,001 cycles again. The present file
+comes from the RTL of 0a56e6d, which raises div_rst_n one edge ahead for the release flop, and it
+differs from the one before only in div_rst_n, one cycle earlier in 585 cycles. A change that is
+meant to alter the logic's behaviour makes new records with the same script, and the commit says so.
 
 ## The logic flow
 
@@ -381,32 +388,31 @@ timing after the tree in `flow/post_cts.tcl` with the SDC read again.
 
 ## Run times
 
-These records come from CI 7d6e59f on 8 cores with nothing else running. Sign-off ran with 32
+These records come from CI 681bb3e on 8 cores with nothing else running. Sign-off ran with 32
 slots (four a core, never fewer than 16), so every command bench run started at once beside 17 of
 the detector bench's decks, and each bench set its nice level from the serial CPU minutes it had
 left, with the CFS weight growing as the square of that work and no run below nice 0. CPU minutes
 count the bench and all its child processes; wall minutes run from the bench's own start. Each
 detector deck reads its own minutes from `/proc` (`benches/deck_minutes.py`), and the decks at tt
-took 0.414 CPU minutes on average, the unit of the last column. At each corner the model or the
+took 0.362 CPU minutes on average, the unit of the last column. At each corner the model or the
 settle bench, whichever takes the lock first, fits the DCO law, and the other reads it.
 
 | Bench | CPU minutes a run | Wall minutes a run | Detector decks a run | Limit (minutes) |
 |---|---|---|---|---|
-| flow (2 cores) | 75.8 | 41.5 | 183 | 100 |
-| loop, tt / ss / ff | 20.2 / 17.3 / 20.2 | 15.3 / 16.0 / 17.7 | 49 / 42 / 49 | 110 |
-| dco, one corner and temperature | 8.2 to 9.4 | 23.4 to 23.9 | 20 to 23 | 100 |
-| model, tt / ss / ff | 5.1 / 5.3 / 9.6 | 16.4 / 16.1 / 19.3 | 12 / 13 / 23 | 100 |
-| settle, tt / ss / ff | 4.7 / 4.5 / 1.8 | 20.2 / 19.4 / 22.0 | 11 / 11 / 4 | 110 |
-| div32, one corner and temperature | 1.20 to 1.45 | 4.1 to 4.5 | 3 to 4 | 100 |
-| bias, one corner and temperature | 0.07 to 0.14 | 0.52 to 1.04 | 0.2 to 0.4 | 100 |
-| logic | 2.0 | 4.0 | 5 | 100 |
+| flow (2 cores) | 65.9 | 36.5 | 182 | 100 |
+| loop, tt / ss / ff | 18.9 / 15.6 / 18.6 | 14.2 / 14.8 / 16.7 | 52 / 43 / 51 | 110 |
+| dco, one corner and temperature | 8.4 to 9.5 | 22.6 to 23.2 | 23 to 26 | 100 |
+| model, tt / ss / ff | 5.0 / 5.2 / 5.6 | 15.4 / 16.2 / 16.4 | 14 / 14 / 16 | 100 |
+| settle, tt / ss / ff | 4.5 / 4.4 / 5.0 | 18.3 / 18.5 / 19.0 | 12 / 12 / 14 | 110 |
+| div32, one corner and temperature | 1.25 to 1.50 | 4.2 to 4.6 | 3 to 4 | 100 |
+| bias, one corner and temperature | 0.08 to 0.15 | 0.57 to 1.10 | 0.2 to 0.4 | 100 |
+| logic | 2.1 | 4.0 | 6 | 100 |
 
-The run took 64.5 minutes, over the 60-minute limit (`ci_time` on the pending list): the spec check
-took 3442 s, because the logic flow ran 41.5 minutes on 2 cores beside the loops and ended last,
-and the faults check stopped after 409 s on the logic fault's stale patch. `time` gave 301.8 CPU
-minutes for the run, 729 detector decks against the ceiling of 450 (`ci_decks`). The flow's 75.8
-CPU minutes went mostly to the repair after global routing and to detailed routing, whose first
-pass began with 5,518 violations.
+The run took 57.3 minutes, within the 60-minute limit but over the 50 aimed at: the spec check took
+3077 s, and the logic flow, 36.5 minutes on 2 cores beside the loops, ended close to last. The
+faults check took 342 s. `time` gave 279.7 CPU minutes for the run, 772 detector decks against the
+ceiling of 450 (`ci_decks` on the pending list). The detector deck took 0.362 CPU minutes here
+against 0.414 in CI 7d6e59f, so the same work counts as more decks on this host.
 
 Hosts of one kind differ in speed by up to three times, so the CI budget is kept in detector decks
 rather than minutes (DR-33): the whole run, with the drawn core and the flow, must stay under 450
@@ -417,8 +423,8 @@ The faults check plants four faults, each a patch in `tests/faults/` applied to 
 reference resistor with its width and length swapped (bias_dco_current), the logic's pull-in sign
 (logic_bench), the tracking bank's pad arrays with a quarter of their unit cells and its series
 capacitors at twice their side (both track_bandwidth_max, a row of the model). CI ea11bbe caught the
-first three, and CI 7d6e59f caught the bias and pad faults and missed the series fault as before, but
-stopped on the logic fault's patch (above). The series fault is a listed miss: its model bench gave no figure at ss, where the
+first three, CI 7d6e59f caught the bias and pad faults but stopped on the logic fault's stale patch,
+and CI 681bb3e caught the first three again. The series fault is a listed miss: its model bench gave no figure at ss, where the
 faulted DCO holds only 0.340 V per side. The layout fault comes with the drawn core.
 
 ## Sign-off

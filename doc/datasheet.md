@@ -39,8 +39,10 @@ The controller's own ports and registers are listed in `doc/registers.md`.
 Transistor figures are schematic figures. Model figures come from the behavioural model, whose
 plant is fitted to block runs made by the model bench at the same corner. The loops and the dco
 bench run at a 5 ps maximum step, and the loops find their presets in their own deck. The Source
-column names the bench and the run. "CI ea11bbe" is the CI run of this version, `.ci/run` on a
-clean clone of commit ea11bbe, which ran every bench at every point.
+column names the bench and the run. "CI 681bb3e" is the CI run of this version, `.ci/run` on a
+clean clone of commit 681bb3e, which ran every bench at every point. Its dco, bias, divider and
+detector figures that were compared (the worst of each row) equal those of CI ea11bbe, the run of
+the same blocks before the release flop, whose name those rows keep.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
@@ -60,28 +62,31 @@ clean clone of commit ea11bbe, which ran every bench at every point.
 | Divider: retiming setup and hold margins, 0.35 V per side in | tt, ss, ff at −40 and 125 °C | 272.9 ps and 278.3 ps at worst | ≥ 0 ps and ≥ 50 ps | div32 bench, CI ea11bbe, schematic |
 | Divider: difference of successive divided periods | same | 0.099 ps at worst (tt −40 °C) | ≤ 0.2 ps | div32 bench, CI ea11bbe, schematic |
 | Divider: highest input frequency | same | 5.4 GHz at worst (ss −40 °C), 5.6 GHz (the search's top) elsewhere | ≥ 4.7 GHz | div32 bench, CI ea11bbe, schematic |
-| Divider: release delay from div_rst_n, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI ea11bbe, schematic |
-| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 1.85, 1.82 and 1.23 MHz | 1 to 5 MHz | model bench, CI ea11bbe, model |
-| Peaking | tt, ss, ff | 1.08, 1.09 and 1.47 dB | ≤ 2 dB | model bench, CI ea11bbe, model |
-| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.61, 0.67 and 0.83 ps | | model bench, CI ea11bbe, model |
-| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.45, 0.30 and 1.00 ps rms | ≤ 2 ps | model bench, CI ea11bbe, model |
-| Cold lock from reset, worst of four restart phases | tt, ss, ff | 11.28, 9.83 and 10.38 us | ≤ 20 us | model bench, CI ea11bbe, model |
-| Relock after standby, div_preset = 11, worst of four restart phases, sleep at 30 us | tt, ss, ff | 0.81, 0.75 and 1.39 us | ≤ 2 us (stretch 1 us, missed at ff) | model bench, CI ea11bbe, model |
-| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.12 ps of their mean | locked | loop bench, CI ea11bbe, schematic |
-| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI ea11bbe, schematic |
-| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 236, 189 and 342 cycles | locked | settle bench, CI ea11bbe, behavioural DCO and divider up to the retiming flop, other blocks schematic |
-| Count and correction sign | tt, ss, ff | right | right | loop bench, CI ea11bbe, schematic |
-| Model against transistors, phase step | tt, ss, ff | 6.4, 7.9 and 1.9 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI ea11bbe, schematic |
-| Reference spur | tt, ss, ff | −88.9, −93.6 and −87.7 dBc | ≤ −42 dBc | loop bench, CI ea11bbe, schematic |
-| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.25, 0.33 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI ea11bbe, schematic |
-| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI ea11bbe, schematic |
+| Divider alone: release delay from its rst_n_ref input, preset 0 | same | 2.97 to 3.25 ns | | div32 bench, CI ea11bbe, schematic |
+| Divider release from the reference edge on which the release flop takes div_rst_n, preset 0 | tt, ss, ff | 3.20, 3.45 and 3.11 ns | | model bench fit, CI 681bb3e, schematic |
+| Tracking bandwidth, closed loop −3 dB | tt, ss, ff | 1.85, 1.82 and 1.23 MHz | 1 to 5 MHz | model bench, CI 681bb3e, model |
+| Peaking | tt, ss, ff | 1.08, 1.09 and 1.47 dB | ≤ 2 dB | model bench, CI 681bb3e, model |
+| rms time error at the detector (sigma of the linearisation) | tt, ss, ff | 0.61, 0.67 and 0.83 ps | | model bench, CI 681bb3e, model |
+| Random jitter, 10 kHz to 50 MHz, an estimate from simulated sensitivities and device noise | tt, ss, ff | 0.45, 0.30 and 1.00 ps rms | ≤ 2 ps | model bench, CI 681bb3e, model |
+| Cold lock from reset, div_preset = 10, worst of four restart phases, controller outputs at the reference edge | tt, ss, ff | 12.22, 9.59 and 10.38 us | ≤ 20 us | model bench, CI 681bb3e, model |
+| The same with every controller output 5 ns after its edge, the latest that its constraints allow | tt, ss, ff | 10.07, 10.01 and 12.71 us | ≤ 20 us | model bench, CI 681bb3e, model |
+| Relock after standby, div_preset = 10, worst of four restart phases, sleep at 30 us, controller outputs at the reference edge | tt, ss, ff | 1.19, 0.80 and 1.28 us | ≤ 2 us (stretch 1 us, missed at tt and ff) | model bench, CI 681bb3e, model |
+| The same with every controller output 5 ns after its edge | tt, ss, ff | 1.19, 2.18 and 1.49 us (missed at ss, on the pending list) | ≤ 2 us | model bench, CI 681bb3e, model |
+| Lock in 40 cycles from 5 ps beyond the threshold, kp_wake = 3 | tt | locked, last 16 cycles within 0.30 ps of their mean | locked | loop bench, CI 681bb3e, schematic |
+| Lock, ten cycles from 3 ps beyond the threshold at normal gains | ss, ff | not locked: one run of ten equal decisions while slewing, a fault of that start (see the pending list) | locked | loop bench, CI 681bb3e, schematic |
+| Settling from 8 tracking LSB and 150 ps | tt, ss, ff | locked after 190, 176 and 183 cycles | locked | settle bench, CI 681bb3e, behavioural DCO and divider up to the retiming flop, other blocks schematic |
+| Count and correction sign | tt, ss, ff | right | right | loop bench, CI 681bb3e, schematic |
+| Model against transistors, phase step | tt, ss, ff | 8.0, 8.3 and 0.8 % (no crossing at ss and ff) | ≤ 20 % | loop bench, CI 681bb3e, schematic |
+| Reference spur | tt, ss, ff | −88.8, −94.1 and −88.7 dBc | ≤ −42 dBc | loop bench, CI 681bb3e, schematic |
+| Limit-cycle jitter, peak to peak | tt, ss, ff | 0.45, 0.33 and 0.07 ps (ss and ff not locked) | ≤ 3 ps | loop bench, CI 681bb3e, schematic |
+| Power, whole loop on transistors | tt | 27.3 mW (logic not included) | ≤ 50 mW | loop bench, CI 681bb3e, schematic |
 
 ## Noise budget
 
 The model integrates each source's phase noise at the output from 10 kHz to 50 MHz, shaped by the
 loop (reference, detector and divider low-passed, DCO and quantisation high-passed, output buffer
 outside the loop). These are estimates from simulated sensitivities and device noise, with the
-reference assumed. The figures are the model bench's runs in CI ea11bbe at each corner, and
+reference assumed. The figures are the model bench's runs in CI 681bb3e at each corner (equal to CI ea11bbe's), and
 `plots/phase_noise.png` shows the spectrum by source from the tt run.
 
 | Source, rms time error | tt | ss | ff |
@@ -136,20 +141,20 @@ the pending list.
 
 `kauri_ctrl` runs at the reference rate and goes through the stock OpenROAD flow on sky130hd,
 timed after routing at the slow corner (ss, 100 °C, 1.60 V) and the fast corner (ff, −40 °C,
-1.95 V) with a 5 % derate. The figures are from the flow script's run in CI 7d6e59f.
+1.95 V) with a 5 % derate. The figures are from the flow script's run in CI 681bb3e.
 
 | Parameter | Value |
 |---|---|
-| Cells (without tap and fill cells) | 11,762 |
-| Cell area | 96,167 µm² |
-| Setup slack, slow and fast | −0.27 (slow, a miss on the pending list) and +2.75 (fast) ns |
-| Hold slack, slow and fast | +0.24 (slow) and +0.12 (fast) ns |
+| Cells (without tap and fill cells) | 11,689 |
+| Cell area | 93,878 µm² |
+| Setup slack, slow and fast | −0.25 (slow, a miss on the pending list) and +2.80 (fast) ns |
+| Hold slack, slow and fast | +0.26 (slow) and +0.11 (fast) ns |
 | Violations after routing | 0 (no DRC and no antenna violation) |
-| Power at the flow's default switching activity, typical, slow, fast | 14.0, 11.5 and 15.7 mW |
+| Power at the flow's default switching activity, typical, slow, fast | 16.6, 13.6 and 18.6 mW |
 
 The power is OpenROAD's estimate at the flow's default switching activity, not a figure from the
 controller's own activity, and it is not part of the loop's power row above.
 
 ## Area
 
-No analog block is drawn yet. The controller's cells take 96,167 µm² (above).
+No analog block is drawn yet. The controller's cells take 93,878 µm² (above).

@@ -386,7 +386,7 @@ the first cut of the blocks and the whole loop at typical.
   sequencer raises div_rst_n one edge ahead, so the divider starts at the same edge as before and
   its first edge no longer moves with the controller's delay. The logic bench's records, taken
   again, differ from the old ones only in div_rst_n, one cycle earlier. The flop and the clk_ref
-  buffer move the release 0.15 to 0.53 ns later than the model took it before, so div_preset is
+  buffer move the release 0.24 to 0.53 ns later than the model took it before, so div_preset is
   now 10 (first edge between −0.64
   and +0.32 ns of its reference edge, model bench fits at commit 0a56e6d; 11 gave up to +0.95 ns
   at ss). The loop bench releases every run's divider with one reference pulse at 3 ns.
