@@ -64,9 +64,7 @@ def read(text):
     return period, delays
 
 
-def output_delay(text, port, side):
-    """The output delay that holds for a port: the last set_output_delay of that side that names it."""
-    _, delays = read(text)
+def _chosen(delays, port, side):
     chosen = None
     for line_side, value, patterns in delays:
         if line_side == side and any(_matches(pattern, port) for pattern in patterns):
@@ -76,10 +74,14 @@ def output_delay(text, port, side):
     return chosen
 
 
+def output_delay(text, port, side):
+    """The output delay that holds for a port: the last set_output_delay of that side that names it."""
+    return _chosen(read(text)[1], port, side)
+
+
 def latest_arrival_s(ports, text=None):
     """Latest time after the clock edge at which the SDC lets any of the ports change, in seconds."""
-    text = SDC.read_text() if text is None else text
-    period, _ = read(text)
+    period, delays = read(SDC.read_text() if text is None else text)
     if not ports:
         raise ConstraintError("no ports given")
-    return max(period - output_delay(text, port, "max") for port in ports) * 1e-9
+    return max(period - _chosen(delays, port, "max") for port in ports) * 1e-9

@@ -48,8 +48,6 @@ module kauri_phase_model #(
   // div_rst_n clears it at once.
   always @(posedge clk) begin
     #1;
-    if (!div_rst_n)
-      taken = 1'b0;
     if (!(dco_en && div_rst_n && taken)) begin
       running = 1'b0;
       late    = 1'b1;

@@ -29,7 +29,7 @@ figures are schematic figures.
 | clk_ref | out | dvdd | Buffered reference for the controller |
 | late, div_tog | out | dvdd | Detector decision and divider toggle, to the controller |
 | pvt[3:0], acq[4:0], trk[5:0] | in | dvdd | Bank codes from the controller; a higher code lowers the frequency |
-| dco_en, bias_en, div_rst_n, preset[3:0] | in | dvdd | Analog control from the controller. div_rst_n is taken by a flop on the next rising edge of clk_ref, so it may arrive 0.2 to 5 ns after its edge, and its fall resets the divider at once |
+| dco_en, bias_en, div_rst_n, preset[3:0] | in | dvdd | Analog control from the controller. div_rst_n is taken by a flop on the next rising edge of clk_ref, and its fall resets the divider at once |
 | avdd, dvdd, vss | supply | | avdd feeds the DCO, bias, CML divider and output buffer, dvdd the rest |
 
 The controller's own ports and registers are listed in `doc/registers.md`.
@@ -111,17 +111,15 @@ The register defaults are Kp = 2/8 LSB and Ki = 2^-8, chosen with the model: Kp 
 5.1 MHz of bandwidth (model runs before the divider was retimed). Write div_preset = 10 before the
 first start. Each count delays the divider's first edge after a release by one 1.6 GHz period, and
 10 puts that edge between −0.64 and +0.32 ns of its reference edge at every corner (model bench
-fits at commit 0a56e6d), which is what the cold lock and relock figures above assume. The analog
+fits, CI 681bb3e, schematic), which is what the cold lock and relock figures above assume. The analog
 top releases the divider on the reference edge after div_rst_n rises, so this holds for any arrival
 of div_rst_n from 0.2 to 5 ns after its edge, the window that the controller's constraints allow.
 The routed controller delivers it 2.83 to 3.20 ns after the edge at the slow Liberty corner (flow
 script, development run on the logic of commit 011a0a1, routed logic).
 
-At the reset value of 0 the first edge lands 3.1 to 4.1 ns after its reference edge. In model runs
-on the plants of the model bench at commit 0a56e6d (four restart phases, controller outputs 0 and
-5 ns after their edge) the loop still calibrated and locked from reset at every corner, in up to
-15.0 us at ff, but relocked after standby in 2.2 to 3.9 us, over the 2 us row. The `make
-model-sweep` relock sweep over 20 wake phases has not been run since the release flop was added.
+At the reset value of 0 the loop still calibrates, but the relock misses 2 us (register map). The
+`make model-sweep` relock sweep over 20 wake phases has not been run since the release flop was
+added.
 
 ## Standby and wake-up
 

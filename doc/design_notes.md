@@ -376,7 +376,7 @@ the first cut of the blocks and the whole loop at typical.
   at commit 011a0a1), and its SDC allowed 5 ns, while the model and the loop bench took it at the
   edge. The model bench now repeats its cold locks and relocks with every controller output at the
   latest arrival that the SDC allows (rows `relock_late_outputs` and `cold_lock_late_outputs`). At
-  5 ns the model relocked in 3.9 us at ss, and at ff one of four cold starts did not lock within
+  5 ns the model relocked in 3.9 us at ss (model bench development runs of 97e5ba0, before the fix), and at ff one of four cold starts did not lock within
   30 us and no wake relocked within 4 us. Offline runs on the same plants gave 1.30, 1.75 and
   2.29 us at ss for 1, 2 and 3.2 ns, and 3.28 us at ff for 3.2 ns, so the routed controller
   itself would already miss 2 us. A tighter bound on div_rst_n could not serve, because the clock
@@ -388,15 +388,19 @@ the first cut of the blocks and the whole loop at typical.
   again, differ from the old ones only in div_rst_n, one cycle earlier. The flop and the clk_ref
   buffer move the release 0.24 to 0.53 ns later than the model took it before, so div_preset is
   now 10 (first edge between −0.64
-  and +0.32 ns of its reference edge, model bench fits at commit 0a56e6d; 11 gave up to +0.95 ns
+  and +0.32 ns of its reference edge, model bench fits of CI 681bb3e; 11 gave up to +0.95 ns
   at ss). The loop bench releases every run's divider with one reference pulse at 3 ns.
+- **Fit key without the flop.** The first model bench runs with the flop stopped at once, because
+  the divider fit's stored-fit key did not list the kit flop that its release deck now reaches. The
+  key lists it now, so a change to the flop fits the divider again.
 - **Late codes lengthen the pull-in.** With the release retimed, `relock_late_outputs` still
   misses at ss. The pull-in reverses the acquisition offset for one cycle after the sign change
   to take back one cycle of overshoot, but a code that acts D late overshoots by a further D/T of
   a step (about 21 ps a cycle at ss). When the residual needs more than 16 equal decisions at
   kp_wake, the halving schedule takes it for a frequency error, I moves by up to 0.7 LSB and
   settles for about 150 cycles, and the lock qualification waits for it. Offline model runs on
-  the ss plant of the model bench at commit 0a56e6d, 20 restart phases each:
+  the ss plant that the model bench fitted in a development run of 0a56e6d (equal to CI 681bb3e's
+  fit), 20 restart phases each:
 
   | Attempt | Code delay | Worst relock at ss | Wakes over 2 us |
   |---|---|---|---|

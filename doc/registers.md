@@ -2,7 +2,7 @@
 
 The controller has seven 16-bit registers on an APB3 port clocked by clk_ref. pready is tied high, so every access completes in the two APB cycles. A write is taken in its setup phase and written at the end of its access phase, so paddr, pwrite and pwdata must hold from the setup phase through the access phase, as APB3 requires. Addresses are byte addresses on paddr[5:0]. Unused bits and unused addresses read as zero, and writes to read-only registers are ignored.
 
-At the reset values the sequencer waits for the bias, starts the DCO, runs the PVT and acquisition gears and enters tracking. Write div_preset = 10 before the first start, because the datasheet's cold lock and relock figures assume it. At the reset value of 0 the first divided edge after every release lands 3.1 to 4.1 ns after its reference edge. In model runs at tt, ss and ff (four restart phases, the controller's outputs 0 and 5 ns after their edge, on the plants that the model bench fitted at commit 0a56e6d) the loop still calibrated and locked from reset at 0, in up to 15.0 us at ff, but relocked after standby in 2.2 to 3.9 us, over the datasheet's 2 us.
+At the reset values the sequencer waits for the bias, starts the DCO, runs the PVT and acquisition gears and enters tracking. Write div_preset = 10 before the first start, because the datasheet's cold lock and relock figures assume it. At the reset value of 0 the first divided edge after every release lands 3.1 to 4.1 ns after its reference edge. In model runs at tt, ss and ff (offline runs of the RTL with four restart phases and the controller's outputs 0 and 5 ns after their edge, on the plants that the model bench fitted in development runs of 0a56e6d, equal to those of CI 681bb3e) the loop still calibrated and locked from reset at 0, in up to 15.0 us at ff, but relocked after standby in 2.2 to 3.9 us, over the datasheet's 2 us.
 
 ## Registers
 
